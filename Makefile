@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, loop run and tests of the clock generator
+# ----------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := bias dco tdc divider dca outbuf averager comparator
+NETLISTS  := $(patsubst %,build/netlist/%.spice,$(CELLS))
+SIGNOFF_J ?= 8
+
+.PHONY: all netlists test pytest signoff
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem leaf netlists
+# The top .subckt line is uncommented so that plain decks can include the file.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
+	@test -s $@
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+
+-include mk/*.mk
+
+# tests and sign-off
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/gantrim.toml -j $(SIGNOFF_J)
+
+test: all pytest signoff

@@ -1,0 +1,132 @@
+// ----------------------------------------------------------------------------
+// loop_harness.sv  loop logic wrapped for ngspice d_cosim
+// ----------------------------------------------------------------------------
+
+module loop_harness (
+    input  logic [19:0] din,
+    output logic [25:0] dout
+);
+
+    // ------------------------------------------------------------------------
+    // Start file
+    // ------------------------------------------------------------------------
+
+    // Words: mode (0 cold, 1 warm), N, band, fine preset. A missing or short
+    // file stops the run, because a default start would look like a result.
+    // The d_cosim shim frees its Verilator context after setup, so $fopen
+    // crashes and $fatal hangs on a freed mutex. The check therefore uses
+    // sentinel words and leaves through exit() from inline C++.
+    logic [15:0] start_words [0:3];
+
+    initial begin
+        for (int k = 0; k < 4; k++)
+            start_words[k] = 16'hFFFF;
+        $readmemh("cosim_start.hex", start_words);
+        if (start_words[0] > 16'd1 || start_words[3] == 16'hFFFF) begin
+`ifdef VERILATOR
+            $c("std::fputs(\"loop_harness: cosim_start.hex is missing or incomplete\\n\", stderr);",
+               "std::exit(1);");
+`else
+            $fatal(1, "loop_harness: cosim_start.hex is missing or incomplete");
+`endif
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Logic under co-simulation
+    // ------------------------------------------------------------------------
+
+    logic        clk;
+    logic        rst_n;
+    logic        sel;
+    logic        write;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic [15:0] rdata;
+    logic [4:0]  coarse;
+    logic [10:0] fine;
+    logic [4:0]  divide;
+    logic [4:0]  tdc_code;
+    logic        div_rst;
+    logic        locked;
+    logic        loss_of_lock;
+    logic        cal_fail;
+    logic        busy;
+
+    assign clk   = din[0];
+    assign rst_n = din[18];
+
+    clkgen_ctrl u_ctrl (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .div          (din[1]),
+        .q            (din[17:2]),
+        .sel          (sel),
+        .write        (write),
+        .addr         (addr),
+        .wdata        (wdata),
+        .rdata        (rdata),
+        .coarse       (coarse),
+        .fine         (fine),
+        .div_rst      (div_rst),
+        .divide       (divide),
+        .locked       (locked),
+        .loss_of_lock (loss_of_lock),
+        .cal_fail     (cal_fail),
+        .busy         (busy),
+        .tdc_code     (tdc_code)
+    );
+
+    assign dout = {tdc_code, busy, cal_fail, loss_of_lock, locked, div_rst, coarse, fine};
+
+    // ------------------------------------------------------------------------
+    // Register writes after reset
+    // ------------------------------------------------------------------------
+
+    localparam logic [2:0] WRITE_DIVIDE  = 3'd0;
+    localparam logic [2:0] WRITE_BAND    = 3'd1;
+    localparam logic [2:0] WRITE_FINE    = 3'd2;
+    localparam logic [2:0] WRITE_CONTROL = 3'd3;
+    localparam logic [2:0] WRITES_DONE   = 3'd4;
+
+    logic [2:0] step;
+    logic       warm;
+
+    assign warm = start_words[0][0];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            step  <= WRITE_DIVIDE;
+            sel   <= 1'b0;
+            write <= 1'b0;
+            addr  <= '0;
+            wdata <= '0;
+        end else begin
+            sel   <= step != WRITES_DONE;
+            write <= step != WRITES_DONE;
+            case (step)
+                WRITE_DIVIDE: begin
+                    addr  <= 4'd1;
+                    wdata <= start_words[1];
+                    step  <= warm ? WRITE_BAND : WRITE_CONTROL;
+                end
+                WRITE_BAND: begin
+                    addr  <= 4'd4;
+                    wdata <= start_words[2];
+                    step  <= WRITE_FINE;
+                end
+                WRITE_FINE: begin
+                    addr  <= 4'd5;
+                    wdata <= start_words[3];
+                    step  <= WRITE_CONTROL;
+                end
+                WRITE_CONTROL: begin
+                    addr  <= 4'd0;
+                    wdata <= warm ? 16'h0005 : 16'h0003;
+                    step  <= WRITES_DONE;
+                end
+                default: ;
+            endcase
+        end
+
+endmodule

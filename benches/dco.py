@@ -1,0 +1,579 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# dco.py  DCO bands, fine steps and headroom at one corner
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+TEMPERATURES  = (-40.0, 27.0, 125.0)
+TARGETS_MHZ   = (600.0, 650.0, 700.0, 750.0, 800.0)
+COARSE_BITS   = 5
+FINE_BITS     = 11
+COARSE_MAX    = 2 ** COARSE_BITS - 1
+FINE_MAX      = 2 ** FINE_BITS - 1
+FINE_MID      = 2 ** (FINE_BITS - 1)
+BASIS_BANDS   = (0, 1, 2, 4, 8, 16, 31)
+FINE_POINTS   = (0, FINE_MID, FINE_MAX)
+SMOOTH_CODES  = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047)
+SKIP_EDGES    = 6
+COUNT_EDGES   = 20
+STEPS_A_CYCLE = 50
+HEADROOM_CAP  = 100.0
+
+ROOT      = Path(__file__).resolve().parents[1]
+STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PCTRL     = "v(xdco.pctrl)"
+RING_NODE = "xdco.n1"
+
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                        r"unable to open|too (few|many) parameters for subcircuit|undefined parameter", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform reading
+# ----------------------------------------------------------------------------
+
+def rising_edges(time, volts, threshold):
+    """Times at which volts rises through threshold, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise ValueError("time and voltage must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise ValueError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    below = volts[:-1] < threshold
+    above = volts[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    share = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency_mhz(time, volts, threshold, skip=SKIP_EDGES, count=COUNT_EDGES):
+    """Mean frequency over count periods after skipping the first skip rising edges."""
+    edges = rising_edges(time, volts, threshold)
+    if edges.size < skip + count + 1:
+        raise ValueError(f"{edges.size} rising edges, {skip + count + 1} needed")
+    period = (edges[skip + count] - edges[skip]) / count
+    return 1e-6 / period, edges[skip], edges[skip + count]
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file written with one time scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    rows = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            continue
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != columns:
+        raise SimulationError(f"{path} does not hold {columns} columns of data")
+    return data.T
+
+
+# ----------------------------------------------------------------------------
+# Band search and tuning rules
+# ----------------------------------------------------------------------------
+
+def search_band(frequency_at, target):
+    """Band chosen by the logic's search, with frequency_at(band) taken at fine mid-scale.
+
+    The coarse bits are tried from the top. A trial band that is still above
+    the target is too fast, so its bit is kept. The search ends on the last
+    band above the target, and the better of it and the next slower band is
+    kept.
+    """
+    band = 0
+    for bit in reversed(range(COARSE_BITS)):
+        trial = band | (1 << bit)
+        if frequency_at(trial) > target:
+            band = trial
+    if band < COARSE_MAX:
+        slower = band + 1
+        if abs(frequency_at(slower) - target) < abs(frequency_at(band) - target):
+            band = slower
+    return band
+
+
+def band_overlap_pct(low, high):
+    """Smallest overlap of adjacent bands as a share of the narrower band.
+
+    low[b] and high[b] are band b's frequencies at fine 0 and at full scale.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise ValueError("need matching band edges for two or more bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise ValueError("band edge is not finite")
+    width = high - low
+    if np.any(width <= 0):
+        raise ValueError("a band has no positive width")
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(width[:-1], width[1:])
+    return float(np.min(shared / narrower) * 100.0)
+
+
+def headroom_ratio(start_code, codes_at_ends, full_scale=FINE_MAX, zero=0.5):
+    """Worst headroom over drift toward either end of the fine range.
+
+    A drift under zero codes toward an end does not count there. The ratio is
+    HEADROOM_CAP when no end drifts.
+    """
+    values = [start_code, *codes_at_ends]
+    if not codes_at_ends or not all(math.isfinite(v) for v in values):
+        raise ValueError("start code and codes at the ends must be finite")
+    worst = HEADROOM_CAP
+    up = max(codes_at_ends) - start_code
+    down = start_code - min(codes_at_ends)
+    if up > zero:
+        worst = min(worst, (full_scale - start_code) / up)
+    if down > zero:
+        worst = min(worst, start_code / down)
+    return worst
+
+
+def trailing_ones(code):
+    count = 0
+    while code & 1:
+        count += 1
+        code >>= 1
+    return count
+
+
+def carry_code(bit, centre=FINE_MID - 1):
+    """The code nearest centre whose step to the next code sets this bit."""
+    period = 2 ** (bit + 1)
+    base = 2 ** bit - 1
+    m = round((centre - base) / period)
+    return base + max(m, 0) * period
+
+
+def worst_step(slope, weights):
+    """Largest step between adjacent codes.
+
+    slope(code) is the mean frequency change per code there, and weights[k]
+    the step that sets bit k, in mean codes.
+    """
+    if len(weights) != FINE_BITS or not all(math.isfinite(w) for w in weights):
+        raise ValueError(f"need {FINE_BITS} finite step weights")
+    codes = np.arange(FINE_MAX)
+    bits = np.array([trailing_ones(int(c)) for c in codes])
+    steps = np.asarray(weights)[bits] * slope(codes + 0.5)
+    return float(np.max(np.abs(steps)))
+
+
+class Quadratic:
+    """Frequency against fine code through three measured codes."""
+
+    def __init__(self, codes, values):
+        if len(codes) != 3 or len(values) != 3 or len(set(codes)) != 3:
+            raise ValueError("need three distinct codes")
+        if not all(math.isfinite(v) and v > 0 for v in values):
+            raise ValueError("frequencies must be positive and finite")
+        self.coefficients = np.polyfit(np.asarray(codes, dtype=float), np.asarray(values, dtype=float), 2)
+
+    def __call__(self, code):
+        return np.polyval(self.coefficients, code)
+
+    def slope(self, code):
+        return np.polyval(np.polyder(self.coefficients), code)
+
+    def solve(self, value):
+        """Code that gives value, extrapolated where needed, or nan."""
+        shifted = self.coefficients - np.array([0.0, 0.0, value])
+        roots = np.roots(shifted) if abs(shifted[0]) > 1e-18 else np.array([-shifted[2] / shifted[1]])
+        real = [r.real for r in roots if abs(r.imag) < 1e-9 and self.slope(r.real) > 0]
+        if not real:
+            return float("nan")
+        return float(min(real, key=lambda r: abs(r - FINE_MID)))
+
+
+# ----------------------------------------------------------------------------
+# ngspice session
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, so that the models load once."""
+
+    MARK = "__dco_bench_done__"
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=Path(deck).parent)
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice stopped during: {text}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(f"### {text}\n{output}")
+        self.log.flush()
+        bad = [line for line in lines if ERROR_LINE.search(line)]
+        if bad:
+            raise SimulationError(f"ngspice failed on '{text}': {bad[0].strip()}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
+# ----------------------------------------------------------------------------
+# Deck and rig
+# ----------------------------------------------------------------------------
+
+def code_bits(prefix, width):
+    return [f"{prefix}_{k}" for k in reversed(range(width))]
+
+
+def write_deck(path, header, netlist, corner):
+    coarse = code_bits("coarse", COARSE_BITS)
+    fine = code_bits("fine", FINE_BITS)
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    lines = [
+        f"* dco bench at {corner}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{stdcells}"',
+        "",
+        "* supplies",
+        "Vdd   vdd    0  {vdd}",
+        "Vring vddco  0  {vdd}",
+        "",
+        "* code drivers",
+        "Vpd   pd_dc  0  0",
+        "Xpd   pd_dc  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_1",
+    ]
+    for bit in coarse + fine:
+        lines.append(f"V{bit}  {bit}_dc  0  0")
+        lines.append(f"X{bit}  {bit}_dc  0  0  vdd  vdd  {bit}  sky130_fd_sc_hd__buf_1")
+    lines += [
+        "",
+        "* bias and oscillator",
+        "Xbias vdd 0 pd nbias bias",
+        f"Xdco vddco 0 nbias {' '.join(coarse + fine)} out dco",
+        "",
+        "* divider and duty adjuster inputs",
+        "Xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_2",
+        "Xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_2",
+        "",
+        f".ic v({RING_NODE})=0",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+class Rig:
+    """Bias and DCO in one ngspice session, at one corner."""
+
+    def __init__(self, folder, header, netlist, vdd, corner, name="dco"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(vdd)
+        self.name = name
+        deck = self.folder / f"{name}_bench.sp"
+        write_deck(deck, header, netlist, corner)
+        self.session = Session(deck, self.folder / f"{name}_ngspice.log")
+        self.temperature = None
+        self.codes = None
+        self.runs = 0
+
+    def close(self):
+        self.session.close()
+
+    def set_temperature(self, temp):
+        if temp != self.temperature:
+            self.session.command(f"option temp={temp:g}")
+            self.temperature = temp
+
+    def set_codes(self, band, fine):
+        if not (0 <= band <= COARSE_MAX and 0 <= fine <= FINE_MAX):
+            raise ValueError(f"codes out of range: coarse {band}, fine {fine}")
+        wanted = {}
+        for bit in range(COARSE_BITS):
+            wanted[f"coarse_{bit}"] = (band >> bit) & 1
+        for bit in range(FINE_BITS):
+            wanted[f"fine_{bit}"] = (fine >> bit) & 1
+        for name, level in wanted.items():
+            if self.codes is None or self.codes[name] != level:
+                self.session.command(f"alter v{name} dc={level * self.vdd:g}")
+        self.codes = wanted
+
+    def pctrl(self, fine):
+        """Control node voltage at this fine code, by an operating point."""
+        self.set_codes(0, fine)
+        self.session.command("option reltol=1e-7 vntol=1e-10 abstol=1e-16")
+        self.session.command("op")
+        text = self.session.command(f"print {PCTRL}")
+        self.session.command("option reltol=1e-3 vntol=1e-6 abstol=1e-12")
+        found = re.search(r"=\s*([-+0-9.eE]+)", text)
+        if not found:
+            raise SimulationError(f"no value of {PCTRL} at fine {fine}")
+        return float(found[1])
+
+    def frequency(self, band, fine, guess_mhz=1000.0, supply=False):
+        """Frequency in MHz (and the ring's mean supply current in A) from a short transient."""
+        self.set_codes(band, fine)
+        data = self.folder / f"{self.name}_wave.txt"
+        guess = guess_mhz
+        for attempt in range(3):
+            period = 1e-6 / guess
+            stop = (SKIP_EDGES + COUNT_EDGES + 4) * period * 1.25 * 2 ** attempt
+            step = period / STEPS_A_CYCLE
+            if data.exists():
+                data.unlink()
+            self.session.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+            self.session.command("set wr_singlescale")
+            self.session.command(f"wrdata {data} v(out) i(vring)")
+            self.runs += 1
+            time, volts, current = read_wrdata(data, 3)
+            try:
+                mhz, start, stop_edge = frequency_mhz(time, volts, self.vdd / 2)
+            except ValueError:
+                guess = guess / 2
+                continue
+            if supply:
+                window = (time >= start) & (time <= stop_edge)
+                amps = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+                return mhz, amps
+            return mhz
+        raise SimulationError(f"no steady oscillation at coarse {band}, fine {fine}, {self.temperature} C")
+
+
+# ----------------------------------------------------------------------------
+# Tuning at one temperature
+# ----------------------------------------------------------------------------
+
+class Tuning:
+    """Measured frequency plan at one temperature.
+
+    Periods add over the coarse bits, so every band is built from the basis
+    bands. Fine steps are the DC-measured control steps scaled by the
+    transient-measured slope.
+    """
+
+    def __init__(self, temp, basis, pctrl_smooth, carry_volts):
+        self.temp = temp
+        self.basis = basis
+        self.curves = {}
+        for band in range(COARSE_MAX + 1):
+            periods = [self._period(band, fine) for fine in FINE_POINTS]
+            self.curves[band] = Quadratic(FINE_POINTS, [1.0 / p for p in periods])
+        codes = np.array(SMOOTH_CODES, dtype=float)
+        fit = np.polyfit(codes, np.asarray(pctrl_smooth), 3)
+        local = np.polyder(fit)
+        self.weights = [carry_volts[k] / np.polyval(local, carry_code(k) + 0.5) for k in range(FINE_BITS)]
+
+    def _period(self, band, fine):
+        base = 1.0 / self.basis[(0, fine)]
+        period = base
+        for bit in range(COARSE_BITS):
+            if band >> bit & 1:
+                period += 1.0 / self.basis[(1 << bit, fine)] - base
+        return period
+
+    def frequency(self, band, code):
+        return float(self.curves[band](code))
+
+    def band_edges(self):
+        low = [self.frequency(b, 0) for b in range(COARSE_MAX + 1)]
+        high = [self.frequency(b, FINE_MAX) for b in range(COARSE_MAX + 1)]
+        return low, high
+
+    def search(self, target):
+        return search_band(lambda band: self.frequency(band, FINE_MID), target)
+
+    def code_for(self, band, target):
+        return self.curves[band].solve(target)
+
+    def worst_step_khz(self, band):
+        return 1e3 * worst_step(self.curves[band].slope, self.weights)
+
+    def alpha(self, band, code=FINE_MID):
+        return float(self.curves[band].slope(code) / self.curves[band](code))
+
+
+def measure_tuning(rig, temp):
+    rig.set_temperature(temp)
+    basis = {}
+    guess = 1500.0
+    for band in BASIS_BANDS:
+        for fine in FINE_POINTS:
+            basis[(band, fine)] = rig.frequency(band, fine, guess_mhz=guess)
+            guess = basis[(band, fine)]
+        guess = basis[(band, 0)] * 0.7
+    smooth = [rig.pctrl(code) for code in SMOOTH_CODES]
+    carries = []
+    for bit in range(FINE_BITS):
+        code = carry_code(bit)
+        carries.append(rig.pctrl(code + 1) - rig.pctrl(code))
+    return Tuning(temp, basis, smooth, carries)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(plans, own_temp):
+    low_edges = {t: p.band_edges() for t, p in plans.items()}
+    result = {
+        "band_low_mhz": max(p.frequency(COARSE_MAX, 0) for p in plans.values()),
+        "band_high_mhz": min(p.frequency(0, FINE_MAX) for p in plans.values()),
+        "band_overlap_pct": min(band_overlap_pct(*edges) for edges in low_edges.values()),
+        "max_mhz": plans[own_temp].frequency(0, FINE_MAX),
+    }
+
+    steps, ratios = [], []
+    for target in TARGETS_MHZ:
+        for start, plan in plans.items():
+            band = plan.search(target)
+            steps += [p.worst_step_khz(band) for p in plans.values()]
+            start_code = plan.code_for(band, target)
+            ends = [plans[t].code_for(band, target) for t in (min(plans), max(plans))]
+            if not all(math.isfinite(c) for c in [start_code, *ends]):
+                ratios.append(0.0)
+                continue
+            ratios.append(headroom_ratio(start_code, ends))
+    result["fine_step_khz"] = max(steps)
+    result["headroom_ratio"] = min(ratios)
+    return result
+
+
+def run_bench(folder, header, netlist, vdd, corner, own_temp):
+    temps = sorted(set(TEMPERATURES) | {own_temp})
+    rig = Rig(folder, header, netlist, vdd, corner)
+    try:
+        plans = {t: measure_tuning(rig, t) for t in temps}
+    finally:
+        rig.close()
+    return plans, rig.runs
+
+
+def write_table(path, plans):
+    lines = ["temp_c,coarse,fine,freq_mhz"]
+    for temp, plan in plans.items():
+        for band in range(COARSE_MAX + 1):
+            for fine in FINE_POINTS:
+                lines.append(f"{temp:g},{band},{fine},{plan.frequency(band, fine):.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Code search on transistors
+# ----------------------------------------------------------------------------
+
+def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
+    """Coarse band by the logic's search and fine code for target_mhz, on transistors.
+
+    Returns coarse, fine, freq_mhz (reached at those codes), df_per_lsb_khz
+    (local slope there), supply_ma (the DCO's own supply) and the count of
+    transient runs.
+    """
+    rig = Rig(folder, header, netlist, vdd, corner, name="dco_codes")
+    try:
+        rig.set_temperature(temp)
+        seen = {}
+
+        def at_mid(band):
+            if band not in seen:
+                seen[band] = rig.frequency(band, FINE_MID, guess_mhz=target_mhz)
+            return seen[band]
+
+        band = search_band(at_mid, target_mhz)
+        ends = [rig.frequency(band, code, guess_mhz=at_mid(band)) for code in (0, FINE_MAX)]
+        curve = Quadratic(FINE_POINTS, [ends[0], at_mid(band), ends[1]])
+        code = curve.solve(target_mhz)
+        if not math.isfinite(code):
+            raise SimulationError(f"band {band} can't reach {target_mhz} MHz")
+        fine = int(min(max(round(code), 0), FINE_MAX))
+
+        # one secant correction from the code's own run
+        reached = rig.frequency(band, fine, guess_mhz=target_mhz)
+        slope = float(curve.slope(fine))
+        corrected = int(min(max(round(fine + (target_mhz - reached) / slope), 0), FINE_MAX))
+        if corrected != fine:
+            fine = corrected
+        reached, supply = rig.frequency(band, fine, guess_mhz=target_mhz, supply=True)
+        runs = rig.runs
+    finally:
+        rig.close()
+    return {"coarse": band, "fine": fine, "freq_mhz": reached, "df_per_lsb_khz": slope * 1e3,
+            "supply_ma": supply * 1e3, "runs": runs}
+
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SystemExit(f"dco.py: {', '.join(missing)} not set")
+    return {n: os.environ[n] for n in names}
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    own_temp = float(env["SIGNOFF_TEMP"])
+    try:
+        plans, runs = run_bench(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
+                                env["SIGNOFF_CORNER"], own_temp)
+        result = figures(plans, own_temp)
+    except (SimulationError, ValueError) as failure:
+        print(f"dco.py: {failure}", file=sys.stderr)
+        return 1
+    write_table(folder / "dco_tuning.csv", plans)
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+Clock generator loop, behavioural cold start at tt
+* ----------------------------------------------------------------------------
+* loop_behav.spice  cold start on behavioural blocks, logic co-simulated
+* ----------------------------------------------------------------------------
+
+* Run from build/loop_behav after `make cosim`. The harness reads
+* cosim_start.hex (0, 10, 0, 400 for a cold start at N = 16) from the working
+* folder when the deck is loaded, so the file must exist before ngspice starts.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 27
+.param vdd=1.8
+
+.include behav/bias.spice
+.include behav/dco.spice
+.include behav/tdc.spice
+.include behav/divider.spice
+.include behav/dca.spice
+.include behav/outbuf.spice
+.include ../netlist/clkgen.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+
+Vdd     vdd    0  {vdd}
+Vddd    vddd   0  {vdd}
+Vss     vss    0  0
+
+Vref    ref_source  0  PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rref    ref_source  ref_in  50
+
+Vrst    rst_level   0  PWL(0 0 40n 0 40.1n {vdd})
+
+* ----------------------------------------------------------------------------
+* Clock generator
+* ----------------------------------------------------------------------------
+
+Xclkgen vdd vddd vss ref_in clk_logic div_logic
++ q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
++ q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
++ coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ tie_high tie_low tie_low tie_low tie_low
++ div_rst tie_low
++ tie_high tie_low tie_low tie_low tie_low tie_low
++ clk_out  clkgen
+
+* N = 16 and DCA mid code
+Xtie    vss vss vddd vddd  tie_high tie_low  sky130_fd_sc_hd__conb_1
+
+Cload   clk_out  0  200f
+
+* ----------------------------------------------------------------------------
+* Logic
+* ----------------------------------------------------------------------------
+
+Ain [decision_level rst_level
++ q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
++ q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
++ div_logic clk_logic]
++ [din_19 din_18 din_17 din_16 din_15 din_14 din_13 din_12 din_11 din_10
++ din_9 din_8 din_7 din_6 din_5 din_4 din_3 din_2 din_1 din_0] to_digital
+Vdecision decision_level 0 0
+
+* the vector's most significant bit is the first pin
+Alogic [din_19 din_18 din_17 din_16 din_15 din_14 din_13 din_12 din_11 din_10
++ din_9 din_8 din_7 din_6 din_5 din_4 din_3 din_2 din_1 din_0]
++ [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 busy_d cal_fail_d loss_d locked_d div_rst_d
++ coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
++ fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0]
++ logic
+
+Aout [coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
++ fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0
++ div_rst_d]
++ [coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ div_rst] to_analog
+
+* status and code for the traces only
+Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d]
++ [code_4 code_3 code_2 code_1 code_0 locked loss cal_fail busy] to_trace
+
+.model logic       d_cosim    (simulation="../cosim/loop_harness.so" delay=100e-12)
+.model to_digital  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog   dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=100e-12 t_fall=100e-12)
+.model to_trace    dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.option method=trap
+.control
+set num_threads=1
+tran 25p 40u 0 200p
+eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 > loop_behav.vcd
+
+let band = (16*v(coarse_4) + 8*v(coarse_3) + 4*v(coarse_2) + 2*v(coarse_1) + v(coarse_0))/v(vdd)
+let fine_code = (1024*v(fine_10) + 512*v(fine_9) + 256*v(fine_8) + 128*v(fine_7) + 64*v(fine_6) + 32*v(fine_5) + 16*v(fine_4) + 8*v(fine_3) + 4*v(fine_2) + 2*v(fine_1) + v(fine_0))/v(vdd)
+
+let lock_time = -1
+meas tran lock_time when v(locked)=0.5 rise=1
+if lock_time > 0
+  let lock_cycles = floor((lock_time - 5n)/20n)
+  echo "lock_time_us = $&lock_time"
+  echo "lock_cycles = $&lock_cycles"
+end
+meas tran band_final find band at=39.9u
+meas tran fine_final find fine_code at=39.9u
+echo "band = $&band_final"
+echo "fine = $&fine_final"
+.endc
+.end

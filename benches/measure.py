@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# measure.py  waveform measurements on ngspice outputs
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+LOCK_CODE = 8
+CODE_MAX  = 16
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names, single_scale=False):
+    """Read an ngspice wrdata file into (time, {name: values})."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such wrdata file")
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    columns = 1 + len(names) if single_scale else 2 * len(names)
+
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+
+            # header written under wr_vecnames
+            if not rows and fields[0] == "time" and not any(map(_is_number, fields)):
+                if len(fields) != columns:
+                    raise MeasureError(f"{path}:{number}: header has {len(fields)} columns, "
+                                       f"{columns} expected for {len(names)} vectors")
+                continue
+
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, "
+                                   f"{columns} expected for {len(names)} vectors")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: non-numeric field") from None
+
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than 2 data lines")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite value")
+
+    # scale columns
+    time = table[:, 0]
+    if single_scale:
+        values = {name: table[:, 1 + i] for i, name in enumerate(names)}
+    else:
+        for i in range(1, len(names)):
+            if not np.array_equal(table[:, 2 * i], time):
+                raise MeasureError(f"{path}: scale of vector {names[i]} differs from the first")
+        values = {name: table[:, 2 * i + 1] for i, name in enumerate(names)}
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    return time, values
+
+
+# ----------------------------------------------------------------------------
+# Edges, frequency and duty
+# ----------------------------------------------------------------------------
+
+def _check_waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if len(t) < 2:
+        raise MeasureError("fewer than 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    """Interpolated times at which v crosses level on the given edge."""
+    t, v = _check_waveform(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def frequency(t, v, level, skip=0):
+    """Mean frequency over whole periods between rising crossings."""
+    rises = crossings(t, v, level, "rise")[skip:]
+    if len(rises) < 3:
+        raise MeasureError(f"{max(len(rises) - 1, 0)} whole periods after {skip} skipped edges, "
+                           "at least 2 needed")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def duty(t, v, level, skip=0):
+    """High time over period in percent, over whole periods."""
+    rises = crossings(t, v, level, "rise")[skip:]
+    falls = crossings(t, v, level, "fall")
+    if len(rises) < 2:
+        raise MeasureError("no whole period to measure duty over")
+
+    # one fall inside every period
+    high = 0.0
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the period from {start:.6e} s")
+        high += inside[0] - start
+
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+# ----------------------------------------------------------------------------
+# Reference spurs
+# ----------------------------------------------------------------------------
+
+def spur_lines(edge_times, f_ref):
+    """Phase-modulation sidebands in dBc at each multiple m of f_ref."""
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or len(edges) < 3:
+        raise MeasureError("fewer than 3 edge times")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and strictly rising")
+    if not f_ref > 0:
+        raise MeasureError("f_ref must be positive")
+
+    span = edges[-1] - edges[0]
+    if span * f_ref < 4 * (1 - 1e-9):
+        raise MeasureError(f"record spans {span * f_ref:.2f} reference periods, at least 4 needed")
+
+    # whole reference periods
+    period = span / (len(edges) - 1)
+    ratio = 1.0 / (f_ref * period)
+    periods = int(math.floor(len(edges) / ratio + 1e-9))
+    count = int(round(periods * ratio))
+    while count > len(edges):
+        periods -= 1
+        count = int(round(periods * ratio))
+    window = edges[:count]
+
+    # phase deviation from the fitted edge line
+    k = np.arange(count)
+    slope, intercept = np.polyfit(k, window, 1)
+    phase = 2 * np.pi * (window - (intercept + k * slope)) / slope
+
+    # lines up to the Nyquist rate of the edges
+    f_sample = 1.0 / slope
+    lines = {}
+    m = 1
+    while m * f_ref <= f_sample / 2 * (1 + 1e-3):
+        line = np.mean(phase * np.exp(-2j * np.pi * m * f_ref * k * slope))
+        nyquist = abs(m * f_ref - f_sample / 2) < 1e-3 * f_sample
+        beta = abs(line) if nyquist else 2 * abs(line)
+        lines[m] = 20 * np.log10(max(beta / 2, 1e-30))
+        m += 1
+    if not lines:
+        raise MeasureError("reference frequency above the Nyquist rate of the edges")
+    return lines
+
+
+def spur_dbc(edge_times, f_ref):
+    """Largest reference spur in dBc from the rising edge times."""
+    return max(spur_lines(edge_times, f_ref).values())
+
+
+# ----------------------------------------------------------------------------
+# Lock trace
+# ----------------------------------------------------------------------------
+
+def _check_codes(codes):
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) == 0:
+        raise MeasureError("empty code trace")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise MeasureError("codes must be whole numbers")
+    if np.any(codes < 0) or np.any(codes > CODE_MAX):
+        raise MeasureError(f"code outside 0..{CODE_MAX}")
+    return codes.astype(int)
+
+
+def lock_index(codes, window=32, band=2):
+    """First index from which |code - 8| <= band for window samples, or None."""
+    codes = _check_codes(codes)
+    if window < 1:
+        raise MeasureError("window must be at least 1")
+
+    inside = np.abs(codes - LOCK_CODE) <= band
+    run = 0
+    for i, good in enumerate(inside):
+        run = run + 1 if good else 0
+        if run == window:
+            return i - window + 1
+    return None
+
+
+def held(codes, start, band=2):
+    """True when |code - 8| <= band from start to the end of the trace."""
+    codes = _check_codes(codes)
+    if not 0 <= start < len(codes):
+        raise MeasureError(f"start {start} outside a trace of {len(codes)} codes")
+    return bool(np.all(np.abs(codes[start:] - LOCK_CODE) <= band))

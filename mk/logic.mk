@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# logic.mk  logic bench, reset test and co-simulation library
+# ----------------------------------------------------------------------------
+
+RTL_SOURCES := rtl/tdc_decode.sv rtl/phase_detect.sv rtl/pi_filter.sv \
+               rtl/lock_detect.sv rtl/band_search.sv rtl/registers.sv  \
+               rtl/sequencer.sv rtl/clkgen_ctrl.sv
+LOGIC_TB    := tb/plant.sv tb/logic_tb.sv
+RESET_TB    := tb/reset_tb.sv
+HARNESS     := benches/cosim/loop_harness.sv
+
+.PHONY: logic reset cosim cosim_smoke
+
+# ----------------------------------------------------------------------------
+# Verilator bench around the plant model
+# ----------------------------------------------------------------------------
+
+build/logic/Vlogic_tb: $(RTL_SOURCES) $(LOGIC_TB)
+	@mkdir -p build/logic
+	verilator --binary --timing -sv --timescale 1ns/1fs -Wno-ZERODLY --top-module logic_tb \
+	    --Mdir build/logic -o Vlogic_tb $(RTL_SOURCES) $(LOGIC_TB) >build/logic/verilator.log
+
+logic: build/logic/Vlogic_tb
+	set -o pipefail; build/logic/Vlogic_tb | tee build/logic/logic.log
+
+# ----------------------------------------------------------------------------
+# Icarus reset test
+# ----------------------------------------------------------------------------
+
+build/reset/reset_tb.vvp: $(RTL_SOURCES) $(RESET_TB)
+	@mkdir -p build/reset
+	iverilog -g2012 -o $@ -s reset_tb $(RTL_SOURCES) $(RESET_TB)
+
+reset: build/reset/reset_tb.vvp
+	set -o pipefail; vvp -n $< | tee build/reset/reset.log
+
+# ----------------------------------------------------------------------------
+# Co-simulation library for d_cosim
+# ----------------------------------------------------------------------------
+
+# vlnggen names the library after the first argument ending in .v, so the
+# harness is copied under that name and parsed as SystemVerilog.
+build/cosim/loop_harness.so: $(RTL_SOURCES) $(HARNESS)
+	@mkdir -p build/cosim
+	cp $(HARNESS) build/cosim/loop_harness.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module loop_harness \
+	    loop_harness.v $(addprefix ../../,$(RTL_SOURCES)) >vlnggen.log 2>&1
+	@test -s $@
+
+cosim: build/cosim/loop_harness.so
+
+# Warm start on band 20 from fine code 900 at N = 16
+cosim_smoke: build/cosim/loop_harness.so
+	@mkdir -p build/cosim/smoke
+	cp build/cosim/loop_harness.so build/cosim/smoke/
+	printf '1\n10\n14\n384\n' >build/cosim/smoke/cosim_start.hex
+	set -o pipefail; cd build/cosim/smoke && ngspice -b ../../../benches/cosim/harness_smoke.spice | tee smoke.log

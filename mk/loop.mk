@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# loop.mk  closed loop at tt and its lock plot
+# ----------------------------------------------------------------------------
+
+LOOP_CELLS    := bias dco tdc divider dca outbuf
+LOOP_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LOOP_CELLS))
+LOOP_DIR      := build/loop_tt
+LOOP_HARNESS  := build/cosim/loop_harness.so
+BEHAV_DIR     := build/loop_behav
+
+.PHONY: loop loop_behav
+
+# ----------------------------------------------------------------------------
+# Transistor loop at tt
+# ----------------------------------------------------------------------------
+
+$(LOOP_DIR)/header.spice:
+	@mkdir -p $(LOOP_DIR)
+	printf '%s\n' '* tt_1v80_27c' \
+	    '.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt' \
+	    '.temp 27' '.param vdd=1.8' >$@
+
+$(LOOP_DIR)/cells.spice: $(LOOP_NETLISTS)
+	@mkdir -p $(LOOP_DIR)
+	cat $^ >$@
+
+loop: $(LOOP_DIR)/header.spice $(LOOP_DIR)/cells.spice $(LOOP_HARNESS)
+	set -o pipefail; cd $(LOOP_DIR) && SIGNOFF_HEADER=$(CURDIR)/$(LOOP_DIR)/header.spice \
+	    SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_DIR)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(LOOP_DIR) \
+	    SIGNOFF_CORNER=tt_1v80_27c SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+	    python3 $(CURDIR)/benches/loop.py | tee figures.txt
+	@mkdir -p doc/plots
+	python3 benches/loop.py --plot $(LOOP_DIR) doc/plots/lock_tt.png tt_1v80_27c
+
+# ----------------------------------------------------------------------------
+# Behavioural cold start
+# ----------------------------------------------------------------------------
+
+# The harness reads its start file when ngspice loads the deck.
+loop_behav: $(LOOP_HARNESS)
+	@mkdir -p $(BEHAV_DIR)
+	printf '0\n10\n0\n400\n' >$(BEHAV_DIR)/cosim_start.hex
+	set -o pipefail; cd $(BEHAV_DIR) && ngspice -b $(CURDIR)/benches/loop_behav.spice | tee loop_behav.log | grep ' = '

@@ -1,0 +1,155 @@
+// ----------------------------------------------------------------------------
+// band_search.sv  coarse band search by divider edge count
+// ----------------------------------------------------------------------------
+
+module band_search #(
+    parameter int WINDOW     = 256,
+    parameter int GUARD      = 4,
+    parameter int MISS_LIMIT = 6
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       active,
+    input  logic       start,
+    input  logic [3:0] div_edges,
+    output logic [4:0] trial,
+    output logic       done,
+    output logic       fail,
+    output logic [4:0] band
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        GUARD_WAIT,
+        COUNT,
+        DECIDE,
+        FINISH
+    } state_t;
+
+    typedef enum logic [1:0] {
+        SUCCESSIVE,
+        NEIGHBOUR_LOW,
+        NEIGHBOUR_HIGH
+    } phase_t;
+
+    state_t     state;
+    phase_t     phase;
+    logic [2:0] bit_index;
+    logic [4:0] result;
+    logic [8:0] timer;
+    logic [9:0] count;
+    logic [9:0] miss_low;
+    logic [9:0] miss_high;
+    logic [9:0] miss;
+
+    // Distance of the window count from the target of one edge per cycle
+    assign miss = count > 10'(WINDOW) ? count - 10'(WINDOW) : 10'(WINDOW) - count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state     <= IDLE;
+            phase     <= SUCCESSIVE;
+            bit_index <= 3'd4;
+            result    <= '0;
+            trial     <= 5'b10000;
+            timer     <= '0;
+            count     <= '0;
+            miss_low  <= '0;
+            miss_high <= '0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
+            band      <= '0;
+        end else if (!active) begin
+            state <= IDLE;
+            trial <= 5'b10000;
+            done  <= 1'b0;
+        end else begin
+            done <= 1'b0;
+
+            case (state)
+                IDLE:
+                    if (start) begin
+                        phase     <= SUCCESSIVE;
+                        bit_index <= 3'd4;
+                        result    <= '0;
+                        trial     <= 5'b10000;
+                        timer     <= '0;
+                        fail      <= 1'b0;
+                        state     <= GUARD_WAIT;
+                    end
+
+                // The count waits for the new band to reach the divider and
+                // for the Gray synchronizer to drain edges of the last band.
+                GUARD_WAIT: begin
+                    timer <= timer + 9'd1;
+                    if (timer == 9'(GUARD - 1)) begin
+                        timer <= '0;
+                        count <= '0;
+                        state <= COUNT;
+                    end
+                end
+
+                COUNT: begin
+                    timer <= timer + 9'd1;
+                    if (11'(count) + 11'(div_edges) > 11'd1023) count <= 10'd1023;
+                    else                                        count <= count + 10'(div_edges);
+                    if (timer == 9'(WINDOW - 1))
+                        state <= DECIDE;
+                end
+
+                DECIDE: begin
+                    timer <= '0;
+                    state <= GUARD_WAIT;
+                    case (phase)
+                        // A count above the target is a band that runs fast,
+                        // and a higher code is a slower band.
+                        SUCCESSIVE: begin
+                            if (count > 10'(WINDOW))
+                                result <= trial;
+                            if (bit_index == 3'd0) begin
+                                phase <= NEIGHBOUR_LOW;
+                                trial <= count > 10'(WINDOW) ? trial : result;
+                            end else begin
+                                bit_index <= bit_index - 3'd1;
+                                trial     <= (count > 10'(WINDOW) ? trial : result)
+                                             | (5'd1 << (bit_index - 3'd1));
+                            end
+                        end
+
+                        NEIGHBOUR_LOW: begin
+                            miss_low <= miss;
+                            if (trial == 5'd31) begin
+                                miss_high <= 10'd1023;
+                                state     <= FINISH;
+                            end else begin
+                                phase <= NEIGHBOUR_HIGH;
+                                trial <= trial + 5'd1;
+                            end
+                        end
+
+                        default: begin
+                            miss_high <= miss;
+                            state     <= FINISH;
+                        end
+                    endcase
+                end
+
+                FINISH: begin
+                    if (miss_high < miss_low) begin
+                        band <= result + 5'd1;
+                        fail <= miss_high > 10'(MISS_LIMIT);
+                    end else begin
+                        band <= result;
+                        fail <= miss_low > 10'(MISS_LIMIT);
+                    end
+                    done  <= 1'b1;
+                    trial <= 5'b10000;
+                    state <= IDLE;
+                end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+endmodule

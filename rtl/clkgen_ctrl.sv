@@ -1,0 +1,214 @@
+// ----------------------------------------------------------------------------
+// clkgen_ctrl.sv  loop control of the DDR clock generator
+// ----------------------------------------------------------------------------
+
+module clkgen_ctrl #(
+    parameter int SETTLE_CYCLES = 64,
+    parameter int MISS_LIMIT    = 6
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div,
+    input  logic [15:0] q,
+
+    // host bus
+    input  logic        sel,
+    input  logic        write,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+
+    // oscillator and divider
+    output logic [4:0]  coarse,
+    output logic [10:0] fine,
+    output logic        div_rst,
+    output logic [4:0]  divide,
+
+    // status
+    output logic        locked,
+    output logic        loss_of_lock,
+    output logic        cal_fail,
+    output logic        busy,
+    output logic [4:0]  tdc_code
+);
+
+    logic              cold_start;
+    logic              warm_start;
+    logic              stop;
+    logic [2:0]        kp_acquire;
+    logic [2:0]        ki_acquire;
+    logic [2:0]        kp_track;
+    logic [2:0]        ki_track;
+    logic [5:0]        lock_cycles;
+    logic [4:0]        band;
+    logic [10:0]       fine_preset;
+    logic              fine_written;
+
+    logic signed [4:0] error;
+    logic              error_valid;
+    logic signed [5:0] slip;
+    logic [3:0]        div_edges;
+
+    logic              search_start;
+    logic              searching;
+    logic              search_done;
+    logic              search_fail;
+    logic [4:0]        trial;
+    logic [4:0]        band_found;
+    logic              band_load;
+
+    logic              div_hold;
+    logic              loop_closed;
+    logic              acquiring;
+    logic              tracking;
+    logic              filter_run;
+    logic              filter_preset;
+    logic [10:0]       filter_preset_code;
+    logic              lock_found;
+    logic              lock_lost;
+
+    // ------------------------------------------------------------------------
+    // Blocks
+    // ------------------------------------------------------------------------
+
+    registers u_registers (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .sel          (sel),
+        .write        (write),
+        .addr         (addr),
+        .wdata        (wdata),
+        .rdata        (rdata),
+        .locked       (locked),
+        .lock_lost    (lock_lost),
+        .cal_fail     (cal_fail),
+        .busy         (busy),
+        .fine         (fine),
+        .band_load    (band_load),
+        .band_found   (band_found),
+        .cold_start   (cold_start),
+        .warm_start   (warm_start),
+        .stop         (stop),
+        .duty_enable  (),
+        .divide       (divide),
+        .kp_acquire   (kp_acquire),
+        .ki_acquire   (ki_acquire),
+        .kp_track     (kp_track),
+        .ki_track     (ki_track),
+        .lock_cycles  (lock_cycles),
+        .band         (band),
+        .fine_preset  (fine_preset),
+        .fine_written (fine_written),
+        .loss_sticky  (loss_of_lock)
+    );
+
+    tdc_decode u_tdc_decode (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .q     (q),
+        .code  (tdc_code)
+    );
+
+    phase_detect u_phase_detect (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .div         (div),
+        .code        (tdc_code),
+        .loop_closed (loop_closed),
+        .error       (error),
+        .error_valid (error_valid),
+        .slip        (slip),
+        .div_edges   (div_edges)
+    );
+
+    band_search #(
+        .MISS_LIMIT (MISS_LIMIT)
+    ) u_band_search (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .active    (searching),
+        .start     (search_start),
+        .div_edges (div_edges),
+        .trial     (trial),
+        .done      (search_done),
+        .fail      (search_fail),
+        .band      (band_found)
+    );
+
+    pi_filter u_pi_filter (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .error       (error),
+        .run         (filter_run),
+        .tracking    (tracking),
+        .kp_acquire  (kp_acquire),
+        .ki_acquire  (ki_acquire),
+        .kp_track    (kp_track),
+        .ki_track    (ki_track),
+        .preset      (filter_preset),
+        .preset_code (filter_preset_code),
+        .fine        (fine)
+    );
+
+    lock_detect u_lock_detect (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .acquiring   (acquiring),
+        .locked      (locked),
+        .error       (error),
+        .error_valid (error_valid),
+        .slip        (slip),
+        .fine        (fine),
+        .lock_cycles (lock_cycles),
+        .lock_found  (lock_found),
+        .lock_lost   (lock_lost)
+    );
+
+    sequencer #(
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) u_sequencer (
+        .clk                (clk),
+        .rst_n              (rst_n),
+        .cold_start         (cold_start),
+        .warm_start         (warm_start),
+        .stop               (stop),
+        .fine_preset        (fine_preset),
+        .fine_written       (fine_written),
+        .search_done        (search_done),
+        .search_fail        (search_fail),
+        .search_start       (search_start),
+        .searching          (searching),
+        .band_load          (band_load),
+        .error              (error),
+        .error_valid        (error_valid),
+        .slip               (slip),
+        .fine               (fine),
+        .lock_found         (lock_found),
+        .lock_lost          (lock_lost),
+        .div_hold           (div_hold),
+        .loop_closed        (loop_closed),
+        .acquiring          (acquiring),
+        .tracking           (tracking),
+        .filter_run         (filter_run),
+        .filter_preset      (filter_preset),
+        .filter_preset_code (filter_preset_code),
+        .locked             (locked),
+        .cal_fail           (cal_fail),
+        .busy               (busy)
+    );
+
+    // ------------------------------------------------------------------------
+    // Oscillator codes and divider reset
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) coarse <= 5'd16;
+        else        coarse <= searching ? trial : band;
+
+    // The divider is released on the falling edge of clk, which is the
+    // reference rising edge, so that its first edge lands near the next one.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) div_rst <= 1'b0;
+        else        div_rst <= div_hold;
+
+endmodule

@@ -1,0 +1,78 @@
+// ----------------------------------------------------------------------------
+// pi_filter.sv  two-gear PI filter for the fine code
+// ----------------------------------------------------------------------------
+
+module pi_filter (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic signed [4:0] error,
+    input  logic              run,
+    input  logic              tracking,
+    input  logic [2:0]        kp_acquire,
+    input  logic [2:0]        ki_acquire,
+    input  logic [2:0]        kp_track,
+    input  logic [2:0]        ki_track,
+    input  logic              preset,
+    input  logic [10:0]       preset_code,
+    output logic [10:0]       fine
+);
+
+    // Fixed point with 8 fractional bits. Kp is a sum of 1/2, 1/4 and 1/8
+    // (one bit each), and Ki is 2^-(field + 1).
+    localparam int                FRACTION = 8;
+    localparam logic signed [20:0] TOP     = 21'sd2047 <<< FRACTION;
+
+    logic signed [20:0] integrator;
+    logic signed [20:0] integrator_next;
+    logic signed [20:0] proportional;
+    logic signed [20:0] increment;
+    logic signed [20:0] sum;
+    logic signed [20:0] rounded;
+    logic [2:0]         kp;
+    logic [2:0]         ki;
+
+    assign kp = tracking ? kp_track : kp_acquire;
+    assign ki = tracking ? ki_track : ki_acquire;
+
+    // ------------------------------------------------------------------------
+    // Gain products
+    // ------------------------------------------------------------------------
+
+    logic signed [20:0] error_wide;
+
+    assign error_wide   = 21'(error);
+    assign proportional = (error_wide * signed'({18'd0, kp})) <<< 5;
+    assign increment    = (error_wide <<< 7) >>> ki;
+
+    // ------------------------------------------------------------------------
+    // Integrator clamped to the code range
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        integrator_next = integrator + increment;
+        if (integrator_next < 0)        integrator_next = '0;
+        else if (integrator_next > TOP) integrator_next = TOP;
+    end
+
+    assign sum     = integrator_next + proportional;
+    assign rounded = (sum + 21'sd128) >>> FRACTION;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            integrator <= 21'sd1024 <<< FRACTION;
+            fine       <= 11'd1024;
+        end else if (preset) begin
+            integrator <= signed'({10'd0, preset_code}) <<< FRACTION;
+            fine       <= preset_code;
+        end else if (run) begin
+            integrator <= integrator_next;
+            if (rounded < 0)          fine <= 11'd0;
+            else if (rounded > 2047)  fine <= 11'd2047;
+            else                      fine <= rounded[10:0];
+        end
+
+endmodule

@@ -1,0 +1,185 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv  start-up, acquisition and relock sequence
+// ----------------------------------------------------------------------------
+
+module sequencer #(
+    parameter int SETTLE_CYCLES  = 64,
+    parameter int RELEASE_CYCLES = 2
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+
+    // requests
+    input  logic              cold_start,
+    input  logic              warm_start,
+    input  logic              stop,
+    input  logic [10:0]       fine_preset,
+    input  logic              fine_written,
+
+    // band search
+    input  logic              search_done,
+    input  logic              search_fail,
+    output logic              search_start,
+    output logic              searching,
+    output logic              band_load,
+
+    // loop
+    input  logic signed [4:0] error,
+    input  logic              error_valid,
+    input  logic signed [5:0] slip,
+    input  logic [10:0]       fine,
+    input  logic              lock_found,
+    input  logic              lock_lost,
+    output logic              div_hold,
+    output logic              loop_closed,
+    output logic              acquiring,
+    output logic              tracking,
+    output logic              filter_run,
+    output logic              filter_preset,
+    output logic [10:0]       filter_preset_code,
+
+    // status
+    output logic              locked,
+    output logic              cal_fail,
+    output logic              busy
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        SEARCH,
+        RELEASE,
+        WARM,
+        ACQUIRE,
+        LOCKED,
+        FAILED
+    } state_t;
+
+    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + RELEASE_CYCLES) + 1;
+
+    state_t                state;
+    logic [TIMER_BITS-1:0] timer;
+    logic [10:0] acquire_code;
+    logic [10:0] locked_code;
+    logic        shift_hold;
+    logic        quiet;
+
+    assign quiet = error_valid && slip == 0 && error >= -5'sd2 && error <= 5'sd2;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            acquire_code <= 11'd1024;
+            locked_code  <= 11'd1024;
+            shift_hold   <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            shift_hold <= 1'b0;
+
+            if (stop) begin
+                state <= IDLE;
+            end else if (cold_start) begin
+                state    <= SETTLE;
+                timer    <= '0;
+                cal_fail <= 1'b0;
+            end else if (warm_start) begin
+                state    <= WARM;
+                cal_fail <= 1'b0;
+            end else
+                case (state)
+                    SETTLE: begin
+                        timer <= timer + 1'b1;
+                        if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
+                            state <= SEARCH;
+                    end
+
+                    SEARCH:
+                        if (search_done) begin
+                            if (search_fail) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAILED;
+                            end else begin
+                                acquire_code <= 11'd1024;
+                                timer        <= '0;
+                                state        <= RELEASE;
+                            end
+                        end
+
+                    RELEASE: begin
+                        timer <= timer + 1'b1;
+                        if (timer == TIMER_BITS'(RELEASE_CYCLES - 1))
+                            state <= ACQUIRE;
+                    end
+
+                    WARM:
+                        state <= ACQUIRE;
+
+                    ACQUIRE:
+                        if (lock_found) begin
+                            locked_code <= fine;
+                            shift_hold  <= 1'b1;
+                            state       <= LOCKED;
+                        end
+
+                    // Relock from the last quiet code on the same band,
+                    // since after a temperature ramp mid-scale can be far off.
+                    LOCKED:
+                        if (lock_lost) begin
+                            acquire_code <= locked_code;
+                            timer        <= '0;
+                            state        <= RELEASE;
+                        end else if (quiet) begin
+                            locked_code <= fine;
+                        end
+
+                    default: ;
+                endcase
+        end
+
+    // ------------------------------------------------------------------------
+    // Controls
+    // ------------------------------------------------------------------------
+
+    assign search_start = state == SETTLE && timer == TIMER_BITS'(SETTLE_CYCLES - 1)
+                          && !stop && !cold_start && !warm_start;
+    assign searching    = state == SETTLE || state == SEARCH;
+    assign band_load    = state == SEARCH && search_done;
+    assign div_hold     = state == RELEASE;
+    assign loop_closed  = state == ACQUIRE || state == LOCKED;
+    assign acquiring    = state == ACQUIRE;
+    assign tracking     = state == LOCKED;
+
+    // The filter skips the cycle of the gear shift, so the fine code cannot
+    // step when Kp changes.
+    assign filter_run = loop_closed && error_valid && !shift_hold;
+
+    always_comb begin
+        filter_preset      = 1'b0;
+        filter_preset_code = 11'd1024;
+        case (state)
+            SETTLE, SEARCH: filter_preset = 1'b1;
+            RELEASE: begin
+                filter_preset      = 1'b1;
+                filter_preset_code = acquire_code;
+            end
+            WARM: begin
+                filter_preset      = 1'b1;
+                filter_preset_code = fine_preset;
+            end
+            IDLE, FAILED: begin
+                filter_preset      = fine_written;
+                filter_preset_code = fine_preset;
+            end
+            default: ;
+        endcase
+    end
+
+    assign locked = state == LOCKED;
+    assign busy   = state != IDLE && state != LOCKED && state != FAILED;
+
+endmodule

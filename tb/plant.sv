@@ -1,0 +1,147 @@
+// ----------------------------------------------------------------------------
+// plant.sv  DCO, divider and TDC model for the logic bench
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module plant (
+    output logic        ref_clk,
+    output logic        clk,
+    output logic        div,
+    output logic [15:0] q,
+    input  logic [4:0]  coarse,
+    input  logic [10:0] fine,
+    input  logic        div_rst,
+    input  logic [4:0]  divide
+);
+
+    // ------------------------------------------------------------------------
+    // Parameters, set by the bench between cases
+    // ------------------------------------------------------------------------
+
+    real top_mhz   = 1100.0;  // band 0 at fine 1024
+    real spacing   = 0.03;    // coarse step, fraction of frequency
+    real alpha     = 2.0e-4;  // fine step, fraction of frequency
+    real tau_ns    = 0.030;   // TDC tap delay
+    real drift     = 0.0;     // temperature-like frequency shift
+    real jitter_ns = 0.002;   // peak of the uniform edge jitter
+    real align_ns  = -1.0;    // one-shot divider alignment, late of reference
+
+    localparam real HALF_NS  = 10.0;
+    localparam real SETTLE   = 0.001;
+    localparam real PULSE_NS = 2.5;
+    localparam real NEVER    = 1.0e18;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    real         now_ns;
+    real         phase;       // DCO cycles
+    real         freq_ghz;
+    real         next_edge;   // DCO phase of the next divider edge
+    real         ref_next_ns;
+    real         ref_rise_ns;
+    real         fall_ns;
+    logic        held;
+    int unsigned noise_state;
+
+    function automatic real dco_ghz();
+        return top_mhz * 1.0e-3 * ((1.0 - spacing) ** real'(coarse))
+               * (1.0 + alpha * (real'(fine) - 1024.0)) * (1.0 + drift);
+    endfunction
+
+    // Fixed-seed generator, so every run sees the same jitter
+    function automatic real jitter();
+        noise_state = noise_state * 32'd1664525 + 32'd1013904223;
+        return jitter_ns * (2.0 * real'(noise_state >> 8) / 16777216.0 - 1.0);
+    endfunction
+
+    // Taps follow the reference level, so a late edge reads all ones and
+    // an early one (reference already low) reads zeros.
+    function automatic logic [15:0] tdc(real delay_ns);
+        logic [15:0] taps;
+        for (int k = 0; k < 16; k++)
+            if (delay_ns < HALF_NS) taps[k] = delay_ns > real'(k + 1) * tau_ns;
+            else                    taps[k] = delay_ns - HALF_NS < real'(k + 1) * tau_ns;
+        return taps;
+    endfunction
+
+    task automatic advance(real target_ns);
+        if (target_ns > now_ns) begin
+            #(target_ns - now_ns);
+            phase  = phase + freq_ghz * (target_ns - now_ns);
+            now_ns = target_ns;
+        end
+    endtask
+
+    // Codes are read just after each reference edge, once the logic has
+    // settled, and the divider restarts on the N-th DCO edge after release.
+    task automatic refresh();
+        freq_ghz = dco_ghz();
+        if (div_rst && !held) begin
+            held      = 1'b1;
+            next_edge = -1.0;
+            div       = 1'b0;
+        end else if (!div_rst && held) begin
+            held      = 1'b0;
+            next_edge = $ceil(phase) + real'(divide) - 1.0;
+        end
+
+        // Place the next divider edge a set time after the next reference
+        // rising edge, as a transistor deck started near lock would.
+        if (align_ns >= 0.0 && ref_clk && !held) begin
+            next_edge = phase + freq_ghz * (2.0 * HALF_NS - SETTLE + align_ns);
+            align_ns  = -1.0;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Event loop
+    // ------------------------------------------------------------------------
+
+    initial begin
+        real edge_ns;
+
+        ref_clk     = 1'b0;
+        clk         = 1'b1;
+        div         = 1'b0;
+        q           = 16'h00FF;
+        now_ns      = 0.0;
+        phase       = 0.0;
+        ref_next_ns = HALF_NS;
+        ref_rise_ns = -2.0 * HALF_NS;
+        fall_ns     = NEVER;
+        held        = 1'b0;
+        noise_state = 32'd12345;
+        freq_ghz    = dco_ghz();
+        next_edge   = 16.0;
+
+        forever begin
+            edge_ns = next_edge >= 0.0 ? now_ns + (next_edge - phase) / freq_ghz : NEVER;
+            if (edge_ns < now_ns) edge_ns = now_ns;
+
+            if (ref_next_ns <= edge_ns && ref_next_ns <= fall_ns) begin
+                advance(ref_next_ns);
+                ref_clk = ~ref_clk;
+                clk     = ~ref_clk;
+                if (ref_clk) ref_rise_ns = now_ns;
+                ref_next_ns = ref_next_ns + HALF_NS;
+                advance(now_ns + SETTLE);
+                refresh();
+            end else if (edge_ns <= fall_ns) begin
+                advance(edge_ns);
+                phase     = next_edge;
+                next_edge = next_edge + real'(divide);
+                q         = tdc(now_ns - ref_rise_ns + jitter());
+                div       = 1'b1;
+                fall_ns   = now_ns + PULSE_NS;
+            end else begin
+                advance(fall_ns);
+                div     = 1'b0;
+                fall_ns = NEVER;
+            end
+        end
+    end
+
+endmodule

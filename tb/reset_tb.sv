@@ -1,0 +1,111 @@
+// ----------------------------------------------------------------------------
+// reset_tb.sv  unknown outputs of clkgen_ctrl after reset
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module reset_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        div;
+    logic [15:0] q;
+    logic        sel;
+    logic        write;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic [15:0] rdata;
+    logic [4:0]  coarse;
+    logic [10:0] fine;
+    logic        div_rst;
+    logic [4:0]  divide;
+    logic        locked;
+    logic        loss_of_lock;
+    logic        cal_fail;
+    logic        busy;
+    logic [4:0]  tdc_code;
+
+    always #10 clk = ~clk;
+
+    clkgen_ctrl dut (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .div          (div),
+        .q            (q),
+        .sel          (sel),
+        .write        (write),
+        .addr         (addr),
+        .wdata        (wdata),
+        .rdata        (rdata),
+        .coarse       (coarse),
+        .fine         (fine),
+        .div_rst      (div_rst),
+        .divide       (divide),
+        .locked       (locked),
+        .loss_of_lock (loss_of_lock),
+        .cal_fail     (cal_fail),
+        .busy         (busy),
+        .tdc_code     (tdc_code)
+    );
+
+    // ------------------------------------------------------------------------
+    // Output scan
+    // ------------------------------------------------------------------------
+
+    // Each output is counted once, however many scans find it unknown.
+    localparam int OUTPUTS = 10;
+
+    logic [OUTPUTS-1:0] unknown_seen = '0;
+    int                 unknown_outputs;
+
+    task automatic scan(string phase);
+        logic [OUTPUTS-1:0] flags;
+        string              names [OUTPUTS];
+        names = '{"rdata", "coarse", "fine", "div_rst", "divide",
+                  "locked", "loss_of_lock", "cal_fail", "busy", "tdc_code"};
+        flags = {$isunknown(tdc_code), $isunknown(busy), $isunknown(cal_fail),
+                 $isunknown(loss_of_lock), $isunknown(locked), $isunknown(divide),
+                 $isunknown(div_rst), $isunknown(fine), $isunknown(coarse),
+                 $isunknown(rdata)};
+        for (int k = 0; k < OUTPUTS; k++)
+            if (flags[k] && !unknown_seen[k])
+                $display("unknown %s %s", names[k], phase);
+        unknown_seen = unknown_seen | flags;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset, then read every register address
+    // ------------------------------------------------------------------------
+
+    // Data inputs stay unknown through reset, since the analog side gives
+    // no promise about them before the loop starts.
+    initial begin
+        rst_n = 1'b0;
+        div   = 1'bx;
+        q     = 'x;
+        sel   = 1'b0;
+        write = 1'b0;
+        addr  = '0;
+        wdata = '0;
+
+        #1;
+        scan("in_reset");
+        repeat (3) @(negedge clk);
+        scan("in_reset");
+
+        div   = 1'b0;
+        q     = 16'h00FF;
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        for (int where = 0; where < 16; where++) begin
+            addr = 4'(where);
+            #1;
+            scan("after_reset");
+        end
+
+        unknown_outputs = $countones(unknown_seen);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

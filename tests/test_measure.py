@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the waveform measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_REF = 50e6
+
+
+def clock62():
+    return measure.read_wrdata(CASES / "clock62.txt", ["a", "b"])
+
+
+def pm_edges(f_carrier, tones, cycles, start=3.7e-9):
+    """Rising edges of a clock whose phase carries beta * sin(2 pi f t + offset) per tone."""
+    k = np.arange(cycles)
+    t = start + k / f_carrier
+    for _ in range(8):
+        phase = sum(beta * np.sin(2 * np.pi * f * t + offset) for beta, f, offset in tones)
+        t = start + (k - phase / (2 * np.pi)) / f_carrier
+    return t
+
+
+def square(f, duty_pct, cycles, points=200):
+    t = np.linspace(0, cycles / f, cycles * points + 1)
+    v = np.where((t * f) % 1.0 < duty_pct / 100, 1.8, 0.0)
+    return t, v
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_columns():
+    t, values = clock62()
+    assert len(t) == 632
+    assert t[0] == 0 and t[-1] == pytest.approx(12.6e-9)
+    assert values["a"][0] == 0.0
+    assert values["b"][0] == 1.8
+
+
+def test_read_wrdata_header():
+    t, values = measure.read_wrdata(CASES / "wrdata_header.txt", ["a", "b"])
+    assert len(t) == 8
+    assert values["b"][1] == 1.8
+
+
+@pytest.mark.parametrize("names", [["a"], ["a", "b", "c"]])
+def test_read_wrdata_name_count(names):
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wrdata(CASES / "clock62.txt", names)
+
+
+@pytest.mark.parametrize("case", ["wrdata_short_line.txt", "wrdata_ragged.txt",
+                                  "wrdata_text.txt", "wrdata_nan.txt",
+                                  "wrdata_scale.txt", "wrdata_empty.txt"])
+def test_read_wrdata_garbled(case):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / case, ["a", "b"])
+
+
+def test_read_wrdata_missing():
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(CASES / "no_such_file.txt", ["a"])
+
+
+# ----------------------------------------------------------------------------
+# Edges, frequency and duty
+# ----------------------------------------------------------------------------
+
+def test_crossings_edges():
+    t, values = clock62()
+    rises = measure.crossings(t, values["a"], 0.9, "rise")
+    falls = measure.crossings(t, values["a"], 0.9, "fall")
+    assert rises[0] == pytest.approx(125e-12, abs=1e-15)
+    assert falls[0] == pytest.approx(900e-12, abs=1e-15)
+    assert len(rises) == 10
+
+
+def test_crossings_bad_edge():
+    t, values = clock62()
+    with pytest.raises(MeasureError):
+        measure.crossings(t, values["a"], 0.9, "up")
+
+
+def test_frequency_800mhz():
+    t, values = clock62()
+    assert measure.frequency(t, values["a"], 0.9) == pytest.approx(800e6, rel=1e-9)
+    assert measure.frequency(t, values["b"], 0.9, skip=3) == pytest.approx(800e6, rel=1e-9)
+
+
+def test_frequency_too_few_periods():
+    t, values = clock62()
+    with pytest.raises(MeasureError):
+        measure.frequency(t, values["a"], 0.9, skip=8)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, np.full_like(t, 0.2), 0.9)
+
+
+def test_duty_62_not_38():
+    t, values = clock62()
+    assert measure.duty(t, values["a"], 0.9) == pytest.approx(62.0, abs=1e-6)
+    assert measure.duty(t, values["b"], 0.9) == pytest.approx(38.0, abs=1e-6)
+
+
+def test_duty_synthetic():
+    t, v = square(700e6, 45.0, 20)
+    assert measure.duty(t, v, 0.9) == pytest.approx(45.0, abs=0.6)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(700e6, rel=1e-3)
+
+
+def test_duty_no_period():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.duty(t, np.where(t > 0.5e-9, 1.8, 0.0), 0.9)
+
+
+def test_waveform_garbled():
+    t, values = clock62()
+    with pytest.raises(MeasureError):
+        measure.crossings(t[:-1], values["a"], 0.9, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossings(t[::-1], values["a"], 0.9, "rise")
+
+
+# ----------------------------------------------------------------------------
+# Reference spurs
+# ----------------------------------------------------------------------------
+
+def test_spur_beta_001():
+    edges = pm_edges(800e6, [(0.01, F_REF, 0.3)], 16 * 20 + 1)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-46.02, abs=1.0)
+
+
+def test_spur_600mhz_third_harmonic():
+    edges = pm_edges(600e6, [(0.02, 3 * F_REF, 1.1)], 12 * 10 + 1)
+    lines = measure.spur_lines(edges, F_REF)
+    assert max(lines, key=lines.get) == 3
+    assert lines[3] == pytest.approx(-40.0, abs=1.0)
+    assert max(lines) == 6
+
+
+def test_spur_at_nyquist():
+    # A tone at half the edge rate is seen only at its sampled phase, so the
+    # edges are placed on its peaks.
+    offset = np.pi / 2 - 2 * np.pi * 6 * F_REF * 3.7e-9
+    edges = pm_edges(600e6, [(0.01, 6 * F_REF, offset)], 12 * 10 + 1)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-46.02, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.002), (0.002, 0.01)])
+def test_spur_largest_in_both_orders(first, second):
+    edges = pm_edges(800e6, [(first, F_REF, 0.0), (second, 2 * F_REF, 0.7)], 16 * 20 + 1)
+    lines = measure.spur_lines(edges, F_REF)
+    assert lines[1] == pytest.approx(20 * np.log10(first / 2), abs=1.0)
+    assert lines[2] == pytest.approx(20 * np.log10(second / 2), abs=1.0)
+    assert measure.spur_dbc(edges, F_REF) == pytest.approx(-46.02, abs=1.0)
+
+
+def test_spur_clean_clock():
+    edges = pm_edges(800e6, [], 16 * 8 + 1)
+    assert measure.spur_dbc(edges, F_REF) < -150
+
+
+def test_spur_short_record():
+    edges = pm_edges(800e6, [(0.01, F_REF, 0.0)], 16 * 4)
+    with pytest.raises(MeasureError, match="reference periods"):
+        measure.spur_dbc(edges, F_REF)
+    measure.spur_dbc(pm_edges(800e6, [(0.01, F_REF, 0.0)], 16 * 4 + 1), F_REF)
+
+
+def test_spur_garbled_edges():
+    edges = pm_edges(800e6, [], 16 * 8 + 1)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(edges[::-1], F_REF)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.append(edges, np.nan), F_REF)
+
+
+# ----------------------------------------------------------------------------
+# Lock trace
+# ----------------------------------------------------------------------------
+
+def test_lock_index_first_full_window():
+    codes = [0] * 5 + [8] * 31 + [12] + [6, 10, 8, 9, 7] * 7
+    assert measure.lock_index(codes) == 37
+    assert measure.lock_index(codes, window=31) == 5
+
+
+@pytest.mark.parametrize("outside", [11, 5])
+def test_lock_band_edges(outside):
+    codes = [10, 6] * 20
+    assert measure.lock_index(codes) == 0
+    codes[35] = outside
+    assert measure.lock_index(codes) == 0
+    assert not measure.held(codes, 0)
+    codes[10] = outside
+    assert measure.lock_index(codes) is None
+
+
+def test_lock_index_never():
+    assert measure.lock_index([8] * 31) is None
+    assert measure.lock_index([8] * 32) == 0
+
+
+def test_held():
+    codes = [3] * 4 + [8] * 40
+    assert measure.held(codes, 4)
+    assert not measure.held(codes, 3)
+    assert measure.held(codes[:-1] + [10], 4)
+    assert not measure.held(codes[:-1] + [11], 4)
+
+
+@pytest.mark.parametrize("codes", [[8, 17, 8], [8, -1, 8], [8, 8.5, 8], []])
+def test_lock_bad_codes(codes):
+    with pytest.raises(MeasureError):
+        measure.lock_index(codes)
+    if codes:
+        with pytest.raises(MeasureError):
+            measure.held(codes, 0)
