@@ -21,7 +21,7 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@
-	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	sed -i '/^\*\*\.subckt /{s/^\*\*//;:a;n;s/^\*+/+/;ta}; s/^\*\*\.ends/.ends/' $@
 
 -include mk/*.mk
 

@@ -1,4 +1,4 @@
-* dca_tb.spice  DCA duty range and code step at 800 MHz
+DCA testbench
 * ----------------------------------------------------------------------------
 * dca_tb.spice  DCA duty range and code step at 800 MHz
 * ----------------------------------------------------------------------------
@@ -7,6 +7,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlist/dca.spice
 .include ../build/netlist/outbuf.spice
+.include ../build/netlist/averager.spice
 
 .param supply = 1.8
 .temp 27
@@ -44,21 +45,25 @@ Xb0  c0  0  0  vdd  vdd  code_0  sky130_fd_sc_hd__buf_1
 Xdca     vdd_dca  0  nbias  dca_in  code_5 code_4 code_3 code_2 code_1 code_0  dca_out  dca
 Xbuf     vdd      0  dca_out  clk_out  outbuf
 Cload    clk_out  0  200f
+Xavg     vdd      0  clk_out  avg  half  averager
 
 .control
 set num_threads=1
-let supply = 1.8
+let supply = @vdd[dc]
 let vmid = supply / 2
-let ncode = 64
+compose codes values 0 1 15 16 31 32 33 47 48 62 63
+let ncode = length(codes)
 let duty = vector(3 * ncode)
 let power = vector(ncode)
 let failed = 0
 
 * ---------------------------------------------------------------- code sweep
-* Each code gets its own operating point, so the bias nodes start settled.
-let code = 0
-while code < ncode
-  let bits = code
+* The codes sit on both sides of every major carry and at both ends, where a
+* binary DAC of starved inverters takes its largest step. Each code gets its
+* own operating point, so the bias nodes start settled.
+let index = 0
+while index < ncode
+  let bits = codes[index]
   let b = 0
   while b < 6
     let level = supply * (bits - 2 * floor(bits / 2))
@@ -67,8 +72,7 @@ while code < ncode
     let b = b + 1
   end
 
-  * 4 ps steps resolve a 3 ps duty step
-  tran 4p 12n 0 4p
+  tran 5p 13n 0 5p
 
   let node = 0
   foreach name dca_in dca_out clk_out
@@ -92,7 +96,9 @@ while code < ncode
       let high = high + t_fall - t_rise
       let cycle = cycle + 1
     end
-    let duty[node * ncode + code] = 100 * high / (t_last - t_first)
+    if t_last > t_first
+      let duty[node * ncode + index] = 100 * high / (t_last - t_first)
+    end
     let node = node + 1
   end
 
@@ -101,8 +107,8 @@ while code < ncode
   if idd > 0
     let failed = failed + 1
   end
-  let power[code] = -1e3 * supply * idd
-  let code = code + 1
+  let power[index] = -1e3 * supply * idd
+  let index = index + 1
 end
 
 * ---------------------------------------------------------------- figures
@@ -113,31 +119,34 @@ end
 
 let step_max = 0
 let step_min = 100
-let code = 1
-while code < ncode
-  let step = duty[ncode + code] - duty[ncode + code - 1]
-  if step > step_max
-    let step_max = step
+let index = 1
+while index < ncode
+  if codes[index] = codes[index - 1] + 1
+    let step = duty[ncode + index] - duty[ncode + index - 1]
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
   end
-  if step < step_min
-    let step_min = step
-  end
-  let code = code + 1
+  let index = index + 1
 end
 
-let duty_in_pct       = duty[32]
+let duty_in_pct       = duty[5]
 let duty_dca_c0_pct   = duty[ncode]
-let duty_dca_c16_pct  = duty[ncode + 16]
-let duty_dca_c32_pct  = duty[ncode + 32]
-let duty_dca_c48_pct  = duty[ncode + 48]
-let duty_dca_c63_pct  = duty[ncode + 63]
+let duty_dca_c16_pct  = duty[ncode + 3]
+let duty_dca_c32_pct  = duty[ncode + 5]
+let duty_dca_c48_pct  = duty[ncode + 8]
+let duty_dca_c63_pct  = duty[ncode + 10]
 let duty_out_c0_pct   = duty[2 * ncode]
-let duty_out_c32_pct  = duty[2 * ncode + 32]
-let duty_out_c63_pct  = duty[2 * ncode + 63]
+let duty_out_c32_pct  = duty[2 * ncode + 5]
+let duty_out_c63_pct  = duty[2 * ncode + 10]
 let range_pct         = duty_dca_c63_pct - duty_dca_c0_pct
+let step_mean_pct     = range_pct / 63
 let step_max_pct      = step_max
 let step_min_pct      = step_min
-let power_mw          = power[32]
+let power_mw          = power[5]
 
 echo "duty_in_pct = $&duty_in_pct"
 echo "duty_dca_c0_pct = $&duty_dca_c0_pct"
@@ -149,6 +158,7 @@ echo "duty_out_c0_pct = $&duty_out_c0_pct"
 echo "duty_out_c32_pct = $&duty_out_c32_pct"
 echo "duty_out_c63_pct = $&duty_out_c63_pct"
 echo "range_pct = $&range_pct"
+echo "step_mean_pct = $&step_mean_pct"
 echo "step_max_pct = $&step_max_pct"
 echo "step_min_pct = $&step_min_pct"
 echo "power_mw = $&power_mw"

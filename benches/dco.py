@@ -3,6 +3,7 @@
 # dco.py  DCO bands, fine steps and headroom at one corner
 # ----------------------------------------------------------------------------
 
+import io
 import math
 import os
 import re
@@ -31,7 +32,6 @@ COUNT_EDGES   = 20
 STEPS_A_CYCLE = 50
 HEADROOM_CAP  = 100.0
 
-ROOT      = Path(__file__).resolve().parents[1]
 STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PCTRL     = "v(xdco.pctrl)"
 RING_NODE = "xdco.n1"
@@ -248,18 +248,13 @@ class Session:
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *error):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
         self.log.close()
 
 
@@ -392,8 +387,8 @@ class Rig:
 class Tuning:
     """Measured frequency plan at one temperature.
 
-    Periods add over the coarse bits, so every band is built from the basis
-    bands. Fine steps are the DC-measured control steps scaled by the
+    Every band is built from the basis bands, with periods added over the
+    coarse bits. Fine steps are the DC-measured control steps scaled by the
     transient-measured slope.
     """
 
@@ -410,12 +405,17 @@ class Tuning:
         self.weights = [carry_volts[k] / np.polyval(local, carry_code(k) + 0.5) for k in range(FINE_BITS)]
 
     def _period(self, band, fine):
+        if (band, fine) in self.basis:
+            return 1.0 / self.basis[(band, fine)]
+
+        # Periods grow slightly faster than the added capacitance, so the sum
+        # of single bits is bent to meet the measured all-ones band.
         base = 1.0 / self.basis[(0, fine)]
-        period = base
-        for bit in range(COARSE_BITS):
-            if band >> bit & 1:
-                period += 1.0 / self.basis[(1 << bit, fine)] - base
-        return period
+        parts = [1.0 / self.basis[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
+        total = sum(parts)
+        bend = (1.0 / self.basis[(COARSE_MAX, fine)] - base) / total - 1.0
+        added = sum(part for bit, part in enumerate(parts) if band >> bit & 1)
+        return base + added * (1.0 + bend * added / total)
 
     def frequency(self, band, code):
         return float(self.curves[band](code))
@@ -460,11 +460,11 @@ def measure_tuning(rig, temp):
 # ----------------------------------------------------------------------------
 
 def figures(plans, own_temp):
-    low_edges = {t: p.band_edges() for t, p in plans.items()}
+    edges = {t: p.band_edges() for t, p in plans.items()}
     result = {
         "band_low_mhz": max(p.frequency(COARSE_MAX, 0) for p in plans.values()),
         "band_high_mhz": min(p.frequency(0, FINE_MAX) for p in plans.values()),
-        "band_overlap_pct": min(band_overlap_pct(*edges) for edges in low_edges.values()),
+        "band_overlap_pct": min(band_overlap_pct(*pair) for pair in edges.values()),
         "max_mhz": plans[own_temp].frequency(0, FINE_MAX),
     }
 
@@ -492,6 +492,38 @@ def run_bench(folder, header, netlist, vdd, corner, own_temp):
     finally:
         rig.close()
     return plans, rig.runs
+
+
+def plot_tuning(plans, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = np.linspace(0, FINE_MAX, 65)
+    colours = plt.cm.viridis(np.linspace(0, 1, COARSE_MAX + 1))
+    figure, axes = plt.subplots(1, len(plans), figsize=(10, 4.2), sharey=True, dpi=72)
+    for axis, temp in zip(np.atleast_1d(axes), sorted(plans)):
+        plan = plans[temp]
+        axis.axhspan(600, 800, color="0.92")
+        for band in range(COARSE_MAX + 1):
+            axis.plot(codes, plan.curves[band](codes), lw=0.7, color=colours[band])
+        simulated = np.array([(fine, f) for (band, fine), f in plan.basis.items()])
+        axis.plot(simulated[:, 0], simulated[:, 1], "k.", ms=3)
+        axis.set_title(f"{temp:g} C", fontsize=9)
+        axis.set_xlabel("fine code")
+        axis.set_xlim(0, FINE_MAX)
+    np.atleast_1d(axes)[0].set_ylabel("frequency (MHz)")
+    figure.suptitle(f"DCO bands 0 (top) to 31 against fine code, dco bench at {corner}\n"
+                    "schematic with estimated wire loads; dots simulated, lines interpolated", fontsize=9)
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+
+    # a 64-colour palette keeps the picture small enough to commit
+    from PIL import Image
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
 def write_table(path, plans):
@@ -535,15 +567,13 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
         # one secant correction from the code's own run
         reached = rig.frequency(band, fine, guess_mhz=target_mhz)
         slope = float(curve.slope(fine))
-        corrected = int(min(max(round(fine + (target_mhz - reached) / slope), 0), FINE_MAX))
-        if corrected != fine:
-            fine = corrected
+        fine = int(min(max(round(fine + (target_mhz - reached) / slope), 0), FINE_MAX))
         reached, supply = rig.frequency(band, fine, guess_mhz=target_mhz, supply=True)
         runs = rig.runs
     finally:
         rig.close()
-    return {"coarse": band, "fine": fine, "freq_mhz": reached, "df_per_lsb_khz": slope * 1e3,
-            "supply_ma": supply * 1e3, "runs": runs}
+    return {"coarse": band, "fine": fine, "freq_mhz": float(reached), "df_per_lsb_khz": slope * 1e3,
+            "supply_ma": float(supply) * 1e3, "runs": runs}
 
 
 # ----------------------------------------------------------------------------
@@ -558,7 +588,12 @@ def environment():
     return {n: os.environ[n] for n in names}
 
 
-def main():
+def main(arguments):
+    plot = None
+    if arguments[:1] == ["--plot"] and len(arguments) == 2:
+        plot = arguments[1]
+    elif arguments:
+        raise SystemExit("usage: dco.py [--plot FILE.png]")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     own_temp = float(env["SIGNOFF_TEMP"])
@@ -570,10 +605,12 @@ def main():
         print(f"dco.py: {failure}", file=sys.stderr)
         return 1
     write_table(folder / "dco_tuning.csv", plans)
+    if plot:
+        plot_tuning(plans, plot, env["SIGNOFF_CORNER"])
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

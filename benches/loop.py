@@ -29,7 +29,8 @@ REF_DELAY      = 5e-9
 REF_EDGE       = 100e-12
 RST_RELEASE    = 40e-9
 PRE_HOLD       = 30e-9
-PRE_STOP       = 260e-9
+PRE_STOP       = 600e-9
+SETTLE_CYCLES  = 6
 STEP_ERROR     = 7
 LOCK_CODE      = 8
 CYCLES_AFTER   = 20
@@ -298,6 +299,22 @@ def trace_names():
             + bits("coarse_d", 5) + bits("fine_d", 11))
 
 
+def stop_lines(stop):
+    """Stop CYCLES_AFTER reference cycles after lock is declared, or at stop."""
+    after = (CYCLES_AFTER + 1) * REF_PERIOD * 1e6
+    return [
+        "stop when v(locked_trace) > 0.5",
+        f"tran {{step}} {stop:.6e} 0 {{step}}",
+        "let lock_us = v(clock_us)[length(v(clock_us)) - 1]",
+        f"if lock_us < {stop * 1e6 - after:.6f}",
+        f"  let end_us = lock_us + {after:.6f}",
+        "  delete all",
+        "  stop when v(clock_us) > $&end_us",
+        "  resume",
+        "end",
+    ]
+
+
 def write_loop_deck(path, header, netlist, corner, shift, hold_release, stop, vcd, wave, pre):
     delay = REF_DELAY + shift
     rst_at = RST_RELEASE + shift
@@ -327,13 +344,23 @@ def write_loop_deck(path, header, netlist, corner, shift, hold_release, stop, vc
         "Rhold hold_source div_hold 50",
         "",
     ]
+    if pre:
+        run = [f"tran {step:.4g} {stop:.6e} 0 {step:.4g}"]
+    else:
+        run = [line.replace("{step}", f"{step:.4g}") for line in stop_lines(stop)]
     lines += clkgen_lines() + [""] + logic_lines() + [
+        "",
+        "* time and lock flag for the stop conditions",
+        "Bclock clock_us 0 V=time*1e6",
+        "Alocked [locked_d] [locked_trace] to_trace",
+        ".model to_trace dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)",
         "",
         f".ic v({RING_NODE})=0",
         ".option method=trap",
         ".control",
         "set num_threads=1",
-        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+    ] + run + [
+        "rusage time",
         f"eprvcd {' '.join(trace_names())} > {vcd}",
         "set wr_singlescale",
         f"wrdata {wave} {probes}",
@@ -437,9 +464,35 @@ def pre_run(folder, header, netlist, corner, vdd):
     later = refs[refs > busy + REF_PERIOD]
     if later.size == 0 or later[0] + 2e-9 > ring[-1]:
         raise LoopError("pre-run too short for the first loop cycle")
+    # The ring settles for some 300 ns after the band changes, so its rate at
+    # the preset is read over the last whole reference cycles of the run and
+    # referred back to the preset through the loop's own fine code.
+    fine_bits = bits("fine_d", 11)
+    changes = sorted({t for name in fine_bits for t, _ in trace[name] if t > RST_RELEASE})
+    if not changes:
+        raise LoopError("fine code never took its preset in the pre-run")
+    preset_at = changes[0]
+    preset = bus_at(trace, fine_bits, [preset_at + 1e-12])[0]
+    window = refs[-(SETTLE_CYCLES + 1):]
+    if window[0] < preset_at + 300e-9:
+        raise LoopError("pre-run too short for the ring to settle")
+    steady = ring[(ring >= window[0]) & (ring < window[-1])]
+    fines = bus_at(trace, fine_bits, np.linspace(window[0], window[-1], 64))
+    settled_mhz = (steady.size - 1) / (steady[-1] - steady[0]) * 1e-6
+
     return {"ring": ring, "free_mhz": free_mhz, "count": count, "latency": latency,
             "hold_delay": rst_fall[0] - PRE_HOLD, "ref_edge": later[0],
-            "ring_mhz": 1e-6 / np.mean(np.diff(ring[-20:]))}
+            "preset_at": preset_at, "preset": int(preset), "settled_mhz": settled_mhz,
+            "settled_fine": float(np.mean(fines))}
+
+
+def retune(edges, since, old_mhz, new_mhz):
+    """Ring edges after a step of frequency at time since, from those before it."""
+    edges = np.asarray(edges, dtype=float)
+    later = edges > since
+    moved = edges.copy()
+    moved[later] = since + (edges[later] - since) * old_mhz / new_mhz
+    return moved
 
 
 def final_run(folder, header, netlist, corner, shift, release):
@@ -487,6 +540,10 @@ def evaluate(time, values, trace, vdd, start_edge):
     result["power_mw"] = average_power_mw(time, values["idd"], vdd, start, stop)
     result["boundary_mw"] = average_power_mw(time, values["iddd"], vdd, start, stop)
     return result
+
+
+def write_start(folder, band, fine):
+    (folder / "cosim_start.hex").write_text(f"1\n{DIVIDE:x}\n{band:x}\n{fine:x}\n")
 
 
 def write_traces(folder, result):
@@ -552,12 +609,20 @@ def main():
         codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
                                float(env["SIGNOFF_TEMP"]), corner)
         tau, centre = measure_tdc(folder, header, netlist, corner, vdd)
-        (folder / "cosim_start.hex").write_text(f"1\n{DIVIDE:x}\n{codes['coarse']:x}\n{codes['fine']:x}\n")
+        write_start(folder, codes["coarse"], codes["fine"])
 
-        # phase plan from a short run, then the warm start
+        # The ring runs slower in the loop than on its own bench, because the
+        # divider and the DCA load it, so the preset is corrected from a short run.
         pre = pre_run(folder, header, netlist, corner, vdd)
+        lsb_mhz = codes["df_per_lsb_khz"] / 1e3
+        preset_mhz = pre["settled_mhz"] - (pre["settled_fine"] - pre["preset"]) * lsb_mhz
+        fine = int(min(max(round(codes["fine"] + (TARGET_MHZ - preset_mhz) / lsb_mhz), 0), 2047))
+        write_start(folder, codes["coarse"], fine)
+        ring = retune(pre["ring"], pre["preset_at"], preset_mhz, preset_mhz + (fine - codes["fine"]) * lsb_mhz)
+
+        # phase plan, then the warm start
         target = centre(LOCK_CODE + STEP_ERROR)
-        shift, release = plan_start(pre["ring"], pre["free_mhz"], pre["ref_edge"], target,
+        shift, release = plan_start(ring, pre["free_mhz"], pre["ref_edge"], target,
                                     pre["latency"], pre["count"], pre["hold_delay"])
         time, values, trace = final_run(folder, header, netlist, corner, shift, release)
         result = evaluate(time, values, trace, vdd, pre["ref_edge"] + shift)
@@ -566,7 +631,8 @@ def main():
         return 1
     write_traces(folder, result)
 
-    figures = {"locked": result["locked"], "band": codes["coarse"], "fine_preset": codes["fine"],
+    figures = {"locked": result["locked"], "band": codes["coarse"], "fine_preset": fine,
+               "bench_fine": codes["fine"], "preset_mhz": preset_mhz,
                "tau_ps": tau * 1e12, "start_code": int(result["codes"][1]),
                "divider_count": pre["count"]}
     for name in ("lock_cycles", "spur_dbc", "power_mw", "boundary_mw", "freq_mhz"):

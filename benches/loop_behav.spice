@@ -28,7 +28,9 @@ Vdd     vdd    0  {vdd}
 Vddd    vddd   0  {vdd}
 Vss     vss    0  0
 
-Vref    ref_source  0  PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
+* The reference is 1.3 ps off the 5 ns grid. A behavioural ring edge that
+* falls on a reference breakpoint stops the run with a time step too small.
+Vref    ref_source  0  PULSE(0 {vdd} 5.0013n 100p 100p 9.9n 20n)
 Rref    ref_source  ref_in  50
 
 Vrst    rst_level   0  PWL(0 0 40n 0 40.1n {vdd})

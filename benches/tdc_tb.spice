@@ -11,6 +11,7 @@ TDC testbench
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlist/tdc.spice
 
+* ref edge time
 .param start = 0.3n
 .csparam vsupply = vsupply
 .csparam start = start
@@ -50,9 +51,8 @@ Xload1   q_1   0 0 vdd vdd  load_1   sky130_fd_sc_hd__buf_1
 Xload0   q_0   0 0 vdd vdd  load_0   sky130_fd_sc_hd__buf_1
 
 * previous samples
-* Every flip-flop starts from a sampled 0, to avoid thresholds that depend on
-* the state the operating point happens to pick (the kit flip-flop shifts its
-* threshold toward its previous output).
+* Every flip-flop starts from a sampled 0. Left alone, the operating point
+* picks an arbitrary state in each latch.
 .ic v(q_0)=0 v(q_2)=0 v(q_4)=0 v(q_6)=0
 +        v(q_8)=0 v(q_10)=0 v(q_12)=0 v(q_14)=0
 +        v(xdut.sample_1)={vsupply} v(xdut.sample_3)={vsupply} v(xdut.sample_5)={vsupply} v(xdut.sample_7)={vsupply}
@@ -99,7 +99,7 @@ while run < runs_max
     let source_offset = (low[bit] + high[bit]) / 2
   end
   let div_time  = start + source_offset
-  let stop_time = div_time + 1.0e-9
+  let stop_time = div_time + 0.8e-9
   alter @vdiv[pulse] = [ 0 $&vsupply $&div_time 60p 60p 9.94n 20n ]
   tran 5p $&stop_time 0 10p
 
@@ -195,7 +195,8 @@ end
 * ============================================================================
 
 * div is placed midway between thresholds 7 and 8 (code 8), and the chain and
-* supply are read over the second reference cycle.
+* supply are read over the second reference cycle. Keep the 10 ps step limit
+* here too, because a looser step moved tau by 2 ps.
 delete all
 let lock_offset = 8.5 * 30e-12
 if refined[7] > 0.5 and refined[8] > 0.5
@@ -203,7 +204,7 @@ if refined[7] > 0.5 and refined[8] > 0.5
 end
 let div_time = start + lock_offset
 alter @vdiv[pulse] = [ 0 $&vsupply $&div_time 60p 60p 9.94n 20n ]
-tran 10p 40.2n 0 200p
+tran 10p 40.2n 0 10p
 
 let cycle     = start + 20e-9 - 0.2e-9
 let cycle_end = cycle + 20e-9

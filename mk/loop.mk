@@ -17,7 +17,7 @@ BEHAV_DIR     := build/loop_behav
 $(LOOP_DIR)/header.spice:
 	@mkdir -p $(LOOP_DIR)
 	printf '%s\n' '* tt_1v80_27c' \
-	    '.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt' \
+	    '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
 	    '.temp 27' '.param vdd=1.8' >$@
 
 $(LOOP_DIR)/cells.spice: $(LOOP_NETLISTS)

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# dco.py  three-stage starved ring oscillator schematic
+# ----------------------------------------------------------------------------
+
+from schematic import Sheet, bus, run
+
+# ring inverters and starvers
+INVERTER_L   = 0.15
+INVERTER_WP  = 16
+INVERTER_NFP = 4
+INVERTER_WN  = 8
+INVERTER_NFN = 2
+STARVE_WP    = 160
+STARVE_NFP   = 32
+STARVE_WN    = 32
+STARVE_NFN   = 8
+STARVE_L     = 0.5
+
+# control diodes
+DIODE_WP     = 20
+DIODE_NFP    = 4
+DIODE_WN     = 4
+
+# mirrors and fine bank
+BASE_UNITS   = 5
+A_REFERENCE  = 7
+B_REFERENCE  = 64
+UNIT_W       = 2
+UNIT_L       = 1
+SWITCH_W     = 0.42
+SWITCH_L     = 0.5
+REFERENCE_W  = 2
+REFERENCE_L  = 2
+A_W          = 1.0
+A_L          = 2.0
+B_W          = 0.42
+B_L          = 8.0
+
+# coarse bank
+UNIT_CAP     = 1.9
+FIXED_CAP    = 6.3
+CAP_SWITCH_W = 1
+
+
+def ring_stage(sheet, stage, source, output):
+    upper, lower = "ap%d" % stage, "an%d" % stage
+    sheet.section("ring stage %d (%s to %s)" % (stage, source, output))
+    sheet.pfet("MSP%d" % stage, upper, "pctrl", "vdd", STARVE_WP, STARVE_L, nf=STARVE_NFP)
+    sheet.pfet("MP%d" % stage, output, source, upper, INVERTER_WP, INVERTER_L, nf=INVERTER_NFP,
+               note="min L for top-band speed" if stage == 1 else None)
+    sheet.nfet("MN%d" % stage, output, source, lower, INVERTER_WN, INVERTER_L, nf=INVERTER_NFN)
+    sheet.nfet("MSN%d" % stage, lower, "nctrl", "vss", STARVE_WN, STARVE_L, nf=STARVE_NFN)
+    sheet.mim("CF%d" % stage, output, "vss", FIXED_CAP, FIXED_CAP,
+              note="fixed load, sets coarse spacing" if stage == 1 else None)
+
+    sheet.newline()
+    for bit in range(4, -1, -1):
+        switched = "cb%d_%d" % (stage, bit)
+        sheet.mim("CC%d_%d" % (stage, bit), output, switched, UNIT_CAP, UNIT_CAP, mult=2 ** bit)
+        sheet.nfet("MC%d_%d" % (stage, bit), switched, "coarse_%d" % bit, "vss", CAP_SWITCH_W, 0.15, mult=2 ** bit)
+
+    sheet.newline()
+    sheet.wire_loads("5f", output)
+    sheet.wire_loads("2f", upper, lower)
+    sheet.wire_loads("1f", *["cb%d_%d" % (stage, bit) for bit in range(4, -1, -1)])
+
+
+def build():
+    sheet = Sheet("dco", "three-stage starved ring with coarse and fine banks",
+                  inputs=["nbias", *bus("coarse", 4), *bus("fine", 10)], outputs=["out"])
+
+    sheet.section("control current, base plus fine bank")
+    sheet.nfet("MBASE", "pctrl", "nbias", "vss", UNIT_W * BASE_UNITS, UNIT_L, nf=BASE_UNITS,
+               note="base current, 5 units")
+    sheet.pfet("MPD", "pctrl", "pctrl", "vdd", DIODE_WP, STARVE_L, nf=DIODE_NFP, note="1/8 of a starver")
+    sheet.pfet("MPM", "nctrl", "pctrl", "vdd", DIODE_WP, STARVE_L, nf=DIODE_NFP)
+    sheet.nfet("MND", "nctrl", "nctrl", "vss", DIODE_WN, STARVE_L, note="1/8 of a starver")
+
+    sheet.section("fine segment references")
+    sheet.nfet("MFR",  "pfr", "nbias", "vss", UNIT_W,      UNIT_L)
+    sheet.pfet("MFRD", "pfr", "pfr",   "vdd", REFERENCE_W, REFERENCE_L, mult=A_REFERENCE)
+    sheet.pfet("MFA",  "nfa", "pfr",   "vdd", REFERENCE_W, REFERENCE_L, mult=A_REFERENCE)
+    sheet.nfet("MFAD", "nfa", "nfa",   "vss", A_W,         A_L,         mult=A_REFERENCE,
+               note="7 units, 2.9 uA each")
+    sheet.pfet("MFB",  "nfb", "pfr",   "vdd", REFERENCE_W, REFERENCE_L, note="one seventh of the reference")
+    sheet.nfet("MFBD", "nfb", "nfb",   "vss", B_W,         B_L,         mult=B_REFERENCE,
+               note="64 units, one fine LSB each")
+
+    sheet.section("fine bank, bits 10 to 6 on nfa and 5 to 0 on nfb")
+    for bit in range(10, -1, -1):
+        if bit >= 6:
+            gate, mult, width, length = "nfa", 2 ** (bit - 6), A_W, A_L
+        else:
+            gate, mult, width, length = "nfb", 2 ** bit, B_W, B_L
+        sheet.nfet("MF%d" % bit, "fs%d" % bit, gate, "vss", width, length, mult=mult,
+                   note="long B unit keeps the A:B ratio over T" if bit == 0 else None)
+        sheet.nfet("MFS%d" % bit, "pctrl", "fine_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=mult)
+
+    nodes = ["n3", "n1", "n2", "n3"]
+    for stage in range(1, 4):
+        ring_stage(sheet, stage, nodes[stage - 1], nodes[stage])
+
+    sheet.section("output inverter pair")
+    sheet.pfet("MOP1", "ob",  "n3", "vdd", 2, 0.15)
+    sheet.nfet("MON1", "ob",  "n3", "vss", 1, 0.15)
+    sheet.pfet("MOP2", "out", "ob", "vdd", 6, 0.15, nf=2)
+    sheet.nfet("MON2", "out", "ob", "vss", 3, 0.15)
+
+    sheet.section("estimated wire loads")
+    sheet.wire_loads("1f",  *["fs%d" % bit for bit in range(10, -1, -1)])
+    sheet.wire_loads("2f",  "ob")
+    sheet.wire_loads("10f", "out", "pctrl", "nctrl")
+    sheet.wire_loads("5f",  "pfr", "nfa", "nfb")
+    return sheet
+
+
+if __name__ == "__main__":
+    run(build)
