@@ -56,3 +56,21 @@ repairs and signs off at ``ss_n40C_1v60``. The PI filter then missed by
 1.97 ns, because the kit's full and half adders formed ripple chains. With the
 adder map turned off, ABC builds the adders from gates and the worst setup
 slack after routing is +1.33 ns.
+
+2 Bias and DCO
+==============
+
+2.1 Bias loop oscillation
+-------------------------
+
+In the first transistor loop runs the DCO wandered between 783 and 798 MHz in
+20 ns windows at a fixed fine code, so the loop saw a frequency error far
+beyond what its acquisition gear can follow, and the divider slipped a whole
+cycle. A DCO run with bias, divider and DCA loads (tt, fine bit 0 toggled
+every 80 ns) showed ``pg`` of the Vgs/R amplifier ringing by 100 mV at about
+65 MHz. The 200 fF compensation capacitor on ``pg`` did not put the dominant
+pole well below the pole at ``vr`` (the 44 kOhm reference resistor against
+the input pair's gate capacitance, near 30 MHz). The compensation capacitor
+is now a 30 um by 30 um MIM, and a 20 um by 20 um MIM holds ``nbias`` against
+the kickback of the DCA's mirror gates. The same run then showed a steady
+ring, with each fine LSB step visible (about 0.15 MHz).

@@ -10,7 +10,8 @@ R_L    = 40.0
 PMOS_W = 16.0
 PMOS_L = 2.0
 PAIR_W = 16.0
-CCOMP  = 10.0
+CCOMP  = 30.0
+CDECAP = 20.0
 
 
 def build():
@@ -28,11 +29,12 @@ def build():
     sheet.pfet("ML1", "om", "om",  "vdd",  4, 1)
     sheet.pfet("ML2", "pg", "om",  "vdd",  4, 1)
     sheet.nfet("MT", "tail", "nbias", "vss", 2, 1)
-    sheet.mim("CC", "vdd", "pg", CCOMP, CCOMP, note="dominant pole on pg")
+    sheet.mim("CC", "vdd", "pg", CCOMP, CCOMP, note="dominant pole well below the vr pole near 30 MHz")
 
     sheet.section("output unit")
     sheet.pfet("MP3", "nbias", "pg", "vdd", PMOS_W, PMOS_L)
     sheet.nfet("MO", "nbias", "nbias", "vss", 2, 1)
+    sheet.mim("CN", "nbias", "vss", CDECAP, CDECAP, note="holds nbias against DCA kickback")
 
     sheet.section("start-up")
     sheet.pfet("MS1", "st", "pd", "vdd", 0.42, 8, note="weak pull-up, about 1 uA")
