@@ -11,7 +11,7 @@ NETLISTS  := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SIGNOFF_J ?= 8
 
 .PHONY: all netlists test pytest signoff
-all: netlists
+all: netlists build/cosim/loop_harness.so build/logic/Vlogic_tb build/reset/reset_tb.vvp
 
 netlists: $(NETLISTS)
 

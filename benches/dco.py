@@ -580,12 +580,12 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
 # Command bench
 # ----------------------------------------------------------------------------
 
-def environment():
+def environment(script="dco.py"):
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [n for n in names if not os.environ.get(n)]
+    missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"dco.py: {', '.join(missing)} not set")
-    return {n: os.environ[n] for n in names}
+        raise SystemExit(f"{script}: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
 
 
 def main(arguments):

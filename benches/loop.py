@@ -356,6 +356,7 @@ def write_loop_deck(path, header, netlist, corner, shift, hold_release, stop, vc
         ".model to_trace dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)",
         "",
         f".ic v({RING_NODE})=0",
+        f".save {probes} v(clock_us) v(locked_trace)",
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -464,6 +465,7 @@ def pre_run(folder, header, netlist, corner, vdd):
     later = refs[refs > busy + REF_PERIOD]
     if later.size == 0 or later[0] + 2e-9 > ring[-1]:
         raise LoopError("pre-run too short for the first loop cycle")
+
     # The ring settles for some 300 ns after the band changes, so its rate at
     # the preset is read over the last whole reference cycles of the run and
     # referred back to the preset through the loop's own fine code.
@@ -581,19 +583,11 @@ def plot(folder, png, corner):
     plt.close(figure)
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"loop.py: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
-
-
 def main():
     if len(sys.argv) == 5 and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3], sys.argv[4])
         return 0
-    env = environment()
+    env = dco.environment("loop.py")
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(env["SIGNOFF_HEADER"]).resolve()

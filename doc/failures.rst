@@ -74,3 +74,111 @@ the input pair's gate capacitance, near 30 MHz). The compensation capacitor
 is now a 30 um by 30 um MIM, and a 20 um by 20 um MIM holds ``nbias`` against
 the kickback of the DCA's mirror gates. The same run then showed a steady
 ring, with each fine LSB step visible (about 0.15 MHz).
+
+2.2 Dead fine bank
+------------------
+
+The first DCO showed a zero or negative fine slope, because an nfet mirror fed
+an nfet diode and nothing sourced current into the segment node. A PMOS
+reference diode with PMOS copies now feeds both segment diodes.
+
+2.3 Control node too low
+------------------------
+
+``pctrl`` fell to 0.34 V, because its PMOS diode (W = 10 um) was weak at
+170 uA. The diode was doubled to W = 20 um and the starving devices to
+W = 160 um.
+
+2.4 Fine carries out of order
+-----------------------------
+
+With sub-threshold LSB units the ratio of the two fine segments was 2 to 5%
+off and moved with temperature, so the carries into bits 6 to 10 stepped back
+by 1.1 to 2.3 LSB and the largest step reached 291 kHz at tt. Units of
+W = 1 um, L = 2 um and W = 0.42 um, L = 8 um keep the carry error within one
+LSB at every corner.
+
+2.5 Source-follower Vgs/R stuck
+-------------------------------
+
+A PMOS source follower over the nfet's Vgs needs 1.2 V plus 0.88 V, more than
+the supply, so the first bias settled at a wrong point with a device in
+triode. The amplifier-regulated Vgs/R replaced it, with its output PMOS
+widened to W = 16 um so that the amplifier does not rail.
+
+2.6 Bottom band out of reach at ff
+----------------------------------
+
+The ff corner of the sign-off header (low resistance and low capacitance) put
+the lowest band at 642 MHz, so 600 MHz was out of reach and the headroom
+figure was negative. The coarse unit MIM grew from 1.55 to 1.9 um.
+
+2.7 Band interpolation error
+----------------------------
+
+The bench first summed band periods linearly and overstated the frequency of
+the bands between its measured basis bands by up to 0.93%. A bend correction
+fitted to the measured band 31 brings the interpolation within 0.13% of
+direct runs at tt.
+
+3 TDC
+=====
+
+3.1 Tap delay with junction areas
+---------------------------------
+
+Taps of 0.8 and 1.6 um gave tau near 32 ps on bare devices but 38.7 ps once
+the junction areas were in. The taps are now 1.4 and 2.8 um, giving 32.8 ps
+at tt.
+
+3.2 Folded pfet at ff
+---------------------
+
+A pfet of W = 3.2 um with nf = 2 rose in 90 ps at ff and -40 C, because the
+model bin of its 1.6 um fingers drives far less current. Every tap device now
+has nf = 1.
+
+3.3 Loose time step
+-------------------
+
+A 200 ps maximum step let the simulator step across chain edges, and tau read
+42 ps instead of 38.8 ps. Every TDC transient now has a 10 ps maximum step.
+
+4 Duty-cycle path
+=================
+
+4.1 Fatal model bins
+--------------------
+
+Some nfet sizes with nf above 1 stopped ngspice with ``Dsub negative`` or
+``Pclm not positive``. The DCA uses 1.2 um fingers and a single-finger 4 um
+mirror, and every size was checked with a one-device operating point.
+
+4.2 DCA starved at the rail
+---------------------------
+
+In the first DCA the small input switch starved the pfet, so the middle node
+reached only 1.29 V. A later version placed the starving devices at the rail,
+and the charge of the virtual rail reached the output before the code acted.
+The switches are now at the rails and the starving devices at the output.
+
+4.3 Unequal DAC legs
+--------------------
+
+Legs sized by W and nf gave 1.8% steps at codes 16, 32 and 48, because the
+model picks its bin by total width. Every leg is now a repeated unit, and
+eight standing units keep the DAC diode out of zero current at code 0.
+
+4.4 Averager too slow
+---------------------
+
+The first averager settled in 234 ns, because the coupling of its two
+sections had been left out of the sizing. R2 = 5 R1 and C2 = C1/5 settle in
+132 ns.
+
+4.5 Comparator hysteresis
+-------------------------
+
+The first comparator had a 9 mV offset without mismatch, because its NAND
+latch loaded the two sides with gate capacitance that depended on the last
+decision. Inverters now buffer the sides ahead of a NOR latch.
