@@ -34,7 +34,7 @@ SETTLE_CYCLES  = 6
 STEP_ERROR     = 7
 LOCK_CODE      = 8
 CYCLES_AFTER   = 20
-CYCLES_MAX     = 110
+CYCLES_MAX     = 140
 STEPS_A_CYCLE  = 50
 LOAD_FF        = 200
 
@@ -531,6 +531,8 @@ def evaluate(time, values, trace, vdd, start_edge):
     if lock_time is None:
         return result
     result["lock_cycles"] = int(np.count_nonzero(refs <= lock_time))
+    if cycles_after < CYCLES_AFTER:
+        return result
 
     # spur and power over whole cycles in lock
     window = refs[refs > lock_time]

@@ -108,12 +108,19 @@ let lock_time = -1
 meas tran lock_time when v(locked)=0.5 rise=1
 if lock_time > 0
   let lock_cycles = floor((lock_time - 5n)/20n)
-  echo "lock_time_us = $&lock_time"
+  let lock_us = lock_time*1e6
+  echo "lock_time_us = $&lock_us"
   echo "lock_cycles = $&lock_cycles"
 end
+let band_final = -1
+let fine_final = -1
 meas tran band_final find band at=39.9u
 meas tran fine_final find fine_code at=39.9u
-echo "band = $&band_final"
-echo "fine = $&fine_final"
+if band_final >= 0
+  echo "band = $&band_final"
+end
+if fine_final >= 0
+  echo "fine = $&fine_final"
+end
 .endc
 .end

@@ -10,35 +10,67 @@ import pytest
 
 import loop
 
-CASES = Path(__file__).resolve().parent / "cases"
+# Logic trace in the form that ngspice's eprvcd writes. It is held here as
+# text, because waveform files are kept out of the repository.
+TRACE = """\
+$date December 20, 2026 $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! code_d_2 $end
+$var wire 1 " code_d_1 $end
+$var wire 1 # code_d_0 $end
+$var wire 1 $ locked_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+$end
+#100000
+1!
+#20000000
+1"
+1#
+#40000000
+0!
+1$
+"""
+
+
+@pytest.fixture
+def trace_file(tmp_path):
+    path = tmp_path / "loop_logic.vcd"
+    path.write_text(TRACE)
+    return path
 
 
 # ----------------------------------------------------------------------------
 # Logic trace
 # ----------------------------------------------------------------------------
 
-def test_vcd_bus_values():
-    trace = loop.read_vcd(CASES / "loop_logic.vcd")
+def test_vcd_bus_values(trace_file):
+    trace = loop.read_vcd(trace_file)
     names = ["code_d_2", "code_d_1", "code_d_0"]
     values = loop.bus_at(trace, names, [10e-9, 19.9e-9, 30e-9, 50e-9])
     assert list(values) == [4, 4, 7, 3]
 
 
-def test_vcd_change_counts_after_its_time():
-    trace = loop.read_vcd(CASES / "loop_logic.vcd")
+def test_vcd_change_counts_after_its_time(trace_file):
+    trace = loop.read_vcd(trace_file)
     names = ["code_d_2", "code_d_1", "code_d_0"]
     assert loop.bus_at(trace, names, [20e-9])[0] == 4
     assert loop.bus_at(trace, names, [20.001e-9])[0] == 7
 
 
-def test_vcd_first_rise():
-    trace = loop.read_vcd(CASES / "loop_logic.vcd")
+def test_vcd_first_rise(trace_file):
+    trace = loop.read_vcd(trace_file)
     assert loop.first_rise(trace["locked_d"]) == pytest.approx(40e-9)
     assert loop.first_rise(trace["locked_d"], after=41e-9) is None
 
 
 def test_vcd_unknown_bit_reads_unknown(tmp_path):
-    text = (CASES / "loop_logic.vcd").read_text().replace("#40000000\n0!", "#40000000\nx!")
+    text = TRACE.replace("#40000000\n0!", "#40000000\nx!")
     path = tmp_path / "unknown.vcd"
     path.write_text(text)
     trace = loop.read_vcd(path)
@@ -52,13 +84,13 @@ def test_vcd_missing_file_raises(tmp_path):
 
 def test_vcd_garbled_raises(tmp_path):
     path = tmp_path / "garbled.vcd"
-    path.write_text((CASES / "loop_logic.vcd").read_text().replace("1\"", "1?"))
+    path.write_text(TRACE.replace("1\"", "1?"))
     with pytest.raises(loop.LoopError):
         loop.read_vcd(path)
 
 
-def test_bus_of_missing_wire_raises():
-    trace = loop.read_vcd(CASES / "loop_logic.vcd")
+def test_bus_of_missing_wire_raises(trace_file):
+    trace = loop.read_vcd(trace_file)
     with pytest.raises(loop.LoopError):
         loop.bus_at(trace, ["code_d_3"], [1e-9])
 
