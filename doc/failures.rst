@@ -182,3 +182,56 @@ sections had been left out of the sizing. R2 = 5 R1 and C2 = C1/5 settle in
 The first comparator had a 9 mV offset without mismatch, because its NAND
 latch loaded the two sides with gate capacitance that depended on the last
 decision. Inverters now buffer the sides ahead of a NOR latch.
+
+5 Closed loop
+=============
+
+5.1 Behavioural cold start stopped on a breakpoint
+--------------------------------------------------
+
+The behavioural cold start ended with ``timestep too small`` at 36.57 us,
+where an edge of the behavioural ring fell on a breakpoint of the reference
+source. The reference delay moved to 5.0013 ns. With the shortened search
+window of a debug build the cold start then reached band 9 and locked after
+386 reference cycles.
+
+5.2 Preset too low in the loop
+------------------------------
+
+The first transistor-DCO loop did not lock in 101 cycles. The ring ran about
+0.35% slower in the loop than on the DCO bench, because the divider and the
+DCA load it where the bench has two kit inverters, so the preset was 14 LSB
+low, the TDC saturated and the acquisition integrator (0.25 LSB a cycle with
+the error at its limit) could not catch up before the divider slipped a whole
+reference cycle. The loop bench now corrects the preset from the rate that a
+pre-run measures in the loop itself, with the bench's step per LSB.
+
+5.3 Ring drift after a band change
+----------------------------------
+
+After a change of coarse band the ring slows for about 300 ns, because the
+bottom plates of the switched-off MIM units float and settle slowly. On the
+DCO alone a change from band 16 to band 9 gave 800 MHz, then 755 MHz within
+120 ns. In the loop the drop was about 8 MHz, which the loop must track while
+it acquires, so lock took 93 reference cycles after the loop closed. The loop
+bench takes the preset rate over the last cycles of its pre-run as a
+workaround. The cell fix (a high-resistance bias on the off plates) is open.
+
+5.4 Loop run ended at lock
+--------------------------
+
+The first all-transistor run declared lock at 2016 ns, less than 20 cycles
+before the end of the run, so no whole cycles in lock were simulated and the
+evaluation failed. The run length is now 140 reference cycles, and a lock
+with fewer than 20 cycles after it reads as not locked.
+
+5.5 Loop run time
+-----------------
+
+The all-transistor loop costs about 1.2 s of CPU a simulated ns when it runs
+alone and about 2.5 s when the three corners run together in CI. At ff the
+loop locked after 38 reference cycles and the bench finished, but at tt and
+ss the runs reached the bench's 80-minute limit before 20 cycles after lock.
+The lock rows stay open until the loop is faster or the two-run form of the
+specification (a behavioural settling run and ten reference cycles on
+transistors) is built.

@@ -22,9 +22,10 @@ The table below gives the figures measured so far against the specification's li
 | Adjacent band overlap | ≥ 25% | 79.8 (ss), 82.9 (tt), 84.4 (ff) % | same | schematic with estimated wire loads |
 | Largest fine step, bands in use | ≤ 250 kHz | 159.5 (ss), 182 (tt), 208.1 (ff) kHz | same | schematic with estimated wire loads |
 | Fine headroom over drift | ≥ 1.2 | 2.47 (ss), 6.37 (tt), 7.12 (ff) | same | schematic with estimated wire loads |
-| Transistor loop lock at tt | locked | LOOP_LOCKED | `make loop` (loop bench at tt_1v80_27c) | schematic with estimated wire loads |
-| Reference spur at tt | ≤ -35 dBc | LOOP_SPUR dBc | same | schematic with estimated wire loads |
-| Power at tt, 800 MHz | ≤ 24 mW | LOOP_POWER mW | same | schematic with estimated wire loads |
+| Transistor loop lock at tt | locked | not shown: the run reaches the bench's 80-minute limit before lock plus 20 cycles | loop bench at tt_1v80_27c in CI | schematic with estimated wire loads |
+| Transistor loop lock at ff | locked | locked, 38 reference cycles from a 7 tau start | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -59.2 dBc at ff (tt and ss not reached) | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.87 mW at ff (tt not reached) | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
 | Logic bench failures | 0 | 0 of 9 cases | `make logic` | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `make reset` | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | +1.332 and +0.208 ns | `make flow` | stock OpenROAD flow, routed |
