@@ -35,7 +35,7 @@ The model rows (temperature ramp, jitter, bandwidth and peaking), the duty-cycle
 
 ## 2 Use
 
-`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make loop` runs the closed transistor loop at tt and writes `doc/plots/lock_tt.png`. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`.
+`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make loop` runs the closed transistor loop at tt and writes `doc/plots/lock_tt.png` (not committed yet, because no run with the present cells has ended in lock at tt). `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. Python packages are listed in `requirements.txt`.
 
