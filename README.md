@@ -37,7 +37,7 @@ The model rows (temperature ramp, jitter, bandwidth and peaking), the duty-cycle
 
 `make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make loop` runs the closed transistor loop at tt and writes `doc/plots/lock_tt.png` (not committed yet, because no run with the present cells has ended in lock at tt). `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The one whole CI run made on this design (a fresh clone with an empty HOME, 84 minutes) ended SIGNOFF FAIL, because the tt loop run reached its time limit while `lock_typical` and `power` were not yet on the pending list. They are listed now, so the expected last line is SIGNOFF OPEN. That has not been shown by a second run. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
