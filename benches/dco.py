@@ -13,6 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure
+
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
@@ -75,23 +79,13 @@ def frequency_mhz(time, volts, threshold, skip=SKIP_EDGES, count=COUNT_EDGES):
 
 
 def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file written with one time scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} was not written")
-    rows = []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            continue
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != columns:
-        raise SimulationError(f"{path} does not hold {columns} columns of data")
-    return data.T
+    """Columns of an ngspice wrdata file written with one time scale; any garbled line fails."""
+    names = [f"column_{k}" for k in range(1, columns)]
+    try:
+        time, values = measure.read_wrdata(path, names, single_scale=True)
+    except (OSError, measure.MeasureError) as failure:
+        raise SimulationError(str(failure)) from None
+    return np.vstack([time] + [values[name] for name in names])
 
 
 # ----------------------------------------------------------------------------
@@ -543,8 +537,8 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
     """Coarse band by the logic's search and fine code for target_mhz, on transistors.
 
     Returns coarse, fine, freq_mhz (reached at those codes), df_per_lsb_khz
-    (local slope there), supply_ma (the DCO's own supply) and the count of
-    transient runs.
+    (local slope there), supply_ma (the DCO's own supply), the count of
+    transient runs and the band's quadratic curve against the fine code.
     """
     rig = Rig(folder, header, netlist, vdd, corner, name="dco_codes")
     try:
@@ -573,7 +567,7 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
     finally:
         rig.close()
     return {"coarse": band, "fine": fine, "freq_mhz": float(reached), "df_per_lsb_khz": slope * 1e3,
-            "supply_ma": float(supply) * 1e3, "runs": runs}
+            "supply_ma": float(supply) * 1e3, "runs": runs, "curve": curve}
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py  transistor loop warm start at one corner
+# loop.py  closed loop at one corner, settling run and transistor cycles
 # ----------------------------------------------------------------------------
 
 import math
@@ -27,27 +27,46 @@ DIVIDE         = 16
 REF_PERIOD     = 20e-9
 REF_DELAY      = 5e-9
 REF_EDGE       = 100e-12
-RST_RELEASE    = 40e-9
-PRE_HOLD       = 30e-9
-PRE_STOP       = 600e-9
-SETTLE_CYCLES  = 6
-STEP_ERROR     = 7
+HOLD_EDGE      = 100e-12
+RST_RELEASE    = 2e-9
+HOLD_OPEN      = 20e-9
+HOLD_CLOSE     = 50e-9
+ALIGN_STOP     = 102e-9
+SETTLE_WINDOW  = 14e-9
+IDLE_CYCLES    = 2
 LOCK_CODE      = 8
+START_ERROR    = 7
+STEP_ERROR     = -4
+CYCLES_BEFORE  = 4
 CYCLES_AFTER   = 20
-CYCLES_MAX     = 140
+CYCLES_SHORT   = 10
+CYCLES_MAX     = 150
 STEPS_A_CYCLE  = 50
+SETTLING_STEP  = 250e-12
 LOAD_FF        = 200
+LOCK_BAND      = 2
+FREQUENCY_TOL  = 5e-4
 
-TDC_PERIOD     = 3e-9
+TDC_PERIOD     = 2e-9
 TDC_FIRST      = -100e-12
 TDC_STEP       = 25e-12
 TDC_SAMPLES    = 36
 
+DIVIDER_MHZ    = 800.0
+DIVIDER_EDGES  = 40
+
 ROOT      = Path(__file__).resolve().parents[1]
 HARNESS   = ROOT / "build" / "cosim" / "loop_harness.so"
 CLKGEN    = ROOT / "netlist" / "clkgen.spice"
+BEHAV     = ROOT / "benches" / "behav"
 STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RING_NODE = "xclkgen." + dco.RING_NODE
+
+# node names of the two decks
+NODES = {
+    "transistor": {"ring": "xclkgen.dco_out", "ref": "xclkgen.xinterface.ref",
+                   "div": "xclkgen.div", "rst": "xclkgen.rst"},
+    "settling":   {"ring": "xmodel.ring", "ref": "xinterface.ref", "div": "div", "rst": "rst"},
+}
 
 
 class LoopError(RuntimeError):
@@ -60,18 +79,6 @@ def bits(prefix, width):
 
 def stdcells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
-
-
-def run_ngspice(deck, log):
-    """Batch run in the deck's folder; a failed run raises."""
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=Path(deck).parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    Path(log).write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines() if dco.ERROR_LINE.search(line)]
-    if result.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit status {result.returncode}"
-        raise LoopError(f"{Path(deck).name}: {reason}")
-    return result.stdout
 
 
 # ----------------------------------------------------------------------------
@@ -159,11 +166,13 @@ def bus_at(changes, names, time):
     return np.where(unknown, -1, value)
 
 
+def rises(changes, after=0.0):
+    return np.array([t for t, level in changes if level == 1 and t > after])
+
+
 def first_rise(changes, after=0.0):
-    for time, level in changes:
-        if level == 1 and time > after:
-            return time
-    return None
+    found = rises(changes, after)
+    return float(found[0]) if found.size else None
 
 
 # ----------------------------------------------------------------------------
@@ -196,47 +205,117 @@ def fit_tdc(delays, codes):
 
 
 # ----------------------------------------------------------------------------
-# Warm-start phase
+# Divider release and alignment
 # ----------------------------------------------------------------------------
 
-def phase_of(edges, time):
-    """Ring phase in cycles at time, interpolated between rising edges."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2 or not edges[0] <= time <= edges[-1]:
-        raise LoopError("time outside the recorded ring edges")
-    j = int(np.searchsorted(edges, time, side="right")) - 1
-    j = min(j, edges.size - 2)
-    return j + (time - edges[j]) / (edges[j + 1] - edges[j])
+def release_count(ring, release, div_edge):
+    """Ring edges from a release to the divider's first edge, and the latency after the last."""
+    ring = np.asarray(ring, dtype=float)
+    first = int(np.searchsorted(ring, release))
+    last = int(np.searchsorted(ring, div_edge)) - 1
+    if last < first:
+        raise LoopError("no ring edge between the release and the first div edge")
+    return last - first + 1, float(div_edge - ring[last])
 
 
-def time_of(edges, phase):
-    """Inverse of phase_of."""
-    edges = np.asarray(edges, dtype=float)
-    j = int(math.floor(phase))
-    if not 0 <= j < edges.size - 1:
-        raise LoopError("phase outside the recorded ring edges")
-    return edges[j] + (phase - j) * (edges[j + 1] - edges[j])
+def ring_period(ring, start, stop):
+    """Mean ring period from the rising edges inside [start, stop]."""
+    ring = np.asarray(ring, dtype=float)
+    inside = ring[(ring >= start) & (ring <= stop)]
+    if inside.size < 9:
+        raise LoopError(f"{inside.size} ring edges in the settled window, 9 needed")
+    k = np.arange(inside.size)
+    period, _ = np.polyfit(k, inside, 1)
+    return float(period), float(inside[-1])
 
 
-def plan_start(edges, free_mhz, ref_edge, target_delay, latency, count, hold_delay):
-    """Reference shift and divider release that put the first div edge target_delay after ref_edge.
+def plan_alignment(last_ring, period, last_ref, count, latency, target, earliest):
+    """Reference shift and release time that put a div edge target after a reference edge.
 
-    The ring runs from time 0 at free_mhz until the first code change. Every
-    bench source moves by the shift, so the ring lags its old phase by
-    shift * free_mhz cycles at any later time. The divider gives its first
-    edge latency after the count-th ring edge that follows the release.
+    The ring keeps its period from last_ring on. The release falls half-way
+    between ring edges, so the count-th ring edge after it gives the div edge
+    latency later. The reference edges after last_ref are moved later by a
+    shift smaller than one ring period. Returns (shift, release, div_edge).
     """
-    free_hz = free_mhz * 1e6
-    wanted = phase_of(edges, ref_edge + target_delay - latency)
-    edge = math.ceil(wanted)
-    shift = (edge - wanted) / free_hz
+    if not (period > 0 and count >= 1):
+        raise LoopError("ring period and divider count must be positive")
+    for k in range(1, 20):
+        ref_edge = last_ref + k * REF_PERIOD
+        j = math.ceil((ref_edge + target - latency - last_ring) / period)
+        div_edge = last_ring + j * period + latency
+        shift = div_edge - target - ref_edge
+        release = last_ring + (j - count + 0.5) * period
+        if release > earliest:
+            return shift, release, div_edge
+    raise LoopError("no release time after the alignment stop")
 
-    # release half-way between the two ring edges before the counted one
-    def shifted(index):
-        return shift + time_of(edges, index - shift * free_hz)
 
-    release = 0.5 * (shifted(edge - count) + shifted(edge - count + 1)) - hold_delay
-    return shift, release
+# ----------------------------------------------------------------------------
+# Figures of the runs
+# ----------------------------------------------------------------------------
+
+def sample_codes(trace, refs):
+    """TDC code measured at each reference edge, and the fine code that the filter makes of it.
+
+    The logic registers the code on the inverted reference, half a cycle
+    after the edge, and the fine code one logic cycle later.
+    """
+    refs = np.asarray(refs, dtype=float)
+    codes = bus_at(trace, bits("code_d", 5), refs + 0.75 * REF_PERIOD)
+    fines = bus_at(trace, bits("fine_d", 11), refs + 1.75 * REF_PERIOD)
+    if np.any(codes < 0) or np.any(fines < 0):
+        raise LoopError("logic outputs unknown in the loop cycles")
+    return codes, fines
+
+
+def settled_lock(codes, locked, lost, cycles_after=CYCLES_AFTER):
+    """Lock reached and held: the flag rises, never falls, no loss, and codes stay near 8.
+
+    codes, locked and lost are one sample a reference cycle from the first
+    loop cycle on. Returns (held, index of the first locked cycle or None).
+    """
+    codes = np.asarray(codes)
+    locked = np.asarray(locked)
+    lost = np.asarray(lost)
+    if not (codes.shape == locked.shape == lost.shape) or codes.ndim != 1 or codes.size == 0:
+        raise LoopError("code, lock and loss traces must be equal 1-D arrays")
+    where = np.flatnonzero(locked == 1)
+    if where.size == 0:
+        return False, None
+    first = int(where[0])
+    held = (np.all(locked[first:] == 1) and not np.any(lost == 1)
+            and np.all(np.abs(codes[first:] - LOCK_CODE) <= LOCK_BAND)
+            and codes.size - first >= cycles_after)
+    return bool(held), first
+
+
+def frequency_error(edges, start, stop, target_mhz=TARGET_MHZ):
+    """Relative error of the mean frequency of the rising edges inside [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise LoopError("fewer than 3 ring edges in the locked window")
+    mhz = (inside.size - 1) / (inside[-1] - inside[0]) * 1e-6
+    return mhz / target_mhz - 1.0, mhz
+
+
+def step_response(codes, fines, step_index, expected):
+    """TDC count and fine-code correction across a reference phase step.
+
+    step_index is the first sample after the step. The count is right when
+    the code moves by expected within one code, and the correction is right
+    when the fine code then moves the same way by at least one code.
+    """
+    codes = np.asarray(codes)
+    fines = np.asarray(fines)
+    if codes.shape != fines.shape or not 1 <= step_index < codes.size - 2:
+        raise LoopError("step outside the recorded cycles")
+    jump = int(codes[step_index] - codes[step_index - 1])
+    moved = fines[step_index:] - fines[step_index - 1]
+    strongest = int(moved[np.argmax(np.abs(moved))])
+    count_right = abs(jump - expected) <= 1
+    sign_right = strongest != 0 and np.sign(strongest) == np.sign(expected)
+    return jump, strongest, bool(count_right), bool(sign_right)
 
 
 def average_power_mw(time, current, volts, start, stop):
@@ -254,22 +333,37 @@ def average_power_mw(time, current, volts, start, stop):
 # Decks
 # ----------------------------------------------------------------------------
 
-def clkgen_lines():
-    tied = ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low"]
-    return [
-        "Xclkgen vdd vddd vss ref_in clk_logic div_logic",
-        "+ " + " ".join(bits("q_logic", 16)),
-        "+ " + " ".join(bits("coarse", 5)),
-        "+ " + " ".join(bits("fine", 11)),
-        "+ " + " ".join(tied),
-        "+ div_rst div_hold",
-        "+ tie_high tie_low tie_low tie_low tie_low tie_low",
-        "+ clk_out  clkgen",
-        "",
-        "* N = 16 and DCA mid code",
-        "Xtie  vss vss vddd vddd  tie_high tie_low  sky130_fd_sc_hd__conb_1",
-        f"Cload clk_out 0 {LOAD_FF}f",
-    ]
+def interface_ports():
+    return (["ref_in", "clk_logic", "div_logic"] + bits("q_logic", 16) + bits("coarse_logic", 5)
+            + bits("fine_logic", 11) + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low"]
+            + ["div_rst", "div_hold"])
+
+
+def wrap(head, words, width=96):
+    lines, line = [], head
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def blocks_lines(kind, model):
+    ties = ["* N = 16 and DCA mid code",
+            "Xtie  vss vss vddd vddd  tie_high tie_low  sky130_fd_sc_hd__conb_1"]
+    if kind == "transistor":
+        ports = (["vdd", "vddd", "vss"] + interface_ports()
+                 + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "tie_low"]
+                 + ["tie_low", "compare_logic", "clk_out", "clkgen"])
+        return wrap("Xclkgen", ports) + ["", *ties, f"Cload clk_out 0 {LOAD_FF}f"]
+    ports = (["vdd", "vddd", "vss"] + interface_ports() + bits("coarse", 5) + bits("fine", 11)
+             + bits("n", 5) + ["rst", "div", "loop_interface"])
+    fitted = (f"f_fit={model['f_fit']:.6f} code_fit={model['code_fit']} slope={model['slope']:.6e} "
+              f"bend={model['bend']:.6e} latency={model['latency']:.4e} ramp={model['ramp']:.4e}")
+    return (wrap("Xinterface", ports) + ["", *ties, ""]
+            + wrap("Xmodel", ["vdd", "vss"] + bits("coarse", 5) + bits("fine", 11) + bits("n", 5)
+                   + ["rst", "div", "ring_divider"]) + [f"+ {fitted}"])
 
 
 def logic_lines():
@@ -286,7 +380,7 @@ def logic_lines():
         f"Alogic [{' '.join(bits('din', 20))}]",
         f"+ [{' '.join(outputs)}] logic",
         f"Aout [{' '.join(driven)}]",
-        f"+ [{' '.join(bits('coarse', 5) + bits('fine', 11) + ['div_rst'])}] to_analog",
+        f"+ [{' '.join(bits('coarse_logic', 5) + bits('fine_logic', 11) + ['div_rst'])}] to_analog",
         "",
         f'.model logic      d_cosim    (simulation="{HARNESS}" delay=100e-12)',
         ".model to_digital adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -294,39 +388,43 @@ def logic_lines():
     ]
 
 
-def trace_names():
-    return (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d"]
-            + bits("coarse_d", 5) + bits("fine_d", 11))
+def trace_names(kind):
+    names = (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d"]
+             + bits("coarse_d", 5) + bits("fine_d", 11))
+    return names + ([NODES[kind]["ring"]] if kind == "settling" else [])
 
 
-def stop_lines(stop):
-    """Stop CYCLES_AFTER reference cycles after lock is declared, or at stop."""
-    after = (CYCLES_AFTER + 1) * REF_PERIOD * 1e6
-    return [
-        "stop when v(locked_trace) > 0.5",
-        f"tran {{step}} {stop:.6e} 0 {{step}}",
-        "let lock_us = v(clock_us)[length(v(clock_us)) - 1]",
-        f"if lock_us < {stop * 1e6 - after:.6f}",
-        f"  let end_us = lock_us + {after:.6f}",
-        "  delete all",
-        "  stop when v(clock_us) > $&end_us",
-        "  resume",
-        "end",
-    ]
+def ref_pulse(delay):
+    return (f"PULSE(0 {{vdd}} {delay:.6e} {REF_EDGE:g} {REF_EDGE:g} "
+            f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})")
 
 
-def write_loop_deck(path, header, netlist, corner, shift, hold_release, stop, vcd, wave, pre):
-    delay = REF_DELAY + shift
-    rst_at = RST_RELEASE + shift
-    step = 1e-6 / TARGET_MHZ / STEPS_A_CYCLE
-    probes = ("v(xclkgen.dco_out) v(xclkgen.ref) v(xclkgen.div) v(xclkgen.rst)" if pre
-              else "v(clk_out) v(xclkgen.ref) v(xclkgen.div) i(vdd) i(vddd)")
-    lines = [
-        f"* loop warm start at {corner}",
-        f'.include "{header}"',
-        f'.include "{stdcells()}"',
-        f'.include "{netlist}"',
-        f'.include "{CLKGEN}"',
+def hold_pwl(release=None):
+    points = [(0, "{vdd}"), (HOLD_OPEN, "{vdd}"), (HOLD_OPEN + HOLD_EDGE, 0),
+              (HOLD_CLOSE, 0), (HOLD_CLOSE + HOLD_EDGE, "{vdd}")]
+    if release is not None:
+        points += [(release, "{vdd}"), (release + HOLD_EDGE, 0)]
+    return points
+
+
+def probes(kind):
+    """Saved vectors of a deck and the names under which the bench reads them."""
+    nodes = NODES[kind]
+    saved = {"ref": f"v({nodes['ref']})", "div": f"v({nodes['div']})", "rst": f"v({nodes['rst']})"}
+    if kind == "transistor":
+        saved = {"ring": f"v({nodes['ring']})", **saved, "out": "v(clk_out)", "idd": "i(vdd)", "iddd": "i(vddd)"}
+    return saved
+
+
+def write_deck(path, kind, header, netlist, corner, model=None):
+    """Warm-start deck of the transistor clock generator or of the settling run."""
+    includes = [header, stdcells(), netlist, CLKGEN]
+    if kind == "settling":
+        includes += [BEHAV / "divider_count.spice", BEHAV / "ring_divider.spice"]
+    hold = " ".join(f"{t:.6e} {v}" for t, v in hold_pwl())
+    lines = [f"* loop warm start, {kind} run at {corner}"]
+    lines += [f'.include "{name}"' for name in includes]
+    lines += [
         "",
         "* supplies, the boundary gates apart",
         "Vdd   vdd   0  {vdd}",
@@ -334,44 +432,34 @@ def write_loop_deck(path, header, netlist, corner, shift, hold_release, stop, vc
         "Vss   vss   0  0",
         "",
         "* reference through 50 ohm",
-        f"Vref  ref_source 0 PULSE(0 {{vdd}} {delay:.6e} {REF_EDGE:g} {REF_EDGE:g} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})",
+        f"Vref  ref_source 0 {ref_pulse(REF_DELAY)}",
         "Rref  ref_source ref_in 50",
         "",
         "* logic reset and divider hold",
-        f"Vrst  rst_level 0 PWL(0 0 {rst_at:.6e} 0 {rst_at + REF_EDGE:.6e} {{vdd}})",
-        f"Vhold hold_source 0 PWL(0 {{vdd}} {hold_release:.6e} {{vdd}} {hold_release + REF_EDGE:.6e} 0)",
+        f"Vrst  rst_level 0 PWL(0 0 {RST_RELEASE:.6e} 0 {RST_RELEASE + REF_EDGE:.6e} {{vdd}})",
+        f"Vhold hold_source 0 PWL({hold})",
         "Rhold hold_source div_hold 50",
         "",
     ]
-    if pre:
-        run = [f"tran {step:.4g} {stop:.6e} 0 {step:.4g}"]
-    else:
-        run = [line.replace("{step}", f"{step:.4g}") for line in stop_lines(stop)]
-    lines += clkgen_lines() + [""] + logic_lines() + [
+    lines += blocks_lines(kind, model) + [""] + logic_lines() + [
         "",
         "* time and lock flag for the stop conditions",
         "Bclock clock_us 0 V=time*1e6",
         "Alocked [locked_d] [locked_trace] to_trace",
         ".model to_trace dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)",
         "",
-        f".ic v({RING_NODE})=0",
-        f".save {probes} v(clock_us) v(locked_trace)",
+    ]
+    if kind == "transistor":
+        lines.append(f".ic v(xclkgen.{dco.RING_NODE})=0")
+    lines += [
+        f".save {' '.join(probes(kind).values())} v(clock_us) v(locked_trace)",
         ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ] + run + [
-        "rusage time",
-        f"eprvcd {' '.join(trace_names())} > {vcd}",
-        "set wr_singlescale",
-        f"wrdata {wave} {probes}",
-        ".endc",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_tdc_deck(path, header, netlist, corner, wave):
+def write_tdc_deck(path, header, netlist, corner, wave, div_ramp):
     stop = TDC_PERIOD * (TDC_SAMPLES + 1)
     start = TDC_PERIOD / 2
     q = bits("q", 16)
@@ -385,10 +473,11 @@ def write_tdc_deck(path, header, netlist, corner, wave):
         f"Vref ref_source 0 PULSE(0 {{vdd}} {start:.6e} 60p 60p {TDC_PERIOD / 2 - 60e-12:.6e} {TDC_PERIOD:.6e})",
         "Rref ref_source ref_in 50",
         "Xref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        f"Vdiv div_source 0 PULSE(0 {{vdd}} {start + TDC_FIRST:.6e} 60p 60p "
-        f"{TDC_PERIOD / 2 - 60e-12:.6e} {TDC_PERIOD + TDC_STEP:.6e})",
-        "Rdiv div_source div_in 50",
-        "Xdiv div_in 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+        "* div with the divider's own ramp, loaded as in the loop",
+        f"Vdiv div_source 0 PULSE(0 {{vdd}} {start + TDC_FIRST:.6e} {div_ramp:.4e} {div_ramp:.4e} "
+        f"{TDC_PERIOD / 2 - div_ramp:.6e} {TDC_PERIOD + TDC_STEP:.6e})",
+        "Rdiv div_source div 50",
+        "Xdiv_load div 0 0 vdd vdd div_logic sky130_fd_sc_hd__buf_1",
         f"Xtdc vdd 0 ref div {' '.join(q)} tdc",
     ]
     lines += [f"Xload_{k} q_{k} 0 0 vdd vdd load_{k} sky130_fd_sc_hd__buf_1" for k in range(16)]
@@ -405,15 +494,64 @@ def write_tdc_deck(path, header, netlist, corner, wave):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_divider_deck(path, header, netlist, corner, wave):
+    period = 1e-6 / DIVIDER_MHZ
+    stop = HOLD_OPEN + (DIVIDER_EDGES + 2) * period
+    n_bits = " ".join(f"n_{k}" for k in reversed(range(5)))
+    lines = [
+        f"* divider release and latency at {corner}",
+        f'.include "{header}"',
+        f'.include "{stdcells()}"',
+        f'.include "{netlist}"',
+        "",
+        "Vdd  vdd 0 {vdd}",
+        f"Vclk clk_source 0 PULSE(0 {{vdd}} {period / 4:.6e} 60p 60p {period / 2 - 60e-12:.6e} {period:.6e})",
+        "Rclk clk_source clk_in 50",
+        "Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+        f"Vhold hold_source 0 PWL(0 {{vdd}} {HOLD_OPEN:.6e} {{vdd}} {HOLD_OPEN + HOLD_EDGE:.6e} 0)",
+        "Rhold hold_source hold 50",
+        "Xrst  tie_low hold 0 0 vdd vdd rst sky130_fd_sc_hd__or2_1",
+        "Xtie  0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
+        "Vn4 n_4 0 {vdd}",
+        "Vn3 n_3 0 0",
+        "Vn2 n_2 0 0",
+        "Vn1 n_1 0 0",
+        "Vn0 n_0 0 0",
+        f"Xdivider vdd 0 clk rst {n_bits} div divider",
+        "Xtdc_load div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_1",
+        "Cflops div 0 30f",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {period / STEPS_A_CYCLE:.4g} {stop:.6e} 0 {period / STEPS_A_CYCLE:.4g}",
+        "set wr_singlescale",
+        f"wrdata {wave} v(clk) v(rst) v(div)",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # ----------------------------------------------------------------------------
-# Runs
+# Block measurements
 # ----------------------------------------------------------------------------
 
-def measure_tdc(folder, header, netlist, corner, vdd):
+def run_batch(deck, log):
+    """Batch run in the deck's folder; a failed run raises."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=Path(deck).parent,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    Path(log).write_text(result.stdout)
+    bad = [line for line in result.stdout.splitlines() if dco.ERROR_LINE.search(line)]
+    if result.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else f"exit status {result.returncode}"
+        raise LoopError(f"{Path(deck).name}: {reason}")
+
+
+def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
     deck = folder / "tdc_steps.spice"
     wave = folder / "tdc_steps.txt"
-    write_tdc_deck(deck, header, netlist, corner, wave)
-    run_ngspice(deck, folder / "tdc_steps.log")
+    write_tdc_deck(deck, header, netlist, corner, wave, div_ramp)
+    run_batch(deck, folder / "tdc_steps.log")
     names = ["ref", "div"] + bits("q", 16)
     time, values = measure.read_wrdata(wave, names, single_scale=True)
     refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
@@ -431,129 +569,279 @@ def measure_tdc(folder, header, netlist, corner, vdd):
     return fit_tdc(delays, codes)
 
 
-def pre_run(folder, header, netlist, corner, vdd):
-    deck = folder / "loop_pre.spice"
-    wave = folder / "loop_pre.txt"
-    vcd = folder / "loop_pre.vcd"
-    write_loop_deck(deck, header, netlist, corner, 0.0, PRE_HOLD, PRE_STOP, vcd.name, wave.name, pre=True)
-    run_ngspice(deck, folder / "loop_pre.log")
-    time, values = measure.read_wrdata(wave, ["ring", "ref", "div", "rst"], single_scale=True)
-    trace = read_vcd(vcd)
-    ring = measure.crossings(time, values["ring"], vdd / 2, "rise")
-    refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
+def measure_divider(folder, header, netlist, corner, vdd):
+    """Latency from the counted clock edge, and the full ramp of a straight edge with div's 10-90% rise."""
+    deck = folder / "divider_release.spice"
+    wave = folder / "divider_release.txt"
+    write_divider_deck(deck, header, netlist, corner, wave)
+    run_batch(deck, folder / "divider_release.log")
+    time, values = measure.read_wrdata(wave, ["clk", "rst", "div"], single_scale=True)
+    clocks = measure.crossings(time, values["clk"], vdd / 2, "rise")
+    release = measure.crossings(time, values["rst"], vdd / 2, "fall")
     divs = measure.crossings(time, values["div"], vdd / 2, "rise")
-    rst_fall = measure.crossings(time, values["rst"], vdd / 2, "fall")
-    if rst_fall.size == 0 or divs.size == 0:
-        raise LoopError("divider never released in the pre-run")
-
-    # ring before the logic leaves reset
-    free = ring[(ring > 10e-9) & (ring < RST_RELEASE)]
-    if free.size < 8:
-        raise LoopError("ring not running before the logic leaves reset")
-    free_mhz = (free.size - 1) / (free[-1] - free[0]) * 1e-6
-
-    # divider count and latency
-    first = np.searchsorted(ring, rst_fall[0])
-    last = np.searchsorted(ring, divs[0]) - 1
-    count = int(last - first + 1)
-    latency = divs[0] - ring[last]
-
-    # warm start enters acquisition one cycle after busy rises
-    busy = first_rise(trace["busy_d"], RST_RELEASE)
-    if busy is None:
-        raise LoopError("the logic never left idle in the pre-run")
-    later = refs[refs > busy + REF_PERIOD]
-    if later.size == 0 or later[0] + 2e-9 > ring[-1]:
-        raise LoopError("pre-run too short for the first loop cycle")
-
-    # The ring settles for some 300 ns after the band changes, so its rate at
-    # the preset is read over the last whole reference cycles of the run and
-    # referred back to the preset through the loop's own fine code.
-    fine_bits = bits("fine_d", 11)
-    changes = sorted({t for name in fine_bits for t, _ in trace[name] if t > RST_RELEASE})
-    if not changes:
-        raise LoopError("fine code never took its preset in the pre-run")
-    preset_at = changes[0]
-    preset = bus_at(trace, fine_bits, [preset_at + 1e-12])[0]
-    window = refs[-(SETTLE_CYCLES + 1):]
-    if window[0] < preset_at + 300e-9:
-        raise LoopError("pre-run too short for the ring to settle")
-    steady = ring[(ring >= window[0]) & (ring < window[-1])]
-    fines = bus_at(trace, fine_bits, np.linspace(window[0], window[-1], 64))
-    settled_mhz = (steady.size - 1) / (steady[-1] - steady[0]) * 1e-6
-
-    return {"ring": ring, "free_mhz": free_mhz, "count": count, "latency": latency,
-            "hold_delay": rst_fall[0] - PRE_HOLD, "ref_edge": later[0],
-            "preset_at": preset_at, "preset": int(preset), "settled_mhz": settled_mhz,
-            "settled_fine": float(np.mean(fines))}
+    if release.size == 0 or divs.size < 2:
+        raise LoopError("divider did not count after its release")
+    count, latency = release_count(clocks, release[0], divs[0])
+    if count != DIVIDE:
+        raise LoopError(f"divider counted {count} clock edges to its first edge, {DIVIDE} expected")
+    low = measure.crossings(time, values["div"], 0.1 * vdd, "rise")
+    high = measure.crossings(time, values["div"], 0.9 * vdd, "rise")
+    edge = high[high > divs[0] - 1e-9][0] - low[low > divs[0] - 1e-9][0]
+    return latency, edge / 0.8
 
 
-def retune(edges, since, old_mhz, new_mhz):
-    """Ring edges after a step of frequency at time since, from those before it."""
-    edges = np.asarray(edges, dtype=float)
-    later = edges > since
-    moved = edges.copy()
-    moved[later] = since + (edges[later] - since) * old_mhz / new_mhz
-    return moved
+# ----------------------------------------------------------------------------
+# Warm-start run
+# ----------------------------------------------------------------------------
+
+class WarmStart:
+    """One warm start in an ngspice session, stopped to align and to step the reference."""
+
+    def __init__(self, folder, kind, deck, vdd):
+        self.folder = Path(folder)
+        self.kind = kind
+        self.vdd = vdd
+        self.wave = self.folder / f"{kind}_wave.txt"
+        self.vcd = self.folder / f"{kind}.vcd"
+        self.session = dco.Session(deck, self.folder / f"{kind}.log")
+        self.started = False
+        self.ref_delay = REF_DELAY
+        self.plan = None
+        # No analog node of the settling run switches at the ring's rate
+        self.step = SETTLING_STEP if kind == "settling" else 1e-6 / TARGET_MHZ / STEPS_A_CYCLE
+
+    def close(self):
+        self.session.close()
+
+    def run_to(self, condition):
+        self.session.command("delete all")
+        self.session.command(f"stop when {condition}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            stop = REF_DELAY + CYCLES_MAX * REF_PERIOD
+            self.session.command(f"tran {self.step:.4g} {stop:.6e} 0 {self.step:.4g}")
+            self.started = True
+        return self.now()
+
+    def now(self):
+        text = self.session.command("print time[length(time) - 1]")
+        found = re.search(r"=\s*([-+0-9.eE]+)", text)
+        if not found:
+            raise LoopError("no time after the run")
+        return float(found[1])
+
+    def dump(self):
+        for path in (self.wave, self.vcd):
+            if path.exists():
+                path.unlink()
+        saved = probes(self.kind)
+        self.session.command("set wr_singlescale")
+        self.session.command(f"wrdata {self.wave} {' '.join(saved.values())}")
+        self.session.command(f"eprvcd {' '.join(trace_names(self.kind))} > {self.vcd}")
+        time, values = measure.read_wrdata(self.wave, list(saved), single_scale=True)
+        return time, values, read_vcd(self.vcd)
+
+    def ring_edges(self, time, values, trace):
+        if self.kind == "settling":
+            return rises(trace[NODES["settling"]["ring"]])
+        return measure.crossings(time, values["ring"], self.vdd / 2, "rise")
+
+    def shift_reference(self, shift):
+        self.ref_delay += shift
+        words = ref_pulse(self.ref_delay)[6:-1].replace("{vdd}", f"{self.vdd:g}")
+        self.session.command(f"alter @vref[pulse] = [ {words} ]")
+
+    def release_at(self, release):
+        points = " ".join(f"{t:.6e} {self.vdd if v == '{vdd}' else v:g}" for t, v in hold_pwl(release))
+        self.session.command(f"alter @vhold[pwl] = [ {points} ]")
+
+    def align(self, target):
+        """Put the first div edge after the release target after a reference edge.
+
+        The first stop, with the ring settled at the presets and the divider
+        held, finds the divider's count and latency from an earlier release,
+        moves the reference by less than a ring period and sets the release.
+        The second stop, in the low phase before that reference edge, corrects
+        the reference for the ring's drift since the first.
+        """
+        stopped = self.run_to(f"v(clock_us) > {ALIGN_STOP * 1e6:.6f}")
+        time, values, trace = self.dump()
+        ring = self.ring_edges(time, values, trace)
+        refs = measure.crossings(time, values["ref"], self.vdd / 2, "rise")
+        divs = measure.crossings(time, values["div"], self.vdd / 2, "rise")
+        released = measure.crossings(time, values["rst"], self.vdd / 2, "fall")
+        if released.size == 0 or divs.size == 0 or refs.size == 0:
+            raise LoopError("divider never ran before the alignment stop")
+        count, latency = release_count(ring, released[0], divs[0])
+        hold_delay = released[0] - HOLD_OPEN
+        period, last_ring = ring_period(ring, stopped - SETTLE_WINDOW, stopped)
+        shift, release, div_edge = plan_alignment(last_ring, period, refs[-1], count, latency,
+                                                  target, stopped + 1e-9)
+        self.shift_reference(shift)
+        self.release_at(release - hold_delay)
+        ref_edge = div_edge - target
+        if div_edge > self.warm_edge() - 0.25 * REF_PERIOD:
+            raise LoopError("the aligned divider edge comes after the warm start")
+
+        # drift correction from the middle of the low phase
+        stopped = self.run_to(f"v(clock_us) > {(ref_edge - REF_PERIOD / 4) * 1e6:.6f}")
+        time, values, trace = self.dump()
+        ring = self.ring_edges(time, values, trace)
+        released = measure.crossings(time, values["rst"], self.vdd / 2, "fall")
+        if released.size < 2:
+            raise LoopError("the divider release was not seen before the reference edge")
+        period, last_ring = ring_period(ring, stopped - SETTLE_WINDOW, stopped)
+        counted = int(np.searchsorted(ring, released[-1])) + count - 1
+        ahead = counted - int(np.searchsorted(ring, last_ring))
+        if ahead < 1:
+            raise LoopError("the divider's first edge came before the correction stop")
+        div_edge = last_ring + ahead * period + latency
+        self.shift_reference(div_edge - target - ref_edge)
+        self.plan = {"ring_mhz": 1e-6 / period, "count": count, "latency": latency,
+                     "shift": self.ref_delay - REF_DELAY, "first_div": div_edge}
+        return self.plan
+
+    def warm_edge(self):
+        """Logic clock edge that writes the warm start: reset, three writes, the idle cycles."""
+        return self.ref_delay + REF_PERIOD / 2 + (IDLE_CYCLES + 4) * REF_PERIOD
+
+    def step_reference(self, cycles_before, shift):
+        """Move the reference later by shift after cycles_before loop cycles, from inside a low phase."""
+        edge = self.warm_edge() + (2.5 + cycles_before) * REF_PERIOD
+        self.run_to(f"v(clock_us) > {(edge - 3e-9) * 1e6:.6f}")
+        self.shift_reference(shift)
+        return edge + shift
+
+    def result(self):
+        time, values, trace = self.dump()
+        return time, values, trace, read_loop(time, values, trace, self.warm_edge(), self.vdd)
 
 
-def final_run(folder, header, netlist, corner, shift, release):
-    deck = folder / "loop.spice"
-    wave = folder / "loop_wave.txt"
-    vcd = folder / "loop.vcd"
-    stop = REF_DELAY + shift + CYCLES_MAX * REF_PERIOD
-    write_loop_deck(deck, header, netlist, corner, shift, release, stop, vcd.name, wave.name, pre=False)
-    run_ngspice(deck, folder / "loop.log")
-    time, values = measure.read_wrdata(wave, ["out", "ref", "div", "idd", "iddd"], single_scale=True)
-    return time, values, read_vcd(vcd)
-
-
-def evaluate(time, values, trace, vdd, start_edge):
-    """Figures of the warm-start run from its waveforms and logic trace."""
+def read_loop(time, values, trace, warm_edge, vdd):
+    """Codes, fine codes and flags of every loop cycle of a warm start."""
     refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
-    refs = refs[refs >= start_edge - 1e-9]
-    if refs.size < CYCLES_AFTER + 2:
-        raise LoopError("too few reference cycles after the start")
+    cycles, preset = loop_cycles(trace, refs, warm_edge, time[-1])
+    codes, fines = sample_codes(trace, cycles)
+    return {"cycles": cycles, "preset": preset, "codes": codes, "fines": fines,
+            "locked": level_at(trace["locked_d"], cycles + 0.75 * REF_PERIOD),
+            "lost": level_at(trace["loss_d"], cycles + 0.75 * REF_PERIOD)}
 
-    # one sample a cycle, at the reference edge
-    codes = bus_at(trace, bits("code_d", 5), refs)
-    fines = bus_at(trace, bits("fine_d", 11), refs)
-    if np.any(codes < 0) or np.any(fines < 0):
-        raise LoopError("logic outputs unknown after the start")
 
-    lock_time = first_rise(trace["locked_d"], start_edge)
-    loss = [t for t, level in trace["loss_d"] if level == 1 and t > start_edge]
-    end = refs[-1]
-    result = {"refs": refs, "codes": codes, "fines": fines, "lock_time": lock_time}
-    cycles_after = 0 if lock_time is None else int(np.count_nonzero(refs > lock_time))
-    result["locked"] = int(lock_time is not None and not loss and cycles_after >= CYCLES_AFTER
-                           and level_at(trace["locked_d"], end)[0] == 1)
-    if lock_time is None:
-        return result
-    result["lock_cycles"] = int(np.count_nonzero(refs <= lock_time))
-    if cycles_after < CYCLES_AFTER:
-        return result
+def loop_cycles(trace, refs, warm_edge, stop):
+    """Reference edges whose codes the filter uses, and the fine preset.
 
-    # spur and power over whole cycles in lock
-    window = refs[refs > lock_time]
-    start, stop = window[0], window[-1]
-    edges = measure.crossings(time, values["out"], vdd / 2, "rise")
-    edges = edges[(edges >= start) & (edges < stop)]
-    result["spur_dbc"] = measure.spur_dbc(edges, 1 / REF_PERIOD)
-    result["freq_mhz"] = (edges.size - 1) / (edges[-1] - edges[0]) * 1e-6
-    result["power_mw"] = average_power_mw(time, values["idd"], vdd, start, stop)
-    result["boundary_mw"] = average_power_mw(time, values["iddd"], vdd, start, stop)
+    The warm start is written on the logic clock edge warm_edge, and the
+    filter first uses the code of the reference edge two cycles and a half
+    later.
+    """
+    busy = first_rise(trace["busy_d"], warm_edge - 0.25 * REF_PERIOD)
+    if busy is None or busy > warm_edge + 0.25 * REF_PERIOD:
+        raise LoopError("the warm start did not begin on its logic cycle")
+    preset = bus_at(trace, bits("fine_d", 11), [busy])[0]
+    refs = np.asarray(refs, dtype=float)
+    cycles = refs[(refs > warm_edge + 2.25 * REF_PERIOD) & (refs < stop - 1.75 * REF_PERIOD)]
+    if cycles.size == 0:
+        raise LoopError("no loop cycle after the warm start")
+    return cycles, int(preset)
+
+
+def settling_run(folder, header, netlist, corner, vdd, model, target):
+    """Behavioural ring and divider from START_ERROR codes to CYCLES_AFTER cycles after lock."""
+    deck = folder / "settling.spice"
+    write_deck(deck, "settling", header, netlist, corner, model)
+    run = WarmStart(folder, "settling", deck, vdd)
+    try:
+        run.align(target)
+        run.run_to("v(locked_trace) > 0.5")
+        end = run.now() + (CYCLES_AFTER + 2) * REF_PERIOD
+        run.run_to(f"v(clock_us) > {end * 1e6:.6f}")
+        time, values, trace, loop = run.result()
+    finally:
+        run.close()
+    ring = rises(trace[NODES["settling"]["ring"]])
+    return judge_lock(loop, ring)
+
+
+def judge_lock(loop, edges):
+    """Lock after a start START_ERROR codes off: the first code, the held lock and the frequency."""
+    held, first = settled_lock(loop["codes"], loop["locked"], loop["lost"])
+    result = {**loop, "start_code": int(loop["codes"][0]), "lock_cycles": -1 if first is None else first}
+    started_right = abs(loop["codes"][0] - (LOCK_CODE + START_ERROR)) <= 1
+    on_target = False
+    if first is not None:
+        error, mhz = frequency_error(edges, loop["cycles"][first], loop["cycles"][-1])
+        result["locked_mhz"] = mhz
+        on_target = abs(error) <= FREQUENCY_TOL
+    result["locked"] = int(held and started_right and on_target)
     return result
 
 
+def transistor_run(folder, header, netlist, corner, vdd, target, step, long_run=False):
+    """Transistor warm start: ten cycles across a reference step, or until lock plus CYCLES_AFTER."""
+    deck = folder / ("transistor_long.spice" if long_run else "transistor.spice")
+    write_deck(deck, "transistor", header, netlist, corner)
+    run = WarmStart(folder, "transistor", deck, vdd)
+    try:
+        plan = run.align(target)
+        if long_run:
+            run.run_to("v(locked_trace) > 0.5")
+            end = run.now() + (CYCLES_AFTER + 2) * REF_PERIOD
+            step_at = None
+        else:
+            step_at = run.step_reference(CYCLES_BEFORE, step)
+            end = step_at + (CYCLES_SHORT - CYCLES_BEFORE + 1.75) * REF_PERIOD
+        run.run_to(f"v(clock_us) > {end * 1e6:.6f}")
+        time, values, trace, loop = run.result()
+    finally:
+        run.close()
+    return evaluate_transistor(time, values, loop, plan, step_at, vdd)
+
+
+def evaluate_transistor(time, values, loop, plan, step_at, vdd):
+    """Lock, or the step's count and correction, then spur, frequency and power in lock."""
+    out = measure.crossings(time, values["out"], vdd / 2, "rise")
+    cycles = loop["cycles"]
+    if step_at is None:
+        result = judge_lock(loop, out)
+        if not result["locked"]:
+            return result
+        start = cycles[result["lock_cycles"]]
+        stop = whole = cycles[-1]
+    else:
+        after = int(np.searchsorted(cycles, step_at - 1e-9))
+        if after != CYCLES_BEFORE or cycles.size < CYCLES_SHORT:
+            raise LoopError(f"{after} loop cycles before the step and {cycles.size} in all")
+        jump, moved, count_right, sign_right = step_response(loop["codes"], loop["fines"], after, STEP_ERROR)
+        result = {**loop, "start_code": int(loop["codes"][0]), "step_jump": jump, "step_correction": moved,
+                  "step_right": int(count_right and sign_right), "ring_mhz": plan["ring_mhz"]}
+
+        # the fine code answers the step half a cycle after the moved edge
+        start, whole = cycles[0], cycles[after]
+        stop = whole + REF_PERIOD / 4
+
+    # spur, frequency and power over whole cycles in lock
+    edges = out[(out >= start) & (out < stop)]
+    result["freq_mhz"] = (edges.size - 1) / (edges[-1] - edges[0]) * 1e-6
+    result["spur_dbc"] = measure.spur_dbc(edges, 1 / REF_PERIOD)
+    analog = average_power_mw(time, values["idd"], vdd, start, whole)
+    gates = average_power_mw(time, values["iddd"], vdd, start, whole)
+    result.update({"power_mw": analog + gates, "analog_mw": analog, "boundary_mw": gates})
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Traces and plot
+# ----------------------------------------------------------------------------
+
 def write_start(folder, band, fine):
-    (folder / "cosim_start.hex").write_text(f"1\n{DIVIDE:x}\n{band:x}\n{fine:x}\n")
+    (folder / "cosim_start.hex").write_text(f"1\n{DIVIDE:x}\n{band:x}\n{fine:x}\n{IDLE_CYCLES:x}\n")
 
 
-def write_traces(folder, result):
-    with open(folder / "loop_trace.csv", "w") as handle:
+def write_traces(path, result):
+    with open(path, "w") as handle:
         handle.write("time_ns,tdc_code,fine_code\n")
-        for t, code, fine in zip(result["refs"], result["codes"], result["fines"]):
+        for t, code, fine in zip(result["cycles"], result["codes"], result["fines"]):
             handle.write(f"{t * 1e9:.3f},{code},{fine}\n")
 
 
@@ -564,12 +852,12 @@ def read_traces(path):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
-def plot(folder, png, corner):
+def plot(trace, png, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time_ns, codes, fines = read_traces(Path(folder) / "loop_trace.csv")
+    time_ns, codes, fines = read_traces(trace)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=90)
     upper.step(time_ns, codes, where="post", color="tab:blue")
     upper.axhline(LOCK_CODE, color="grey", linewidth=0.8, linestyle=":")
@@ -578,17 +866,36 @@ def plot(folder, png, corner):
     lower.step(time_ns, fines, where="post", color="tab:red")
     lower.set_ylabel("fine code")
     lower.set_xlabel("time (ns)")
-    figure.suptitle(f"Transistor loop warm start, N = {DIVIDE}, {corner}\n"
-                    "loop bench, schematic with estimated wire loads", fontsize=9)
+    figure.suptitle(f"Transistor loop warm start from {START_ERROR} codes, N = {DIVIDE}, {corner}\n"
+                    "make loop, schematic with estimated wire loads", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
 
 
-def main():
-    if len(sys.argv) == 5 and sys.argv[1] == "--plot":
-        plot(sys.argv[2], sys.argv[3], sys.argv[4])
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+def fitted_model(codes, latency, ramp):
+    curve = codes["curve"]
+    return {"f_fit": codes["freq_mhz"], "code_fit": codes["fine"],
+            "slope": float(curve.slope(codes["fine"])), "bend": float(curve.coefficients[0]),
+            "latency": latency, "ramp": ramp}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(arguments):
+    if len(arguments) == 4 and arguments[0] == "--plot":
+        plot(arguments[1], arguments[2], arguments[3])
         return 0
+    long_run = arguments == ["--long"]
+    if arguments and not long_run:
+        raise SystemExit("usage: loop.py [--long | --plot TRACE PNG CORNER]")
     env = dco.environment("loop.py")
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -600,46 +907,44 @@ def main():
         print(f"loop.py: {HARNESS} missing, run make cosim", file=sys.stderr)
         return 1
 
+    figures = {}
     try:
-        # codes for 800 MHz and the TDC's tap delay
+        # block measurements at this corner
         codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
                                float(env["SIGNOFF_TEMP"]), corner)
-        tau, centre = measure_tdc(folder, header, netlist, corner, vdd)
+        latency, ramp = measure_divider(folder, header, netlist, corner, vdd)
+        tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
         write_start(folder, codes["coarse"], codes["fine"])
+        figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
 
-        # The ring runs slower in the loop than on its own bench, because the
-        # divider and the DCA load it, so the preset is corrected from a short run.
-        pre = pre_run(folder, header, netlist, corner, vdd)
-        lsb_mhz = codes["df_per_lsb_khz"] / 1e3
-        preset_mhz = pre["settled_mhz"] - (pre["settled_fine"] - pre["preset"]) * lsb_mhz
-        fine = int(min(max(round(codes["fine"] + (TARGET_MHZ - preset_mhz) / lsb_mhz), 0), 2047))
-        write_start(folder, codes["coarse"], fine)
-        ring = retune(pre["ring"], pre["preset_at"], preset_mhz, preset_mhz + (fine - codes["fine"]) * lsb_mhz)
-
-        # phase plan, then the warm start
-        target = centre(LOCK_CODE + STEP_ERROR)
-        shift, release = plan_start(ring, pre["free_mhz"], pre["ref_edge"], target,
-                                    pre["latency"], pre["count"], pre["hold_delay"])
-        time, values, trace = final_run(folder, header, netlist, corner, shift, release)
-        result = evaluate(time, values, trace, vdd, pre["ref_edge"] + shift)
+        if long_run:
+            result = transistor_run(folder, header, netlist, corner, vdd, centre(LOCK_CODE + START_ERROR),
+                                    0.0, long_run=True)
+            write_traces(folder / "loop_trace.csv", result)
+            figures.update({"locked": result["locked"], "start_code": result["start_code"],
+                            "lock_cycles": result["lock_cycles"]})
+        else:
+            model = fitted_model(codes, latency, ramp)
+            settle = settling_run(folder, header, netlist, corner, vdd, model, centre(LOCK_CODE + START_ERROR))
+            write_traces(folder / "settling_trace.csv", settle)
+            result = transistor_run(folder, header, netlist, corner, vdd, centre(LOCK_CODE), -STEP_ERROR * tau)
+            write_traces(folder / "transistor_trace.csv", result)
+            figures.update({"locked": int(settle["locked"] and result["step_right"]),
+                            "settling_locked": settle["locked"], "start_code": settle["start_code"],
+                            "lock_cycles": settle["lock_cycles"], "cycles_start_code": result["start_code"],
+                            "step_jump": result["step_jump"], "step_correction": result["step_correction"],
+                            "ring_mhz": result["ring_mhz"]})
+        for name in ("spur_dbc", "power_mw", "analog_mw", "boundary_mw", "freq_mhz"):
+            if name in result:
+                figures[name] = result[name]
     except (LoopError, dco.SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"loop.py: {failure}", file=sys.stderr)
         return 1
-    write_traces(folder, result)
-
-    figures = {"locked": result["locked"], "band": codes["coarse"], "fine_preset": fine,
-               "bench_fine": codes["fine"], "preset_mhz": preset_mhz,
-               "tau_ps": tau * 1e12, "start_code": int(result["codes"][1]),
-               "divider_count": pre["count"]}
-    for name in ("lock_cycles", "spur_dbc", "power_mw", "boundary_mw", "freq_mhz"):
-        if name in result:
-            figures[name] = result[name]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

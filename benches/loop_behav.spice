@@ -4,7 +4,7 @@ Clock generator loop, behavioural cold start at tt
 * ----------------------------------------------------------------------------
 
 * Run from build/loop_behav after `make cosim`. The harness reads
-* cosim_start.hex (0, 10, 0, 400 for a cold start at N = 16) from the working
+* cosim_start.hex (0, 10, 0, 400, 0 for a cold start at N = 16) from the working
 * folder when the deck is loaded, so the file must exist before ngspice starts.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,9 +15,12 @@ Clock generator loop, behavioural cold start at tt
 .include behav/bias.spice
 .include behav/dco.spice
 .include behav/tdc.spice
+.include behav/divider_count.spice
 .include behav/divider.spice
 .include behav/dca.spice
 .include behav/outbuf.spice
+.include ../build/netlist/averager.spice
+.include ../build/netlist/comparator.spice
 .include ../netlist/clkgen.spice
 
 * ----------------------------------------------------------------------------
@@ -47,6 +50,7 @@ Xclkgen vdd vddd vss ref_in clk_logic div_logic
 + tie_high tie_low tie_low tie_low tie_low
 + div_rst tie_low
 + tie_high tie_low tie_low tie_low tie_low tie_low
++ tie_low compare_logic
 + clk_out  clkgen
 
 * N = 16 and DCA mid code

@@ -52,8 +52,10 @@ ngspice.
 The ring has three starved inverters with a 5-bit binary MIM bank on each node
 (a higher coarse code is a lower frequency) and an 11-bit fine current bank
 added to a base of five units (a higher fine code is a higher frequency). The
-fine bank is segmented at bit 6, so bits 10 to 6 switch units of 64 LSB. The
-table below gives the figures of the ``dco`` bench, run by
+fine bank is segmented at bit 6, so bits 10 to 6 switch units of 64 LSB. While
+a coarse bit is 0, a minimum pfet across each MIM group holds its bottom plate
+at the mean of the ring node, so the ring settles within 20 ns of a band
+change. The table below gives the figures of the ``dco`` bench, run by
 ``signoff sim signoff/gantrim.toml dco`` at each corner over -40, 27 and
 125 C.
 
@@ -66,29 +68,29 @@ table below gives the figures of the ``dco`` bench, run by
      - ff_1v89_m40c
      - Limit
    * - Lowest band (MHz)
-     - 342.9
-     - 249.2
-     - 493.6
+     - 341.8
+     - 248.4
+     - 491.6
      - at most 600
    * - Highest band (MHz)
-     - 1236
-     - 889.1
-     - 1688
+     - 1217
+     - 882.2
+     - 1657
      - at least 800
    * - Band overlap (%)
-     - 82.9
+     - 82.3
      - 79.8
-     - 84.4
+     - 83.7
      - at least 25
    * - Largest fine step (kHz)
-     - 182
-     - 159.5
-     - 208.1
+     - 189.8
+     - 158.9
+     - 207.1
      - at most 250
    * - Fine headroom over drift
-     - 6.37
-     - 2.47
-     - 7.12
+     - 5.65
+     - 2.42
+     - 6.39
      - at least 1.2
 
 At tt and 27 C the bench finds 800 MHz on coarse band 8 at fine code 1066,

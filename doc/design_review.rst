@@ -37,7 +37,8 @@ plan, and the test or run that covers each now.
        alpha = 1.6e-4 and tau = 45 ps.
      - blocker
      - Two gears. Acquisition at Kp = 3/4, Ki = 1/32 until lock, tracking at
-       Kp = 5/8, Ki = 1/256. The shift keeps the integrator.
+       Kp = 5/8, Ki = 1/256. The shift keeps the integrator. Both gears were
+       doubled later (FL16).
      - Logic bench case ``gear_shift`` (fine code unchanged across the
        shift). The model's bandwidth and peaking over N and the gain spread
        are not built yet.
@@ -47,8 +48,9 @@ plan, and the test or run that covers each now.
      - blocker
      - Warm start. BAND and FINE are written as presets and the loop closes
        on the running divider.
-     - Loop bench at tt (row lock_typical) and logic bench case
-       ``warm_start``.
+     - Loop bench at every corner, settling run and transistor cycles (rows
+       lock_typical and lock_corners), ``make loop`` at tt, and logic bench
+       case ``warm_start``.
    * - DR3
      - No divider edges reached the logic or the model, so a cold start counts
        zero in every band.
@@ -151,3 +153,162 @@ the plan, so a case can be wrong for the design as built.
      - Planned: a configuration of kind analog for the drawn DCO with DRC,
        LVS and the DCO rows on the extracted netlist, and a loop run with it.
      - Not built yet (no layout). Listed as pending.
+
+4 Review of the first loop
+==========================
+
+The first landing was read as a design review, with its netlists, its loop
+deck and waveforms and its measurement code. The table below lists the
+findings, the fix and the test or run that covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL1
+     - The transistor loop at tt costs 2.75 CPU-seconds a simulated ns, so a
+       warm start to lock plus 20 cycles runs past the bench's time limit.
+     - serious
+     - The two-run form at every corner. A settling run with the fitted
+       behavioural ring and divider gives locked, and ten transistor cycles
+       started in lock, with a 4 tau reference step, give the count, the
+       correction's sign, the spur and the power.
+     - Loop bench at every corner.
+   * - FL2
+     - locked trusted the logic's own flag, so a start that happened to land
+       on code 8 passed.
+     - serious
+     - locked needs the planned first code, codes within 2 of 8 from the
+       lock flag to the end, no loss flag, 20 cycles after lock, and the
+       output within 0.05% of 800 MHz over them.
+     - Unit tests of ``settled_lock`` and ``judge_lock`` (a loss pulse, 19
+       cycles after lock, a code off by 3, a wrong start, 800.5 MHz).
+   * - FL3
+     - The worst-case selections of the DCO figures had no test.
+     - serious
+     - Planned: tests with unequal worsts in both orders.
+     - The loop's figures have such tests. The DCO figure functions do not
+       yet.
+   * - FL4
+     - The DCO bench's band search compares exact frequencies, not the
+       logic's integer counts.
+     - serious
+     - Planned: decide on the window's counts and rate both bands within one
+       count.
+     - Not built yet.
+   * - FL5
+     - A garbled wave line was dropped silently.
+     - moderate
+     - The DCO bench reads its waves with the strict reader.
+     - Unit test ``test_wrdata_garbled_line_fails``.
+   * - FL6
+     - power_mw left out the boundary gates, the averager and the comparator.
+     - serious
+     - Every block is placed in the top netlist, and power_mw adds the analog
+       supply and the gate supply.
+     - Loop bench (power_mw, with analog_mw and boundary_mw apart).
+   * - FL7 to FL9
+     - A calibration request during a search, a read-modify-write of CONTROL
+       and a BAND write while locked each disturb the loop.
+     - serious
+     - Planned: an aborting search, commands that read as 0, and BAND as a
+       preset.
+     - Not built yet.
+   * - FL10
+     - The off coarse plates floated, so the ring drifted for some hundred ns
+       after a band change.
+     - moderate
+     - A hold pfet from each off plate group to its ring node.
+     - ``benches/dco_band_step_tb.spice`` (settled within 0.006% from 20 ns
+       after the change at tt).
+   * - FL11
+     - The fine carries fail under mismatch.
+     - serious
+     - Planned: carries designed for mismatch and bench carry.
+     - Not built yet. Row dco_fine_step_mismatch is pending.
+   * - FL12
+     - Schematics are written by scripts.
+     - moderate
+     - Planned: the .sch files become the sources.
+     - Not done yet.
+   * - FL13
+     - CI took three times its aim.
+     - moderate
+     - The two-run form and the bench time limits.
+     - CI wall time and each bench's CPU time are recorded for each landing.
+   * - FL14
+     - Capture of a 4% error took 15,700 reference cycles.
+     - moderate
+     - The doubled gains of FL16 cut it to about 4,100 cycles (82 us) in the
+       logic bench.
+     - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``.
+       The model's cold start is not built yet.
+   * - FL15
+     - The DCO bench ran at its own time limit in CI.
+     - serious
+     - Every bench limit is at least twice its CPU time at its slowest
+       corner.
+     - The DCO bench's limit is 30 minutes against about 10 CPU-minutes. The
+       plan's 6 CPU-minutes is not reached yet.
+   * - FL16
+     - The gains were set for twice the loop gain that the transistors have.
+     - serious
+     - Kp counts in quarters, and the reset gains are Kp = 3/2, Ki = 1/16 to
+       acquire and Kp = 5/4, Ki = 1/128 to track.
+     - Logic bench and loop bench. The model's bandwidth and peaking are not
+       built yet.
+   * - FL17
+     - ``make loop`` ended without lock at tt.
+     - serious
+     - The plates held (FL10), the gains of FL16, and a run that stops 20
+       cycles after the lock flag.
+     - ``make loop``, result in the README.
+
+5 Review of the changed plan
+============================
+
+The table below lists the findings on the plan as changed for FL1 to FL14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CP1
+     - A 7 tau step in ten transistor cycles trips loss of lock or never
+       leaves acquisition.
+     - serious
+     - A warm start in the acquisition gear and a 4 tau step. The step comes
+       after the fourth loop cycle, so that the spur is taken over four
+       whole cycles before it.
+     - Loop bench (step_jump, step_correction).
+   * - CP2
+     - An agreement taken on TDC codes cannot fail.
+     - serious
+     - Planned: divider-edge times against the model's phase.
+     - Not built yet (model).
+   * - CP3
+     - The model's DCO table missed the bands that the search visits.
+     - serious
+     - Planned: every band at three temperatures and a 20 C grid.
+     - Not built yet (model).
+   * - CP4
+     - A DIVIDE write strands the loop on its band.
+     - serious
+     - Planned: DIVIDE acts only on a command.
+     - Not built yet.
+   * - CP5
+     - The trim and the DCA have no room for gain spread.
+     - serious
+     - Planned: a 5-bit trim and a DCA range of 6%.
+     - Not built yet (duty loop).
+

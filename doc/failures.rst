@@ -203,19 +203,76 @@ The first transistor-DCO loop did not lock in 101 cycles. The ring ran about
 DCA load it where the bench has two kit inverters, so the preset was 14 LSB
 low, the TDC saturated and the acquisition integrator (0.25 LSB a cycle with
 the error at its limit) could not catch up before the divider slipped a whole
-reference cycle. The loop bench now corrects the preset from the rate that a
-pre-run measures in the loop itself, with the bench's step per LSB.
+reference cycle. With the coarse plates held (5.3) the DCO bench's preset is
+now within a few LSB of the loop's own, and the loop bench prints the ring
+rate that it measures in the loop before the loop closes (ring_mhz).
 
 5.3 Ring drift after a band change
 ----------------------------------
 
-After a change of coarse band the ring slows for about 300 ns, because the
-bottom plates of the switched-off MIM units float and settle slowly. On the
-DCO alone a change from band 16 to band 9 gave 800 MHz, then 755 MHz within
-120 ns. In the loop the drop was about 8 MHz, which the loop must track while
-it acquires, so lock took 93 reference cycles after the loop closed. The loop
+After a change of coarse band the ring ran slow for a few hundred ns, because
+the bottom plates of the switched-off MIM units floated. A plate released from
+ground swings about 1.6 V with its ring node, so its low peak forward-biases
+the drain junction of the coarse switch, which pumps the plate up slowly. In
+the loop the drop was about 8 MHz, which the loop must track while it
+acquires, so lock took 93 reference cycles after the loop closed. The loop
 bench takes the preset rate over the last cycles of its pre-run as a
-workaround. The cell fix (a high-resistance bias on the off plates) is open.
+workaround.
+
+Each bit group of each stage now has a hold pfet from its plate to its own
+ring node, with the gate on the coarse bit. While the bit is 0 the plate sits
+at the mean of the ring node and swings from 0.15 to 1.72 V, inside both
+junctions. A hold pfet from the plate to vdd was tried first and lifted the
+plate's high peak 0.4 to 0.6 V above vdd, which forward-biases the pfet drain
+on every cycle and puts 2.4 V on the switch. A long pfet loads the ring with
+its channel (4 um long pfets to vdd cut band 8 from 832 to 660 MHz), so the
+hold pfet is of minimum size (W = 0.42 um, L = 0.15 um) and one serves a whole
+bit group. Its resistance falls to about 10 kOhm at the top of the swing,
+below 1/(2 pi f C) of a unit, which costs little because it is across the MIM.
+At any resistance the off unit then loads the node with no more than the
+capacitance of its plate.
+
+The table below gives the ring frequency in windows of 8 cycles after a
+change from band 16 to band 8 at fine 1024, from
+``benches/dco_band_step_tb.spice`` at tt (schematic with estimated wire
+loads). Drift is taken against the window 300 ns after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window start
+     - Before (MHz)
+     - Before drift (%)
+     - After (MHz)
+     - After drift (%)
+   * - 20 ns
+     - 831.45
+     - -0.099
+     - 826.07
+     - +0.002
+   * - 40 ns
+     - 831.70
+     - -0.070
+     - 826.11
+     - +0.006
+   * - 100 ns
+     - 832.09
+     - -0.023
+     - 826.11
+     - +0.006
+   * - 300 ns
+     - 832.28
+     - 0
+     - 826.05
+     - 0
+
+The hold pfets slow band 8 by 0.75%. At band 0 four fifths of their cost is
+their own junction and overlap capacitance, and the rest is their conduction.
+With them the ``dco`` bench, run by
+``signoff sim signoff/gantrim.toml dco`` (schematic with estimated wire
+loads), still meets every row at the three corners. The top band fell from
+1236 to 1217 MHz at tt, from 889.1 to 882.2 MHz at ss and from 1688 to
+1657 MHz at ff, and the full table is in section 2.2 of the datasheet.
 
 5.4 Loop run ended at lock
 --------------------------
@@ -228,10 +285,43 @@ with fewer than 20 cycles after it reads as not locked.
 5.5 Loop run time
 -----------------
 
-The all-transistor loop costs about 1.2 s of CPU a simulated ns when it runs
-alone and about 2.5 s when the three corners run together in CI. At ff the
-loop locked after 38 reference cycles and the bench finished, but at tt and
-ss the runs reached the bench's 80-minute limit before 20 cycles after lock.
-The lock rows stay open until the loop is faster or the two-run form of the
-specification (a behavioural settling run and ten reference cycles on
-transistors) is built.
+The all-transistor loop costs about 2.3 CPU-seconds a simulated ns at tt when
+it runs alone (5,592 equations, 81 time points a ns) and about twice that
+beside the other corners in CI. At ff the first loop locked after 38
+reference cycles, but at tt and ss the runs reached the bench's 80-minute
+limit before 20 cycles after lock. The loop bench now uses the two-run form of
+the specification. The settling run places the TDC and every boundary gate
+around a behavioural ring and divider fitted to the corner's own DCO and
+divider measurements. The ring and divider stay in XSPICE's digital domain,
+so the run costs about 0.35 CPU-seconds a ns. Ten reference cycles on
+transistors then start in lock and show the TDC count and the correction
+across a 4 tau reference step. The full transistor warm start is kept as
+``make loop``.
+
+5.6 Loop gain half the plan
+---------------------------
+
+The first gears assumed 2.5e-4 of the frequency a fine code and a 30 ps tap,
+while the transistors give 1.34e-4 (107 kHz a code at 800 MHz) and 33.6 ps at
+tt. With the planned gains the behavioural settling run at tt needed 83
+reference cycles from a 7 tau start to lock. Kp now counts in quarters, and
+the reset gains are Kp = 3/2 and Ki = 1/16 to acquire and Kp = 5/4 and
+Ki = 1/128 to track. The same settling run then locked in 41 cycles, and the
+logic bench's 4% capture fell from about 15,700 to about 4,100 cycles.
+
+5.7 Slow settling of the fine reference
+---------------------------------------
+
+In the transistor loop the ring still ran 0.5% fast 30 ns after the fine
+preset was written, and settled over about 150 ns. A run of the bias, DCO,
+divider and duty path alone at tt traced it to the gate node of the LSB
+current sources (``nfb``). A change of fine code from 1024 to 1015 switches
+55 LSB units on, their drains leave the triode region, and the change of their
+channel charge kicks ``nfb`` by 23 mV. The node then settles with a time
+constant near 40 ns, because 127 long units hang on one diode that carries
+about 3 uA. With the fine code held and only the band changed, the ring
+settled within 20 ns. The loop bench measures the ring's drift in a second
+stop just before the first aligned reference edge, so the start is not
+affected, and in lock the code moves by one or two LSB. Steering switches,
+which keep every unit's drain in saturation, are the planned fix and are not
+built yet.

@@ -53,5 +53,5 @@ cosim: build/cosim/loop_harness.so
 cosim_smoke: build/cosim/loop_harness.so
 	@mkdir -p build/cosim/smoke
 	cp build/cosim/loop_harness.so build/cosim/smoke/
-	printf '1\n10\n14\n384\n' >build/cosim/smoke/cosim_start.hex
+	printf '1\n10\n14\n384\n0\n' >build/cosim/smoke/cosim_start.hex
 	set -o pipefail; cd build/cosim/smoke && ngspice -b ../../../benches/cosim/harness_smoke.spice | tee smoke.log

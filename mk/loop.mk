@@ -2,7 +2,7 @@
 # loop.mk  closed loop at tt and its lock plot
 # ----------------------------------------------------------------------------
 
-LOOP_CELLS    := bias dco tdc divider dca outbuf
+LOOP_CELLS    := bias dco tdc divider dca outbuf averager comparator
 LOOP_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LOOP_CELLS))
 LOOP_DIR      := build/loop_tt
 LOOP_HARNESS  := build/cosim/loop_harness.so
@@ -11,7 +11,7 @@ BEHAV_DIR     := build/loop_behav
 .PHONY: loop loop_behav
 
 # ----------------------------------------------------------------------------
-# Transistor loop at tt
+# Transistor warm start at tt, run until 20 cycles after lock
 # ----------------------------------------------------------------------------
 
 $(LOOP_DIR)/header.spice:
@@ -28,16 +28,16 @@ loop: $(LOOP_DIR)/header.spice $(LOOP_DIR)/cells.spice $(LOOP_HARNESS)
 	set -o pipefail; cd $(LOOP_DIR) && SIGNOFF_HEADER=$(CURDIR)/$(LOOP_DIR)/header.spice \
 	    SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_DIR)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(LOOP_DIR) \
 	    SIGNOFF_CORNER=tt_1v80_27c SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
-	    python3 $(CURDIR)/benches/loop.py | tee figures.txt
+	    python3 $(CURDIR)/benches/loop.py --long | tee figures.txt
 	@mkdir -p doc/plots
-	python3 benches/loop.py --plot $(LOOP_DIR) doc/plots/lock_tt.png tt_1v80_27c
+	python3 benches/loop.py --plot $(LOOP_DIR)/loop_trace.csv doc/plots/lock_tt.png tt_1v80_27c
 
 # ----------------------------------------------------------------------------
 # Behavioural cold start
 # ----------------------------------------------------------------------------
 
 # The harness reads its start file when ngspice loads the deck.
-loop_behav: $(LOOP_HARNESS)
+loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparator.spice
 	@mkdir -p $(BEHAV_DIR)
-	printf '0\n10\n0\n400\n' >$(BEHAV_DIR)/cosim_start.hex
+	printf '0\n10\n0\n400\n0\n' >$(BEHAV_DIR)/cosim_start.hex
 	set -o pipefail; cd $(BEHAV_DIR) && ngspice -b $(CURDIR)/benches/loop_behav.spice | tee loop_behav.log | grep ' = '

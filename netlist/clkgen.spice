@@ -3,7 +3,9 @@
 * ----------------------------------------------------------------------------
 
 * The boundary gates run from vddd, so the bench can measure the analog
-* supply vdd on its own. Averager and comparator are not placed yet.
+* supply vdd on its own. loop_interface holds the TDC and every kit gate
+* between the logic and the ring and divider, so that the settling run can
+* place it around a behavioural ring and divider.
 
 .subckt clkgen vdd vddd vss ref_in clk_logic div_logic
 + q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
@@ -14,96 +16,147 @@
 + n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
 + div_rst div_hold
 + dca_logic_5 dca_logic_4 dca_logic_3 dca_logic_2 dca_logic_1 dca_logic_0
++ compare_clk_logic compare_logic
 + clk_out
 
 * ----------------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------------
 
-Xbias     vdd vss pd nbias  bias
+Xbias       vdd vss pd nbias  bias
 
-Xdco      vdd vss nbias
-+         coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+         fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
-+         dco_out  dco
+Xdco        vdd vss nbias
++           coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++           fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++           dco_out  dco
 
-Xtdc      vdd vss ref div
-+         q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0  tdc
+Xdivider    vdd vss dco_out rst n_4 n_3 n_2 n_1 n_0 div  divider
 
-Xdivider  vdd vss dco_out rst n_4 n_3 n_2 n_1 n_0 div  divider
+Xdca        vdd vss nbias dco_out
++           code_5 code_4 code_3 code_2 code_1 code_0  dca_out  dca
 
-Xdca      vdd vss nbias dco_out
-+         code_5 code_4 code_3 code_2 code_1 code_0  dca_out  dca
+Xoutbuf     vdd vss dca_out clk_out  outbuf
 
-Xoutbuf   vdd vss dca_out clk_out  outbuf
+Xaverager   vdd vss clk_out avg half  averager
+
+Xcomparator vdd vss compare_clk tie_low avg half compare  comparator
 
 * ----------------------------------------------------------------------------
-* Reference entry and bias power-down tie
+* TDC and loop boundary
+* ----------------------------------------------------------------------------
+
+Xinterface  vdd vddd vss ref_in clk_logic div_logic
++           q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
++           q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
++           coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
++           fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
++           fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
++           n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
++           div_rst div_hold
++           coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++           fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++           n_4 n_3 n_2 n_1 n_0
++           rst div  loop_interface
+
+* ----------------------------------------------------------------------------
+* Duty path boundary
+* ----------------------------------------------------------------------------
+
+Xpd_tie        vss vss vdd vdd  pd_high  pd    sky130_fd_sc_hd__conb_1
+Xswap_tie      vss vss vdd vdd  tie_high tie_low  sky130_fd_sc_hd__conb_1
+
+Xdca_buf_5      dca_logic_5     vss vss vddd vddd  code_5    sky130_fd_sc_hd__buf_1
+Xdca_buf_4      dca_logic_4     vss vss vddd vddd  code_4    sky130_fd_sc_hd__buf_1
+Xdca_buf_3      dca_logic_3     vss vss vddd vddd  code_3    sky130_fd_sc_hd__buf_1
+Xdca_buf_2      dca_logic_2     vss vss vddd vddd  code_2    sky130_fd_sc_hd__buf_1
+Xdca_buf_1      dca_logic_1     vss vss vddd vddd  code_1    sky130_fd_sc_hd__buf_1
+Xdca_buf_0      dca_logic_0     vss vss vddd vddd  code_0    sky130_fd_sc_hd__buf_1
+
+Xcompare_clk_buf  compare_clk_logic  vss vss vddd vddd  compare_clk     sky130_fd_sc_hd__buf_1
+Xcompare_buf      compare            vss vss vddd vddd  compare_logic   sky130_fd_sc_hd__buf_1
+
+.ends
+
+
+.subckt loop_interface vdd vddd vss ref_in clk_logic div_logic
++ q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
++ q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
++ coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
++ fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
++ fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
++ n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
++ div_rst div_hold
++ coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ n_4 n_3 n_2 n_1 n_0
++ rst div
+
+* ----------------------------------------------------------------------------
+* TDC
+* ----------------------------------------------------------------------------
+
+Xtdc        vdd vss ref div
++           q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0  tdc
+
+* ----------------------------------------------------------------------------
+* Reference entry
 * ----------------------------------------------------------------------------
 
 Xref_buf    ref_in  vss vss vddd vddd  ref        sky130_fd_sc_hd__buf_2
 Xclk_inv    ref     vss vss vddd vddd  clk_logic  sky130_fd_sc_hd__inv_1
-Xpd_tie     vss vss vdd vdd  pd_high  pd          sky130_fd_sc_hd__conb_1
 
 * ----------------------------------------------------------------------------
 * Loads on analog outputs into the logic
 * ----------------------------------------------------------------------------
 
 Xdiv_buf    div   vss vss vddd vddd  div_logic    sky130_fd_sc_hd__buf_1
-Xq_buf_15   q_15  vss vss vddd vddd  q_logic_15   sky130_fd_sc_hd__buf_1
-Xq_buf_14   q_14  vss vss vddd vddd  q_logic_14   sky130_fd_sc_hd__buf_1
-Xq_buf_13   q_13  vss vss vddd vddd  q_logic_13   sky130_fd_sc_hd__buf_1
-Xq_buf_12   q_12  vss vss vddd vddd  q_logic_12   sky130_fd_sc_hd__buf_1
-Xq_buf_11   q_11  vss vss vddd vddd  q_logic_11   sky130_fd_sc_hd__buf_1
-Xq_buf_10   q_10  vss vss vddd vddd  q_logic_10   sky130_fd_sc_hd__buf_1
-Xq_buf_9    q_9   vss vss vddd vddd  q_logic_9    sky130_fd_sc_hd__buf_1
-Xq_buf_8    q_8   vss vss vddd vddd  q_logic_8    sky130_fd_sc_hd__buf_1
-Xq_buf_7    q_7   vss vss vddd vddd  q_logic_7    sky130_fd_sc_hd__buf_1
-Xq_buf_6    q_6   vss vss vddd vddd  q_logic_6    sky130_fd_sc_hd__buf_1
-Xq_buf_5    q_5   vss vss vddd vddd  q_logic_5    sky130_fd_sc_hd__buf_1
-Xq_buf_4    q_4   vss vss vddd vddd  q_logic_4    sky130_fd_sc_hd__buf_1
-Xq_buf_3    q_3   vss vss vddd vddd  q_logic_3    sky130_fd_sc_hd__buf_1
-Xq_buf_2    q_2   vss vss vddd vddd  q_logic_2    sky130_fd_sc_hd__buf_1
-Xq_buf_1    q_1   vss vss vddd vddd  q_logic_1    sky130_fd_sc_hd__buf_1
-Xq_buf_0    q_0   vss vss vddd vddd  q_logic_0    sky130_fd_sc_hd__buf_1
+Xq_buf_15   q_15   vss vss vddd vddd  q_logic_15   sky130_fd_sc_hd__buf_1
+Xq_buf_14   q_14   vss vss vddd vddd  q_logic_14   sky130_fd_sc_hd__buf_1
+Xq_buf_13   q_13   vss vss vddd vddd  q_logic_13   sky130_fd_sc_hd__buf_1
+Xq_buf_12   q_12   vss vss vddd vddd  q_logic_12   sky130_fd_sc_hd__buf_1
+Xq_buf_11   q_11   vss vss vddd vddd  q_logic_11   sky130_fd_sc_hd__buf_1
+Xq_buf_10   q_10   vss vss vddd vddd  q_logic_10   sky130_fd_sc_hd__buf_1
+Xq_buf_9    q_9    vss vss vddd vddd  q_logic_9    sky130_fd_sc_hd__buf_1
+Xq_buf_8    q_8    vss vss vddd vddd  q_logic_8    sky130_fd_sc_hd__buf_1
+Xq_buf_7    q_7    vss vss vddd vddd  q_logic_7    sky130_fd_sc_hd__buf_1
+Xq_buf_6    q_6    vss vss vddd vddd  q_logic_6    sky130_fd_sc_hd__buf_1
+Xq_buf_5    q_5    vss vss vddd vddd  q_logic_5    sky130_fd_sc_hd__buf_1
+Xq_buf_4    q_4    vss vss vddd vddd  q_logic_4    sky130_fd_sc_hd__buf_1
+Xq_buf_3    q_3    vss vss vddd vddd  q_logic_3    sky130_fd_sc_hd__buf_1
+Xq_buf_2    q_2    vss vss vddd vddd  q_logic_2    sky130_fd_sc_hd__buf_1
+Xq_buf_1    q_1    vss vss vddd vddd  q_logic_1    sky130_fd_sc_hd__buf_1
+Xq_buf_0    q_0    vss vss vddd vddd  q_logic_0    sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Controls into analog blocks
 * ----------------------------------------------------------------------------
 
-Xcoarse_buf_4  coarse_logic_4  vss vss vddd vddd  coarse_4  sky130_fd_sc_hd__buf_1
-Xcoarse_buf_3  coarse_logic_3  vss vss vddd vddd  coarse_3  sky130_fd_sc_hd__buf_1
-Xcoarse_buf_2  coarse_logic_2  vss vss vddd vddd  coarse_2  sky130_fd_sc_hd__buf_1
-Xcoarse_buf_1  coarse_logic_1  vss vss vddd vddd  coarse_1  sky130_fd_sc_hd__buf_1
-Xcoarse_buf_0  coarse_logic_0  vss vss vddd vddd  coarse_0  sky130_fd_sc_hd__buf_1
+Xcoarse_buf_4   coarse_logic_4  vss vss vddd vddd  coarse_4  sky130_fd_sc_hd__buf_1
+Xcoarse_buf_3   coarse_logic_3  vss vss vddd vddd  coarse_3  sky130_fd_sc_hd__buf_1
+Xcoarse_buf_2   coarse_logic_2  vss vss vddd vddd  coarse_2  sky130_fd_sc_hd__buf_1
+Xcoarse_buf_1   coarse_logic_1  vss vss vddd vddd  coarse_1  sky130_fd_sc_hd__buf_1
+Xcoarse_buf_0   coarse_logic_0  vss vss vddd vddd  coarse_0  sky130_fd_sc_hd__buf_1
 
-Xfine_buf_10   fine_logic_10   vss vss vddd vddd  fine_10   sky130_fd_sc_hd__buf_1
-Xfine_buf_9    fine_logic_9    vss vss vddd vddd  fine_9    sky130_fd_sc_hd__buf_1
-Xfine_buf_8    fine_logic_8    vss vss vddd vddd  fine_8    sky130_fd_sc_hd__buf_1
-Xfine_buf_7    fine_logic_7    vss vss vddd vddd  fine_7    sky130_fd_sc_hd__buf_1
-Xfine_buf_6    fine_logic_6    vss vss vddd vddd  fine_6    sky130_fd_sc_hd__buf_1
-Xfine_buf_5    fine_logic_5    vss vss vddd vddd  fine_5    sky130_fd_sc_hd__buf_1
-Xfine_buf_4    fine_logic_4    vss vss vddd vddd  fine_4    sky130_fd_sc_hd__buf_1
-Xfine_buf_3    fine_logic_3    vss vss vddd vddd  fine_3    sky130_fd_sc_hd__buf_1
-Xfine_buf_2    fine_logic_2    vss vss vddd vddd  fine_2    sky130_fd_sc_hd__buf_1
-Xfine_buf_1    fine_logic_1    vss vss vddd vddd  fine_1    sky130_fd_sc_hd__buf_1
-Xfine_buf_0    fine_logic_0    vss vss vddd vddd  fine_0    sky130_fd_sc_hd__buf_1
+Xfine_buf_10    fine_logic_10   vss vss vddd vddd  fine_10   sky130_fd_sc_hd__buf_1
+Xfine_buf_9     fine_logic_9    vss vss vddd vddd  fine_9    sky130_fd_sc_hd__buf_1
+Xfine_buf_8     fine_logic_8    vss vss vddd vddd  fine_8    sky130_fd_sc_hd__buf_1
+Xfine_buf_7     fine_logic_7    vss vss vddd vddd  fine_7    sky130_fd_sc_hd__buf_1
+Xfine_buf_6     fine_logic_6    vss vss vddd vddd  fine_6    sky130_fd_sc_hd__buf_1
+Xfine_buf_5     fine_logic_5    vss vss vddd vddd  fine_5    sky130_fd_sc_hd__buf_1
+Xfine_buf_4     fine_logic_4    vss vss vddd vddd  fine_4    sky130_fd_sc_hd__buf_1
+Xfine_buf_3     fine_logic_3    vss vss vddd vddd  fine_3    sky130_fd_sc_hd__buf_1
+Xfine_buf_2     fine_logic_2    vss vss vddd vddd  fine_2    sky130_fd_sc_hd__buf_1
+Xfine_buf_1     fine_logic_1    vss vss vddd vddd  fine_1    sky130_fd_sc_hd__buf_1
+Xfine_buf_0     fine_logic_0    vss vss vddd vddd  fine_0    sky130_fd_sc_hd__buf_1
 
-Xn_buf_4       n_logic_4       vss vss vddd vddd  n_4       sky130_fd_sc_hd__buf_1
-Xn_buf_3       n_logic_3       vss vss vddd vddd  n_3       sky130_fd_sc_hd__buf_1
-Xn_buf_2       n_logic_2       vss vss vddd vddd  n_2       sky130_fd_sc_hd__buf_1
-Xn_buf_1       n_logic_1       vss vss vddd vddd  n_1       sky130_fd_sc_hd__buf_1
-Xn_buf_0       n_logic_0       vss vss vddd vddd  n_0       sky130_fd_sc_hd__buf_1
+Xn_buf_4        n_logic_4       vss vss vddd vddd  n_4       sky130_fd_sc_hd__buf_1
+Xn_buf_3        n_logic_3       vss vss vddd vddd  n_3       sky130_fd_sc_hd__buf_1
+Xn_buf_2        n_logic_2       vss vss vddd vddd  n_2       sky130_fd_sc_hd__buf_1
+Xn_buf_1        n_logic_1       vss vss vddd vddd  n_1       sky130_fd_sc_hd__buf_1
+Xn_buf_0        n_logic_0       vss vss vddd vddd  n_0       sky130_fd_sc_hd__buf_1
 
 * The hold input lets a bench release the divider at a chosen phase for a
 * warm start, because the logic keeps div_rst low in that mode.
-Xrst_or        div_rst div_hold  vss vss vddd vddd  rst     sky130_fd_sc_hd__or2_1
-
-Xdca_buf_5     dca_logic_5     vss vss vddd vddd  code_5    sky130_fd_sc_hd__buf_1
-Xdca_buf_4     dca_logic_4     vss vss vddd vddd  code_4    sky130_fd_sc_hd__buf_1
-Xdca_buf_3     dca_logic_3     vss vss vddd vddd  code_3    sky130_fd_sc_hd__buf_1
-Xdca_buf_2     dca_logic_2     vss vss vddd vddd  code_2    sky130_fd_sc_hd__buf_1
-Xdca_buf_1     dca_logic_1     vss vss vddd vddd  code_1    sky130_fd_sc_hd__buf_1
-Xdca_buf_0     dca_logic_0     vss vss vddd vddd  code_0    sky130_fd_sc_hd__buf_1
+Xrst_or     div_rst div_hold  vss vss vddd vddd  rst     sky130_fd_sc_hd__or2_1
 
 .ends

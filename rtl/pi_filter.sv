@@ -17,7 +17,7 @@ module pi_filter (
     output logic [10:0]       fine
 );
 
-    // Fixed point with 8 fractional bits. Kp is a sum of 1/2, 1/4 and 1/8
+    // Fixed point with 8 fractional bits. Kp is a sum of 1, 1/2 and 1/4
     // (one bit each), and Ki is 2^-(field + 1).
     localparam int                FRACTION = 8;
     localparam logic signed [20:0] TOP     = 21'sd2047 <<< FRACTION;
@@ -41,7 +41,7 @@ module pi_filter (
     logic signed [20:0] error_wide;
 
     assign error_wide   = 21'(error);
-    assign proportional = (error_wide * signed'({18'd0, kp})) <<< 5;
+    assign proportional = (error_wide * signed'({18'd0, kp})) <<< 6;
     assign increment    = (error_wide <<< 7) >>> ki;
 
     // ------------------------------------------------------------------------

@@ -50,8 +50,10 @@ module registers (
     localparam logic [3:0] BAND    = 4'd4;
     localparam logic [3:0] FINE    = 4'd5;
 
-    // Kp 6/8 and Ki 1/32 to acquire, Kp 5/8 and Ki 1/256 to track, 32 cycles
-    localparam logic [15:0] GAIN_RESET = 16'h8F66;
+    // Kp 3/2 and Ki 1/16 to acquire, Kp 5/4 and Ki 1/128 to track, 32 cycles.
+    // These are twice the first plan's gains, because the transistor loop
+    // measured half its gain (114 kHz a code and a 33.6 ps tap at tt).
+    localparam logic [15:0] GAIN_RESET = 16'h8D5E;
 
     logic        enable;
     logic        warm;

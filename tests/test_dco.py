@@ -73,6 +73,14 @@ def test_wrdata_missing_or_short(tmp_path):
     assert volts[1] == 0.5 and current[0] == -1e-3
 
 
+@pytest.mark.parametrize("line", [" 2e-9 0#.9 -1e-3", " 2e-9 0.9", " 2e-9 nan -1e-3"])
+def test_wrdata_garbled_line_fails(tmp_path, line):
+    path = tmp_path / "wave.txt"
+    path.write_text(f" 0.0 1.0 -1e-3\n 1e-9 0.5 -2e-3\n{line}\n 3e-9 0.1 -1e-3\n 4e-9 0.2 -1e-3\n")
+    with pytest.raises(dco.SimulationError):
+        dco.read_wrdata(path, 3)
+
+
 def test_error_lines_are_caught():
     assert dco.ERROR_LINE.search("Error: no such vector v(xdco.n9)")
     assert dco.ERROR_LINE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_loop.py  trace reading and start planning of the loop bench
+# test_loop.py  trace reading, alignment and lock figures of the loop bench
 # ----------------------------------------------------------------------------
 
 import math
@@ -125,54 +125,209 @@ def test_tdc_fit_out_of_range_raises():
 
 
 # ----------------------------------------------------------------------------
-# Start plan
+# Divider release and alignment
 # ----------------------------------------------------------------------------
 
-FREE = 600e6
-LOCKED = 800e6
-CHANGE = 100e-9
+RING = 1.25e-9
 
 
-def ring_phase(t):
-    return np.where(t < CHANGE, FREE * t, FREE * CHANGE + LOCKED * (t - CHANGE))
+def test_release_count_and_latency():
+    ring = 3e-9 + RING * np.arange(40)
+    release = 3e-9 + 2.5 * RING
+    div_edge = ring[2 + 16] + 150e-12
+    count, latency = loop.release_count(ring, release, div_edge)
+    assert count == 16
+    assert latency == pytest.approx(150e-12, abs=1e-15)
 
 
-def ring_edges(stop=260e-9):
-    count = int(ring_phase(np.array(stop)))
-    phases = np.arange(1, count + 1)
-    before = phases / FREE
-    after = CHANGE + (phases - FREE * CHANGE) / LOCKED
-    return np.where(before < CHANGE, before, after)
-
-
-def shifted_edges(shift, stop=300e-9):
-    # every source later by shift, the ring started at time 0 as before
-    t = np.arange(shift + 20e-9, stop, 1e-12)
-    phase = ring_phase(t - shift) + shift * FREE
-    index = np.flatnonzero(np.diff(np.floor(phase)) > 0)
-    return t[index + 1]
-
-
-@pytest.mark.parametrize("target", [300e-12, 700e-12])
-def test_start_plan_lands_first_edge(target):
-    ref_edge, latency, count, hold_delay = 185e-9, 150e-12, 16, 80e-12
-    shift, release = loop.plan_start(ring_edges(), FREE / 1e6, ref_edge, target, latency, count, hold_delay)
-    assert 0 <= shift < 1 / FREE
-
-    edges = shifted_edges(shift)
-    fall = release + hold_delay
-    after = edges[edges > fall]
-    first_div = after[count - 1] + latency
-    assert first_div == pytest.approx(ref_edge + shift + target, abs=2e-12)
-
-    # the release sits well clear of a ring edge
-    gap = min(abs(edges - fall))
-    assert gap > 0.4 / LOCKED
-
-
-def test_phase_outside_record_raises():
+def test_release_count_without_edge_raises():
     with pytest.raises(loop.LoopError):
-        loop.phase_of(ring_edges(), 1e-6)
+        loop.release_count(RING * np.arange(10), 5.1 * RING, 5.2 * RING)
+
+
+def test_ring_period_from_window():
+    ring = 1e-9 + RING * np.arange(100)
+    period, last = loop.ring_period(ring, 20e-9, 60e-9)
+    assert period == pytest.approx(RING, rel=1e-9)
+    assert last == ring[ring <= 60e-9][-1]
+
+
+def test_ring_period_needs_edges():
+    with pytest.raises(loop.LoopError):
+        loop.ring_period(1e-9 + RING * np.arange(100), 20e-9, 25e-9)
+
+
+@pytest.mark.parametrize("target", [280e-12, 520e-12])
+@pytest.mark.parametrize("last_ring", [100.03e-9, 100.91e-9])
+def test_alignment_lands_div_edge(target, last_ring):
+    count, latency, last_ref = 16, 430e-12, 105.1e-9
+    shift, release, div_edge = loop.plan_alignment(last_ring, RING, last_ref, count, latency, target, 123e-9)
+    assert 0 <= shift < RING
+    assert release > 123e-9
+
+    # the count-th ring edge after the release, then the latency
+    ring = last_ring + RING * np.arange(200)
+    after = ring[ring > release]
+    assert after[count - 1] + latency == pytest.approx(div_edge, abs=1e-15)
+
+    # that edge sits target after a reference edge moved by the shift
+    refs = last_ref + loop.REF_PERIOD * np.arange(1, 10) + shift
+    nearest = refs[np.argmin(np.abs(div_edge - target - refs))]
+    assert div_edge - nearest == pytest.approx(target, abs=1e-15)
+    assert min(abs(ring - release)) == pytest.approx(RING / 2, rel=1e-6)
+
+
+def test_alignment_needs_a_count():
+    with pytest.raises(loop.LoopError):
+        loop.plan_alignment(100e-9, RING, 105e-9, 0, 400e-12, 300e-12, 123e-9)
+
+
+# ----------------------------------------------------------------------------
+# Loop cycles and lock
+# ----------------------------------------------------------------------------
+
+WARM = 155e-9
+
+
+def busy_trace(rise):
+    trace = {name: [(0.0, 0)] for name in loop.bits("fine_d", 11) + loop.bits("code_d", 5)}
+    trace["fine_d_9"] = [(0.0, 1)]
+    trace["busy_d"] = [(0.0, 0), (rise, 1)]
+    return trace
+
+
+def test_loop_cycles_start_two_and_a_half_cycles_after_the_warm_start():
+    refs = 5.2e-9 + loop.REF_PERIOD * np.arange(30)
+    cycles, preset = loop.loop_cycles(busy_trace(WARM + 0.1e-9), refs, WARM, 400e-9)
+    assert cycles[0] == pytest.approx(205.2e-9)
+    assert cycles[-1] < 400e-9 - 1.75 * loop.REF_PERIOD
+    assert preset == 512
+
+
+@pytest.mark.parametrize("rise", [WARM - 10e-9, WARM + 20e-9])
+def test_loop_cycles_reject_a_late_or_early_warm_start(rise):
+    refs = 5.2e-9 + loop.REF_PERIOD * np.arange(30)
+    with pytest.raises(loop.LoopError):
+        loop.loop_cycles(busy_trace(rise), refs, WARM, 400e-9)
+
+
+def lock_trace(cycles_after=25, lock_at=30):
+    codes = np.array([15, 14, 12, 11, 10] + [9] * 5 + [8] * (lock_at - 10 + cycles_after))
+    locked = (np.arange(codes.size) >= lock_at).astype(int)
+    return codes, locked, np.zeros(codes.size, dtype=int)
+
+
+def test_settled_lock_holds():
+    codes, locked, lost = lock_trace()
+    assert loop.settled_lock(codes, locked, lost) == (True, 30)
+
+
+def test_settled_lock_needs_twenty_cycles_after():
+    codes, locked, lost = lock_trace(cycles_after=19)
+    assert loop.settled_lock(codes, locked, lost) == (False, 30)
+    codes, locked, lost = lock_trace(cycles_after=20)
+    assert loop.settled_lock(codes, locked, lost) == (True, 30)
+
+
+def test_settled_lock_fails_on_a_loss_pulse():
+    codes, locked, lost = lock_trace()
+    lost[40] = 1
+    assert loop.settled_lock(codes, locked, lost)[0] is False
+
+
+def test_settled_lock_fails_on_a_code_off_by_three():
+    codes, locked, lost = lock_trace()
+    codes[45] = 11
+    assert loop.settled_lock(codes, locked, lost)[0] is False
+    codes[45] = 10
+    assert loop.settled_lock(codes, locked, lost)[0] is True
+
+
+def test_settled_lock_fails_when_the_flag_drops():
+    codes, locked, lost = lock_trace()
+    locked[50] = 0
+    assert loop.settled_lock(codes, locked, lost)[0] is False
+
+
+def test_settled_lock_without_flag():
+    codes, locked, lost = lock_trace()
+    assert loop.settled_lock(codes, np.zeros_like(locked), lost) == (False, None)
+
+
+def test_settled_lock_unequal_traces_raise():
+    codes, locked, lost = lock_trace()
+    with pytest.raises(loop.LoopError):
+        loop.settled_lock(codes[:-1], locked, lost)
+
+
+@pytest.mark.parametrize("mhz, error", [(800.0, 0.0), (800.4, 5e-4), (400.0, -0.5), (1600.0, 1.0)])
+def test_frequency_error_known(mhz, error):
+    edges = np.arange(0, 400e-9, 1e-6 / mhz)
+    found, measured = loop.frequency_error(edges, 0.0, 400e-9)
+    assert found == pytest.approx(error, abs=1e-9)
+    assert measured == pytest.approx(mhz, rel=1e-9)
+
+
+def test_frequency_error_needs_edges():
+    with pytest.raises(loop.LoopError):
+        loop.frequency_error(np.array([1e-9, 2e-9]), 0.0, 1e-6)
+
+
+def judged(first_code, mhz=800.0):
+    codes, locked, lost = lock_trace()
+    codes[0] = first_code
+    cycles = 205e-9 + loop.REF_PERIOD * np.arange(codes.size)
+    loop_result = {"codes": codes, "locked": locked, "lost": lost, "cycles": cycles}
+    return loop.judge_lock(loop_result, np.arange(0, 2e-6, 1e-6 / mhz))
+
+
+def test_judge_lock_from_the_planned_error():
+    assert judged(15)["locked"] == 1
+    assert judged(14)["locked"] == 1
+
+
+@pytest.mark.parametrize("first_code", [8, 1, 12])
+def test_judge_lock_rejects_another_start(first_code):
+    assert judged(first_code)["locked"] == 0
+
+
+def test_judge_lock_rejects_a_wrong_frequency():
+    assert judged(15, mhz=800.5)["locked"] == 0
+    assert judged(15, mhz=800.3)["locked"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Reference step
+# ----------------------------------------------------------------------------
+
+CODES = [8, 8, 9, 8, 4, 4, 5, 5, 6, 6]
+
+
+def test_step_response_right():
+    fines = [900, 900, 900, 900, 900, 897, 896, 895, 895, 894]
+    assert loop.step_response(CODES, fines, 4, -4) == (-4, -6, True, True)
+
+
+def test_step_response_wrong_sign():
+    fines = [900, 900, 900, 900, 900, 903, 904, 905, 905, 906]
+    jump, moved, count_right, sign_right = loop.step_response(CODES, fines, 4, -4)
+    assert (jump, moved, count_right, sign_right) == (-4, 6, True, False)
+
+
+def test_step_response_wrong_count():
+    codes = [8, 8, 9, 8, 6, 6, 7, 7, 8, 8]
+    fines = [900, 900, 900, 900, 900, 898, 897, 897, 896, 896]
+    assert loop.step_response(codes, fines, 4, -4)[2] is False
+    assert loop.step_response(codes, fines, 4, -2)[2] is True
+
+
+def test_step_response_without_correction():
+    assert loop.step_response(CODES, [900] * 10, 4, -4)[3] is False
+
+
+def test_step_outside_the_record_raises():
+    with pytest.raises(loop.LoopError):
+        loop.step_response(CODES, [900] * 10, 9, -4)
 
 
 # ----------------------------------------------------------------------------

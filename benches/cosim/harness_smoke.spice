@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 * Runs where loop_harness.so and cosim_start.hex sit, with a warm start on
-* band 20 from fine code 900 (start words 1 10 14 384).
+* band 20 from fine code 900 (start words 1 10 14 384 0).
 
 .param vhi=1.8
 

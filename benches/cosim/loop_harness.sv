@@ -11,18 +11,19 @@ module loop_harness (
     // Start file
     // ------------------------------------------------------------------------
 
-    // Words: mode (0 cold, 1 warm), N, band, fine preset. A missing or short
+    // Words: mode (0 cold, 1 warm), N, band, fine preset, and the idle cycles
+    // between the last preset write and the warm start. A missing or short
     // file stops the run, because a default start would look like a result.
     // The d_cosim shim frees its Verilator context after setup, so $fopen
     // crashes and $fatal hangs on a freed mutex. The check therefore uses
     // sentinel words and leaves through exit() from inline C++.
-    logic [15:0] start_words [0:3];
+    logic [15:0] start_words [0:4];
 
     initial begin
-        for (int k = 0; k < 4; k++)
+        for (int k = 0; k < 5; k++)
             start_words[k] = 16'hFFFF;
         $readmemh("cosim_start.hex", start_words);
-        if (start_words[0] > 16'd1 || start_words[3] == 16'hFFFF) begin
+        if (start_words[0] > 16'd1 || start_words[4] == 16'hFFFF) begin
 `ifdef VERILATOR
             $c("std::fputs(\"loop_harness: cosim_start.hex is missing or incomplete\\n\", stderr);",
                "std::exit(1);");
@@ -83,33 +84,34 @@ module loop_harness (
     // Register writes after reset
     // ------------------------------------------------------------------------
 
-    localparam logic [2:0] WRITE_DIVIDE  = 3'd0;
-    localparam logic [2:0] WRITE_BAND    = 3'd1;
-    localparam logic [2:0] WRITE_FINE    = 3'd2;
-    localparam logic [2:0] WRITE_CONTROL = 3'd3;
-    localparam logic [2:0] WRITES_DONE   = 3'd4;
+    // A warm start writes the band and fine presets first, so that the ring
+    // settles on them while the logic is idle and a bench can align the
+    // divider before the loop closes.
+    localparam logic [2:0] WRITE_BAND    = 3'd0;
+    localparam logic [2:0] WRITE_FINE    = 3'd1;
+    localparam logic [2:0] WRITE_DIVIDE  = 3'd2;
+    localparam logic [2:0] WAIT          = 3'd3;
+    localparam logic [2:0] WRITE_CONTROL = 3'd4;
+    localparam logic [2:0] WRITES_DONE   = 3'd5;
 
-    logic [2:0] step;
-    logic       warm;
+    logic [2:0]  step;
+    logic [15:0] idle;
+    logic        warm;
 
     assign warm = start_words[0][0];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            step  <= WRITE_DIVIDE;
+            step  <= warm ? WRITE_BAND : WRITE_DIVIDE;
+            idle  <= '0;
             sel   <= 1'b0;
             write <= 1'b0;
             addr  <= '0;
             wdata <= '0;
         end else begin
-            sel   <= step != WRITES_DONE;
-            write <= step != WRITES_DONE;
+            sel   <= step != WRITES_DONE && step != WAIT;
+            write <= step != WRITES_DONE && step != WAIT;
             case (step)
-                WRITE_DIVIDE: begin
-                    addr  <= 4'd1;
-                    wdata <= start_words[1];
-                    step  <= warm ? WRITE_BAND : WRITE_CONTROL;
-                end
                 WRITE_BAND: begin
                     addr  <= 4'd4;
                     wdata <= start_words[2];
@@ -118,7 +120,17 @@ module loop_harness (
                 WRITE_FINE: begin
                     addr  <= 4'd5;
                     wdata <= start_words[3];
-                    step  <= WRITE_CONTROL;
+                    step  <= WRITE_DIVIDE;
+                end
+                WRITE_DIVIDE: begin
+                    addr  <= 4'd1;
+                    wdata <= start_words[1];
+                    step  <= warm && start_words[4] != 16'd0 ? WAIT : WRITE_CONTROL;
+                end
+                WAIT: begin
+                    idle <= idle + 16'd1;
+                    if (idle + 16'd1 == start_words[4])
+                        step <= WRITE_CONTROL;
                 end
                 WRITE_CONTROL: begin
                     addr  <= 4'd0;

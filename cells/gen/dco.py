@@ -40,6 +40,8 @@ B_L          = 8.0
 UNIT_CAP     = 1.9
 FIXED_CAP    = 6.3
 CAP_SWITCH_W = 1
+HOLD_W       = 0.42
+HOLD_L       = 0.15
 
 
 def ring_stage(sheet, stage, source, output):
@@ -53,11 +55,17 @@ def ring_stage(sheet, stage, source, output):
     sheet.mim("CF%d" % stage, output, "vss", FIXED_CAP, FIXED_CAP,
               note="fixed load, sets coarse spacing" if stage == 1 else None)
 
+    # An off plate is held at the mean of its own ring node through a pfet
+    # across the MIM. Held at vdd instead, its 1.6 V swing would forward-bias
+    # the pfet drain by 0.6 V on every cycle.
     sheet.newline()
     for bit in range(4, -1, -1):
         switched = "cb%d_%d" % (stage, bit)
         sheet.mim("CC%d_%d" % (stage, bit), output, switched, UNIT_CAP, UNIT_CAP, mult=2 ** bit)
         sheet.nfet("MC%d_%d" % (stage, bit), switched, "coarse_%d" % bit, "vss", CAP_SWITCH_W, 0.15, mult=2 ** bit)
+        sheet.pfet("MH%d_%d" % (stage, bit), switched, "coarse_%d" % bit, output, HOLD_W, HOLD_L,
+                   note="min size, its caps slow band 0\none per bit, 16 units settle in 20 ns"
+                   if stage == 1 and bit == 4 else None)
 
     sheet.newline()
     sheet.wire_loads("5f", output)

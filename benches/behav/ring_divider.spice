@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* ring_divider.spice  fitted ring and divider for the settling run
+* ----------------------------------------------------------------------------
+
+* f = f_fit + slope (fine - code_fit) + bend (fine - code_fit)^2, in MHz, on
+* the band that the fit was made on. The coarse inputs are not read, because a
+* warm start never changes the band. The ring to divider path stays in the
+* digital domain, so only the div edge reaches an analog node.
+.subckt ring_divider vdd vss coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ n_4 n_3 n_2 n_1 n_0 rst div
++ f_fit=800 code_fit=1024 slope=0.15 bend=0 latency=100e-12 ramp=60e-12
+
+* fine code from the buffered levels
+Bfine fine 0 V = 1024*(v(fine_10, vss) > {vdd/2}) + 512*(v(fine_9, vss) > {vdd/2})
++ + 256*(v(fine_8, vss) > {vdd/2}) + 128*(v(fine_7, vss) > {vdd/2}) + 64*(v(fine_6, vss) > {vdd/2})
++ + 32*(v(fine_5, vss) > {vdd/2}) + 16*(v(fine_4, vss) > {vdd/2}) + 8*(v(fine_3, vss) > {vdd/2})
++ + 4*(v(fine_2, vss) > {vdd/2}) + 2*(v(fine_1, vss) > {vdd/2}) + (v(fine_0, vss) > {vdd/2})
+
+* control in GHz
+Bcontrol control 0 V = ({f_fit} + {slope}*(v(fine) - {code_fit}) + {bend}*(v(fine) - {code_fit})**2) / 1000
+
+* ring
+Aring   control  ring  oscillator
+
+* divider
+Ain     [rst n_4 n_3 n_2 n_1 n_0]  [rst_d nd_4 nd_3 nd_2 nd_1 nd_0]  to_digital
+Xcount  ring rst_d nd_4 nd_3 nd_2 nd_1 nd_0 div_d  divider_count  latency={latency}
+Aout    [div_d]  [div]  to_analog
+
+.model oscillator d_osc      (cntl_array=[0 4] freq_array=[0 4e9] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+.model to_digital adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog  dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ramp} t_fall={ramp})
+
+.ends
