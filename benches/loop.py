@@ -656,14 +656,16 @@ class WarmStart:
         points = " ".join(f"{t:.6e} {self.vdd if v == '{vdd}' else v:g}" for t, v in hold_pwl(release))
         self.session.command(f"alter @vhold[pwl] = [ {points} ]")
 
-    def align(self, target):
-        """Put the first div edge after the release target after a reference edge.
+    def align(self, code, target, tau):
+        """Put the first div edge after the release target after a reference edge, so that it reads code.
 
         The first stop, with the ring settled at the presets and the divider
         held, finds the divider's count and latency from an earlier release,
         moves the reference by less than a ring period and sets the release.
         The second stop, in the low phase before that reference edge, corrects
-        the reference for the ring's drift since the first.
+        the reference for the ring's drift since the first. The third, a cycle
+        later, moves the reference by the code that the logic read, because
+        the TDC bench's edges are not the divider's own.
         """
         stopped = self.run_to(f"v(clock_us) > {ALIGN_STOP * 1e6:.6f}")
         time, values, trace = self.dump()
@@ -698,8 +700,16 @@ class WarmStart:
             raise LoopError("the divider's first edge came before the correction stop")
         div_edge = last_ring + ahead * period + latency
         self.shift_reference(div_edge - target - ref_edge)
+
+        # code correction from the middle of the next low phase
+        stopped = self.run_to(f"v(clock_us) > {(ref_edge + 0.75 * REF_PERIOD) * 1e6:.6f}")
+        time, values, trace = self.dump()
+        read = int(bus_at(trace, bits("code_d", 5), [stopped])[0])
+        if read < 0:
+            raise LoopError("the logic read no TDC code before the loop closed")
+        self.shift_reference((read - code) * tau)
         self.plan = {"ring_mhz": 1e-6 / period, "count": count, "latency": latency,
-                     "shift": self.ref_delay - REF_DELAY, "first_div": div_edge}
+                     "shift": self.ref_delay - REF_DELAY, "first_div": div_edge, "first_code": read}
         return self.plan
 
     def warm_edge(self):
@@ -746,13 +756,13 @@ def loop_cycles(trace, refs, warm_edge, stop):
     return cycles, int(preset)
 
 
-def settling_run(folder, header, netlist, corner, vdd, model, target):
+def settling_run(folder, header, netlist, corner, vdd, model, target, tau):
     """Behavioural ring and divider from START_ERROR codes to CYCLES_AFTER cycles after lock."""
     deck = folder / "settling.spice"
     write_deck(deck, "settling", header, netlist, corner, model)
     run = WarmStart(folder, "settling", deck, vdd)
     try:
-        run.align(target)
+        run.align(LOCK_CODE + START_ERROR, target, tau)
         run.run_to("v(locked_trace) > 0.5")
         end = run.now() + (CYCLES_AFTER + 2) * REF_PERIOD
         run.run_to(f"v(clock_us) > {end * 1e6:.6f}")
@@ -777,19 +787,20 @@ def judge_lock(loop, edges):
     return result
 
 
-def transistor_run(folder, header, netlist, corner, vdd, target, step, long_run=False):
+def transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=False):
     """Transistor warm start: ten cycles across a reference step, or until lock plus CYCLES_AFTER."""
     deck = folder / ("transistor_long.spice" if long_run else "transistor.spice")
     write_deck(deck, "transistor", header, netlist, corner)
     run = WarmStart(folder, "transistor", deck, vdd)
     try:
-        plan = run.align(target)
+        code = LOCK_CODE + (START_ERROR if long_run else 0)
+        plan = run.align(code, centre(code), tau)
         if long_run:
             run.run_to("v(locked_trace) > 0.5")
             end = run.now() + (CYCLES_AFTER + 2) * REF_PERIOD
             step_at = None
         else:
-            step_at = run.step_reference(CYCLES_BEFORE, step)
+            step_at = run.step_reference(CYCLES_BEFORE, -STEP_ERROR * tau)
             end = step_at + (CYCLES_SHORT - CYCLES_BEFORE + 1.75) * REF_PERIOD
         run.run_to(f"v(clock_us) > {end * 1e6:.6f}")
         time, values, trace, loop = run.result()
@@ -918,16 +929,15 @@ def main(arguments):
         figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
 
         if long_run:
-            result = transistor_run(folder, header, netlist, corner, vdd, centre(LOCK_CODE + START_ERROR),
-                                    0.0, long_run=True)
+            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=True)
             write_traces(folder / "loop_trace.csv", result)
             figures.update({"locked": result["locked"], "start_code": result["start_code"],
                             "lock_cycles": result["lock_cycles"]})
         else:
             model = fitted_model(codes, latency, ramp)
-            settle = settling_run(folder, header, netlist, corner, vdd, model, centre(LOCK_CODE + START_ERROR))
+            settle = settling_run(folder, header, netlist, corner, vdd, model, centre(LOCK_CODE + START_ERROR), tau)
             write_traces(folder / "settling_trace.csv", settle)
-            result = transistor_run(folder, header, netlist, corner, vdd, centre(LOCK_CODE), -STEP_ERROR * tau)
+            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau)
             write_traces(folder / "transistor_trace.csv", result)
             figures.update({"locked": int(settle["locked"] and result["step_right"]),
                             "settling_locked": settle["locked"], "start_code": settle["start_code"],

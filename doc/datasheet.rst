@@ -218,7 +218,7 @@ registers on the synchronous bus.
      - N from 12 to 16; other values are refused and the old value is kept
    * - 2
      - GAIN
-     - Kp and Ki of both gears, lock count (reset 0x8F66)
+     - Kp and Ki of both gears, lock count (reset 0x8D5E)
    * - 3
      - STATUS
      - locked, loss of lock (sticky, cleared on write), calibration failed, busy
@@ -228,6 +228,10 @@ registers on the synchronous bus.
    * - 5
      - FINE
      - fine code (read), integrator preset for a warm start (write)
+
+Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
+2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
+Kp = 5/4 and Ki = 1/128 while tracking, and lock is declared after 32 cycles.
 
 The logic bench (``make logic``) closes the loop around a plant model and
 passes its nine cases. The stock OpenROAD flow (``make flow``) routes it with

@@ -315,13 +315,40 @@ logic bench's 4% capture fell from about 15,700 to about 4,100 cycles.
 In the transistor loop the ring still ran 0.5% fast 30 ns after the fine
 preset was written, and settled over about 150 ns. A run of the bias, DCO,
 divider and duty path alone at tt traced it to the gate node of the LSB
-current sources (``nfb``). A change of fine code from 1024 to 1015 switches
-55 LSB units on, their drains leave the triode region, and the change of their
-channel charge kicks ``nfb`` by 23 mV. The node then settles with a time
-constant near 40 ns, because 127 long units hang on one diode that carries
-about 3 uA. With the fine code held and only the band changed, the ring
-settled within 20 ns. The loop bench measures the ring's drift in a second
-stop just before the first aligned reference edge, so the start is not
-affected, and in lock the code moves by one or two LSB. Steering switches,
-which keep every unit's drain in saturation, are the planned fix and are not
-built yet.
+current sources (``nfb``). A change of fine code from 1024 to 1015 switched
+55 LSB units on, their drains left the triode region, and the change of their
+channel charge kicked ``nfb`` by up to 42 mV. The node then settled with a
+time constant near 40 ns, because 127 long units hang on one diode that
+carries about 3 uA. With the fine code held and only the band changed, the
+ring settled within 20 ns.
+
+Every fine bit now steers its current. A second nfet of the switch's size,
+driven by a local inverter, carries the unit current to vdd while the bit is
+off, so every source drain stays near 1 V and in saturation. A pfet to vdd
+was tried first and still kicked ``nfb`` by 3.9 mV. The table below gives
+the ring after the same code step, from ``benches/dco_code_step_tb.spice`` at
+tt (schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the step
+     - On/off switches (MHz)
+     - Steering switches (MHz)
+   * - 10 ns
+     - 803.57
+     - 799.16
+   * - 20 ns
+     - 802.70
+     - 799.99
+   * - 40 ns
+     - 801.53
+     - 800.06
+   * - 200 ns
+     - 800.14
+     - 800.11
+
+The bank now draws its whole current at every code, about 93 uA at most, and
+the DCO takes 1.440 mA at 800 MHz at tt instead of 1.391 mA. The ``dco``
+bench still meets every row at the three corners, with figures within 0.01 of
+those before.

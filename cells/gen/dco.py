@@ -35,6 +35,8 @@ A_W          = 1.0
 A_L          = 2.0
 B_W          = 0.42
 B_L          = 8.0
+OFF_W        = 0.42
+OFF_L        = 0.15
 
 # coarse bank
 UNIT_CAP     = 1.9
@@ -94,6 +96,9 @@ def build():
     sheet.nfet("MFBD", "nfb", "nfb",   "vss", B_W,         B_L,         mult=B_REFERENCE,
                note="64 units, one fine LSB each")
 
+    # An off bit steers its unit current to vdd through MFD rather than leave
+    # MF in triode. Moving 55 nfb units from triode into saturation kicked nfb
+    # by 42 mV, and nfb takes about 40 ns to recover.
     sheet.section("fine bank, bits 10 to 6 on nfa and 5 to 0 on nfb")
     for bit in range(10, -1, -1):
         if bit >= 6:
@@ -103,6 +108,10 @@ def build():
         sheet.nfet("MF%d" % bit, "fs%d" % bit, gate, "vss", width, length, mult=mult,
                    note="long B unit keeps the A:B ratio over T" if bit == 0 else None)
         sheet.nfet("MFS%d" % bit, "pctrl", "fine_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=mult)
+        sheet.nfet("MFD%d" % bit, "vdd", "fine_off_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=mult,
+                   note="same as MFS, holds fs near 1 V\nso MF stays saturated when off" if bit == 0 else None)
+        sheet.inverter("FI%d" % bit, "fine_%d" % bit, "fine_off_%d" % bit, OFF_W, OFF_W, OFF_L,
+                       note="min size, gates one bit's dump" if bit == 0 else None)
 
     nodes = ["n3", "n1", "n2", "n3"]
     for stage in range(1, 4):
@@ -116,6 +125,7 @@ def build():
 
     sheet.section("estimated wire loads")
     sheet.wire_loads("1f",  *["fs%d" % bit for bit in range(10, -1, -1)])
+    sheet.wire_loads("1f",  *["fine_off_%d" % bit for bit in range(10, -1, -1)])
     sheet.wire_loads("2f",  "ob")
     sheet.wire_loads("10f", "out", "pctrl", "nctrl")
     sheet.wire_loads("5f",  "pfr", "nfa", "nfb")
