@@ -614,12 +614,15 @@ class WarmStart:
         self.session.close()
 
     def run_to(self, condition):
+        """Run on until condition holds, or to the end of the run."""
+        stop = REF_DELAY + CYCLES_MAX * REF_PERIOD
+        if self.started and self.now() >= stop - 1e-12:
+            return self.now()
         self.session.command("delete all")
         self.session.command(f"stop when {condition}")
         if self.started:
             self.session.command("resume")
         else:
-            stop = REF_DELAY + CYCLES_MAX * REF_PERIOD
             self.session.command(f"tran {self.step:.4g} {stop:.6e} 0 {self.step:.4g}")
             self.started = True
         return self.now()

@@ -8,7 +8,22 @@ LOOP_DIR      := build/loop_tt
 LOOP_HARNESS  := build/cosim/loop_harness.so
 BEHAV_DIR     := build/loop_behav
 
-.PHONY: loop loop_behav
+SPICE_INIT    := build/spice/.spiceinit
+
+.PHONY: loop loop_behav steps
+
+# ----------------------------------------------------------------------------
+# ngspice start-up file
+# ----------------------------------------------------------------------------
+
+# The kit's models need ngspice's HSPICE compatibility mode. Runs outside
+# signoff read the kit's own start-up lines through SPICE_USERINIT_DIR, as
+# signoff's runs do, so that both simulate alike.
+$(SPICE_INIT): $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
+	@mkdir -p $(@D)
+	{ echo 'set num_threads=1'; cat $<; } >$@
+
+SPICE_ENV     := SPICE_USERINIT_DIR=$(CURDIR)/build/spice
 
 # ----------------------------------------------------------------------------
 # Transistor warm start at tt, run until 20 cycles after lock
@@ -24,8 +39,8 @@ $(LOOP_DIR)/cells.spice: $(LOOP_NETLISTS)
 	@mkdir -p $(LOOP_DIR)
 	cat $^ >$@
 
-loop: $(LOOP_DIR)/header.spice $(LOOP_DIR)/cells.spice $(LOOP_HARNESS)
-	set -o pipefail; cd $(LOOP_DIR) && SIGNOFF_HEADER=$(CURDIR)/$(LOOP_DIR)/header.spice \
+loop: $(LOOP_DIR)/header.spice $(LOOP_DIR)/cells.spice $(LOOP_HARNESS) $(SPICE_INIT)
+	set -o pipefail; cd $(LOOP_DIR) && $(SPICE_ENV) SIGNOFF_HEADER=$(CURDIR)/$(LOOP_DIR)/header.spice \
 	    SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_DIR)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(LOOP_DIR) \
 	    SIGNOFF_CORNER=tt_1v80_27c SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
 	    python3 $(CURDIR)/benches/loop.py --long | tee figures.txt
@@ -37,7 +52,16 @@ loop: $(LOOP_DIR)/header.spice $(LOOP_DIR)/cells.spice $(LOOP_HARNESS)
 # ----------------------------------------------------------------------------
 
 # The harness reads its start file when ngspice loads the deck.
-loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparator.spice
+loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparator.spice $(SPICE_INIT)
 	@mkdir -p $(BEHAV_DIR)
 	printf '0\n10\n0\n400\n0\n' >$(BEHAV_DIR)/cosim_start.hex
-	set -o pipefail; cd $(BEHAV_DIR) && ngspice -b $(CURDIR)/benches/loop_behav.spice | tee loop_behav.log | grep ' = '
+	set -o pipefail; cd $(BEHAV_DIR) && $(SPICE_ENV) ngspice -b $(CURDIR)/benches/loop_behav.spice | tee loop_behav.log | grep ' = '
+
+# ----------------------------------------------------------------------------
+# DCO settling after a band change and after a fine-code change, at tt
+# ----------------------------------------------------------------------------
+
+steps: $(NETLISTS) $(SPICE_INIT)
+	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_band_step_tb.spice | grep ' = '
+	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_code_step_tb.spice | grep ' = '
+
