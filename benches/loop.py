@@ -29,8 +29,8 @@ REF_DELAY      = 5e-9
 REF_EDGE       = 100e-12
 HOLD_EDGE      = 100e-12
 RST_RELEASE    = 2e-9
-HOLD_OPEN      = 20e-9
-HOLD_CLOSE     = 50e-9
+HOLD_OPEN      = 10e-9
+HOLD_CLOSE     = 90e-9
 ALIGN_STOP     = 102e-9
 SETTLE_WINDOW  = 14e-9
 IDLE_CYCLES    = 2
@@ -679,6 +679,8 @@ class WarmStart:
         if released.size == 0 or divs.size == 0 or refs.size == 0:
             raise LoopError("divider never ran before the alignment stop")
         count, latency = release_count(ring, released[0], divs[0])
+        if count != DIVIDE:
+            raise LoopError(f"divider counted {count} ring edges to its first edge, {DIVIDE} expected")
         hold_delay = released[0] - HOLD_OPEN
         period, last_ring = ring_period(ring, stopped - SETTLE_WINDOW, stopped)
         shift, release, div_edge = plan_alignment(last_ring, period, refs[-1], count, latency,
