@@ -34,6 +34,7 @@ HOLD_CLOSE     = 90e-9
 ALIGN_STOP     = 102e-9
 SETTLE_WINDOW  = 14e-9
 IDLE_CYCLES    = 2
+CODE_CHECKS    = 3
 LOCK_CODE      = 8
 START_ERROR    = 7
 STEP_ERROR     = -4
@@ -666,9 +667,10 @@ class WarmStart:
         held, finds the divider's count and latency from an earlier release,
         moves the reference by less than a ring period and sets the release.
         The second stop, in the low phase before that reference edge, corrects
-        the reference for the ring's drift since the first. The third, a cycle
-        later, moves the reference by the code that the logic read, because
-        the TDC bench's edges are not the divider's own.
+        the reference for the ring's drift since the first. Up to CODE_CHECKS
+        further stops, a cycle apart, move the reference by the code that the
+        logic read, because the TDC bench's edges are not the divider's own.
+        The last of them comes before the first code that the filter uses.
         """
         stopped = self.run_to(f"v(clock_us) > {ALIGN_STOP * 1e6:.6f}")
         time, values, trace = self.dump()
@@ -706,15 +708,21 @@ class WarmStart:
         div_edge = last_ring + ahead * period + latency
         self.shift_reference(div_edge - target - ref_edge)
 
-        # code correction from the middle of the next low phase
-        stopped = self.run_to(f"v(clock_us) > {(ref_edge + 0.75 * REF_PERIOD) * 1e6:.6f}")
-        time, values, trace = self.dump()
-        read = int(bus_at(trace, bits("code_d", 5), [stopped])[0])
-        if read < 0:
-            raise LoopError("the logic read no TDC code before the loop closed")
-        self.shift_reference((read - code) * tau)
+        # code corrections from the middle of the next low phases, until the
+        # code read is the one wanted or the loop is about to use it
+        for cycle in range(CODE_CHECKS):
+            stopped = self.run_to(f"v(clock_us) > {(ref_edge + (0.75 + cycle) * REF_PERIOD) * 1e6:.6f}")
+            time, values, trace = self.dump()
+            read = int(bus_at(trace, bits("code_d", 5), [stopped])[0])
+            if read < 0:
+                raise LoopError("the logic read no TDC code before the loop closed")
+            if cycle == 0:
+                first_read = read
+            if read == code:
+                break
+            self.shift_reference((read - code) * tau)
         self.plan = {"ring_mhz": 1e-6 / period, "count": count, "latency": latency,
-                     "shift": self.ref_delay - REF_DELAY, "first_div": div_edge, "first_code": read}
+                     "shift": self.ref_delay - REF_DELAY, "first_div": div_edge, "first_code": first_read}
         return self.plan
 
     def warm_edge(self):
