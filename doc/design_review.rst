@@ -224,8 +224,8 @@ findings, the fix and the test or run that covers each now.
        after a band change.
      - moderate
      - A hold pfet from each off plate group to its ring node.
-     - ``benches/dco_band_step_tb.spice`` (settled within 0.006% from 20 ns
-       after the change at tt).
+     - ``make steps`` (``benches/dco_band_step_tb.spice``), settled within
+       0.002% from 20 ns after the change at tt.
    * - FL11
      - The fine carries fail under mismatch.
      - serious

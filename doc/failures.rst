@@ -234,8 +234,10 @@ capacitance of its plate.
 
 The table below gives the ring frequency in windows of 8 cycles after a
 change from band 16 to band 8 at fine 1024, from
-``benches/dco_band_step_tb.spice`` at tt (schematic with estimated wire
-loads). Drift is taken against the window 300 ns after the change.
+``benches/dco_band_step_tb.spice`` at tt with the kit's ngspice start-up
+file (``make steps``, schematic with estimated wire loads). Drift is taken
+against the window 300 ns after the change. The cell before the fix was
+netlisted from the first landing's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -246,27 +248,27 @@ loads). Drift is taken against the window 300 ns after the change.
      - After (MHz)
      - After drift (%)
    * - 20 ns
-     - 831.45
-     - -0.099
-     - 826.07
-     - +0.002
+     - 793.13
+     - -0.128
+     - 787.91
+     - -0.002
    * - 40 ns
-     - 831.70
-     - -0.070
-     - 826.11
-     - +0.006
+     - 793.38
+     - -0.097
+     - 787.93
+     - +0.001
    * - 100 ns
-     - 832.09
-     - -0.023
-     - 826.11
-     - +0.006
+     - 793.71
+     - -0.056
+     - 787.94
+     - +0.002
    * - 300 ns
-     - 832.28
+     - 794.15
      - 0
-     - 826.05
+     - 787.92
      - 0
 
-The hold pfets slow band 8 by 0.75%. At band 0 four fifths of their cost is
+The hold pfets slow band 8 by 0.8%. At band 0 four fifths of their cost is
 their own junction and overlap capacitance, and the rest is their conduction.
 With them the ``dco`` bench, run by
 ``signoff sim signoff/gantrim.toml dco`` (schematic with estimated wire
@@ -312,22 +314,24 @@ logic bench's 4% capture fell from about 15,700 to about 4,100 cycles.
 5.7 Slow settling of the fine reference
 ---------------------------------------
 
-In the transistor loop the ring still ran 0.5% fast 30 ns after the fine
-preset was written, and settled over about 150 ns. A run of the bias, DCO,
-divider and duty path alone at tt traced it to the gate node of the LSB
-current sources (``nfb``). A change of fine code from 1024 to 1015 switched
+In the first transistor runs of the loop bench the ring kept drifting for
+about 150 ns after the fine preset was written, so a start planned in lock
+read a code far from 8. A run of the bias, DCO, divider and duty path alone
+at tt traced it to the gate node of the LSB current sources (``nfb``). A change of fine code from 1024 to 1015 switched
 55 LSB units on, their drains left the triode region, and the change of their
-channel charge kicked ``nfb`` by up to 42 mV. The node then settled with a
+channel charge kicked ``nfb`` by 42 mV. The node then settled with a
 time constant near 40 ns, because 127 long units hang on one diode that
-carries about 3 uA. With the fine code held and only the band changed, the
-ring settled within 20 ns.
+carries about 3 uA, and the ring ran 0.36% fast 20 ns after the change. With
+the fine code held and only the band changed, the ring settled within 20 ns.
 
 Every fine bit now steers its current. A second nfet of the switch's size,
 driven by a local inverter, carries the unit current to vdd while the bit is
 off, so every source drain stays near 1 V and in saturation. A pfet to vdd
 was tried first and still kicked ``nfb`` by 3.9 mV. The table below gives
-the ring after the same code step, from ``benches/dco_code_step_tb.spice`` at
-tt (schematic with estimated wire loads).
+the ring after a change from band 16 at fine 1024 to band 9 at fine 1015,
+from ``benches/dco_code_step_tb.spice`` at tt with the kit's ngspice
+start-up file (``make steps``, schematic with estimated wire loads). The cell
+with on/off switches was netlisted from the schematic before this fix.
 
 .. list-table::
    :header-rows: 1
@@ -336,19 +340,22 @@ tt (schematic with estimated wire loads).
      - On/off switches (MHz)
      - Steering switches (MHz)
    * - 10 ns
-     - 803.57
-     - 799.16
+     - 766.72
+     - 761.94
    * - 20 ns
-     - 802.70
-     - 799.99
+     - 765.73
+     - 762.81
    * - 40 ns
-     - 801.53
-     - 800.06
+     - 764.48
+     - 762.88
    * - 200 ns
-     - 800.14
-     - 800.11
+     - 762.98
+     - 762.94
+   * - kick on ``nfb``
+     - 42.4 mV
+     - 1.7 mV
 
 The bank now draws its whole current at every code, about 93 uA at most, and
-the DCO takes 1.440 mA at 800 MHz at tt instead of 1.391 mA. The ``dco``
+the ring takes 1.377 mA after the step instead of 1.335 mA. The ``dco``
 bench still meets every row at the three corners, with figures within 0.01 of
 those before.
