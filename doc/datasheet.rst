@@ -53,9 +53,10 @@ The ring has three starved inverters with a 5-bit binary MIM bank on each node
 (a higher coarse code is a lower frequency) and an 11-bit fine current bank
 added to a base of five units (a higher fine code is a higher frequency). The
 fine bank is segmented at bit 6, so bits 10 to 6 switch units of 64 LSB. While
-a coarse bit is 0, a minimum pfet across each MIM group holds its bottom plate
-at the mean of the ring node, so the ring settles within 20 ns of a band
-change. The table below gives the figures of the ``dco`` bench, run by
+a fine bit is 0, its unit current is steered to vdd, so every source stays in
+saturation. While a coarse bit is 0, a minimum pfet across each MIM group
+holds its bottom plate at the mean of the ring node, so the ring settles
+within 20 ns of a band change. The table below gives the figures of the ``dco`` bench, run by
 ``signoff sim signoff/gantrim.toml dco`` at each corner over -40, 27 and
 125 C.
 
@@ -85,7 +86,7 @@ change. The table below gives the figures of the ``dco`` bench, run by
    * - Largest fine step (kHz)
      - 189.8
      - 158.9
-     - 207.1
+     - 207.2
      - at most 250
    * - Fine headroom over drift
      - 5.65
@@ -93,11 +94,11 @@ change. The table below gives the figures of the ``dco`` bench, run by
      - 6.39
      - at least 1.2
 
-At tt and 27 C the bench finds 800 MHz on coarse band 8 at fine code 1066,
-with 114 kHz a fine LSB (alpha = 1.43e-4), and the DCO draws 1.32 mA. The
-drift at fixed codes from -40 to 125 C is +1.8 to +2.4% at tt, so the fine
-range of 28 to 33% of f leaves a wide margin. The tuning curves are in
-``doc/plots/dco_tuning_tt.png``.
+At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
+1136. At mid-scale, band 8 runs at 776.4, 787.3 and 791.1 MHz at -40, 27 and
+125 C, a drift of 1.9% at fixed codes, while the fine range of band 8 spans
+30% of its mid-scale frequency at 27 C. The tuning curves at tt are in
+``doc/plots/dco_tuning_tt.png``, from the same bench run with ``--plot``.
 
 2.3 TDC
 -------

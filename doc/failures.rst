@@ -287,29 +287,30 @@ with fewer than 20 cycles after it reads as not locked.
 5.5 Loop run time
 -----------------
 
-The all-transistor loop costs about 2.3 CPU-seconds a simulated ns at tt when
-it runs alone (5,592 equations, 81 time points a ns) and about twice that
-beside the other corners in CI. At ff the first loop locked after 38
+The all-transistor loop costs 2 to 4 CPU-seconds a simulated ns at tt, the
+more when other runs share the machine. At ff the first loop locked after 38
 reference cycles, but at tt and ss the runs reached the bench's 80-minute
-limit before 20 cycles after lock. The loop bench now uses the two-run form of
-the specification. The settling run places the TDC and every boundary gate
+limit before 20 cycles after lock. The loop bench now uses the two-run form
+of the specification. The settling run places the TDC and every boundary gate
 around a behavioural ring and divider fitted to the corner's own DCO and
 divider measurements. The ring and divider stay in XSPICE's digital domain,
-so the run costs about 0.35 CPU-seconds a ns. Ten reference cycles on
+so the run costs about a tenth as much a ns. Ten reference cycles on
 transistors then start in lock and show the TDC count and the correction
-across a 4 tau reference step. The full transistor warm start is kept as
+across a 4 tau reference step. In the first whole CI run of this form the
+loop bench took 2982, 2728 and 3281 CPU-seconds at tt, ss and ff with the
+other benches running beside it. The full transistor warm start is kept as
 ``make loop``.
 
 5.6 Loop gain half the plan
 ---------------------------
 
 The first gears assumed 2.5e-4 of the frequency a fine code and a 30 ps tap,
-while the transistors give 1.34e-4 (107 kHz a code at 800 MHz) and 33.6 ps at
-tt. With the planned gains the behavioural settling run at tt needed 83
-reference cycles from a 7 tau start to lock. Kp now counts in quarters, and
-the reset gains are Kp = 3/2 and Ki = 1/16 to acquire and Kp = 5/4 and
-Ki = 1/128 to track. The same settling run then locked in 41 cycles, and the
-logic bench's 4% capture fell from about 15,700 to about 4,100 cycles.
+while the transistors give about 1.3e-4 and 34 ps at tt, so the loop had half
+its planned gain. Kp now counts in quarters, and the reset gains are
+Kp = 3/2 and Ki = 1/16 to acquire and Kp = 5/4 and Ki = 1/128 to track. In
+the first whole CI run the settling run at tt then locked 39 reference cycles
+after the loop closed, from a 7 tau start, and the logic bench's 4% capture
+fell from about 15,700 to about 4,100 cycles.
 
 5.7 Slow settling of the fine reference
 ---------------------------------------
@@ -359,3 +360,26 @@ The bank now draws its whole current at every code, about 93 uA at most, and
 the ring takes 1.377 mA after the step instead of 1.335 mA. The ``dco``
 bench still meets every row at the three corners, with figures within 0.01 of
 those before.
+
+5.8 Divider count at the slow corner
+------------------------------------
+
+The loop bench learns the divider's count and latency from a first release
+before it aligns the start. At ss_1v71_125c the ring runs at 434 MHz on the
+reset band, so when the hold returned at 50 ns the divider had counted 14
+edges, and the start was planned a whole ring cycle off. The transistor
+cycles then sat at code 16 for all ten cycles. The first release now lasts
+from 10 to 90 ns, and any count other than N stops the bench.
+
+5.9 Carry glitch in the transistor cycles
+-----------------------------------------
+
+At ff_1v89_m40c the fine code moved from 1057 to 1055 in the fourth
+transistor cycle, a change of six bits. The ring's period grew from 1250 to
+1274 ps and took about eight periods to recover, about 67 ps of phase in all.
+The next code, just after the 4 tau reference step, changed by 1 instead of
+4, so lock_corners fails at ff. Changes of four bits cost 25 to 31 ps at tt.
+An off bit's source drain sits near 1 V and an on bit's near 0.47 V, so a bit
+that turns on may dump that charge into ``pctrl``. A dump node held near the
+voltage of ``pctrl`` is the planned fix. It is not built yet.
+
