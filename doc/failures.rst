@@ -378,7 +378,8 @@ At ff_1v89_m40c the fine code moved from 1057 to 1055 in the fourth
 transistor cycle, a change of six bits. The ring's period grew from 1250 to
 1274 ps and took about eight periods to recover, about 67 ps of phase in all.
 The next code, just after the 4 tau reference step, changed by 1 instead of
-4, so lock_corners fails at ff. Changes of four bits cost 25 to 31 ps at tt.
+4, so lock_corners failed at ff in that run. In the next whole CI run, whose
+start was corrected more finely, ff passed and ss failed with a change of 6. Changes of four bits cost 25 to 31 ps at tt.
 An off bit's source drain sits near 1 V and an on bit's near 0.47 V, so a bit
 that turns on may dump that charge into ``pctrl``. A dump node held near the
 voltage of ``pctrl`` is the planned fix. It is not built yet.

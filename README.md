@@ -13,31 +13,36 @@ gantrim is the clock generator of a DDR memory controller on SKY130 at 1.8 V. It
 
 ## 1 Results
 
-The table below gives the figures measured so far against the specification's limits. Each names the run that made it and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures measured so far against the specification's limits, from the whole CI run described in section 2. Each names the run that made it and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest band, worst corner | ≤ 600 MHz | 249.2 (ss), 342.9 (tt), 493.6 (ff) MHz | `signoff sim signoff/gantrim.toml dco`, each corner | schematic with estimated wire loads |
-| Highest band, worst corner | ≥ 800 MHz | 889.1 (ss), 1236 (tt), 1688 (ff) MHz | same | schematic with estimated wire loads |
-| Adjacent band overlap | ≥ 25% | 79.8 (ss), 82.9 (tt), 84.4 (ff) % | same | schematic with estimated wire loads |
-| Largest fine step, bands in use | ≤ 250 kHz | 159.5 (ss), 182 (tt), 208.1 (ff) kHz | same | schematic with estimated wire loads |
-| Fine headroom over drift | ≥ 1.2 | 2.47 (ss), 6.37 (tt), 7.12 (ff) | same | schematic with estimated wire loads |
-| Transistor loop lock at tt | locked | not shown: the run reaches the bench's 80-minute limit before lock plus 20 cycles | loop bench at tt_1v80_27c in CI | schematic with estimated wire loads |
-| Transistor loop lock at ff | locked | locked, 38 reference cycles from a 7 tau start | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -59.2 dBc at ff (tt and ss not reached) | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 5.87 mW at ff (tt not reached) | loop bench at ff_1v89_m40c in CI | schematic with estimated wire loads |
-| Logic bench failures | 0 | 0 of 9 cases | `make logic` | logic around a plant model |
-| Unknown outputs after reset | 0 | 0 | `make reset` | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | +1.332 and +0.208 ns | `make flow` | stock OpenROAD flow, routed |
-| Route violations | 0 | 0 | `make flow` | stock OpenROAD flow, routed |
+| Lowest band, worst temperature | ≤ 600 MHz | 248.4 (ss), 341.8 (tt), 491.6 (ff) MHz | `signoff run signoff/gantrim.toml`, bench `dco`, each corner | schematic with estimated wire loads |
+| Highest band, worst temperature | ≥ 800 MHz | 882.2 (ss), 1217 (tt), 1657 (ff) MHz | same | schematic with estimated wire loads |
+| Adjacent band overlap | ≥ 25% | 79.81 (ss), 82.27 (tt), 83.68 (ff) % | same | schematic with estimated wire loads |
+| Largest fine step, bands in use | ≤ 250 kHz | 158.9 (ss), 189.8 (tt), 207.2 (ff) kHz | same | schematic with estimated wire loads |
+| Fine headroom over drift | ≥ 1.2 | 2.421 (ss), 5.644 (tt), 6.383 (ff) | same | schematic with estimated wire loads |
+| Lock at tt (lock_typical) | 1 | 1 (settling run 1, lock after 39 cycles from code 15; transistor cycles step -4 codes, correction -8 LSB) | same, bench `loop` at tt | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
+| Lock at every corner (lock_corners) | 1 | 0 (ss), 1 (tt), 1 (ff); settling run 1 (ss), 1 (tt), 1 (ff); step -6 (ss), -4 (tt), -4 (ff) codes | same, bench `loop` | as above |
+| Reference spur | ≤ -35 dBc | -54.54 (ss), -59.14 (tt), -56.52 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 4.98 mW at tt, of which 0.0033 mW in the boundary gates; 4.14 (ss), 6.04 (ff) mW | same | schematic with estimated wire loads |
+| Loop bench CPU time | plan 15 min a corner | 45 (ss), 49 (tt), 54 (ff) min | same, with the other benches running beside it on 8 cores | |
+| Logic bench failures | 0 | 0 of 9 cases | bench `logic` (`make logic`) | logic around a plant model |
+| Unknown outputs after reset | 0 | 0 | bench `reset` (`make reset`) | Icarus, zero delay |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.296 and 0.207 ns | bench `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Route violations | 0 | 0 | same | stock OpenROAD flow, routed |
 
-The model rows (temperature ramp, jitter, bandwidth and peaking), the duty-cycle rows and the model's agreement with the transistors are not built yet.
+The closed loop is judged in the specification's two-run form, because the whole transistor loop costs 2 to 4 CPU-seconds a simulated ns. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock, take a 4 tau step of the reference after the fourth cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four cycles before that step. The model rows (temperature ramp, jitter, bandwidth and peaking), the duty-cycle rows, the model's agreement with the transistors and the carry bench are not built yet.
 
 ## 2 Use
 
-`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make loop` runs the closed transistor loop at tt and writes `doc/plots/lock_tt.png` (not committed yet, because no run with the present cells has ended in lock at tt). `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`.
+`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. `make loop` runs the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and writes `doc/plots/lock_tt.png` (TDC code and fine code against time).
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The one whole CI run made on this design (a fresh clone with an empty HOME, 84 minutes) ended SIGNOFF FAIL, because the tt loop run reached its time limit while `lock_typical` and `power` were not yet on the pending list. They are listed now, so the expected last line is SIGNOFF OPEN. That has not been shown by a second run. Python packages are listed in `requirements.txt`.
+The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
+
+@@LOOPRESULT@@
+
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 67 minutes and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents and the wording of pending reasons. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
@@ -47,7 +52,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, x
 | `netlist/` | SPICE above the leaf cells, with the kit gates at every digital boundary |
 | `rtl/` | loop logic in SystemVerilog, `clkgen_ctrl` at the top |
 | `tb/` | logic bench around a plant model, and the reset test |
-| `benches/` | ngspice decks and the command benches `dco.py` and `loop.py` |
+| `benches/` | ngspice decks, the behavioural blocks of the settling run in `behav/`, and the command benches `dco.py` and `loop.py` |
 | `flow/` | the logic's stock OpenROAD flow |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
