@@ -384,3 +384,13 @@ An off bit's source drain sits near 1 V and an on bit's near 0.47 V, so a bit
 that turns on may dump that charge into ``pctrl``. A dump node held near the
 voltage of ``pctrl`` is the planned fix. It is not built yet.
 
+5.10 Transistor warm start without lock
+---------------------------------------
+
+``make loop`` at tt, from a fresh clone of commit d0167d0, started 7 codes
+late and had raised no lock flag 49 loop cycles later (1.165 us), where the
+settling run with the same logic locks after 39. The run was stopped there so
+that it ended within its session, and the cause is not yet known. The fine
+switch glitch of 5.9, which the behavioural ring does not have, is the first
+suspect.
+

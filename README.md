@@ -40,7 +40,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
-The last `make loop`, started from a fresh clone of commit d0167d0 with the kit's start-up file, had not reached the lock flag after 75 CPU-minutes at tt, and its end is not recorded here yet, so `doc/plots/lock_tt.png` is not committed.
+The last `make loop`, started from a fresh clone of commit d0167d0 with the kit's start-up file, had raised no lock flag 49 loop cycles (1.165 us) after its 7-code start at tt, where the settling run locks after 39. It was stopped there to end within its session, so `make loop` has not yet shown lock at tt and `doc/plots/lock_tt.png` is not committed (failure note 5.10).
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 67 minutes and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents and the wording of pending reasons. Python packages are listed in `requirements.txt`.
 
