@@ -20,6 +20,10 @@ follows temperature while the loop is locked.
 
 Every figure in this datasheet comes from the schematic with junction areas
 and estimated wire loads, unless it says otherwise. No block is drawn yet.
+The DCO figures come from signoff runs, which use the kit's ngspice start-up
+file (HSPICE compatibility mode). The bias, TDC and duty-path figures were
+taken by hand runs of the first landing, which may not have used it, and
+have not been retaken.
 
 2 Loop blocks
 =============
