@@ -28,7 +28,8 @@ B_REFERENCE  = 64
 UNIT_W       = 2
 UNIT_L       = 1
 SWITCH_W     = 0.42
-SWITCH_L     = 0.5
+SWITCH_L     = 0.15
+DUMP_W       = 6.4
 REFERENCE_W  = 2
 REFERENCE_L  = 2
 A_W          = 1.0
@@ -96,20 +97,32 @@ def build():
     sheet.nfet("MFBD", "nfb", "nfb",   "vss", B_W,         B_L,         mult=B_REFERENCE,
                note="64 units, one fine LSB each")
 
-    # An off bit steers its unit current to vdd through MFD rather than leave
-    # MF in triode. Moving 55 nfb units from triode into saturation kicked nfb
-    # by 42 mV, and nfb takes about 40 ns to recover.
+    # An off bit steers its unit current into pdump, a diode held near the
+    # voltage of pctrl, rather than leave MF in triode. Moving 55 nfb units
+    # from triode into saturation kicked nfb by 42 mV, and nfb takes about
+    # 40 ns to recover. Dumped to vdd instead, an off bit's fs sat at 1.07 V
+    # against 0.50 V on, and a carry of 63 units, each with its own switch,
+    # moved pctrl by 34 mV for 3 ns and cost the ring 375 ps of phase. Minimum
+    # switches, one a bit on nfb and one a unit on nfa, and a dump node near
+    # pctrl remove most of that charge. A single switch for bit 10 dropped
+    # its 46 uA enough to cost MF10 1.7% of its current.
     sheet.section("fine bank, bits 10 to 6 on nfa and 5 to 0 on nfb")
+    sheet.pfet("MPDX", "pdump", "pdump", "vdd", DUMP_W, STARVE_L, nf=2,
+               note="MPD scaled to the off current\nat mid code: pdump = pctrl there")
     for bit in range(10, -1, -1):
         if bit >= 6:
             gate, mult, width, length = "nfa", 2 ** (bit - 6), A_W, A_L
+            switches = mult
         else:
             gate, mult, width, length = "nfb", 2 ** bit, B_W, B_L
+            switches = 1
         sheet.nfet("MF%d" % bit, "fs%d" % bit, gate, "vss", width, length, mult=mult,
                    note="long B unit keeps the A:B ratio over T" if bit == 0 else None)
-        sheet.nfet("MFS%d" % bit, "pctrl", "fine_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=mult)
-        sheet.nfet("MFD%d" % bit, "vdd", "fine_off_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=mult,
-                   note="same as MFS, holds fs near 1 V\nso MF stays saturated when off" if bit == 0 else None)
+        sheet.nfet("MFS%d" % bit, "pctrl", "fine_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=switches,
+                   note="min switch, one a bit on nfb\n(1.4 uA at most): least charge" if bit == 0 else
+                   "one a unit on nfa: 2.9 uA drops\nabout 5 mV, so MF keeps its Vds" if bit == 6 else None)
+        sheet.nfet("MFD%d" % bit, "pdump", "fine_off_%d" % bit, "fs%d" % bit, SWITCH_W, SWITCH_L, mult=switches,
+                   note="same as MFS, keeps MF saturated\nand fs near pctrl when off" if bit == 0 else None)
         sheet.inverter("FI%d" % bit, "fine_%d" % bit, "fine_off_%d" % bit, OFF_W, OFF_W, OFF_L,
                        note="min size, gates one bit's dump" if bit == 0 else None)
 
@@ -127,7 +140,7 @@ def build():
     sheet.wire_loads("1f",  *["fs%d" % bit for bit in range(10, -1, -1)])
     sheet.wire_loads("1f",  *["fine_off_%d" % bit for bit in range(10, -1, -1)])
     sheet.wire_loads("2f",  "ob")
-    sheet.wire_loads("10f", "out", "pctrl", "nctrl")
+    sheet.wire_loads("10f", "out", "pctrl", "nctrl", "pdump")
     sheet.wire_loads("5f",  "pfr", "nfa", "nfb")
     return sheet
 
