@@ -142,6 +142,37 @@ def duty(t, v, level, skip=0):
     return 100.0 * high / (rises[-1] - rises[0])
 
 
+def phase_lost(edges, change, before, skip, after):
+    """Time that a clock's edges lost across a frequency change at change.
+
+    Lines of edge count against time are fitted to the edges in the before
+    seconds ahead of the change and in the after seconds that start skip
+    seconds after it. Their difference at the change, in periods of the
+    later line, is the phase that the transient cost beyond a clean step of
+    frequency. Positive: the edges come later than the clean step puts them.
+    """
+    edges = np.asarray(edge_times_checked(edges), dtype=float)
+    index = np.arange(len(edges))
+    lines = []
+    for start, stop in ((change - before, change), (change + skip, change + skip + after)):
+        inside = (edges >= start) & (edges < stop)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"{np.count_nonzero(inside)} edges from {start:.4e} to {stop:.4e} s, "
+                               "at least 4 needed")
+        lines.append(np.polyfit(edges[inside], index[inside], 1))
+    early, late = lines
+    return (np.polyval(early, change) - np.polyval(late, change)) / late[0]
+
+
+def edge_times_checked(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2:
+        raise MeasureError("fewer than 2 edge times")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and strictly rising")
+    return edges
+
+
 # ----------------------------------------------------------------------------
 # Reference spurs
 # ----------------------------------------------------------------------------

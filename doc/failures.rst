@@ -380,9 +380,41 @@ transistor cycle, a change of six bits. The ring's period grew from 1250 to
 The next code, just after the 4 tau reference step, changed by 1 instead of
 4, so lock_corners failed at ff in that run. In the next whole CI run, whose
 start was corrected more finely, ff passed and ss failed with a change of 6. Changes of four bits cost 25 to 31 ps at tt.
-An off bit's source drain sits near 1 V and an on bit's near 0.47 V, so a bit
-that turns on may dump that charge into ``pctrl``. A dump node held near the
-voltage of ``pctrl`` is the planned fix. It is not built yet.
+
+Cause: an off bit steered its current to vdd through its second switch, so
+its source node ``fs`` sat at 1.07 V against 0.50 V on, and every unit had
+its own pair of 0.42/0.5 switches. A bit that turned on dumped its source
+node's charge and its switches' channel charge into ``pctrl``; a bit that
+turned off pulled charge out. The carry bench ``dco_carry_step_tb.spice``
+(band 8, fine 1087 to 1088 and back, ``make steps`` at tt, schematic with
+estimated wire loads) shows it: going down, 63 nfb units turn on, ``pctrl``
+rises by 34 mV for about 3 ns, and the ring loses 375 ps; going up it gains
+170 ps.
+
+Fix: minimum switch pairs (0.42/0.15), one a bit on the nfb segment and one a
+unit on the nfa segment, and the off current dumped into ``pdump``, a pfet diode scaled from ``MPD`` to the
+off current at mid code, so that an off bit's ``fs`` sits within about 35 mV
+of ``pctrl``. A first try with one switch a bit on both segments dropped 46
+uA across bit 10's switch, cost MF10 1.7% of its current and gave a fine step
+of 2260 kHz at the carry into bit 10 (``dco`` bench at tt). With a switch a
+unit on nfa, the carry bench gives 5.9 ps down and -5.6 ps up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry 1087 to 1088 and back, tt, band 8
+     - Dumped to vdd, a switch a unit
+     - Dumped to ``pdump``, fewer switches
+   * - Phase lost going down (ps)
+     - 375
+     - 5.9
+   * - Phase lost going up (ps)
+     - -170
+     - -5.6
+
+The earlier figures come from the same deck run on the schematic of commit
+9951de1. Phase lost is the gap at the change between edge lines fitted over
+20 ns before it and over 38 ns from 40 ns after it (``benches/carry_step.py``).
 
 5.10 Transistor warm start without lock
 ---------------------------------------

@@ -225,3 +225,53 @@ def test_lock_bad_codes(codes):
     if codes:
         with pytest.raises(MeasureError):
             measure.held(codes, 0)
+
+
+# ----------------------------------------------------------------------------
+# Phase lost across a code change
+# ----------------------------------------------------------------------------
+
+CHANGE = 100e-9
+
+
+def stepped_edges(f_before, f_after, glitch=None, start=0.3e-9, stop=200e-9):
+    """Rising edges of a clock whose frequency steps at CHANGE; glitch(t) adds delay after it."""
+    at_change = f_before * (CHANGE - start)
+    n = np.arange(int(at_change + f_after * (stop - CHANGE)))
+    edges = np.where(n < at_change, start + n / f_before, CHANGE + (n - at_change) / f_after)
+    if glitch is not None:
+        edges = edges + np.where(edges > CHANGE, glitch(edges - CHANGE), 0.0)
+    return edges
+
+
+def test_phase_lost_clean_step():
+    edges = stepped_edges(800e6, 801e6)
+    assert abs(measure.phase_lost(edges, CHANGE, 20e-9, 40e-9, 38e-9)) < 0.01e-12
+
+
+@pytest.mark.parametrize("delay", [30e-12, -30e-12, 60e-12])
+def test_phase_lost_delay_and_sign(delay):
+    # edges after the change come later by delay (earlier when negative)
+    edges = stepped_edges(800e6, 800.5e6, glitch=lambda t: np.full_like(t, delay))
+    assert measure.phase_lost(edges, CHANGE, 20e-9, 40e-9, 38e-9) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_phase_lost_decaying_slowdown():
+    # 12 ps of extra delay a period, falling by half each period: 24 ps in all
+    def glitch(t):
+        periods = np.floor(t * 800e6)
+        return 12e-12 * (2 - 2 * 0.5 ** (periods + 1))
+    edges = stepped_edges(800e6, 800e6, glitch=glitch)
+    assert measure.phase_lost(edges, CHANGE, 20e-9, 40e-9, 38e-9) == pytest.approx(24e-12, abs=0.5e-12)
+
+
+def test_phase_lost_too_few_edges():
+    edges = stepped_edges(800e6, 800e6, stop=130e-9)
+    with pytest.raises(MeasureError, match="at least 4"):
+        measure.phase_lost(edges, CHANGE, 20e-9, 40e-9, 38e-9)
+
+
+@pytest.mark.parametrize("bad", [[1e-9, np.nan, 3e-9], [1e-9, 3e-9, 2e-9], [1e-9]])
+def test_phase_lost_garbled_edges(bad):
+    with pytest.raises(MeasureError):
+        measure.phase_lost(bad, CHANGE, 20e-9, 40e-9, 38e-9)
