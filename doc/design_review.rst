@@ -191,9 +191,10 @@ findings, the fix and the test or run that covers each now.
    * - FL3
      - The worst-case selections of the DCO figures had no test.
      - serious
-     - Planned: tests with unequal worsts in both orders.
-     - The loop's figures have such tests. The DCO figure functions do not
-       yet.
+     - Tests with unequal worsts in both orders.
+     - The loop's figures have such tests, and so does the DCO bench's
+       ``figures`` on synthetic plans (``test_figures_pick_worst_temperature_in_both_orders``,
+       ``test_headroom_takes_the_larger_drift``).
    * - FL4
      - The DCO bench's band search compares exact frequencies, not the
        logic's integer counts.

@@ -242,3 +242,73 @@ def test_method_resolves_a_carry_error():
     mean = (frequency(12, dco.FINE_MAX) - frequency(12, 0)) / dco.FINE_MAX
     assert exact > 1.4 * mean
     assert tuning.weights[6] == pytest.approx(1.6, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Figures over temperatures
+# ----------------------------------------------------------------------------
+
+class FlatPlan:
+    """Bands spaced by a ratio, each linear in fine code, with one set worst step."""
+
+    def __init__(self, top_mhz, ratio=0.97, span=0.3, step_khz=150.0, shift=0.0):
+        self.top, self.ratio, self.span, self.step, self.shift = top_mhz, ratio, span, step_khz, shift
+
+    def frequency(self, band, code):
+        low = self.top * self.ratio ** band * (1 - self.span / 2)
+        return low * (1 + self.span * code / dco.FINE_MAX) * (1 + self.shift)
+
+    def band_edges(self):
+        bands = range(dco.COARSE_MAX + 1)
+        return [self.frequency(b, 0) for b in bands], [self.frequency(b, dco.FINE_MAX) for b in bands]
+
+    def search(self, target):
+        return dco.search_band(lambda band: self.frequency(band, dco.FINE_MID), target)
+
+    def code_for(self, band, target):
+        return (target / self.frequency(band, 0) - 1) / self.span * dco.FINE_MAX
+
+    def worst_step_khz(self, band):
+        return self.step
+
+
+def plans_of(cold, hot):
+    return {-40.0: cold, 27.0: FlatPlan(1400.0), 125.0: hot}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_figures_pick_worst_temperature_in_both_orders(swap):
+    # the cold plan is fast with a coarse fine step, the hot plan slow with
+    # narrow bands
+    fast = FlatPlan(1500.0, step_khz=210.0)
+    slow = FlatPlan(1300.0, span=0.2, step_khz=120.0)
+    cold, hot = (slow, fast) if swap else (fast, slow)
+    result = dco.figures(plans_of(cold, hot), 27.0)
+
+    assert result["band_low_mhz"] == pytest.approx(fast.frequency(dco.COARSE_MAX, 0))
+    assert result["band_high_mhz"] == pytest.approx(slow.frequency(0, dco.FINE_MAX))
+    narrow = dco.band_overlap_pct(*slow.band_edges())
+    assert narrow < dco.band_overlap_pct(*fast.band_edges())
+    assert result["band_overlap_pct"] == pytest.approx(narrow)
+    assert result["fine_step_khz"] == pytest.approx(210.0)
+    assert result["max_mhz"] == pytest.approx(FlatPlan(1400.0).frequency(0, dco.FINE_MAX))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_headroom_takes_the_larger_drift(swap):
+    # the same bands, 2% apart at the two ends
+    cold, hot = FlatPlan(1400.0, shift=0.02), FlatPlan(1400.0, shift=-0.01)
+    if swap:
+        cold, hot = hot, cold
+    plans = plans_of(cold, hot)
+    result = dco.figures(plans, 27.0)
+
+    worst = math.inf
+    for target in dco.TARGETS_MHZ:
+        for plan in plans.values():
+            band = plan.search(target)
+            start = plan.code_for(band, target)
+            ends = [plans[t].code_for(band, target) for t in (-40.0, 125.0)]
+            worst = min(worst, dco.headroom_ratio(start, ends))
+    assert result["headroom_ratio"] == pytest.approx(worst)
+    assert result["headroom_ratio"] < 5
