@@ -103,7 +103,7 @@ within 20 ns of a band change. The table below gives the figures of the ``dco`` 
      - at least 1.2
 
 At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
-1157. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
+1134. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
 125 C, a drift of 1.9% at fixed codes, while the fine range of band 8 spans
 30% of its mid-scale frequency at 27 C. The tuning curves at tt are in
 ``doc/plots/dco_tuning_tt.png``, from a run of the same bench at tt with
