@@ -34,6 +34,9 @@ set_output_delay [expr 0.2 * $clk_period] -clock clk [all_outputs]
 # falling edge of clk, so it is timed from that edge plus the flip-flop delay.
 set_input_delay  2.0 -clock clk -clock_fall [get_ports q*]
 
+# The comparator is strobed on the same falling edge and decides within 2 ns.
+set_input_delay  2.0 -clock clk -clock_fall [get_ports compare]
+
 # ----------------------------------------------------------------------------
 # Derate
 # ----------------------------------------------------------------------------

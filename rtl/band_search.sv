@@ -11,6 +11,7 @@ module band_search #(
     input  logic       rst_n,
     input  logic       active,
     input  logic       start,
+    input  logic       abort,
     input  logic [3:0] div_edges,
     output logic [4:0] trial,
     output logic       done,
@@ -59,7 +60,7 @@ module band_search #(
             done      <= 1'b0;
             fail      <= 1'b0;
             band      <= '0;
-        end else if (!active) begin
+        end else if (!active || abort) begin
             state <= IDLE;
             trial <= 5'b10000;
             done  <= 1'b0;
@@ -134,6 +135,8 @@ module band_search #(
                     endcase
                 end
 
+                // The last trial stays on the bank until the chosen band
+                // replaces it, so no other code is seen in between.
                 FINISH: begin
                     if (miss_high < miss_low) begin
                         band <= result + 5'd1;
@@ -143,7 +146,6 @@ module band_search #(
                         fail <= miss_low > 10'(MISS_LIMIT);
                     end
                     done  <= 1'b1;
-                    trial <= 5'b10000;
                     state <= IDLE;
                 end
 

@@ -24,6 +24,13 @@ module clkgen_ctrl #(
     output logic        div_rst,
     output logic [4:0]  divide,
 
+    // duty path
+    input  logic        compare,
+    output logic        compare_clk,
+    output logic        zero,
+    output logic [4:0]  trim,
+    output logic [5:0]  dca,
+
     // status
     output logic        locked,
     output logic        loss_of_lock,
@@ -41,8 +48,12 @@ module clkgen_ctrl #(
     logic [2:0]        ki_track;
     logic [5:0]        lock_cycles;
     logic [4:0]        band;
+    logic [4:0]        band_preset;
     logic [10:0]       fine_preset;
-    logic              fine_written;
+    logic              duty_enable;
+    logic              dca_override;
+    logic [5:0]        dca_override_code;
+    logic              duty_tracking;
 
     logic signed [4:0] error;
     logic              error_valid;
@@ -72,34 +83,39 @@ module clkgen_ctrl #(
     // ------------------------------------------------------------------------
 
     registers u_registers (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .sel          (sel),
-        .write        (write),
-        .addr         (addr),
-        .wdata        (wdata),
-        .rdata        (rdata),
-        .locked       (locked),
-        .lock_lost    (lock_lost),
-        .cal_fail     (cal_fail),
-        .busy         (busy),
-        .fine         (fine),
-        .band_load    (band_load),
-        .band_found   (band_found),
-        .cold_start   (cold_start),
-        .warm_start   (warm_start),
-        .stop         (stop),
-        .duty_enable  (),
-        .divide       (divide),
-        .kp_acquire   (kp_acquire),
-        .ki_acquire   (ki_acquire),
-        .kp_track     (kp_track),
-        .ki_track     (ki_track),
-        .lock_cycles  (lock_cycles),
-        .band         (band),
-        .fine_preset  (fine_preset),
-        .fine_written (fine_written),
-        .loss_sticky  (loss_of_lock)
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .sel               (sel),
+        .write             (write),
+        .addr              (addr),
+        .wdata             (wdata),
+        .rdata             (rdata),
+        .locked            (locked),
+        .lock_lost         (lock_lost),
+        .cal_fail          (cal_fail),
+        .busy              (busy),
+        .fine              (fine),
+        .band_load         (band_load),
+        .band_found        (band_found),
+        .dca               (dca),
+        .trim              (trim),
+        .duty_tracking     (duty_tracking),
+        .cold_start        (cold_start),
+        .warm_start        (warm_start),
+        .stop              (stop),
+        .duty_enable       (duty_enable),
+        .divide            (divide),
+        .kp_acquire        (kp_acquire),
+        .ki_acquire        (ki_acquire),
+        .kp_track          (kp_track),
+        .ki_track          (ki_track),
+        .lock_cycles       (lock_cycles),
+        .band              (band),
+        .band_preset       (band_preset),
+        .fine_preset       (fine_preset),
+        .dca_override      (dca_override),
+        .dca_override_code (dca_override_code),
+        .loss_sticky       (loss_of_lock)
     );
 
     tdc_decode u_tdc_decode (
@@ -128,6 +144,7 @@ module clkgen_ctrl #(
         .rst_n     (rst_n),
         .active    (searching),
         .start     (search_start),
+        .abort     (cold_start),
         .div_edges (div_edges),
         .trial     (trial),
         .done      (search_done),
@@ -173,7 +190,6 @@ module clkgen_ctrl #(
         .warm_start         (warm_start),
         .stop               (stop),
         .fine_preset        (fine_preset),
-        .fine_written       (fine_written),
         .search_done        (search_done),
         .search_fail        (search_fail),
         .search_start       (search_start),
@@ -197,13 +213,32 @@ module clkgen_ctrl #(
         .busy               (busy)
     );
 
+    duty_loop u_duty_loop (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .enable        (duty_enable),
+        .override      (dca_override),
+        .override_code (dca_override_code),
+        .compare       (compare),
+        .compare_clk   (compare_clk),
+        .zero          (zero),
+        .trim          (trim),
+        .dca           (dca),
+        .tracking      (duty_tracking)
+    );
+
     // ------------------------------------------------------------------------
     // Oscillator codes and divider reset
     // ------------------------------------------------------------------------
 
+    // The band preset and the end of a search are loaded straight into the
+    // bank, so neither a trial code nor the old band is seen in between.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) coarse <= 5'd16;
-        else        coarse <= searching ? trial : band;
+        if (!rst_n)          coarse <= 5'd16;
+        else if (warm_start) coarse <= band_preset;
+        else if (band_load)  coarse <= band_found;
+        else if (searching)  coarse <= trial;
+        else                 coarse <= band;
 
     // The divider is released on the falling edge of clk, which is the
     // reference rising edge, so that its first edge lands near the next one.

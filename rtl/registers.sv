@@ -21,6 +21,9 @@ module registers (
     input  logic [10:0] fine,
     input  logic        band_load,
     input  logic [4:0]  band_found,
+    input  logic [5:0]  dca,
+    input  logic [4:0]  trim,
+    input  logic        duty_tracking,
 
     // control
     output logic        cold_start,
@@ -34,8 +37,10 @@ module registers (
     output logic [2:0]  ki_track,
     output logic [5:0]  lock_cycles,
     output logic [4:0]  band,
+    output logic [4:0]  band_preset,
     output logic [10:0] fine_preset,
-    output logic        fine_written,
+    output logic        dca_override,
+    output logic [5:0]  dca_override_code,
     output logic        loss_sticky
 );
 
@@ -49,6 +54,7 @@ module registers (
     localparam logic [3:0] STATUS  = 4'd3;
     localparam logic [3:0] BAND    = 4'd4;
     localparam logic [3:0] FINE    = 4'd5;
+    localparam logic [3:0] DUTY    = 4'd6;
 
     // Kp 3/2 and Ki 1/16 to acquire, Kp 5/4 and Ki 1/128 to track, 32 cycles.
     // These are twice the first plan's gains, because the transistor loop
@@ -56,11 +62,22 @@ module registers (
     localparam logic [15:0] GAIN_RESET = 16'h8D5E;
 
     logic        enable;
-    logic        warm;
+    logic [4:0]  divide_preset;
     logic [15:0] gain;
     logic        write_control;
 
     assign write_control = sel && write && addr == CONTROL;
+
+    // ------------------------------------------------------------------------
+    // Start and stop commands
+    // ------------------------------------------------------------------------
+
+    // An enabling write starts the loop, and a later write with start
+    // calibration set runs a new band search. Both command bits read as 0,
+    // so a read-modify-write of CONTROL starts nothing.
+    assign stop       = write_control && !wdata[0];
+    assign warm_start = write_control && wdata[0] && wdata[2];
+    assign cold_start = write_control && wdata[0] && !wdata[2] && (wdata[1] || !enable);
 
     // ------------------------------------------------------------------------
     // Writes
@@ -68,37 +85,36 @@ module registers (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            enable       <= 1'b0;
-            warm         <= 1'b0;
-            duty_enable  <= 1'b0;
-            divide       <= 5'd16;
-            gain         <= GAIN_RESET;
-            band         <= 5'd16;
-            fine_preset  <= 11'd1024;
-            fine_written <= 1'b0;
-            loss_sticky  <= 1'b0;
+            enable            <= 1'b0;
+            duty_enable       <= 1'b0;
+            divide_preset     <= 5'd16;
+            gain              <= GAIN_RESET;
+            band_preset       <= 5'd16;
+            fine_preset       <= 11'd1024;
+            dca_override      <= 1'b0;
+            dca_override_code <= 6'd32;
+            loss_sticky       <= 1'b0;
         end else begin
-            fine_written <= 1'b0;
-
             if (sel && write)
                 case (addr)
                     CONTROL: begin
                         enable      <= wdata[0];
-                        warm        <= wdata[2];
                         duty_enable <= wdata[3];
                     end
                     DIVIDE:
                         if (wdata >= 16'd12 && wdata <= 16'd16)
-                            divide <= wdata[4:0];
+                            divide_preset <= wdata[4:0];
                     GAIN:
                         gain <= wdata;
                     STATUS:
                         loss_sticky <= 1'b0;
                     BAND:
-                        band <= wdata[4:0];
-                    FINE: begin
-                        fine_preset  <= wdata[10:0];
-                        fine_written <= 1'b1;
+                        band_preset <= wdata[4:0];
+                    FINE:
+                        fine_preset <= wdata[10:0];
+                    DUTY: begin
+                        dca_override      <= wdata[15];
+                        dca_override_code <= wdata[5:0];
                     end
                     default: ;
                 endcase
@@ -106,20 +122,27 @@ module registers (
             // A flag raised in the cycle of a clearing write is kept
             if (lock_lost)
                 loss_sticky <= 1'b1;
-
-            if (band_load)
-                band <= band_found;
         end
 
     // ------------------------------------------------------------------------
-    // Start and stop requests
+    // Presets taken on a command
     // ------------------------------------------------------------------------
 
-    // An enabling write starts the loop, and a later write with start
-    // calibration set runs a new band search.
-    assign stop       = write_control && !wdata[0];
-    assign warm_start = write_control && wdata[0] && wdata[2];
-    assign cold_start = write_control && wdata[0] && !wdata[2] && (wdata[1] || !enable);
+    // N and the band reach the divider and the bank only on a command,
+    // because a new N or band under a locked loop can leave the fine range.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            divide <= 5'd16;
+            band   <= 5'd16;
+        end else begin
+            if (cold_start || warm_start)
+                divide <= divide_preset;
+
+            if (warm_start)
+                band <= band_preset;
+            else if (band_load)
+                band <= band_found;
+        end
 
     assign kp_acquire  = gain[2:0];
     assign ki_acquire  = gain[5:3];
@@ -133,12 +156,13 @@ module registers (
 
     always_comb
         case (addr)
-            CONTROL: rdata = {12'd0, duty_enable, warm, 1'b0, enable};
-            DIVIDE:  rdata = {11'd0, divide};
+            CONTROL: rdata = {12'd0, duty_enable, 2'b00, enable};
+            DIVIDE:  rdata = {3'd0, divide, 3'd0, divide_preset};
             GAIN:    rdata = gain;
             STATUS:  rdata = {12'd0, busy, cal_fail, loss_sticky, locked};
-            BAND:    rdata = {11'd0, band};
+            BAND:    rdata = {3'd0, band_preset, 3'd0, band};
             FINE:    rdata = {5'd0, fine};
+            DUTY:    rdata = {dca_override, duty_tracking, 1'b0, trim, 2'd0, dca};
             default: rdata = '0;
         endcase
 

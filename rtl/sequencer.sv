@@ -14,7 +14,6 @@ module sequencer #(
     input  logic              warm_start,
     input  logic              stop,
     input  logic [10:0]       fine_preset,
-    input  logic              fine_written,
 
     // band search
     input  logic              search_done,
@@ -148,7 +147,7 @@ module sequencer #(
     assign search_start = state == SETTLE && timer == TIMER_BITS'(SETTLE_CYCLES - 1)
                           && !stop && !cold_start && !warm_start;
     assign searching    = state == SETTLE || state == SEARCH;
-    assign band_load    = state == SEARCH && search_done;
+    assign band_load    = state == SEARCH && search_done && !stop && !cold_start && !warm_start;
     assign div_hold     = state == RELEASE;
     assign loop_closed  = state == ACQUIRE || state == LOCKED;
     assign acquiring    = state == ACQUIRE;
@@ -158,25 +157,27 @@ module sequencer #(
     // step when Kp changes.
     assign filter_run = loop_closed && error_valid && !shift_hold;
 
+    // The fine preset is loaded on the edge that takes the warm start, in
+    // step with the band preset, so the bank sees both codes change at once.
     always_comb begin
         filter_preset      = 1'b0;
         filter_preset_code = 11'd1024;
-        case (state)
-            SETTLE, SEARCH: filter_preset = 1'b1;
-            RELEASE: begin
-                filter_preset      = 1'b1;
-                filter_preset_code = acquire_code;
-            end
-            WARM: begin
-                filter_preset      = 1'b1;
-                filter_preset_code = fine_preset;
-            end
-            IDLE, FAILED: begin
-                filter_preset      = fine_written;
-                filter_preset_code = fine_preset;
-            end
-            default: ;
-        endcase
+        if (warm_start) begin
+            filter_preset      = 1'b1;
+            filter_preset_code = fine_preset;
+        end else
+            case (state)
+                SETTLE, SEARCH: filter_preset = 1'b1;
+                RELEASE: begin
+                    filter_preset      = 1'b1;
+                    filter_preset_code = acquire_code;
+                end
+                WARM: begin
+                    filter_preset      = 1'b1;
+                    filter_preset_code = fine_preset;
+                end
+                default: ;
+            endcase
     end
 
     assign locked = state == LOCKED;

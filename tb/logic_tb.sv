@@ -8,12 +8,17 @@ module logic_tb;
 
     localparam logic [3:0] CONTROL = 4'd0;
     localparam logic [3:0] DIVIDE  = 4'd1;
+    localparam logic [3:0] GAIN    = 4'd2;
     localparam logic [3:0] STATUS  = 4'd3;
     localparam logic [3:0] BAND    = 4'd4;
     localparam logic [3:0] FINE    = 4'd5;
+    localparam logic [3:0] DUTY    = 4'd6;
 
-    localparam logic [15:0] COLD_START = 16'h0003;
-    localparam logic [15:0] WARM_START = 16'h0005;
+    localparam logic [15:0] COLD_START  = 16'h0003;
+    localparam logic [15:0] WARM_START  = 16'h0005;
+    localparam logic [15:0] ENABLE      = 16'h0001;
+    localparam logic [15:0] DUTY_ENABLE = 16'h0008;
+    localparam logic [15:0] GAIN_RESET  = 16'h8D5E;
 
     // A 4% capture needs about 16,000 cycles, because the loop must unwind
     // the whole slip count before the TDC takes over.
@@ -41,16 +46,41 @@ module logic_tb;
     logic        cal_fail;
     logic        busy;
     logic [4:0]  tdc_code;
+    logic        compare;
+    logic        compare_clk;
+    logic        zero;
+    logic [4:0]  trim;
+    logic [5:0]  dca;
+
+    // Before a warm start the ring runs at the presets, as after an earlier
+    // lock on that band, and the logic's codes take over on the warm start.
+    logic        ring_preset;
+    logic [4:0]  preset_band;
+    logic [10:0] preset_fine;
+    logic [4:0]  ring_coarse;
+    logic [10:0] ring_fine;
+
+    assign ring_coarse = ring_preset ? preset_band : coarse;
+    assign ring_fine   = ring_preset ? preset_fine : fine;
+
+    always @(posedge clk)
+        if (sel && write && addr == CONTROL)
+            ring_preset <= 1'b0;
 
     plant u_plant (
-        .ref_clk (ref_clk),
-        .clk     (clk),
-        .div     (div),
-        .q       (q),
-        .coarse  (coarse),
-        .fine    (fine),
-        .div_rst (div_rst),
-        .divide  (divide)
+        .ref_clk     (ref_clk),
+        .clk         (clk),
+        .div         (div),
+        .q           (q),
+        .coarse      (ring_coarse),
+        .fine        (ring_fine),
+        .div_rst     (div_rst),
+        .divide      (divide),
+        .compare_clk (compare_clk),
+        .zero        (zero),
+        .trim        (trim),
+        .dca         (dca),
+        .compare     (compare)
     );
 
     clkgen_ctrl dut (
@@ -67,6 +97,11 @@ module logic_tb;
         .fine         (fine),
         .div_rst      (div_rst),
         .divide       (divide),
+        .compare      (compare),
+        .compare_clk  (compare_clk),
+        .zero         (zero),
+        .trim         (trim),
+        .dca          (dca),
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
@@ -85,6 +120,10 @@ module logic_tb;
 
     int          coarse_changes;
     logic [4:0]  coarse_last;
+    int          fine_step;
+    int          fine_move;
+    logic [10:0] fine_last;
+    bit          fine_watch;
     bit          search_seen;
     int          slip_peak;
     bit          shift_pending;
@@ -96,8 +135,12 @@ module logic_tb;
 
     always @(posedge clk) begin
         #0.002;
-        if (coarse != coarse_last) coarse_changes++;
-        coarse_last = coarse;
+        if (ring_coarse != coarse_last) coarse_changes++;
+        coarse_last = ring_coarse;
+        fine_move = int'(ring_fine) - int'(fine_last);
+        if (fine_move < 0) fine_move = -fine_move;
+        if (fine_watch && fine_move > fine_step) fine_step = fine_move;
+        fine_last = ring_fine;
         if (dut.searching) search_seen = 1'b1;
         if (int'(dut.slip) > slip_peak)  slip_peak = int'(dut.slip);
         if (-int'(dut.slip) > slip_peak) slip_peak = -int'(dut.slip);
@@ -120,7 +163,10 @@ module logic_tb;
     task automatic clear_monitors();
         @(negedge clk);
         coarse_changes = 0;
-        coarse_last    = coarse;
+        coarse_last    = ring_coarse;
+        fine_step      = 0;
+        fine_last      = ring_fine;
+        fine_watch     = 1'b0;
         search_seen    = 1'b0;
         slip_peak      = 0;
         shift_pending  = 1'b0;
@@ -151,14 +197,23 @@ module logic_tb;
     endtask
 
     task automatic reset_dut();
-        rst_n = 1'b0;
-        sel   = 1'b0;
-        write = 1'b0;
-        addr  = '0;
-        wdata = '0;
+        ring_preset = 1'b0;
+        rst_n       = 1'b0;
+        sel         = 1'b0;
+        write       = 1'b0;
+        addr        = '0;
+        wdata       = '0;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
+    endtask
+
+    // Ring at these codes until the next CONTROL write
+    task automatic hold_ring(int band, int code);
+        @(negedge clk);
+        preset_band = 5'(band);
+        preset_fine = 11'(code);
+        ring_preset = 1'b1;
     endtask
 
     task automatic set_plant(real top_mhz, real drift);
@@ -210,9 +265,9 @@ module logic_tb;
 
     task automatic end_case(string name, string detail);
         if (case_failures == 0)
-            $display("case %-16s pass  %0d checks  %s", name, case_checks, detail);
+            $display("case %-20s pass  %0d checks  %s", name, case_checks, detail);
         else
-            $display("case %-16s FAIL  %0d of %0d checks failed (%s)  %s",
+            $display("case %-20s FAIL  %0d of %0d checks failed (%s)  %s",
                      name, case_failures, case_checks, failed_checks.substr(1, failed_checks.len() - 1),
                      detail);
     endtask
@@ -253,6 +308,8 @@ module logic_tb;
 
     int band_16;
     int fine_16;
+    int band_12;
+    int fine_12;
 
     task automatic cold_start_case(string name, int n);
         int          cycles;
@@ -289,6 +346,9 @@ module logic_tb;
         if (n == 16) begin
             band_16 = int'(coarse);
             fine_16 = int'(fine);
+        end else if (n == 12) begin
+            band_12 = int'(coarse);
+            fine_12 = int'(fine);
         end
         end_case(name, $sformatf("N %0d  lock after %0d cycles  band %0d (expected %0d)  fine %0d (expected %0d)",
                                  n, cycles, coarse, band, fine, code));
@@ -313,12 +373,14 @@ module logic_tb;
         begin_case();
         set_plant(1100.0, 0.0);
         reset_dut();
+        hold_ring(band_16, fine_16);
         write_reg(DIVIDE, 16'd16);
         write_reg(BAND, 16'(band_16));
         write_reg(FINE, 16'(fine_16));
         clear_monitors();
         align_divider(7);
         write_reg(CONTROL, WARM_START);
+        check(!ring_preset && coarse == 5'(band_16) && fine == 11'(fine_16), "handover_at_presets");
         wait_lock(WARM_LIMIT, cycles);
 
         check(locked, "locked");
@@ -339,6 +401,7 @@ module logic_tb;
         begin_case();
         set_plant(1100.0, 0.0);
         reset_dut();
+        hold_ring(band_16, fine_16 + offset);
         write_reg(DIVIDE, 16'd16);
         write_reg(BAND, 16'(band_16));
         write_reg(FINE, 16'(fine_16 + offset));
@@ -366,6 +429,7 @@ module logic_tb;
         begin_case();
         set_plant(1100.0, 0.0);
         reset_dut();
+        hold_ring(band_16, fine_16);
         write_reg(DIVIDE, 16'd16);
         write_reg(BAND, 16'(band_16));
         write_reg(FINE, 16'(fine_16));
@@ -403,7 +467,8 @@ module logic_tb;
                                            loss_cycles, cycles, fine, code));
     endtask
 
-    // Band 0 is 500 MHz, well short of 800 MHz
+    // Band 0 is 500 MHz, well short of 800 MHz. The search must end on the
+    // fastest band with the fine code at mid-scale and the divider running.
     task automatic cal_fail_case();
         int          cycles;
         logic [15:0] status;
@@ -414,33 +479,491 @@ module logic_tb;
         write_reg(DIVIDE, 16'd16);
         write_reg(CONTROL, COLD_START);
         wait_lock(LOCK_LIMIT, cycles);
+        repeat (300) @(posedge clk);
 
         check(cal_fail, "cal_fail");
         check(!locked, "not_locked");
         check(!busy, "not_busy");
+        check(coarse == 5'd0, "end_band");
+        check(fine == 11'd1024, "fine_mid_scale");
+        check(!div_rst, "divider_running");
+        check(!dut.searching, "search_ended");
         read_reg(STATUS, status);
-        check(status[2] && !status[0], "status");
-        end_case("cal_fail", $sformatf("ends after %0d cycles on band %0d", cycles, coarse));
+        check(status[2] && !status[0] && !status[3], "status");
+
+        // a new request clears the flag and searches again
+        write_reg(CONTROL, COLD_START);
+        check(!cal_fail && busy, "retry_clears_flag");
+        end_case("cal_fail", $sformatf("ends after %0d cycles on band %0d, fine %0d", cycles, coarse, fine));
     endtask
 
     task automatic divide_case();
         logic [15:0] value;
         logic [15:0] low;
         logic [15:0] high;
+        logic [15:0] wide;
+        logic [15:0] taken;
 
         begin_case();
         set_plant(1100.0, 0.0);
         reset_dut();
         write_reg(DIVIDE, 16'd14);
         read_reg(DIVIDE, value);
-        check(value == 16'd14, "accepts_14");
+        check(value[4:0] == 5'd14, "accepts_14");
+        check(value[12:8] == 5'd16 && divide == 5'd16, "preset_only");
         write_reg(DIVIDE, 16'd11);
         read_reg(DIVIDE, low);
-        check(low == 16'd14, "refuses_11");
+        check(low[4:0] == 5'd14, "refuses_11");
         write_reg(DIVIDE, 16'd17);
         read_reg(DIVIDE, high);
-        check(high == 16'd14, "refuses_17");
-        end_case("divide_refused", $sformatf("reads %0d, %0d after 11, %0d after 17", value, low, high));
+        check(high[4:0] == 5'd14, "refuses_17");
+        write_reg(DIVIDE, 16'h010C);
+        read_reg(DIVIDE, wide);
+        check(wide[4:0] == 5'd14, "refuses_268");
+        write_reg(CONTROL, COLD_START);
+        read_reg(DIVIDE, taken);
+        check(taken[12:8] == 5'd14 && divide == 5'd14, "taken_on_command");
+        write_reg(CONTROL, 16'd0);
+        end_case("divide_refused", $sformatf("reads %0d, %0d after 11, %0d after 17, %0d after 268, N %0d after the command",
+                                             value[4:0], low[4:0], high[4:0], wide[4:0], taken[12:8]));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Register fields
+    // ------------------------------------------------------------------------
+
+    task automatic control_case();
+        logic [15:0] value;
+        logic [15:0] after_cold;
+        logic [15:0] after_warm;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        read_reg(CONTROL, value);
+        check(value == 16'd0, "reset_value");
+        write_reg(CONTROL, ENABLE | DUTY_ENABLE);
+        read_reg(CONTROL, value);
+        check(value == (ENABLE | DUTY_ENABLE), "enable_and_duty");
+        write_reg(CONTROL, COLD_START);
+        read_reg(CONTROL, after_cold);
+        check(after_cold == ENABLE, "start_reads_0");
+        check(busy, "cold_start_ran");
+        write_reg(CONTROL, WARM_START | DUTY_ENABLE);
+        read_reg(CONTROL, after_warm);
+        check(after_warm == (ENABLE | DUTY_ENABLE), "warm_reads_0");
+        write_reg(CONTROL, 16'd0);
+        read_reg(CONTROL, value);
+        check(value == 16'd0 && !busy, "stop");
+        end_case("reg_control", $sformatf("reads %04h after a cold start, %04h after a warm start",
+                                          after_cold, after_warm));
+    endtask
+
+    task automatic gain_case();
+        logic [15:0] value;
+        logic [15:0] written;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        read_reg(GAIN, value);
+        check(value == GAIN_RESET, "reset_value");
+        written = 16'h5A93;
+        write_reg(GAIN, written);
+        read_reg(GAIN, value);
+        check(value == written, "read_back");
+        check(dut.kp_acquire == 3'd3 && dut.ki_acquire == 3'd2 && dut.kp_track == 3'd2
+              && dut.ki_track == 3'd5 && dut.lock_cycles == 6'd20, "fields");
+        write_reg(GAIN, ~written);
+        read_reg(GAIN, value);
+        check(value == ~written, "read_back_inverse");
+        end_case("reg_gain", $sformatf("reset %04h, reads %04h after %04h", GAIN_RESET, value, ~written));
+    endtask
+
+    task automatic status_case();
+        int          cycles;
+        logic [15:0] idle;
+        logic [15:0] locked_status;
+        logic [15:0] lost;
+        logic [15:0] cleared;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        read_reg(STATUS, idle);
+        check(idle == 16'd0, "reset_value");
+        hold_ring(band_16, fine_16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16));
+        align_divider(0);
+        write_reg(CONTROL, WARM_START);
+        wait_lock(WARM_LIMIT, cycles);
+        read_reg(STATUS, locked_status);
+        check(locked_status == 16'h0001, "locked");
+
+        // A 5% jump is out of the tracking range at once
+        u_plant.drift = 0.05;
+        cycles = 0;
+        while (!loss_of_lock && cycles < 200) begin
+            @(posedge clk);
+            cycles++;
+        end
+        read_reg(STATUS, lost);
+        check(lost[1] && !lost[0] && lost[3], "loss_and_busy");
+        write_reg(STATUS, 16'd0);
+        read_reg(STATUS, cleared);
+        check(!cleared[1], "cleared_on_write");
+        end_case("reg_status", $sformatf("reads %04h idle, %04h locked, %04h after a loss, %04h after the write",
+                                         idle, locked_status, lost, cleared));
+    endtask
+
+    task automatic band_fine_case();
+        logic [15:0] band_value;
+        logic [15:0] fine_value;
+        logic [15:0] band_after;
+        logic [15:0] fine_after;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        hold_ring(band_16, fine_16);
+        write_reg(BAND, 16'd21);
+        write_reg(FINE, 16'd1500);
+        read_reg(BAND, band_value);
+        read_reg(FINE, fine_value);
+        check(band_value[12:8] == 5'd21, "band_preset_read");
+        check(band_value[4:0] == 5'd16 && coarse == 5'd16, "band_held_until_command");
+        check(fine_value == 16'd1024 && fine == 11'd1024, "fine_held_until_command");
+
+        // The preset codes are read in the warm-start cycle, before the
+        // loop first moves the fine code.
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16));
+        write_reg(CONTROL, WARM_START);
+        addr = BAND;
+        #0.001;
+        band_after = rdata;
+        addr = FINE;
+        #0.001;
+        fine_after = rdata;
+        check(band_after[4:0] == 5'(band_16) && coarse == 5'(band_16), "band_on_command");
+        check(fine_after == 16'(fine_16) && fine == 11'(fine_16), "fine_on_command");
+        end_case("reg_band_fine", $sformatf("before the command %04h and %0d, after it %04h and %0d",
+                                            band_value, fine_value, band_after, fine_after));
+    endtask
+
+    task automatic duty_register_case();
+        logic [15:0] value;
+        logic [15:0] forced;
+        logic [15:0] released;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        read_reg(DUTY, value);
+        check(value == 16'h1020, "reset_value");
+        write_reg(DUTY, 16'h8000 | 16'd45);
+        read_reg(DUTY, forced);
+        check(forced == (16'h8000 | 16'h1000 | 16'd45) && dca == 6'd45, "override");
+        write_reg(CONTROL, DUTY_ENABLE);
+        repeat (40) @(posedge clk);
+        check(dca == 6'd45 && !zero, "override_holds_loop");
+        write_reg(DUTY, 16'd0);
+        repeat (2) @(posedge clk);
+        check(zero && dca == 6'd32, "loop_after_release");
+        read_reg(DUTY, released);
+        check(!released[15] && released[5:0] == 6'd32, "read_after_release");
+        end_case("reg_duty", $sformatf("reset %04h, %04h overridden, %04h released", value, forced, released));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Review findings
+    // ------------------------------------------------------------------------
+
+    // Start calibration with N 12 written this many cycles into a search at
+    // N 16. The new search must run at N 12 and end on its band.
+    task automatic restart_case(int delays [3]);
+        int    cycles;
+        int    band;
+        bit    restarted;
+        bit    all_locked;
+        string detail;
+
+        begin_case();
+        band       = nearest_band(600.0);
+        all_locked = 1'b1;
+        detail     = "";
+        foreach (delays[k]) begin
+            set_plant(1100.0, 0.0);
+            reset_dut();
+            write_reg(DIVIDE, 16'd16);
+            write_reg(CONTROL, COLD_START);
+            while (!dut.search_start) @(posedge clk);
+            repeat (delays[k] - 1) @(posedge clk);
+            write_reg(DIVIDE, 16'd12);
+            write_reg(CONTROL, COLD_START);
+            restarted = 1'b0;
+            cycles    = 0;
+            while (!restarted && cycles < 200) begin
+                @(posedge clk);
+                cycles++;
+                if (dut.search_start) restarted = 1'b1;
+            end
+            check(restarted, $sformatf("new_search_%0d", delays[k]));
+            check(divide == 5'd12, $sformatf("n12_%0d", delays[k]));
+            wait_lock(LOCK_LIMIT, cycles);
+            check(locked && !cal_fail, $sformatf("locked_%0d", delays[k]));
+            check(int'(coarse) == band, $sformatf("band_%0d", delays[k]));
+            detail = {detail, $sformatf("  at %0d band %0d", delays[k], coarse)};
+        end
+        end_case("fl7_restart", $sformatf("expected band %0d%s", band, detail));
+    endtask
+
+    // Locked by a warm start, the host reads CONTROL and writes it back with
+    // duty enable set.
+    // A restart would reload the preset, RMW_OFFSET steps from the lock.
+    localparam int RMW_OFFSET = 40;
+
+    task automatic control_rmw_case();
+        int          cycles;
+        bit          held;
+        logic [15:0] value;
+        logic [10:0] code;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        hold_ring(band_16, fine_16 + RMW_OFFSET);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16 + RMW_OFFSET));
+        write_reg(CONTROL, WARM_START);
+        wait_lock(LOCK_LIMIT, cycles);
+        hold_check(100, held);
+        check(locked, "locked_before");
+
+        clear_monitors();
+        fine_watch = 1'b1;
+        read_reg(CONTROL, value);
+        check(value == ENABLE, "reads_enable_only");
+        code = fine;
+        write_reg(CONTROL, value | DUTY_ENABLE);
+        check(!busy && !dut.searching, "no_restart");
+        hold_check(HOLD_CYCLES, held);
+        check(held, "lock_held");
+        check(!loss_of_lock, "no_loss_flag");
+        check(coarse_changes == 0, "band_kept");
+        check(near(int'(fine), int'(code), FINE_TOLERANCE) && fine_step < 4, "fine_kept");
+        read_reg(CONTROL, value);
+        check(value == (ENABLE | DUTY_ENABLE), "duty_enabled");
+        end_case("fl8_control_rmw", $sformatf("CONTROL reads %04h after the write, largest fine step %0d, preset %0d steps away",
+                                              value, fine_step, RMW_OFFSET));
+    endtask
+
+    // Locked at N 16, the host writes presets for N 12 and then warm-starts
+    // on them.
+    task automatic presets_in_lock_case();
+        int          cycles;
+        bit          held;
+        bit          kept;
+        logic [15:0] value;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        hold_ring(band_16, fine_16);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16));
+        align_divider(0);
+        write_reg(CONTROL, WARM_START);
+        wait_lock(WARM_LIMIT, cycles);
+        hold_check(100, held);
+        check(locked, "locked_before");
+
+        clear_monitors();
+        write_reg(BAND, 16'd16);
+        write_reg(DIVIDE, 16'd12);
+        write_reg(BAND, 16'(band_12));
+        write_reg(FINE, 16'(fine_12));
+        kept = 1'b1;
+        repeat (HOLD_CYCLES) begin
+            @(posedge clk);
+            #0.002;
+            if (int'(coarse) != band_16 || divide != 5'd16 || !locked) kept = 1'b0;
+        end
+        check(kept, "band_and_n_kept");
+        check(coarse_changes == 0, "no_band_change");
+        check(!loss_of_lock, "no_loss_flag");
+        read_reg(BAND, value);
+        check(int'(value[4:0]) == band_16 && int'(value[12:8]) == band_12, "band_reads");
+
+        write_reg(CONTROL, WARM_START);
+        check(int'(coarse) == band_12 && divide == 5'd12 && int'(fine) == fine_12, "presets_on_command");
+        wait_lock(LOCK_LIMIT, cycles);
+        check(locked && int'(coarse) == band_12, "locked_at_n12");
+        end_case("fl9_presets_in_lock", $sformatf("band %0d and N 16 held, then band %0d at N 12 locked after %0d cycles",
+                                                  band_16, coarse, cycles));
+    endtask
+
+    // The coarse code is sampled every cycle from the last trial of a search
+    // until the loop closes. Only the last trial and the chosen band may be
+    // seen, in that order.
+    task automatic search_end_case();
+        int         cycles;
+        int         stray;
+        int         switches;
+        logic [4:0] last_trial;
+        logic [4:0] chosen;
+        logic [4:0] seen;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        write_reg(DIVIDE, 16'd16);
+        write_reg(CONTROL, COLD_START);
+        while (int'(dut.u_band_search.state) != 4) @(posedge clk);
+        #0.002;
+        last_trial = coarse;
+        chosen     = 5'(nearest_band(800.0));
+        stray      = 0;
+        switches   = 0;
+        seen       = last_trial;
+        while (!dut.loop_closed) begin
+            @(posedge clk);
+            #0.002;
+            if (coarse != last_trial && coarse != chosen) stray++;
+            if (coarse != seen) switches++;
+            seen = coarse;
+        end
+        repeat (50) begin
+            @(posedge clk);
+            #0.002;
+            if (coarse != chosen) stray++;
+        end
+        check(stray == 0, "no_stray_code");
+        check(switches <= 1, "one_step");
+        end_case("fl10_search_end", $sformatf("last trial %0d, chosen %0d, %0d stray cycles, %0d switches",
+                                              last_trial, chosen, stray, switches));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Duty loop
+    // ------------------------------------------------------------------------
+
+    function automatic int trim_expected();
+        int best = 0;
+        for (int code = 0; code < 32; code++)
+            if (u_plant.decision(1'b1, code, 32)) best = code;
+        return best;
+    endfunction
+
+    function automatic int dca_expected(int trim_code);
+        int best = 0;
+        for (int code = 0; code < 64; code++)
+            if (!u_plant.decision(1'b0, trim_code, code)) best = code;
+        return best;
+    endfunction
+
+    // From the end of the DCA search, over one trim search and 300 or more
+    // decisions after it, the DCA code must stay within one step of the
+    // threshold code and hold while the trim is searched again.
+    task automatic duty_case(string name, real vos_mv);
+        int  decisions;
+        int  trims;
+        int  trim_code;
+        int  code;
+        int  low;
+        int  high;
+        int  retrim_moves;
+        int  strobes;
+        bit  zero_last;
+        int  dca_at_zero;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        u_plant.vos_mv = vos_mv;
+        reset_dut();
+        trim_code = trim_expected();
+        code      = dca_expected(trim_code);
+
+        write_reg(CONTROL, DUTY_ENABLE);
+        decisions = 0;
+        while (!dut.duty_tracking && decisions < 100) begin
+            @(posedge clk);
+            #0.002;
+            if (compare_clk) decisions++;
+        end
+        check(dut.duty_tracking, "tracking");
+        check(decisions == 11, "eleven_search_decisions");
+        check(int'(trim) == trim_code, "trim_code");
+        check(int'(dca) == code || int'(dca) == code + 1, "dca_code");
+
+        low          = int'(dca);
+        high         = int'(dca);
+        trims        = 0;
+        retrim_moves = 0;
+        zero_last    = 1'b0;
+        dca_at_zero  = int'(dca);
+        strobes      = 0;
+        while (strobes < 4400) begin
+            @(posedge clk);
+            #0.002;
+            if (compare_clk) strobes++;
+            if (int'(dca) < low)  low  = int'(dca);
+            if (int'(dca) > high) high = int'(dca);
+            if (zero && !zero_last) begin
+                trims++;
+                dca_at_zero = int'(dca);
+            end
+            if (zero && int'(dca) != dca_at_zero) retrim_moves++;
+            zero_last = zero;
+        end
+        check(high - low <= 1 && low >= code && high <= code + 1, "no_drift");
+        check(trims == 1, "trim_searched_again");
+        check(retrim_moves == 0, "dca_held_in_trim");
+        check(int'(trim) == trim_code, "trim_kept");
+        write_reg(CONTROL, 16'd0);
+        end_case(name, $sformatf("offset %0.0f mV  trim %0d (expected %0d)  dca %0d to %0d (threshold %0d)  duty %0.2f%%  %0d decisions",
+                                 vos_mv, trim, trim_code, low, high, code, u_plant.duty_at(int'(dca)), strobes));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset during a search
+    // ------------------------------------------------------------------------
+
+    task automatic reset_search_case();
+        int          cycles;
+        logic [15:0] value;
+
+        begin_case();
+        set_plant(1100.0, 0.0);
+        reset_dut();
+        write_reg(DIVIDE, 16'd12);
+        write_reg(CONTROL, COLD_START);
+        while (!dut.search_start) @(posedge clk);
+        repeat (700) @(posedge clk);
+        check(dut.searching, "in_search");
+
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        check(coarse == 5'd16 && fine == 11'd1024 && divide == 5'd16, "codes_in_reset");
+        check(!busy && !locked && !cal_fail && !loss_of_lock && !div_rst, "flags_in_reset");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (300) @(posedge clk);
+        #0.002;
+        check(!dut.searching && !busy && coarse == 5'd16 && fine == 11'd1024, "idle_after_release");
+        read_reg(DIVIDE, value);
+        check(value == 16'h1010, "divide_reset");
+        read_reg(CONTROL, value);
+        check(value == 16'd0, "control_reset");
+
+        write_reg(CONTROL, COLD_START);
+        wait_lock(LOCK_LIMIT, cycles);
+        check(locked && int'(coarse) == nearest_band(800.0), "locks_after_reset");
+        end_case("reset_in_search", $sformatf("idle after the reset, then locked on band %0d after %0d cycles",
+                                              coarse, cycles));
     endtask
 
     // ------------------------------------------------------------------------
@@ -451,6 +974,8 @@ module logic_tb;
         failures = 0;
         band_16  = 16;
         fine_16  = 1024;
+        band_12  = 16;
+        fine_12  = 1024;
         rst_n    = 1'b0;
 
         cold_start_case("cold_n16", 16);
@@ -461,7 +986,19 @@ module logic_tb;
         capture_case("capture_fast_4pct", 200);
         relock_case();
         cal_fail_case();
+        control_case();
         divide_case();
+        gain_case();
+        status_case();
+        band_fine_case();
+        duty_register_case();
+        restart_case('{100, 400, 900});
+        control_rmw_case();
+        presets_in_lock_case();
+        search_end_case();
+        duty_case("duty_offset_pos45", 45.0);
+        duty_case("duty_offset_neg45", -45.0);
+        reset_search_case();
 
         $display("failures = %0d", failures);
         $finish;

@@ -12,7 +12,12 @@ module plant (
     input  logic [4:0]  coarse,
     input  logic [10:0] fine,
     input  logic        div_rst,
-    input  logic [4:0]  divide
+    input  logic [4:0]  divide,
+    input  logic        compare_clk,
+    input  logic        zero,
+    input  logic [4:0]  trim,
+    input  logic [5:0]  dca,
+    output logic        compare
 );
 
     // ------------------------------------------------------------------------
@@ -26,6 +31,12 @@ module plant (
     real drift     = 0.0;     // temperature-like frequency shift
     real jitter_ns = 0.002;   // peak of the uniform edge jitter
     real align_ns  = -1.0;    // one-shot divider alignment, late of reference
+
+    real vos_mv        = 0.0;     // comparator offset, input referred
+    real duty_pct      = 48.6;    // output duty at DCA code 32
+    real dca_step_pct  = 0.25;    // duty step of one DCA code
+    real trim_step_mv  = 3.75;    // trim step, 16 steps either side of code 16
+    real vdd_mv        = 1800.0;
 
     localparam real HALF_NS  = 10.0;
     localparam real SETTLE   = 0.001;
@@ -95,6 +106,27 @@ module plant (
             align_ns  = -1.0;
         end
     endtask
+
+    // ------------------------------------------------------------------------
+    // Duty path
+    // ------------------------------------------------------------------------
+
+    function automatic real duty_at(int code);
+        return duty_pct + dca_step_pct * (real'(code) - 32.0);
+    endfunction
+
+    // The averager gives duty times VDD against VDD/2, and zero shorts the
+    // comparator inputs, leaving only the offset and the trim.
+    function automatic logic decision(logic shorted, int trim_code, int dca_code);
+        real input_mv;
+        input_mv = shorted ? 0.0 : (duty_at(dca_code) - 50.0) * vdd_mv / 100.0;
+        return input_mv + vos_mv - trim_step_mv * (real'(trim_code) - 16.0) > 0.0;
+    endfunction
+
+    initial compare = 1'b0;
+
+    always @(posedge compare_clk)
+        compare <= decision(zero, int'(trim), int'(dca));
 
     // ------------------------------------------------------------------------
     // Event loop

@@ -24,6 +24,11 @@ module reset_tb;
     logic        cal_fail;
     logic        busy;
     logic [4:0]  tdc_code;
+    logic        compare;
+    logic        compare_clk;
+    logic        zero;
+    logic [4:0]  trim;
+    logic [5:0]  dca;
 
     always #10 clk = ~clk;
 
@@ -41,6 +46,11 @@ module reset_tb;
         .fine         (fine),
         .div_rst      (div_rst),
         .divide       (divide),
+        .compare      (compare),
+        .compare_clk  (compare_clk),
+        .zero         (zero),
+        .trim         (trim),
+        .dca          (dca),
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
@@ -53,7 +63,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     // Each output is counted once, however many scans find it unknown.
-    localparam int OUTPUTS = 10;
+    localparam int OUTPUTS = 14;
 
     logic [OUTPUTS-1:0] unknown_seen = '0;
     int                 unknown_outputs;
@@ -62,11 +72,13 @@ module reset_tb;
         logic [OUTPUTS-1:0] flags;
         string              names [OUTPUTS];
         names = '{"rdata", "coarse", "fine", "div_rst", "divide",
-                  "locked", "loss_of_lock", "cal_fail", "busy", "tdc_code"};
-        flags = {$isunknown(tdc_code), $isunknown(busy), $isunknown(cal_fail),
-                 $isunknown(loss_of_lock), $isunknown(locked), $isunknown(divide),
-                 $isunknown(div_rst), $isunknown(fine), $isunknown(coarse),
-                 $isunknown(rdata)};
+                  "locked", "loss_of_lock", "cal_fail", "busy", "tdc_code",
+                  "compare_clk", "zero", "trim", "dca"};
+        flags = {$isunknown(dca), $isunknown(trim), $isunknown(zero),
+                 $isunknown(compare_clk), $isunknown(tdc_code), $isunknown(busy),
+                 $isunknown(cal_fail), $isunknown(loss_of_lock), $isunknown(locked),
+                 $isunknown(divide), $isunknown(div_rst), $isunknown(fine),
+                 $isunknown(coarse), $isunknown(rdata)};
         for (int k = 0; k < OUTPUTS; k++)
             if (flags[k] && !unknown_seen[k])
                 $display("unknown %s %s", names[k], phase);
@@ -80,27 +92,46 @@ module reset_tb;
     // Data inputs stay unknown through reset, since the analog side gives
     // no promise about them before the loop starts.
     initial begin
-        rst_n = 1'b0;
-        div   = 1'bx;
-        q     = 'x;
-        sel   = 1'b0;
+        rst_n   = 1'b0;
+        div     = 1'bx;
+        q       = 'x;
+        compare = 1'bx;
+        sel     = 1'b0;
         write = 1'b0;
-        addr  = '0;
-        wdata = '0;
+        addr    = '0;
+        wdata   = '0;
 
         #1;
         scan("in_reset");
         repeat (3) @(negedge clk);
         scan("in_reset");
 
-        div   = 1'b0;
-        q     = 16'h00FF;
-        rst_n = 1'b1;
+        div     = 1'b0;
+        q       = 16'h00FF;
+        compare = 1'b0;
+        rst_n   = 1'b1;
         repeat (3) @(negedge clk);
         for (int where = 0; where < 16; where++) begin
             addr = 4'(where);
             #1;
             scan("after_reset");
+        end
+
+        // duty loop through its searches, with alternating decisions
+        @(negedge clk);
+        sel   = 1'b1;
+        write = 1'b1;
+        addr  = 4'd0;
+        wdata = 16'h0008;
+        @(negedge clk);
+        sel   = 1'b0;
+        write = 1'b0;
+        addr  = 4'd6;
+        repeat (200) begin
+            @(negedge clk);
+            if (compare_clk) compare = ~compare;
+            #1;
+            scan("duty_running");
         end
 
         unknown_outputs = $countones(unknown_seen);

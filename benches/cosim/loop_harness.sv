@@ -53,6 +53,8 @@ module loop_harness (
     logic        loss_of_lock;
     logic        cal_fail;
     logic        busy;
+    logic [4:0]  coarse_out;
+    logic [10:0] fine_out;
 
     assign clk   = din[0];
     assign rst_n = din[18];
@@ -71,6 +73,11 @@ module loop_harness (
         .fine         (fine),
         .div_rst      (div_rst),
         .divide       (divide),
+        .compare      (1'b0),
+        .compare_clk  (),
+        .zero         (),
+        .trim         (),
+        .dca          (),
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
@@ -78,15 +85,14 @@ module loop_harness (
         .tdc_code     (tdc_code)
     );
 
-    assign dout = {tdc_code, busy, cal_fail, loss_of_lock, locked, div_rst, coarse, fine};
+    assign dout = {tdc_code, busy, cal_fail, loss_of_lock, locked, div_rst, coarse_out, fine_out};
 
     // ------------------------------------------------------------------------
     // Register writes after reset
     // ------------------------------------------------------------------------
 
-    // A warm start writes the band and fine presets first, so that the ring
-    // settles on them while the logic is idle and a bench can align the
-    // divider before the loop closes.
+    // A warm start writes the band and fine presets first, and a bench can
+    // align the divider while the ring runs at them before the loop closes.
     localparam logic [2:0] WRITE_BAND    = 3'd0;
     localparam logic [2:0] WRITE_FINE    = 3'd1;
     localparam logic [2:0] WRITE_DIVIDE  = 3'd2;
@@ -140,5 +146,22 @@ module loop_harness (
                 default: ;
             endcase
         end
+
+    // ------------------------------------------------------------------------
+    // Codes to the ring
+    // ------------------------------------------------------------------------
+
+    // Until the warm start is written, the ring gets the band and fine
+    // presets, as it would run after an earlier lock on that band, because
+    // the logic keeps presets off the bank until the command. From that edge
+    // on the logic's own codes pass, and they start at the same presets.
+    logic handed_over;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                            handed_over <= !warm;
+        else if (sel && write && addr == 4'd0) handed_over <= 1'b1;
+
+    assign coarse_out = handed_over ? coarse : start_words[2][4:0];
+    assign fine_out   = handed_over ? fine   : start_words[3][10:0];
 
 endmodule
