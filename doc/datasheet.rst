@@ -210,39 +210,139 @@ at ss_1v71_125c is over its 0.3% plan. Both are open with the duty loop.
 4 Logic
 =======
 
+4.1 Registers
+-------------
+
 The logic runs on the inverted reference. The table below lists its
-registers on the synchronous bus.
+registers on the synchronous bus, with the bit of each field in brackets and
+the value read after reset.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 12 60 10
 
    * - Address
      - Register
      - Fields
+     - Reset
    * - 0
      - CONTROL
-     - enable, start calibration, warm start
+     - enable [0], start calibration [1], warm start [2], duty enable [3].
+       Start calibration and warm start are commands and read as 0.
+     - 0x0000
    * - 1
      - DIVIDE
-     - N from 12 to 16; other values are refused and the old value is kept
+     - N preset [4:0], from 12 to 16 (other values are refused and the old
+       value is kept), N on the divider [12:8] (read only)
+     - 0x1010
    * - 2
      - GAIN
-     - Kp and Ki of both gears, lock count (reset 0x8D5E)
+     - Kp to acquire [2:0], Ki to acquire [5:3], Kp to track [8:6], Ki to
+       track [11:9], lock count in fours [15:12]
+     - 0x8D5E
    * - 3
      - STATUS
-     - locked, loss of lock (sticky, cleared on write), calibration failed, busy
+     - locked [0], loss of lock [1] (sticky, cleared by any write),
+       calibration failed [2], busy [3]
+     - 0x0000
    * - 4
      - BAND
-     - chosen coarse code, preset for a warm start
+     - chosen coarse code [4:0] (read only), band preset for a warm start
+       [12:8]
+     - 0x1010
    * - 5
      - FINE
-     - fine code (read), integrator preset for a warm start (write)
+     - fine code [10:0] on read, integrator preset for a warm start on
+       write
+     - 0x0400
+   * - 6
+     - DUTY
+     - DCA code [5:0] on read and override code on write, trim code [12:8]
+       (read only), tracking [14] (read only), override [15]
+     - 0x1020
+
+The presets in DIVIDE, BAND and FINE act only on a command, so they can be
+written while the loop is locked. A start-calibration command takes the N
+preset and runs a band search, and a write during a search aborts it and
+starts a new one after the settle wait. A warm-start command takes all three
+presets at once and closes the loop on the running divider. An enabling
+write of CONTROL with no command bit set also starts a band search. The
+search keeps its last trial on the bank until the chosen band replaces it.
 
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
 Kp = 5/4 and Ki = 1/128 while tracking, and lock is declared after 32 cycles.
 
+4.2 Duty loop
+-------------
+
+The duty loop runs while duty enable is set. It takes one comparator
+decision every 8 reference cycles, and the table below lists its signals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Signal
+     - Direction
+     - Function
+   * - compare
+     - in
+     - comparator decision, 1 when the averaged output is above VDD/2
+   * - compare_clk
+     - out
+     - comparator strobe, high for one logic cycle every 8 cycles
+   * - zero
+     - out
+     - shorts both comparator inputs to the VDD/2 reference
+   * - trim[4:0]
+     - out
+     - comparator offset trim, a higher code lowers the decision level
+   * - dca[5:0]
+     - out
+     - DCA code, a higher code raises the duty cycle
+
+The strobe rises on a reference edge and the decision is taken on the next
+logic edge, 10 ns later. Each code change therefore has 150 ns to settle in
+the averager before the next strobe. The loop first asserts zero and
+searches the trim code from its top bit for the step at which the decisions
+change sign. It then releases zero and searches the DCA code in the same way
+against the averaged output. From then on each decision moves the DCA code
+by one step, down when the output is above VDD/2 and up otherwise, so the
+code alternates between the two codes on either side of 50%. Every 4096
+decisions the trim is searched again with the DCA code held, to follow the
+offset's drift with temperature. The searches take 11 decisions (1.76 us).
+
+A DUTY write with the override bit set puts the written code on the DCA and
+holds the loop in reset. Clearing the bit restarts the loop from the trim
+search. With duty enable clear, the trim code is 16 and the DCA code is 32.
+
+4.3 Verification
+----------------
+
 The logic bench (``make logic``) closes the loop around a plant model and
-passes its nine cases. The stock OpenROAD flow (``make flow``) routes it with
-no violation, and the worst slacks are +1.332 ns for setup and +0.208 ns for
-hold at ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+passes its 21 cases, among them one for each register and one for each of
+the design review's findings FL7 to FL10 and CP4. Its plant comparator has a trim
+step of 3.75 mV and its DCA a step of 0.25% from 48.6% at code 32. The table
+below gives the duty cases, each run for 4400 decisions with one repeated
+trim search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator offset
+     - Trim code
+     - DCA codes while tracking
+     - Duty
+   * - +45 mV
+     - 27
+     - 36 and 37
+     - 49.60 and 49.85%
+   * - -45 mV
+     - 3
+     - 36 and 37
+     - 49.60 and 49.85%
+
+The stock OpenROAD flow (``make flow``) routes it with no violation, and the
+worst slacks are +1.148 ns for setup and +0.196 ns for hold at
+``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.

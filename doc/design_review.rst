@@ -70,8 +70,9 @@ plan, and the test or run that covers each now.
      - Chopping with one tracked code leaves the whole comparator offset.
      - serious
      - Two codes, straight and swapped, with their mean on the DCA, and an
-       input pair sized for 3 sigma at most 20 mV.
-     - Not built yet (duty loop and duty bench).
+       input pair sized for 3 sigma at most 20 mV. The two codes were
+       dropped for the trim of R1.
+     - See R1.
    * - DR6
      - The fine-step bound was referred to 800 MHz, while a target can use a
        band centred at 885 MHz.
@@ -114,10 +115,12 @@ the plan, so a case can be wrong for the design as built.
        and the mean settles at the edge of the dead band (1.1% instead of
        0.3%), about 7 us after the search. A 3 us bench ends first.
      - serious
-     - Planned: cancel the offset in the comparator by a trim searched with
-       both inputs on VDD/2, repeated periodically, and track one duty code.
-       One duty bench run must last past the divergence point.
-     - Not built yet (duty loop). Listed as pending.
+     - Cancel the offset in the comparator by a trim searched with both
+       inputs on VDD/2, repeated every 4096 decisions, and track one duty
+       code. One duty bench run must last past the divergence point.
+     - Logic bench cases ``duty_offset_pos45`` and ``duty_offset_neg45``
+       (4400 decisions each, one repeated trim search, the DCA code within
+       one step). The duty bench is not built yet. Listed as pending.
    * - R2
      - The 1023 to 1024 carry of an 11-bit binary bank is the difference of
        bit 10 and the sum of the others, so 0.2% mismatch moves the step by
@@ -212,20 +215,41 @@ findings, the fix and the test or run that covers each now.
      - Every block is placed in the top netlist, and power_mw adds the analog
        supply and the gate supply.
      - Loop bench (power_mw, with analog_mw and boundary_mw apart).
-   * - FL7 to FL9
-     - A calibration request during a search, a read-modify-write of CONTROL
-       and a BAND write while locked each disturb the loop.
+   * - FL7
+     - A start-calibration write during a search was ignored, and the search
+       went on at the new N and ended in calibration failure.
      - serious
-     - Planned: an aborting search, commands that read as 0, and BAND as a
-       preset.
-     - Not built yet.
+     - The write aborts the running search, and a new one starts after the
+       settle wait.
+     - Logic bench case ``fl7_restart`` (DIVIDE 12 and start calibration at
+       cycles 100, 400 and 900 of a search at N = 16, each ending on the
+       N = 12 band with no calibration failure).
+   * - FL8
+     - CONTROL read back with the warm-start bit set, so a read-modify-write
+       in lock started a new warm start.
+     - serious
+     - Start calibration and warm start are commands that read as 0.
+     - Logic bench cases ``reg_control`` and ``fl8_control_rmw`` (duty
+       enable set by a read-modify-write in lock, with no restart and the
+       lock kept).
+   * - FL9
+     - A BAND write while locked changed the coarse code on the next cycle.
+     - serious
+     - BAND is a preset, copied to the bank only on a warm start.
+     - Logic bench cases ``reg_band_fine`` and ``fl9_presets_in_lock`` (BAND
+       and DIVIDE written in lock with the band, N and lock kept, and both
+       presets taken on the next warm start).
    * - FL10
      - The off coarse plates floated, so the ring drifted for some hundred ns
-       after a band change.
+       after a band change, and every search left band 16 on the bank for
+       one cycle before the chosen band.
      - moderate
-     - A hold pfet from each off plate group to its ring node.
+     - A hold pfet from each off plate group to its ring node. The search
+       keeps its last trial on the bank until the chosen band replaces it.
      - ``make steps`` (``benches/dco_band_step_tb.spice``), settled within
-       0.002% from 20 ns after the change at tt.
+       0.002% from 20 ns after the change at tt. Logic bench case
+       ``fl10_search_end`` (coarse code sampled every cycle from the last
+       trial to the loop closing).
    * - FL11
      - The fine carries fail under mismatch.
      - serious
@@ -304,11 +328,15 @@ The table below lists the findings on the plan as changed for FL1 to FL14.
    * - CP4
      - A DIVIDE write strands the loop on its band.
      - serious
-     - Planned: DIVIDE acts only on a command.
-     - Not built yet.
+     - DIVIDE is a preset that acts only on a start-calibration or
+       warm-start command.
+     - Logic bench cases ``divide_refused`` and ``fl9_presets_in_lock``
+       (N unchanged after a DIVIDE write in lock, taken on the next
+       command).
    * - CP5
      - The trim and the DCA have no room for gain spread.
      - serious
      - Planned: a 5-bit trim and a DCA range of 6%.
-     - Not built yet (duty loop).
+     - The logic has the 5-bit trim and the 6-bit DCA code. The comparator,
+       the DCA and the duty bench are not built to it yet.
 
