@@ -235,8 +235,9 @@ findings, the fix and the test or run that covers each now.
    * - FL12
      - Schematics are written by scripts.
      - moderate
-     - Planned: the .sch files become the sources.
-     - Not done yet.
+     - The .sch files are the sources, and their generators are removed.
+     - ``make`` netlists every cell from its .sch, and the DCO fault patch
+       edits ``cells/dco.sch``.
    * - FL13
      - CI took three times its aim.
      - moderate

@@ -48,7 +48,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, x
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics, each written by its generator in `cells/gen/` |
+| `cells/` | xschem leaf schematics, the sources of the leaf cells |
 | `netlist/` | SPICE above the leaf cells, with the kit gates at every digital boundary |
 | `rtl/` | loop logic in SystemVerilog, `clkgen_ctrl` at the top |
 | `tb/` | logic bench around a plant model, and the reset test |
