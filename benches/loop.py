@@ -190,6 +190,17 @@ def fit_tdc(delays, codes):
     codes = np.asarray(codes, dtype=float)
     if delays.shape != codes.shape or delays.ndim != 1:
         raise LoopError("delays and codes must be equal 1-D arrays")
+
+    # Past the end of the line a sample can read a lower code again (15 at
+    # 888 ps after 16 from 513 ps at ss_1v71_125c), so only the staircase
+    # between the last empty and the first full code is fitted.
+    order = np.argsort(delays, kind="stable")
+    delays, codes = delays[order], codes[order]
+    full = np.flatnonzero(codes >= 16)
+    end = full[0] if full.size else codes.size
+    empty = np.flatnonzero(codes[:end] <= 0)
+    start = empty[-1] + 1 if empty.size else 0
+    delays, codes = delays[start:end], codes[start:end]
     inside = (codes > 0) & (codes < 16)
     if np.count_nonzero(inside) < 4 or np.ptp(codes[inside]) < 3:
         raise LoopError("fewer than 4 samples inside the TDC range")

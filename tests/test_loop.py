@@ -113,6 +113,26 @@ def test_tdc_fit_known_tau(tau):
     assert centre(15) - centre(8) == pytest.approx(7 * tau, rel=0.06)
 
 
+@pytest.mark.parametrize("tau", [30e-12, 40e-12])
+def test_tdc_fit_ignores_samples_past_the_line(tau):
+    delays, codes = staircase(tau, 45e-12)
+    wrapped = codes.copy()
+    wrapped[-1] = 15
+    wrapped[-3] = 12
+    found, _ = loop.fit_tdc(delays, wrapped)
+    assert found == pytest.approx(loop.fit_tdc(delays, codes)[0], rel=1e-9)
+    assert found == pytest.approx(tau, rel=0.06)
+
+
+def test_tdc_fit_ignores_samples_before_the_line():
+    delays, codes = staircase(40e-12, 145e-12)
+    early = codes.copy()
+    early[0] = 3
+    found, centre = loop.fit_tdc(delays, early)
+    assert found == pytest.approx(40e-12, rel=0.06)
+    assert centre(8) == pytest.approx(145e-12 + 8.5 * 40e-12, abs=12e-12)
+
+
 def test_tdc_fit_falling_code_raises():
     delays, codes = staircase(30e-12, 45e-12)
     with pytest.raises(loop.LoopError):
