@@ -27,17 +27,17 @@ T {wider than the 2 um code fingers, trims the range} 430 2245 0 0 0.2 0.2 {}
 T {---- starved inverter 1 (in to mid) ----} 340 2410 0 0 0.4 0.4 {}
 T {wide, its drop starves the pmos} 430 2545 0 0 0.2 0.2 {}
 T {fixed part, sets the edge rate} 690 2545 0 0 0.2 0.2 {}
-T {code part, sets the range} 950 2545 0 0 0.2 0.2 {}
+T {code part, one finger, sets the 6% range} 950 2545 0 0 0.2 0.2 {}
 T {fixed part, sets the edge rate} 1470 2545 0 0 0.2 0.2 {}
-T {code part, sets the range} 1730 2545 0 0 0.2 0.2 {}
+T {code part, one finger, sets the 6% range} 1730 2545 0 0 0.2 0.2 {}
 T {A higher code strengthens the mid pull-down and the out pull-up and weakens the other two edges,
 so the high time of out grows with the code.} 2000 2640 0 0 0.3 0.3 {}
 T {---- starved inverter 2 (mid to out) ----} 340 2710 0 0 0.4 0.4 {}
 T {wide, its drop starves the pmos} 430 2845 0 0 0.2 0.2 {}
 T {fixed part, sets the edge rate} 690 2845 0 0 0.2 0.2 {}
-T {code part, sets the range} 950 2845 0 0 0.2 0.2 {}
+T {code part, one finger, sets the 6% range} 950 2845 0 0 0.2 0.2 {}
 T {fixed part, sets the edge rate} 1470 2845 0 0 0.2 0.2 {}
-T {code part, sets the range} 1730 2845 0 0 0.2 0.2 {}
+T {code part, one finger, sets the 6% range} 1730 2845 0 0 0.2 0.2 {}
 T {---- bias decoupling ----} 340 3010 0 0 0.4 0.4 {}
 T {---- estimated wire loads ----} 340 3310 0 0 0.4 0.4 {}
 T {estimated wire load} 430 3445 0 0 0.2 0.2 {}
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 680 2530 0 1 {name=l197 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 640 2500 0 0 {name=l198 sig_type=std_logic lab=vpref}
 C {devices/lab_pin.sym} 680 2470 0 1 {name=l199 sig_type=std_logic lab=xp1}
 C {devices/lab_pin.sym} 680 2500 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2500 0 0 {name=MP1C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2500 0 0 {name=MP1C L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2530 0 1 {name=l201 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 900 2500 0 0 {name=l202 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 940 2470 0 1 {name=l203 sig_type=std_logic lab=xp1}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1460 2470 0 1 {name=l209 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1420 2500 0 0 {name=l210 sig_type=std_logic lab=vnref}
 C {devices/lab_pin.sym} 1460 2530 0 1 {name=l211 sig_type=std_logic lab=xn1}
 C {devices/lab_pin.sym} 1460 2500 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2500 0 0 {name=MN1C L=0.5 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2500 0 0 {name=MN1C L=0.5 W=1.44 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 2470 0 1 {name=l213 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1680 2500 0 0 {name=l214 sig_type=std_logic lab=vna}
 C {devices/lab_pin.sym} 1720 2530 0 1 {name=l215 sig_type=std_logic lab=xn1}
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 680 2830 0 1 {name=l221 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 640 2800 0 0 {name=l222 sig_type=std_logic lab=vpref}
 C {devices/lab_pin.sym} 680 2770 0 1 {name=l223 sig_type=std_logic lab=xp2}
 C {devices/lab_pin.sym} 680 2800 0 1 {name=l224 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2800 0 0 {name=MP2C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2800 0 0 {name=MP2C L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2830 0 1 {name=l225 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 900 2800 0 0 {name=l226 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 940 2770 0 1 {name=l227 sig_type=std_logic lab=xp2}
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 1460 2770 0 1 {name=l233 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1420 2800 0 0 {name=l234 sig_type=std_logic lab=vnref}
 C {devices/lab_pin.sym} 1460 2830 0 1 {name=l235 sig_type=std_logic lab=xn2}
 C {devices/lab_pin.sym} 1460 2800 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=MN2C L=0.5 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2800 0 0 {name=MN2C L=0.5 W=1.44 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 2770 0 1 {name=l237 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1680 2800 0 0 {name=l238 sig_type=std_logic lab=vnb}
 C {devices/lab_pin.sym} 1720 2830 0 1 {name=l239 sig_type=std_logic lab=xn2}
