@@ -39,7 +39,9 @@ Xoutbuf     vdd vss dca_out clk_out  outbuf
 
 Xaverager   vdd vss clk_out avg half  averager
 
-Xcomparator vdd vss compare_clk tie_low avg half compare  comparator
+* Zero is tied low and the trim held at code 16 until the harness passes them.
+Xcomparator vdd vss compare_clk tie_low
++           tie_high tie_low tie_low tie_low tie_low  avg half compare  comparator
 
 * ----------------------------------------------------------------------------
 * TDC and loop boundary
@@ -63,7 +65,7 @@ Xinterface  vdd vddd vss ref_in clk_logic div_logic
 * ----------------------------------------------------------------------------
 
 Xpd_tie        vss vss vdd vdd  pd_high  pd    sky130_fd_sc_hd__conb_1
-Xswap_tie      vss vss vdd vdd  tie_high tie_low  sky130_fd_sc_hd__conb_1
+Xduty_tie      vss vss vdd vdd  tie_high tie_low  sky130_fd_sc_hd__conb_1
 
 Xdca_buf_5      dca_logic_5     vss vss vddd vddd  code_5    sky130_fd_sc_hd__buf_1
 Xdca_buf_4      dca_logic_4     vss vss vddd vddd  code_4    sky130_fd_sc_hd__buf_1
