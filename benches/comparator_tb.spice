@@ -83,6 +83,7 @@ let strobes = 0
 let bits = 0
 let b = 0
 let bit_level = 0
+let t_start = 0
 let t_end = 0
 let t_stop = 0
 let t_first = 0
@@ -189,20 +190,24 @@ while pass < passes
   end
 
   * one ramp step a strobe, each step 5 ns before its strobe
-  let t_end = 5n + 10n * strobes
+  * The first decision after the operating point leans towards 1 by several
+  * mV, because the sources of the switched-off legs start at their DC
+  * levels. Two strobes at the ramp's start are therefore not counted.
+  let t_start = 25n
+  let t_end = t_start + 10n * strobes
   let ramp_high = ramp_low + ramp_step * strobes
   let inp_low = vmid + ramp_low / 2
   let inp_high = vmid + ramp_high / 2
   let inn_low = vmid - ramp_low / 2
   let inn_high = vmid - ramp_high / 2
-  alter vinp pwl = [ 0 $&inp_low 5n $&inp_low $&t_end $&inp_high ]
-  alter vinn pwl = [ 0 $&inn_low 5n $&inn_low $&t_end $&inn_high ]
+  alter vinp pwl = [ 0 $&inp_low $&t_start $&inp_low $&t_end $&inp_high ]
+  alter vinn pwl = [ 0 $&inn_low $&t_start $&inn_low $&t_end $&inn_high ]
   let t_stop = t_end + 10n
   tran 50p $&t_stop 0 50p
 
   let t_first = -1
   let t_flip = -1
-  meas tran t_first when v(clk)=$&vmid rise=1
+  meas tran t_first when v(clk)=$&vmid rise=3
   meas tran t_flip when v(out)=$&vmid rise=1 td=$&t_first
   if t_first < 0 or t_flip < 0
     let failed = failed + 1
