@@ -176,9 +176,9 @@ right at 1.9 GHz.
 The DCA is two current-starved inverters whose rising and falling strengths
 are set by a 6-bit code. The output buffer is four tapered stages for 200 fF.
 The averager is a two-pole res_high_po and MIM filter with a res_high_po
-VDD/2 reference, and the comparator is a StrongARM latch with an input swap
-and a NOR latch. The table below gives their figures at tt from their own
-benches.
+VDD/2 reference, and the comparator is a StrongARM latch with a zero input, a
+5-bit offset trim and a NOR latch. The table below gives their figures at tt
+from their own benches.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +188,10 @@ benches.
      - Value
    * - DCA
      - duty at codes 0, 32 and 63 at 800 MHz
-     - 43.8, 51.6 and 59.6%
+     - 44.2, 50.8 and 57.1%
    * - DCA
      - largest step
-     - 0.278% (0.340% at ss_1v71_125c)
+     - 0.229% (0.287% at ss_1v71_125c)
    * - Output buffer
      - 20-80% rise and fall at 200 fF
      - 60.5 and 53.4 ps
@@ -200,13 +200,147 @@ benches.
      - 0.35 mV and 132 ns
    * - Comparator
      - decision at 10 mV
-     - 0.79 ns
+     - 0.71 ns
    * - Comparator
-     - offset under mismatch, 13 samples
+     - largest trim step and range
+     - 4.02 mV, -61.8 to +61.8 mV
+   * - Comparator
+     - offset under mismatch, 13 samples, before the trim
      - sigma 15.0 mV
 
-The comparator's offset is three times its plan, and the DCA's largest step
-at ss_1v71_125c is over its 0.3% plan. Both are open with the duty loop.
+The output buffer, averager and mismatch figures are from the first landing
+and were not retaken with the trim.
+
+3.1 Comparator
+--------------
+
+The comparator is strobed by the logic every 8 reference cycles, and its
+decision is 1 when ``inp`` is above ``inn``. The table below lists its ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - strobe, the latch decides on the rising edge
+   * - zero
+     - in
+     - switches the ``inp`` gate to ``inn``, so the decision shows only the offset
+   * - trim_4 .. trim_0
+     - in
+     - offset trim, a higher code lowers the decision level
+   * - inp, inn
+     - in
+     - averaged output and VDD/2 reference
+   * - out
+     - out
+     - decision, held until the next strobe
+
+While zero is asserted, a transmission gate connects the ``inp`` side of the
+input pair to ``inn``, and a matching gate that never conducts loads the
+``inn`` side alike. The trim places five pairs of unit nfets beside the input
+pair, with the input pair's length. A resistor ladder of unit res_high_po
+segments gives each bit b two taps 2^b units either side of VDD/2, and the
+bit selects, by source switches, which side of the latch takes the upper tap.
+Each pair is driven symmetrically about VDD/2, so its current difference is
+close to linear in the tap voltage. The trim step is a resistor ratio times a
+device ratio times VDD, so it follows the supply. Every tap is held by a MIM
+capacitor against the kickback of the strobe.
+
+The bench takes decision levels with both inputs ramped about VDD/2 at a
+100 MHz strobe, to within 0.2 mV, at codes 0 to 4, 29 to 31 and both sides of
+every carry into bit 2 and above. The range is measured from the trim's
+centre, halfway between codes 15 and 16. The decision time is taken at code
+16 with 10 mV at the input, and with zero asserted code 0 must decide 0 and
+code 31 must decide 1 against 100 mV of the opposite sign at the input.
+
+The table below gives the trim at each corner (``make comparator_corners``,
+schematic with estimated wire loads, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+   * - decision time at 10 mV (ns)
+     - 0.71
+     - 1.01
+     - 0.51
+   * - largest step (mV)
+     - 4.02
+     - 2.65
+     - 4.59
+   * - smallest step (mV)
+     - 3.81
+     - 2.65
+     - 4.19
+   * - range below the centre, code 31 (mV)
+     - -61.8
+     - -41.0
+     - -68.1
+   * - range above the centre, code 0 (mV)
+     - +61.8
+     - +41.0
+     - +68.5
+   * - decision level at the centre (mV)
+     - 0.79
+     - 0.20
+     - 1.08
+
+The plan is a step of at most 4 mV and a range of at least ±60 mV at every
+corner. The step at tt is 4.02 mV against the bench's 0.2 mV resolution.
+
+The trim comes within its resolution of the plan at tt only. Its gain falls
+by 34% at ss_1v71_125c, where a step of 2.65 mV leaves a range of ±41 mV, and
+rises by 14% at ff_1v89_m40c, where the step is 4.59 mV. The supply explains
+about 5% of that spread, so no ladder ratio meets both the step and the range
+at all three corners (failure note 4.9). This is open with the duty loop.
+
+3.2 DCA
+-------
+
+The DCA code steers a binary DAC of repeated unit legs between the two
+starved inverters, and a higher code raises the duty cycle. Its code devices
+are single fingers of 2.4 um (pfet) and 1.44 um (nfet), which set the range.
+The table below gives the duty of the DCA output at 800 MHz at each corner
+(``make dca_corners``, schematic with estimated wire loads). The largest
+step is taken across codes 0, 1, 15, 16, 31, 32, 33, 47, 48, 62 and 63, which
+include every major carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+   * - duty at codes 0, 32 and 63 (%)
+     - 44.2, 50.8, 57.1
+     - 43.8, 52.6, 61.0
+     - 42.3, 48.6, 54.7
+   * - range (%)
+     - 12.9
+     - 17.2
+     - 12.5
+   * - largest step (%)
+     - 0.229
+     - 0.287
+     - 0.210
+   * - smallest step (%)
+     - 0.156
+     - 0.219
+     - 0.167
+
+The largest step lies within its 0.19 to 0.3% plan at every corner. The
+range is close to ±6% at tt and ff and ±8.6% at ss_1v71_125c, where the
+starved edges are slowest. Narrower code devices would take the largest step
+at ff_1v89_m40c, now 0.210%, towards its 0.19% floor.
 
 4 Logic
 =======

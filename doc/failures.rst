@@ -183,6 +183,48 @@ The first comparator had a 9 mV offset without mismatch, because its NAND
 latch loaded the two sides with gate capacitance that depended on the last
 decision. Inverters now buffer the sides ahead of a NOR latch.
 
+4.6 Trim stronger than planned and one-sided
+--------------------------------------------
+
+The first trim gave binary-weighted unit pairs one gate difference of 22 mV
+about VDD/2. Its devices on each side were three times as wide as the input
+pair, and with only ``inp`` ramped, code 0 decided at +125 mV and code 31 had
+not decided at -250 mV. Each bit now has a single unit pair, weighted by its own
+ladder taps 2^b units either side of VDD/2, so each pair is driven
+symmetrically and its width on each side is 5 um against the input pair's
+4 um. The bench ramps both inputs about VDD/2.
+
+4.7 Decision level at the start of a ramp
+-----------------------------------------
+
+With 130 fF on each ladder tap, the decision level at code 0 read 54 mV a few
+strobes into a 1 mV ramp, and a 0.2 mV ramp had not decided 1 at 54.3 mV
+after 18 strobes. Each tap now has 0.8 pF, and the two ramps then agreed at
+code 0. Codes above 16 still failed at tt and ff_1v89_m40c, because the first
+decision after the operating point leaned towards 1. At tt and code 20 it was
+1 at -22.3 mV, where the following decisions were 0 up to -17.8 mV. The
+nodes of the latch and the trim legs start there from DC levels that no
+strobe train in operation has, so the bench now leaves out two strobes at the
+start of each ramp.
+
+4.8 DCA range at the new kit settings
+-------------------------------------
+
+With the kit's start-up file the DCA spanned 40.3 to 60.4% at tt (``dca_tb``),
+with a largest step of 0.352%, against 43.8 to 59.6% in the first landing's
+hand runs. The range follows the current of the code devices, so they were
+cut to 0.6 of their width, as single fingers because 4.1 met the fatal bins
+only with nf above 1.
+
+4.9 Trim gain across corners
+----------------------------
+
+``make comparator_corners`` gives a largest trim step of 4.02 mV at tt,
+2.65 mV at ss_1v71_125c and 4.59 mV at ff_1v89_m40c. The supply explains about
+5% of that spread. The cause is not yet known, and the trim pairs' source
+switches and their 1 um fingers against the input pair's 2 um fingers are the
+first suspects. The ladder ratio is set for tt, and the trim is open.
+
 5 Closed loop
 =============
 

@@ -36,7 +36,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 ## 2 Use
 
-`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. `make loop` runs the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and writes `doc/plots/lock_tt.png` (TDC code and fine code against time). `make steps` runs three DCO decks at tt outside CI: a band change and a fine-code change, with the frequency at set times after each, and the fine carry at bit 6 and back, with the phase that the ring loses at each change (failure note 5.9).
+`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. `make loop` runs the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and writes `doc/plots/lock_tt.png` (TDC code and fine code against time). `make steps` runs three DCO decks at tt outside CI: a band change and a fine-code change, with the frequency at set times after each, and the fine carry at bit 6 and back, with the phase that the ring loses at each change (failure note 5.9). `make comparator_corners` and `make dca_corners` run the comparator and DCA benches at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, two at a time, and print a table of their figures.
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
