@@ -17,16 +17,16 @@ The table below gives the figures measured so far against the specification's li
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| Lowest band, worst temperature | ≤ 600 MHz | 248.4 (ss), 341.8 (tt), 491.6 (ff) MHz | `signoff run signoff/gantrim.toml`, bench `dco`, each corner | schematic with estimated wire loads |
-| Highest band, worst temperature | ≥ 800 MHz | 882.2 (ss), 1217 (tt), 1657 (ff) MHz | same | schematic with estimated wire loads |
-| Adjacent band overlap | ≥ 25% | 79.81 (ss), 82.27 (tt), 83.68 (ff) % | same | schematic with estimated wire loads |
-| Largest fine step, bands in use | ≤ 250 kHz | 158.9 (ss), 189.8 (tt), 207.2 (ff) kHz | same | schematic with estimated wire loads |
-| Fine headroom over drift | ≥ 1.2 | 2.421 (ss), 5.644 (tt), 6.383 (ff) | same | schematic with estimated wire loads |
+| Lowest band, worst temperature | ≤ 600 MHz | 248.4 (ss), 341.7 (tt), 491.7 (ff) MHz | `signoff run signoff/gantrim.toml`, bench `dco`, each corner | schematic with estimated wire loads |
+| Highest band, worst temperature | ≥ 800 MHz | 882.5 (ss), 1217 (tt), 1657 (ff) MHz | same | schematic with estimated wire loads |
+| Adjacent band overlap | ≥ 25% | 79.81 (ss), 82.34 (tt), 83.69 (ff) % | same | schematic with estimated wire loads |
+| Largest fine step, bands in use | ≤ 250 kHz | 158.8 (ss), 189.8 (tt), 207.2 (ff) kHz | same | schematic with estimated wire loads |
+| Fine headroom over drift | ≥ 1.2 | 2.43 (ss), 5.638 (tt), 6.436 (ff) | same | schematic with estimated wire loads |
 | Lock at tt (lock_typical) | 1 | 1 (settling run 1, lock after 39 cycles from code 15; transistor cycles step -4 codes, correction -8 LSB) | same, bench `loop` at tt | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
 | Lock at every corner (lock_corners) | 1 | 0 (ss), 1 (tt), 1 (ff); settling run 1 (ss), 1 (tt), 1 (ff); step -6 (ss), -4 (tt), -4 (ff) codes | same, bench `loop` | as above |
-| Reference spur | ≤ -35 dBc | -54.54 (ss), -59.14 (tt), -56.52 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 4.98 mW at tt, of which 0.0033 mW in the boundary gates; 4.14 (ss), 6.04 (ff) mW | same | schematic with estimated wire loads |
-| Loop bench CPU time | plan 15 min a corner | 45 (ss), 49 (tt), 54 (ff) min | same, with the other benches running beside it on 8 cores | |
+| Reference spur | ≤ -35 dBc | -60.96 (ss), -63.98 (tt), -61.30 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 4.98 mW at tt, of which 0.0038 mW in the boundary gates; 4.13 (ss), 6.04 (ff) mW | same | schematic with estimated wire loads |
+| Loop bench CPU time | plan 15 min a corner | 43 (ss), 49 (tt), 54 (ff) min | same, with the other benches running beside it on 8 cores | |
 | Logic bench failures | 0 | 0 of 9 cases | bench `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | bench `reset` (`make reset`) | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.296 and 0.207 ns | bench `flow` (`make flow`) | stock OpenROAD flow, routed |
@@ -42,7 +42,7 @@ The loop bench reads a loop as locked only if its first code is the planned one 
 
 The last `make loop`, started from a fresh clone of commit d0167d0 with the kit's start-up file, had raised no lock flag 49 loop cycles (1.165 us) after its 7-code start at tt, where the settling run locks after 39. It was stopped there to end within its session, so `make loop` has not yet shown lock at tt and `doc/plots/lock_tt.png` is not committed (failure note 5.10).
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) took 67 minutes and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents and the wording of pending reasons. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 8972c79 with an empty HOME, on 8 cores, with a `make loop` run and a second loop bench beside it) took 3956 s (66 minutes) and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
