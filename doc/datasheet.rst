@@ -64,9 +64,9 @@ switch pair and each nfa unit one. Across the carry at bit 6 (fine 1087 to 1088 
 at tt) the ring loses 5.9 ps going down and -5.6 ps going up (``make steps``,
 schematic with estimated wire loads). While a coarse bit is 0, a minimum pfet across each MIM group
 holds its bottom plate at the mean of the ring node, so the ring settles
-within 20 ns of a band change. The table below gives the figures of the ``dco`` bench, run by
-``signoff sim signoff/gantrim.toml dco`` at each corner over -40, 27 and
-125 C.
+within 20 ns of a band change. The table below gives the figures of the ``dco`` bench at each corner over
+-40, 27 and 125 C, from the whole CI run of commit 8972c79 (schematic with
+estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +77,13 @@ within 20 ns of a band change. The table below gives the figures of the ``dco`` 
      - ff_1v89_m40c
      - Limit
    * - Lowest band (MHz)
-     - 341.8
+     - 341.7
      - 248.4
-     - 491.6
+     - 491.7
      - at most 600
    * - Highest band (MHz)
      - 1217
-     - 882.2
+     - 882.5
      - 1657
      - at least 800
    * - Band overlap (%)
@@ -93,13 +93,13 @@ within 20 ns of a band change. The table below gives the figures of the ``dco`` 
      - at least 25
    * - Largest fine step (kHz)
      - 189.8
-     - 158.9
+     - 158.8
      - 207.2
      - at most 250
    * - Fine headroom over drift
-     - 5.65
-     - 2.42
-     - 6.39
+     - 5.64
+     - 2.43
+     - 6.44
      - at least 1.2
 
 At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
