@@ -266,9 +266,10 @@ findings, the fix and the test or run that covers each now.
    * - FL17
      - ``make loop`` ended without lock at tt.
      - serious
-     - The plates held (FL10), the gains of FL16, and a run that stops 20
-       cycles after the lock flag.
-     - ``make loop``, result in the README.
+     - The plates held (FL10), the gains of FL16, a run that stops 20
+       cycles after the lock flag, and a fine bank whose switching moves
+       little charge into ``pctrl`` (failure note 5.9).
+     - ``make loop``, which locks after 61 cycles at tt (README section 2).
 
 5 Review of the changed plan
 ============================

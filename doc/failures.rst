@@ -422,7 +422,13 @@ The earlier figures come from the same deck run on the schematic of commit
 ``make loop`` at tt, from a fresh clone of commit d0167d0, started 7 codes
 late and had raised no lock flag 49 loop cycles later (1.165 us), where the
 settling run with the same logic locks after 39. The run was stopped there so
-that it ended within its session, and the cause is not yet known. The fine
-switch glitch of 5.9, which the behavioural ring does not have, is the first
-suspect.
+that it ended within its session.
+
+The carry deck of 5.9 showed the cause: near the lock code every change of the
+low fine bits threw the ring's phase by tens to hundreds of ps, several TDC
+codes, which the behavioural ring of the settling run does not have. With the
+fine bank of 5.9, ``make loop`` from a fresh clone of commit b258fea locked
+after 61 cycles and met every condition of the loop bench's lock. It still
+locks later than the settling run, because the codes sat at 5 and then at 7
+for some 50 cycles while the fine code moved by one LSB every few cycles.
 

@@ -40,7 +40,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
-The last `make loop`, started from a fresh clone of commit d0167d0 with the kit's start-up file, had raised no lock flag 49 loop cycles (1.165 us) after its 7-code start at tt, where the settling run locks after 39. It was stopped there to end within its session, so `make loop` has not yet shown lock at tt and `doc/plots/lock_tt.png` is not committed (failure note 5.10).
+The last `make loop`, run in a fresh clone of commit b258fea with the kit's start-up file, locked at tt by the conditions above: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9. The spur over those cycles was -64.8 dBc and the power 4.97 mW. It took 8833 CPU-seconds (2 h 30 min of wall time, with a whole CI run and other benches beside it). Codes sat at 5 for 15 cycles and at 7 for 36 more while the fine code moved by one LSB every few cycles, so the transistor loop locks later than the settling run (39 cycles). `doc/plots/lock_tt.png` is its plot (TDC code and fine code against time, schematic with estimated wire loads). The commits after b258fea add a carry deck, a measurement function, tests and a fault patch's new context, and change documents; none of them changes a cell, the logic or the loop bench.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 8972c79 with an empty HOME, on 8 cores, with a `make loop` run and a second loop bench beside it) took 3956 s (66 minutes) and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents. Python packages are listed in `requirements.txt`.
 
