@@ -474,3 +474,15 @@ after 61 cycles and met every condition of the loop bench's lock. It still
 locks later than the settling run, because the codes sat at 5 and then at 7
 for some 50 cycles while the fine code moved by one LSB every few cycles.
 
+5.11 TDC fit past the end of the line
+-------------------------------------
+
+At ss_1v71_125c the ten transistor cycles moved the code by -6 across the
+4 tau reference step in two whole CI runs, where -4 within one is wanted.
+The loop bench fits tau to a staircase of TDC samples 25 ps apart. At ss the
+staircase reached 16 at 513 ps, but its last sample, at 888 ps and past the
+end of the line, read 15 again. The fit kept that sample and gave 63.7 ps
+against 43.0 ps over the staircase alone, so the step was 255 ps, about six
+taps. The fit now uses only the samples between the last empty and the first
+full code. Run by hand at the three corners with the bench of that commit,
+the loop bench then gave a step of -4 at each of them and locked = 1.

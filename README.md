@@ -27,7 +27,7 @@ The table below gives the figures measured so far against the specification's li
 | Reference spur | ≤ -35 dBc | -60.96 (ss), -63.98 (tt), -61.30 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
 | Power at 800 MHz | ≤ 24 mW at tt | 4.98 mW at tt, of which 0.0038 mW in the boundary gates; 4.13 (ss), 6.04 (ff) mW | same | schematic with estimated wire loads |
 | Loop bench CPU time | plan 15 min a corner | 43 (ss), 49 (tt), 54 (ff) min | same, with the other benches running beside it on 8 cores | |
-| Logic bench failures | 0 | 0 of 9 cases | bench `logic` (`make logic`) | logic around a plant model |
+| Logic bench failures | 0 | 0 of 21 cases | bench `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | bench `reset` (`make reset`) | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.296 and 0.207 ns | bench `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | same | stock OpenROAD flow, routed |
