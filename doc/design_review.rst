@@ -339,7 +339,9 @@ The table below lists the findings on the plan as changed for FL1 to FL14.
    * - CP5
      - The trim and the DCA have no room for gain spread.
      - serious
-     - Planned: a 5-bit trim and a DCA range of 6%.
-     - The logic has the 5-bit trim and the 6-bit DCA code. The comparator,
-       the DCA and the duty bench are not built to it yet.
+     - A 5-bit trim with a zero input, and a DCA range of 6% either side.
+     - ``make comparator_corners`` and ``make dca_corners``. The trim meets
+       its 4 mV step and 60 mV range at tt only (failure note 4.9), and the
+       DCA's step is within 0.19 to 0.3% at the three corners but its range
+       at ss_1v71_125c is 17.2%. The duty bench is not built yet.
 
