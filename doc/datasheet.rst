@@ -481,3 +481,55 @@ trim search.
 The stock OpenROAD flow (``make flow``) routes it with no violation, and the
 worst slacks are +1.148 ns for setup and +0.196 ns for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+
+5 Closed loop
+=============
+
+The loop is judged in two runs at each corner, as the README describes. A
+settling run starts 7 TDC codes late around a behavioural ring and divider
+fitted to the bench's own measurements at that corner, with the TDC and
+every boundary gate on transistors, and must lock. Ten reference cycles on
+transistors alone then start in lock and take a 4 tau step of the reference.
+The table below gives the figures of the ``loop`` bench from the whole CI run
+of commit a07f742 (schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+   * - Band and fine preset for 800 MHz
+     - 8, 1134
+     - 1, 1125
+     - 20, 1059
+   * - Tap delay tau (ps)
+     - 34.1
+     - 43.0
+     - 27.7
+   * - Settling run, lock after (cycles)
+     - 39
+     - 44
+     - 37
+   * - Code change across the 4 tau step
+     - -4
+     - -4
+     - -4
+   * - Fine correction after the step (LSB)
+     - -8
+     - -9
+     - -8
+   * - Reference spur (dBc)
+     - -65.7
+     - -61.0
+     - -62.8
+   * - Power (mW)
+     - 4.96
+     - 4.12
+     - 6.02
+
+The full transistor warm start at tt (``make loop``, commit b258fea) locks
+after 61 cycles from code 15, with a spur of -64.8 dBc and 4.97 mW over the
+20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
+fine codes.

@@ -23,13 +23,13 @@ The table below gives the figures measured so far against the specification's li
 | Largest fine step, bands in use | ≤ 250 kHz | 158.8 (ss), 189.8 (tt), 207.2 (ff) kHz | same | schematic with estimated wire loads |
 | Fine headroom over drift | ≥ 1.2 | 2.43 (ss), 5.638 (tt), 6.436 (ff) | same | schematic with estimated wire loads |
 | Lock at tt (lock_typical) | 1 | 1 (settling run 1, lock after 39 cycles from code 15; transistor cycles step -4 codes, correction -8 LSB) | same, bench `loop` at tt | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Lock at every corner (lock_corners) | 1 | 0 (ss), 1 (tt), 1 (ff); settling run 1 (ss), 1 (tt), 1 (ff); step -6 (ss), -4 (tt), -4 (ff) codes | same, bench `loop` | as above |
-| Reference spur | ≤ -35 dBc | -60.96 (ss), -63.98 (tt), -61.30 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 4.98 mW at tt, of which 0.0038 mW in the boundary gates; 4.13 (ss), 6.04 (ff) mW | same | schematic with estimated wire loads |
-| Loop bench CPU time | plan 15 min a corner | 43 (ss), 49 (tt), 54 (ff) min | same, with the other benches running beside it on 8 cores | |
+| Lock at every corner (lock_corners) | 1 | 1 (ss), 1 (tt), 1 (ff); settling run 1 at each; step -4 codes at each, correction -9 (ss), -8 (tt), -8 (ff) LSB | same, bench `loop` | as above |
+| Reference spur | ≤ -35 dBc | -60.96 (ss), -65.67 (tt), -62.80 (ff) dBc | same, bench `loop`, four transistor cycles before the step | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 4.96 mW at tt, of which 0.0031 mW in the boundary gates; 4.12 (ss), 6.02 (ff) mW | same | schematic with estimated wire loads |
+| Loop bench CPU time | plan 15 min a corner | 42 (ss), 46 (tt), 51 (ff) min | same, with the other benches running beside it on 8 cores | |
 | Logic bench failures | 0 | 0 of 21 cases | bench `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | bench `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | 1.296 and 0.207 ns | bench `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.148 and 0.196 ns | bench `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | same | stock OpenROAD flow, routed |
 
 The closed loop is judged in the specification's two-run form, because the whole transistor loop costs 2 to 4 CPU-seconds a simulated ns. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock, take a 4 tau step of the reference after the fourth cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four cycles before that step. The model rows (temperature ramp, jitter, bandwidth and peaking), the duty-cycle rows, the model's agreement with the transistors and the carry bench are not built yet.
@@ -42,7 +42,7 @@ The loop bench reads a loop as locked only if its first code is the planned one 
 
 The last `make loop`, run in a fresh clone of commit b258fea with the kit's start-up file, locked at tt by the conditions above: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9. The spur over those cycles was -64.8 dBc and the power 4.97 mW. It took 8833 CPU-seconds (2 h 30 min of wall time, with a whole CI run and other benches beside it). Codes sat at 5 for 15 cycles and at 7 for 36 more while the fine code moved by one LSB every few cycles, so the transistor loop locks later than the settling run (39 cycles). `doc/plots/lock_tt.png` is its plot (TDC code and fine code against time, schematic with estimated wire loads). The commits after b258fea add a carry deck, a measurement function, tests and a fault patch's new context, and change documents; none of them changes a cell, the logic or the loop bench.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 8972c79 with an empty HOME, on 8 cores, with a `make loop` run and a second loop bench beside it) took 3956 s (66 minutes) and ended SIGNOFF OPEN, with lock_typical met and every failing row on the pending list. The commits after it change only documents. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit a07f742 with an empty HOME, on 8 cores) took 3544 s (59 minutes) and ended SIGNOFF OPEN, with lock_typical and lock_corners met and every failing row on the pending list. The commits after it change only documents. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
