@@ -151,7 +151,7 @@ def phase_lost(edges, change, before, skip, after):
     later line, is the phase that the transient cost beyond a clean step of
     frequency. Positive: the edges come later than the clean step puts them.
     """
-    edges = np.asarray(edge_times_checked(edges), dtype=float)
+    edges = edge_times_checked(edges)
     index = np.arange(len(edges))
     lines = []
     for start, stop in ((change - before, change), (change + skip, change + skip + after)):
@@ -164,10 +164,10 @@ def phase_lost(edges, change, before, skip, after):
     return (np.polyval(early, change) - np.polyval(late, change)) / late[0]
 
 
-def edge_times_checked(edges):
+def edge_times_checked(edges, least=2):
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or len(edges) < 2:
-        raise MeasureError("fewer than 2 edge times")
+    if edges.ndim != 1 or len(edges) < least:
+        raise MeasureError(f"fewer than {least} edge times")
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise MeasureError("edge times must be finite and strictly rising")
     return edges
@@ -179,11 +179,7 @@ def edge_times_checked(edges):
 
 def spur_lines(edge_times, f_ref):
     """Phase-modulation sidebands in dBc at each multiple m of f_ref."""
-    edges = np.asarray(edge_times, dtype=float)
-    if edges.ndim != 1 or len(edges) < 3:
-        raise MeasureError("fewer than 3 edge times")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError("edge times must be finite and strictly rising")
+    edges = edge_times_checked(edge_times, least=3)
     if not f_ref > 0:
         raise MeasureError("f_ref must be positive")
 
