@@ -42,7 +42,7 @@ The loop bench reads a loop as locked only if its first code is the planned one 
 
 The last `make loop`, run in a fresh clone of commit b258fea with the kit's start-up file, locked at tt by the conditions above: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9. The spur over those cycles was -64.8 dBc and the power 4.97 mW. It took 8833 CPU-seconds (2 h 30 min of wall time, with a whole CI run and other benches beside it). Codes sat at 5 for 15 cycles and at 7 for 36 more while the fine code moved by one LSB every few cycles, so the transistor loop locks later than the settling run (39 cycles). `doc/plots/lock_tt.png` is its plot (TDC code and fine code against time, schematic with estimated wire loads). Later commits changed the logic's register block and duty loop, the co-simulation harness, the comparator and DCA cells and the loop bench's TDC fit, and `make loop` has not been run again since them; the loop bench's two runs at every corner in the last whole CI run include those changes.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit a07f742 with an empty HOME, on 8 cores) took 3544 s (59 minutes) and ended SIGNOFF OPEN, with lock_typical and lock_corners met and every failing row on the pending list. The commits after it change only documents. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit a07f742 with an empty HOME, on 8 cores) took 3544 s (59 minutes) and ended SIGNOFF OPEN, with lock_typical and lock_corners met and every failing row on the pending list. The commits after it change documents and pending reasons, and move the edge checks of the spur and phase-lost measurements into one function; the unit tests were run on that change, the whole CI run was not. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
