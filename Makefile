@@ -9,6 +9,8 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := bias dco tdc divider dca outbuf averager comparator
 NETLISTS  := $(patsubst %,build/netlist/%.spice,$(CELLS))
 SIGNOFF_J ?= 8
+SPICE_INIT := build/spice/.spiceinit
+SPICE_ENV  := SPICE_USERINIT_DIR=$(CURDIR)/build/spice
 
 .PHONY: all netlists test pytest signoff
 all: netlists build/cosim/loop_harness.so build/logic/Vlogic_tb build/reset/reset_tb.vvp

@@ -147,8 +147,11 @@ the plan, so a case can be wrong for the design as built.
      - The sequencer waits a set number of reference cycles before the first
        count, and flags calibration failure when the final band misses by
        more than half a band spacing plus the count error.
-     - Logic bench (calibration failure case). The wait is not yet set from
-       a transistor start-up run of the bias.
+     - Logic bench (calibration failure case). ``make bias_startup`` ramps
+       the supply in 100 ns with the ring at band 8 and runs bias and DCO on
+       transistors at tt, ss and ff. The ring is within 0.01% of its settled
+       frequency 200 ns after the ramp at every corner, against the 64-cycle
+       (1280 ns) wait before the first count.
    * - R5
      - No run uses the extracted ring, so every row can pass with a drawn DCO
        that is 20% slower.

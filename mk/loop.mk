@@ -8,8 +8,6 @@ LOOP_DIR      := build/loop_tt
 LOOP_HARNESS  := build/cosim/loop_harness.so
 BEHAV_DIR     := build/loop_behav
 
-SPICE_INIT    := build/spice/.spiceinit
-
 .PHONY: loop loop_behav steps
 
 # ----------------------------------------------------------------------------
@@ -22,8 +20,6 @@ SPICE_INIT    := build/spice/.spiceinit
 $(SPICE_INIT): $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 	@mkdir -p $(@D)
 	{ echo 'set num_threads=1'; cat $<; } >$@
-
-SPICE_ENV     := SPICE_USERINIT_DIR=$(CURDIR)/build/spice
 
 # ----------------------------------------------------------------------------
 # Transistor warm start at tt, run until 20 cycles after lock
