@@ -31,7 +31,7 @@ L_PLAN_1MHZ    = -100.0
 
 LEAD_CYCLES    = 8
 KICKS          = 36
-KICK_SPACING   = 2.5
+KICK_SPACING   = 2
 KICK_SETTLE    = 1.0
 KICK_CHARGE    = 2e-15
 KICK_WIDTH     = 20e-12
@@ -40,7 +40,6 @@ RELTOL         = 1e-4
 ISF_GRID       = 64
 BIAS_PHASES    = 16
 NOISE_SWEEP    = "dec 5 1k 2g"
-KICK_SEED      = 1
 
 LOOP_KEYS = ("alpha", "fine_step_hz", "f_out_hz", "divide", "tau_s", "kp", "ki", "latency_cycles",
              "f_ref_hz", "band", "fine")
@@ -361,29 +360,25 @@ def ring_lines(header, netlist, corner, vdd, band, fine):
 
 
 def kick_times(period):
-    """Kick times KICK_SPACING cycles apart, each node kicked at stratified random phases."""
-    generator = np.random.default_rng(KICK_SEED)
-    rounds = KICKS // len(KICKED)
-    phases = [(generator.permutation(rounds) + generator.uniform(size=rounds)) / rounds for _ in KICKED]
-    times = [(LEAD_CYCLES + KICK_SPACING * j + phases[j % len(KICKED)][j // len(KICKED)]) * period
-             for j in range(KICKS)]
-    return np.array(times)
+    """One kick every KICK_SPACING cycles, the nodes in turn, the phase sweeping one cycle."""
+    count = np.arange(KICKS)
+    return (LEAD_CYCLES + KICK_SPACING * count + (count + 0.5) / KICKS) * period
 
 
-def kick_source(name, node, times):
-    """A kick waveform in volts and the VCCS that turns it into charge into node."""
+def kick_points(times):
     peak = 2.0 * KICK_CHARGE / KICK_WIDTH
-    points = ["0 0"]
+    points = [0.0, 0.0]
     for t in times:
-        points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
-    return [f"V{name} {name} 0 PWL({' '.join(points)})", f"G{name} 0 xdco.{node} {name} 0 1"]
+        points += [t - KICK_WIDTH / 2, 0.0, t, peak, t + KICK_WIDTH / 2, 0.0]
+    return " ".join(f"{value:.6e}" for value in points)
 
 
 def write_isf_deck(path, base, times):
     lines = list(base)
-    lines.append("* charge kicks, 1 A per volt")
+    lines.append("* charge kicks through VCCS, 1 A per volt")
     for k, node in enumerate(KICKED):
-        lines += kick_source(f"kick_{node}", node, times[k::len(KICKED)])
+        lines.append(f"Vkick_{node} kick_{node} 0 PWL({kick_points(times[k::len(KICKED)])})")
+        lines.append(f"Gkick_{node} 0 xdco.{node} kick_{node} 0 1")
     lines += ["", "* control voltages and their sum, for .noise", "Ep fm1 0   xdco.pctrl 0 1",
               "En fm  fm1 xdco.nctrl 0 1", "Vnin nin 0 0 ac 1", "Rnin nin 0 1k"]
     lines += ["", ".ic v(xdco.n1)=0", ".end"]
@@ -445,18 +440,45 @@ def printed_values(text, names):
     return found
 
 
-def run_isf(folder, base, period_guess):
-    """The ring without and then with the kicks, on the same time grid."""
-    times = kick_times(period_guess)
+def run_isf(folder, base, vdd, period_guess):
+    """A short run for the ring's period, then the ring without and with the kicks.
+
+    The kicks are placed from the period that the short run measures, and
+    the quiet and kicked runs share their breakpoints, so both take the same
+    time grid.
+    """
     deck = folder / "isf.sp"
-    write_isf_deck(deck, base, times)
-    stop = times[-1] + (KICK_SETTLE + 2.0) * period_guess
-    step = period_guess / STEPS_A_CYCLE
+    write_isf_deck(deck, base, kick_times(period_guess))
     waves = {}
     session = dco.Session(deck, folder / "isf_ngspice.log")
     try:
         session.command(f"option reltol={RELTOL:g}")
         session.command("set wr_singlescale")
+        for node in KICKED:
+            session.command(f"alter gkick_{node} gain=0")
+
+        # period at the codes
+        probe = folder / "isf_period.txt"
+        if probe.exists():
+            probe.unlink()
+        step = period_guess / STEPS_A_CYCLE
+        session.command(f"tran {step:.4g} {(LEAD_CYCLES + 6) * period_guess:.4g} 0 {step:.4g}")
+        session.command(f"wrdata {probe} v(xdco.n1)")
+        session.command("destroy all")
+        try:
+            time, values = measure.read_wrdata(probe, ["n1"], single_scale=True)
+            rises = measure.crossings(time, values["n1"], vdd / 2, "rise")
+        except (OSError, measure.MeasureError) as failure:
+            raise NoiseError(f"ring period run: {failure}") from None
+        if rises.size < 5:
+            raise NoiseError(f"ring period run: {rises.size} rising edges, not oscillating")
+        period = float(np.median(np.diff(rises[-4:])))
+
+        times = kick_times(period)
+        for k, node in enumerate(KICKED):
+            session.command(f"alter @vkick_{node}[pwl] = [ {kick_points(times[k::len(KICKED)])} ]")
+        stop = times[-1] + (KICK_SETTLE + 2.0) * period
+        step = period / STEPS_A_CYCLE
         for run, gain in (("quiet", 0), ("kicked", 1)):
             for node in KICKED:
                 session.command(f"alter gkick_{node} gain={gain}")
@@ -660,7 +682,7 @@ def jitter_budget(folder, header, netlist, corner, vdd, loop, plot=None, run="ma
 
     base = ring_lines(header, netlist, corner, vdd, loop["band"], loop["fine"])
     try:
-        times, waves, control = run_isf(folder, base, 1.0 / loop["f_out_hz"])
+        times, waves, control = run_isf(folder, base, vdd, 1.0 / loop["f_out_hz"])
         sensitivities = isf_from_wave(times, waves, vdd)
         spectra, gains = run_devices(folder, header, netlist, sensitivities["bias"], vdd)
     except (dco.SimulationError, measure.MeasureError, OSError) as failure:

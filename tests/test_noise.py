@@ -144,6 +144,15 @@ def test_kick_shifts_and_phases():
     assert swapped == pytest.approx(-shifts, abs=1e-16)
 
 
+def test_kick_plan_covers_the_cycle_for_every_node():
+    times = noise.kick_times(PERIOD) / PERIOD
+    assert np.min(np.diff(times)) >= noise.KICK_SETTLE + 0.4
+    for k in range(len(noise.KICKED)):
+        phases = np.sort(times[k::len(noise.KICKED)] % 1.0)
+        assert phases.size == noise.KICKS // len(noise.KICKED)
+        assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1.0])))) < 1.5 / phases.size
+
+
 def test_kick_response_refuses_bad_runs():
     kicks = np.array([10.3, 13.1]) * PERIOD
     quiet, kicked = edge_runs(kicks, [1e-12, 1e-12])
