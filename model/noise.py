@@ -663,11 +663,13 @@ def summarize(f, loop, terms):
     return result, total
 
 
-def jitter_budget(folder, header, netlist, corner, vdd, loop, plot=None, run="make noise"):
+def jitter_budget(folder, header, netlist, corner, vdd, loop, plot=None, run="noise.py",
+                  source="schematic with estimated wire loads"):
     """Estimated rms jitter from 10 kHz to 25 MHz and its terms, in ps.
 
     Raises NoiseError when a simulation fails and ValueError on bad loop
-    figures. Writes the plot when plot names a PNG file.
+    figures. Writes the plot when plot names a PNG file, with run and source
+    in its title.
     """
     loop = check_loop(loop)
     folder = Path(folder)
@@ -720,7 +722,7 @@ def jitter_budget(folder, header, netlist, corner, vdd, loop, plot=None, run="ma
     np.savetxt(table, np.column_stack(columns), delimiter=",", fmt="%.6e",
                header="offset_hz,ring_free_l,tdc_l,ring_l,dco_l,total_l", comments="")
     if plot:
-        plot_budget(f, ring, terms, total, result, loop, corner, plot, run)
+        plot_budget(f, ring, terms, total, result, loop, corner, plot, f"{run}: {source}")
     return result
 
 
@@ -728,7 +730,7 @@ def jitter_budget(folder, header, netlist, corner, vdd, loop, plot=None, run="ma
 # Plot
 # ----------------------------------------------------------------------------
 
-def plot_budget(f, ring, terms, total, result, loop, corner, path, run):
+def plot_budget(f, ring, terms, total, result, loop, corner, path, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -756,7 +758,7 @@ def plot_budget(f, ring, terms, total, result, loop, corner, path, run):
     axis.set_title(f"Phase noise by source at {corner} and {loop['f_out_hz'] / 1e6:g} MHz, "
                    f"integrated 10 kHz to 25 MHz\n"
                    "Estimate from simulated sensitivities and device noise, not a noise simulation\n"
-                   f"{run}: schematic with estimated wire loads; model loop Kp {loop['kp']:g}, "
+                   f"{label}; model loop Kp {loop['kp']:g}, "
                    f"Ki {integral}, g {gain:.3f}, latency {loop['latency_cycles']:g} cycles",
                    fontsize=8)
     figure.tight_layout()
