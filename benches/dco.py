@@ -7,6 +7,7 @@ import io
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,13 +29,21 @@ FINE_BITS     = 11
 COARSE_MAX    = 2 ** COARSE_BITS - 1
 FINE_MAX      = 2 ** FINE_BITS - 1
 FINE_MID      = 2 ** (FINE_BITS - 1)
-BASIS_BANDS   = (0, 1, 2, 4, 8, 16, 31)
+EDGE_BANDS    = (0, COARSE_MAX)
+BIT_BANDS     = (1, 2, 4, 8, 16)
 FINE_POINTS   = (0, FINE_MID, FINE_MAX)
 SMOOTH_CODES  = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047)
 SKIP_EDGES    = 6
 COUNT_EDGES   = 20
+TUNING_EDGES  = 10
 STEPS_A_CYCLE = 50
 HEADROOM_CAP  = 100.0
+
+# band search of the logic
+REFERENCE_MHZ = 50.0
+WINDOW_CYCLES = 256
+COUNT_MAX     = 1023
+MISS_LIMIT    = 6
 
 STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PCTRL     = "v(xdco.pctrl)"
@@ -69,13 +78,26 @@ def rising_edges(time, volts, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def frequency_mhz(time, volts, threshold, skip=SKIP_EDGES, count=COUNT_EDGES):
-    """Mean frequency over count periods after skipping the first skip rising edges."""
+def frequency_mhz(time, volts, threshold, skip=SKIP_EDGES, count=COUNT_EDGES, latest=False):
+    """Mean frequency over count periods after skipping the first skip rising edges.
+
+    With latest, the count periods are the last ones of the run, which leaves
+    the ring longest to settle from its start.
+    """
     edges = rising_edges(time, volts, threshold)
     if edges.size < skip + count + 1:
         raise ValueError(f"{edges.size} rising edges, {skip + count + 1} needed")
-    period = (edges[skip + count] - edges[skip]) / count
-    return 1e-6 / period, edges[skip], edges[skip + count]
+    first = edges.size - count - 1 if latest else skip
+    period = (edges[first + count] - edges[first]) / count
+    return 1e-6 / period, edges[first], edges[first + count]
+
+
+def edge_rate_mhz(time, volts, threshold):
+    """Rough frequency from whatever rising edges a run holds, or nan below three."""
+    edges = rising_edges(time, volts, threshold)
+    if edges.size < 3:
+        return float("nan")
+    return 1e-6 * (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def read_wrdata(path, columns):
@@ -92,24 +114,44 @@ def read_wrdata(path, columns):
 # Band search and tuning rules
 # ----------------------------------------------------------------------------
 
-def search_band(frequency_at, target):
-    """Band chosen by the logic's search, with frequency_at(band) taken at fine mid-scale.
+def window_count(freq_mhz, divide):
+    """Divider edges that the search window surely holds at freq_mhz and N = divide.
 
-    The coarse bits are tried from the top. A trial band that is still above
-    the target is too fast, so its bit is kept. The search ends on the last
-    band above the target, and the better of it and the next slower band is
-    kept.
+    The window is WINDOW_CYCLES reference cycles, so depending on the phase
+    the logic counts this or one more.
     """
-    band = 0
+    if not (isinstance(divide, int) and divide > 0):
+        raise ValueError(f"divide ratio {divide!r} is not a positive integer")
+    if not (math.isfinite(freq_mhz) and freq_mhz > 0):
+        raise ValueError(f"frequency {freq_mhz!r} is not positive and finite")
+    return min(math.floor(WINDOW_CYCLES * freq_mhz / (divide * REFERENCE_MHZ)), COUNT_MAX)
+
+
+def search_outcomes(count_at):
+    """Bands that the logic's search can end on, each with its miss in counts.
+
+    count_at(band) is the window count with the fine code at mid-scale. The
+    bits are decided from the top, a count above WINDOW_CYCLES keeping the
+    bit, and the better of the last fast band and the next slower one is
+    kept, the faster on a tie. The first outcome is the logic's own choice on
+    these counts. Because every count can be one higher in the logic, the
+    other neighbour is listed too when it misses by at most one count more or
+    less. A miss above MISS_LIMIT is a calibration failure.
+    """
+    result = 0
     for bit in reversed(range(COARSE_BITS)):
-        trial = band | (1 << bit)
-        if frequency_at(trial) > target:
-            band = trial
-    if band < COARSE_MAX:
-        slower = band + 1
-        if abs(frequency_at(slower) - target) < abs(frequency_at(band) - target):
-            band = slower
-    return band
+        trial = result | 1 << bit
+        if count_at(trial) > WINDOW_CYCLES:
+            result = trial
+
+    fast = (result, abs(count_at(result) - WINDOW_CYCLES))
+    if result == COARSE_MAX:
+        return [fast]
+    slow = (result + 1, abs(count_at(result + 1) - WINDOW_CYCLES))
+    chosen, other = (slow, fast) if slow[1] < fast[1] else (fast, slow)
+    if abs(other[1] - chosen[1]) <= 1:
+        return [chosen, other]
+    return [chosen]
 
 
 def band_overlap_pct(low, high):
@@ -345,14 +387,14 @@ class Rig:
             raise SimulationError(f"no value of {PCTRL} at fine {fine}")
         return float(found[1])
 
-    def frequency(self, band, fine, guess_mhz=1000.0, supply=False):
+    def frequency(self, band, fine, guess_mhz=1000.0, supply=False, count=COUNT_EDGES, latest=False):
         """Frequency in MHz (and the ring's mean supply current in A) from a short transient."""
         self.set_codes(band, fine)
         data = self.folder / f"{self.name}_wave.txt"
         guess = guess_mhz
         for attempt in range(3):
             period = 1e-6 / guess
-            stop = (SKIP_EDGES + COUNT_EDGES + 4) * period * 1.25 * 2 ** attempt
+            stop = (SKIP_EDGES + count + 4) * period * 1.25
             step = period / STEPS_A_CYCLE
             if data.exists():
                 data.unlink()
@@ -362,9 +404,10 @@ class Rig:
             self.runs += 1
             time, volts, current = read_wrdata(data, 3)
             try:
-                mhz, start, stop_edge = frequency_mhz(time, volts, self.vdd / 2)
+                mhz, start, stop_edge = frequency_mhz(time, volts, self.vdd / 2, count=count, latest=latest)
             except ValueError:
-                guess = guess / 2
+                rate = edge_rate_mhz(time, volts, self.vdd / 2)
+                guess = 0.9 * rate if math.isfinite(rate) else guess / 4
                 continue
             if supply:
                 window = (time >= start) & (time <= stop_edge)
@@ -381,14 +424,19 @@ class Rig:
 class Tuning:
     """Measured frequency plan at one temperature.
 
-    Every band is built from the basis bands, with periods added over the
-    coarse bits. Fine steps are the DC-measured control steps scaled by the
-    transient-measured slope.
+    Every band is built from the edge bands and the single-bit bands, with
+    periods added over the coarse bits. Fine steps are the DC-measured
+    control steps scaled by the transient-measured slope.
     """
 
     def __init__(self, temp, basis, pctrl_smooth, carry_volts):
         self.temp = temp
         self.basis = basis
+        self.periods = {key: 1.0 / value for key, value in basis.items()}
+        for band in BIT_BANDS:
+            for fine in FINE_POINTS:
+                if (band, fine) not in self.periods:
+                    self.periods[(band, fine)] = self._bit_period(band, fine)
         self.curves = {}
         for band in range(COARSE_MAX + 1):
             periods = [self._period(band, fine) for fine in FINE_POINTS]
@@ -398,16 +446,23 @@ class Tuning:
         local = np.polyder(fit)
         self.weights = [carry_volts[k] / np.polyval(local, carry_code(k) + 0.5) for k in range(FINE_BITS)]
 
+    def _bit_period(self, band, fine):
+        # A bit measured at mid-scale alone keeps its share of the all-ones
+        # band's added period at the other fine codes.
+        added = {f: self.periods[(COARSE_MAX, f)] - self.periods[(0, f)] for f in (fine, FINE_MID)}
+        share = (self.periods[(band, FINE_MID)] - self.periods[(0, FINE_MID)]) / added[FINE_MID]
+        return self.periods[(0, fine)] + share * added[fine]
+
     def _period(self, band, fine):
-        if (band, fine) in self.basis:
-            return 1.0 / self.basis[(band, fine)]
+        if (band, fine) in self.periods:
+            return self.periods[(band, fine)]
 
         # Periods grow slightly faster than the added capacitance, so the sum
         # of single bits is bent to meet the measured all-ones band.
-        base = 1.0 / self.basis[(0, fine)]
-        parts = [1.0 / self.basis[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
+        base = self.periods[(0, fine)]
+        parts = [self.periods[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
         total = sum(parts)
-        bend = (1.0 / self.basis[(COARSE_MAX, fine)] - base) / total - 1.0
+        bend = (self.periods[(COARSE_MAX, fine)] - base) / total - 1.0
         added = sum(part for bit, part in enumerate(parts) if band >> bit & 1)
         return base + added * (1.0 + bend * added / total)
 
@@ -419,9 +474,6 @@ class Tuning:
         high = [self.frequency(b, FINE_MAX) for b in range(COARSE_MAX + 1)]
         return low, high
 
-    def search(self, target):
-        return search_band(lambda band: self.frequency(band, FINE_MID), target)
-
     def code_for(self, band, target):
         return self.curves[band].solve(target)
 
@@ -432,15 +484,29 @@ class Tuning:
         return float(self.curves[band].slope(code) / self.curves[band](code))
 
 
-def measure_tuning(rig, temp):
+def measure_tuning(rig, temp, previous=None):
+    """Tuning at temp from the edge bands at three fine codes and the bits at mid-scale.
+
+    previous is the tuning at another temperature, whose frequencies size
+    the runs.
+    """
     rig.set_temperature(temp)
+    points = [(band, fine) for band in EDGE_BANDS for fine in FINE_POINTS]
+    points += [(band, FINE_MID) for band in BIT_BANDS]
     basis = {}
-    guess = 1500.0
-    for band in BASIS_BANDS:
-        for fine in FINE_POINTS:
-            basis[(band, fine)] = rig.frequency(band, fine, guess_mhz=guess)
-            guess = basis[(band, fine)]
-        guess = basis[(band, 0)] * 0.7
+    for band, fine in points:
+        if previous is not None:
+            guess = 0.95 * previous.basis[(band, fine)]
+        elif band == 0:
+            guess = basis[(0, 0)] if fine else 1500.0
+        elif band == COARSE_MAX:
+            guess = 0.35 * basis[(0, fine)] if fine == 0 else basis[(band, 0)]
+        else:
+            # periods between the edge bands in proportion to the code
+            fast, slow = 1.0 / basis[(0, FINE_MID)], 1.0 / basis[(COARSE_MAX, FINE_MID)]
+            guess = 0.95 / (fast + (slow - fast) * band / COARSE_MAX)
+        basis[(band, fine)] = rig.frequency(band, fine, guess_mhz=guess, count=TUNING_EDGES, latest=True)
+
     smooth = [rig.pctrl(code) for code in SMOOTH_CODES]
     carries = []
     for bit in range(FINE_BITS):
@@ -453,7 +519,26 @@ def measure_tuning(rig, temp):
 # Figures
 # ----------------------------------------------------------------------------
 
+def search_cases(plans):
+    """Every band that the search can choose, for each target and start temperature.
+
+    Yields target, start temperature, band and its miss in counts.
+    """
+    for target in TARGETS_MHZ:
+        divide = round(target / REFERENCE_MHZ)
+        for start, plan in plans.items():
+            def count_at(band, plan=plan):
+                return window_count(plan.frequency(band, FINE_MID), divide)
+
+            for band, miss in search_outcomes(count_at):
+                yield target, start, band, miss
+
+
 def figures(plans, own_temp):
+    """Bench figures from the tuning at each temperature.
+
+    With one temperature alone there is no drift, so no headroom is given.
+    """
     edges = {t: p.band_edges() for t, p in plans.items()}
     result = {
         "band_low_mhz": max(p.frequency(COARSE_MAX, 0) for p in plans.values()),
@@ -463,26 +548,31 @@ def figures(plans, own_temp):
     }
 
     steps, ratios = [], []
-    for target in TARGETS_MHZ:
-        for start, plan in plans.items():
-            band = plan.search(target)
-            steps += [p.worst_step_khz(band) for p in plans.values()]
-            start_code = plan.code_for(band, target)
-            ends = [plans[t].code_for(band, target) for t in (min(plans), max(plans))]
-            if not all(math.isfinite(c) for c in [start_code, *ends]):
-                ratios.append(0.0)
-                continue
-            ratios.append(headroom_ratio(start_code, ends))
+    for target, start, band, miss in search_cases(plans):
+        steps += [p.worst_step_khz(band) for p in plans.values()]
+        if miss > MISS_LIMIT:
+            ratios.append(0.0)
+            continue
+        start_code = plans[start].code_for(band, target)
+        ends = [plans[t].code_for(band, target) for t in (min(plans), max(plans))]
+        if not all(math.isfinite(c) for c in [start_code, *ends]):
+            ratios.append(0.0)
+            continue
+        ratios.append(headroom_ratio(start_code, ends))
     result["fine_step_khz"] = max(steps)
-    result["headroom_ratio"] = min(ratios)
+    if len(plans) > 1:
+        result["headroom_ratio"] = min(ratios)
     return result
 
 
-def run_bench(folder, header, netlist, vdd, corner, own_temp):
-    temps = sorted(set(TEMPERATURES) | {own_temp})
+def run_bench(folder, header, netlist, vdd, corner, own_temp, own_only=False):
+    temps = [own_temp] if own_only else sorted(set(TEMPERATURES) | {own_temp})
     rig = Rig(folder, header, netlist, vdd, corner)
+    plans = {}
+    previous = None
     try:
-        plans = {t: measure_tuning(rig, t) for t in temps}
+        for temp in temps:
+            plans[temp] = previous = measure_tuning(rig, temp, previous)
     finally:
         rig.close()
     return plans, rig.runs
@@ -550,7 +640,8 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
                 seen[band] = rig.frequency(band, FINE_MID, guess_mhz=target_mhz)
             return seen[band]
 
-        band = search_band(at_mid, target_mhz)
+        divide = round(target_mhz / REFERENCE_MHZ)
+        band, _ = search_outcomes(lambda trial: window_count(at_mid(trial), divide))[0]
         ends = [rig.frequency(band, code, guess_mhz=at_mid(band)) for code in (0, FINE_MAX)]
         curve = Quadratic(FINE_POINTS, [ends[0], at_mid(band), ends[1]])
         code = curve.solve(target_mhz)
@@ -583,24 +674,36 @@ def environment(script="dco.py"):
 
 
 def main(arguments):
+    usage = "usage: dco.py [--own-temperature] [--plot FILE.png]"
+    own_only = "--own-temperature" in arguments
+    rest = [argument for argument in arguments if argument != "--own-temperature"]
     plot = None
-    if arguments[:1] == ["--plot"] and len(arguments) == 2:
-        plot = arguments[1]
-    elif arguments:
-        raise SystemExit("usage: dco.py [--plot FILE.png]")
+    if rest[:1] == ["--plot"] and len(rest) == 2:
+        plot = rest[1]
+    elif rest:
+        raise SystemExit(usage)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     own_temp = float(env["SIGNOFF_TEMP"])
     try:
         plans, runs = run_bench(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
-                                env["SIGNOFF_CORNER"], own_temp)
+                                env["SIGNOFF_CORNER"], own_temp, own_only)
         result = figures(plans, own_temp)
     except (SimulationError, ValueError) as failure:
         print(f"dco.py: {failure}", file=sys.stderr)
         return 1
+    for target, start, band, miss in search_cases(plans):
+        if miss > MISS_LIMIT:
+            print(f"dco.py: calibration fails at {target:g} MHz from {start:g} C, band {band} misses by {miss} counts",
+                  file=sys.stderr)
     write_table(folder / "dco_tuning.csv", plans)
     if plot:
         plot_tuning(plans, plot, env["SIGNOFF_CORNER"])
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    result["transient_runs"] = runs
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -44,6 +44,26 @@ def test_sine_crossing_is_interpolated():
     assert np.allclose(edges, np.arange(1, 10) * 1e-9, atol=1e-13)
 
 
+def test_latest_window_reads_the_end_of_a_run():
+    # 30 periods at 500 MHz, then 30 at 800 MHz
+    slow_time, slow_volts = square_wave(500e6, 30)
+    fast_time, fast_volts = square_wave(800e6, 30)
+    time = np.concatenate([slow_time, slow_time[-1] + fast_time[1:]])
+    volts = np.concatenate([slow_volts, fast_volts[1:]])
+    early, _, _ = dco.frequency_mhz(time, volts, 0.9, skip=6, count=10)
+    late, start, stop = dco.frequency_mhz(time, volts, 0.9, skip=6, count=10, latest=True)
+    assert early == pytest.approx(500.0, rel=2e-3)
+    assert late == pytest.approx(800.0, rel=2e-3)
+    assert stop == pytest.approx(time[-1], abs=1.5e-9) and stop - start == pytest.approx(12.5e-9, rel=2e-3)
+
+
+def test_edge_rate():
+    time, volts = square_wave(640e6, 9)
+    assert dco.edge_rate_mhz(time, volts, 0.9) == pytest.approx(640.0, rel=1e-3)
+    time, volts = square_wave(640e6, 2)
+    assert math.isnan(dco.edge_rate_mhz(time, volts, 0.9))
+
+
 def test_too_few_edges_fail():
     time, volts = square_wave(800e6, 12)
     with pytest.raises(ValueError):
@@ -95,34 +115,75 @@ def plan(band):
     return 1200.0 / (1 + 0.036 * band)
 
 
-def brute_force(frequency_at, target):
-    fast = [b for b in range(dco.COARSE_MAX + 1) if frequency_at(b) > target]
+def counts_of(frequency_at, divide):
+    return lambda band: dco.window_count(frequency_at(band), divide)
+
+
+def brute_force(count_at):
+    fast = [b for b in range(dco.COARSE_MAX + 1) if count_at(b) > dco.WINDOW_CYCLES]
     band = max(fast) if fast else 0
-    if band < dco.COARSE_MAX and abs(frequency_at(band + 1) - target) < abs(frequency_at(band) - target):
-        band += 1
+    if band < dco.COARSE_MAX:
+        if abs(count_at(band + 1) - 256) < abs(count_at(band) - 256):
+            band += 1
     return band
 
 
-@pytest.mark.parametrize("target", [600.0, 650.0, 700.0, 750.0, 800.0, 1199.0])
-def test_search_matches_brute_force(target):
-    assert dco.search_band(plan, target) == brute_force(plan, target)
+def test_window_count_known_answers():
+    assert dco.window_count(800.0, 16) == 256
+    assert dco.window_count(600.0, 12) == 256
+    assert dco.window_count(815.7, 16) == 261
+    assert dco.window_count(784.6, 16) == 251
+    assert dco.window_count(799.9, 16) == 255
+    assert dco.window_count(5000.0, 12) == dco.COUNT_MAX
+
+
+@pytest.mark.parametrize("freq, divide", [(float("nan"), 16), (-1.0, 16), (800.0, 0), (800.0, 16.0)])
+def test_window_count_garbled(freq, divide):
+    with pytest.raises(ValueError):
+        dco.window_count(freq, divide)
+
+
+@pytest.mark.parametrize("scale", [0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1.0])
+def test_search_matches_brute_force(scale):
+    count_at = counts_of(lambda band: plan(band) * scale * 1.25, 12)
+    assert dco.search_outcomes(count_at)[0][0] == brute_force(count_at)
 
 
 def test_search_known_answer_and_order():
     tried = []
 
-    def frequency_at(band):
+    def count_at(band):
         tried.append(band)
-        return plan(band)
+        return dco.window_count(plan(band), 16)
 
-    # 1200/(1+0.036 b) is 800 MHz at b = 13.9, so band 13 is above and 14 nearer
-    assert dco.search_band(frequency_at, 800.0) == 14
-    assert tried[:5] == [16, 8, 12, 14, 13]
+    # 1200/(1+0.036 b) is 800 MHz at b = 13.9, so band 13 is fast and 14 nearer
+    assert dco.search_outcomes(count_at) == [(14, 1)]
+    assert tried == [16, 8, 12, 14, 13, 13, 14]
+
+
+def test_search_tie_keeps_the_faster_band_and_lists_both():
+    # bands 13 and 14 count 261 and 251 at N = 16, both 5 from 256
+    counts = {band: 300 - 3 * band for band in range(dco.COARSE_MAX + 1)}
+    counts.update({13: 261, 14: 251})
+    assert dco.search_outcomes(counts.get) == [(13, 5), (14, 5)]
+
+
+@pytest.mark.parametrize("fast, slow, outcomes", [
+    (262, 251, [(14, 5), (13, 6)]),
+    (261, 250, [(13, 5), (14, 6)]),
+    (263, 251, [(14, 5)]),
+    (260, 250, [(13, 4)]),
+])
+def test_search_lists_a_neighbour_within_one_count(fast, slow, outcomes):
+    counts = {band: 300 - 3 * band for band in range(dco.COARSE_MAX + 1)}
+    counts.update({13: fast, 14: slow})
+    assert dco.search_outcomes(counts.get) == outcomes
 
 
 def test_search_ends():
-    assert dco.search_band(plan, 2000.0) == 0
-    assert dco.search_band(plan, 100.0) == dco.COARSE_MAX
+    assert dco.search_outcomes(lambda band: 400) == [(31, 144)]
+    assert dco.search_outcomes(lambda band: 100)[0] == (0, 156)
+    assert dco.search_outcomes(lambda band: 257 - band)[0] == (1, 0)
 
 
 # ----------------------------------------------------------------------------
@@ -200,17 +261,40 @@ def test_quadratic_solves_inside_and_outside():
         dco.Quadratic((0, 0, 2047), [700.0, 800.0, 880.0])
 
 
-def test_bands_between_basis_bands():
+def measured(frequency):
+    points = [(band, fine) for band in dco.EDGE_BANDS for fine in dco.FINE_POINTS]
+    points += [(band, dco.FINE_MID) for band in dco.BIT_BANDS]
+    return {point: frequency(*point) for point in points}
+
+
+def test_bands_between_measured_bands():
     def frequency(band, code):
         added = 0.04 * band
         return (900.0 + 0.15 * code) / (1 + added + 0.1 * added ** 2)
 
-    basis = {(band, fine): frequency(band, fine) for band in dco.BASIS_BANDS for fine in dco.FINE_POINTS}
     smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
-    tuning = dco.Tuning(27.0, basis, smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
+    tuning = dco.Tuning(27.0, measured(frequency), smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
     assert tuning.frequency(31, 0) == pytest.approx(frequency(31, 0), rel=1e-9)
+    for band in (1, 16):
+        for code in dco.FINE_POINTS:
+            assert tuning.frequency(band, code) == pytest.approx(frequency(band, code), rel=1e-9)
     for band in (3, 13, 30):
         assert tuning.frequency(band, 1024) == pytest.approx(frequency(band, 1024), rel=2e-3)
+
+
+def test_bit_share_follows_the_all_ones_band():
+    # a bit's added period is a third of the all-ones band's at every code
+    def period(band, code):
+        top = 1.0 / (900.0 + 0.15 * code)
+        return top * (1 + (0.6 + code / 4000) * {0: 0.0, 16: 1 / 3, 31: 1.0}.get(band, band / 31))
+
+    basis = measured(lambda band, code: 1.0 / period(band, code))
+    smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
+    tuning = dco.Tuning(27.0, basis, smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
+    for code in (0, dco.FINE_MAX):
+        assert tuning.frequency(16, code) == pytest.approx(1.0 / period(16, code), rel=1e-9)
+        assert 1.0 / tuning.frequency(16, code) - period(0, code) == pytest.approx(
+            (period(31, code) - period(0, code)) / 3, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -232,7 +316,7 @@ def test_method_resolves_a_carry_error():
     def frequency(band, code):
         return 1.8e5 * current(code) ** 0.6 / (1 + 0.036 * band)
 
-    basis = {(band, fine): frequency(band, fine) for band in dco.BASIS_BANDS for fine in dco.FINE_POINTS}
+    basis = measured(frequency)
     smooth = [control(c) for c in dco.SMOOTH_CODES]
     carries = [control(dco.carry_code(k) + 1) - control(dco.carry_code(k)) for k in range(dco.FINE_BITS)]
     tuning = dco.Tuning(27.0, basis, smooth, carries)
@@ -262,18 +346,29 @@ class FlatPlan:
         bands = range(dco.COARSE_MAX + 1)
         return [self.frequency(b, 0) for b in bands], [self.frequency(b, dco.FINE_MAX) for b in bands]
 
-    def search(self, target):
-        return dco.search_band(lambda band: self.frequency(band, dco.FINE_MID), target)
-
     def code_for(self, band, target):
-        return (target / self.frequency(band, 0) - 1) / self.span * dco.FINE_MAX
+        return (target / (self.frequency(band, 0)) - 1) / self.span * dco.FINE_MAX
 
     def worst_step_khz(self, band):
         return self.step
 
 
-def plans_of(cold, hot):
-    return {-40.0: cold, 27.0: FlatPlan(1400.0), 125.0: hot}
+class MidPlan(FlatPlan):
+    """Bands set by their mid-scale frequency and their own fine slope."""
+
+    def __init__(self, mid, alpha, shift=0.0):
+        super().__init__(1400.0, shift=shift)
+        self.mid, self.alpha = mid, alpha
+
+    def frequency(self, band, code):
+        return self.mid[band] * (1 + self.alpha[band] * (code - dco.FINE_MID)) * (1 + self.shift)
+
+    def code_for(self, band, target):
+        return dco.FINE_MID + (target / (self.mid[band] * (1 + self.shift)) - 1) / self.alpha[band]
+
+
+def plans_of(cold, hot, typical=None):
+    return {-40.0: cold, 27.0: typical or FlatPlan(1400.0), 125.0: hot}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -294,6 +389,12 @@ def test_figures_pick_worst_temperature_in_both_orders(swap):
     assert result["max_mhz"] == pytest.approx(FlatPlan(1400.0).frequency(0, dco.FINE_MAX))
 
 
+def test_one_temperature_gives_no_headroom():
+    result = dco.figures({27.0: FlatPlan(1400.0)}, 27.0)
+    assert "headroom_ratio" not in result
+    assert result["band_high_mhz"] == pytest.approx(FlatPlan(1400.0).frequency(0, dco.FINE_MAX))
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_headroom_takes_the_larger_drift(swap):
     # the same bands, 2% apart at the two ends
@@ -304,11 +405,47 @@ def test_headroom_takes_the_larger_drift(swap):
     result = dco.figures(plans, 27.0)
 
     worst = math.inf
-    for target in dco.TARGETS_MHZ:
-        for plan in plans.values():
-            band = plan.search(target)
-            start = plan.code_for(band, target)
-            ends = [plans[t].code_for(band, target) for t in (-40.0, 125.0)]
-            worst = min(worst, dco.headroom_ratio(start, ends))
+    for target, start, band, miss in dco.search_cases(plans):
+        start_code = plans[start].code_for(band, target)
+        ends = [plans[t].code_for(band, target) for t in (-40.0, 125.0)]
+        worst = min(worst, dco.headroom_ratio(start_code, ends))
     assert result["headroom_ratio"] == pytest.approx(worst)
     assert result["headroom_ratio"] < 5
+
+
+def fl4_plans(steep_band, shallow_band):
+    # at N = 16 band 13 counts 261 and band 14 counts 251 at every temperature
+    mid = {band: 1200.0 / (1 + 0.036 * band) for band in range(dco.COARSE_MAX + 1)}
+    mid.update({13: 815.7, 14: 784.6})
+    alpha = {band: 1.5e-4 for band in mid}
+    alpha.update({steep_band: 2.5e-4, shallow_band: 0.6e-4})
+    typical = MidPlan(mid, alpha)
+    return plans_of(MidPlan(mid, alpha, shift=0.001), MidPlan(mid, alpha), typical)
+
+
+@pytest.mark.parametrize("steep, shallow", [(13, 14), (14, 13)])
+def test_headroom_rates_both_bands_of_a_tie(monkeypatch, steep, shallow):
+    monkeypatch.setattr(dco, "TARGETS_MHZ", (800.0,))
+    plans = fl4_plans(steep, shallow)
+    cases = list(dco.search_cases(plans))
+    assert {(band, miss) for _, _, band, miss in cases} == {(13, 5), (14, 5)}
+
+    # the shallow band drifts over the most codes, so it rates worst
+    rating = {}
+    for band in (13, 14):
+        rating[band] = min(dco.headroom_ratio(plans[start].code_for(band, 800.0),
+                                              [plans[t].code_for(band, 800.0) for t in (-40.0, 125.0)])
+                           for start in plans)
+    assert rating[shallow] < 0.5 * rating[steep]
+    assert dco.figures(plans, 27.0)["headroom_ratio"] == pytest.approx(rating[shallow])
+
+
+def test_calibration_failure_rates_zero(monkeypatch):
+    monkeypatch.setattr(dco, "TARGETS_MHZ", (800.0,))
+    mid = {band: 1200.0 / (1 + 0.036 * band) for band in range(dco.COARSE_MAX + 1)}
+    mid.update({13: 840.0, 14: 760.0})
+    alpha = {band: 1.5e-4 for band in mid}
+    plans = plans_of(MidPlan(mid, alpha, shift=0.001), MidPlan(mid, alpha), MidPlan(mid, alpha))
+    misses = {miss for _, _, _, miss in dco.search_cases(plans)}
+    assert min(misses) > dco.MISS_LIMIT
+    assert dco.figures(plans, 27.0)["headroom_ratio"] == 0.0
