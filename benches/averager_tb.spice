@@ -28,10 +28,12 @@ Xdrv     clk_g    0  0  vdd  vdd  buf_in  sky130_fd_sc_hd__inv_4
 Xbuf     vdd      0  buf_in  clk_out  outbuf
 Cload    clk_out  0  200f
 
-* device under test, loaded by the comparator with its strobe held low
+* device under test, loaded by the comparator with its strobe and zero held
+* low and its trim at mid code
 Xavg     vdd      0  clk_out  avg  half  averager
 Xstb     0        0  0  vdd  vdd  strobe  sky130_fd_sc_hd__buf_1
-Xcmp     vdd      0  strobe  strobe  avg  half  decision  comparator
+Xmid     vdd      0  0  vdd  vdd  trim_mid  sky130_fd_sc_hd__buf_1
+Xcmp     vdd      0  strobe  strobe  trim_mid  strobe  strobe  strobe  strobe  avg  half  decision  comparator
 Xlogic   decision 0  0  vdd  vdd  decision_b  sky130_fd_sc_hd__inv_1
 
 .control
