@@ -1,0 +1,169 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst  leaf blocks at the corner crossings
+.. ---------------------------------------------------------------------------
+
+=================
+Corner crossings
+=================
+
+1 Crossings
+===========
+
+The sign-off corners pair slow transistors with the hot end, low supply and
+high passives, and fast transistors with the cold end, high supply and low
+passives. Each leaf block's shortest bench is also run once at the crossings
+that the specification's ranges allow and the corners leave out. The slow and
+fast crossings keep the passives corner that the sign-off corner gives the
+same transistors, so only temperature and supply move. The table below lists
+the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_1v71_m40c_rchigh
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ff_1v71_125c_rclow
+     - ff
+     - 1.71
+     - 125
+     - low
+   * - tt_1v80_27c_rclow
+     - tt
+     - 1.80
+     - 27
+     - low
+   * - tt_1v80_27c_rchigh
+     - tt
+     - 1.80
+     - 27
+     - high
+
+``make crossings`` runs outside CI. For each crossing it writes the lines of
+the kit's section for the transistor corner with the res and cap parameter
+files of the passives corner, as signoff writes a corner header, and runs the
+benches two at a time. The sweep took 40 minutes of wall time and 72
+CPU-minutes.
+
+2 Benches
+=========
+
+The table below gives the bench that is run for each block. The targets are
+the specification's rows for the DCO, and the first-cut targets of the
+architecture (section 2, with the DCA range and the 1% margin of section 5)
+for the other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Figures
+   * - bias
+     - ``benches/bias_check.spice``
+     - unit current after start-up and after a power-down pulse
+   * - dco
+     - ``benches/dco.py --own-temperature``
+     - bands, overlap and fine step at the crossing's own temperature
+   * - tdc
+     - ``benches/tdc_tb.spice``
+     - tap delay, 16-tap range, bubbles and unsettled samples
+   * - divider
+     - ``benches/divider_tb.spice``
+     - largest distance of the measured ratio from N, over N 12 to 16 at 800
+       MHz and 1.15 GHz
+   * - dca
+     - ``benches/dca_tb.spice``
+     - duty at codes 0 and 63, range and largest step at 800 MHz
+   * - outbuf
+     - ``benches/outbuf_tb.spice``
+     - 20-80% rise and fall at 200 fF
+   * - averager
+     - ``benches/averager_tb.spice``
+     - ripple and settling to 1%
+   * - comparator
+     - ``benches/comparator_tb.spice``
+     - decision time at 10 mV, decision errors, trim step and trim range
+
+The DCO run measures the tuning at one temperature only, so it gives no
+headroom, which needs the tuning at -40, 27 and 125 C. It took 56 to 73
+CPU-seconds at each crossing.
+
+3 Results
+=========
+
+The bias, DCO, divider and output buffer meet their targets at every
+crossing, and the TDC does at every crossing where its run finished. The DCA
+cannot reach 50% duty at slow and cold, the averager and the comparator miss
+some targets, and two runs failed (the TDC at fast and hot, the comparator at
+slow and cold). The table below gives every figure against its target.
+
+.. include:: crossings_table.rst
+
+4 Misses
+========
+
+The table below lists every case where a block stopped working or missed its
+target at a crossing, with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Figure
+     - Action
+   * - tdc
+     - ff_1v71_125c_rclow
+     - the last transient, which gives the tap delay and the power, ended
+       with timestep too small at its stop time, so the run failed. The
+       figures printed before the abort were a tap delay of 32.6 ps and a
+       range of 510 ps. A 5 ps step limit in that transient let this run
+       finish but failed the same way at ss_1v71_m40c_rchigh, at 30.3 ns, so
+       the bench was left as it was.
+     - listed as pending
+   * - averager
+     - every crossing
+     - the bench placed the comparator with the ports it had before the zero
+       input and trim, so no run started
+     - mended in the bench, with zero held low and the trim at mid code, and
+       kept as a row
+   * - dca
+     - ss_1v71_m40c_rchigh
+     - duty 55.3% at code 0 and 71.0% at code 63 from a 52.4% input, so 50%
+       is out of reach, and a largest step of 0.304%
+     - listed as pending
+   * - dca
+     - tt_1v80_27c_rchigh
+     - range 11.8%
+     - listed as pending
+   * - averager
+     - tt_1v80_27c_rclow
+     - ripple 0.63 mV
+     - listed as pending
+   * - averager
+     - ss_1v71_m40c_rchigh, tt_1v80_27c_rchigh
+     - settling in 156 and 166 ns
+     - listed as pending
+   * - comparator
+     - ss_1v71_m40c_rchigh
+     - the trim bows more than 6 mV from the line between codes 0 and 31,
+       so the 1 mV search window missed codes 3, 4, 7 and 8 and the run
+       failed. The levels that were found run from +88.3 mV at code 0 to
+       -86.8 mV at code 31, with 8.0 mV between codes 0 and 1.
+     - listed as pending
+   * - comparator
+     - ff_1v71_125c_rclow
+     - trim range -39.4 to +39.2 mV
+     - listed as pending
+   * - comparator
+     - tt_1v80_27c_rclow, tt_1v80_27c_rchigh
+     - trim step 4.015 mV
+     - listed as pending
