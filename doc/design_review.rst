@@ -205,9 +205,13 @@ findings, the fix and the test or run that covers each now.
      - The DCO bench's band search compares exact frequencies, not the
        logic's integer counts.
      - serious
-     - Planned: decide on the window's counts and rate both bands within one
-       count.
-     - Not built yet.
+     - The bench decides on the window's integer counts by the logic's
+       comparisons, and where the two neighbours miss by one count or less
+       of each other it rates both and keeps the worse headroom.
+     - Unit tests ``test_search_matches_brute_force``,
+       ``test_search_lists_a_neighbour_within_one_count`` and
+       ``test_headroom_rates_both_bands_of_a_tie`` (bands counting 261 and
+       251 at N = 16, in both orders), and the DCO bench at every corner.
    * - FL5
      - A garbled wave line was dropped silently.
      - moderate
@@ -282,8 +286,10 @@ findings, the fix and the test or run that covers each now.
      - serious
      - Every bench limit is at least twice its CPU time at its slowest
        corner.
-     - The DCO bench's limit is 30 minutes against about 10 CPU-minutes. The
-       plan's 6 CPU-minutes is not reached yet.
+     - The DCO bench runs 33 or 34 transients a corner instead of 63 and
+       took 226, 297 and 287 CPU-seconds at tt, ss and ff with other runs
+       beside it (plan 6 CPU-minutes), against its 30-minute limit. The
+       other limits are set from the CI run recorded in the README.
    * - FL16
      - The gains were set for twice the loop gain that the transistors have.
      - serious
