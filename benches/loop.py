@@ -30,28 +30,30 @@ REF_EDGE       = 100e-12
 HOLD_EDGE      = 100e-12
 RST_RELEASE    = 2e-9
 HOLD_OPEN      = 10e-9
-HOLD_CLOSE     = 90e-9
-ALIGN_STOP     = 102e-9
+HOLD_CLOSE     = 45e-9
+ALIGN_STOP     = 62e-9
 SETTLE_WINDOW  = 14e-9
-IDLE_CYCLES    = 2
+IDLE_CYCLES    = 0
 CODE_CHECKS    = 3
 LOCK_CODE      = 8
 START_ERROR    = 7
 STEP_ERROR     = -4
-CYCLES_BEFORE  = 4
+CYCLES_BEFORE  = 2
 CYCLES_AFTER   = 20
 CYCLES_SHORT   = 10
+SPUR_CYCLES    = 4
 CYCLES_MAX     = 150
 STEPS_A_CYCLE  = 50
-SETTLING_STEP  = 250e-12
+SETTLING_STEP  = 1e-9
+SETTLED_TOL    = 2e-3
 LOAD_FF        = 200
 LOCK_BAND      = 2
 FREQUENCY_TOL  = 5e-4
 
 TDC_PERIOD     = 2e-9
-TDC_FIRST      = -100e-12
+TDC_FIRST      = -250e-12
 TDC_STEP       = 25e-12
-TDC_SAMPLES    = 36
+TDC_SAMPLES    = 32
 
 DIVIDER_MHZ    = 800.0
 DIVIDER_EDGES  = 40
@@ -231,11 +233,20 @@ def release_count(ring, release, div_edge):
 
 
 def ring_period(ring, start, stop):
-    """Mean ring period from the rising edges inside [start, stop]."""
+    """Mean ring period from the rising edges inside [start, stop], which must be settled.
+
+    The halves of the window must agree within SETTLED_TOL, because the
+    alignment carries the period some 20 cycles forward.
+    """
     ring = np.asarray(ring, dtype=float)
     inside = ring[(ring >= start) & (ring <= stop)]
     if inside.size < 9:
         raise LoopError(f"{inside.size} ring edges in the settled window, 9 needed")
+    half = inside.size // 2
+    early = (inside[half] - inside[0]) / half
+    late = (inside[-1] - inside[-1 - half]) / half
+    if abs(late / early - 1) > SETTLED_TOL:
+        raise LoopError(f"ring period moved from {early * 1e12:.2f} to {late * 1e12:.2f} ps in the settled window")
     k = np.arange(inside.size)
     period, _ = np.polyfit(k, inside, 1)
     return float(period), float(inside[-1])
@@ -465,7 +476,7 @@ def write_deck(path, kind, header, netlist, corner, model=None):
         lines.append(f".ic v(xclkgen.{dco.RING_NODE})=0")
     lines += [
         f".save {' '.join(probes(kind).values())} v(clock_us) v(locked_trace)",
-        ".option method=trap",
+        ".option method=trap klu",
         ".end",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -494,7 +505,7 @@ def write_tdc_deck(path, header, netlist, corner, wave, div_ramp):
     ]
     lines += [f"Xload_{k} q_{k} 0 0 vdd vdd load_{k} sky130_fd_sc_hd__buf_1" for k in range(16)]
     lines += [
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
         f"tran 5p {stop:.6e} 0 10p",
@@ -532,7 +543,7 @@ def write_divider_deck(path, header, netlist, corner, wave):
         f"Xdivider vdd 0 clk rst {n_bits} div divider",
         "Xtdc_load div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_1",
         "Cflops div 0 30f",
-        ".option method=trap",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
         f"tran {period / STEPS_A_CYCLE:.4g} {stop:.6e} 0 {period / STEPS_A_CYCLE:.4g}",
@@ -616,6 +627,11 @@ class WarmStart:
         self.wave = self.folder / f"{kind}_wave.txt"
         self.vcd = self.folder / f"{kind}.vcd"
         self.session = dco.Session(deck, self.folder / f"{kind}.log")
+
+        # XSPICE cuts trtol from 7 to 1 in any deck with A devices, which
+        # doubles the transistor deck's time points. The block benches that
+        # measured the ring and the TDC ran at 7, so the warm start does too.
+        self.session.command("set xtrtol=7")
         self.started = False
         self.ref_delay = REF_DELAY
         self.plan = None
@@ -850,19 +866,50 @@ def evaluate_transistor(time, values, loop, plan, step_at, vdd):
         jump, moved, count_right, sign_right = step_response(loop["codes"], loop["fines"], after, STEP_ERROR)
         result = {**loop, "start_code": int(loop["codes"][0]), "step_jump": jump, "step_correction": moved,
                   "step_right": int(count_right and sign_right), "ring_mhz": plan["ring_mhz"]}
+        refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
+        start, whole = spur_window(refs, cycles[after])
 
-        # the fine code answers the step half a cycle after the moved edge
-        start, whole = cycles[0], cycles[after]
+        # the fine code answers the step's code a cycle and a half after it
         stop = whole + REF_PERIOD / 4
+        divs = measure.crossings(time, values["div"], vdd / 2, "rise")
+        result["step_refs"] = cycles[after:]
+        result["step_divs"] = paired_edges(cycles[after:], divs)
 
     # spur, frequency and power over whole cycles in lock
     edges = out[(out >= start) & (out < stop)]
     result["freq_mhz"] = (edges.size - 1) / (edges[-1] - edges[0]) * 1e-6
+    result["offset_hz"] = (result["freq_mhz"] - TARGET_MHZ) * 1e6
     result["spur_dbc"] = measure.spur_dbc(edges, 1 / REF_PERIOD)
     analog = average_power_mw(time, values["idd"], vdd, start, whole)
     gates = average_power_mw(time, values["iddd"], vdd, start, whole)
     result.update({"power_mw": analog + gates, "analog_mw": analog, "boundary_mw": gates})
     return result
+
+
+def spur_window(refs, step_edge):
+    """SPUR_CYCLES whole reference cycles that end on the stepped edge.
+
+    The step comes after two loop cycles, so the window starts in the two
+    cycles before the first loop cycle, where the bank holds the locked
+    presets and the divider edge already sits at the lock code.
+    """
+    refs = np.asarray(refs, dtype=float)
+    index = int(np.argmin(np.abs(refs - step_edge)))
+    if abs(refs[index] - step_edge) > 1e-9 or index < SPUR_CYCLES:
+        raise LoopError(f"fewer than {SPUR_CYCLES} reference cycles before the step")
+    return float(refs[index - SPUR_CYCLES]), float(refs[index])
+
+
+def paired_edges(refs, divs):
+    """Divider edge within half a reference period of each reference edge."""
+    divs = np.asarray(divs, dtype=float)
+    paired = []
+    for ref in refs:
+        near = divs[np.abs(divs - ref) < REF_PERIOD / 2]
+        if near.size != 1:
+            raise LoopError(f"{near.size} divider edges beside the reference edge at {ref * 1e9:.3f} ns")
+        paired.append(near[0])
+    return np.array(paired)
 
 
 # ----------------------------------------------------------------------------
@@ -878,6 +925,25 @@ def write_traces(path, result):
         handle.write("time_ns,tdc_code,fine_code\n")
         for t, code, fine in zip(result["cycles"], result["codes"], result["fines"]):
             handle.write(f"{t * 1e9:.3f},{code},{fine}\n")
+
+
+def write_step(path, result):
+    with open(path, "w") as handle:
+        handle.write("ref_ns,div_ns\n")
+        for ref, div in zip(result["step_refs"], result["step_divs"]):
+            handle.write(f"{ref * 1e9:.6f},{div * 1e9:.6f}\n")
+
+
+def read_step(path):
+    """Reference and divider edges in seconds from the first cycle after the step."""
+    try:
+        lines = Path(path).read_text().splitlines()[1:]
+        rows = np.array([[float(field) for field in line.split(",")] for line in lines], ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise LoopError(f"{path}: {failure}") from None
+    if rows.shape[0] < 3 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise LoopError(f"{path}: not a step record")
+    return rows[:, 0] * 1e-9, rows[:, 1] * 1e-9
 
 
 def read_traces(path):
@@ -919,6 +985,29 @@ def fitted_model(codes, latency, ramp):
             "latency": latency, "ramp": ramp}
 
 
+class Stopwatch:
+    """CPU seconds of the bench and its ngspice runs, by stage."""
+
+    def __init__(self):
+        self.start = self.last = self.now()
+
+    @staticmethod
+    def now():
+        total = 0.0
+        for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+            usage = resource.getrusage(who)
+            total += usage.ru_utime + usage.ru_stime
+        return total
+
+    def lap(self):
+        now = self.now()
+        spent, self.last = now - self.last, now
+        return spent
+
+    def total(self):
+        return self.now() - self.start
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -943,39 +1032,46 @@ def main(arguments):
         return 1
 
     figures = {}
+    clock = Stopwatch()
     try:
         # block measurements at this corner
         codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
                                float(env["SIGNOFF_TEMP"]), corner)
+        figures["cpu_codes_s"] = clock.lap()
         latency, ramp = measure_divider(folder, header, netlist, corner, vdd)
+        figures["cpu_divider_s"] = clock.lap()
         tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
+        figures["cpu_tdc_s"] = clock.lap()
         write_start(folder, codes["coarse"], codes["fine"])
         figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
 
         if long_run:
             result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=True)
+            figures["cpu_transistor_s"] = clock.lap()
             write_traces(folder / "loop_trace.csv", result)
             figures.update({"locked": result["locked"], "start_code": result["start_code"],
                             "lock_cycles": result["lock_cycles"]})
         else:
             model = fitted_model(codes, latency, ramp)
             settle = settling_run(folder, header, netlist, corner, vdd, model, centre(LOCK_CODE + START_ERROR), tau)
+            figures["cpu_settling_s"] = clock.lap()
             write_traces(folder / "settling_trace.csv", settle)
             result = transistor_run(folder, header, netlist, corner, vdd, centre, tau)
+            figures["cpu_transistor_s"] = clock.lap()
             write_traces(folder / "transistor_trace.csv", result)
+            write_step(folder / "step_edges.csv", result)
             figures.update({"locked": int(settle["locked"] and result["step_right"]),
                             "settling_locked": settle["locked"], "start_code": settle["start_code"],
                             "lock_cycles": settle["lock_cycles"], "cycles_start_code": result["start_code"],
                             "step_jump": result["step_jump"], "step_correction": result["step_correction"],
-                            "ring_mhz": result["ring_mhz"]})
-        for name in ("spur_dbc", "power_mw", "analog_mw", "boundary_mw", "freq_mhz"):
+                            "step_ps": -STEP_ERROR * tau * 1e12, "ring_mhz": result["ring_mhz"]})
+        for name in ("spur_dbc", "power_mw", "analog_mw", "boundary_mw", "freq_mhz", "offset_hz"):
             if name in result:
                 figures[name] = result[name]
     except (LoopError, dco.SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"loop.py: {failure}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = clock.total()
     print_figures(figures)
     return 0
 

@@ -258,3 +258,46 @@ def held(codes, start, band=2):
     if not 0 <= start < len(codes):
         raise MeasureError(f"start {start} outside a trace of {len(codes)} codes")
     return bool(np.all(np.abs(codes[start:] - LOCK_CODE) <= band))
+
+
+# ----------------------------------------------------------------------------
+# Phase-step agreement
+# ----------------------------------------------------------------------------
+
+def edge_errors(ref_edges, div_edges, period):
+    """Time from each reference edge to the divider edge within half a period of it."""
+    refs = edge_times_checked(ref_edges, least=1)
+    divs = edge_times_checked(div_edges, least=1)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    errors = []
+    for ref in refs:
+        near = divs[np.abs(divs - ref) < period / 2]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} divider edges within half a period of the reference edge "
+                               f"at {ref:.4e} s, 1 needed")
+        errors.append(near[0] - ref)
+    return np.array(errors)
+
+
+def step_agreement_pct(ref_edges, div_edges, model_ref, model_div, period, cycles):
+    """Largest difference of the model's correction after a phase step from the transistors'.
+
+    Both edge sets start at the first reference edge after the step. The
+    correction of a cycle is its edge error less that of the first cycle,
+    so the step and the phase before it drop out, and the result is in
+    percent of the largest correction of the transistors.
+    """
+    if cycles < 3:
+        raise MeasureError("at least 3 cycles after the step are needed")
+    measured = edge_errors(ref_edges, div_edges, period)
+    modelled = edge_errors(model_ref, model_div, period)
+    if measured.size < cycles or modelled.size < cycles:
+        raise MeasureError(f"{measured.size} transistor and {modelled.size} model cycles after the step, "
+                           f"{cycles} needed")
+    measured = measured[:cycles] - measured[0]
+    modelled = modelled[:cycles] - modelled[0]
+    largest = np.max(np.abs(measured))
+    if not largest > 1e-15:
+        raise MeasureError("the transistors show no correction after the step")
+    return 100.0 * np.max(np.abs(modelled - measured)) / largest

@@ -172,6 +172,16 @@ def test_ring_period_from_window():
     assert last == ring[ring <= 60e-9][-1]
 
 
+@pytest.mark.parametrize("chirp", [1e-2, -1e-2])
+def test_ring_period_rejects_a_drifting_ring(chirp):
+    k = np.arange(100)
+    ring = 1e-9 + RING * k * (1 + chirp * k / 100)
+    with pytest.raises(loop.LoopError):
+        loop.ring_period(ring, 20e-9, 60e-9)
+    slow = 1e-9 + RING * k * (1 + 0.1 * chirp * k / 100)
+    assert loop.ring_period(slow, 20e-9, 60e-9)[0] == pytest.approx(RING, rel=2e-3)
+
+
 def test_ring_period_needs_edges():
     with pytest.raises(loop.LoopError):
         loop.ring_period(1e-9 + RING * np.arange(100), 20e-9, 25e-9)
@@ -365,3 +375,118 @@ def test_power_window_outside_raises():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(loop.LoopError):
         loop.average_power_mw(time, -np.ones(101), 1.8, 50e-9, 200e-9)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run figures
+# ----------------------------------------------------------------------------
+
+TAU_TDC = 34e-12
+STEP    = 4 * TAU_TDC
+
+
+def pulses(time, rises, width, vdd=1.8, ramp=20e-12):
+    """Clock with 20 ps ramps whose rising crossings of vdd/2 fall on the given times."""
+    points_t, points_v = [time[0]], [0.0]
+    for rise in rises:
+        points_t += [rise - ramp / 2, rise + ramp / 2, rise + width - ramp / 2, rise + width + ramp / 2]
+        points_v += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def run_waves(stop, out_mhz, step_at=None, correction=()):
+    """Reference, divider and output of a warm start, with the reference moved by STEP at step_at."""
+    time = np.arange(0, stop, 5e-12)
+    refs = 5e-9 + loop.REF_PERIOD * np.arange(int(stop / loop.REF_PERIOD))
+    divs = refs + 8 * TAU_TDC
+    if step_at is not None:
+        after = refs > step_at - 1e-9
+        refs = np.where(after, refs + STEP, refs)
+        divs[after] = refs[after] + 4 * TAU_TDC + np.resize(np.asarray(correction, dtype=float), after.sum())
+    outs = 1e-9 + np.arange(0, stop - 2e-9, 1e-6 / out_mhz)
+    values = {"ref": pulses(time, refs, 10e-9), "div": pulses(time, divs, 10e-9),
+              "out": pulses(time, outs, 0.5e-6 / out_mhz),
+              "idd": np.full(time.size, -2e-3), "iddd": np.full(time.size, -5e-6)}
+    return time, values, refs, divs
+
+
+def step_loop(refs):
+    cycles = refs[(refs > 140e-9)][:loop.CYCLES_SHORT]
+    codes = np.array([8, 8, 4, 4, 5, 5, 6, 6, 7, 7])
+    fines = np.array([1013, 1013, 1013, 1013, 1010, 1008, 1007, 1006, 1006, 1005])
+    return {"cycles": cycles, "codes": codes, "fines": fines}
+
+
+def test_transistor_step_figures():
+    step_at = 185e-9 + STEP
+    correction = [0, 0, 9e-12, 22e-12, 38e-12, 55e-12, 70e-12, 81e-12]
+    time, values, refs, divs = run_waves(400e-9, 800.4, step_at, correction)
+    run = step_loop(refs)
+    result = loop.evaluate_transistor(time, values, run, {"ring_mhz": 800.4}, step_at, 1.8)
+    assert (result["step_jump"], result["step_correction"], result["step_right"]) == (-4, -8, 1)
+    assert result["freq_mhz"] == pytest.approx(800.4, rel=1e-6)
+    assert result["offset_hz"] == pytest.approx(400e3, abs=1e3)
+    assert result["power_mw"] == pytest.approx(3.6 + 0.009, rel=1e-6)
+    assert result["boundary_mw"] == pytest.approx(0.009, rel=1e-6)
+    assert result["spur_dbc"] < -100
+    assert result["step_refs"] == pytest.approx(run["cycles"][2:], abs=1e-13)
+    assert result["step_divs"] - result["step_refs"] == pytest.approx(4 * TAU_TDC + np.array(correction), abs=2e-13)
+
+
+def test_transistor_step_needs_two_cycles_before():
+    step_at = 165e-9 + STEP
+    time, values, refs, _ = run_waves(400e-9, 800.0, step_at)
+    with pytest.raises(loop.LoopError):
+        loop.evaluate_transistor(time, values, step_loop(refs), {"ring_mhz": 800.0}, step_at, 1.8)
+
+
+def test_spur_window_ends_on_the_step():
+    refs = 5e-9 + loop.REF_PERIOD * np.arange(20)
+    assert loop.spur_window(refs, refs[9] + 0.2e-9) == (refs[5], refs[9])
+    with pytest.raises(loop.LoopError):
+        loop.spur_window(refs, refs[3])
+    with pytest.raises(loop.LoopError):
+        loop.spur_window(refs, refs[9] + 5e-9)
+
+
+def test_paired_edges_one_a_cycle():
+    refs = 5e-9 + loop.REF_PERIOD * np.arange(6)
+    divs = refs + np.array([0.3, 0.1, -0.2, 0.4, 0.0, 0.2]) * 1e-9
+    assert loop.paired_edges(refs, divs) == pytest.approx(divs, abs=1e-18)
+    with pytest.raises(loop.LoopError):
+        loop.paired_edges(refs, np.delete(divs, 3))
+    with pytest.raises(loop.LoopError):
+        loop.paired_edges(refs, np.sort(np.append(divs, refs[2] + 3e-9)))
+
+
+def test_transistor_long_run_figures():
+    time, values, refs, _ = run_waves(700e-9, 800.0)
+    cycles = refs[refs > 140e-9][:26]
+    codes = np.array([15, 14, 12, 10, 9] + [8] * 21)
+    locked = (np.arange(codes.size) >= 5).astype(int)
+    run = {"cycles": cycles, "codes": codes, "fines": np.full(codes.size, 1013), "locked": locked,
+           "lost": np.zeros(codes.size, dtype=int)}
+    result = loop.evaluate_transistor(time, values, run, {"ring_mhz": 800.0}, None, 1.8)
+    assert (result["locked"], result["lock_cycles"], result["start_code"]) == (1, 5, 15)
+    assert result["power_mw"] == pytest.approx(3.609, rel=1e-6)
+    run["lost"][12] = 1
+    assert loop.evaluate_transistor(time, values, run, {"ring_mhz": 800.0}, None, 1.8)["locked"] == 0
+
+
+def test_step_record_round_trip(tmp_path):
+    refs = 185e-9 + loop.REF_PERIOD * np.arange(8)
+    result = {"step_refs": refs, "step_divs": refs + 0.2e-9}
+    loop.write_step(tmp_path / "step_edges.csv", result)
+    read_refs, read_divs = loop.read_step(tmp_path / "step_edges.csv")
+    assert read_refs == pytest.approx(refs, abs=1e-15)
+    assert read_divs == pytest.approx(refs + 0.2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("text", ["", "ref_ns,div_ns\n185.0,185.2\n", "ref_ns,div_ns\n1,2\n3,x\n5,6\n"])
+def test_step_record_garbled(tmp_path, text):
+    path = tmp_path / "step_edges.csv"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_step(path)
+    with pytest.raises(loop.LoopError):
+        loop.read_step(tmp_path / "none.csv")

@@ -275,3 +275,101 @@ def test_phase_lost_too_few_edges():
 def test_phase_lost_garbled_edges(bad):
     with pytest.raises(MeasureError):
         measure.phase_lost(bad, CHANGE, 20e-9, 40e-9, 38e-9)
+
+
+# ----------------------------------------------------------------------------
+# Phase-step agreement
+# ----------------------------------------------------------------------------
+
+PERIOD     = 20e-9
+TAU        = 34e-12
+CORRECTION = np.array([0, 0, 9, 22, 38, 55, 70, 81]) * 1e-12
+
+
+def step_edges(correction, start=207.3e-9, before=8 * TAU):
+    """Reference and divider edges from the first cycle after a 4 tau step."""
+    refs = start + PERIOD * np.arange(len(correction))
+    return refs, refs + before - 4 * TAU + correction
+
+
+def test_edge_errors_known():
+    refs, divs = step_edges(CORRECTION)
+    errors = measure.edge_errors(refs, divs, PERIOD)
+    assert errors == pytest.approx(4 * TAU + CORRECTION, abs=1e-16)
+
+
+def test_agreement_exact_match():
+    refs, divs = step_edges(CORRECTION)
+    model_refs, model_divs = step_edges(CORRECTION, start=0.0, before=7.6 * TAU)
+    assert measure.step_agreement_pct(refs, divs, model_refs, model_divs, PERIOD, 8) == pytest.approx(0, abs=1e-6)
+
+
+def test_agreement_half_correction():
+    refs, divs = step_edges(CORRECTION)
+    model = step_edges(CORRECTION / 2)
+    assert measure.step_agreement_pct(refs, divs, *model, PERIOD, 8) == pytest.approx(50, abs=1e-6)
+    doubled = step_edges(CORRECTION * 2)
+    assert measure.step_agreement_pct(refs, divs, *doubled, PERIOD, 8) == pytest.approx(100, abs=1e-6)
+
+
+def test_agreement_swapped_sign():
+    refs, divs = step_edges(CORRECTION)
+    model = step_edges(-CORRECTION)
+    assert measure.step_agreement_pct(refs, divs, *model, PERIOD, 8) == pytest.approx(200, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3, 6), (6, 3)])
+def test_agreement_largest_in_both_orders(first, second):
+    refs, divs = step_edges(CORRECTION)
+    moved = CORRECTION.copy()
+    moved[first] += 8.1e-12
+    moved[second] -= 4.05e-12
+    model = step_edges(moved)
+    assert measure.step_agreement_pct(refs, divs, *model, PERIOD, 8) == pytest.approx(10, abs=1e-6)
+
+
+def test_agreement_over_the_given_cycles():
+    refs, divs = step_edges(CORRECTION)
+    moved = CORRECTION.copy()
+    moved[7] += 40.5e-12
+    model = step_edges(moved)
+    assert measure.step_agreement_pct(refs, divs, *model, PERIOD, 7) == pytest.approx(0, abs=1e-6)
+    assert measure.step_agreement_pct(refs, divs, *model, PERIOD, 8) == pytest.approx(50, abs=1e-6)
+
+
+def test_agreement_too_few_cycles():
+    refs, divs = step_edges(CORRECTION)
+    model = step_edges(CORRECTION[:5])
+    with pytest.raises(MeasureError):
+        measure.step_agreement_pct(refs, divs, *model, PERIOD, 8)
+    with pytest.raises(MeasureError):
+        measure.step_agreement_pct(refs[:2], divs[:2], *model, PERIOD, 2)
+
+
+def test_agreement_without_correction():
+    refs, divs = step_edges(np.zeros(8))
+    with pytest.raises(MeasureError):
+        measure.step_agreement_pct(refs, divs, *step_edges(CORRECTION), PERIOD, 8)
+
+
+def garbled(kind):
+    refs, divs = step_edges(CORRECTION)
+    if kind == "missing":
+        divs = np.delete(divs, 4)
+    elif kind == "extra":
+        divs = np.sort(np.append(divs, refs[4] + 5e-9))
+    elif kind == "nan":
+        divs = divs.copy()
+        divs[2] = np.nan
+    elif kind == "unordered":
+        refs = refs[::-1]
+    return refs, divs
+
+
+@pytest.mark.parametrize("kind", ["missing", "extra", "nan", "unordered"])
+def test_agreement_garbled_edges(kind):
+    model = step_edges(CORRECTION)
+    with pytest.raises(MeasureError):
+        measure.step_agreement_pct(*garbled(kind), *model, PERIOD, 8)
+    with pytest.raises(MeasureError):
+        measure.step_agreement_pct(*model, *garbled(kind), PERIOD, 8)
