@@ -1,0 +1,145 @@
+* ----------------------------------------------------------------------------
+* loop_model.spice  phase-domain loop at the reference rate
+* ----------------------------------------------------------------------------
+
+* The run file sets t_ref, t_start, delta, divide, theta_start, the tap
+* thresholds th_0 to th_15 (ns), the temperatures and the ramp time, places
+* the source shift, includes the DCO table that drives c0, c1 and c2 from band
+* and temp, and loads dco.osdi. Logic levels in this deck are 0 and 1 V.
+
+* ----------------------------------------------------------------------------
+* Reference and reset
+* ----------------------------------------------------------------------------
+
+Vref    ref_a    0  PULSE(0 1 {t_start} 100p 100p {t_ref/2 - 100p} {t_ref})
+Vrst    rst_a    0  PWL(0 0 {t_start + 2*t_ref} 0 {t_start + 2*t_ref + 100p} 1)
+Vcomp   comp_a   0  0
+
+* reference phase in cycles
+Bphase  phase    0  V = (time - t_start) / t_ref
+
+* ----------------------------------------------------------------------------
+* Temperature
+* ----------------------------------------------------------------------------
+
+* The ramp starts at the first lock. Progress runs on past 1 so that the run
+* can stop a set time after the ramp ends.
+Vone    one_a    0  1
+Bramp   0  progress  I = v(armed) / ramp_time
+Cramp   progress  0  1
+Btemp   temp     0  V = temp_start + (temp_end - temp_start) * min(v(progress), 1)
+.ic v(progress)=0
+
+* ----------------------------------------------------------------------------
+* DCO
+* ----------------------------------------------------------------------------
+
+* codes from the logic
+Bband   band     0  V = 16*v(coarse_a_4) + 8*v(coarse_a_3) + 4*v(coarse_a_2) + 2*v(coarse_a_1) + v(coarse_a_0)
+Bfine   fine     0  V = 1024*v(fine_a_10) + 512*v(fine_a_9) + 256*v(fine_a_8) + 128*v(fine_a_7)
++                     + 64*v(fine_a_6) + 32*v(fine_a_5) + 16*v(fine_a_4) + 8*v(fine_a_3)
++                     + 4*v(fine_a_2) + 2*v(fine_a_1) + v(fine_a_0)
+
+* theta = idt(f(band, fine, temp)/N - f_ref), reset while the divider is held.
+* It is also held through the logic's reset, while the codes from the
+* co-simulation are not yet valid.
+Breset  reset    0  V = max(v(hold), 1 - v(rst_a))
+Ndco    fine c0 c1 c2 reset theta  dco_model
+.model  dco_model  dco_phase (f_ref={1/t_ref} divide={divide} theta_start={theta_start})
+
+* ----------------------------------------------------------------------------
+* Divider
+* ----------------------------------------------------------------------------
+
+* The divider's edge lags the reference by delta cycles at theta = 0. It is
+* held low for half a cycle after a release, because the count restarts and
+* its first edge comes one whole period later.
+Bdiv    div_a    0  V = (v(hold_late) < 0.5) * (v(phase) + v(theta) - delta - floor(v(phase) + v(theta) - delta) < 0.5)
+
+* ----------------------------------------------------------------------------
+* TDC
+* ----------------------------------------------------------------------------
+
+* delay from a reference edge to the next divider edge, ns
+Bdelay  delay    0  V = 1e9 * t_ref * (delta - v(theta) - v(shift) - floor(delta - v(theta) - v(shift)))
+
+* A tap reads 1 once the reference rise has passed it and the fall has not.
+Bq_0    q_a_0    0  V = (v(delay) > th_0)  * (v(delay) < th_0  + 0.5e9*t_ref)
+Bq_1    q_a_1    0  V = (v(delay) > th_1)  * (v(delay) < th_1  + 0.5e9*t_ref)
+Bq_2    q_a_2    0  V = (v(delay) > th_2)  * (v(delay) < th_2  + 0.5e9*t_ref)
+Bq_3    q_a_3    0  V = (v(delay) > th_3)  * (v(delay) < th_3  + 0.5e9*t_ref)
+Bq_4    q_a_4    0  V = (v(delay) > th_4)  * (v(delay) < th_4  + 0.5e9*t_ref)
+Bq_5    q_a_5    0  V = (v(delay) > th_5)  * (v(delay) < th_5  + 0.5e9*t_ref)
+Bq_6    q_a_6    0  V = (v(delay) > th_6)  * (v(delay) < th_6  + 0.5e9*t_ref)
+Bq_7    q_a_7    0  V = (v(delay) > th_7)  * (v(delay) < th_7  + 0.5e9*t_ref)
+Bq_8    q_a_8    0  V = (v(delay) > th_8)  * (v(delay) < th_8  + 0.5e9*t_ref)
+Bq_9    q_a_9    0  V = (v(delay) > th_9)  * (v(delay) < th_9  + 0.5e9*t_ref)
+Bq_10   q_a_10   0  V = (v(delay) > th_10) * (v(delay) < th_10 + 0.5e9*t_ref)
+Bq_11   q_a_11   0  V = (v(delay) > th_11) * (v(delay) < th_11 + 0.5e9*t_ref)
+Bq_12   q_a_12   0  V = (v(delay) > th_12) * (v(delay) < th_12 + 0.5e9*t_ref)
+Bq_13   q_a_13   0  V = (v(delay) > th_13) * (v(delay) < th_13 + 0.5e9*t_ref)
+Bq_14   q_a_14   0  V = (v(delay) > th_14) * (v(delay) < th_14 + 0.5e9*t_ref)
+Bq_15   q_a_15   0  V = (v(delay) > th_15) * (v(delay) < th_15 + 0.5e9*t_ref)
+
+* ----------------------------------------------------------------------------
+* Bridges and samplers
+* ----------------------------------------------------------------------------
+
+Ain     [one_a ref_a div_a rst_a comp_a q_a_15 q_a_14 q_a_13 q_a_12 q_a_11 q_a_10 q_a_9 q_a_8
++        q_a_7 q_a_6 q_a_5 q_a_4 q_a_3 q_a_2 q_a_1 q_a_0]
++       [one ref div rst_n comp t_15 t_14 t_13 t_12 t_11 t_10 t_9 t_8 t_7 t_6 t_5 t_4 t_3 t_2 t_1 t_0]
++       to_digital
+
+* logic clock is the inverted reference
+Aclk    ref  clk  invert
+
+Aff_15  t_15  ref  null  null  q_15  qn_15  sampler
+Aff_14  t_14  ref  null  null  q_14  qn_14  sampler
+Aff_13  t_13  ref  null  null  q_13  qn_13  sampler
+Aff_12  t_12  ref  null  null  q_12  qn_12  sampler
+Aff_11  t_11  ref  null  null  q_11  qn_11  sampler
+Aff_10  t_10  ref  null  null  q_10  qn_10  sampler
+Aff_9   t_9   ref  null  null  q_9   qn_9   sampler
+Aff_8   t_8   ref  null  null  q_8   qn_8   sampler
+Aff_7   t_7   ref  null  null  q_7   qn_7   sampler
+Aff_6   t_6   ref  null  null  q_6   qn_6   sampler
+Aff_5   t_5   ref  null  null  q_5   qn_5   sampler
+Aff_4   t_4   ref  null  null  q_4   qn_4   sampler
+Aff_3   t_3   ref  null  null  q_3   qn_3   sampler
+Aff_2   t_2   ref  null  null  q_2   qn_2   sampler
+Aff_1   t_1   ref  null  null  q_1   qn_1   sampler
+Aff_0   t_0   ref  null  null  q_0   qn_0   sampler
+
+* the divider hold, half a cycle late, masks the edge at the release
+Ahold   div_rst  clk  null  null  hold_late_d  hold_late_n  sampler
+
+* first lock arms the ramp
+Aarm    one  locked  null  null  armed_d  armed_n  sampler
+
+* ----------------------------------------------------------------------------
+* Logic
+* ----------------------------------------------------------------------------
+
+* d_cosim takes each vector most significant bit first
+Alogic  [comp rst_n q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 div clk]
++       [code_4 code_3 code_2 code_1 code_0 busy cal_fail loss locked div_rst
++        coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
++       harness
+
+Aout    [coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++        code_4 code_3 code_2 code_1 code_0 locked loss cal_fail busy div_rst hold_late_d armed_d]
++       [coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
++        fine_a_10 fine_a_9 fine_a_8 fine_a_7 fine_a_6 fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
++        code_a_4 code_a_3 code_a_2 code_a_1 code_a_0 locked_a loss_a cal_fail_a busy_a hold hold_late armed]
++       to_analog
+
+* traces
+Bcode   code     0  V = 16*v(code_a_4) + 8*v(code_a_3) + 4*v(code_a_2) + 2*v(code_a_1) + v(code_a_0)
+
+.model  harness     d_cosim    (simulation="./loop_harness.so" delay=100p)
+.model  to_digital  adc_bridge (in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model  to_analog   dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+.model  invert      d_inverter (rise_delay=1p fall_delay=1p)
+.model  sampler     d_dff      (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
