@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dco
+import loop
 import measure
 
 # ----------------------------------------------------------------------------
@@ -36,7 +37,8 @@ COLD_LIMIT     = 1.2e-3
 TEMP_LOW       = -40.0
 TEMP_HIGH      = 125.0
 GRID_STEP      = 20.0
-MAX_STEP       = 2.5e-9
+MAX_STEP       = 5e-9
+FINE_STEP      = 0.5e-9
 LATENCY_CYCLES = 1.5
 
 # tracking gear of the reset GAIN word
@@ -53,7 +55,9 @@ HARNESS  = ROOT / "build" / "cosim" / "loop_harness.so"
 OSDI     = ROOT / "build" / "model" / "dco.osdi"
 DECK     = ROOT / "model" / "loop_model.spice"
 
-TRACES   = ["theta", "fine", "code", "band", "locked_a", "loss_a", "cal_fail_a", "busy_a", "temp", "armed"]
+TRACES   = ["theta", "temp"]
+WIRES    = (loop.bits("code", 5) + loop.bits("fine", 11) + loop.bits("coarse", 5)
+            + ["locked", "loss", "cal_fail", "busy"])
 
 
 class ModelError(RuntimeError):
@@ -99,7 +103,7 @@ def theta_for_delay(delay, delta):
 
 
 def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, stop, theta_start=0.0,
-              shift=None, stop_progress=None, table=None):
+              shift=None, stop_progress=None, table=None, max_step=MAX_STEP):
     """Run file, DCO table and start words for one model run in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,9 +137,9 @@ def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, st
     if stop_progress is not None:
         lines.append(f"stop when v(progress) > {stop_progress:.6g}")
     lines += [
-        f"tran {T_REF / 2:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-        "rusage totiter",
-        f"linearize {' '.join(TRACES)}",
+        f"tran {T_REF / 2:.6g} {stop:.6g} 0 {max_step:.6g}",
+        "rusage everything",
+        f"eprvcd {' '.join(WIRES)} > traces.vcd",
         "set wr_singlescale",
         f"wrdata traces.txt {' '.join(TRACES)}",
         ".endc",
@@ -145,32 +149,35 @@ def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, st
 
 
 def run_model(folder):
-    """Run folder/run.cir; returns (time, {trace: values}) on a half-period grid."""
+    """Run folder/run.cir; returns (time, {trace: values}) at the run's own time points, and the logic's wires."""
     folder = Path(folder)
-    traces = folder / "traces.txt"
-    if traces.exists():
-        traces.unlink()
+    for name in ("traces.txt", "traces.vcd"):
+        if (folder / name).exists():
+            (folder / name).unlink()
     result = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(result.stdout)
     bad = [line for line in result.stdout.splitlines() if dco.ERROR_LINE.search(line)]
-    if result.returncode != 0 or bad or not traces.is_file():
+    if result.returncode != 0 or bad or not (folder / "traces.txt").is_file():
         reason = bad[0].strip() if bad else f"exit status {result.returncode}"
         raise ModelError(f"{folder.name}: {reason}")
-    time, values = measure.read_wrdata(traces, TRACES, single_scale=True)
+    time, values = measure.read_wrdata(folder / "traces.txt", TRACES, single_scale=True)
     if time.size < 4:
         raise ModelError(f"{folder.name}: too few trace points")
-    return time, values
+    try:
+        wires = loop.read_vcd(folder / "traces.vcd")
+    except loop.LoopError as failure:
+        raise ModelError(str(failure)) from None
+    return time, values, wires
 
 
 # ----------------------------------------------------------------------------
 # Cycles
 # ----------------------------------------------------------------------------
 
-def per_cycle(time, values, first, count):
+def per_cycle(time, values, wires, first, count):
     """Cycle arrays from reference edge first on, count edges.
 
-    The grid holds a point 5 ns before and 5 ns after each reference edge.
     The TDC code of edge i is read 15 ns after it, once the logic has retimed
     it, and fines[i] is the code that the ring runs at from half a cycle after
     edge i.
@@ -178,16 +185,18 @@ def per_cycle(time, values, first, count):
     edges = T_START + T_REF * np.arange(first, first + count)
     if edges[-1] + 0.75 * T_REF > time[-1]:
         raise ModelError("run ends before the last cycle asked for")
-    return {
+    late = edges + 0.75 * T_REF
+    cycles = {
         "edges": edges,
         "theta": np.interp(edges, time, values["theta"]),
-        "codes": np.rint(np.interp(edges + 0.75 * T_REF, time, values["code"])).astype(int),
-        "fines": np.rint(np.interp(edges + 0.75 * T_REF, time, values["fine"])).astype(int),
-        "band": np.rint(np.interp(edges + 0.75 * T_REF, time, values["band"])).astype(int),
-        "locked": np.interp(edges + 0.75 * T_REF, time, values["locked_a"]) > 0.5,
-        "loss": np.interp(edges + 0.75 * T_REF, time, values["loss_a"]) > 0.5,
         "temp": np.interp(edges, time, values["temp"]),
+        "codes": loop.bus_at(wires, loop.bits("code", 5), late),
+        "fines": loop.bus_at(wires, loop.bits("fine", 11), late),
+        "band": loop.bus_at(wires, loop.bits("coarse", 5), late),
     }
+    for name in ("locked", "loss", "cal_fail", "busy"):
+        cycles[name] = loop.level_at(wires[name], late) == 1
+    return cycles
 
 
 def divider_edges(time, theta, edges, delta):
@@ -202,12 +211,12 @@ def divider_edges(time, theta, edges, delta):
 # Phase step
 # ----------------------------------------------------------------------------
 
-def warm_cycle(time, values):
+def warm_cycle(wires):
     """First reference edge after the warm start, found from busy."""
-    busy = np.flatnonzero(values["busy_a"] > 0.5)
-    if busy.size == 0:
+    start = loop.first_rise(wires["busy"])
+    if start is None:
         raise ModelError("the logic never started")
-    return int(math.ceil((time[busy[0]] - T_START) / T_REF))
+    return int(math.ceil((start - T_START) / T_REF))
 
 
 def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_before, cycles_after):
@@ -239,13 +248,13 @@ def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_bef
     shift = [(0.0, 0.0), (at, 0.0), (at + 100e-12, step_s / T_REF)]
     stop = T_START + (step_edge + cycles_after + 1) * T_REF
     write_run(folder, params, divide, True, band, fine, 27.0, 27.0, stop,
-              theta_start=theta_for_delay(lock_delay, delta), shift=shift, table=table)
-    time, values = run_model(folder)
-    if warm_cycle(time, values) != first:
-        raise ModelError(f"warm start at edge {warm_cycle(time, values)}, {first} expected")
+              theta_start=theta_for_delay(lock_delay, delta), shift=shift, table=table, max_step=FINE_STEP)
+    time, values, wires = run_model(folder)
+    if warm_cycle(wires) != first:
+        raise ModelError(f"warm start at edge {warm_cycle(wires)}, {first} expected")
 
     count = cycles_before + cycles_after
-    cycles = per_cycle(time, values, first, count)
+    cycles = per_cycle(time, values, wires, first, count)
     ref_edges = cycles["edges"] + np.where(np.arange(first, first + count) >= step_edge, step_s, 0.0)
     return {
         "ref_edges": ref_edges,

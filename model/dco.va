@@ -13,9 +13,11 @@ module dco_phase(fine, c0, c1, c2, hold, theta);
     parameter real divide      = 16   from [12:16];
     parameter real fine_mid    = 1024;
     parameter real theta_start = 0;
+    parameter real reset_time  = 1e-9 from (0:inf);
 
     real offset;
     real f_dco;
+    real held;
 
     analog begin
         // band curve in MHz about mid code
@@ -23,10 +25,12 @@ module dco_phase(fine, c0, c1, c2, hold, theta);
         f_dco  = 1e6 * (V(c0) + V(c1) * offset + V(c2) * offset * offset);
 
         // Only the excess over N times the reference is integrated, so theta
-        // stays near zero and the solver's tolerances hold over 1 ms. The
-        // divider hold resets it, as a divider release restarts the count.
-        // The start value is added outside idt, because OpenVAF resets idt
-        // to zero, not to its initial condition, while the reset is asserted.
-        V(theta) <+ theta_start + idt(f_dco / divide - f_ref, 0.0, V(hold) > 0.5);
+        // stays near zero and the solver's tolerances hold over 1 ms.
+        // While the divider is held, theta decays to its start value in a
+        // few reset_time. A jump through idt's own reset stops the run with a
+        // time step too small, because the hold input ramps.
+        held = min(max(V(hold), 0.0), 1.0);
+        V(theta) <+ theta_start + idt((1.0 - held) * (f_dco / divide - f_ref)
+                                      - held * (V(theta) - theta_start) / reset_time, 0.0);
     end
 endmodule

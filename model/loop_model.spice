@@ -11,7 +11,9 @@
 * Reference and reset
 * ----------------------------------------------------------------------------
 
-Vref    ref_a    0  PULSE(0 1 {t_start} 100p 100p {t_ref/2 - 100p} {t_ref})
+* A sine rises through 0.5 V at t_start + k t_ref and places no breakpoint,
+* which keeps the run near four time points a cycle.
+Vref    ref_a    0  SIN(0.5 0.5 {1/t_ref} 0 0 {-360*t_start/t_ref})
 Vrst    rst_a    0  PWL(0 0 {t_start + 2*t_ref} 0 {t_start + 2*t_ref + 100p} 1)
 Vcomp   comp_a   0  0
 
@@ -53,33 +55,35 @@ Ndco    fine c0 c1 c2 reset theta  dco_model
 
 * The divider's edge lags the reference by delta cycles at theta = 0. It is
 * held low for half a cycle after a release, because the count restarts and
-* its first edge comes one whole period later.
-Bdiv    div_a    0  V = (v(hold_late) < 0.5) * (v(phase) + v(theta) - delta - floor(v(phase) + v(theta) - delta) < 0.5)
+* its first edge comes one whole period later. Phase windows are written as
+* the sign of a cosine, because floor() on a solved node stops the run with
+* a time step too small wherever theta crosses a whole cycle.
+Bdiv    div_a    0  V = (v(hold_late) < 0.5) * (cos(2*pi*(v(phase) + v(theta) - delta - 0.25)) > 0)
 
 * ----------------------------------------------------------------------------
 * TDC
 * ----------------------------------------------------------------------------
 
-* delay from a reference edge to the next divider edge, ns
-Bdelay  delay    0  V = 1e9 * t_ref * (delta - v(theta) - v(shift) - floor(delta - v(theta) - v(shift)))
-
-* A tap reads 1 once the reference rise has passed it and the fall has not.
-Bq_0    q_a_0    0  V = (v(delay) > th_0)  * (v(delay) < th_0  + 0.5e9*t_ref)
-Bq_1    q_a_1    0  V = (v(delay) > th_1)  * (v(delay) < th_1  + 0.5e9*t_ref)
-Bq_2    q_a_2    0  V = (v(delay) > th_2)  * (v(delay) < th_2  + 0.5e9*t_ref)
-Bq_3    q_a_3    0  V = (v(delay) > th_3)  * (v(delay) < th_3  + 0.5e9*t_ref)
-Bq_4    q_a_4    0  V = (v(delay) > th_4)  * (v(delay) < th_4  + 0.5e9*t_ref)
-Bq_5    q_a_5    0  V = (v(delay) > th_5)  * (v(delay) < th_5  + 0.5e9*t_ref)
-Bq_6    q_a_6    0  V = (v(delay) > th_6)  * (v(delay) < th_6  + 0.5e9*t_ref)
-Bq_7    q_a_7    0  V = (v(delay) > th_7)  * (v(delay) < th_7  + 0.5e9*t_ref)
-Bq_8    q_a_8    0  V = (v(delay) > th_8)  * (v(delay) < th_8  + 0.5e9*t_ref)
-Bq_9    q_a_9    0  V = (v(delay) > th_9)  * (v(delay) < th_9  + 0.5e9*t_ref)
-Bq_10   q_a_10   0  V = (v(delay) > th_10) * (v(delay) < th_10 + 0.5e9*t_ref)
-Bq_11   q_a_11   0  V = (v(delay) > th_11) * (v(delay) < th_11 + 0.5e9*t_ref)
-Bq_12   q_a_12   0  V = (v(delay) > th_12) * (v(delay) < th_12 + 0.5e9*t_ref)
-Bq_13   q_a_13   0  V = (v(delay) > th_13) * (v(delay) < th_13 + 0.5e9*t_ref)
-Bq_14   q_a_14   0  V = (v(delay) > th_14) * (v(delay) < th_14 + 0.5e9*t_ref)
-Bq_15   q_a_15   0  V = (v(delay) > th_15) * (v(delay) < th_15 + 0.5e9*t_ref)
+* Tap k reads 1 while the delay from the reference edge to the next divider
+* edge, (delta - theta - shift) of a cycle, lies between its threshold and
+* half a cycle later, when the reference fall has passed it too.
+Bu      u        0  V = delta - v(theta) - v(shift)
+Bq_0    q_a_0    0  V = cos(2*pi*(v(u) - th_0/(1e9*t_ref) - 0.25)) > 0
+Bq_1    q_a_1    0  V = cos(2*pi*(v(u) - th_1/(1e9*t_ref) - 0.25)) > 0
+Bq_2    q_a_2    0  V = cos(2*pi*(v(u) - th_2/(1e9*t_ref) - 0.25)) > 0
+Bq_3    q_a_3    0  V = cos(2*pi*(v(u) - th_3/(1e9*t_ref) - 0.25)) > 0
+Bq_4    q_a_4    0  V = cos(2*pi*(v(u) - th_4/(1e9*t_ref) - 0.25)) > 0
+Bq_5    q_a_5    0  V = cos(2*pi*(v(u) - th_5/(1e9*t_ref) - 0.25)) > 0
+Bq_6    q_a_6    0  V = cos(2*pi*(v(u) - th_6/(1e9*t_ref) - 0.25)) > 0
+Bq_7    q_a_7    0  V = cos(2*pi*(v(u) - th_7/(1e9*t_ref) - 0.25)) > 0
+Bq_8    q_a_8    0  V = cos(2*pi*(v(u) - th_8/(1e9*t_ref) - 0.25)) > 0
+Bq_9    q_a_9    0  V = cos(2*pi*(v(u) - th_9/(1e9*t_ref) - 0.25)) > 0
+Bq_10   q_a_10   0  V = cos(2*pi*(v(u) - th_10/(1e9*t_ref) - 0.25)) > 0
+Bq_11   q_a_11   0  V = cos(2*pi*(v(u) - th_11/(1e9*t_ref) - 0.25)) > 0
+Bq_12   q_a_12   0  V = cos(2*pi*(v(u) - th_12/(1e9*t_ref) - 0.25)) > 0
+Bq_13   q_a_13   0  V = cos(2*pi*(v(u) - th_13/(1e9*t_ref) - 0.25)) > 0
+Bq_14   q_a_14   0  V = cos(2*pi*(v(u) - th_14/(1e9*t_ref) - 0.25)) > 0
+Bq_15   q_a_15   0  V = cos(2*pi*(v(u) - th_15/(1e9*t_ref) - 0.25)) > 0
 
 * ----------------------------------------------------------------------------
 * Bridges and samplers
@@ -129,17 +133,14 @@ Alogic  [comp rst_n q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_
 
 Aout    [coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
-+        code_4 code_3 code_2 code_1 code_0 locked loss cal_fail busy div_rst hold_late_d armed_d]
++        div_rst hold_late_d armed_d]
 +       [coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
 +        fine_a_10 fine_a_9 fine_a_8 fine_a_7 fine_a_6 fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
-+        code_a_4 code_a_3 code_a_2 code_a_1 code_a_0 locked_a loss_a cal_fail_a busy_a hold hold_late armed]
++        hold hold_late armed]
 +       to_analog
-
-* traces
-Bcode   code     0  V = 16*v(code_a_4) + 8*v(code_a_3) + 4*v(code_a_2) + 2*v(code_a_1) + v(code_a_0)
 
 .model  harness     d_cosim    (simulation="./loop_harness.so" delay=100p)
 .model  to_digital  adc_bridge (in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-.model  to_analog   dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+.model  to_analog   dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model  invert      d_inverter (rise_delay=1p fall_delay=1p)
 .model  sampler     d_dff      (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)

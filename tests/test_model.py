@@ -11,6 +11,9 @@ import model
 
 T_REF = model.T_REF
 TAU   = 33.6e-12
+
+# a new fine code reaches the ring after the logic's 100 ps and half its ramp
+UPDATE_LATE = 0.6e-9
 PARAMS = {"latency": 150e-12, "alpha": 1.43e-4,
           "thresholds": [60e-12 + (k + 0.5) * TAU for k in range(16)]}
 
@@ -50,7 +53,7 @@ def sampled_loop(params, divide, preset, offset_hz, theta, shift, step_index, cy
         codes.append(code)
         integrator, fines[i] = pi_update(integrator, last_error, 6, 3)
         last_error = code - 8
-        theta += T_REF / 2 * (rate(fines[i - 1]) + rate(fines[i]))
+        theta += (T_REF / 2 + UPDATE_LATE) * rate(fines[i - 1]) + (T_REF / 2 - UPDATE_LATE) * rate(fines[i])
     return np.array(codes), np.array([fines[i] for i in range(step_index, step_index + cycles)]), np.array(lags)
 
 
