@@ -39,16 +39,22 @@ TEMP_HIGH      = 125.0
 GRID_STEP      = 20.0
 MAX_STEP       = 5e-9
 FINE_STEP      = 0.5e-9
+TRAIN_STEP     = 5e-9
 LATENCY_CYCLES = 1.5
 
 # tracking gear of the reset GAIN word
 KP_TRACK       = 1.25
 KI_TRACK       = 1.0 / 128
 
-# phase steps in the tracking gear
-STEP_TAUS      = 5
-STEP_BEFORE    = 80
-STEP_AFTER     = 400
+# The harness closes the loop by a warm start at this reference edge
+WARM_EDGE      = 7
+
+# step trains in the tracking gear
+STEP_TAUS      = 4
+STEP_SETTLE    = 80
+STEP_PERIOD    = 300
+STEP_COUNT     = 8
+STEP_SEED      = 1
 
 ROOT     = Path(__file__).resolve().parents[1]
 HARNESS  = ROOT / "build" / "cosim" / "loop_harness.so"
@@ -229,12 +235,7 @@ def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_bef
     """
     if not (12 <= divide <= 16) or cycles_before < 1 or cycles_after < 1:
         raise ModelError("divide 12 to 16 and at least one cycle each side of the step")
-    centre = F_REF * divide + offset_hz
-    slope = float(params["alpha"]) * F_REF * divide
-    bend = float(params.get("bend", 0.0))
-    c1 = slope / 1e6 - 2 * bend * (fine - FINE_MID)
-    c0 = centre / 1e6 - slope / 1e6 * (fine - FINE_MID) + bend * (fine - FINE_MID) ** 2
-    table = {int(band): [(27.0, c0, c1, bend)]}
+    table = {int(band): warm_table(params, divide, fine, offset_hz)}
 
     thresholds = np.asarray(params["thresholds"], dtype=float)
     lock_delay = 0.5 * (thresholds[LOCK_CODE - 1] + thresholds[LOCK_CODE])
@@ -266,7 +267,56 @@ def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_bef
     }
 
 
-WARM_EDGE = 7
+
+def warm_table(params, divide, fine, offset_hz):
+    """One-band table whose ring runs at N f_ref + offset_hz at the fine preset, alpha about it."""
+    centre = F_REF * divide + offset_hz
+    slope = float(params["alpha"]) * F_REF * divide
+    bend = float(params.get("bend", 0.0))
+    c1 = slope / 1e6 - 2 * bend * (fine - FINE_MID)
+    c0 = centre / 1e6 - slope / 1e6 * (fine - FINE_MID) + bend * (fine - FINE_MID) ** 2
+    return [(27.0, c0, c1, bend)]
+
+
+def step_train(params, folder, divide, band, fine, step_s, dither_s, settle, period, count, seed):
+    """Mean response to count alternate reference steps of step_s, with the TDC taken at its gain.
+
+    Every reference edge gets its own uniform offset over dither_s, one tap
+    wide, so that the TDC's mean output follows the delay with its slope
+    instead of sticking inside a code. Returns the mean divider-edge lag
+    (s) over each period, 16 cycles before a step and the rest after it,
+    normalised to a rising step, and the step index in it.
+    """
+    if count < 2 or period < 64 or settle < 40:
+        raise ModelError("need two steps, 64 cycles a step and 40 cycles to lock")
+    thresholds = np.asarray(params["thresholds"], dtype=float)
+    lock_delay = 0.5 * (thresholds[LOCK_CODE - 1] + thresholds[LOCK_CODE])
+    delta = float(params["latency"]) / T_REF
+    total = settle + period * count
+    generator = np.random.default_rng(seed)
+    dither = generator.uniform(-0.5, 0.5, total) * dither_s
+    level = np.array([step_s if (k - settle) // period % 2 == 0 and k >= settle else 0.0 for k in range(total)])
+    shift = [(0.0, 0.0)]
+    for k in range(total):
+        at = T_START + (WARM_EDGE + k - 0.5) * T_REF
+        shift += [(at, shift[-1][1]), (at + 100e-12, (level[k] + dither[k]) / T_REF)]
+    stop = T_START + (WARM_EDGE + total + 1) * T_REF
+    write_run(folder, params, divide, True, band, fine, 27.0, 27.0, stop,
+              theta_start=theta_for_delay(lock_delay, delta), shift=shift,
+              table={int(band): warm_table(params, divide, fine, 0.0)}, max_step=TRAIN_STEP)
+    time, values, wires = run_model(folder)
+    if warm_cycle(wires) != WARM_EDGE:
+        raise ModelError(f"warm start at edge {warm_cycle(wires)}, {WARM_EDGE} expected")
+    cycles = per_cycle(time, values, wires, WARM_EDGE, total)
+    if not cycles["locked"][settle - 1] or cycles["loss"].any():
+        raise ModelError("the loop was not locked through the step train")
+    lag = divider_edges(time, values["theta"], cycles["edges"], delta) - cycles["edges"]
+    segments = []
+    for k in range(count):
+        start = settle + k * period
+        segment = lag[start - 16:start + period - 16]
+        segments.append(segment if k % 2 == 0 else -segment)
+    return np.mean(segments, axis=0), 16
 
 
 # ----------------------------------------------------------------------------
@@ -318,3 +368,256 @@ def worst_figures(results):
     bandwidths = [b for b, _ in results]
     return {"bandwidth_min_mhz": min(bandwidths) / 1e6, "bandwidth_max_mhz": max(bandwidths) / 1e6,
             "peaking_db": max(p for _, p in results)}
+
+
+# ----------------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------------
+
+def tdc_thresholds(tau, centre):
+    """Delay at which each tap starts to read 1, halfway between code centres."""
+    return [float(centre(k)) + tau / 2 for k in range(TAPS)]
+
+
+def grid_temperatures(low=TEMP_LOW, high=TEMP_HIGH, step=GRID_STEP):
+    temps = list(np.arange(low, high, step))
+    return [float(t) for t in temps] + [high]
+
+
+def band_rows(plans, band):
+    """Table rows (temp, c0, c1, c2) of one band from the tunings, about mid code."""
+    rows = []
+    for temp, plan in sorted(plans.items()):
+        a, b, c = plan.curves[band].coefficients
+        rows.append((temp, float(np.polyval((a, b, c), FINE_MID)), float(2 * a * FINE_MID + b), float(a)))
+    return rows
+
+
+def grid_rows(rows, measured):
+    """Rows at the grid temperatures: measured mid-code frequency, slope and bend scaled from the tunings."""
+    temps = [r[0] for r in rows]
+    slope = [r[2] / r[1] for r in rows]
+    bend = [r[3] / r[1] for r in rows]
+    out = {r[0]: r for r in rows}
+    for temp, mhz in measured.items():
+        out[temp] = (temp, mhz, mhz * float(np.interp(temp, temps, slope)), mhz * float(np.interp(temp, temps, bend)))
+    return [out[t] for t in sorted(out)]
+
+
+def gain_extremes(plan, tau):
+    """Lowest and highest alpha, and g = alpha T_ref / tau, over the five targets."""
+    alphas = []
+    for target in dco.TARGETS_MHZ:
+        band = plan.search(target)
+        code = plan.code_for(band, target)
+        if not math.isfinite(code):
+            raise ModelError(f"no fine code reaches {target:g} MHz on band {band}")
+        alphas.append(plan.alpha(band, min(max(code, 0), dco.FINE_MAX)))
+    return min(alphas), max(alphas)
+
+
+# ----------------------------------------------------------------------------
+# Cold start and temperature ramp
+# ----------------------------------------------------------------------------
+
+def start_time():
+    """Reset release of the logic, from which the time to lock is counted."""
+    return T_START + 2 * T_REF
+
+
+def cold_run(folder, params, divide, temp_start, temp_end, table, hold):
+    """Cold start at temp_start, ramp to temp_end from the first lock, stopped hold seconds after it."""
+    ramping = temp_end != temp_start
+    stop_progress = (1.0 if ramping else 0.0) + hold / RAMP_TIME
+    stop = COLD_LIMIT + stop_progress * RAMP_TIME
+    write_run(folder, params, divide, False, 16, FINE_MID, temp_start, temp_end, stop,
+              stop_progress=stop_progress, table=table)
+    time, values, wires = run_model(folder)
+    lock = loop.first_rise(wires["locked"])
+    changes = sorted({t for bit in loop.bits("coarse", 5) for t, _ in wires[bit]})
+    bands = loop.bus_at(wires, loop.bits("coarse", 5), np.array(changes) + 1e-12)
+    result = {"lock_time": None if lock is None else lock - start_time(), "end": float(time[-1]),
+              "bands_seen": sorted({int(b) for b in bands if b >= 0})}
+    if lock is None:
+        return result
+    first = int(math.ceil((lock - T_START) / T_REF))
+    count = int((time[-1] - T_START) / T_REF) - first
+    cycles = per_cycle(time, values, wires, first, count)
+    result.update({"cycles": cycles, "band": int(cycles["band"][0]), "fine": int(cycles["fines"][-1]),
+                   "loss_rises": loop.rises(wires["loss"], lock).size,
+                   "temp_end": float(values["temp"][-1])})
+    return result
+
+
+def ramp_held(run, temp_end):
+    """Lock held through the ramp: locked, no loss flag, one band, ramp finished."""
+    if run["lock_time"] is None:
+        return False
+    cycles = run["cycles"]
+    return bool(run["loss_rises"] == 0 and not cycles["loss"].any() and cycles["locked"].all()
+                and np.all(cycles["band"] == run["band"]) and abs(run["temp_end"] - temp_end) < 0.01)
+
+
+def ramp_excursions(run):
+    """Largest |TDC error| and the fine code's excursion from the first lock on."""
+    cycles = run["cycles"]
+    return int(np.max(np.abs(cycles["codes"] - LOCK_CODE))), int(np.ptp(cycles["fines"]))
+
+
+# ----------------------------------------------------------------------------
+# Noise budget
+# ----------------------------------------------------------------------------
+
+def noise_budget(folder, header, netlist, corner, vdd, loop_values):
+    """jitter_budget of model/noise.py, or None where that module is not in the tree."""
+    if not (ROOT / "model" / "noise.py").is_file():
+        return None
+    sys.path.insert(0, str(ROOT / "model"))
+    import noise
+    return noise.jitter_budget(folder, header, netlist, corner, vdd, loop_values)
+
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def measure_blocks(folder, header, netlist, corner, vdd, own_temp):
+    """Ring tunings at -40, 27 and 125 C, the divider's latency and the TDC's taps."""
+    temps = sorted({TEMP_LOW, 27.0, TEMP_HIGH, own_temp})
+    rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_ring")
+    try:
+        plans = {t: dco.measure_tuning(rig, t) for t in temps}
+    finally:
+        rig.close()
+    latency, ramp = loop.measure_divider(folder, header, netlist, corner, vdd)
+    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, ramp)
+    return {"plans": plans, "latency": latency, "tau": tau, "thresholds": tdc_thresholds(tau, centre)}
+
+
+def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
+    figures = {}
+    plans, tau = blocks["plans"], blocks["tau"]
+    table = {band: band_rows(plans, band) for band in range(dco.COARSE_MAX + 1)}
+    own = plans[own_temp]
+    band_800 = own.search(800.0)
+    code_800 = own.code_for(band_800, 800.0)
+    params = {"latency": blocks["latency"], "thresholds": blocks["thresholds"], "tau": tau,
+              "alpha": own.alpha(band_800, code_800), "table": table}
+    alpha_low, alpha_high = gain_extremes(own, tau)
+    figures.update({"tau_ps": tau * 1e12, "divider_latency_ps": blocks["latency"] * 1e12,
+                    "alpha_min": alpha_low, "alpha_max": alpha_high,
+                    "g_min": alpha_low * T_REF / tau, "g_max": alpha_high * T_REF / tau})
+
+    # cold starts, which also find the bands that the ramps settle on
+    colds = {}
+    for divide in RAMP_DIVIDES:
+        for temp in sorted({TEMP_LOW, TEMP_HIGH, own_temp}):
+            colds[(divide, temp)] = cold_run(folder / f"cold_n{divide}_{temp:g}c", params, divide, temp, temp,
+                                             table, COLD_HOLD)
+    for divide in RAMP_DIVIDES:
+        lock = colds[(divide, own_temp)]["lock_time"]
+        if lock is not None:
+            figures[f"cold_lock_us_n{divide}"] = lock * 1e6
+        else:
+            print(f"model.py: no lock within {COLD_LIMIT * 1e6:g} us at N = {divide}", file=sys.stderr)
+
+    # 20 C grid at mid code on every band that a ramp settles on
+    grids = {}
+    ramp_bands = sorted({run["band"] for (divide, temp), run in colds.items()
+                         if temp in (TEMP_LOW, TEMP_HIGH) and run["lock_time"] is not None})
+    if ramp_bands:
+        rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_grid")
+        try:
+            for band in ramp_bands:
+                guess = table[band][0][1]
+                grids[band] = {}
+                for temp in grid_temperatures():
+                    if temp not in plans:
+                        rig.set_temperature(temp)
+                        grids[band][temp] = rig.frequency(band, FINE_MID, guess_mhz=guess)
+                        guess = grids[band][temp]
+        finally:
+            rig.close()
+    figures["grid_bands"] = len(grids)
+
+    # ramps from lock after a cold start at either end
+    held, errors, excursions = True, [], []
+    for divide in RAMP_DIVIDES:
+        for start, end in ((TEMP_LOW, TEMP_HIGH), (TEMP_HIGH, TEMP_LOW)):
+            cold = colds[(divide, start)]
+            if cold["lock_time"] is None:
+                held = False
+                continue
+            ramp_table = {b: table[b] for b in cold["bands_seen"]}
+            ramp_table[cold["band"]] = grid_rows(table[cold["band"]], grids[cold["band"]])
+            name = f"ramp_n{divide}_{'up' if start < end else 'down'}"
+            run = cold_run(folder / name, params, divide, start, end, ramp_table, RAMP_HOLD)
+            if run["lock_time"] is None or run["band"] != cold["band"]:
+                raise ModelError(f"{name}: the cold start before the ramp did not repeat")
+            held = held and ramp_held(run, end)
+            error, excursion = ramp_excursions(run)
+            errors.append(error)
+            excursions.append(excursion)
+            figures[f"{name}_held"] = int(ramp_held(run, end))
+    figures["ramp_lock_held"] = int(held)
+    if errors:
+        figures["ramp_error_max"] = max(errors)
+        figures["ramp_fine_excursion"] = max(excursions)
+
+    # step trains in the tracking gear at the gain extremes
+    results = []
+    for divide in DIVIDES:
+        target = divide * F_REF / 1e6
+        band = own.search(target)
+        fine = int(round(min(max(own.code_for(band, target), 0), dco.FINE_MAX)))
+        for alpha in (alpha_low, alpha_high):
+            response, index = step_train({**params, "alpha": alpha}, folder / f"steps_n{divide}_{alpha:.3e}",
+                                         divide, band, fine, STEP_TAUS * tau, tau, STEP_SETTLE, STEP_PERIOD,
+                                         STEP_COUNT, STEP_SEED)
+            results.append(bandwidth_and_peaking(response, index))
+    figures.update(worst_figures(results))
+
+    # noise budget at 800 MHz
+    loop_values = {"alpha": params["alpha"], "fine_step_hz": params["alpha"] * 800e6, "f_out_hz": 800e6,
+                   "divide": 16, "tau_s": tau, "kp": KP_TRACK, "ki": KI_TRACK,
+                   "latency_cycles": LATENCY_CYCLES, "f_ref_hz": F_REF}
+    budget = noise_budget(folder, header, netlist, corner, vdd, loop_values)
+    if budget is None:
+        print("model.py: model/noise.py is not in the tree, so jitter_ps is not printed", file=sys.stderr)
+    else:
+        figures.update({name: float(value) for name, value in budget.items()})
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        raise SystemExit("usage: model.py")
+    env = dco.environment("model.py")
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for needed in (HARNESS, OSDI):
+        if not needed.is_file():
+            print(f"model.py: {needed} missing, run make all", file=sys.stderr)
+            return 1
+    try:
+        header = Path(env["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        corner, vdd, own_temp = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+        blocks = measure_blocks(folder, header, netlist, corner, vdd, own_temp)
+        figures = run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks)
+    except (ModelError, loop.LoopError, dco.SimulationError, measure.MeasureError, ValueError) as failure:
+        print(f"model.py: {failure}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

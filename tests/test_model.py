@@ -98,6 +98,41 @@ def test_phase_step_refuses_bad_input(tmp_path):
         model.phase_step({**PARAMS, "thresholds": PARAMS["thresholds"][:15]}, tmp_path, 16, 14, 900, 0.0, TAU, 10, 10)
 
 
+def dithered_train(params, divide, preset, step, settle, period, count, seed):
+    """Mean step response of the tracking gear with a dithered reference, in Python."""
+    thresholds = params["thresholds"]
+    delta = params["latency"] / T_REF
+    slope = params["alpha"] * model.F_REF * divide
+    dither = np.random.default_rng(seed).uniform(-0.5, 0.5, settle + period * count) * TAU
+    theta = model.theta_for_delay(0.5 * (thresholds[7] + thresholds[8]), delta)
+    integrator, last_error, fines, lags = preset * 256, 0, [preset, preset], []
+    for k in range(settle + period * count):
+        level = step if k >= settle and (k - settle) // period % 2 == 0 else 0.0
+        lags.append(((delta - theta) % 1.0) * T_REF)
+        code = tdc_code(((delta - theta - (level + dither[k]) / T_REF) % 1.0) * T_REF, thresholds)
+        integrator, fine = pi_update(integrator, last_error, 5, 6)
+        fines.append(fine)
+        last_error = code - 8
+        theta += T_REF / 2 * (slope * (fines[-2] - preset) + slope * (fines[-1] - preset)) / divide
+    lags = np.array(lags)
+    segments = [lags[settle + k * period - 16:settle + (k + 1) * period - 16] * (1 if k % 2 == 0 else -1)
+                for k in range(count)]
+    return np.mean(segments, axis=0)
+
+
+def test_step_train_bandwidth_follows_sampled_loop(tmp_path):
+    response, index = model.step_train(PARAMS, tmp_path, 16, 14, 900, 4 * TAU, TAU, 80, 300, 6, 1)
+    bandwidth, peaking = model.bandwidth_and_peaking(response, index)
+    expected, _ = model.bandwidth_and_peaking(dithered_train(PARAMS, 16, 900, 4 * TAU, 80, 300, 6, 1), 16)
+    assert bandwidth == pytest.approx(expected, rel=0.05)
+
+    # twice the DCO gain would be seen
+    doubled, _ = model.bandwidth_and_peaking(
+        dithered_train({**PARAMS, "alpha": 2 * PARAMS["alpha"]}, 16, 900, 4 * TAU, 80, 300, 6, 1), 16)
+    assert doubled > 1.3 * bandwidth
+    assert 0.7e6 < bandwidth < 1.3e6
+
+
 # ----------------------------------------------------------------------------
 # Bandwidth and peaking
 # ----------------------------------------------------------------------------
@@ -168,3 +203,67 @@ def test_worst_figures_in_both_orders():
         assert worst == {"bandwidth_min_mhz": 0.8, "bandwidth_max_mhz": 1.2, "peaking_db": 1.4}
     with pytest.raises(model.ModelError):
         model.worst_figures([])
+
+
+# ----------------------------------------------------------------------------
+# Table, thresholds and ramp checks
+# ----------------------------------------------------------------------------
+
+def test_tdc_thresholds_sit_between_code_centres():
+    def centre(code):
+        return 50e-12 + code * TAU
+
+    thresholds = model.tdc_thresholds(TAU, centre)
+    assert len(thresholds) == 16
+    assert thresholds[0] == pytest.approx(50e-12 + TAU / 2)
+    assert thresholds[8] - thresholds[7] == pytest.approx(TAU)
+    assert tdc_code(centre(8), thresholds) == 8
+    assert tdc_code(centre(3), thresholds) == 3
+
+
+def test_grid_temperatures_reach_both_ends():
+    temps = model.grid_temperatures()
+    assert temps[0] == -40 and temps[-1] == 125 and 120 in temps
+    assert all(b - a <= 20 for a, b in zip(temps, temps[1:]))
+
+
+def test_grid_rows_keep_slope_fraction():
+    rows = [(-40.0, 800.0, 0.16, 1e-6), (27.0, 820.0, 0.164, 1e-6), (125.0, 780.0, 0.117, 0.0)]
+    merged = model.grid_rows(rows, {0.0: 810.0, 100.0: 790.0})
+    assert [r[0] for r in merged] == [-40.0, 0.0, 27.0, 100.0, 125.0]
+    zero = merged[1]
+    assert zero[1] == 810.0
+    assert zero[2] / zero[1] == pytest.approx(2e-4)
+    assert merged[3][2] / merged[3][1] == pytest.approx(np.interp(100, [27, 125], [2e-4, 1.5e-4]))
+
+
+def test_table_lines_select_band_and_temperature():
+    lines = model.table_lines({3: [(-40.0, 700.0, 0.1, 0.0), (125.0, 690.0, 0.1, 0.0)], 4: [(27.0, 680.0, 0.1, 0.0)]})
+    text = "\n".join(lines)
+    assert "(abs(v(band) - 3) < 0.5) * pwl(v(temp), -40, 700, 125, 690)" in text
+    assert "(abs(v(band) - 4) < 0.5) * 680" in text
+    with pytest.raises(model.ModelError):
+        model.table_lines({})
+
+
+def ramp_run(codes, fines, band=None, loss=None, temp_end=125.0, rises=0):
+    count = len(codes)
+    return {"lock_time": 10e-6, "band": 9, "loss_rises": rises, "temp_end": temp_end,
+            "cycles": {"codes": np.array(codes), "fines": np.array(fines),
+                       "band": np.array(band if band is not None else [9] * count),
+                       "loss": np.array(loss if loss is not None else [False] * count),
+                       "locked": np.array([True] * count)}}
+
+
+def test_ramp_held_and_excursions():
+    good = ramp_run([8, 9, 7, 8], [1000, 1010, 990, 1200])
+    assert model.ramp_held(good, 125.0)
+    assert model.ramp_excursions(good) == (1, 210)
+    assert model.ramp_excursions(ramp_run([8, 3, 12], [5, 1, 9])) == (5, 8)
+    assert model.ramp_excursions(ramp_run([8, 12, 3], [9, 1, 5])) == (5, 8)
+
+    assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, band=[9, 9, 10, 9]), 125.0)
+    assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, loss=[False, True, False, False]), 125.0)
+    assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, rises=1), 125.0)
+    assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, temp_end=60.0), 125.0)
+    assert not model.ramp_held({"lock_time": None}, 125.0)
