@@ -1008,6 +1008,29 @@ class Stopwatch:
         return self.now() - self.start
 
 
+def model_agreement(folder, codes, latency, tau, centre, result):
+    """agreement_pct of the model's response to the same step, started at the measured offset.
+
+    The model takes the ring's gain and bend at the preset, the divider's
+    latency and the TDC's taps from this run's block measurements.
+    """
+    import model
+
+    curve = codes["curve"]
+    params = {"latency": latency, "thresholds": model.tdc_thresholds(tau, centre), "tau": tau,
+              "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
+              "bend": float(curve.coefficients[0])}
+    after = CYCLES_SHORT - CYCLES_BEFORE
+    try:
+        step = model.phase_step(params, folder, DIVIDE, codes["coarse"], codes["fine"], result["offset_hz"],
+                                -STEP_ERROR * tau, CYCLES_BEFORE, after)
+    except model.ModelError as failure:
+        raise LoopError(f"model phase step: {failure}") from None
+    first = step["step_index"]
+    return measure.step_agreement_pct(result["step_refs"], result["step_divs"], step["ref_edges"][first:],
+                                      step["div_edges"][first:], REF_PERIOD, after)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -1071,9 +1094,20 @@ def main(arguments):
     except (LoopError, dco.SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"loop.py: {failure}", file=sys.stderr)
         return 1
+
+    # The lock, spur and power figures stand without the model, so they are
+    # printed even when the model run fails, and the exit status reports it.
+    status = 0
+    if not long_run:
+        try:
+            figures["agreement_pct"] = model_agreement(folder / "model_step", codes, latency, tau, centre, result)
+        except (LoopError, measure.MeasureError, ValueError) as failure:
+            print(f"loop.py: {failure}", file=sys.stderr)
+            status = 1
+        figures["cpu_model_s"] = clock.lap()
     figures["cpu_s"] = clock.total()
     print_figures(figures)
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import dco
 import loop
 
 # Logic trace in the form that ngspice's eprvcd writes. It is held here as
@@ -490,3 +491,37 @@ def test_step_record_garbled(tmp_path, text):
         loop.read_step(path)
     with pytest.raises(loop.LoopError):
         loop.read_step(tmp_path / "none.csv")
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+
+def ring_codes(alpha=1.43e-4, fine=900):
+    def mhz(code):
+        return 800.0 * (1 + alpha * (code - fine))
+    curve = dco.Quadratic((0, 1024, 2047), [mhz(0), mhz(1024), mhz(2047)])
+    return {"coarse": 14, "fine": fine, "curve": curve}
+
+
+def model_as_transistors(folder, alpha, offset_hz):
+    import model
+    params = {"latency": 150e-12, "alpha": alpha, "thresholds": [60e-12 + (k + 0.5) * TAU_TDC for k in range(16)]}
+    after = loop.CYCLES_SHORT - loop.CYCLES_BEFORE
+    step = model.phase_step(params, folder, loop.DIVIDE, 14, 900, offset_hz, STEP, loop.CYCLES_BEFORE, after)
+    first = step["step_index"]
+    return {"offset_hz": offset_hz, "step_refs": step["ref_edges"][first:], "step_divs": step["div_edges"][first:]}
+
+
+def test_model_agreement_with_its_own_response(tmp_path):
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3)
+    found = loop.model_agreement(tmp_path / "model", ring_codes(), 150e-12, TAU_TDC,
+                                 lambda code: 60e-12 + code * TAU_TDC, result)
+    assert found == pytest.approx(0, abs=1)
+
+
+def test_model_agreement_sees_half_the_gain(tmp_path):
+    result = model_as_transistors(tmp_path / "cycles", 0.715e-4, 120e3)
+    found = loop.model_agreement(tmp_path / "model", ring_codes(), 150e-12, TAU_TDC,
+                                 lambda code: 60e-12 + code * TAU_TDC, result)
+    assert found > 20
