@@ -1075,8 +1075,8 @@ def main(arguments):
             figures.update({"locked": result["locked"], "start_code": result["start_code"],
                             "lock_cycles": result["lock_cycles"]})
         else:
-            model = fitted_model(codes, latency, ramp)
-            settle = settling_run(folder, header, netlist, corner, vdd, model, centre(LOCK_CODE + START_ERROR), tau)
+            fitted = fitted_model(codes, latency, ramp)
+            settle = settling_run(folder, header, netlist, corner, vdd, fitted, centre(LOCK_CODE + START_ERROR), tau)
             figures["cpu_settling_s"] = clock.lap()
             write_traces(folder / "settling_trace.csv", settle)
             result = transistor_run(folder, header, netlist, corner, vdd, centre, tau)
