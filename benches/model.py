@@ -114,8 +114,12 @@ def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, st
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     thresholds = [float(t) for t in params["thresholds"]]
-    if len(thresholds) != TAPS or not all(math.isfinite(t) and 0 < t < T_REF / 2 for t in thresholds):
-        raise ModelError("need 16 tap thresholds inside half a reference period")
+    # A tap can read 1 before the edges meet at the pins (negative threshold),
+    # because the reference and the divider reach the chain and the flops
+    # through different buffers.
+    if (len(thresholds) != TAPS or not all(math.isfinite(t) and abs(t) < T_REF / 4 for t in thresholds)
+            or np.any(np.diff(thresholds) <= 0)):
+        raise ModelError("need 16 rising tap thresholds within a quarter period of the reference edge")
     delta = float(params["latency"]) / T_REF
 
     (folder / "dco_table.spice").write_text("\n".join(table_lines(table or params["table"])) + "\n")
