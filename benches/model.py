@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -39,6 +40,7 @@ TEMP_HIGH      = 125.0
 GRID_STEP      = 20.0
 MAX_STEP       = 5e-9
 FINE_STEP      = 0.5e-9
+RAMP_STEP      = 8e-9
 TRAIN_STEP     = 5e-9
 LATENCY_CYCLES = 1.5
 
@@ -388,24 +390,70 @@ def grid_temperatures(low=TEMP_LOW, high=TEMP_HIGH, step=GRID_STEP):
     return [float(t) for t in temps] + [high]
 
 
-def band_rows(plans, band):
-    """Table rows (temp, c0, c1, c2) of one band from the tunings, about mid code."""
-    rows = []
-    for temp, plan in sorted(plans.items()):
-        a, b, c = plan.curves[band].coefficients
-        rows.append((temp, float(np.polyval((a, b, c), FINE_MID)), float(2 * a * FINE_MID + b), float(a)))
-    return rows
+def ring_frequency(rig, band, fine, temp, guess_mhz):
+    """Frequency (MHz) from a short transient, ten periods after five.
+
+    These runs are half the length of the DCO bench's own, to hold the
+    model's CPU budget, and read up to 0.2% from them at tt. A guess that is
+    too high gets one longer retry.
+    """
+    rig.set_temperature(temp)
+    rig.set_codes(band, fine)
+    data = rig.folder / f"{rig.name}_short.txt"
+    for length in (20, 40):
+        period = 1e-6 / guess_mhz
+        step = period / dco.STEPS_A_CYCLE
+        if data.exists():
+            data.unlink()
+        rig.session.command(f"tran {step:.4g} {length * period:.4g} 0 {step:.4g}")
+        rig.session.command("set wr_singlescale")
+        rig.session.command(f"wrdata {data} v(out)")
+        rig.runs += 1
+        time, volts = dco.read_wrdata(data, 2)
+        try:
+            mhz, _, _ = dco.frequency_mhz(time, volts, rig.vdd / 2, skip=5, count=10)
+            return mhz
+        except ValueError:
+            guess_mhz /= 2
+    raise dco.SimulationError(f"no steady oscillation at coarse {band}, fine {fine}, {temp:g} C")
 
 
-def grid_rows(rows, measured):
-    """Rows at the grid temperatures: measured mid-code frequency, slope and bend scaled from the tunings."""
-    temps = [r[0] for r in rows]
-    slope = [r[2] / r[1] for r in rows]
-    bend = [r[3] / r[1] for r in rows]
-    out = {r[0]: r for r in rows}
-    for temp, mhz in measured.items():
-        out[temp] = (temp, mhz, mhz * float(np.interp(temp, temps, slope)), mhz * float(np.interp(temp, temps, bend)))
-    return [out[t] for t in sorted(out)]
+def measure_ring(rig, temp):
+    """Tuning at one temperature from the DCO bench's seven basis bands, with short runs."""
+    basis = {}
+    guess = 1500.0
+    for band in dco.BASIS_BANDS:
+        for fine in dco.FINE_POINTS:
+            basis[(band, fine)] = ring_frequency(rig, band, fine, temp, guess)
+            guess = basis[(band, fine)]
+        guess = basis[(band, 0)] * 0.7
+    smooth = [rig.pctrl(code) for code in dco.SMOOTH_CODES]
+    carries = [rig.pctrl(dco.carry_code(bit) + 1) - rig.pctrl(dco.carry_code(bit)) for bit in range(dco.FINE_BITS)]
+    return dco.Tuning(temp, basis, smooth, carries)
+
+
+def mid_code_bands(rig, temp, own):
+    """Mid-code frequency of every band from the seven basis bands, by the DCO bench's composition."""
+    basis = {}
+    for band in dco.BASIS_BANDS:
+        basis[(band, FINE_MID)] = ring_frequency(rig, band, FINE_MID, temp, own.frequency(band, FINE_MID))
+    holder = SimpleNamespace(basis=basis)
+    return {band: 1.0 / dco.Tuning._period(holder, band, FINE_MID) for band in range(dco.COARSE_MAX + 1)}
+
+
+def rows_from_mid(mids, curve):
+    """Table rows (temp, c0, c1, c2) about mid code from mid-code frequencies by temperature.
+
+    The slope and the bend are taken as fractions of the mid-code frequency
+    from the band's curve at the corner's own temperature, because only the
+    bands that the model settles on leave mid code, and their share of the
+    ring's drift is set by the mid-code runs.
+    """
+    a, b, c = curve.coefficients
+    centre = float(np.polyval((a, b, c), FINE_MID))
+    slope = float(2 * a * FINE_MID + b) / centre
+    bend = float(a) / centre
+    return [(temp, mhz, mhz * slope, mhz * bend) for temp, mhz in sorted(mids.items())]
 
 
 def gain_extremes(plan, tau):
@@ -429,13 +477,24 @@ def start_time():
     return T_START + 2 * T_REF
 
 
-def cold_run(folder, params, divide, temp_start, temp_end, table, hold):
-    """Cold start at temp_start, ramp to temp_end from the first lock, stopped hold seconds after it."""
+def loop_run(folder, params, divide, temp_start, temp_end, table, hold, warm=None):
+    """Cold start, or warm start at warm = (band, fine), at temp_start.
+
+    The ramp to temp_end starts at the first lock, and the run stops hold
+    seconds after the ramp ends (after the lock where there is no ramp).
+    """
     ramping = temp_end != temp_start
     stop_progress = (1.0 if ramping else 0.0) + hold / RAMP_TIME
     stop = COLD_LIMIT + stop_progress * RAMP_TIME
-    write_run(folder, params, divide, False, 16, FINE_MID, temp_start, temp_end, stop,
-              stop_progress=stop_progress, table=table)
+    if warm is None:
+        write_run(folder, params, divide, False, 16, FINE_MID, temp_start, temp_end, stop,
+                  stop_progress=stop_progress, table=table)
+    else:
+        thresholds = params["thresholds"]
+        lock_delay = 0.5 * (thresholds[LOCK_CODE - 1] + thresholds[LOCK_CODE])
+        write_run(folder, params, divide, True, warm[0], warm[1], temp_start, temp_end, stop,
+                  theta_start=theta_for_delay(lock_delay, float(params["latency"]) / T_REF),
+                  stop_progress=stop_progress, table=table, max_step=RAMP_STEP)
     time, values, wires = run_model(folder)
     lock = loop.first_rise(wires["locked"])
     changes = sorted({t for bit in loop.bits("coarse", 5) for t, _ in wires[bit]})
@@ -491,23 +550,25 @@ def print_figures(figures):
 
 
 def measure_blocks(folder, header, netlist, corner, vdd, own_temp):
-    """Ring tunings at -40, 27 and 125 C, the divider's latency and the TDC's taps."""
-    temps = sorted({TEMP_LOW, 27.0, TEMP_HIGH, own_temp})
+    """Ring at every band and -40, 27 and 125 C, the divider's latency and the TDC's taps."""
     rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_ring")
     try:
-        plans = {t: dco.measure_tuning(rig, t) for t in temps}
+        own = measure_ring(rig, own_temp)
+        mids = {own_temp: {band: own.frequency(band, FINE_MID) for band in range(dco.COARSE_MAX + 1)}}
+        for temp in sorted({TEMP_LOW, 27.0, TEMP_HIGH} - {own_temp}):
+            mids[temp] = mid_code_bands(rig, temp, own)
     finally:
         rig.close()
     latency, ramp = loop.measure_divider(folder, header, netlist, corner, vdd)
     tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, ramp)
-    return {"plans": plans, "latency": latency, "tau": tau, "thresholds": tdc_thresholds(tau, centre)}
+    return {"own": own, "mids": mids, "latency": latency, "tau": tau, "thresholds": tdc_thresholds(tau, centre)}
 
 
 def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     figures = {}
-    plans, tau = blocks["plans"], blocks["tau"]
-    table = {band: band_rows(plans, band) for band in range(dco.COARSE_MAX + 1)}
-    own = plans[own_temp]
+    own, mids, tau = blocks["own"], blocks["mids"], blocks["tau"]
+    table = {band: rows_from_mid({temp: mids[temp][band] for temp in mids}, own.curves[band])
+             for band in range(dco.COARSE_MAX + 1)}
     band_800 = own.search(800.0)
     code_800 = own.code_for(band_800, 800.0)
     params = {"latency": blocks["latency"], "thresholds": blocks["thresholds"], "tau": tau,
@@ -521,7 +582,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     colds = {}
     for divide in RAMP_DIVIDES:
         for temp in sorted({TEMP_LOW, TEMP_HIGH, own_temp}):
-            colds[(divide, temp)] = cold_run(folder / f"cold_n{divide}_{temp:g}c", params, divide, temp, temp,
+            colds[(divide, temp)] = loop_run(folder / f"cold_n{divide}_{temp:g}c", params, divide, temp, temp,
                                              table, COLD_HOLD)
     for divide in RAMP_DIVIDES:
         lock = colds[(divide, own_temp)]["lock_time"]
@@ -530,7 +591,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
         else:
             print(f"model.py: no lock within {COLD_LIMIT * 1e6:g} us at N = {divide}", file=sys.stderr)
 
-    # 20 C grid at mid code on every band that a ramp settles on
+    # mid code at the 20 C grid on every band that a ramp settles on
     grids = {}
     ramp_bands = sorted({run["band"] for (divide, temp), run in colds.items()
                          if temp in (TEMP_LOW, TEMP_HIGH) and run["lock_time"] is not None})
@@ -538,18 +599,15 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
         rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_grid")
         try:
             for band in ramp_bands:
-                guess = table[band][0][1]
-                grids[band] = {}
-                for temp in grid_temperatures():
-                    if temp not in plans:
-                        rig.set_temperature(temp)
-                        grids[band][temp] = rig.frequency(band, FINE_MID, guess_mhz=guess)
-                        guess = grids[band][temp]
+                temps = sorted(set(grid_temperatures()) | set(mids))
+                measured = {temp: ring_frequency(rig, band, FINE_MID, temp, mids[own_temp][band]) for temp in temps}
+                grids[band] = rows_from_mid(measured, own.curves[band])
         finally:
             rig.close()
     figures["grid_bands"] = len(grids)
 
-    # ramps from lock after a cold start at either end
+    # Each ramp starts warm on the band and code of the model's own cold
+    # start at that end, with the band's grid rows alone in the table.
     held, errors, excursions = True, [], []
     for divide in RAMP_DIVIDES:
         for start, end in ((TEMP_LOW, TEMP_HIGH), (TEMP_HIGH, TEMP_LOW)):
@@ -557,17 +615,16 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
             if cold["lock_time"] is None:
                 held = False
                 continue
-            ramp_table = {b: table[b] for b in cold["bands_seen"]}
-            ramp_table[cold["band"]] = grid_rows(table[cold["band"]], grids[cold["band"]])
             name = f"ramp_n{divide}_{'up' if start < end else 'down'}"
-            run = cold_run(folder / name, params, divide, start, end, ramp_table, RAMP_HOLD)
-            if run["lock_time"] is None or run["band"] != cold["band"]:
-                raise ModelError(f"{name}: the cold start before the ramp did not repeat")
-            held = held and ramp_held(run, end)
-            error, excursion = ramp_excursions(run)
-            errors.append(error)
-            excursions.append(excursion)
-            figures[f"{name}_held"] = int(ramp_held(run, end))
+            run = loop_run(folder / name, params, divide, start, end, {cold["band"]: grids[cold["band"]]},
+                           RAMP_HOLD, warm=(cold["band"], cold["fine"]))
+            ok = ramp_held(run, end)
+            held = held and ok
+            figures[f"{name}_held"] = int(ok)
+            if run["lock_time"] is not None:
+                error, excursion = ramp_excursions(run)
+                errors.append(error)
+                excursions.append(excursion)
     figures["ramp_lock_held"] = int(held)
     if errors:
         figures["ramp_error_max"] = max(errors)

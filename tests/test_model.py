@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+import dco
 import model
 
 T_REF = model.T_REF
@@ -227,14 +228,15 @@ def test_grid_temperatures_reach_both_ends():
     assert all(b - a <= 20 for a, b in zip(temps, temps[1:]))
 
 
-def test_grid_rows_keep_slope_fraction():
-    rows = [(-40.0, 800.0, 0.16, 1e-6), (27.0, 820.0, 0.164, 1e-6), (125.0, 780.0, 0.117, 0.0)]
-    merged = model.grid_rows(rows, {0.0: 810.0, 100.0: 790.0})
-    assert [r[0] for r in merged] == [-40.0, 0.0, 27.0, 100.0, 125.0]
-    zero = merged[1]
-    assert zero[1] == 810.0
-    assert zero[2] / zero[1] == pytest.approx(2e-4)
-    assert merged[3][2] / merged[3][1] == pytest.approx(np.interp(100, [27, 125], [2e-4, 1.5e-4]))
+def test_rows_from_mid_keep_slope_fraction():
+    curve = dco.Quadratic((0, 1024, 2047), (700.0, 800.0, 890.0))
+    rows = model.rows_from_mid({125.0: 780.0, -40.0: 820.0, 27.0: 800.0}, curve)
+    assert [r[0] for r in rows] == [-40.0, 27.0, 125.0]
+    slope = float(curve.slope(1024))
+    for temp, mhz, c1, c2 in rows:
+        assert c1 / mhz == pytest.approx(slope / 800.0)
+        assert c2 / mhz == pytest.approx(curve.coefficients[0] / 800.0)
+    assert rows[0][1] == 820.0 and rows[2][1] == 780.0
 
 
 def test_table_lines_select_band_and_temperature():
@@ -267,3 +269,36 @@ def test_ramp_held_and_excursions():
     assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, rises=1), 125.0)
     assert not model.ramp_held(ramp_run([8] * 4, [1000] * 4, temp_end=60.0), 125.0)
     assert not model.ramp_held({"lock_time": None}, 125.0)
+
+
+# ----------------------------------------------------------------------------
+# DCO table and phase integration in the deck
+# ----------------------------------------------------------------------------
+
+def test_deck_integrates_table_frequency(tmp_path):
+    # Before the warm start the ring holds the presets, so theta grows at
+    # f(band, fine, temp)/N - f_ref, with the table interpolated at 60 C.
+    table = {13: [(-40.0, 790.0, 0.1, 0.0), (125.0, 820.0, 0.1, 0.0)],
+             14: [(-40.0, 801.0, 0.12, 1e-6), (125.0, 811.0, 0.12, 1e-6)]}
+    model.write_run(tmp_path, PARAMS, 16, True, 14, 1124, 60.0, 60.0, 130e-9, theta_start=0.01, table=table)
+    time, values, _ = model.run_model(tmp_path)
+    mhz = 801.0 + 10.0 * 100 / 165 + 0.12 * 100 + 1e-6 * 100 ** 2
+    rate = mhz * 1e6 / 16 - model.F_REF
+    window = (time > 60e-9) & (time < 125e-9)
+    slope = np.polyfit(time[window], values["theta"][window], 1)[0]
+    assert slope == pytest.approx(rate, rel=1e-4)
+    assert values["theta"][0] == pytest.approx(0.01)
+    assert values["temp"][-1] == pytest.approx(60.0)
+
+
+def test_cold_start_searches_and_locks(tmp_path):
+    # bands 4% apart, so that the logic's search has a clear answer
+    table = {band: [(27.0, 1150.0 / (1 + 0.04 * band), 1.43e-4 * 1150.0 / (1 + 0.04 * band), 0.0)]
+             for band in range(32)}
+    run = model.loop_run(tmp_path, {**PARAMS, "table": table}, 16, 27.0, 27.0, table, 1e-6)
+    mid = {band: rows[0][1] for band, rows in table.items()}
+    assert run["band"] == min(mid, key=lambda band: abs(mid[band] - 800.0))
+    assert 16 in run["bands_seen"] and run["band"] in run["bands_seen"]
+    assert run["lock_time"] is not None and run["lock_time"] < 100e-6
+    assert run["loss_rises"] == 0
+    assert model.ramp_held(run, 27.0)
