@@ -537,7 +537,10 @@ def noise_budget(folder, header, netlist, corner, vdd, loop_values):
         return None
     sys.path.insert(0, str(ROOT / "model"))
     import noise
-    return noise.jitter_budget(folder, header, netlist, corner, vdd, loop_values)
+    try:
+        return noise.jitter_budget(folder / "noise", header, netlist, corner, vdd, loop_values)
+    except RuntimeError as failure:
+        raise ModelError(f"noise budget: {failure}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -646,12 +649,13 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     # noise budget at 800 MHz
     loop_values = {"alpha": params["alpha"], "fine_step_hz": params["alpha"] * 800e6, "f_out_hz": 800e6,
                    "divide": 16, "tau_s": tau, "kp": KP_TRACK, "ki": KI_TRACK,
-                   "latency_cycles": LATENCY_CYCLES, "f_ref_hz": F_REF}
+                   "latency_cycles": LATENCY_CYCLES, "f_ref_hz": F_REF,
+                   "band": band_800, "fine": int(round(min(max(code_800, 0), dco.FINE_MAX)))}
     budget = noise_budget(folder, header, netlist, corner, vdd, loop_values)
     if budget is None:
         print("model.py: model/noise.py is not in the tree, so jitter_ps is not printed", file=sys.stderr)
     else:
-        figures.update({name: float(value) for name, value in budget.items()})
+        figures.update({("noise_cpu_s" if name == "cpu_s" else name): float(value) for name, value in budget.items()})
     return figures
 
 
