@@ -4,7 +4,16 @@
 
 CORNERS     := tt_1v80_27c ss_1v71_125c ff_1v89_m40c
 
-.PHONY: comparator_corners dca_corners
+# This file is read ahead of logic.mk and loop.mk, so names used in its
+# prerequisites are set here.
+SPICE_INIT  := build/spice/.spiceinit
+DUTY_RTL    := $(wildcard rtl/*.sv)
+
+.PHONY: comparator_corners dca_corners duty_cosim
+
+DUTY_HARNESS := build/cosim_duty/duty_harness.so
+
+all: $(DUTY_HARNESS)
 
 # ----------------------------------------------------------------------------
 # Corner runs and their tables
@@ -20,3 +29,18 @@ dca_corners: build/netlist/dca.spice build/netlist/outbuf.spice build/netlist/av
 	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} benches/run_corner.sh dca_tb {}
 	python3 benches/corner_table.py dca_tb $(CORNERS) duty_dca_c0_pct duty_dca_c32_pct \
 	    duty_dca_c63_pct range_pct step_max_pct step_min_pct
+
+# ----------------------------------------------------------------------------
+# Co-simulation library of the duty bench
+# ----------------------------------------------------------------------------
+
+# vlnggen names the library after the first argument ending in .v, as for the
+# loop harness. Its own folder keeps the two Verilator builds apart.
+$(DUTY_HARNESS): $(DUTY_RTL) benches/cosim/duty_harness.sv
+	@mkdir -p $(@D)
+	cp benches/cosim/duty_harness.sv $(@D)/duty_harness.v
+	cd $(@D) && ngspice vlnggen -- -sv --top-module duty_harness \
+	    duty_harness.v $(addprefix ../../,$(DUTY_RTL)) >vlnggen.log 2>&1
+	@test -s $@
+
+duty_cosim: $(DUTY_HARNESS)
