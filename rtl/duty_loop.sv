@@ -67,7 +67,8 @@ module duty_loop #(
 
     // A decision of 1 means the positive input is above the negative one.
     // A higher trim code lowers the comparator's decision level, and a higher
-    // DCA code raises the duty cycle.
+    // DCA code raises the duty cycle. Both searches therefore keep a trial
+    // bit on a decision of 0 and end on the highest code that still decides 0.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state     <= IDLE;
@@ -97,7 +98,7 @@ module duty_loop #(
                     if (decide) begin
                         decisions <= decisions + 1'b1;
                         if (bit_index == 3'd0) begin
-                            trim <= compare ? trim : trim_kept;
+                            trim <= compare ? trim_kept : trim;
                             if (dca_found) begin
                                 state <= TRACK;
                             end else begin
@@ -108,8 +109,8 @@ module duty_loop #(
                             end
                         end else begin
                             bit_index <= bit_index - 3'd1;
-                            trim_kept <= compare ? trim : trim_kept;
-                            trim      <= (compare ? trim : trim_kept) | (5'd1 << (bit_index - 3'd1));
+                            trim_kept <= compare ? trim_kept : trim;
+                            trim      <= (compare ? trim_kept : trim) | (5'd1 << (bit_index - 3'd1));
                         end
                     end
 

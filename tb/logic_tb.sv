@@ -853,7 +853,7 @@ module logic_tb;
     function automatic int trim_expected();
         int best = 0;
         for (int code = 0; code < 32; code++)
-            if (u_plant.decision(1'b1, code, 32)) best = code;
+            if (!u_plant.decision(1'b1, code, 32)) best = code;
         return best;
     endfunction
 

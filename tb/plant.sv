@@ -120,7 +120,7 @@ module plant (
     function automatic logic decision(logic shorted, int trim_code, int dca_code);
         real input_mv;
         input_mv = shorted ? 0.0 : (duty_at(dca_code) - 50.0) * vdd_mv / 100.0;
-        return input_mv + vos_mv - trim_step_mv * (real'(trim_code) - 16.0) > 0.0;
+        return input_mv + vos_mv + trim_step_mv * (real'(trim_code) - 16.0) > 0.0;
     endfunction
 
     initial compare = 1'b0;
