@@ -38,6 +38,9 @@ BEFORE_START     = CLOCK_START + 30e-9
 BEFORE_LEAST     = 200e-9
 LOAD_FF          = 200
 MID_CODE         = 32
+
+# Three times the default reltol saves a third of the time points. The duty
+# at a fixed code then scatters by about 0.2% between 40 ns windows.
 TIME_STEP        = 100e-12
 RELTOL           = 3e-3
 STOP             = RESET_RELEASE + (SEARCH_DECISIONS + TRACK_DECISIONS + 1.25) * DECISION_PERIOD
