@@ -57,6 +57,15 @@ repairs and signs off at ``ss_n40C_1v60``. The PI filter then missed by
 adder map turned off, ABC builds the adders from gates and the worst setup
 slack after routing is +1.33 ns.
 
+1.6 Trim search polarity
+------------------------
+
+The duty loop's trim search kept a bit on a decision of 1. On the comparator
+a higher trim code gives more 1s, so in the first duty bench runs the trim
+ended at 31 and the DCA ran to 63. The search now keeps a bit on a decision
+of 0, as the DCA search does, and the logic bench's plant takes the
+comparator's trim sign.
+
 2 Bias and DCO
 ==============
 
@@ -219,11 +228,56 @@ only with nf above 1.
 4.9 Trim gain across corners
 ----------------------------
 
-``make comparator_corners`` gives a largest trim step of 4.02 mV at tt,
-2.65 mV at ss_1v71_125c and 4.59 mV at ff_1v89_m40c. The supply explains about
-5% of that spread. The cause is not yet known, and the trim pairs' source
-switches and their 1 um fingers against the input pair's 2 um fingers are the
-first suspects. The ladder ratio is set for tt, and the trim is open.
+``make comparator_corners`` gave a largest trim step of 4.02 mV at tt,
+2.65 mV at ss_1v71_125c and 4.59 mV at ff_1v89_m40c, a spread of 1.73 where
+the supply explains 1.105. The switches in series with the trim pairs set
+a gain that followed the corner, and moving them to the drain side changed
+little. The pair gates are now taken from the ladder taps through
+transmission gates, with no switch in the legs and 2 um fingers as in the
+input pair, and the ss to ff ratio fell to 1.13.
+
+4.10 Trim step against the supply
+---------------------------------
+
+The ladder's step scales with VDD, 10.5% from ss at 1.71 V to ff at 1.89 V,
+while a range of +-60 mV in steps of at most 4 mV leaves a window of only
+3.3% for the step. With the ladder set for 60 mV at 1.71 V the trim spans
++-60.9, +-67.0 and +-69.2 mV at ss, tt and ff, with largest steps of 4.14,
+4.74 and 4.65 mV. A 6-bit trim or a ladder referred to a supply-independent
+voltage is needed, and the step row of CP5 is open.
+
+4.11 No temperature coefficient on res_xhigh_po
+-----------------------------------------------
+
+A part of the ladder in res_xhigh_po was tried to hold the trim across
+temperature. ngspice gives the kit's res_xhigh_po no temperature
+coefficient (287.4 kOhm at -40, 27 and 125 C), so the ladder stays in
+res_high_po.
+
+4.12 DCA gain on the input duty
+-------------------------------
+
+The DCA moves its output duty about 2.5 times as far as its input duty at
+tt. ``dca_tb`` drives it with an ideal 50% clock and never showed this. With
+a 47% source and the bias cell, code 32 gives 43.0% at tt, so the duty bench
+ends at code 63 in most runs and at 43.2% at ss_1v71_125c. The DCA needs
+edges whose delay does not depend on the input duty, and ``dca_tb`` needs a
+case off 50%.
+
+4.13 Averager bench behind the comparator ports
+-----------------------------------------------
+
+``averager_tb.spice`` still placed the comparator without its zero and trim
+ports and could not run. It now holds zero low and the trim at mid code. The
+averager figures in the datasheet predate that change.
+
+4.14 DCA off centre at slow and cold
+------------------------------------
+
+At ss, 1.71 V and -40 C with high passives (``make crossings``) the DCA gives
+55.3% at code 0 and 71.0% at code 63, so 50% is out of reach. Its rising and
+falling strengths do not track each other at slow transistors and low
+temperature, and the case is listed.
 
 5 Closed loop
 =============
@@ -486,3 +540,29 @@ against 43.0 ps over the staircase alone, so the step was 255 ps, about six
 taps. The fit now uses only the samples between the last empty and the first
 full code. Run by hand at the three corners with the bench of that commit,
 the loop bench then gave a step of -4 at each of them and locked = 1.
+
+5.12 Time step tolerance under XSPICE
+-------------------------------------
+
+XSPICE sets trtol to 1 in any deck that holds A devices, which doubled the
+time points of the transistor cycles against the block benches at trtol 7.
+The loop decks now set ``xtrtol=7`` and use KLU, which cut the transistor
+deck from 3.4 to 1.5 CPU-seconds a simulated ns at tt. The ring ran at
+800.12 MHz against 800.33 MHz at trtol 1.
+
+5.13 Late alignment stop
+------------------------
+
+The transistor cycles stopped for alignment at 102 ns, a time set for a
+harness that put the presets on the bank 55 to 75 ns late. With the presets
+applied from the start the ring sits at 800.1 MHz within 16 ns, so the stop
+is now at 62 ns and the alignment checks that the two halves of its window
+agree within 0.2%.
+
+5.14 Step after the fourth cycle
+--------------------------------
+
+The reference step of the transistor cycles came after the fourth loop
+cycle, where the plan sets it after the second. It now comes after the
+second, and the spur and the power are taken over the four reference cycles
+that end on the stepped edge.
