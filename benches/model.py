@@ -41,6 +41,11 @@ GRID_STEP      = 20.0
 MAX_STEP       = 5e-9
 FINE_STEP      = 0.5e-9
 RAMP_STEP      = 8e-9
+
+# The slip count and the TDC code must agree where the divider edge crosses
+# the logic clock. A cold start at tt, 125 C, N = 16 was held there without
+# lock for 1.2 ms at a 5 ns step and locked in 51 us at 2.5 ns and at 1 ns.
+COLD_STEP      = 2e-9
 TRAIN_STEP     = 5e-9
 LATENCY_CYCLES = 1.5
 
@@ -488,7 +493,7 @@ def loop_run(folder, params, divide, temp_start, temp_end, table, hold, warm=Non
     stop = COLD_LIMIT + stop_progress * RAMP_TIME
     if warm is None:
         write_run(folder, params, divide, False, 16, FINE_MID, temp_start, temp_end, stop,
-                  stop_progress=stop_progress, table=table)
+                  stop_progress=stop_progress, table=table, max_step=COLD_STEP)
     else:
         thresholds = params["thresholds"]
         lock_delay = 0.5 * (thresholds[LOCK_CODE - 1] + thresholds[LOCK_CODE])
