@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -41,12 +40,12 @@ GRID_STEP      = 20.0
 MAX_STEP       = 5e-9
 FINE_STEP      = 0.5e-9
 RAMP_STEP      = 8e-9
+TRAIN_STEP     = 5e-9
 
 # The slip count and the TDC code must agree where the divider edge crosses
 # the logic clock. A cold start at tt, 125 C, N = 16 was held there without
 # lock for 1.2 ms at a 5 ns step and locked in 51 us at 2.5 ns and at 1 ns.
 COLD_STEP      = 2e-9
-TRAIN_STEP     = 5e-9
 LATENCY_CYCLES = 1.5
 
 # tracking gear of the reset GAIN word
@@ -276,7 +275,6 @@ def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_bef
         "locked": cycles["locked"],
         "step_index": cycles_before,
     }
-
 
 
 def warm_table(params, divide, fine, offset_hz):

@@ -2,10 +2,8 @@
 * loop_model.spice  phase-domain loop at the reference rate
 * ----------------------------------------------------------------------------
 
-* The run file sets t_ref, t_start, delta, divide, theta_start, the tap
-* thresholds th_0 to th_15 (ns), the temperatures and the ramp time, places
-* the source shift, includes the DCO table that drives c0, c1 and c2 from band
-* and temp, and loads dco.osdi. Logic levels in this deck are 0 and 1 V.
+* Parameters, the source shift and the DCO table come from the run file that
+* benches/model.py writes. Logic levels in this deck are 0 and 1 V.
 
 * ----------------------------------------------------------------------------
 * Reference and reset
