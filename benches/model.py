@@ -535,9 +535,7 @@ def ramp_excursions(run):
 # ----------------------------------------------------------------------------
 
 def noise_budget(folder, header, netlist, corner, vdd, loop_values):
-    """jitter_budget of model/noise.py, or None where that module is not in the tree."""
-    if not (ROOT / "model" / "noise.py").is_file():
-        return None
+    """jitter_budget of model/noise.py at the 800 MHz lock codes."""
     sys.path.insert(0, str(ROOT / "model"))
     import noise
     try:
@@ -655,10 +653,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
                    "latency_cycles": LATENCY_CYCLES, "f_ref_hz": F_REF,
                    "band": band_800, "fine": int(round(min(max(code_800, 0), dco.FINE_MAX)))}
     budget = noise_budget(folder, header, netlist, corner, vdd, loop_values)
-    if budget is None:
-        print("model.py: model/noise.py is not in the tree, so jitter_ps is not printed", file=sys.stderr)
-    else:
-        figures.update({("noise_cpu_s" if name == "cpu_s" else name): float(value) for name, value in budget.items()})
+    figures.update({("noise_cpu_s" if name == "cpu_s" else name): float(value) for name, value in budget.items()})
     return figures
 
 
