@@ -422,26 +422,33 @@ def ring_frequency(rig, band, fine, temp, guess_mhz):
 
 
 def measure_ring(rig, temp):
-    """Tuning at one temperature from the DCO bench's seven basis bands, with short runs."""
+    """Tuning at one temperature from the DCO bench's edge and single-bit bands, with short runs."""
+    points = [(band, fine) for band in dco.EDGE_BANDS for fine in dco.FINE_POINTS]
+    points += [(band, FINE_MID) for band in dco.BIT_BANDS]
     basis = {}
     guess = 1500.0
-    for band in dco.BASIS_BANDS:
-        for fine in dco.FINE_POINTS:
-            basis[(band, fine)] = ring_frequency(rig, band, fine, temp, guess)
-            guess = basis[(band, fine)]
-        guess = basis[(band, 0)] * 0.7
+    for band, fine in points:
+        basis[(band, fine)] = ring_frequency(rig, band, fine, temp, guess)
+        guess = basis[(band, fine)] if band == 0 else basis[(0, FINE_MID)]
     smooth = [rig.pctrl(code) for code in dco.SMOOTH_CODES]
     carries = [rig.pctrl(dco.carry_code(bit) + 1) - rig.pctrl(dco.carry_code(bit)) for bit in range(dco.FINE_BITS)]
     return dco.Tuning(temp, basis, smooth, carries)
 
 
 def mid_code_bands(rig, temp, own):
-    """Mid-code frequency of every band from the seven basis bands, by the DCO bench's composition."""
-    basis = {}
-    for band in dco.BASIS_BANDS:
-        basis[(band, FINE_MID)] = ring_frequency(rig, band, FINE_MID, temp, own.frequency(band, FINE_MID))
-    holder = SimpleNamespace(basis=basis)
+    """Mid-code frequency of every band from the edge and single-bit bands, by the DCO bench's composition."""
+    periods = {}
+    for band in dco.EDGE_BANDS + dco.BIT_BANDS:
+        periods[(band, FINE_MID)] = 1.0 / ring_frequency(rig, band, FINE_MID, temp, own.frequency(band, FINE_MID))
+    holder = SimpleNamespace(periods=periods)
     return {band: 1.0 / dco.Tuning._period(holder, band, FINE_MID) for band in range(dco.COARSE_MAX + 1)}
+
+
+def search_band(plan, target):
+    """Band that the logic's search ends on for target, from the plan's mid-code frequencies."""
+    divide = round(target / (F_REF / 1e6))
+    outcomes = dco.search_outcomes(lambda band: dco.window_count(plan.frequency(band, FINE_MID), divide))
+    return outcomes[0][0]
 
 
 def rows_from_mid(mids, curve):
@@ -463,7 +470,7 @@ def gain_extremes(plan, tau):
     """Lowest and highest alpha, and g = alpha T_ref / tau, over the five targets."""
     alphas = []
     for target in dco.TARGETS_MHZ:
-        band = plan.search(target)
+        band = search_band(plan, target)
         code = plan.code_for(band, target)
         if not math.isfinite(code):
             raise ModelError(f"no fine code reaches {target:g} MHz on band {band}")
@@ -573,7 +580,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     own, mids, tau = blocks["own"], blocks["mids"], blocks["tau"]
     table = {band: rows_from_mid({temp: mids[temp][band] for temp in mids}, own.curves[band])
              for band in range(dco.COARSE_MAX + 1)}
-    band_800 = own.search(800.0)
+    band_800 = search_band(own, 800.0)
     code_800 = own.code_for(band_800, 800.0)
     params = {"latency": blocks["latency"], "thresholds": blocks["thresholds"], "tau": tau,
               "alpha": own.alpha(band_800, code_800), "table": table}
@@ -638,7 +645,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     results = []
     for divide in DIVIDES:
         target = divide * F_REF / 1e6
-        band = own.search(target)
+        band = search_band(own, target)
         fine = int(round(min(max(own.code_for(band, target), 0), dco.FINE_MAX)))
         for alpha in (alpha_low, alpha_high):
             response, index = step_train({**params, "alpha": alpha}, folder / f"steps_n{divide}_{alpha:.3e}",

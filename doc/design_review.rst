@@ -120,7 +120,9 @@ the plan, so a case can be wrong for the design as built.
        code. One duty bench run must last past the divergence point.
      - Logic bench cases ``duty_offset_pos45`` and ``duty_offset_neg45``
        (4400 decisions each, one repeated trim search, the DCA code within
-       one step). The duty bench is not built yet. Listed as pending.
+       one step), and the duty bench with the logic in d_cosim at every
+       corner. The bench's runs are too short to reach a repeated trim
+       search, and duty_corrected is not met at ss (pending).
    * - R2
      - The 1023 to 1024 carry of an 11-bit binary bank is the difference of
        bit 10 and the sum of the others, so 0.2% mismatch moves the step by
@@ -136,10 +138,10 @@ the plan, so a case can be wrong for the design as built.
        A curved drift reaches 0.163%/C at 125 C and needs 10.6 taps at
        alpha = 1.3e-4, past the detector's 8.
      - serious
-     - Planned: a tracking Ki near 1/128, checked against the 2 dB peaking
-       limit, and a DCO table at about 20 C intervals in the model.
-     - Still open (the model and the ramp are not built yet). Listed as
-       pending.
+     - A tracking Ki of 1/128, and a DCO table at 20 C intervals from -40
+       to 125 C in the model for each band on which it settles.
+     - Model bench, both 1 ms ramps for N 12 and 16: at most 2 codes of TDC
+       error and 370 LSB of fine excursion at ss, 1 code at tt and ff.
    * - R4
      - A band search started before the bias settles judges the first band
        too slow and ends 7.5% from the target with no flag.
@@ -184,7 +186,8 @@ findings, the fix and the test or run that covers each now.
        behavioural ring and divider gives locked, and ten transistor cycles
        started in lock, with a 4 tau reference step, give the count, the
        correction's sign, the spur and the power.
-     - Loop bench at every corner.
+     - Loop bench at every corner, which prints the CPU time of each
+       stage.
    * - FL2
      - locked trusted the logic's own flag, so a start that happened to land
        on code 8 passed.
@@ -273,14 +276,19 @@ findings, the fix and the test or run that covers each now.
      - CI took three times its aim.
      - moderate
      - The two-run form and the bench time limits.
-     - CI wall time and each bench's CPU time are recorded for each landing.
+     - CI wall time and each bench's CPU time are recorded in the README.
+       The loop bench's transistor cycles fell from 420 to 381 ns and from
+       3.4 to 1.5 CPU-seconds a ns (failure notes 5.12 and 5.13), but CI is
+       still over its 30-minute aim (README section 2).
    * - FL14
      - Capture of a 4% error took 15,700 reference cycles.
      - moderate
      - The doubled gains of FL16 cut it to about 4,100 cycles (82 us) in the
        logic bench.
-     - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``.
-       The model's cold start is not built yet.
+     - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``,
+       and the model bench's cold starts for N 12 and 16 at every corner,
+       which locked within 44 to 63 us wherever the search succeeded, so no
+       acquisition aid was added.
    * - FL15
      - The DCO bench ran at its own time limit in CI.
      - serious
@@ -295,8 +303,8 @@ findings, the fix and the test or run that covers each now.
      - serious
      - Kp counts in quarters, and the reset gains are Kp = 3/2, Ki = 1/16 to
        acquire and Kp = 5/4, Ki = 1/128 to track.
-     - Logic bench and loop bench. The model's bandwidth and peaking are not
-       built yet.
+     - Model bench: 0.935 to 1.192 MHz over N 12 to 16 at tt, and at most
+       0.033 dB of peaking at the three corners.
    * - FL17
      - ``make loop`` ended without lock at tt.
      - serious
@@ -323,20 +331,26 @@ The table below lists the findings on the plan as changed for FL1 to FL14.
      - A 7 tau step in ten transistor cycles trips loss of lock or never
        leaves acquisition.
      - serious
-     - A warm start in the acquisition gear and a 4 tau step. The step comes
-       after the fourth loop cycle, so that the spur is taken over four
-       whole cycles before it.
+     - A warm start in the acquisition gear and a 4 tau step after the
+       second loop cycle. The spur and power are taken over the four
+       reference cycles that end on the stepped edge.
      - Loop bench (step_jump, step_correction).
    * - CP2
      - An agreement taken on TDC codes cannot fail.
      - serious
-     - Planned: divider-edge times against the model's phase.
-     - Not built yet (model).
+     - The divider-edge times of the transistor cycles after the step
+       against the model's phase after the same step, started at the
+       frequency offset measured before it, in percent of the largest
+       correction.
+     - Loop bench (agreement_pct) at every corner, and unit tests in which
+       half the correction gives 50% and a swapped sign 200%.
    * - CP3
      - The model's DCO table missed the bands that the search visits.
      - serious
-     - Planned: every band at three temperatures and a 20 C grid.
-     - Not built yet (model).
+     - Every band at -40, 27 and 125 C, built from the DCO bench's edge and
+       single-bit bands, and a 20 C grid up to 125 C for each band on which
+       the model settles.
+     - Model bench at every corner.
    * - CP4
      - A DIVIDE write strands the loop on its band.
      - serious
@@ -349,8 +363,10 @@ The table below lists the findings on the plan as changed for FL1 to FL14.
      - The trim and the DCA have no room for gain spread.
      - serious
      - A 5-bit trim with a zero input, and a DCA range of 6% either side.
-     - ``make comparator_corners`` and ``make dca_corners``. The trim meets
-       its 4 mV step and 60 mV range at tt only (failure note 4.9), and the
-       DCA's step is within 0.19 to 0.3% at the three corners but its range
-       at ss_1v71_125c is 17.2%. The duty bench is not built yet.
+     - ``make comparator_corners`` and ``make dca_corners``. The trim spans
+       at least +-60.9 mV at the three corners, but its largest step is 4.14
+       to 4.74 mV against 4 mV (failure notes 4.9 and 4.10). The DCA's step
+       is within 0.19 to 0.3% at the three corners, its range at
+       ss_1v71_125c is 17.2%, and its gain on the input duty uses up the
+       range in the duty bench (failure note 4.12). Listed as pending.
 
