@@ -43,7 +43,6 @@ HEADROOM_CAP  = 100.0
 REFERENCE_MHZ = 50.0
 WINDOW_CYCLES = 256
 COUNT_MAX     = 1023
-MISS_LIMIT    = 6
 
 STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PCTRL     = "v(xdco.pctrl)"
@@ -136,7 +135,7 @@ def search_outcomes(count_at):
     kept, the faster on a tie. The first outcome is the logic's own choice on
     these counts. Because every count can be one higher in the logic, the
     other neighbour is listed too when it misses by at most one count more or
-    less. A miss above MISS_LIMIT is a calibration failure.
+    less.
     """
     result = 0
     for bit in reversed(range(COARSE_BITS)):
@@ -152,6 +151,38 @@ def search_outcomes(count_at):
     if abs(other[1] - chosen[1]) <= 1:
         return [chosen, other]
     return [chosen]
+
+
+def calibration_fails(count_at, band):
+    """Whether the search can end in calibration failure on band.
+
+    Only an end band with the target beyond it can fail, and it fails when
+    its miss exceeds one band, the count step to its neighbour (30 or 1).
+    Every count can be one higher in the logic, so each phase of the two
+    counts is tried.
+    """
+    if not (isinstance(band, int) and 0 <= band <= COARSE_MAX):
+        raise ValueError(f"band {band!r} is not a coarse code")
+    if band == COARSE_MAX:
+        neighbour, sign = COARSE_MAX - 1, 1
+    elif band == 0:
+        neighbour, sign = 1, -1
+    else:
+        return False
+
+    counts = {}
+    for code in (band, neighbour):
+        count = count_at(code)
+        if not (isinstance(count, int) and 0 <= count <= COUNT_MAX):
+            raise ValueError(f"count {count!r} of band {code} is not a window count")
+        counts[code] = (count, min(count + 1, COUNT_MAX))
+
+    for end in counts[band]:
+        for other in counts[neighbour]:
+            miss = sign * (end - WINDOW_CYCLES)
+            if miss > 0 and miss > abs(end - other):
+                return True
+    return False
 
 
 def band_overlap_pct(low, high):
@@ -522,7 +553,8 @@ def measure_tuning(rig, temp, previous=None):
 def search_cases(plans):
     """Every band that the search can choose, for each target and start temperature.
 
-    Yields target, start temperature, band and its miss in counts.
+    Yields target, start temperature, band, its miss in counts, and whether
+    the search can end there in calibration failure.
     """
     for target in TARGETS_MHZ:
         divide = round(target / REFERENCE_MHZ)
@@ -531,7 +563,15 @@ def search_cases(plans):
                 return window_count(plan.frequency(band, FINE_MID), divide)
 
             for band, miss in search_outcomes(count_at):
-                yield target, start, band, miss
+                yield target, start, band, miss, calibration_fails(count_at, band)
+
+
+def end_band_step(plan, target, band):
+    """Count step from an end band to its neighbour at target, with the fine code at mid-scale."""
+    divide = round(target / REFERENCE_MHZ)
+    neighbour = COARSE_MAX - 1 if band == COARSE_MAX else 1
+    return abs(window_count(plan.frequency(band, FINE_MID), divide)
+               - window_count(plan.frequency(neighbour, FINE_MID), divide))
 
 
 def figures(plans, own_temp):
@@ -548,9 +588,9 @@ def figures(plans, own_temp):
     }
 
     steps, ratios = [], []
-    for target, start, band, miss in search_cases(plans):
+    for target, start, band, miss, fails in search_cases(plans):
         steps += [p.worst_step_khz(band) for p in plans.values()]
-        if miss > MISS_LIMIT:
+        if fails:
             ratios.append(0.0)
             continue
         start_code = plans[start].code_for(band, target)
@@ -692,10 +732,11 @@ def main(arguments):
     except (SimulationError, ValueError) as failure:
         print(f"dco.py: {failure}", file=sys.stderr)
         return 1
-    for target, start, band, miss in search_cases(plans):
-        if miss > MISS_LIMIT:
-            print(f"dco.py: calibration fails at {target:g} MHz from {start:g} C, band {band} misses by {miss} counts",
-                  file=sys.stderr)
+    for target, start, band, miss, fails in search_cases(plans):
+        if fails:
+            step = end_band_step(plans[start], target, band)
+            print(f"dco.py: calibration fails at {target:g} MHz from {start:g} C, end band {band} misses by "
+                  f"{miss} counts against a band step of {step} counts", file=sys.stderr)
     write_table(folder / "dco_tuning.csv", plans)
     if plot:
         plot_tuning(plans, plot, env["SIGNOFF_CORNER"])

@@ -3,9 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module band_search #(
-    parameter int WINDOW     = 256,
-    parameter int GUARD      = 4,
-    parameter int MISS_LIMIT = 6
+    parameter int WINDOW = 256,
+    parameter int GUARD  = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,27 +38,39 @@ module band_search #(
     logic [4:0] result;
     logic [8:0] timer;
     logic [9:0] count;
+    logic [9:0] count_low;
+    logic [9:0] count_neighbour;
     logic [9:0] miss_low;
-    logic [9:0] miss_high;
-    logic [9:0] miss;
+    logic [9:0] miss_neighbour;
+    logic [9:0] band_step;
+    logic       top_end;
+    logic       bottom_end;
 
-    // Distance of the window count from the target of one edge per cycle
-    assign miss = count > 10'(WINDOW) ? count - 10'(WINDOW) : 10'(WINDOW) - count;
+    function automatic logic [9:0] distance(logic [9:0] a, logic [9:0] b);
+        return a > b ? a - b : b - a;
+    endfunction
+
+    // Misses and band step
+    assign miss_low       = distance(count_low, 10'(WINDOW));
+    assign miss_neighbour = distance(count_neighbour, 10'(WINDOW));
+    assign band_step      = distance(count_low, count_neighbour);
+    assign top_end        = result == 5'd31;
+    assign bottom_end     = result == 5'd0 && count_low < 10'(WINDOW);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state     <= IDLE;
-            phase     <= SUCCESSIVE;
-            bit_index <= 3'd4;
-            result    <= '0;
-            trial     <= 5'b10000;
-            timer     <= '0;
-            count     <= '0;
-            miss_low  <= '0;
-            miss_high <= '0;
-            done      <= 1'b0;
-            fail      <= 1'b0;
-            band      <= '0;
+            state           <= IDLE;
+            phase           <= SUCCESSIVE;
+            bit_index       <= 3'd4;
+            result          <= '0;
+            trial           <= 5'b10000;
+            timer           <= '0;
+            count           <= '0;
+            count_low       <= '0;
+            count_neighbour <= '0;
+            done            <= 1'b0;
+            fail            <= 1'b0;
+            band            <= '0;
         end else if (!active || abort) begin
             state <= IDLE;
             trial <= 5'b10000;
@@ -107,6 +118,11 @@ module band_search #(
                         SUCCESSIVE: begin
                             if (count > 10'(WINDOW))
                                 result <= trial;
+                            // Band 30 is the trial at bit 1 of a search
+                            // that keeps every bit, and no later phase
+                            // measures it, so its count is held here.
+                            if (bit_index == 3'd1)
+                                count_neighbour <= count;
                             if (bit_index == 3'd0) begin
                                 phase <= NEIGHBOUR_LOW;
                                 trial <= count > 10'(WINDOW) ? trial : result;
@@ -118,10 +134,9 @@ module band_search #(
                         end
 
                         NEIGHBOUR_LOW: begin
-                            miss_low <= miss;
+                            count_low <= count;
                             if (trial == 5'd31) begin
-                                miss_high <= 10'd1023;
-                                state     <= FINISH;
+                                state <= FINISH;
                             end else begin
                                 phase <= NEIGHBOUR_HIGH;
                                 trial <= trial + 5'd1;
@@ -129,21 +144,23 @@ module band_search #(
                         end
 
                         default: begin
-                            miss_high <= miss;
-                            state     <= FINISH;
+                            count_neighbour <= count;
+                            state           <= FINISH;
                         end
                     endcase
                 end
 
                 // The last trial stays on the bank until the chosen band
-                // replaces it, so no other code is seen in between.
+                // replaces it, so no other code is seen in between. Only an
+                // end band with the target beyond it can fail, and only by
+                // more than its own step to the neighbour.
                 FINISH: begin
-                    if (miss_high < miss_low) begin
+                    if (!top_end && miss_neighbour < miss_low) begin
                         band <= result + 5'd1;
-                        fail <= miss_high > 10'(MISS_LIMIT);
+                        fail <= 1'b0;
                     end else begin
                         band <= result;
-                        fail <= miss_low > 10'(MISS_LIMIT);
+                        fail <= (top_end || bottom_end) && miss_low > band_step;
                     end
                     done  <= 1'b1;
                     state <= IDLE;

@@ -3,8 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module clkgen_ctrl #(
-    parameter int SETTLE_CYCLES = 64,
-    parameter int MISS_LIMIT    = 6
+    parameter int SETTLE_CYCLES = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -137,9 +136,7 @@ module clkgen_ctrl #(
         .div_edges   (div_edges)
     );
 
-    band_search #(
-        .MISS_LIMIT (MISS_LIMIT)
-    ) u_band_search (
+    band_search u_band_search (
         .clk       (clk),
         .rst_n     (rst_n),
         .active    (searching),

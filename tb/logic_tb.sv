@@ -216,9 +216,10 @@ module logic_tb;
         ring_preset = 1'b1;
     endtask
 
-    task automatic set_plant(real top_mhz, real drift);
+    task automatic set_plant(real top_mhz, real drift, real spacing = 0.03);
         u_plant.top_mhz = top_mhz;
         u_plant.drift   = drift;
+        u_plant.spacing = spacing;
     endtask
 
     // Next divider edge placed this many taps past the lock point
@@ -467,8 +468,10 @@ module logic_tb;
                                            loss_cycles, cycles, fine, code));
     endtask
 
-    // Band 0 is 500 MHz, well short of 800 MHz. The search must end on the
-    // fastest band with the fine code at mid-scale and the divider running.
+    // Band 0 is 500 MHz and counts 160 against 155 for band 1, so the
+    // target lies 96 counts beyond the end band against a step of 5. The
+    // search must end on the fastest band with the fine code at mid-scale
+    // and the divider running.
     task automatic cal_fail_case();
         int          cycles;
         logic [15:0] status;
@@ -495,6 +498,57 @@ module logic_tb;
         write_reg(CONTROL, COLD_START);
         check(!cal_fail && busy, "retry_clears_flag");
         end_case("cal_fail", $sformatf("ends after %0d cycles on band %0d, fine %0d", cycles, coarse, fine));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Calibration failure rule
+    // ------------------------------------------------------------------------
+
+    // Plant whose band at index `band` runs at `count` window counts for the
+    // target at N = n, with bands `spacing` apart.
+    function automatic real top_for(int n, int band, real count, real spacing);
+        return 50.0 * real'(n) * count / 256.0 / ((1.0 - spacing) ** real'(band));
+    endfunction
+
+    // A search that must end on `band` (or on `other`, where the count phase
+    // decides between two bands) and fail only when `fails` is set.
+    task automatic band_rule_case(string name, int n, real top_mhz, real spacing, int band, int other, bit fails);
+        int          cycles;
+        int          code;
+        bit          held;
+        real         target_mhz;
+        string       outcome;
+        logic [15:0] status;
+
+        begin_case();
+        set_plant(top_mhz, 0.0, spacing);
+        reset_dut();
+        target_mhz = 50.0 * real'(n);
+        write_reg(DIVIDE, 16'(n));
+        write_reg(CONTROL, COLD_START);
+        wait_lock(LOCK_LIMIT, cycles);
+        code = lock_code(int'(coarse), target_mhz);
+
+        check(int'(coarse) == band || int'(coarse) == other, "band");
+        if (fails) begin
+            repeat (300) @(posedge clk);
+            check(cal_fail, "cal_fail");
+            check(!locked && !busy, "stopped");
+            check(fine == 11'd1024, "fine_mid_scale");
+            read_reg(STATUS, status);
+            check(status[2] && !status[0] && !status[3], "status");
+        end else begin
+            check(!cal_fail, "no_cal_fail");
+            check(locked, "locked");
+            check(near(int'(fine), code, FINE_TOLERANCE), "fine_code");
+            hold_check(HOLD_CYCLES, held);
+            check(held, "lock_held");
+        end
+        outcome = cal_fail ? "failed" : locked ? "locked" : "no lock";
+        end_case(name, $sformatf("N %0d  band %0d counts %0d, neighbour %0d  %s after %0d cycles  fine %0d (expected %0d)",
+                                 n, coarse, dut.u_band_search.count_low, dut.u_band_search.count_neighbour,
+                                 outcome, cycles, fine, fails ? 1024 : code));
+        set_plant(1100.0, 0.0);
     endtask
 
     task automatic divide_case();
@@ -986,6 +1040,16 @@ module logic_tb;
         capture_case("capture_fast_4pct", 200);
         relock_case();
         cal_fail_case();
+
+        // end bands 12 counts beyond the target, with steps of 3% and 5.7%
+        band_rule_case("cal_fail_band31", 12, top_for(12, 31, 268.5, 0.03), 0.03, 31, 31, 1'b1);
+        band_rule_case("band31_within_one", 12, top_for(12, 31, 268.5, 0.057), 0.057, 31, 31, 1'b0);
+        band_rule_case("cal_fail_band0", 16, top_for(16, 0, 244.0, 0.03), 0.03, 0, 0, 1'b1);
+        band_rule_case("band0_within_one", 16, top_for(16, 0, 244.0, 0.057), 0.057, 0, 0, 1'b0);
+
+        // bands 5 and 6 both 7 or 8 counts from the target, a 5.7% step
+        band_rule_case("interior_wide_step", 16, top_for(16, 5, 263.5, 0.057), 0.057, 5, 6, 1'b0);
+
         control_case();
         divide_case();
         gain_case();

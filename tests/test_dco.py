@@ -405,7 +405,7 @@ def test_headroom_takes_the_larger_drift(swap):
     result = dco.figures(plans, 27.0)
 
     worst = math.inf
-    for target, start, band, miss in dco.search_cases(plans):
+    for target, start, band, miss, fails in dco.search_cases(plans):
         start_code = plans[start].code_for(band, target)
         ends = [plans[t].code_for(band, target) for t in (-40.0, 125.0)]
         worst = min(worst, dco.headroom_ratio(start_code, ends))
@@ -428,7 +428,7 @@ def test_headroom_rates_both_bands_of_a_tie(monkeypatch, steep, shallow):
     monkeypatch.setattr(dco, "TARGETS_MHZ", (800.0,))
     plans = fl4_plans(steep, shallow)
     cases = list(dco.search_cases(plans))
-    assert {(band, miss) for _, _, band, miss in cases} == {(13, 5), (14, 5)}
+    assert {(band, miss) for _, _, band, miss, _ in cases} == {(13, 5), (14, 5)}
 
     # the shallow band drifts over the most codes, so it rates worst
     rating = {}
@@ -440,12 +440,115 @@ def test_headroom_rates_both_bands_of_a_tie(monkeypatch, steep, shallow):
     assert dco.figures(plans, 27.0)["headroom_ratio"] == pytest.approx(rating[shallow])
 
 
-def test_calibration_failure_rates_zero(monkeypatch):
+def slow_end_counts(end, neighbour):
+    counts = {code: neighbour + 5 * (30 - code) for code in range(dco.COARSE_MAX + 1)}
+    counts[dco.COARSE_MAX] = end
+    return counts
+
+
+def fast_end_counts(end, neighbour):
+    counts = {code: neighbour - 3 * (code - 1) for code in range(dco.COARSE_MAX + 1)}
+    counts[0] = end
+    return counts
+
+
+# band 31 with the target below it: the miss against the step to band 30
+@pytest.mark.parametrize("end, neighbour, fails", [
+    (268, 276, True),   # 12 high, step 8
+    (264, 276, False),  # 8 high, step 12
+    (266, 277, True),   # 10 high, step 11, fails when band 31 counts one more
+    (266, 278, False),  # 10 high, step 12, no phase fails
+])
+def test_slow_end_band_rule(end, neighbour, fails):
+    counts = slow_end_counts(end, neighbour)
+    assert dco.search_outcomes(counts.get)[0] == (dco.COARSE_MAX, end - 256)
+    assert dco.calibration_fails(counts.get, dco.COARSE_MAX) is fails
+
+
+# band 0 with the target above it: the miss against the step to band 1
+@pytest.mark.parametrize("end, neighbour, fails", [
+    (244, 236, True),   # 12 low, step 8
+    (248, 236, False),  # 8 low, step 12
+    (246, 236, True),   # 10 low, step 10, fails when band 1 counts one more
+    (246, 235, False),  # 10 low, step 11, no phase fails
+])
+def test_fast_end_band_rule(end, neighbour, fails):
+    counts = fast_end_counts(end, neighbour)
+    assert dco.search_outcomes(counts.get)[0] == (0, 256 - end)
+    assert dco.calibration_fails(counts.get, 0) is fails
+
+
+@pytest.mark.parametrize("fast, slow", [(263, 247), (265, 249)])
+def test_interior_band_never_fails(fast, slow):
+    # bands 3 and 4 miss by 7 and 9 counts, in both orders
+    counts = {code: fast + 10 * (3 - code) if code <= 3 else slow - 3 * (code - 4)
+              for code in range(dco.COARSE_MAX + 1)}
+    outcomes = dco.search_outcomes(counts.get)
+    assert outcomes[0] == ((3, 7) if fast == 263 else (4, 7))
+    assert not dco.calibration_fails(counts.get, 3) and not dco.calibration_fails(counts.get, 4)
+
+
+def test_end_band_with_target_inside_does_not_fail():
+    # band 31 nearer than band 30, and band 0 nearer than band 1, with the
+    # target between the two
+    slow = slow_end_counts(250, 270)
+    assert dco.search_outcomes(slow.get)[0] == (dco.COARSE_MAX, 6)
+    assert not dco.calibration_fails(slow.get, dco.COARSE_MAX)
+    fast = fast_end_counts(262, 240)
+    assert dco.search_outcomes(fast.get)[0] == (0, 6)
+    assert not dco.calibration_fails(fast.get, 0)
+
+
+@pytest.mark.parametrize("band, counts", [
+    (32, {}),
+    (-1, {}),
+    (31.0, {}),
+    (31, {31: 270}),
+    (0, {0: 240, 1: 230.5}),
+    (0, {0: -3, 1: 230}),
+])
+def test_calibration_rule_garbled(band, counts):
+    with pytest.raises((ValueError, TypeError)):
+        dco.calibration_fails(counts.get, band)
+
+
+def end_plans(end_mhz):
+    # at N = 12, band 31 at end_mhz and band 30 3.5% faster at every temperature
+    mid = {band: 2000.0 / (1 + 0.07 * band) for band in range(dco.COARSE_MAX + 1)}
+    mid.update({31: end_mhz, 30: end_mhz * 1.035})
+    alpha = {band: 1.5e-4 for band in mid}
+    return plans_of(MidPlan(mid, alpha, shift=0.001), MidPlan(mid, alpha), MidPlan(mid, alpha))
+
+
+def test_end_band_failure_rates_zero(monkeypatch):
+    # band 31 counts 268 against a step of 9, so every start fails
+    monkeypatch.setattr(dco, "TARGETS_MHZ", (600.0,))
+    plans = end_plans(628.6)
+    cases = list(dco.search_cases(plans))
+    assert {(band, fails) for _, _, band, _, fails in cases} == {(31, True)}
+    assert dco.end_band_step(plans[27.0], 600.0, 31) == 9
+    assert dco.figures(plans, 27.0)["headroom_ratio"] == 0.0
+
+
+def test_end_band_within_one_band_is_rated(monkeypatch):
+    # band 31 counts 263, 7 high, against a step of 9
+    monkeypatch.setattr(dco, "TARGETS_MHZ", (600.0,))
+    plans = end_plans(616.8)
+    cases = list(dco.search_cases(plans))
+    assert {(band, miss, fails) for _, _, band, miss, fails in cases} <= {(31, 7, False), (31, 8, False)}
+    assert dco.figures(plans, 27.0)["headroom_ratio"] > 1.0
+
+
+@pytest.mark.parametrize("fast_mhz, slow_mhz", [(821.9, 778.1), (828.1, 771.9)])
+def test_interior_miss_is_rated(monkeypatch, fast_mhz, slow_mhz):
+    # bands 13 and 14 count 263 and 249, or 265 and 247, at N = 16: misses
+    # of 7 or more on both sides are a wide step, not a failure
     monkeypatch.setattr(dco, "TARGETS_MHZ", (800.0,))
     mid = {band: 1200.0 / (1 + 0.036 * band) for band in range(dco.COARSE_MAX + 1)}
-    mid.update({13: 840.0, 14: 760.0})
+    mid.update({13: fast_mhz, 14: slow_mhz})
     alpha = {band: 1.5e-4 for band in mid}
     plans = plans_of(MidPlan(mid, alpha, shift=0.001), MidPlan(mid, alpha), MidPlan(mid, alpha))
-    misses = {miss for _, _, _, miss in dco.search_cases(plans)}
-    assert min(misses) > dco.MISS_LIMIT
-    assert dco.figures(plans, 27.0)["headroom_ratio"] == 0.0
+    cases = list(dco.search_cases(plans))
+    assert min(miss for _, _, _, miss, _ in cases) >= 7
+    assert not any(fails for *_, fails in cases)
+    assert dco.figures(plans, 27.0)["headroom_ratio"] > 1.0
