@@ -504,8 +504,7 @@ module logic_tb;
     // Calibration failure rule
     // ------------------------------------------------------------------------
 
-    // Plant whose band at index `band` runs at `count` window counts for the
-    // target at N = n, with bands `spacing` apart.
+    // Band 0 frequency that puts `band` at `count` window counts at N = n
     function automatic real top_for(int n, int band, real count, real spacing);
         return 50.0 * real'(n) * count / 256.0 / ((1.0 - spacing) ** real'(band));
     endfunction
