@@ -146,9 +146,9 @@ the plan, so a case can be wrong for the design as built.
      - A band search started before the bias settles judges the first band
        too slow and ends 7.5% from the target with no flag.
      - serious
-     - The sequencer waits a set number of reference cycles before the first
-       count, and flags calibration failure when the final band misses by
-       more than half a band spacing plus the count error.
+     - The sequencer waits 64 reference cycles before the first count.
+       Calibration failure is flagged when the search ends on an end band
+       that misses by more than one band (failure note 1.7).
      - Logic bench (calibration failure case). ``make bias_startup`` ramps
        the supply in 100 ns with the ring at band 8 and runs bias and DCO on
        transistors at tt, ss and ff. The ring is within 0.01% of its settled

@@ -66,6 +66,17 @@ ended at 31 and the DCA ran to 63. The search now keeps a bit on a decision
 of 0, as the DCA search does, and the logic bench's plant takes the
 comparator's trim sign.
 
+1.7 Calibration failure on an interior band
+-------------------------------------------
+
+The band search flagged calibration failure whenever the chosen band's
+count missed the target by more than 6 of 256, at any band. At
+ss_1v71_125c and 700 MHz from 125 C the interior bands 3 and 4 both miss by
+7 counts across a 5.7% step, so the search failed in about half of the count
+phases, where the fine code reaches the target with headroom 2.43. The search
+now fails only when it ends on band 0 or 31 with the target beyond it, by
+more than that band's step to its neighbour in the same search.
+
 2 Bias and DCO
 ==============
 
@@ -129,6 +140,19 @@ The bench first summed band periods linearly and overstated the frequency of
 the bands between its measured basis bands by up to 0.93%. A bend correction
 fitted to the measured band 31 brings the interpolation within 0.13% of
 direct runs at tt.
+
+2.8 Slowest band too fast at ff
+-------------------------------
+
+At ff_1v89_m40c band 31 runs at 629 MHz at mid-scale from -40 C and 27 C,
+12 counts of 256 above 600 MHz at N = 12, while its step to band 30 is 1.6%
+(4 counts), the coarse bank's LSB. The band search therefore ends in
+calibration failure at 600 MHz, from 125 C as well (6 counts against a step
+of 5), although fine code 0 reaches 491.5 MHz. The DCO bench rates the case
+as headroom 0 and the model's cold start at N = 12 fails, so the headroom
+and ramp rows miss at ff. The plan wants band 31 at or below 522 MHz at ff.
+The coarse bank needs more capacitance on its slow side, or a heavier LSB,
+with margin for extraction, and the rows are listed.
 
 3 TDC
 =====
