@@ -18,6 +18,7 @@ T {wide pair keeps tail headroom} 430 345 0 0 0.2 0.2 {}
 T {dominant pole well below the vr pole near 30 MHz} 1730 345 0 0 0.2 0.2 {}
 T {---- output unit ----} 340 510 0 0 0.4 0.4 {}
 T {holds nbias against DCA kickback} 950 645 0 0 0.2 0.2 {}
+T {4 units at 87 uA quarter the flicker at the same nbias} 430 645 0 0 0.2 0.2 {}
 T {---- start-up ----} 340 810 0 0 0.4 0.4 {}
 T {weak pull-up, about 1 uA} 430 945 0 0 0.2 0.2 {}
 T {---- power-down ----} 340 1110 0 0 0.4 0.4 {}
@@ -81,12 +82,12 @@ C {devices/lab_pin.sym} 1460 300 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=CC model=cap_mim_m3_1 W=30.0 L=30.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 3 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 330 1 0 {name=l37 sig_type=std_logic lab=pg}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP3 L=2.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP3 L=2.0 W=64.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l38 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l39 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=MO L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 600 0 0 {name=MO L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 640 600 0 0 {name=l43 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 680 630 0 1 {name=l44 sig_type=std_logic lab=vss}
