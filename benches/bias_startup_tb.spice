@@ -89,8 +89,7 @@ if failed > 0
 end
 
 * ---------------------------------------------------------------- figures
-* Errors are taken against the window 1950 ns after the ramp. The band
-* search's first count window opens 1280 ns after the earliest command.
+* Errors are taken against the window 1950 ns after the ramp.
 let settled_mhz     = freq[8]
 let error_0ns_pct   = 100 * (freq[0] / freq[8] - 1)
 let error_100ns_pct = 100 * (freq[1] / freq[8] - 1)

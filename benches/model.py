@@ -49,7 +49,7 @@ COLD_STEP      = 2e-9
 LATENCY_CYCLES = 1.5
 
 # tracking gear of the reset GAIN word
-KP_TRACK       = 1.25
+KP_TRACK       = 1.0
 KI_TRACK       = 1.0 / 128
 
 # The harness closes the loop by a warm start at this reference edge

@@ -146,14 +146,16 @@ the plan, so a case can be wrong for the design as built.
      - A band search started before the bias settles judges the first band
        too slow and ends 7.5% from the target with no flag.
      - serious
-     - The sequencer waits 64 reference cycles before the first count.
-       Calibration failure is flagged when the search ends on an end band
-       that misses by more than one band (failure note 1.7).
-     - Logic bench (calibration failure case). ``make bias_startup`` ramps
+     - The sequencer waits 2048 reference cycles (41 us) before the first
+       count, 12 time constants of the DCO's 3.4 us bias filters (failure
+       note 2.9). Calibration failure is flagged when the search ends on an
+       end band that misses by more than one band (failure note 1.7).
+     - Logic bench (calibration failure cases). ``make bias_startup`` ramps
        the supply in 100 ns with the ring at band 8 and runs bias and DCO on
-       transistors at tt, ss and ff. The ring is within 0.01% of its settled
-       frequency 200 ns after the ramp at every corner, against the 64-cycle
-       (1280 ns) wait before the first count.
+       transistors at tt, ss and ff. Before the filters were added the ring
+       was within 0.01% of its settled frequency 200 ns after the ramp at
+       every corner. No transistor run covers the filters' 41 us, which is
+       listed as pending.
    * - R5
      - No run uses the extracted ring, so every row can pass with a drawn DCO
        that is 20% slower.

@@ -154,6 +154,25 @@ and ramp rows miss at ff. The plan wants band 31 at or below 522 MHz at ff.
 The coarse bank needs more capacitance on its slow side, or a heavier LSB,
 with margin for extraction, and the rows are listed.
 
+2.9 Bias noise on the ring's control lines
+------------------------------------------
+
+The first noise budget at tt (``make noise``) gave 45.5 ps rms, of which
+44.96 ps came from noise on ``pctrl`` and ``nctrl``, with a free-running
+L(1 MHz) of -81.5 dBc/Hz against the plan's -100 dBc/Hz. At 1 MHz 69% of it
+came from the bias cell, most of that the flicker of its output nfet, and
+30% from small mirror devices in the DCO. ``nbias`` now passes a 179 kOhm
+res_high_po and 19 pF MIM low-pass where it enters the DCO, and the gate line
+of the fine units has the same filter, both on static gate nodes so that the
+fine code still acts at ``pctrl`` at once. The base, fine-reference and
+``nctrl`` mirrors are 4 um long, and the bias output unit is four times
+wider at the same current density. The budget then gave 13.64 ps with the
+tracking Kp at 5/4 (L(1 MHz) -92.7 dBc/Hz), and every DCO row was still met
+at the three corners. The fine LSB fraction at 800 MHz rose from 1.38e-4 to
+1.54e-4, so the tracking Kp is now 1 to hold the bandwidth under 1.3 MHz.
+The filters settle with 3.4 us, so the sequencer waits 2048 reference
+cycles before the band search.
+
 3 TDC
 =====
 

@@ -2,8 +2,11 @@
 // clkgen_ctrl.sv  loop control of the DDR clock generator
 // ----------------------------------------------------------------------------
 
+// The wait before the first band count is 12 time constants of the DCO's
+// 3.4 us bias filters, so a search started right after power-up counts a
+// settled ring.
 module clkgen_ctrl #(
-    parameter int SETTLE_CYCLES = 64
+    parameter int SETTLE_CYCLES = 2048
 ) (
     input  logic        clk,
     input  logic        rst_n,

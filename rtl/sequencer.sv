@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module sequencer #(
-    parameter int SETTLE_CYCLES  = 64,
+    parameter int SETTLE_CYCLES  = 2048,
     parameter int RELEASE_CYCLES = 2
 ) (
     input  logic              clk,

@@ -18,7 +18,7 @@ module logic_tb;
     localparam logic [15:0] WARM_START  = 16'h0005;
     localparam logic [15:0] ENABLE      = 16'h0001;
     localparam logic [15:0] DUTY_ENABLE = 16'h0008;
-    localparam logic [15:0] GAIN_RESET  = 16'h8D5E;
+    localparam logic [15:0] GAIN_RESET  = 16'h8D1E;
 
     // A 4% capture needs about 16,000 cycles, because the loop must unwind
     // the whole slip count before the TDC takes over.
@@ -757,7 +757,7 @@ module logic_tb;
             write_reg(CONTROL, COLD_START);
             restarted = 1'b0;
             cycles    = 0;
-            while (!restarted && cycles < 200) begin
+            while (!restarted && cycles < dut.SETTLE_CYCLES + 200) begin
                 @(posedge clk);
                 cycles++;
                 if (dut.search_start) restarted = 1'b1;

@@ -36,7 +36,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 ## 2 Use
 
-`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. `make loop` runs the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and writes `doc/plots/lock_tt.png` (TDC code and fine code against time). `make steps` runs three DCO decks at tt outside CI: a band change and a fine-code change, with the frequency at set times after each, and the fine carry at bit 6 and back, with the phase that the ring loses at each change (failure note 5.9). `make comparator_corners` and `make dca_corners` run the comparator and DCA benches at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, two at a time, and print a table of their figures. `make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the same three corners. The ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp), against the sequencer's wait of 64 reference cycles (1280 ns) before the band search's first count.
+`make` builds everything from source: the xschem netlists of the leaf cells, the Verilator library of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. `make loop` runs the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and writes `doc/plots/lock_tt.png` (TDC code and fine code against time). `make steps` runs three DCO decks at tt outside CI: a band change and a fine-code change, with the frequency at set times after each, and the fine carry at bit 6 and back, with the phase that the ring loses at each change (failure note 5.9). `make comparator_corners` and `make dca_corners` run the comparator and DCA benches at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, two at a time, and print a table of their figures. `make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the same three corners. Before the DCO's bias filters were added the ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp). The filters settle with 3.4 us, and the sequencer now waits 2048 reference cycles (41 us) before the band search's first count; no transistor run covers that settling.
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
