@@ -50,7 +50,7 @@ LATENCY_CYCLES = 1.5
 
 # tracking gear of the reset GAIN word
 KP_TRACK       = 1.0
-KI_TRACK       = 1.0 / 128
+KI_TRACK       = 1.0 / 64
 
 # The harness closes the loop by a warm start at this reference edge
 WARM_EDGE      = 7

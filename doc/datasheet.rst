@@ -406,7 +406,7 @@ search keeps its last trial on the bank until the chosen band replaces it.
 
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
-Kp = 5/4 and Ki = 1/128 while tracking, and lock is declared after 32 cycles.
+Kp = 1 and Ki = 1/64 while tracking, and lock is declared after 32 cycles.
 
 4.2 Duty loop
 -------------

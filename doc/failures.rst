@@ -170,6 +170,10 @@ wider at the same current density. The budget then gave 13.64 ps with the
 tracking Kp at 5/4 (L(1 MHz) -92.7 dBc/Hz), and every DCO row was still met
 at the three corners. The fine LSB fraction at 800 MHz rose from 1.38e-4 to
 1.54e-4, so the tracking Kp is now 1 to hold the bandwidth under 1.3 MHz.
+With Ki at 1/128 the model bench then gave 15.3 ps at tt, because the lower
+bandwidth let more of the ring's flicker into the loop. The tracking Ki is
+now 1/64, for which the budget's loop transfer on the same ring noise gives
+13.8 ps.
 The filters settle with 3.4 us, so the sequencer waits 2048 reference
 cycles before the band search.
 

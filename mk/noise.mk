@@ -6,7 +6,7 @@ NOISE_DIR     := build/noise_tt
 
 # Codes, fine step and tap delay are measured in the same run with the
 # loop bench's methods. The gains are the tracking gear at reset.
-NOISE_LOOP    := f_out_hz=800e6 f_ref_hz=50e6 divide=16 kp=1.0 ki=0.0078125 latency_cycles=1.5
+NOISE_LOOP    := f_out_hz=800e6 f_ref_hz=50e6 divide=16 kp=1.0 ki=0.015625 latency_cycles=1.5
 
 .PHONY: noise
 

@@ -56,10 +56,12 @@ module registers (
     localparam logic [3:0] FINE    = 4'd5;
     localparam logic [3:0] DUTY    = 4'd6;
 
-    // Kp 3/2 and Ki 1/16 to acquire, Kp 1 and Ki 1/128 to track, 32 cycles.
+    // Kp 3/2 and Ki 1/16 to acquire, Kp 1 and Ki 1/64 to track, 32 cycles.
     // The tracking gear is set for the DCO's 1.54e-4 a code and a 33.7 ps
-    // tap at tt, which give about 1 MHz over N 12 to 16.
-    localparam logic [15:0] GAIN_RESET = 16'h8D1E;
+    // tap at tt, which give about 1 MHz over N 12 to 16. Ki is the larger
+    // of the two that keep the bandwidth under 1.3 MHz, because it holds
+    // down the ring's flicker noise inside the loop.
+    localparam logic [15:0] GAIN_RESET = 16'h8B1E;
 
     logic        enable;
     logic [4:0]  divide_preset;

@@ -18,7 +18,7 @@ module logic_tb;
     localparam logic [15:0] WARM_START  = 16'h0005;
     localparam logic [15:0] ENABLE      = 16'h0001;
     localparam logic [15:0] DUTY_ENABLE = 16'h0008;
-    localparam logic [15:0] GAIN_RESET  = 16'h8D1E;
+    localparam logic [15:0] GAIN_RESET  = 16'h8B1E;
 
     // A 4% capture needs about 16,000 cycles, because the loop must unwind
     // the whole slip count before the TDC takes over.

@@ -111,7 +111,7 @@ def dithered_train(params, divide, preset, step, settle, period, count, seed):
         level = step if k >= settle and (k - settle) // period % 2 == 0 else 0.0
         lags.append(((delta - theta) % 1.0) * T_REF)
         code = tdc_code(((delta - theta - (level + dither[k]) / T_REF) % 1.0) * T_REF, thresholds)
-        integrator, fine = pi_update(integrator, last_error, 5, 6)
+        integrator, fine = pi_update(integrator, last_error, 4, 5)
         fines.append(fine)
         last_error = code - 8
         theta += T_REF / 2 * (slope * (fines[-2] - preset) + slope * (fines[-1] - preset)) / divide
