@@ -107,6 +107,11 @@ slow and cold). The table below gives every figure against its target.
 
 .. include:: crossings_table.rst
 
+The runs predate three cell changes: the bias filters and longer mirrors
+of the DCO, the wider output unit of the bias, and the comparator's trim
+through transmission gates (failure notes 2.9 and 4.9). The crossings have
+not been run again on those cells, and that rerun is listed as pending.
+
 4 Misses
 ========
 
