@@ -200,10 +200,10 @@ from their own benches.
      - 0.35 mV and 132 ns
    * - Comparator
      - decision at 10 mV
-     - 0.71 ns
+     - 0.657 ns
    * - Comparator
      - largest trim step and range
-     - 4.02 mV, -61.8 to +61.8 mV
+     - 4.74 mV, -67.1 to +66.9 mV
    * - Comparator
      - offset under mismatch, 13 samples, before the trim
      - sigma 15.0 mV
@@ -243,9 +243,10 @@ decision is 1 when ``inp`` is above ``inn``. The table below lists its ports.
 While zero is asserted, a transmission gate connects the ``inp`` side of the
 input pair to ``inn``, and a matching gate that never conducts loads the
 ``inn`` side alike. The trim places five pairs of unit nfets beside the input
-pair, with the input pair's length. A resistor ladder of unit res_high_po
-segments gives each bit b two taps 2^b units either side of VDD/2, and the
-bit selects, by source switches, which side of the latch takes the upper tap.
+pair, with the input pair's length and 2 um fingers. A resistor ladder of
+unit res_high_po segments gives each bit b two taps 2^b units either side of
+VDD/2, and the bit selects, through transmission gates at the pair's gates,
+which side of the latch takes the upper tap, so no switch sits in the legs.
 Each pair is driven symmetrically about VDD/2, so its current difference is
 close to linear in the tap voltage. The trim step is a resistor ratio times a
 device ratio times VDD, so it follows the supply. Every tap is held by a MIM
@@ -258,8 +259,9 @@ centre, halfway between codes 15 and 16. The decision time is taken at code
 16 with 10 mV at the input, and with zero asserted code 0 must decide 0 and
 code 31 must decide 1 against 100 mV of the opposite sign at the input.
 
-The table below gives the trim at each corner (``make comparator_corners``,
-schematic with estimated wire loads, no mismatch).
+The table below gives the trim at each corner (the comparator bench at the
+three corners as ``make comparator_corners`` runs it, schematic with
+estimated wire loads, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -269,38 +271,32 @@ schematic with estimated wire loads, no mismatch).
      - ss_1v71_125c
      - ff_1v89_m40c
    * - decision time at 10 mV (ns)
-     - 0.71
-     - 1.01
-     - 0.51
+     - 0.657
+     - 0.910
+     - 0.473
    * - largest step (mV)
-     - 4.02
-     - 2.65
-     - 4.59
-   * - smallest step (mV)
-     - 3.81
-     - 2.65
-     - 4.19
+     - 4.74
+     - 4.14
+     - 4.65
    * - range below the centre, code 31 (mV)
-     - -61.8
-     - -41.0
-     - -68.1
+     - -67.1
+     - -61.0
+     - -69.0
    * - range above the centre, code 0 (mV)
-     - +61.8
-     - +41.0
-     - +68.5
+     - +66.9
+     - +60.8
+     - +69.4
    * - decision level at the centre (mV)
-     - 0.79
-     - 0.20
-     - 1.08
+     - 1.00
+     - 0.30
+     - 1.37
 
-The plan is a step of at most 4 mV and a range of at least ±60 mV at every
-corner. The step at tt is 4.02 mV against the bench's 0.2 mV resolution.
-
-The trim comes within its resolution of the plan at tt only. Its gain falls
-by 34% at ss_1v71_125c, where a step of 2.65 mV leaves a range of ±41 mV, and
-rises by 14% at ff_1v89_m40c, where the step is 4.59 mV. The supply explains
-about 5% of that spread, so no ladder ratio meets both the step and the range
-at all three corners (failure note 4.9). This is open with the duty loop.
+The plan is a step of at most 4 mV and a range of at least +-60 mV at every
+corner. The ladder is set for the range at 1.71 V, and the range is met at
+every corner. The step misses by up to 0.74 mV, because it follows VDD,
+10.5% from ss to ff, where the plan leaves 3.3% (failure note 4.10). A
+6-bit trim or a ladder on a supply-independent reference would meet both.
+This is open with the duty loop.
 
 3.2 DCA
 -------
@@ -533,3 +529,80 @@ The full transistor warm start at tt (``make loop``, commit b258fea) locks
 after 61 cycles from code 15, with a spur of -64.8 dBc and 4.97 mW over the
 20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
 fine codes.
+
+6 Loop dynamics
+===============
+
+The loop's dynamics are judged on the phase-domain model, whose DCO table,
+TDC thresholds and divider latency the ``model`` bench measures on the
+schematic at each corner. The table below gives its figures from the whole
+CI run of commit @COMMIT@. The bandwidth and peaking come from dithered
+trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
+corner's lowest and highest loop gain g = alpha T_ref / tau over the five
+output frequencies. The ramps run from lock at -40 C up to 125 C and back,
+each in 1 ms, for N 12 and N 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+     - Limit
+@MODEL_TABLE@
+
+The time to lock counts from the release of the logic's reset and includes
+the 2048-cycle (41 us) wait before the band search. A cold start that ends
+in calibration failure gives no time. At ff_1v89_m40c the search at 600 MHz
+fails because band 31 runs too fast (failure note 2.8), and that run fails
+the ramp row.
+
+7 Jitter
+========
+
+The jitter is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. Charge kicks at 36 phases of the
+ring's cycle give the impulse sensitivity of its nodes and of its two control
+lines, and ``.noise`` of the ring's devices and of the bias at the cycle's
+bias points gives the sources. TDC quantization, the ring's noise and the
+fine code's quantization are each shaped by the loop's transfer at the
+tracking gear and integrated from 10 kHz to 25 MHz. The table below gives the
+terms at 800 MHz and tt from the ``model`` bench of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - ps rms
+@NOISE_TABLE@
+
+``doc/plots/phase_noise_tt.png`` shows the phase noise by source, from
+``make noise`` at tt (schematic with estimated wire loads, the model's loop
+transfer).
+
+8 Duty-cycle correction
+=======================
+
+The ``duty`` bench drives the DCA from an 800 MHz source at 47% duty, with
+80 ps edges through 50 ohm and two kit inverters, and places the output
+buffer with 200 fF, the averager, the comparator and the bias cell on
+transistors. The duty loop runs in d_cosim and makes its trim search, its
+DCA search and two or three tracking decisions. The table below gives the
+duty at ``clk_out`` from the same CI run, with the DCA at code 32 before the
+loop acts and over the tracking decisions after it, worst over the five
+mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+     - Limit
+@DUTY_TABLE@
+
+The DCA moves its output duty about 2.5 times as far as its input duty
+(failure note 4.12), so at ss the 3% error of the source uses up its range,
+and the row is listed as pending.
