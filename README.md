@@ -62,7 +62,7 @@ The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by th
 
 `make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the three corners. Before the DCO's bias filters were added the ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp). The filters settle with 3.4 us, and the sequencer now waits 2048 reference cycles (41 us) before the band search's first count. No transistor run covers that settling.
 
-`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), gave @NOISE@.
+`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. @CI@ Python packages are listed in `requirements.txt`.
 
