@@ -38,10 +38,11 @@ plan, and the test or run that covers each now.
      - blocker
      - Two gears. Acquisition at Kp = 3/4, Ki = 1/32 until lock, tracking at
        Kp = 5/8, Ki = 1/256. The shift keeps the integrator. Both gears were
-       doubled later (FL16).
+       set again from the gains that the benches measure (FL16), now Kp = 1
+       and Ki = 1/64 to track.
      - Logic bench case ``gear_shift`` (fine code unchanged across the
-       shift). The model's bandwidth and peaking over N and the gain spread
-       are not built yet.
+       shift), and the model bench's bandwidth and peaking over N 12 to 16
+       at the corner's gain extremes.
    * - DR2
      - A transistor run of 125 reference cycles cannot reach lock when every
        acquisition presets 1024 and restarts the divider.
@@ -57,8 +58,9 @@ plan, and the test or run that covers each now.
      - serious
      - The divider output enters the logic through a kit buffer as a second
        clock, crossing by Gray code.
-     - Logic bench cold-start cases at N = 16 and N = 12, and the behavioural
-       cold start of the first loop. The model is not built yet.
+     - Logic bench cold-start cases at N = 16 and N = 12, and the model
+       bench's cold starts at N 12 and 16, whose divider edges the logic
+       counts in the search.
    * - DR4
      - A 4-bit wide-range count wraps beyond a 2.5% error, and a reload of
        1024 after a ramp never relocks.
@@ -85,14 +87,17 @@ plan, and the test or run that covers each now.
        the flip-flops' offset.
      - serious
      - Thresholds with offset from the TDC bench, and a step of 7 tau.
-     - The TDC bench prints every threshold. The model and the agreement row
-       are not built yet.
+     - The model takes each tap's threshold from the TDC staircase that the
+       model and loop benches run at their corner. The agreement is taken on
+       divider-edge times after a 4 tau step (CP1 and CP2).
    * - DR8
      - The bench budgets added to 241 CPU-minutes.
      - minor
      - Budgets of 6, 3, 10 and 15 minutes for the dco, duty, model and loop
        benches.
-     - CI prints its wall time.
+     - CI prints its wall time, and the README records each bench's CPU
+       time. The loop, model and duty benches are over their budgets, which
+       is listed as pending.
 
 3 Second review
 ===============
