@@ -64,9 +64,14 @@ switch pair and each nfa unit one. Across the carry at bit 6 (fine 1087 to 1088 
 at tt) the ring loses 5.9 ps going down and -5.6 ps going up (``make steps``,
 schematic with estimated wire loads). While a coarse bit is 0, a minimum pfet across each MIM group
 holds its bottom plate at the mean of the ring node, so the ring settles
-within 20 ns of a band change. The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from the whole CI run of commit 8972c79 (schematic with
-estimated wire loads).
+within 20 ns of a band change. ``nbias`` and the gate line of the fine units
+each pass a 179 kOhm and 19 pF low-pass where they enter the ring's mirrors,
+which are 4 um long, to keep the bias's flicker off the control lines
+(failure note 2.9). The table below gives the figures of the ``dco`` bench at each corner over
+-40, 27 and 125 C, from the whole CI run of commit @COMMIT@ (schematic with
+estimated wire loads). The search is decided on the logic's integer window
+counts, and where two bands miss by one count or less of each other both are
+rated (design review FL4).
 
 .. list-table::
    :header-rows: 1
@@ -77,30 +82,33 @@ estimated wire loads).
      - ff_1v89_m40c
      - Limit
    * - Lowest band (MHz)
-     - 341.7
-     - 248.4
-     - 491.7
+     - 337.4
+     - 243.0
+     - 482.5
      - at most 600
    * - Highest band (MHz)
-     - 1217
-     - 882.5
-     - 1657
+     - 1219
+     - 878.5
+     - 1687
      - at least 800
    * - Band overlap (%)
-     - 82.3
-     - 79.8
+     - 83.6
+     - 82.0
      - 83.7
      - at least 25
    * - Largest fine step (kHz)
-     - 189.8
-     - 158.8
-     - 207.2
+     - 224.4
+     - 205.5
+     - 232.3
      - at most 250
    * - Fine headroom over drift
-     - 5.64
-     - 2.43
-     - 6.44
+     - 2.98
+     - 1.72
+     - 0
      - at least 1.2
+
+The headroom of 0 at ff_1v89_m40c is a band search that ends in calibration
+failure at 600 MHz, because band 31 runs too fast (failure note 2.8).
 
 At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
 1134. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
@@ -550,10 +558,55 @@ each in 1 ms, for N 12 and N 16.
      - ss_1v71_125c
      - ff_1v89_m40c
      - Limit
-@MODEL_TABLE@
+   * - Lock held through both ramps, N 12 and 16
+     - 1
+     - 1
+     - 0
+     - 1
+   * - Largest TDC error on the ramps (codes)
+     - 2
+     - 3
+     - 1
+     - 
+   * - Fine-code excursion on the ramps (LSB)
+     - 371
+     - 713
+     - 110
+     - 
+   * - Time to lock, N 12 and N 16 (us)
+     - 81.9, 99.5
+     - 106.6, 81.1
+     - calibration failure, 79.0
+     - 
+   * - Loop gain g, lowest and highest
+     - 0.091, 0.109
+     - 0.056, 0.070
+     - 0.150, 0.167
+     - 
+   * - Bandwidth over N 12 to 16 (MHz)
+     - 0.915 to 1.136
+     - 0.660 to 0.711
+     - 1.749 to 2.139
+     - 0.7 to 1.3 at tt
+   * - Peaking (dB)
+     - 0
+     - 1.05
+     - 0.05
+     - at most 2
+   * - Tap delay tau (ps)
+     - 33.7
+     - 42.2
+     - 27.4
+     - 
+   * - Divider latency (ps)
+     - 427
+     - 520
+     - 360
+     - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 2048-cycle (41 us) wait before the band search. A cold start that ends
+the 2048-cycle (41 us) wait and the band search, about 36 us, so the
+capture itself takes at most about 30 us (design review FL14). A cold start that ends
 in calibration failure gives no time. At ff_1v89_m40c the search at 600 MHz
 fails because band 31 runs too fast (failure note 2.8), and that run fails
 the ramp row.
@@ -575,7 +628,20 @@ terms at 800 MHz and tt from the ``model`` bench of the same CI run.
 
    * - Term
      - ps rms
-@NOISE_TABLE@
+   * - TDC quantization
+     - 2.43
+   * - Ring inside the loop
+     - 13.41
+   * - of which the control lines
+     - 11.89
+   * - DCO quantization
+     - 2.27
+   * - Total, root sum of squares
+     - 13.82
+
+The free-running ring gives -92.7 dBc/Hz at 1 MHz against the plan's
+-100 dBc/Hz. The same budget gives 15.09 ps at ss_1v71_125c and 13.68 ps at
+ff_1v89_m40c, where the specification sets no limit.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source, from
 ``make noise`` at tt (schematic with estimated wire loads, the model's loop
