@@ -667,7 +667,31 @@ mismatch samples at each corner.
      - ss_1v71_125c
      - ff_1v89_m40c
      - Limit
-@DUTY_TABLE@
+   * - Duty before correction, nominal (%)
+     - 43.9
+     - 33.1
+     - 45.2
+     - reported
+   * - Duty before correction, samples (%)
+     - 40.9 to 45.2
+     - 26.6 to 37.0
+     - 43.8 to 45.8
+     - reported
+   * - Duty after correction, nominal (%)
+     - 49.1
+     - 43.2
+     - 49.3
+     - 48 to 52
+   * - Duty after correction, worst sample (%)
+     - 47.8
+     - 38.0
+     - 48.6
+     - 48 to 52
+   * - DCA code after the search, samples
+     - 59 to 63
+     - 63
+     - 60 to 63
+     -
 
 The DCA moves its output duty about 2.5 times as far as its input duty
 (failure note 4.12), so at ss the 3% error of the source uses up its range,
