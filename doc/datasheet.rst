@@ -68,7 +68,7 @@ within 20 ns of a band change. ``nbias`` and the gate line of the fine units
 each pass a 179 kOhm and 19 pF low-pass where they enter the ring's mirrors,
 which are 4 um long, to keep the bias's flicker off the control lines
 (failure note 2.9). The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from the whole CI run of commit @COMMIT@ (schematic with
+-40, 27 and 125 C, from the whole CI run of commit 720743e (schematic with
 estimated wire loads). The search is decided on the logic's integer window
 counts, and where two bands miss by one count or less of each other both are
 rated (design review FL4).
@@ -544,7 +544,7 @@ fine codes.
 The loop's dynamics are judged on the phase-domain model, whose DCO table,
 TDC thresholds and divider latency the ``model`` bench measures on the
 schematic at each corner. The table below gives its figures from the whole
-CI run of commit @COMMIT@. The bandwidth and peaking come from dithered
+CI run of commit 720743e. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
 output frequencies. The ramps run from lock at -40 C up to 125 C and back,
