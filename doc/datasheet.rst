@@ -19,7 +19,9 @@ coarse band once, with the fine code at mid-scale, and the fine bank alone
 follows temperature while the loop is locked.
 
 Every figure in this datasheet comes from the schematic with junction areas
-and estimated wire loads, unless it says otherwise. No block is drawn yet.
+and estimated wire loads, unless it says otherwise. The loop dynamics and the
+jitter come from the phase-domain model on block measurements of that
+schematic, and the jitter is an estimate. No block is drawn yet.
 The DCO figures come from signoff runs, which use the kit's ngspice start-up
 file (HSPICE compatibility mode). The bias, TDC and duty-path figures were
 taken by hand runs of the first landing, which may not have used it, and
@@ -111,7 +113,7 @@ The headroom of 0 at ff_1v89_m40c is a band search that ends in calibration
 failure at 600 MHz, because band 31 runs too fast (failure note 2.8).
 
 At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
-1134. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
+1126. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
 125 C, a drift of 1.9% at fixed codes, while the fine range of band 8 spans
 30% of its mid-scale frequency at 27 C. The tuning curves at tt are in
 ``doc/plots/dco_tuning_tt.png``, from a run of the same bench at tt with
@@ -460,8 +462,9 @@ search. With duty enable clear, the trim code is 16 and the DCA code is 32.
 ----------------
 
 The logic bench (``make logic``) closes the loop around a plant model and
-passes its 21 cases, among them one for each register and one for each of
-the design review's findings FL7 to FL10 and CP4. Its plant comparator has a trim
+passes its 26 cases, among them one for each register, one for each of
+the design review's findings FL7 to FL10 and CP4, and the end-band cases of
+the calibration-failure rule (failure note 1.7). Its plant comparator has a trim
 step of 3.75 mV and its DCA a step of 0.25% from 48.6% at code 32. The table
 below gives the duty cases, each run for 4400 decisions with one repeated
 trim search.
@@ -493,9 +496,13 @@ The loop is judged in two runs at each corner, as the README describes. A
 settling run starts 7 TDC codes late around a behavioural ring and divider
 fitted to the bench's own measurements at that corner, with the TDC and
 every boundary gate on transistors, and must lock. Ten reference cycles on
-transistors alone then start in lock and take a 4 tau step of the reference.
-The table below gives the figures of the ``loop`` bench from the whole CI run
-of commit a07f742 (schematic with estimated wire loads).
+transistors alone then start in lock in the acquisition gear and take a
+4 tau step of the reference after the second cycle. The spur and the power
+are taken over the four reference cycles that end on the stepped edge, and
+the agreement compares the divider-edge times after the step with the
+model's phase after the same step. The table below gives the figures of the
+``loop`` bench from the whole CI run of commit 720743e (schematic with
+estimated wire loads, and the model for the agreement).
 
 .. list-table::
    :header-rows: 1
@@ -505,37 +512,41 @@ of commit a07f742 (schematic with estimated wire loads).
      - ss_1v71_125c
      - ff_1v89_m40c
    * - Band and fine preset for 800 MHz
-     - 8, 1134
-     - 1, 1125
-     - 20, 1059
+     - 8, 1126
+     - 1, 1057
+     - 19, 999
    * - Tap delay tau (ps)
-     - 34.1
-     - 43.0
-     - 27.7
+     - 33.7
+     - 42.2
+     - 27.4
    * - Settling run, lock after (cycles)
      - 39
-     - 44
+     - 43
      - 37
    * - Code change across the 4 tau step
      - -4
      - -4
      - -4
    * - Fine correction after the step (LSB)
-     - -8
-     - -9
-     - -8
+     - -7
+     - -7
+     - -7
    * - Reference spur (dBc)
-     - -65.7
-     - -61.0
-     - -62.8
+     - -67.0
+     - -77.3
+     - -58.0
    * - Power (mW)
-     - 4.96
-     - 4.12
-     - 6.02
+     - 5.07
+     - 4.20
+     - 6.10
+   * - Agreement with the model (%)
+     - 5.70
+     - 8.03
+     - 10.79
 
-The full transistor warm start at tt (``make loop``, commit b258fea) locks
-after 61 cycles from code 15, with a spur of -64.8 dBc and 4.97 mW over the
-20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
+The full transistor warm start at tt (``make loop``, commit b258fea, before
+the bias filters and the present gains) locked after 61 cycles from code 15,
+with a spur of -64.8 dBc and 4.97 mW over the 20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
 fine codes.
 
 6 Loop dynamics

@@ -17,23 +17,23 @@ The table below gives the figures against the specification's limits, from the w
 
 | Figure | Limit | Value (tt, ss, ff) | Bench | Source |
 |---|---|---|---|---|
-| Lowest band, worst temperature | ≤ 600 MHz | @DCO_LOW@ MHz | `dco` | schematic with estimated wire loads |
-| Highest band, worst temperature | ≥ 800 MHz | @DCO_HIGH@ MHz | `dco` | same |
-| Adjacent band overlap | ≥ 25% | @DCO_OVERLAP@ % | `dco` | same |
-| Largest fine step, bands in use | ≤ 250 kHz | @DCO_STEP@ kHz | `dco` | same |
-| Fine headroom over drift | ≥ 1.2 | @DCO_HEADROOM@ | `dco` | same; 0 at ff is a calibration failure (failure note 2.8) |
-| Lock through both 1 ms ramps, N 12 and 16 | 1 | @RAMP@ | `model` | model on the corner's block measurements |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | @JITTER@ ps | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
-| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | @BW@ MHz | `model` | model |
-| Peaking over N and gain spread | ≤ 2 dB | @PEAK@ dB | `model` | model |
-| Duty after correction | 48 to 52% | @DUTY_AFTER@ % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
-| Duty before correction | reported | @DUTY_BEFORE@ % | `duty` | same |
-| Lock at tt and at every corner | 1 | @LOCKED@ | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | @SPUR@ dBc | `loop`, transistor cycles | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | @POWER@ mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step | ≤ 20% | @AGREE@ % | `loop`, transistor cycles and the model's step | schematic and model |
-| Logic bench failures | 0 | @LOGIC@ | `logic` (`make logic`) | logic around a plant model |
-| Unknown outputs after reset | 0 | @RESET@ | `reset` (`make reset`) | Icarus, zero delay |
+| Lowest band, worst temperature | ≤ 600 MHz | 337.4, 243.0, 482.5 MHz | `dco` | schematic with estimated wire loads |
+| Highest band, worst temperature | ≥ 800 MHz | 1219, 878.5, 1687 MHz | `dco` | same |
+| Adjacent band overlap | ≥ 25% | 83.59, 81.95, 83.70 % | `dco` | same |
+| Largest fine step, bands in use | ≤ 250 kHz | 224.4, 205.5, 232.3 kHz | `dco` | same |
+| Fine headroom over drift | ≥ 1.2 | 2.983, 1.724, 0 (not met at ff) | `dco` | same; 0 at ff is a calibration failure (failure note 2.8) |
+| Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 0 (not met at ff: the N = 12 cold start ends in calibration failure) | `model` | model on the corner's block measurements |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 13.82 at tt (15.09 at ss, 13.68 at ff, no limit there); stretch not met ps | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
+| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.915 to 1.136 at tt (0.660 to 0.711 at ss, 1.749 to 2.139 at ff, no limit there) MHz | `model` | model |
+| Peaking over N and gain spread | ≤ 2 dB | 0, 1.05, 0.05 dB | `model` | model |
+| Duty after correction | 48 to 52% | worst sample 47.8, 38.0, 48.6; without mismatch 49.1, 43.2, 49.3 (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
+| Duty before correction | reported | 40.9 to 45.2, 26.6 to 37.0, 43.8 to 45.8 over the samples % | `duty` | same |
+| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 43 and 37 cycles from code 15; step -4 codes and correction -7 LSB at each corner) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -66.95, -77.31, -58.01 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.07 at tt (4.20 at ss, 6.10 at ff) mW | `loop`, transistor cycles | same |
+| Model against transistors, phase step | ≤ 20% | 5.70, 8.03, 10.79 % | `loop`, transistor cycles and the model's step | schematic and model |
+| Logic bench failures | 0 | 0 of 26 cases | `logic` (`make logic`) | logic around a plant model |
+| Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | @SLACK@ ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | @ROUTE@ | `flow` | same |
 
@@ -41,7 +41,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the same run, with the other benches beside it on 8 cores: @CPU@. The plan's budgets (dco 6, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 287, 275 and 273 CPU-seconds at tt, ss and ff; model 979, 917 and 1075 (of which the noise budget 81, 63 and 95); loop 1141, 1110 and 1422 (transistor cycles 674, 639 and 849); duty 9 to 15 minutes of wall time a run, 18 runs (the bench prints no CPU time); flow @FLOWTIME@. The plan's budgets (dco 6, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
