@@ -486,7 +486,7 @@ trim search.
      - 49.60 and 49.85%
 
 The stock OpenROAD flow (``make flow``) routes it with no violation, and the
-worst slacks are +1.148 ns for setup and +0.196 ns for hold at
+worst slacks are +0.869 ns for setup and +0.198 ns for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
 
 5 Closed loop

@@ -34,14 +34,14 @@ The table below gives the figures against the specification's limits, from the w
 | Model against transistors, phase step | ≤ 20% | 5.70, 8.03, 10.79 % | `loop`, transistor cycles and the model's step | schematic and model |
 | Logic bench failures | 0 | 0 of 26 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | @SLACK@ ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
-| Route violations | 0 | @ROUTE@ | `flow` | same |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 0.869 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Route violations | 0 | 0 | `flow` | same |
 
 The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 287, 275 and 273 CPU-seconds at tt, ss and ff; model 979, 917 and 1075 (of which the noise budget 81, 63 and 95); loop 1141, 1110 and 1422 (transistor cycles 674, 639 and 849); duty 9 to 15 minutes of wall time a run, 18 runs (the bench prints no CPU time); flow @FLOWTIME@. The plan's budgets (dco 6, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 287, 275 and 273 CPU-seconds at tt, ss and ff; model 979, 917 and 1075 (of which the noise budget 81, 63 and 95); loop 1141, 1110 and 1422 (transistor cycles 674, 639 and 849); duty 9 to 15 minutes of wall time a run, 18 runs (the bench prints no CPU time); flow 25 minutes of wall time. The plan's budgets (dco 6, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
