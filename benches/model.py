@@ -51,6 +51,7 @@ LATENCY_CYCLES = 1.5
 # tracking gear of the reset GAIN word
 KP_TRACK       = 1.0
 KI_TRACK       = 1.0 / 64
+RING_EDGES     = 10
 
 # The harness closes the loop by a warm start at this reference edge
 WARM_EDGE      = 7
@@ -394,31 +395,9 @@ def grid_temperatures(low=TEMP_LOW, high=TEMP_HIGH, step=GRID_STEP):
 
 
 def ring_frequency(rig, band, fine, temp, guess_mhz):
-    """Frequency (MHz) from a short transient, ten periods after five.
-
-    These runs are half the length of the DCO bench's own, to hold the
-    model's CPU budget, and read up to 0.2% from them at tt. A guess that is
-    too high gets one longer retry.
-    """
+    """Frequency (MHz) from the DCO bench's run, over its last ten periods."""
     rig.set_temperature(temp)
-    rig.set_codes(band, fine)
-    data = rig.folder / f"{rig.name}_short.txt"
-    for length in (20, 40):
-        period = 1e-6 / guess_mhz
-        step = period / dco.STEPS_A_CYCLE
-        if data.exists():
-            data.unlink()
-        rig.session.command(f"tran {step:.4g} {length * period:.4g} 0 {step:.4g}")
-        rig.session.command("set wr_singlescale")
-        rig.session.command(f"wrdata {data} v(out)")
-        rig.runs += 1
-        time, volts = dco.read_wrdata(data, 2)
-        try:
-            mhz, _, _ = dco.frequency_mhz(time, volts, rig.vdd / 2, skip=5, count=10)
-            return mhz
-        except ValueError:
-            guess_mhz /= 2
-    raise dco.SimulationError(f"no steady oscillation at coarse {band}, fine {fine}, {temp:g} C")
+    return rig.frequency(band, fine, guess_mhz=guess_mhz, count=RING_EDGES, latest=True)
 
 
 def measure_ring(rig, temp):
