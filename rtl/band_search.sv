@@ -12,10 +12,10 @@ module band_search #(
     input  logic       start,
     input  logic       abort,
     input  logic [3:0] div_edges,
-    output logic [4:0] trial,
+    output logic [5:0] trial,
     output logic       done,
     output logic       fail,
-    output logic [4:0] band
+    output logic [5:0] band
 );
 
     typedef enum logic [2:0] {
@@ -35,7 +35,7 @@ module band_search #(
     state_t     state;
     phase_t     phase;
     logic [2:0] bit_index;
-    logic [4:0] result;
+    logic [5:0] result;
     logic [8:0] timer;
     logic [9:0] count;
     logic [9:0] count_low;
@@ -54,16 +54,16 @@ module band_search #(
     assign miss_low       = distance(count_low, 10'(WINDOW));
     assign miss_neighbour = distance(count_neighbour, 10'(WINDOW));
     assign band_step      = distance(count_low, count_neighbour);
-    assign top_end        = result == 5'd31;
-    assign bottom_end     = result == 5'd0 && count_low < 10'(WINDOW);
+    assign top_end        = result == 6'd63;
+    assign bottom_end     = result == 6'd0 && count_low < 10'(WINDOW);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state           <= IDLE;
             phase           <= SUCCESSIVE;
-            bit_index       <= 3'd4;
+            bit_index       <= 3'd5;
             result          <= '0;
-            trial           <= 5'b10000;
+            trial           <= 6'b100000;
             timer           <= '0;
             count           <= '0;
             count_low       <= '0;
@@ -73,7 +73,7 @@ module band_search #(
             band            <= '0;
         end else if (!active || abort) begin
             state <= IDLE;
-            trial <= 5'b10000;
+            trial <= 6'b100000;
             done  <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -82,9 +82,9 @@ module band_search #(
                 IDLE:
                     if (start) begin
                         phase     <= SUCCESSIVE;
-                        bit_index <= 3'd4;
+                        bit_index <= 3'd5;
                         result    <= '0;
-                        trial     <= 5'b10000;
+                        trial     <= 6'b100000;
                         timer     <= '0;
                         fail      <= 1'b0;
                         state     <= GUARD_WAIT;
@@ -118,7 +118,7 @@ module band_search #(
                         SUCCESSIVE: begin
                             if (count > 10'(WINDOW))
                                 result <= trial;
-                            // Band 30 is the trial at bit 1 of a search
+                            // Band 62 is the trial at bit 1 of a search
                             // that keeps every bit, and no later phase
                             // measures it, so its count is held here.
                             if (bit_index == 3'd1)
@@ -129,17 +129,17 @@ module band_search #(
                             end else begin
                                 bit_index <= bit_index - 3'd1;
                                 trial     <= (count > 10'(WINDOW) ? trial : result)
-                                             | (5'd1 << (bit_index - 3'd1));
+                                             | (6'd1 << (bit_index - 3'd1));
                             end
                         end
 
                         NEIGHBOUR_LOW: begin
                             count_low <= count;
-                            if (trial == 5'd31) begin
+                            if (trial == 6'd63) begin
                                 state <= FINISH;
                             end else begin
                                 phase <= NEIGHBOUR_HIGH;
-                                trial <= trial + 5'd1;
+                                trial <= trial + 6'd1;
                             end
                         end
 
@@ -156,7 +156,7 @@ module band_search #(
                 // more than its own step to the neighbour.
                 FINISH: begin
                     if (!top_end && miss_neighbour < miss_low) begin
-                        band <= result + 5'd1;
+                        band <= result + 6'd1;
                         fail <= 1'b0;
                     end else begin
                         band <= result;

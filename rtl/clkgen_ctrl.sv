@@ -21,7 +21,7 @@ module clkgen_ctrl #(
     output logic [15:0] rdata,
 
     // oscillator and divider
-    output logic [4:0]  coarse,
+    output logic [5:0]  coarse,
     output logic [10:0] fine,
     output logic        div_rst,
     output logic [4:0]  divide,
@@ -49,8 +49,8 @@ module clkgen_ctrl #(
     logic [2:0]        kp_track;
     logic [2:0]        ki_track;
     logic [5:0]        lock_cycles;
-    logic [4:0]        band;
-    logic [4:0]        band_preset;
+    logic [5:0]        band;
+    logic [5:0]        band_preset;
     logic [10:0]       fine_preset;
     logic              duty_enable;
     logic              dca_override;
@@ -66,8 +66,8 @@ module clkgen_ctrl #(
     logic              searching;
     logic              search_done;
     logic              search_fail;
-    logic [4:0]        trial;
-    logic [4:0]        band_found;
+    logic [5:0]        trial;
+    logic [5:0]        band_found;
     logic              band_load;
 
     logic              div_hold;
@@ -234,7 +234,7 @@ module clkgen_ctrl #(
     // The band preset and the end of a search are loaded straight into the
     // bank, so neither a trial code nor the old band is seen in between.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)          coarse <= 5'd16;
+        if (!rst_n)          coarse <= 6'd32;
         else if (warm_start) coarse <= band_preset;
         else if (band_load)  coarse <= band_found;
         else if (searching)  coarse <= trial;

@@ -20,7 +20,7 @@ module registers (
     input  logic        busy,
     input  logic [10:0] fine,
     input  logic        band_load,
-    input  logic [4:0]  band_found,
+    input  logic [5:0]  band_found,
     input  logic [5:0]  dca,
     input  logic [4:0]  trim,
     input  logic        duty_tracking,
@@ -36,8 +36,8 @@ module registers (
     output logic [2:0]  kp_track,
     output logic [2:0]  ki_track,
     output logic [5:0]  lock_cycles,
-    output logic [4:0]  band,
-    output logic [4:0]  band_preset,
+    output logic [5:0]  band,
+    output logic [5:0]  band_preset,
     output logic [10:0] fine_preset,
     output logic        dca_override,
     output logic [5:0]  dca_override_code,
@@ -91,7 +91,7 @@ module registers (
             duty_enable       <= 1'b0;
             divide_preset     <= 5'd16;
             gain              <= GAIN_RESET;
-            band_preset       <= 5'd16;
+            band_preset       <= 6'd32;
             fine_preset       <= 11'd1024;
             dca_override      <= 1'b0;
             dca_override_code <= 6'd32;
@@ -111,7 +111,7 @@ module registers (
                     STATUS:
                         loss_sticky <= 1'b0;
                     BAND:
-                        band_preset <= wdata[4:0];
+                        band_preset <= wdata[5:0];
                     FINE:
                         fine_preset <= wdata[10:0];
                     DUTY: begin
@@ -135,7 +135,7 @@ module registers (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             divide <= 5'd16;
-            band   <= 5'd16;
+            band   <= 6'd32;
         end else begin
             if (cold_start || warm_start)
                 divide <= divide_preset;
@@ -162,7 +162,7 @@ module registers (
             DIVIDE:  rdata = {3'd0, divide, 3'd0, divide_preset};
             GAIN:    rdata = gain;
             STATUS:  rdata = {12'd0, busy, cal_fail, loss_sticky, locked};
-            BAND:    rdata = {3'd0, band_preset, 3'd0, band};
+            BAND:    rdata = {2'd0, band_preset, 2'd0, band};
             FINE:    rdata = {5'd0, fine};
             DUTY:    rdata = {dca_override, duty_tracking, 1'b0, trim, 2'd0, dca};
             default: rdata = '0;

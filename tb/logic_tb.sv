@@ -20,6 +20,10 @@ module logic_tb;
     localparam logic [15:0] DUTY_ENABLE = 16'h0008;
     localparam logic [15:0] GAIN_RESET  = 16'h8B1E;
 
+    // band 0 at mid code, and the capacitance of band 63 over band 0
+    localparam real TOP_MHZ = 1000.0;
+    localparam real RATIO   = 3.45;
+
     // A 4% capture needs about 16,000 cycles, because the loop must unwind
     // the whole slip count before the TDC takes over.
     localparam int LOCK_LIMIT     = 40000;
@@ -37,7 +41,7 @@ module logic_tb;
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic [15:0] rdata;
-    logic [4:0]  coarse;
+    logic [5:0]  coarse;
     logic [10:0] fine;
     logic        div_rst;
     logic [4:0]  divide;
@@ -55,9 +59,9 @@ module logic_tb;
     // Before a warm start the ring runs at the presets, as after an earlier
     // lock on that band, and the logic's codes take over on the warm start.
     logic        ring_preset;
-    logic [4:0]  preset_band;
+    logic [5:0]  preset_band;
     logic [10:0] preset_fine;
-    logic [4:0]  ring_coarse;
+    logic [5:0]  ring_coarse;
     logic [10:0] ring_fine;
 
     assign ring_coarse = ring_preset ? preset_band : coarse;
@@ -119,7 +123,7 @@ module logic_tb;
     int          case_failures;
 
     int          coarse_changes;
-    logic [4:0]  coarse_last;
+    logic [5:0]  coarse_last;
     int          fine_step;
     int          fine_move;
     logic [10:0] fine_last;
@@ -211,15 +215,15 @@ module logic_tb;
     // Ring at these codes until the next CONTROL write
     task automatic hold_ring(int band, int code);
         @(negedge clk);
-        preset_band = 5'(band);
+        preset_band = 6'(band);
         preset_fine = 11'(code);
         ring_preset = 1'b1;
     endtask
 
-    task automatic set_plant(real top_mhz, real drift, real spacing = 0.03);
+    task automatic set_plant(real top_mhz, real drift, real ratio = RATIO);
         u_plant.top_mhz = top_mhz;
         u_plant.drift   = drift;
-        u_plant.spacing = spacing;
+        u_plant.ratio   = ratio;
     endtask
 
     // Next divider edge placed this many taps past the lock point
@@ -278,14 +282,14 @@ module logic_tb;
     // ------------------------------------------------------------------------
 
     function automatic real band_mhz(int band);
-        return u_plant.top_mhz * ((1.0 - u_plant.spacing) ** real'(band)) * (1.0 + u_plant.drift);
+        return 1.0e3 * u_plant.band_ghz(band);
     endfunction
 
     function automatic int nearest_band(real target_mhz);
         int  best = 0;
         real miss;
         real best_miss = 1.0e9;
-        for (int band = 0; band < 32; band++) begin
+        for (int band = 0; band < 64; band++) begin
             miss = band_mhz(band) > target_mhz ? band_mhz(band) - target_mhz : target_mhz - band_mhz(band);
             if (miss < best_miss) begin
                 best_miss = miss;
@@ -321,7 +325,7 @@ module logic_tb;
         logic [15:0] status;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         target_mhz = 50.0 * real'(n);
         band       = nearest_band(target_mhz);
@@ -372,7 +376,7 @@ module logic_tb;
         bit held;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16);
         write_reg(DIVIDE, 16'd16);
@@ -381,7 +385,7 @@ module logic_tb;
         clear_monitors();
         align_divider(7);
         write_reg(CONTROL, WARM_START);
-        check(!ring_preset && coarse == 5'(band_16) && fine == 11'(fine_16), "handover_at_presets");
+        check(!ring_preset && coarse == 6'(band_16) && fine == 11'(fine_16), "handover_at_presets");
         wait_lock(WARM_LIMIT, cycles);
 
         check(locked, "locked");
@@ -400,7 +404,7 @@ module logic_tb;
         bit held;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16 + offset);
         write_reg(DIVIDE, 16'd16);
@@ -428,7 +432,7 @@ module logic_tb;
         bit held;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16);
         write_reg(DIVIDE, 16'd16);
@@ -468,8 +472,8 @@ module logic_tb;
                                            loss_cycles, cycles, fine, code));
     endtask
 
-    // Band 0 is 500 MHz and counts 160 against 155 for band 1, so the
-    // target lies 96 counts beyond the end band against a step of 5. The
+    // Band 0 is 500 MHz and counts 160 against 154 for band 1, so the
+    // target lies 96 counts beyond the end band against a step of 6. The
     // search must end on the fastest band with the fine code at mid-scale
     // and the divider running.
     task automatic cal_fail_case();
@@ -487,7 +491,7 @@ module logic_tb;
         check(cal_fail, "cal_fail");
         check(!locked, "not_locked");
         check(!busy, "not_busy");
-        check(coarse == 5'd0, "end_band");
+        check(coarse == 6'd0, "end_band");
         check(fine == 11'd1024, "fine_mid_scale");
         check(!div_rst, "divider_running");
         check(!dut.searching, "search_ended");
@@ -505,13 +509,13 @@ module logic_tb;
     // ------------------------------------------------------------------------
 
     // Band 0 frequency that puts `band` at `count` window counts at N = n
-    function automatic real top_for(int n, int band, real count, real spacing);
-        return 50.0 * real'(n) * count / 256.0 / ((1.0 - spacing) ** real'(band));
+    function automatic real top_for(int n, int band, real count, real ratio = RATIO);
+        return 50.0 * real'(n) * count / 256.0 * (1.0 + (ratio - 1.0) * real'(band) / 63.0);
     endfunction
 
     // A search that must end on `band` (or on `other`, where the count phase
     // decides between two bands) and fail only when `fails` is set.
-    task automatic band_rule_case(string name, int n, real top_mhz, real spacing, int band, int other, bit fails);
+    task automatic band_rule_case(string name, int n, real top_mhz, real ratio, int band, int other, bit fails);
         int          cycles;
         int          code;
         bit          held;
@@ -520,7 +524,7 @@ module logic_tb;
         logic [15:0] status;
 
         begin_case();
-        set_plant(top_mhz, 0.0, spacing);
+        set_plant(top_mhz, 0.0, ratio);
         reset_dut();
         target_mhz = 50.0 * real'(n);
         write_reg(DIVIDE, 16'(n));
@@ -547,7 +551,7 @@ module logic_tb;
         end_case(name, $sformatf("N %0d  band %0d counts %0d, neighbour %0d  %s after %0d cycles  fine %0d (expected %0d)",
                                  n, coarse, dut.u_band_search.count_low, dut.u_band_search.count_neighbour,
                                  outcome, cycles, fine, fails ? 1024 : code));
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
     endtask
 
     task automatic divide_case();
@@ -558,7 +562,7 @@ module logic_tb;
         logic [15:0] taken;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         write_reg(DIVIDE, 16'd14);
         read_reg(DIVIDE, value);
@@ -591,7 +595,7 @@ module logic_tb;
         logic [15:0] after_warm;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         read_reg(CONTROL, value);
         check(value == 16'd0, "reset_value");
@@ -617,7 +621,7 @@ module logic_tb;
         logic [15:0] written;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         read_reg(GAIN, value);
         check(value == GAIN_RESET, "reset_value");
@@ -641,7 +645,7 @@ module logic_tb;
         logic [15:0] cleared;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         read_reg(STATUS, idle);
         check(idle == 16'd0, "reset_value");
@@ -677,15 +681,16 @@ module logic_tb;
         logic [15:0] fine_after;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16);
-        write_reg(BAND, 16'd21);
+        write_reg(BAND, 16'hFFED);
         write_reg(FINE, 16'd1500);
         read_reg(BAND, band_value);
         read_reg(FINE, fine_value);
-        check(band_value[12:8] == 5'd21, "band_preset_read");
-        check(band_value[4:0] == 5'd16 && coarse == 5'd16, "band_held_until_command");
+        check(band_value[13:8] == 6'd45, "band_preset_read");
+        check(band_value[15:14] == 2'd0 && band_value[7:6] == 2'd0, "band_spare_bits");
+        check(band_value[5:0] == 6'd32 && coarse == 6'd32, "band_held_until_command");
         check(fine_value == 16'd1024 && fine == 11'd1024, "fine_held_until_command");
 
         // The preset codes are read in the warm-start cycle, before the
@@ -699,7 +704,7 @@ module logic_tb;
         addr = FINE;
         #0.001;
         fine_after = rdata;
-        check(band_after[4:0] == 5'(band_16) && coarse == 5'(band_16), "band_on_command");
+        check(band_after[5:0] == 6'(band_16) && coarse == 6'(band_16), "band_on_command");
         check(fine_after == 16'(fine_16) && fine == 11'(fine_16), "fine_on_command");
         end_case("reg_band_fine", $sformatf("before the command %04h and %0d, after it %04h and %0d",
                                             band_value, fine_value, band_after, fine_after));
@@ -711,7 +716,7 @@ module logic_tb;
         logic [15:0] released;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         read_reg(DUTY, value);
         check(value == 16'h1020, "reset_value");
@@ -747,7 +752,7 @@ module logic_tb;
         all_locked = 1'b1;
         detail     = "";
         foreach (delays[k]) begin
-            set_plant(1100.0, 0.0);
+            set_plant(TOP_MHZ, 0.0);
             reset_dut();
             write_reg(DIVIDE, 16'd16);
             write_reg(CONTROL, COLD_START);
@@ -784,7 +789,7 @@ module logic_tb;
         logic [10:0] code;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16 + RMW_OFFSET);
         write_reg(BAND, 16'(band_16));
@@ -821,7 +826,7 @@ module logic_tb;
         logic [15:0] value;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         hold_ring(band_16, fine_16);
         write_reg(DIVIDE, 16'd16);
@@ -834,7 +839,7 @@ module logic_tb;
         check(locked, "locked_before");
 
         clear_monitors();
-        write_reg(BAND, 16'd16);
+        write_reg(BAND, 16'd48);
         write_reg(DIVIDE, 16'd12);
         write_reg(BAND, 16'(band_12));
         write_reg(FINE, 16'(fine_12));
@@ -848,7 +853,7 @@ module logic_tb;
         check(coarse_changes == 0, "no_band_change");
         check(!loss_of_lock, "no_loss_flag");
         read_reg(BAND, value);
-        check(int'(value[4:0]) == band_16 && int'(value[12:8]) == band_12, "band_reads");
+        check(int'(value[5:0]) == band_16 && int'(value[13:8]) == band_12, "band_reads");
 
         write_reg(CONTROL, WARM_START);
         check(int'(coarse) == band_12 && divide == 5'd12 && int'(fine) == fine_12, "presets_on_command");
@@ -865,19 +870,19 @@ module logic_tb;
         int         cycles;
         int         stray;
         int         switches;
-        logic [4:0] last_trial;
-        logic [4:0] chosen;
-        logic [4:0] seen;
+        logic [5:0] last_trial;
+        logic [5:0] chosen;
+        logic [5:0] seen;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         write_reg(DIVIDE, 16'd16);
         write_reg(CONTROL, COLD_START);
         while (int'(dut.u_band_search.state) != 4) @(posedge clk);
         #0.002;
         last_trial = coarse;
-        chosen     = 5'(nearest_band(800.0));
+        chosen     = 6'(nearest_band(800.0));
         stray      = 0;
         switches   = 0;
         seen       = last_trial;
@@ -933,7 +938,7 @@ module logic_tb;
         int  dca_at_zero;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         u_plant.vos_mv = vos_mv;
         reset_dut();
         trim_code = trim_expected();
@@ -989,7 +994,7 @@ module logic_tb;
         logic [15:0] value;
 
         begin_case();
-        set_plant(1100.0, 0.0);
+        set_plant(TOP_MHZ, 0.0);
         reset_dut();
         write_reg(DIVIDE, 16'd12);
         write_reg(CONTROL, COLD_START);
@@ -1000,13 +1005,13 @@ module logic_tb;
         @(negedge clk);
         rst_n = 1'b0;
         #1;
-        check(coarse == 5'd16 && fine == 11'd1024 && divide == 5'd16, "codes_in_reset");
+        check(coarse == 6'd32 && fine == 11'd1024 && divide == 5'd16, "codes_in_reset");
         check(!busy && !locked && !cal_fail && !loss_of_lock && !div_rst, "flags_in_reset");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (300) @(posedge clk);
         #0.002;
-        check(!dut.searching && !busy && coarse == 5'd16 && fine == 11'd1024, "idle_after_release");
+        check(!dut.searching && !busy && coarse == 6'd32 && fine == 11'd1024, "idle_after_release");
         read_reg(DIVIDE, value);
         check(value == 16'h1010, "divide_reset");
         read_reg(CONTROL, value);
@@ -1025,9 +1030,9 @@ module logic_tb;
 
     initial begin
         failures = 0;
-        band_16  = 16;
+        band_16  = 32;
         fine_16  = 1024;
-        band_12  = 16;
+        band_12  = 32;
         fine_12  = 1024;
         rst_n    = 1'b0;
 
@@ -1040,14 +1045,21 @@ module logic_tb;
         relock_case();
         cal_fail_case();
 
-        // end bands 12 counts beyond the target, with steps of 3% and 5.7%
-        band_rule_case("cal_fail_band31", 12, top_for(12, 31, 268.5, 0.03), 0.03, 31, 31, 1'b1);
-        band_rule_case("band31_within_one", 12, top_for(12, 31, 268.5, 0.057), 0.057, 31, 31, 1'b0);
-        band_rule_case("cal_fail_band0", 16, top_for(16, 0, 244.0, 0.03), 0.03, 0, 0, 1'b1);
-        band_rule_case("band0_within_one", 16, top_for(16, 0, 244.0, 0.057), 0.057, 0, 0, 1'b0);
+        // targets between the end bands and their neighbours
+        band_rule_case("cold_band0", 16, top_for(16, 0, 258.5), RATIO, 0, 0, 1'b0);
+        band_rule_case("cold_band63", 12, top_for(12, 63, 255.5), RATIO, 63, 63, 1'b0);
 
-        // bands 5 and 6 both 7 or 8 counts from the target, a 5.7% step
-        band_rule_case("interior_wide_step", 16, top_for(16, 5, 263.5, 0.057), 0.057, 5, 6, 1'b0);
+        // End bands 12 counts beyond the target fail against steps of about
+        // 9 (band 0) and 3 counts (band 63). Misses of 6 and 1.5 counts lie
+        // within one step and lock.
+        band_rule_case("cal_fail_band63", 12, top_for(12, 63, 268.5), RATIO, 63, 63, 1'b1);
+        band_rule_case("band63_within_one", 12, top_for(12, 63, 257.5), RATIO, 63, 63, 1'b0);
+        band_rule_case("cal_fail_band0", 16, top_for(16, 0, 244.0), RATIO, 0, 0, 1'b1);
+        band_rule_case("band0_within_one", 16, top_for(16, 0, 250.0), RATIO, 0, 0, 1'b0);
+
+        // Bands 1 and 2 both about 7 counts from the target across a 5.7%
+        // step, which needs a capacitance ratio of 4.81.
+        band_rule_case("interior_wide_step", 16, top_for(16, 1, 263.1, 4.81), 4.81, 1, 2, 1'b0);
 
         control_case();
         divide_case();

@@ -9,7 +9,7 @@ module plant (
     output logic        clk,
     output logic        div,
     output logic [15:0] q,
-    input  logic [4:0]  coarse,
+    input  logic [5:0]  coarse,
     input  logic [10:0] fine,
     input  logic        div_rst,
     input  logic [4:0]  divide,
@@ -24,8 +24,8 @@ module plant (
     // Parameters, set by the bench between cases
     // ------------------------------------------------------------------------
 
-    real top_mhz   = 1100.0;  // band 0 at fine 1024
-    real spacing   = 0.03;    // coarse step, fraction of frequency
+    real top_mhz   = 1000.0;  // band 0 at fine 1024
+    real ratio     = 3.45;    // node capacitance, band 63 over band 0
     real alpha     = 2.0e-4;  // fine step, fraction of frequency
     real tau_ns    = 0.030;   // TDC tap delay
     real drift     = 0.0;     // temperature-like frequency shift
@@ -57,9 +57,14 @@ module plant (
     logic        held;
     int unsigned noise_state;
 
+    // Each coarse unit adds the same capacitance to a ring node, so the
+    // step is near 3.9% at band 0 and 1.1% at band 63 for a ratio of 3.45.
+    function automatic real band_ghz(int band);
+        return top_mhz * 1.0e-3 / (1.0 + (ratio - 1.0) * real'(band) / 63.0) * (1.0 + drift);
+    endfunction
+
     function automatic real dco_ghz();
-        return top_mhz * 1.0e-3 * ((1.0 - spacing) ** real'(coarse))
-               * (1.0 + alpha * (real'(fine) - 1024.0)) * (1.0 + drift);
+        return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(fine) - 1024.0));
     endfunction
 
     // Fixed-seed generator, so every run sees the same jitter

@@ -15,7 +15,7 @@ module reset_tb;
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic [15:0] rdata;
-    logic [4:0]  coarse;
+    logic [5:0]  coarse;
     logic [10:0] fine;
     logic        div_rst;
     logic [4:0]  divide;
