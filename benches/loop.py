@@ -357,9 +357,9 @@ def average_power_mw(time, current, volts, start, stop):
 # ----------------------------------------------------------------------------
 
 def interface_ports():
-    return (["ref_in", "clk_logic", "div_logic"] + bits("q_logic", 16) + bits("coarse_logic", 5)
-            + bits("fine_logic", 11) + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low"]
-            + ["div_rst", "div_hold"])
+    return (["ref_in", "clk_logic", "div_logic"] + bits("q_logic", 16)
+            + bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11)
+            + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "div_rst", "div_hold"])
 
 
 def wrap(head, words, width=96):
@@ -380,20 +380,21 @@ def blocks_lines(kind, model):
                  + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "tie_low"]
                  + ["tie_low", "compare_logic", "clk_out", "clkgen"])
         return wrap("Xclkgen", ports) + ["", *ties, f"Cload clk_out 0 {LOAD_FF}f"]
-    ports = (["vdd", "vddd", "vss"] + interface_ports() + bits("coarse", 5) + bits("fine", 11)
-             + bits("n", 5) + ["rst", "div", "loop_interface"])
+    ports = (["vdd", "vddd", "vss"] + interface_ports() + bits("coarse", dco.COARSE_BITS)
+             + bits("fine", 11) + bits("n", 5) + ["rst", "div", "loop_interface"])
     fitted = (f"f_fit={model['f_fit']:.6f} code_fit={model['code_fit']} slope={model['slope']:.6e} "
               f"bend={model['bend']:.6e} latency={model['latency']:.4e} ramp={model['ramp']:.4e}")
     return (wrap("Xinterface", ports) + ["", *ties, ""]
-            + wrap("Xmodel", ["vdd", "vss"] + bits("coarse", 5) + bits("fine", 11) + bits("n", 5)
-                   + ["rst", "div", "ring_divider"]) + [f"+ {fitted}"])
+            + wrap("Xmodel", ["vdd", "vss"] + bits("coarse", dco.COARSE_BITS) + bits("fine", 11)
+                   + bits("n", 5) + ["rst", "div", "ring_divider"]) + [f"+ {fitted}"])
 
 
 def logic_lines():
     outputs = (bits("code_d", 5) + ["busy_d", "cal_fail_d", "loss_d", "locked_d", "div_rst_d"]
-               + bits("coarse_d", 5) + bits("fine_d", 11))
+               + bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11))
     inputs = ["decision_level", "rst_level"] + bits("q_logic", 16) + ["div_logic", "clk_logic"]
-    driven = bits("coarse_d", 5) + bits("fine_d", 11) + ["div_rst_d"]
+    driven = bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11) + ["div_rst_d"]
+    driven_to = bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11) + ["div_rst"]
     return [
         f"Ain [{' '.join(inputs)}]",
         f"+ [{' '.join(bits('din', 20))}] to_digital",
@@ -403,7 +404,7 @@ def logic_lines():
         f"Alogic [{' '.join(bits('din', 20))}]",
         f"+ [{' '.join(outputs)}] logic",
         f"Aout [{' '.join(driven)}]",
-        f"+ [{' '.join(bits('coarse_logic', 5) + bits('fine_logic', 11) + ['div_rst'])}] to_analog",
+        f"+ [{' '.join(driven_to)}] to_analog",
         "",
         f'.model logic      d_cosim    (simulation="{HARNESS}" delay=100e-12)',
         ".model to_digital adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -413,7 +414,7 @@ def logic_lines():
 
 def trace_names(kind):
     names = (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d"]
-             + bits("coarse_d", 5) + bits("fine_d", 11))
+             + bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11))
     return names + ([NODES[kind]["ring"]] if kind == "settling" else [])
 
 

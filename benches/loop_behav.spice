@@ -45,7 +45,7 @@ Vrst    rst_level   0  PWL(0 0 40n 0 40.1n {vdd})
 Xclkgen vdd vddd vss ref_in clk_logic div_logic
 + q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
 + q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
-+ coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + tie_high tie_low tie_low tie_low tie_low
 + div_rst tie_low
@@ -74,14 +74,14 @@ Vdecision decision_level 0 0
 Alogic [din_19 din_18 din_17 din_16 din_15 din_14 din_13 din_12 din_11 din_10
 + din_9 din_8 din_7 din_6 din_5 din_4 din_3 din_2 din_1 din_0]
 + [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 busy_d cal_fail_d loss_d locked_d div_rst_d
-+ coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
++ coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
 + fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0]
 + logic
 
-Aout [coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
+Aout [coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
 + fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0
 + div_rst_d]
-+ [coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + div_rst] to_analog
 
@@ -103,9 +103,9 @@ Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d 
 .control
 set num_threads=1
 tran 25p 40u 0 200p
-eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 > loop_behav.vcd
+eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 > loop_behav.vcd
 
-let band = (16*v(coarse_4) + 8*v(coarse_3) + 4*v(coarse_2) + 2*v(coarse_1) + v(coarse_0))/v(vdd)
+let band = (32*v(coarse_5) + 16*v(coarse_4) + 8*v(coarse_3) + 4*v(coarse_2) + 2*v(coarse_1) + v(coarse_0))/v(vdd)
 let fine_code = (1024*v(fine_10) + 512*v(fine_9) + 256*v(fine_8) + 128*v(fine_7) + 64*v(fine_6) + 32*v(fine_5) + 16*v(fine_4) + 8*v(fine_3) + 4*v(fine_2) + 2*v(fine_1) + v(fine_0))/v(vdd)
 
 let lock_time = -1

@@ -28,6 +28,7 @@ T_START        = 5e-9
 TAPS           = 16
 LOCK_CODE      = 8
 FINE_MID       = 1024
+COARSE_RESET   = (dco.COARSE_MAX + 1) // 2
 DIVIDES        = (12, 13, 14, 15, 16)
 RAMP_DIVIDES   = (12, 16)
 RAMP_TIME      = 1e-3
@@ -69,8 +70,8 @@ OSDI     = ROOT / "build" / "model" / "dco.osdi"
 DECK     = ROOT / "model" / "loop_model.spice"
 
 TRACES   = ["theta", "temp"]
-WIRES    = (loop.bits("code", 5) + loop.bits("fine", 11) + loop.bits("coarse", 5)
-            + ["locked", "loss", "cal_fail", "busy"])
+WIRES    = (loop.bits("code", 5) + loop.bits("fine", 11)
+            + loop.bits("coarse", dco.COARSE_BITS) + ["locked", "loss", "cal_fail", "busy"])
 
 
 class ModelError(RuntimeError):
@@ -209,7 +210,7 @@ def per_cycle(time, values, wires, first, count):
         "temp": np.interp(edges, time, values["temp"]),
         "codes": loop.bus_at(wires, loop.bits("code", 5), late),
         "fines": loop.bus_at(wires, loop.bits("fine", 11), late),
-        "band": loop.bus_at(wires, loop.bits("coarse", 5), late),
+        "band": loop.bus_at(wires, loop.bits("coarse", dco.COARSE_BITS), late),
     }
     for name in ("locked", "loss", "cal_fail", "busy"):
         cycles[name] = loop.level_at(wires[name], late) == 1
@@ -476,7 +477,7 @@ def loop_run(folder, params, divide, temp_start, temp_end, table, hold, warm=Non
     stop_progress = (1.0 if ramping else 0.0) + hold / RAMP_TIME
     stop = COLD_LIMIT + stop_progress * RAMP_TIME
     if warm is None:
-        write_run(folder, params, divide, False, 16, FINE_MID, temp_start, temp_end, stop,
+        write_run(folder, params, divide, False, COARSE_RESET, FINE_MID, temp_start, temp_end, stop,
                   stop_progress=stop_progress, table=table, max_step=COLD_STEP)
     else:
         thresholds = params["thresholds"]
@@ -486,8 +487,8 @@ def loop_run(folder, params, divide, temp_start, temp_end, table, hold, warm=Non
                   stop_progress=stop_progress, table=table, max_step=RAMP_STEP)
     time, values, wires = run_model(folder)
     lock = loop.first_rise(wires["locked"])
-    changes = sorted({t for bit in loop.bits("coarse", 5) for t, _ in wires[bit]})
-    bands = loop.bus_at(wires, loop.bits("coarse", 5), np.array(changes) + 1e-12)
+    changes = sorted({t for bit in loop.bits("coarse", dco.COARSE_BITS) for t, _ in wires[bit]})
+    bands = loop.bus_at(wires, loop.bits("coarse", dco.COARSE_BITS), np.array(changes) + 1e-12)
     result = {"lock_time": None if lock is None else lock - start_time(), "end": float(time[-1]),
               "bands_seen": sorted({int(b) for b in bands if b >= 0})}
     if lock is None:

@@ -49,9 +49,9 @@ build/cosim/loop_harness.so: $(RTL_SOURCES) $(HARNESS)
 
 cosim: build/cosim/loop_harness.so
 
-# Warm start on band 20 from fine code 900 at N = 16
+# Warm start on band 40 from fine code 900 at N = 16
 cosim_smoke: build/cosim/loop_harness.so
 	@mkdir -p build/cosim/smoke
 	cp build/cosim/loop_harness.so build/cosim/smoke/
-	printf '1\n10\n14\n384\n0\n' >build/cosim/smoke/cosim_start.hex
+	printf '1\n10\n28\n384\n0\n' >build/cosim/smoke/cosim_start.hex
 	set -o pipefail; cd build/cosim/smoke && ngspice -b ../../../benches/cosim/harness_smoke.spice | tee smoke.log

@@ -35,7 +35,8 @@ Btemp   temp     0  V = temp_start + (temp_end - temp_start) * min(v(progress), 
 * ----------------------------------------------------------------------------
 
 * codes from the logic
-Bband   band     0  V = 16*v(coarse_a_4) + 8*v(coarse_a_3) + 4*v(coarse_a_2) + 2*v(coarse_a_1) + v(coarse_a_0)
+Bband   band     0  V = 32*v(coarse_a_5) + 16*v(coarse_a_4) + 8*v(coarse_a_3) + 4*v(coarse_a_2)
++                     + 2*v(coarse_a_1) + v(coarse_a_0)
 Bfine   fine     0  V = 1024*v(fine_a_10) + 512*v(fine_a_9) + 256*v(fine_a_8) + 128*v(fine_a_7)
 +                     + 64*v(fine_a_6) + 32*v(fine_a_5) + 16*v(fine_a_4) + 8*v(fine_a_3)
 +                     + 4*v(fine_a_2) + 2*v(fine_a_1) + v(fine_a_0)
@@ -125,14 +126,14 @@ Aarm    one  locked  null  null  armed_d  armed_n  sampler
 * d_cosim takes each vector most significant bit first
 Alogic  [comp rst_n q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 div clk]
 +       [code_4 code_3 code_2 code_1 code_0 busy cal_fail loss locked div_rst
-+        coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++        coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
 +       harness
 
-Aout    [coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+Aout    [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 +        div_rst hold_late_d armed_d]
-+       [coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
++       [coarse_a_5 coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
 +        fine_a_10 fine_a_9 fine_a_8 fine_a_7 fine_a_6 fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
 +        hold hold_late armed]
 +       to_analog

@@ -10,7 +10,7 @@
 .subckt clkgen vdd vddd vss ref_in clk_logic div_logic
 + q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
 + q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
-+ coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
++ coarse_logic_5 coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
 + fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6 fine_logic_5
 + fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 + n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
@@ -26,7 +26,7 @@
 Xbias       vdd vss pd nbias  bias
 
 Xdco        vdd vss nbias
-+           coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++           coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +           fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 +           dco_out  dco
 
@@ -50,12 +50,12 @@ Xcomparator vdd vss compare_clk tie_low
 Xinterface  vdd vddd vss ref_in clk_logic div_logic
 +           q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
 +           q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
-+           coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
++           coarse_logic_5 coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
 +           fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
 +           fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 +           n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
 +           div_rst div_hold
-+           coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++           coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +           fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 +           n_4 n_3 n_2 n_1 n_0
 +           rst div  loop_interface
@@ -83,12 +83,12 @@ Xcompare_buf      compare            vss vss vddd vddd  compare_logic   sky130_f
 .subckt loop_interface vdd vddd vss ref_in clk_logic div_logic
 + q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
 + q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
-+ coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
++ coarse_logic_5 coarse_logic_4 coarse_logic_3 coarse_logic_2 coarse_logic_1 coarse_logic_0
 + fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
 + fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 + n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
 + div_rst div_hold
-+ coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
++ coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + n_4 n_3 n_2 n_1 n_0
 + rst div
@@ -133,6 +133,7 @@ Xq_buf_0    q_0    vss vss vddd vddd  q_logic_0    sky130_fd_sc_hd__buf_1
 * Controls into analog blocks
 * ----------------------------------------------------------------------------
 
+Xcoarse_buf_5   coarse_logic_5  vss vss vddd vddd  coarse_5  sky130_fd_sc_hd__buf_1
 Xcoarse_buf_4   coarse_logic_4  vss vss vddd vddd  coarse_4  sky130_fd_sc_hd__buf_1
 Xcoarse_buf_3   coarse_logic_3  vss vss vddd vddd  coarse_3  sky130_fd_sc_hd__buf_1
 Xcoarse_buf_2   coarse_logic_2  vss vss vddd vddd  coarse_2  sky130_fd_sc_hd__buf_1

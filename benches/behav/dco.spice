@@ -3,13 +3,14 @@
 * ----------------------------------------------------------------------------
 
 * f = f_top / (1 + spacing * coarse) * (1 + alpha * (fine - 1024))
-.subckt dco vdd vss nbias coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+.subckt dco vdd vss nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0 out
-+ f_top=1.05e9 spacing=0.035 alpha=2e-4
++ f_top=1.05e9 spacing=0.039 alpha=2e-4
 
 * codes from the buffered levels
-Bcoarse coarse 0 V = 16*(v(coarse_4, vss) > {vdd/2}) + 8*(v(coarse_3, vss) > {vdd/2})
-+ + 4*(v(coarse_2, vss) > {vdd/2}) + 2*(v(coarse_1, vss) > {vdd/2}) + (v(coarse_0, vss) > {vdd/2})
+Bcoarse coarse 0 V = 32*(v(coarse_5, vss) > {vdd/2}) + 16*(v(coarse_4, vss) > {vdd/2})
++ + 8*(v(coarse_3, vss) > {vdd/2}) + 4*(v(coarse_2, vss) > {vdd/2}) + 2*(v(coarse_1, vss) > {vdd/2})
++ + (v(coarse_0, vss) > {vdd/2})
 Bfine fine 0 V = 1024*(v(fine_10, vss) > {vdd/2}) + 512*(v(fine_9, vss) > {vdd/2})
 + + 256*(v(fine_8, vss) > {vdd/2}) + 128*(v(fine_7, vss) > {vdd/2}) + 64*(v(fine_6, vss) > {vdd/2})
 + + 32*(v(fine_5, vss) > {vdd/2}) + 16*(v(fine_4, vss) > {vdd/2}) + 8*(v(fine_3, vss) > {vdd/2})

@@ -6,7 +6,7 @@
 * the band that the fit was made on. The coarse inputs are not read, because a
 * warm start never changes the band. The ring to divider path stays in the
 * digital domain, so only the div edge reaches an analog node.
-.subckt ring_divider vdd vss coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+.subckt ring_divider vdd vss coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + n_4 n_3 n_2 n_1 n_0 rst div
 + f_fit=800 code_fit=1024 slope=0.15 bend=0 latency=100e-12 ramp=60e-12

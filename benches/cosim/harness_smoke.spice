@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 * Runs where loop_harness.so and cosim_start.hex sit, with a warm start on
-* band 20 from fine code 900 (start words 1 10 14 384 0).
+* band 40 from fine code 900 (start words 1 10 28 384 0).
 
 .param vhi=1.8
 
@@ -36,7 +36,7 @@ Abridge [clk_a div_a rstn_a low_a
 * d_cosim takes each vector MSB first, so din[19] comes first.
 Alogic [comp rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 div clk]
 +      [code4 code3 code2 code1 code0 busy cal_fail loss locked div_rst
-+       c4 c3 c2 c1 c0
++       c5 c4 c3 c2 c1 c0
 +       f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] harness
 .model harness d_cosim(simulation="./loop_harness.so" delay=100p)
 
@@ -44,14 +44,14 @@ Alogic [comp rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 div clk
 * Read-back
 * ----------------------------------------------------------------------------
 
-Aout [busy locked c4 c3 c2 c1 c0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
+Aout [busy locked c5 c4 c3 c2 c1 c0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 +     code4 code3 code2 code1 code0]
-+    [busy_a locked_a c4_a c3_a c2_a c1_a c0_a
++    [busy_a locked_a c5_a c4_a c3_a c2_a c1_a c0_a
 +     f10_a f9_a f8_a f7_a f6_a f5_a f4_a f3_a f2_a f1_a f0_a
 +     code4_a code3_a code2_a code1_a code0_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 
-Bcoarse coarse_v 0 V = 16*v(c4_a) + 8*v(c3_a) + 4*v(c2_a) + 2*v(c1_a) + v(c0_a)
+Bcoarse coarse_v 0 V = 32*v(c5_a) + 16*v(c4_a) + 8*v(c3_a) + 4*v(c2_a) + 2*v(c1_a) + v(c0_a)
 Bfine   fine_v   0 V = 1024*v(f10_a) + 512*v(f9_a) + 256*v(f8_a) + 128*v(f7_a)
 +                     + 64*v(f6_a) + 32*v(f5_a) + 16*v(f4_a) + 8*v(f3_a)
 +                     + 4*v(f2_a) + 2*v(f1_a) + v(f0_a)

@@ -4,7 +4,7 @@
 
 module loop_harness (
     input  logic [19:0] din,
-    output logic [25:0] dout
+    output logic [26:0] dout
 );
 
     // ------------------------------------------------------------------------
@@ -44,7 +44,7 @@ module loop_harness (
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic [15:0] rdata;
-    logic [4:0]  coarse;
+    logic [5:0]  coarse;
     logic [10:0] fine;
     logic [4:0]  divide;
     logic [4:0]  tdc_code;
@@ -53,7 +53,7 @@ module loop_harness (
     logic        loss_of_lock;
     logic        cal_fail;
     logic        busy;
-    logic [4:0]  coarse_out;
+    logic [5:0]  coarse_out;
     logic [10:0] fine_out;
 
     assign clk   = din[0];
@@ -161,7 +161,7 @@ module loop_harness (
         if (!rst_n)                            handed_over <= !warm;
         else if (sel && write && addr == 4'd0) handed_over <= 1'b1;
 
-    assign coarse_out = handed_over ? coarse : start_words[2][4:0];
+    assign coarse_out = handed_over ? coarse : start_words[2][5:0];
     assign fine_out   = handed_over ? fine   : start_words[3][10:0];
 
 endmodule
