@@ -23,11 +23,12 @@ Bias start-up testbench
 Vdd    vdd    0  pwl(0 0 {tramp} {supply})
 Vring  vddco  0  pwl(0 0 {tramp} {supply})
 
-* band 8 and fine 1024 through kit buffers
+* band 16 and fine 1024 through kit buffers
 Vhigh  high   0  pwl(0 0 {tramp} {supply})
 Vlow   low    0  0
-Xc4  low    0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
-Xc3  high   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
+Xc5  low    0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
+Xc4  high   0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
+Xc3  low    0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
 Xc2  low    0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
 Xc1  low    0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
 Xc0  low    0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
@@ -46,7 +47,7 @@ Xpd  low    0 0 vdd vdd  pd        sky130_fd_sc_hd__buf_1
 
 * bias and oscillator
 Xbias vdd 0 pd nbias bias
-Xdco  vddco 0 nbias coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+Xdco  vddco 0 nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +     fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0  out  dco
 
 * divider and duty adjuster inputs
@@ -58,7 +59,7 @@ set num_threads=1
 let vmid = supply / 2
 
 * ---------------------------------------------------------------- transient
-* The maximum step is 1/50 of a band 8 cycle (near 830 MHz at tt).
+* The maximum step is 1/50 of a band 16 cycle.
 tran 24p 2.1u 0 24p
 
 * ---------------------------------------------------------------- windows

@@ -24,13 +24,13 @@ import measure
 
 TEMPERATURES  = (-40.0, 27.0, 125.0)
 TARGETS_MHZ   = (600.0, 650.0, 700.0, 750.0, 800.0)
-COARSE_BITS   = 5
+COARSE_BITS   = 6
 FINE_BITS     = 11
 COARSE_MAX    = 2 ** COARSE_BITS - 1
 FINE_MAX      = 2 ** FINE_BITS - 1
 FINE_MID      = 2 ** (FINE_BITS - 1)
 EDGE_BANDS    = (0, COARSE_MAX)
-BIT_BANDS     = (1, 2, 4, 8, 16)
+BIT_BANDS     = (1, 2, 4, 8, 16, 32)
 FINE_POINTS   = (0, FINE_MID, FINE_MAX)
 SMOOTH_CODES  = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047)
 SKIP_EDGES    = 6
@@ -637,7 +637,7 @@ def plot_tuning(plans, path, corner):
         axis.set_xlabel("fine code")
         axis.set_xlim(0, FINE_MAX)
     np.atleast_1d(axes)[0].set_ylabel("frequency (MHz)")
-    figure.suptitle(f"DCO bands 0 (top) to 31 against fine code, dco bench at {corner}\n"
+    figure.suptitle(f"DCO bands 0 (top) to {COARSE_MAX} against fine code, dco bench at {corner}\n"
                     "schematic with estimated wire loads; dots simulated, lines interpolated", fontsize=9)
     figure.tight_layout()
     buffer = io.BytesIO()

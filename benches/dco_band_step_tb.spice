@@ -14,7 +14,7 @@ DCO band step testbench
 
 .option method=trap
 
-* band 16 to band 8 at fine 1024
+* band 32 to band 16 at fine 1024
 .param tchange = 100n
 .param edge    = 100p
 .csparam supply  = supply
@@ -25,16 +25,17 @@ Vdd    vdd    0  {supply}
 Vring  vddco  0  {supply}
 
 * coarse bits through kit buffers
-Vc4  c4  0  pwl(0 {supply} {tchange} {supply} {tchange+edge} 0)
-Vc3  c3  0  pwl(0 0 {tchange} 0 {tchange+edge} {supply})
+Vc5  c5  0  pwl(0 {supply} {tchange} {supply} {tchange+edge} 0)
+Vc4  c4  0  pwl(0 0 {tchange} 0 {tchange+edge} {supply})
+Vc3  c3  0  0
 Vc2  c2  0  0
 Vc1  c1  0  0
-Vc0  c0  0  0
+Xc5  c5  0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
 Xc4  c4  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
 Xc3  c3  0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
 Xc2  c2  0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
 Xc1  c1  0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
-Xc0  c0  0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
+Xc0  low  0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
 
 * fine bits and power-down through kit buffers
 Vf10  f10   0  {supply}
@@ -55,7 +56,7 @@ Xpd   pd_dc 0 0 vdd vdd  pd       sky130_fd_sc_hd__buf_1
 
 * bias and oscillator
 Xbias vdd 0 pd nbias bias
-Xdco  vddco 0 nbias coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+Xdco  vddco 0 nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +     fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0  out  dco
 
 * divider and duty adjuster inputs
@@ -69,12 +70,12 @@ set num_threads=1
 let vmid = supply / 2
 
 * ---------------------------------------------------------------- transient
-* The maximum step is 1/50 of a band 8 cycle (near 830 MHz at tt).
+* The maximum step is 1/50 of a band 16 cycle.
 tran 24p 420n 0 24p
 
 * ---------------------------------------------------------------- windows
 * Each window holds 8 whole cycles, about 10 ns, from its start time after
-* the change. The window before the change shows band 16 as it left it.
+* the change. The window before the change shows band 32 as it left it.
 compose starts values -20n 20n 40n 100n 300n
 let nwin = length(starts)
 let freq = vector(nwin)

@@ -17,10 +17,10 @@ DCO fine carry testbench
 
 .option method=trap
 
-* band 8, fine 1087 to 1088 at tup and back at tdown
+* band 16, fine 1087 to 1088 at tup and back at tdown
 * 1087 to 1088 turns bits 5 to 0 (63 nfb units) off and bit 6 (one nfa unit)
 * on, the carry with the most bits at the segment boundary. The loop holds
-* band 8 at tt with fine codes near 1136.
+* band 16 at tt with fine codes near 1136.
 .param tup   = 100n
 .param tdown = 180n
 .param edge  = 100p
@@ -36,8 +36,9 @@ Vlow   low   0  0
 Vup    up    0  pwl(0 0 {tup} 0 {tup+edge} {supply} {tdown} {supply} {tdown+edge} 0)
 Vdown  down  0  pwl(0 {supply} {tup} {supply} {tup+edge} 0 {tdown} 0 {tdown+edge} {supply})
 
-Xc4   low   0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
-Xc3   high  0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
+Xc5   low   0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
+Xc4   high  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
+Xc3   low   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
 Xc2   low   0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
 Xc1   low   0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
 Xc0   low   0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
@@ -58,7 +59,7 @@ Xpd   low   0 0 vdd vdd  pd        sky130_fd_sc_hd__buf_1
 
 * bias, oscillator and its loads
 Xbias vdd 0 pd nbias bias
-Xdco  vddco 0 nbias coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+Xdco  vddco 0 nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +     fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0  out  dco
 
 * divider held in reset as a load

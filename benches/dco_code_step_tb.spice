@@ -17,7 +17,7 @@ DCO code step testbench
 
 .option method=trap
 
-* band 16 fine 1024 to band 9 fine 1015
+* band 32 fine 1024 to band 18 fine 1015
 * The step turns 55 nfb units and 15 nfa units on and 16 nfa units off at
 * once.
 .param tchange = 55n
@@ -35,11 +35,12 @@ Vlow   low   0  0
 Vfall  fall  0  pwl(0 {supply} {tchange} {supply} {tchange+edge} 0)
 Vrise  rise  0  pwl(0 0 {tchange} 0 {tchange+edge} {supply})
 
-Xc4   fall  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
-Xc3   rise  0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
+Xc5   fall  0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
+Xc4   rise  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
+Xc3   low   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
 Xc2   low   0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
-Xc1   low   0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
-Xc0   rise  0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
+Xc1   rise  0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
+Xc0   low   0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
 
 Xf10  fall  0 0 vdd vdd  fine_10   sky130_fd_sc_hd__buf_1
 Xf9   rise  0 0 vdd vdd  fine_9    sky130_fd_sc_hd__buf_1
@@ -57,7 +58,7 @@ Xpd   low   0 0 vdd vdd  pd        sky130_fd_sc_hd__buf_1
 
 * bias, oscillator and its loads
 Xbias vdd 0 pd nbias bias
-Xdco  vddco 0 nbias coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
+Xdco  vddco 0 nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +     fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0  out  dco
 
 * divider held in reset as a load

@@ -158,7 +158,7 @@ def test_search_known_answer_and_order():
 
     # 1200/(1+0.036 b) is 800 MHz at b = 13.9, so band 13 is fast and 14 nearer
     assert dco.search_outcomes(count_at) == [(14, 1)]
-    assert tried == [16, 8, 12, 14, 13, 13, 14]
+    assert tried == [32, 16, 8, 12, 14, 13, 13, 14]
 
 
 def test_search_tie_keeps_the_faster_band_and_lists_both():
@@ -181,7 +181,7 @@ def test_search_lists_a_neighbour_within_one_count(fast, slow, outcomes):
 
 
 def test_search_ends():
-    assert dco.search_outcomes(lambda band: 400) == [(31, 144)]
+    assert dco.search_outcomes(lambda band: 400) == [(63, 144)]
     assert dco.search_outcomes(lambda band: 100)[0] == (0, 156)
     assert dco.search_outcomes(lambda band: 257 - band)[0] == (1, 0)
 
@@ -269,16 +269,16 @@ def measured(frequency):
 
 def test_bands_between_measured_bands():
     def frequency(band, code):
-        added = 0.04 * band
+        added = 0.02 * band
         return (900.0 + 0.15 * code) / (1 + added + 0.1 * added ** 2)
 
     smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
     tuning = dco.Tuning(27.0, measured(frequency), smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
-    assert tuning.frequency(31, 0) == pytest.approx(frequency(31, 0), rel=1e-9)
-    for band in (1, 16):
+    assert tuning.frequency(63, 0) == pytest.approx(frequency(63, 0), rel=1e-9)
+    for band in (1, 16, 32):
         for code in dco.FINE_POINTS:
             assert tuning.frequency(band, code) == pytest.approx(frequency(band, code), rel=1e-9)
-    for band in (3, 13, 30):
+    for band in (3, 13, 30, 47, 62):
         assert tuning.frequency(band, 1024) == pytest.approx(frequency(band, 1024), rel=2e-3)
 
 
@@ -286,15 +286,15 @@ def test_bit_share_follows_the_all_ones_band():
     # a bit's added period is a third of the all-ones band's at every code
     def period(band, code):
         top = 1.0 / (900.0 + 0.15 * code)
-        return top * (1 + (0.6 + code / 4000) * {0: 0.0, 16: 1 / 3, 31: 1.0}.get(band, band / 31))
+        return top * (1 + (0.6 + code / 4000) * {0: 0.0, 32: 1 / 3, 63: 1.0}.get(band, band / 63))
 
     basis = measured(lambda band, code: 1.0 / period(band, code))
     smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
     tuning = dco.Tuning(27.0, basis, smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
     for code in (0, dco.FINE_MAX):
-        assert tuning.frequency(16, code) == pytest.approx(1.0 / period(16, code), rel=1e-9)
-        assert 1.0 / tuning.frequency(16, code) - period(0, code) == pytest.approx(
-            (period(31, code) - period(0, code)) / 3, rel=1e-9)
+        assert tuning.frequency(32, code) == pytest.approx(1.0 / period(32, code), rel=1e-9)
+        assert 1.0 / tuning.frequency(32, code) - period(0, code) == pytest.approx(
+            (period(63, code) - period(0, code)) / 3, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -441,7 +441,7 @@ def test_headroom_rates_both_bands_of_a_tie(monkeypatch, steep, shallow):
 
 
 def slow_end_counts(end, neighbour):
-    counts = {code: neighbour + 5 * (30 - code) for code in range(dco.COARSE_MAX + 1)}
+    counts = {code: neighbour + 5 * (dco.COARSE_MAX - 1 - code) for code in range(dco.COARSE_MAX + 1)}
     counts[dco.COARSE_MAX] = end
     return counts
 
@@ -452,11 +452,11 @@ def fast_end_counts(end, neighbour):
     return counts
 
 
-# band 31 with the target below it: the miss against the step to band 30
+# band 63 with the target below it: the miss against the step to band 62
 @pytest.mark.parametrize("end, neighbour, fails", [
     (268, 276, True),   # 12 high, step 8
     (264, 276, False),  # 8 high, step 12
-    (266, 277, True),   # 10 high, step 11, fails when band 31 counts one more
+    (266, 277, True),   # 10 high, step 11, fails when band 63 counts one more
     (266, 278, False),  # 10 high, step 12, no phase fails
 ])
 def test_slow_end_band_rule(end, neighbour, fails):
@@ -489,7 +489,7 @@ def test_interior_band_never_fails(fast, slow):
 
 
 def test_end_band_with_target_inside_does_not_fail():
-    # band 31 nearer than band 30, and band 0 nearer than band 1, with the
+    # band 63 nearer than band 62, and band 0 nearer than band 1, with the
     # target between the two
     slow = slow_end_counts(250, 270)
     assert dco.search_outcomes(slow.get)[0] == (dco.COARSE_MAX, 6)
@@ -500,10 +500,10 @@ def test_end_band_with_target_inside_does_not_fail():
 
 
 @pytest.mark.parametrize("band, counts", [
-    (32, {}),
+    (64, {}),
     (-1, {}),
-    (31.0, {}),
-    (31, {31: 270}),
+    (63.0, {}),
+    (63, {63: 270}),
     (0, {0: 240, 1: 230.5}),
     (0, {0: -3, 1: 230}),
 ])
@@ -513,29 +513,29 @@ def test_calibration_rule_garbled(band, counts):
 
 
 def end_plans(end_mhz):
-    # at N = 12, band 31 at end_mhz and band 30 3.5% faster at every temperature
-    mid = {band: 2000.0 / (1 + 0.07 * band) for band in range(dco.COARSE_MAX + 1)}
-    mid.update({31: end_mhz, 30: end_mhz * 1.035})
+    # at N = 12, band 63 at end_mhz and band 62 3.5% faster at every temperature
+    mid = {band: 2000.0 / (1 + 0.033 * band) for band in range(dco.COARSE_MAX + 1)}
+    mid.update({63: end_mhz, 62: end_mhz * 1.035})
     alpha = {band: 1.5e-4 for band in mid}
     return plans_of(MidPlan(mid, alpha, shift=0.001), MidPlan(mid, alpha), MidPlan(mid, alpha))
 
 
 def test_end_band_failure_rates_zero(monkeypatch):
-    # band 31 counts 268 against a step of 9, so every start fails
+    # band 63 counts 268 against a step of 9, so every start fails
     monkeypatch.setattr(dco, "TARGETS_MHZ", (600.0,))
     plans = end_plans(628.6)
     cases = list(dco.search_cases(plans))
-    assert {(band, fails) for _, _, band, _, fails in cases} == {(31, True)}
-    assert dco.end_band_step(plans[27.0], 600.0, 31) == 9
+    assert {(band, fails) for _, _, band, _, fails in cases} == {(63, True)}
+    assert dco.end_band_step(plans[27.0], 600.0, 63) == 9
     assert dco.figures(plans, 27.0)["headroom_ratio"] == 0.0
 
 
 def test_end_band_within_one_band_is_rated(monkeypatch):
-    # band 31 counts 263, 7 high, against a step of 9
+    # band 63 counts 263, 7 high, against a step of 9
     monkeypatch.setattr(dco, "TARGETS_MHZ", (600.0,))
     plans = end_plans(616.8)
     cases = list(dco.search_cases(plans))
-    assert {(band, miss, fails) for _, _, band, miss, fails in cases} <= {(31, 7, False), (31, 8, False)}
+    assert {(band, miss, fails) for _, _, band, miss, fails in cases} <= {(63, 7, False), (63, 8, False)}
     assert dco.figures(plans, 27.0)["headroom_ratio"] > 1.0
 
 
