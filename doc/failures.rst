@@ -77,6 +77,29 @@ phases, where the fine code reaches the target with headroom 2.43. The search
 now fails only when it ends on band 0 or 31 with the target beyond it, by
 more than that band's step to its neighbour in the same search.
 
+
+1.8 Six coarse bits
+-------------------
+
+The 5-bit coarse bank was short of range at both ends (note 2.8 and the
+design review, TL1), so the bank now has 64 bands and the logic drives
+``coarse[5:0]``. The search starts at band 32 and decides six bits before
+it compares the two neighbours, which is eight trials of 261 cycles, about
+42 us after the settle wait instead of 36 us. Band and preset reset to 32,
+and BAND reads the preset in bits 13 to 8 and the band in bits 5 to 0. The
+end bands are now 0 and 63, and the count of band 62, the step that judges a
+search ending on band 63, is still held from the trial at bit 1.
+
+The logic bench's plant had a constant 3% step, which no capacitive bank
+gives. Its bands now add equal capacitance to a ring node, with band 63 at
+3.45 times the node capacitance of band 0, so the step is 3.9% at band 0 and
+1.1% at band 63. At N = 12 the step at band 63 is about 3 counts, so a
+target 1.2% beyond the slowest band already fails calibration, where the
+5-bit plant allowed 3%. The end-band cases were set again for these steps,
+with misses of 12 counts that fail and of 6 (band 0) and 1.5 counts
+(band 63) that lock, and the interior case keeps its 5.7% step by a ratio of
+4.81. The logic bench run of commit 90740f8 gave failures = 0 over 28
+cases on the plant model.
 2 Bias and DCO
 ==============
 

@@ -294,11 +294,11 @@ def test_deck_integrates_table_frequency(tmp_path):
 def test_cold_start_searches_and_locks(tmp_path):
     # bands 4% apart, so that the logic's search has a clear answer
     table = {band: [(27.0, 1150.0 / (1 + 0.04 * band), 1.43e-4 * 1150.0 / (1 + 0.04 * band), 0.0)]
-             for band in range(32)}
+             for band in range(dco.COARSE_MAX + 1)}
     run = model.loop_run(tmp_path, {**PARAMS, "table": table}, 16, 27.0, 27.0, table, 1e-6)
     mid = {band: rows[0][1] for band, rows in table.items()}
     assert run["band"] == min(mid, key=lambda band: abs(mid[band] - 800.0))
-    assert 16 in run["bands_seen"] and run["band"] in run["bands_seen"]
+    assert model.COARSE_RESET in run["bands_seen"] and run["band"] in run["bands_seen"]
     assert run["lock_time"] is not None and run["lock_time"] < 100e-6
     assert run["loss_rises"] == 0
     assert model.ramp_held(run, 27.0)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import dco
 import measure
 import noise
 from noise import NoiseError
@@ -185,7 +186,8 @@ def test_refined_crossings_of_a_sine():
     {"tau_s": "thirty"},
     {"alpha": float("nan")},
     {"kp": -1.0},
-    {"band": 40},
+    {"band": dco.COARSE_MAX + 1},
+    {"band": -1},
     {"fine": 12.5},
     {"f_out_hz": 700e6},
 ])
