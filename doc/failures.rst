@@ -99,7 +99,9 @@ target 1.2% beyond the slowest band already fails calibration, where the
 with misses of 12 counts that fail and of 6 (band 0) and 1.5 counts
 (band 63) that lock, and the interior case keeps its 5.7% step by a ratio of
 4.81. The logic bench run of commit 90740f8 gave failures = 0 over 28
-cases on the plant model.
+cases on the plant model. The model bench at tt_1v80_27c on the first
+six-bit bank (schematic with estimated wire loads, run of commit 09ff79f)
+locked from a cold start in 84.0 us at N = 12 and 84.5 us at N = 16.
 2 Bias and DCO
 ==============
 
