@@ -377,3 +377,147 @@ The table below lists the findings on the plan as changed for FL1 to FL14.
        ss_1v71_125c is 17.2%, and its gain on the input duty uses up the
        range in the duty bench (failure note 4.12). Listed as pending.
 
+
+6 Review of the third landing
+=============================
+
+The third landing was read as a design review, with a whole CI run, short
+single-threaded runs of the DCO, DCA and output buffer, a difference-equation
+model of the sampled loop and the waveforms of the loop and duty benches at
+the three corners. The table below lists its findings. A row marked "not built
+yet" stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TL1
+     - Band 0 at ss runs 878.5 MHz at full code, so about 18 fF of
+       extracted wiring a ring node takes it under 800 MHz, and band 31 at
+       ff runs 617 to 630 MHz at mid code, so the N = 12 search ends in
+       calibration failure and dco_fine_headroom and ramp_lock miss at ff.
+     - blocker
+     - A 6-bit coarse bank with a smaller fixed node capacitance and a
+       larger bank, and the six bits in the band search, the BAND register,
+       the boundary gates and every deck.
+     - TL1_COVER
+   * - TL2
+     - The fine carries are binary above bit 6, with a carry sigma near
+       8.8 LSB under the kit's mismatch models.
+     - blocker
+     - Bits 10 to 6 as 31 equal units behind the binary port, decoded inside
+       the cell by kit gates, with a unit area sized for mismatch.
+     - TL2_COVER
+   * - TL3
+     - Bandwidth and peaking come from dithered step trains, whose fine-code
+       rounding hides the integral path, and the model's TDC is a
+       straight-line fit.
+     - serious
+     - Bandwidth and peaking from the small-signal transfer of the sampled
+       loop at the measured gains, and all 16 thresholds in the model.
+     - Not built yet.
+   * - TL4
+     - The TDC's bins alternate near 45 and 20 ps at tt.
+     - serious
+     - Every bin within 25% of tau, the two lock bins within 10%.
+     - Not built yet.
+   * - TL5
+     - The DCA moves its output duty 2.45 times its input duty at tt and 6.1
+       times at ss, and ends at code 63 in 16 of 18 duty runs.
+     - blocker
+     - Decoupled DCA bias lines and stronger rail switches, a duty gain of at
+       most 1.3 at every corner, and a 47% input case.
+     - Not built yet (pending rows duty_corrected and dca_duty_gain).
+   * - TL6
+     - Every block sits on one ideal supply, and the spur is taken over four
+       cycles that include the loop's closing and the step.
+     - serious
+     - Analog blocks and boundary gates on their own packaged supplies, and
+       the spur over locked cycles before the step.
+     - Not built yet.
+   * - TL7
+     - The documents claimed every TDC threshold, a segmented fine bank and
+       a GAIN reset value that the code did not bear out.
+     - moderate
+     - Every figure from a named run, retaken when its block changes.
+     - TL7_COVER
+   * - TL8
+     - N = 16 is written in five places of the loop bench, so no settling
+       run exists at the other ratios.
+     - moderate
+     - N as one parameter of the loop bench, and the settling run at each
+       ratio as a make target.
+     - Not built yet.
+   * - TL9
+     - The divider starts the band search from its power-up state, 240 of
+       256 states at N = 16 lie outside its cycle, and calibration fails.
+     - blocker
+     - The divider held in reset until a reference edge before the first
+       count, and a bound on acquisition that raises calibration failure.
+     - Not built yet.
+   * - TL10
+     - The comparator's offset has sigma = 29 mV under mismatch, and one
+       seed in 40 lies outside the trim range.
+     - serious
+     - Longer latch devices, a simpler trim, and a mismatch run of the
+       comparator bench.
+     - Not built yet.
+   * - TL11
+     - The duty bench stops two tracking decisions after the searches, and a
+       DCA code at its end stop still passes.
+     - serious
+     - At least 20 tracking decisions judged as a limit cycle, an end-stop
+       code counted as a miss, and one run of the trim's re-search.
+     - Not built yet.
+
+7 Review of the plan changed for TL1 to TL8
+===========================================
+
+The table below lists the findings on the plan as changed for TL1 to TL8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TC1
+     - A DCA of 9% either side in 63 steps of at most 0.3% leaves every
+       corner between 18.0 and 18.9% of span.
+     - blocker
+     - At least 9% either side with no step above 0.45%.
+     - Not built yet.
+   * - TC2
+     - 920 MHz on the schematic allows only about 8.5 fF of extracted
+       wiring a ring node, against an estimate of 18 fF.
+     - serious
+     - Band 0 at full code at least 965 MHz at ss on the schematic, the
+       top step at most 4%, and wire loads from a sketch of the cell.
+     - TC2_COVER
+   * - TC3
+     - With bins at 25% the lock bin alone moves the bandwidth from 0.975 to
+       1.83 MHz.
+     - serious
+     - Bandwidth at tt from the mean gain of the lock bins, peaking from the
+       extremes at every corner, and lock bins within 10%.
+     - Not built yet.
+   * - TC4
+     - A lock bin at 1.25 tau cuts the bandwidth to 0.975 MHz and raises the
+       jitter estimate from 13.80 to 16.2 ps.
+     - serious
+     - Every noise term shaped by the transfer at the lock bins' own gain.
+     - Not built yet.
+   * - TC5
+     - Eight more transistor cycles take the ff loop bench to about 29
+       minutes.
+     - moderate
+     - Two transistor runs of ten cycles from one warm start, side by side.
+     - Not built yet.

@@ -77,7 +77,6 @@ phases, where the fine code reaches the target with headroom 2.43. The search
 now fails only when it ends on band 0 or 31 with the target beyond it, by
 more than that band's step to its neighbour in the same search.
 
-
 1.8 Six coarse bits
 -------------------
 
@@ -102,6 +101,7 @@ with misses of 12 counts that fail and of 6 (band 0) and 1.5 counts
 cases on the plant model. The model bench at tt_1v80_27c on the first
 six-bit bank (schematic with estimated wire loads, run of commit 09ff79f)
 locked from a cold start in 84.0 us at N = 12 and 84.5 us at N = 16.
+
 2 Bias and DCO
 ==============
 
