@@ -253,6 +253,40 @@ def worst_step(slope, weights):
     return float(np.max(np.abs(steps)))
 
 
+def added_loads(parts, total):
+    """Curvature b and bit loads c_k with parts[k] = c_k + b c_k^2 and total = C + b C^2, C the sum of c_k.
+
+    parts are the periods that each bit adds alone and total the period that
+    all bits add together.
+    """
+    parts = np.asarray(parts, dtype=float)
+    if parts.ndim != 1 or parts.size < 2 or not np.all(np.isfinite(parts)) or np.any(parts <= 0):
+        raise ValueError("bit periods must be positive and finite")
+    if not (math.isfinite(total) and total > 0):
+        raise ValueError("all-ones period must be positive and finite")
+
+    def loads(curvature):
+        return 2 * parts / (1 + np.sqrt(1 + 4 * curvature * parts))
+
+    def excess(curvature):
+        load = loads(curvature).sum()
+        return load + curvature * load ** 2 - total
+
+    low = -0.25 / parts.max()
+    high = 1.0 / parts.sum()
+    while excess(high) < 0:
+        high *= 2
+        if high > 1e6 / parts.sum():
+            raise ValueError("all-ones band is too slow for its bits")
+    if excess(low) > 0:
+        raise ValueError("all-ones band is too fast for its bits")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    curvature = 0.5 * (low + high)
+    return curvature, loads(curvature)
+
+
 class Quadratic:
     """Frequency against fine code through three measured codes."""
 
@@ -488,14 +522,14 @@ class Tuning:
         if (band, fine) in self.periods:
             return self.periods[(band, fine)]
 
-        # Periods grow slightly faster than the added capacitance, so the sum
-        # of single bits is bent to meet the measured all-ones band.
+        # The added period is taken as a quadratic in the added capacitance,
+        # fitted to the single bits and the all-ones band, so bands made of
+        # one large and a few small bits are not over-bent.
         base = self.periods[(0, fine)]
         parts = [self.periods[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
-        total = sum(parts)
-        bend = (self.periods[(COARSE_MAX, fine)] - base) / total - 1.0
-        added = sum(part for bit, part in enumerate(parts) if band >> bit & 1)
-        return base + added * (1.0 + bend * added / total)
+        curvature, loads = added_loads(parts, self.periods[(COARSE_MAX, fine)] - base)
+        load = sum(c for bit, c in enumerate(loads) if band >> bit & 1)
+        return base + load + curvature * load ** 2
 
     def frequency(self, band, code):
         return float(self.curves[band](code))

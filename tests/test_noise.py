@@ -185,7 +185,7 @@ def test_refined_crossings_of_a_sine():
     {"tau_s": "thirty"},
     {"alpha": float("nan")},
     {"kp": -1.0},
-    {"band": 40},
+    {"band": 64},
     {"fine": 12.5},
     {"f_out_hz": 700e6},
 ])
