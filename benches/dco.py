@@ -253,38 +253,29 @@ def worst_step(slope, weights):
     return float(np.max(np.abs(steps)))
 
 
-def added_loads(parts, total):
-    """Curvature b and bit loads c_k with parts[k] = c_k + b c_k^2 and total = C + b C^2, C the sum of c_k.
+def load_exponent(parts, total):
+    """Exponent g with (sum of parts[k] ** (1 / g)) ** g equal to total.
 
-    parts are the periods that each bit adds alone and total the period that
-    all bits add together.
+    parts are the periods that each coarse bit adds alone and total the
+    period that all of them add together.
     """
     parts = np.asarray(parts, dtype=float)
     if parts.ndim != 1 or parts.size < 2 or not np.all(np.isfinite(parts)) or np.any(parts <= 0):
         raise ValueError("bit periods must be positive and finite")
-    if not (math.isfinite(total) and total > 0):
-        raise ValueError("all-ones period must be positive and finite")
+    if not (math.isfinite(total) and total > parts.max()):
+        raise ValueError("all-ones period must be finite and longer than each bit's")
+    shares = parts / total
 
-    def loads(curvature):
-        return 2 * parts / (1 + np.sqrt(1 + 4 * curvature * parts))
+    def excess(exponent):
+        return exponent * math.log(np.sum(shares ** (1.0 / exponent)))
 
-    def excess(curvature):
-        load = loads(curvature).sum()
-        return load + curvature * load ** 2 - total
-
-    low = -0.25 / parts.max()
-    high = 1.0 / parts.sum()
-    while excess(high) < 0:
-        high *= 2
-        if high > 1e6 / parts.sum():
-            raise ValueError("all-ones band is too slow for its bits")
-    if excess(low) > 0:
-        raise ValueError("all-ones band is too fast for its bits")
+    low, high = 0.05, 20.0
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError("all-ones period is out of reach of its bits")
     for _ in range(100):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-    curvature = 0.5 * (low + high)
-    return curvature, loads(curvature)
+    return 0.5 * (low + high)
 
 
 class Quadratic:
@@ -522,14 +513,16 @@ class Tuning:
         if (band, fine) in self.periods:
             return self.periods[(band, fine)]
 
-        # The added period is taken as a quadratic in the added capacitance,
-        # fitted to the single bits and the all-ones band, so bands made of
-        # one large and a few small bits are not over-bent.
+        # Added periods combine as a power of the summed bit loads, with the
+        # power set by the all-ones band. The small groups are weaker per
+        # unit at the fast bands, so a plain sum runs up to 1% fast at the
+        # bands between the measured ones.
         base = self.periods[(0, fine)]
         parts = [self.periods[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
-        curvature, loads = added_loads(parts, self.periods[(COARSE_MAX, fine)] - base)
-        load = sum(c for bit, c in enumerate(loads) if band >> bit & 1)
-        return base + load + curvature * load ** 2
+        total = self.periods[(COARSE_MAX, fine)] - base
+        exponent = load_exponent(parts, total)
+        load = sum((part / total) ** (1.0 / exponent) for bit, part in enumerate(parts) if band >> bit & 1)
+        return base + total * load ** exponent
 
     def frequency(self, band, code):
         return float(self.curves[band](code))
@@ -608,6 +601,26 @@ def end_band_step(plan, target, band):
                - window_count(plan.frequency(neighbour, FINE_MID), divide))
 
 
+def band_at_worst(plans, band, code, pick):
+    """Frequency of band at code, the worst by pick (min or max) over the plans' temperatures."""
+    if not plans:
+        raise ValueError("no tuning to rate")
+    values = [plan.frequency(band, code) for plan in plans.values()]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"band {band} at fine {code} is not a positive frequency")
+    return float(pick(values))
+
+
+def top_band_full_mhz(plans):
+    """Band 0 at full fine code, at its slowest temperature."""
+    return band_at_worst(plans, 0, FINE_MAX, min)
+
+
+def slow_band_mid_mhz(plans):
+    """The slowest band at mid-scale, at its fastest temperature."""
+    return band_at_worst(plans, COARSE_MAX, FINE_MID, max)
+
+
 def figures(plans, own_temp):
     """Bench figures from the tuning at each temperature.
 
@@ -616,9 +629,11 @@ def figures(plans, own_temp):
     edges = {t: p.band_edges() for t, p in plans.items()}
     result = {
         "band_low_mhz": max(p.frequency(COARSE_MAX, 0) for p in plans.values()),
-        "band_high_mhz": min(p.frequency(0, FINE_MAX) for p in plans.values()),
+        "band_high_mhz": top_band_full_mhz(plans),
         "band_overlap_pct": min(band_overlap_pct(*pair) for pair in edges.values()),
         "max_mhz": plans[own_temp].frequency(0, FINE_MAX),
+        "top_band_full_mhz": top_band_full_mhz(plans),
+        "slow_band_mid_mhz": slow_band_mid_mhz(plans),
     }
 
     steps, ratios = [], []

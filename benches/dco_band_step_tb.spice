@@ -102,7 +102,7 @@ end
 
 * ---------------------------------------------------------------- figures
 * Drifts are taken against the window 300 ns after the change.
-let band16_mhz      = freq[0]
+let band32_mhz      = freq[0]
 let freq_20ns_mhz   = freq[1]
 let freq_40ns_mhz   = freq[2]
 let freq_100ns_mhz  = freq[3]
@@ -111,7 +111,7 @@ let drift_20ns_pct  = 100 * (freq[1] / freq[4] - 1)
 let drift_40ns_pct  = 100 * (freq[2] / freq[4] - 1)
 let drift_100ns_pct = 100 * (freq[3] / freq[4] - 1)
 
-echo "band16_mhz = $&band16_mhz"
+echo "band32_mhz = $&band32_mhz"
 echo "freq_20ns_mhz = $&freq_20ns_mhz"
 echo "freq_40ns_mhz = $&freq_40ns_mhz"
 echo "freq_100ns_mhz = $&freq_100ns_mhz"

@@ -267,7 +267,7 @@ def measured(frequency):
     return {point: frequency(*point) for point in points}
 
 
-def test_bands_between_measured_bands():
+def test_measured_bands_are_kept():
     def frequency(band, code):
         added = 0.02 * band
         return (900.0 + 0.15 * code) / (1 + added + 0.1 * added ** 2)
@@ -278,8 +278,40 @@ def test_bands_between_measured_bands():
     for band in (1, 16, 32):
         for code in dco.FINE_POINTS:
             assert tuning.frequency(band, code) == pytest.approx(frequency(band, code), rel=1e-9)
-    for band in (3, 13, 30, 47, 62):
-        assert tuning.frequency(band, 1024) == pytest.approx(frequency(band, 1024), rel=2e-3)
+
+
+@pytest.mark.parametrize("exponent", [0.97, 1.0, 1.05])
+def test_load_exponent_known_answer(exponent):
+    # bits of 1, 2, 4, 8, 16 and 32 load units, in both orders
+    loads = [2.0 ** k for k in range(dco.COARSE_BITS)]
+    parts = [load ** exponent for load in loads]
+    assert dco.load_exponent(parts, 63.0 ** exponent) == pytest.approx(exponent, rel=1e-6)
+    assert dco.load_exponent(parts[::-1], 63.0 ** exponent) == pytest.approx(exponent, rel=1e-6)
+    assert dco.load_exponent(parts, 63.0 ** exponent) != pytest.approx(2 * exponent, rel=0.1)
+
+
+@pytest.mark.parametrize("parts, total", [
+    ([1.0, float("nan"), 4.0], 7.0),
+    ([1.0, -2.0, 4.0], 7.0),
+    ([1.0], 1.0),
+    ([1.0, 2.0, 4.0], float("inf")),
+    ([1.0, 2.0, 4.0], 0.0),
+    ([1.0, 2.0, 4.0], 4.0),
+])
+def test_load_exponent_garbled(parts, total):
+    with pytest.raises(ValueError):
+        dco.load_exponent(parts, total)
+
+
+def test_bands_compose_as_a_power_of_the_load():
+    # period 1 ns plus 20 ps a unit of load to the power 1.04
+    def frequency(band, code):
+        return (1.0 + 0.02 * band ** 1.04) ** -1 * (1000.0 + 0.1 * code)
+
+    smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
+    tuning = dco.Tuning(27.0, measured(frequency), smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
+    for band in (3, 15, 31, 47, 62):
+        assert tuning.frequency(band, dco.FINE_MID) == pytest.approx(frequency(band, dco.FINE_MID), rel=1e-6)
 
 
 def test_bit_share_follows_the_all_ones_band():
@@ -387,6 +419,49 @@ def test_figures_pick_worst_temperature_in_both_orders(swap):
     assert result["band_overlap_pct"] == pytest.approx(narrow)
     assert result["fine_step_khz"] == pytest.approx(210.0)
     assert result["max_mhz"] == pytest.approx(FlatPlan(1400.0).frequency(0, dco.FINE_MAX))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_span_ends_pick_worst_temperature_in_both_orders(swap):
+    # band 0 at full code runs 1020 cold and 990 hot; band 63 at mid-scale
+    # runs 480 cold and 505 hot
+    mid = {band: 1000.0 / (1 + 0.02 * band) for band in range(dco.COARSE_MAX + 1)}
+    alpha = {band: 1.2e-4 for band in mid}
+    cold_mid, hot_mid = dict(mid), dict(mid)
+    cold_mid.update({0: 1020.0 / (1 + 1.2e-4 * 1023), dco.COARSE_MAX: 480.0})
+    hot_mid.update({0: 990.0 / (1 + 1.2e-4 * 1023), dco.COARSE_MAX: 505.0})
+    cold, hot = MidPlan(cold_mid, alpha), MidPlan(hot_mid, alpha)
+    if swap:
+        cold, hot = hot, cold
+    plans = plans_of(cold, hot, MidPlan(mid, alpha))
+
+    assert dco.top_band_full_mhz(plans) == pytest.approx(990.0)
+    assert dco.slow_band_mid_mhz(plans) == pytest.approx(505.0)
+    result = dco.figures(plans, 27.0)
+    assert result["top_band_full_mhz"] == pytest.approx(990.0)
+    assert result["slow_band_mid_mhz"] == pytest.approx(505.0)
+
+
+def test_span_ends_known_answer():
+    # band 0 at 1000 MHz and 0.02 of a band a step, alpha 1e-4 about mid-scale
+    mid = {band: 1000.0 / (1 + 0.02 * band) for band in range(dco.COARSE_MAX + 1)}
+    plan = MidPlan(mid, {band: 1e-4 for band in mid})
+    plans = {27.0: plan}
+    assert dco.top_band_full_mhz(plans) == pytest.approx(1000.0 * (1 + 1e-4 * 1023))
+    assert dco.slow_band_mid_mhz(plans) == pytest.approx(1000.0 / 2.26)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -500.0, 0.0])
+def test_span_ends_garbled(value):
+    mid = {band: 1000.0 / (1 + 0.02 * band) for band in range(dco.COARSE_MAX + 1)}
+    mid[0] = mid[dco.COARSE_MAX] = value
+    plans = plans_of(FlatPlan(1400.0), MidPlan(mid, {band: 1e-4 for band in mid}))
+    with pytest.raises(ValueError):
+        dco.top_band_full_mhz(plans)
+    with pytest.raises(ValueError):
+        dco.slow_band_mid_mhz(plans)
+    with pytest.raises(ValueError):
+        dco.slow_band_mid_mhz({})
 
 
 def test_one_temperature_gives_no_headroom():
