@@ -17,10 +17,10 @@ DCO fine carry testbench
 
 .option method=trap
 
-* band 16, fine 1087 to 1088 at tup and back at tdown
+* band 14, fine 1087 to 1088 at tup and back at tdown
 * 1087 to 1088 turns bits 5 to 0 (63 nfb units) off and bit 6 (one nfa unit)
-* on, the carry with the most bits at the segment boundary. The loop holds
-* band 16 at tt with fine codes near 1136.
+* on, the carry with the most bits at the segment boundary. The dco bench
+* places 800 MHz at tt and 27 C on band 14 near fine code 1058.
 .param tup   = 100n
 .param tdown = 180n
 .param edge  = 100p
@@ -37,10 +37,10 @@ Vup    up    0  pwl(0 0 {tup} 0 {tup+edge} {supply} {tdown} {supply} {tdown+edge
 Vdown  down  0  pwl(0 {supply} {tup} {supply} {tup+edge} 0 {tdown} 0 {tdown+edge} {supply})
 
 Xc5   low   0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
-Xc4   high  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
-Xc3   low   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
-Xc2   low   0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
-Xc1   low   0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
+Xc4   low   0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
+Xc3   high  0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
+Xc2   high  0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
+Xc1   high  0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
 Xc0   low   0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
 
 Xf10  high  0 0 vdd vdd  fine_10   sky130_fd_sc_hd__buf_1
