@@ -513,10 +513,9 @@ class Tuning:
         if (band, fine) in self.periods:
             return self.periods[(band, fine)]
 
-        # Added periods combine as a power of the summed bit loads, with the
-        # power set by the all-ones band. The small groups are weaker per
-        # unit at the fast bands, so a plain sum runs up to 1% fast at the
-        # bands between the measured ones.
+        # Bits do not add in period, because the small groups are weaker per
+        # unit at the fast bands. The added periods combine as a power of the
+        # summed bit loads, with the power set by the all-ones band.
         base = self.periods[(0, fine)]
         parts = [self.periods[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
         total = self.periods[(COARSE_MAX, fine)] - base

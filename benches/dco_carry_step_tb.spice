@@ -20,7 +20,7 @@ DCO fine carry testbench
 * band 14, fine 1087 to 1088 at tup and back at tdown
 * 1087 to 1088 turns bits 5 to 0 (63 nfb units) off and bit 6 (one nfa unit)
 * on, the carry with the most bits at the segment boundary. The dco bench
-* places 800 MHz at tt and 27 C on band 14 near fine code 1058.
+* places 800 MHz at tt and 27 C on band 14 near fine code 1064.
 .param tup   = 100n
 .param tdown = 180n
 .param edge  = 100p

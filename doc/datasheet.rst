@@ -55,8 +55,8 @@ ngspice.
 2.2 DCO
 -------
 
-The ring has three starved inverters with a 5-bit binary MIM bank on each node
-(a higher coarse code is a lower frequency) and an 11-bit fine current bank
+The ring has three starved inverters with a 6-bit binary MIM bank of 63 units
+on each node (a higher coarse code is a lower frequency) and an 11-bit fine current bank
 added to a base of five units (a higher fine code is a higher frequency). The
 fine bank is segmented at bit 6, so bits 10 to 6 switch units of 64 LSB. While
 a fine bit is 0, its current is steered into ``pdump``, a pfet diode held
@@ -64,8 +64,8 @@ near the voltage of ``pctrl``, so every source stays in saturation and a bit
 that switches moves little charge into ``pctrl``. Each nfb bit has one minimum
 switch pair and each nfa unit one. Across the carry at bit 6 (fine 1087 to 1088 and back on band 8
 at tt) the ring loses 5.9 ps going down and -5.6 ps going up (``make steps``,
-schematic with estimated wire loads). While a coarse bit is 0, a minimum pfet across each MIM group
-holds its bottom plate at the mean of the ring node, so the ring settles
+schematic with estimated wire loads). While a coarse bit is 0, a pfet across each MIM group
+holds its switched plate at the ring node, so the ring settles
 within 20 ns of a band change. ``nbias`` and the gate line of the fine units
 each pass a 179 kOhm and 19 pF low-pass where they enter the ring's mirrors,
 which are 4 um long, to keep the bias's flicker off the control lines

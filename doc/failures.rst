@@ -177,6 +177,177 @@ now 1/64, for which the budget's loop transfer on the same ring noise gives
 The filters settle with 3.4 us, so the sequencer waits 2048 reference
 cycles before the band search.
 
+2.10 Coarse span short at both ends
+-----------------------------------
+
+With a 5-bit bank the design review (findings TL1 and TC2) found band 0 at
+878.5 MHz at full fine code at ss_1v71_125c, lowest of -40, 27 and 125 C, and
+band 31 at 617 to 630 MHz at mid-scale at ff_1v89_m40c, so the search at
+N = 12 ended in calibration failure and the headroom row missed at ff (note
+2.8). The fixed node capacitance was near 19 coarse units, and a 5-bit bank
+wide enough for both ends would have stepped near 9% at the top band. The
+bank now has a sixth bit (``coarse_5``, 32 units) and 63 units of 1.57 um
+(5.9 fF nominal) on each ring node, the fixed capacitor shrank from 6.3 um to
+5.25 um square (83 to 58 fF), and the switches carry 0.5 um of width a unit.
+Note that the sign-off corners pair ss with high and ff with low passives, so
+a unit MIM is 1.56 times larger at ss than at ff, and the top step is largest
+at ss. The table below gives the span figures of the ``dco`` bench at each
+corner (``signoff sim ... dco``, commit 771b403, schematic with estimated wire
+loads). The top step is band 0 against band 1 at mid-scale, worst of the
+three temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+     - Aim
+   * - top_band_full_mhz
+     - 1358
+     - 994.8
+     - 1844
+     - at least 965 at ss
+   * - slow_band_mid_mhz
+     - 340.9
+     - 235.7
+     - 507.7
+     - at most 522 at ff
+   * - Top step (%)
+     - 3.18
+     - 3.82
+     - 2.56
+     - at most 4
+   * - headroom_ratio
+     - 2.737
+     - 1.845
+     - 8.117
+     - at least 1.2
+   * - cpu_s
+     - 119.0
+     - 121.9
+     - 127.8
+     - 360
+
+Every other DCO row was met at the three corners in the same runs. The fine
+bank and the currents did not change, so the fine LSB fraction stays where it
+was. Taken at the lock code of every band that the search can choose, over
+the three temperatures, it spans 1.44e-4 to 1.98e-4 at tt, 1.11e-4 to
+1.91e-4 at ss and 1.60e-4 to 2.20e-4 at ff, where the 5-bit bank gave
+1.03e-4 to 1.96e-4 at ss. The lowest, below the plan's 1.3e-4, is band 8 at
+700 MHz and -40 C after a search at 125 C.
+
+The hold pfet of the 32-unit group is 0.84 um wide, twice the others. After a
+change from band 32 to band 16 at tt (``dco_band_step_tb``, commit 771b403)
+the ring ran within 0.003% of its final 744.4 MHz from 20 ns on.
+
+2.11 Switch junctions load band 0
+---------------------------------
+
+An off group's plate follows its ring node through the hold pfet, so the
+switch's drain junction loads the node in band 0 and adds nothing to band 63.
+Short ring runs through the ``dco`` bench's rig with 1.58 um units and 1 um of
+switch width a unit slowed band 0 at full code at ss_1v71_125c and -40 C
+from 1003 to 906 MHz, while band 63 at ff moved by less than 1%. Low-Vt
+switches of 0.5 um a unit made band 0 1.5% faster but took the top step at
+ss to 4.06%. The switches keep 0.5 um
+a unit in 2 um fingers. At the fast bands the switch
+resistance leaves the small groups weaker per unit, so the carries step more
+than the top band does. At tt and 27 C the period added per unit is 25.3 ps
+for bit 0 and 34.2 ps for bit 5, and the largest step is band 7 to band 8 at
+125 C (5.15% at tt, 5.42% at ss, 4.85% at ff), against a fine range of at
+least 29% of the band. The headroom figure includes these steps.
+
+2.12 Fatal model bin of a switch
+--------------------------------
+
+A 4 um switch in four 1 um fingers stopped ngspice at ss and -40 C with
+``Pclm not positive``, as in note 4.1. The switches use 2 um fingers (W 4 um
+in two, 8 um in four, 16 um in eight), and each size was checked with a
+one-device operating point.
+
+2.13 Band composition with six bits
+-----------------------------------
+
+The bend of note 2.7 overstated bands made of small bits. In the ``dco``
+bench at tt (``signoff sim``, commit cf8fc5c) bands 15, 31 and 47 were
+composed 0.7, 0.9 and 0.5% faster than direct runs at 27 C and mid-scale
+(777.7, 541.7 and 413.9 MHz). The added periods now combine as a power of the
+summed bit loads, with the power set by the all-ones band (1.02 at tt), and
+the same bands then come within 0.17% of the direct runs.
+
+2.14 Wire loads from a floorplan sketch
+---------------------------------------
+
+The ring's wire loads come from a sketch of the cell, since the cell is not
+drawn yet. The three stages are stacked rows about 26 um tall. Each row holds
+its starving devices and inverter, and beside them its node's bank: an 8 by 8
+array of unit MIMs at a 2.41 um pitch (63 units and one dummy) with the fixed
+capacitor in a column beside it, and the switches and hold pfets in a strip
+under the array. The MIMs of a node share one met3 bottom plate, which is the
+ring node itself. The plate's parasitic then loads every band alike, while a
+plate on the switched side would load band 0 alone through each off group.
+The top plates of a group are joined by met4 over the array, which adds to
+the unit rather than to ground, and leave the array for their switch. The
+per-length figures are the nominal ones of the kit's magic tech file
+(``sky130A.tech``), for minimum width over field with both fringes, plus one
+neighbour at minimum spacing for the ring's long runs. The table below gives
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Over field (fF/um)
+     - With one neighbour (fF/um)
+   * - met1, 0.14 um
+     - 0.085
+     - 0.129
+   * - met2, 0.14 um
+     - 0.078
+     - 0.128
+   * - met3, 0.30 um
+     - 0.086
+     - 0.160
+   * - met4, 0.30 um
+     - 0.076
+     -
+   * - met3 plate
+     - 12.37 aF/um2 and 40.99 aF/um of edge
+     -
+
+The table below gives the loads placed in the schematic on each stage's nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Route
+     - fF
+   * - ``cwire_n1``, ``cwire_n2``
+     - met1 8 um, met2 26 um, met3 12 um, plate 489 um2 with 89 um of edge
+     - 16.0
+   * - ``cwire_n3``
+     - met1 16 um, met2 52 um (back to the first row and the output pair),
+       met3 12 um, the same plate
+     - 20.4
+   * - ``cwire_ap*``
+     - met1 40 um along the starving pfet
+     - 5.2
+   * - ``cwire_an*``
+     - met1 13 um along the starving nfet
+     - 1.7
+   * - ``cwire_cb*_5`` to ``cwire_cb*_0``
+     - met4 4 um and met1 10, 6, 4, 3.5, 3.5 and 3.5 um, over field
+     - 1.15 to 0.60
+   * - ``cwire_out``
+     - met1 5 um and met2 20 um to the cell's edge, over field
+     - 2.0
+
+The extraction will add the devices' own wiring and couplings that the sketch
+leaves out, so the top band keeps its margin over 965 MHz at ss.
+
 3 TDC
 =====
 
