@@ -253,6 +253,31 @@ def worst_step(slope, weights):
     return float(np.max(np.abs(steps)))
 
 
+def load_exponent(parts, total):
+    """Exponent g with (sum of parts[k] ** (1 / g)) ** g equal to total.
+
+    parts are the periods that each coarse bit adds alone and total the
+    period that all of them add together.
+    """
+    parts = np.asarray(parts, dtype=float)
+    if parts.ndim != 1 or parts.size < 2 or not np.all(np.isfinite(parts)) or np.any(parts <= 0):
+        raise ValueError("bit periods must be positive and finite")
+    if not (math.isfinite(total) and total > parts.max()):
+        raise ValueError("all-ones period must be finite and longer than each bit's")
+    shares = parts / total
+
+    def excess(exponent):
+        return exponent * math.log(np.sum(shares ** (1.0 / exponent)))
+
+    low, high = 0.05, 20.0
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError("all-ones period is out of reach of its bits")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return 0.5 * (low + high)
+
+
 class Quadratic:
     """Frequency against fine code through three measured codes."""
 
@@ -488,14 +513,15 @@ class Tuning:
         if (band, fine) in self.periods:
             return self.periods[(band, fine)]
 
-        # Periods grow slightly faster than the added capacitance, so the sum
-        # of single bits is bent to meet the measured all-ones band.
+        # Bits do not add in period, because the small groups are weaker per
+        # unit at the fast bands. The added periods combine as a power of the
+        # summed bit loads, with the power set by the all-ones band.
         base = self.periods[(0, fine)]
         parts = [self.periods[(1 << bit, fine)] - base for bit in range(COARSE_BITS)]
-        total = sum(parts)
-        bend = (self.periods[(COARSE_MAX, fine)] - base) / total - 1.0
-        added = sum(part for bit, part in enumerate(parts) if band >> bit & 1)
-        return base + added * (1.0 + bend * added / total)
+        total = self.periods[(COARSE_MAX, fine)] - base
+        exponent = load_exponent(parts, total)
+        load = sum((part / total) ** (1.0 / exponent) for bit, part in enumerate(parts) if band >> bit & 1)
+        return base + total * load ** exponent
 
     def frequency(self, band, code):
         return float(self.curves[band](code))
@@ -574,6 +600,26 @@ def end_band_step(plan, target, band):
                - window_count(plan.frequency(neighbour, FINE_MID), divide))
 
 
+def band_at_worst(plans, band, code, pick):
+    """Frequency of band at code, the worst by pick (min or max) over the plans' temperatures."""
+    if not plans:
+        raise ValueError("no tuning to rate")
+    values = [plan.frequency(band, code) for plan in plans.values()]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"band {band} at fine {code} is not a positive frequency")
+    return float(pick(values))
+
+
+def top_band_full_mhz(plans):
+    """Band 0 at full fine code, at its slowest temperature."""
+    return band_at_worst(plans, 0, FINE_MAX, min)
+
+
+def slow_band_mid_mhz(plans):
+    """The slowest band at mid-scale, at its fastest temperature."""
+    return band_at_worst(plans, COARSE_MAX, FINE_MID, max)
+
+
 def figures(plans, own_temp):
     """Bench figures from the tuning at each temperature.
 
@@ -582,9 +628,11 @@ def figures(plans, own_temp):
     edges = {t: p.band_edges() for t, p in plans.items()}
     result = {
         "band_low_mhz": max(p.frequency(COARSE_MAX, 0) for p in plans.values()),
-        "band_high_mhz": min(p.frequency(0, FINE_MAX) for p in plans.values()),
+        "band_high_mhz": top_band_full_mhz(plans),
         "band_overlap_pct": min(band_overlap_pct(*pair) for pair in edges.values()),
         "max_mhz": plans[own_temp].frequency(0, FINE_MAX),
+        "top_band_full_mhz": top_band_full_mhz(plans),
+        "slow_band_mid_mhz": slow_band_mid_mhz(plans),
     }
 
     steps, ratios = [], []
