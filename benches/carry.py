@@ -124,6 +124,16 @@ def worst_carry(steps):
     return code, abs(steps[code])
 
 
+def check_codes(worst):
+    """Codes of the transient check: a code measured for the scale, and one across the worst carry from it."""
+    if not (isinstance(worst, int) and 0 <= worst < dco.FINE_MAX):
+        raise ValueError(f"carry code {worst!r} is not in the fine range")
+    anchor = min(dco.FINE_POINTS, key=lambda code: abs(code - worst - 0.5))
+    if anchor <= worst:
+        return anchor, min(anchor + max(CHECK_SPAN, worst + 1 - anchor), dco.FINE_MAX)
+    return max(anchor - max(CHECK_SPAN, anchor - worst), 0), anchor
+
+
 def scale_ratio(predicted_mhz, measured_mhz):
     """Predicted over measured frequency change of the transient check."""
     if not all(math.isfinite(v) for v in (predicted_mhz, measured_mhz)) or measured_mhz == 0:
@@ -165,8 +175,7 @@ def measure(folder, header, netlist, vdd, corner, temp):
         worst, step = worst_carry(steps)
 
         # transient check of the scale across the worst carry
-        low = max(worst - CHECK_SPAN // 2, 0)
-        high = min(low + CHECK_SPAN, dco.FINE_MAX)
+        low, high = check_codes(worst)
         for code in (low, high):
             if code not in pctrl:
                 pctrl[code] = rig.pctrl(code)

@@ -118,6 +118,18 @@ def test_scale_refuses_bad_points():
         carry.Scale((0.4, 0.5, 0.6), (900.0, 700.0, 800.0))
 
 
+def test_check_spans_the_worst_carry():
+    assert carry.check_codes(1) == (0, 256)
+    assert carry.check_codes(383) == (0, 384)
+    assert carry.check_codes(1023) == (768, 1024)
+    assert carry.check_codes(1087) == (1024, 1280)
+    assert carry.check_codes(1983) == (1791, 2047)
+    with pytest.raises(ValueError):
+        carry.check_codes(2047)
+    with pytest.raises(ValueError):
+        carry.check_codes(-1)
+
+
 def test_scale_ratio():
     assert carry.scale_ratio(16.4, 16.0) == pytest.approx(1.025)
     assert carry.scale_ratio(8.0, 16.0) == pytest.approx(0.5)
