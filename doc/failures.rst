@@ -177,6 +177,131 @@ now 1/64, for which the budget's loop transfer on the same ring noise gives
 The filters settle with 3.4 us, so the sequencer waits 2048 reference
 cycles before the band search.
 
+2.10 Fine carries under mismatch
+--------------------------------
+
+Bits 10 to 6 were binary groups of 16, 8, 4, 2 and 1 units of W/L 1/2 um on
+``nfa``. With the kit's mismatch models one unit has sigma(I)/I = 2.46%, or
+1.57 LSB, so the carry from 1023 to 1024, which exchanges 16 units for 15
+units and 63 LSB units, had a sigma near 8.8 LSB (about 1.1 MHz). The DCO
+bench draws no mismatch and did not see it.
+
+Bits 10 to 6 now drive a thermometer decoder of kit gates inside the cell
+(row lines from bits 10 and 9, column lines from bits 8 to 6, one gate a
+line), and each of its 31 lines steers one equal unit between ``pctrl`` and
+``pdump`` through its own minimum switch pair, as in 5.9. The cell's ports
+are unchanged. A segment carry then switches one unit on and the 63 LSB
+units off. Its error has three parts: the unit itself (64 times its
+sigma(I)/I, in LSB), the sum of the 63 LSB units, and the ratio of the two
+gate-line references, whose error e gives 64e LSB at every segment carry.
+The kit draws mismatch as a threshold shift of 3.36 mV um (nfet) and
+5.86 mV um (pfet) over the root of the area. At a fixed current in strong
+inversion a device's sigma(I)/I then falls with its length alone, and the
+kit's models stop at L = 20 um, so the nfet mirror devices of the fine bank
+are two devices of L = 20 um in series. The table below gives the sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Now
+   * - Segment units (``MFU``, ``MFUL``) and their diode (``MFAD``, ``MFADL``)
+     - W/L 1/2 um, binary groups
+     - 31 units and 7 diode units, each W/L 10/20 um twice in series
+   * - Reference pfets (``MFRD``, ``MFA``, ``MFB``)
+     - W/L 2/2 um
+     - W/L 20/20 um
+   * - LSB units (``MF5`` to ``MF0``, ``MFL5`` to ``MFL0``) and their diode (``MFBD``, ``MFBDL``)
+     - W/L 0.42/8 um
+     - W/L 1/20 um twice in series
+
+The fine current is nearly unchanged. At tt ``pctrl`` moves from 0.5569 V at
+code 0 to 0.4559 V at code 2047, against 0.4569 V before, and ``pfr`` sits at
+0.473 V, 0.18 V above the saturation voltage of ``MFR`` (0.17 V at
+ss_1v71_125c). The upper device of an off unit keeps 0.11 V above its
+saturation voltage at tt and 0.09 V at ss_1v71_125c (operating points on the
+schematic of commit 268cd25 with estimated wire loads).
+
+The carry bench gives the figures below at tt_1v80_27c over the five
+fixed-seed samples (``signoff sim signoff/gantrim.toml carry --corner
+tt_1v80_27c --samples 5``, schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Largest carry step (kHz)
+     - Worst codes
+   * - Single devices: units W/L 5/10 um, reference pfets W/L 20/20 um, LSB units W/L 1/20 um (commit 9e8a7cb)
+     - 221.5 to 263.6, two samples over 250
+     - 383, 31, 15, 1, 31
+   * - Every mirror device stacked, reference pfets included (commit ce9c09a)
+     - 215.3 to 235.4
+     - 15, 31, 15, 1, 15
+   * - As in the table (commit 268cd25)
+     - 222.7 to 230.6
+     - 15, 1, 15, 1, 31
+
+The stacked reference pfets left ``pfr`` at 0.35 V at tt, 33 mV above the
+saturation voltage of ``MFR`` at ss_1v71_125c, and the DCO bench's headroom at
+that corner fell from 1.724 to 1.438, so the pfets are single again. The
+table below gives the DCO bench before the change, in the last whole CI run,
+and after it (``signoff sim signoff/gantrim.toml dco --corner C`` on the
+schematic of commit 268cd25), both on the schematic with estimated wire
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine_step_khz before
+     - fine_step_khz now
+     - headroom_ratio before
+     - headroom_ratio now
+   * - tt_1v80_27c
+     - 224.4
+     - 222.6
+     - 2.983
+     - 3.087
+   * - ss_1v71_125c
+     - 205.5
+     - 203.7
+     - 1.724
+     - 1.855
+   * - ff_1v89_m40c
+     - 232.3
+     - 230.4
+     - 0
+     - 0
+
+A headroom of 0 at ff_1v89_m40c is the calibration failure of 2.8, which
+belongs to the coarse bank.
+
+The largest carry steps sit at the bottom of the band, not at the segment
+carries. The band's frequency bends over with the control current, so on
+band 8 at tt the LSB falls from about 190 kHz near code 0 to 115 kHz at
+mid-scale and 70 kHz near code 2047 (transients at codes 0, 64, 1024, 1088,
+1984 and 2047 on the schematic of commit 6eed4e3). The carry bench without
+mismatch gave 215.9 kHz at code 1 on that schematic, which leaves about 16%
+for mismatch there.
+
+The DCO netlist grew from 136 to 344 instances, 39 of them kit gates. A
+carry sample took 102 to 111 CPU-seconds in the run of commit 268cd25,
+within the 3 minutes of the plan. The DCO bench took 318 CPU-seconds at
+ss_1v71_125c, against 275 in the last whole CI run, and the loop bench's
+transistor runs grow with the cell.
+
+2.11 Operating points that did not converge
+-------------------------------------------
+
+With the segment decoder in the cell, the DCO bench's operating points at
+reltol 1e-7 ended in failed gmin and source stepping at some codes (1280 and
+704, for example), and the bench ran on without end. The kit gates hold
+inner nodes of their stacks that only leakage defines. The operating points
+of ``pctrl`` now use reltol 1e-6, which still resolves ``pctrl`` to about
+0.5 uV, 1% of a fine LSB, and converge in about 0.4 CPU-seconds.
+
 3 TDC
 =====
 
