@@ -216,6 +216,11 @@ are two devices of L = 20 um in series. The table below gives the sizes.
      - W/L 0.42/8 um
      - W/L 1/20 um twice in series
 
+The carry deck of 5.9 (``make steps``, band 8 at tt, fine 1087 to 1088 and
+back, where unit 17 turns on and the 63 LSB units off) gives 6.6 ps of phase
+lost going down and 0.2 ps going up, against 5.9 and -5.6 ps with the binary
+bank (schematic of commit dd5f0d8 with estimated wire loads).
+
 The fine current is nearly unchanged. At tt ``pctrl`` moves from 0.5569 V at
 code 0 to 0.4559 V at code 2047, against 0.4569 V before, and ``pfr`` sits at
 0.473 V, 0.18 V above the saturation voltage of ``MFR`` (0.17 V at
