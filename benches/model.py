@@ -218,10 +218,15 @@ def per_cycle(time, values, wires, first, count):
 
 
 def divider_edges(time, theta, edges, delta):
-    """Divider edge that follows each reference edge on the unshifted grid."""
-    lag = np.mod(delta - np.interp(edges, time, theta), 1.0) * T_REF
+    """Divider edge nearest each reference edge on the unshifted grid.
+
+    The divider edge can lead the reference node, because the TDC's start
+    path delays the reference, so the lag is taken within half a period
+    either side rather than after the edge alone.
+    """
+    lag = (np.mod(delta - np.interp(edges, time, theta) + 0.5, 1.0) - 0.5) * T_REF
     # one refinement with theta at the edge itself
-    lag = np.mod(delta - np.interp(edges + lag, time, theta), 1.0) * T_REF
+    lag = (np.mod(delta - np.interp(edges + lag, time, theta) + 0.5, 1.0) - 0.5) * T_REF
     return edges + lag
 
 

@@ -92,6 +92,16 @@ def test_phase_step_gain_scales_with_alpha(tmp_path):
     assert moved == pytest.approx(-0.5 * codes_moved * PARAMS["alpha"] * T_REF, rel=0.02)
 
 
+def test_divider_edges_lead_or_lag_the_reference():
+    edges = np.array([1e-6, 1.02e-6, 1.04e-6])
+    time = np.array([0.0, 2e-6])
+    delta = 0.05
+    late = model.divider_edges(time, np.full(2, delta - 0.01), edges, delta) - edges
+    early = model.divider_edges(time, np.full(2, delta + 0.02), edges, delta) - edges
+    assert late == pytest.approx([0.01 * T_REF] * 3, abs=1e-15)
+    assert early == pytest.approx([-0.02 * T_REF] * 3, abs=1e-15)
+
+
 def test_phase_step_refuses_bad_input(tmp_path):
     with pytest.raises(model.ModelError):
         model.phase_step(PARAMS, tmp_path, 17, 14, 900, 0.0, TAU, 10, 10)
