@@ -110,7 +110,46 @@ slow and cold). The table below gives every figure against its target.
 The runs predate three cell changes: the bias filters and longer mirrors
 of the DCO, the wider output unit of the bias, and the comparator's trim
 through transmission gates (failure notes 2.9 and 4.9). The crossings have
-not been run again on those cells, and that rerun is listed as pending.
+not been run again on those cells, and that rerun is listed as pending,
+except for the DCO below.
+
+The DCO was run again at the slow and the fast crossing on the six-bit
+coarse bank and the segmented fine bank (``benches/run_corner.sh dco``, cells
+of commit 8b802d5, schematic with estimated wire loads, 127 and 126
+CPU-seconds). The table below gives its figures, which meet every DCO row and
+the span targets of the architecture (section 3) at both crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v71_m40c_rchigh
+     - ff_1v71_125c_rclow
+     - Target
+   * - Lowest band (MHz)
+     - 170.0
+     - 381.1
+     - at most 600
+   * - Highest band (MHz)
+     - 998.3
+     - 1627
+     - at least 800
+   * - Band overlap (%)
+     - 88.46
+     - 81.33
+     - at least 25
+   * - Largest fine step (kHz)
+     - 205.9
+     - 161.3
+     - at most 250
+   * - Band 0 at fine code 2047 (MHz)
+     - 998.3
+     - 1627
+     - at least 965 at ss
+   * - Band 63 at fine code 1024 (MHz)
+     - 221.5
+     - 466.9
+     - at most 522 at ff
 
 4 Misses
 ========

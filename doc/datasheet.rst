@@ -56,24 +56,35 @@ ngspice.
 -------
 
 The ring has three starved inverters with a 6-bit binary MIM bank of 63 units
-on each node (a higher coarse code is a lower frequency) and an 11-bit fine current bank
-added to a base of five units (a higher fine code is a higher frequency). The
-fine bank is segmented at bit 6, so bits 10 to 6 switch units of 64 LSB. While
-a fine bit is 0, its current is steered into ``pdump``, a pfet diode held
-near the voltage of ``pctrl``, so every source stays in saturation and a bit
-that switches moves little charge into ``pctrl``. Each nfb bit has one minimum
-switch pair and each nfa unit one. Across the carry at bit 6 (fine 1087 to 1088 and back on band 8
-at tt) the ring loses 5.9 ps going down and -5.6 ps going up (``make steps``,
-schematic with estimated wire loads). While a coarse bit is 0, a pfet across each MIM group
-holds its switched plate at the ring node, so the ring settles
-within 20 ns of a band change. ``nbias`` and the gate line of the fine units
-each pass a 179 kOhm and 19 pF low-pass where they enter the ring's mirrors,
-which are 4 um long, to keep the bias's flicker off the control lines
-(failure note 2.9). The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from the whole CI run of commit 720743e (schematic with
-estimated wire loads). The search is decided on the logic's integer window
-counts, and where two bands miss by one count or less of each other both are
-rated (design review FL4).
+on each node (a higher coarse code is a lower frequency) and an 11-bit fine
+current bank added to a base of five units (a higher fine code is a higher
+frequency). Each coarse unit is a 1.57 um MIM of about 6 fF, and the fixed
+load of a node is a 5.25 um MIM, so the node capacitance of band 63 is about
+3.45 times that of band 0 and the top coarse step stays under 4%. While a
+coarse bit is 0, a pfet across its MIM group holds the switched plate at the
+ring node, so the ring settles within 20 ns of a band change. The wire loads
+of the ring nodes come from a floorplan sketch of the cell, with lengths,
+layers and the kit's capacitance per length beside each load in the
+schematic (failure note 2.14).
+
+Bits 5 to 0 of the fine bank are binary groups of one-LSB units. Bits 10 to 6
+pass a thermometer decoder of kit gates inside the cell, and each of its 31
+lines switches one equal unit of 64 LSB, so a segment carry exchanges one unit
+for the 63 LSB units. The mirror devices of the fine bank are two nfets of
+L = 20 um in series, and their references are single pfets of W/L 20/20 um,
+so that every carry holds within one LSB under mismatch (failure note 2.15).
+While a unit or a bit is off, its current is steered into ``pdump``, a pfet
+diode held near the voltage of ``pctrl``, so every source stays in saturation
+and a switching unit moves little charge into ``pctrl``. ``nbias`` and the
+gate line of the fine units each pass a 179 kOhm and 19 pF low-pass where
+they enter the ring's mirrors, which are 4 um long, to keep the bias's
+flicker off the control lines (failure note 2.9).
+
+The table below gives the figures of the ``dco`` bench at each corner over
+-40, 27 and 125 C, from ``signoff sim`` runs on the cells of commit 8b802d5
+(schematic with estimated wire loads). The search is decided on the logic's
+integer window counts, and where two bands miss by one count or less of each
+other both are rated (design review FL4).
 
 .. list-table::
    :header-rows: 1
@@ -84,39 +95,57 @@ rated (design review FL4).
      - ff_1v89_m40c
      - Limit
    * - Lowest band (MHz)
-     - 337.4
-     - 243.0
-     - 482.5
+     - 265.7
+     - 188.4
+     - 385.7
      - at most 600
    * - Highest band (MHz)
-     - 1219
-     - 878.5
-     - 1687
+     - 1363
+     - 998.3
+     - 1843
      - at least 800
+   * - Band 0 at fine code 2047, slowest temperature (MHz)
+     - 1363
+     - 998.3
+     - 1843
+     - at least 965 at ss (plan)
+   * - Band 63 at fine code 1024, fastest temperature (MHz)
+     - 340.8
+     - 235.8
+     - 508.0
+     - at most 522 at ff (plan)
    * - Band overlap (%)
-     - 83.6
-     - 82.0
-     - 83.7
+     - 84.5
+     - 82.8
+     - 84.7
      - at least 25
    * - Largest fine step (kHz)
-     - 224.4
-     - 205.5
-     - 232.3
+     - 223.7
+     - 205.8
+     - 229.0
      - at most 250
    * - Fine headroom over drift
-     - 2.98
-     - 1.72
-     - 0
+     - 2.84
+     - 1.96
+     - 9.19
      - at least 1.2
+   * - CPU time (s)
+     - 358
+     - 326
+     - 340
+     - 
 
-The headroom of 0 at ff_1v89_m40c is a band search that ends in calibration
-failure at 600 MHz, because band 31 runs too fast (failure note 2.8).
+The ``carry`` bench measures the frequency step at every carry of the band
+that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
+It finds the band by the logic's search rule and takes the steps from
+operating points of ``pctrl`` at each code, scaled by the band's own
+transient runs. The table below gives its figures (CARRY_RUN).
 
-At tt and 27 C the loop bench finds 800 MHz on coarse band 8 at fine code
-1126. At mid-scale, band 8 runs at 776.6, 787.5 and 791.4 MHz at -40, 27 and
-125 C, a drift of 1.9% at fixed codes, while the fine range of band 8 spans
-30% of its mid-scale frequency at 27 C. The tuning curves at tt are in
-``doc/plots/dco_tuning_tt.png``, from a run of the same bench at tt with
+CARRY_TABLE
+
+The largest nominal steps now sit near fine code 0, where the LSB of a band
+is largest, not at the segment carries. The tuning curves at tt are in
+``doc/plots/dco_tuning_tt.png``, from a run of the ``dco`` bench at tt with
 ``--plot`` outside signoff, with the kit's start-up file.
 
 2.3 TDC
@@ -388,9 +417,9 @@ the value read after reset.
      - 0x0000
    * - 4
      - BAND
-     - chosen coarse code [4:0] (read only), band preset for a warm start
-       [12:8]
-     - 0x1010
+     - chosen coarse code [5:0] (read only), band preset for a warm start
+       [13:8]
+     - 0x2020
    * - 5
      - FINE
      - fine code [10:0] on read, integrator preset for a warm start on
