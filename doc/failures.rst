@@ -939,3 +939,38 @@ The reference step of the transistor cycles came after the fourth loop
 cycle, where the plan sets it after the second. It now comes after the
 second, and the spur and the power are taken over the four reference cycles
 that end on the stepped edge.
+
+5.15 Fine units kicked at the start of the transistor cycles
+------------------------------------------------------------
+
+With the segmented fine bank the transistor cycles read the ring 1.40 to
+1.77 MHz fast at the presets at the three corners, against 0.13 MHz at tt
+with the binary bank, and the model's agreement rose to 27, 37 and 39% at
+tt, ss and ff (``signoff sim``, cells of commit 8b802d5). The logic's outputs
+are 0 at the operating point and reach the presets 100 ps later, so every
+run started from fine code 0. At code 0 the dump node carries the whole
+fine current and sits low, and the stacked units leave saturation. When the
+presets switch them to ``pctrl`` their midpoints rise and their gate
+capacitance, about 120 pF on ``nfa`` behind the 179 kOhm filter, takes the
+charge. A DCO deck stepped from code 0 to 1059 on band 14 at tt ran 797.4 MHz
+150 ns later, where the same code from its own operating point runs
+795.5 MHz, and ``nfa`` was 2.2 mV high and had recovered only 0.2 mV after
+1.4 us. The loop bench now holds the presets on the code lines through the
+operating point by one kit OR gate a line, on a supply of its own, so the
+transistor cycles start as a loop that has run at the presets. The ring then
+read 0.10 and 0.16 MHz fast at tt and ss, and the agreement was 3.5 and 7.0%
+(``signoff sim``, commit d68a3a8). In the
+circuit the kick follows only a large code jump, such as a warm start from
+reset, and the loop tracks its slow recovery. Keeping the dump node near
+``pctrl`` at every code would remove it, and is listed as pending.
+
+5.16 Model divider edge before the reference
+--------------------------------------------
+
+The model's divider edges were taken as the first edge after each
+reference edge. After the 4 tau step at ss and ff the divider edge leads the
+reference node by 20 to 100 ps, because the TDC's start path delays the
+reference, so the model's edge wrapped by a whole period and the agreement
+failed with no divider edge within half a period. The model now takes the
+divider edge within half a period either side, with a unit test of a leading
+and a lagging edge.
