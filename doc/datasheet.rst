@@ -146,7 +146,9 @@ CARRY_TABLE
 The largest nominal steps now sit near fine code 0, where the LSB of a band
 is largest, not at the segment carries. The tuning curves at tt are in
 ``doc/plots/dco_tuning_tt.png``, from a run of the ``dco`` bench at tt with
-``--plot`` outside signoff, with the kit's start-up file.
+``--plot`` outside signoff, with the kit's start-up file, on the six-bit
+coarse bank of commit 771b403 before the fine bank was segmented. Its band 0
+at full code ran 1358 MHz there, against 1363 MHz on the present cell.
 
 2.3 TDC
 -------

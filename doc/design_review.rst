@@ -405,14 +405,19 @@ yet" stands in ``signoff/pending``.
      - A 6-bit coarse bank with a smaller fixed node capacitance and a
        larger bank, and the six bits in the band search, the BAND register,
        the boundary gates and every deck.
-     - TL1_COVER
+     - The dco bench at the three corners (band 0 at full code 998.3 MHz at
+       ss, band 63 at mid code 508.0 MHz at ff, headroom met at every
+       corner), the model bench's ramps at every corner (row ramp_lock),
+       and logic bench cases ``cold_band0``, ``cold_band63`` and
+       ``cal_fail_band63``.
    * - TL2
      - The fine carries are binary above bit 6, with a carry sigma near
        8.8 LSB under the kit's mismatch models.
      - blocker
      - Bits 10 to 6 as 31 equal units behind the binary port, decoded inside
        the cell by kit gates, with a unit area sized for mismatch.
-     - TL2_COVER
+     - Bench ``carry`` with five fixed-seed mismatch samples at tt (row
+       dco_fine_step_mismatch), failure note 2.15.
    * - TL3
      - Bandwidth and peaking come from dithered step trains, whose fine-code
        rounding hides the integral path, and the model's TDC is a
@@ -445,7 +450,9 @@ yet" stands in ``signoff/pending``.
        a GAIN reset value that the code did not bear out.
      - moderate
      - Every figure from a named run, retaken when its block changes.
-     - TL7_COVER
+     - In part. The datasheet's DCO section and the README describe the
+       segmented bank and name the runs of their figures. The TDC and model
+       threshold claims wait on TL3 and TL4.
    * - TL8
      - N = 16 is written in five places of the loop bench, so no settling
        run exists at the other ratios.
@@ -501,7 +508,9 @@ The table below lists the findings on the plan as changed for TL1 to TL8.
      - serious
      - Band 0 at full code at least 965 MHz at ss on the schematic, the
        top step at most 4%, and wire loads from a sketch of the cell.
-     - TC2_COVER
+     - The dco bench's figures ``top_band_full_mhz`` and
+       ``slow_band_mid_mhz`` at every corner, and the wire loads of failure
+       note 2.14. The extracted ring is not built yet.
    * - TC3
      - With bins at 25% the lock bin alone moves the bandwidth from 0.975 to
        1.83 MHz.
