@@ -139,9 +139,51 @@ The ``carry`` bench measures the frequency step at every carry of the band
 that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
 It finds the band by the logic's search rule and takes the steps from
 operating points of ``pctrl`` at each code, scaled by the band's own
-transient runs. The table below gives its figures (CARRY_RUN).
+transient runs. The table below gives its figures from the whole CI run of
+commit 4cff024 (schematic with estimated wire loads).
 
-CARRY_TABLE
+The largest step is printed with its fine code, the LSB at the lock code and
+the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Band
+     - 13
+     - 14
+     - 13
+     - 14
+     - 14
+   * - Lock code
+     - 941
+     - 1022
+     - 977
+     - 1028
+     - 997
+   * - LSB at the lock code (kHz)
+     - 145.6
+     - 130.0
+     - 141.4
+     - 132.4
+     - 131.6
+   * - Largest carry step (kHz)
+     - 236.3
+     - 237.1
+     - 243.1
+     - 226.9
+     - 221.8
+   * - at fine code
+     - 7
+     - 191
+     - 31
+     - 7
+     - 15
 
 The largest nominal steps now sit near fine code 0, where the LSB of a band
 is largest, not at the segment carries. The tuning curves at tt are in
@@ -517,7 +559,7 @@ trim search.
      - 49.60 and 49.85%
 
 The stock OpenROAD flow (``make flow``) routes it with no violation, and the
-worst slacks are +0.869 ns for setup and +0.198 ns for hold at
+worst slacks are +1.311 ns for setup and +0.207 ns for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
 
 5 Closed loop
@@ -532,8 +574,9 @@ transistors alone then start in lock in the acquisition gear and take a
 are taken over the four reference cycles that end on the stepped edge, and
 the agreement compares the divider-edge times after the step with the
 model's phase after the same step. The table below gives the figures of the
-``loop`` bench from the whole CI run of commit 720743e (schematic with
-estimated wire loads, and the model for the agreement).
+``loop`` bench from the whole CI run of commit 4cff024 (schematic with
+estimated wire loads, and the model for the agreement). The transistor runs
+start from an operating point at the presets (failure note 5.15).
 
 .. list-table::
    :header-rows: 1
@@ -543,40 +586,40 @@ estimated wire loads, and the model for the agreement).
      - ss_1v71_125c
      - ff_1v89_m40c
    * - Band and fine preset for 800 MHz
-     - 8, 1126
-     - 1, 1057
-     - 19, 999
+     - 14, 1059
+     - 4, 926
+     - 30, 1036
    * - Tap delay tau (ps)
      - 33.7
      - 42.2
      - 27.4
    * - Settling run, lock after (cycles)
      - 39
-     - 43
+     - 41
      - 37
    * - Code change across the 4 tau step
+     - -5
      - -4
-     - -4
-     - -4
+     - -3
    * - Fine correction after the step (LSB)
+     - -8
      - -7
-     - -7
-     - -7
+     - -5
    * - Reference spur (dBc)
-     - -67.0
-     - -77.3
-     - -58.0
+     - -66.6
+     - -71.9
+     - -58.7
    * - Power (mW)
-     - 5.07
-     - 4.20
-     - 6.10
+     - 5.04
+     - 4.16
+     - 6.11
    * - Agreement with the model (%)
-     - 5.70
-     - 8.03
-     - 10.79
+     - 3.50
+     - 7.00
+     - 16.11
 
 The full transistor warm start at tt (``make loop``, commit b258fea, before
-the bias filters and the present gains) locked after 61 cycles from code 15,
+the bias filters, the present gains and the six-bit DCO) locked after 61 cycles from code 15,
 with a spur of -64.8 dBc and 4.97 mW over the 20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
 fine codes.
 
@@ -586,7 +629,7 @@ fine codes.
 The loop's dynamics are judged on the phase-domain model, whose DCO table,
 TDC thresholds and divider latency the ``model`` bench measures on the
 schematic at each corner. The table below gives its figures from the whole
-CI run of commit 720743e. The bandwidth and peaking come from dithered
+CI run of commit 4cff024. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
 output frequencies. The ramps run from lock at -40 C up to 125 C and back,
@@ -603,7 +646,7 @@ each in 1 ms, for N 12 and N 16.
    * - Lock held through both ramps, N 12 and 16
      - 1
      - 1
-     - 0
+     - 1
      - 1
    * - Largest TDC error on the ramps (codes)
      - 2
@@ -611,29 +654,29 @@ each in 1 ms, for N 12 and N 16.
      - 1
      - 
    * - Fine-code excursion on the ramps (LSB)
-     - 371
-     - 713
-     - 110
+     - 409
+     - 683
+     - 114
      - 
    * - Time to lock, N 12 and N 16 (us)
-     - 81.9, 99.5
-     - 106.6, 81.1
-     - calibration failure, 79.0
+     - 85.5, 85.1
+     - 84.2, 102.3
+     - 86.1, 83.7
      - 
    * - Loop gain g, lowest and highest
-     - 0.091, 0.109
-     - 0.056, 0.070
-     - 0.150, 0.167
+     - 0.097, 0.103
+     - 0.061, 0.067
+     - 0.152, 0.158
      - 
    * - Bandwidth over N 12 to 16 (MHz)
-     - 0.915 to 1.136
-     - 0.660 to 0.711
-     - 1.749 to 2.139
+     - 0.934 to 1.082
+     - 0.648 to 0.689
+     - 1.727 to 1.766
      - 0.7 to 1.3 at tt
    * - Peaking (dB)
-     - 0
-     - 1.05
-     - 0.05
+     - 0.014
+     - 0.669
+     - 0.024
      - at most 2
    * - Tap delay tau (ps)
      - 33.7
@@ -647,11 +690,9 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 2048-cycle (41 us) wait and the band search, about 36 us, so the
-capture itself takes at most about 30 us (design review FL14). A cold start that ends
-in calibration failure gives no time. At ff_1v89_m40c the search at 600 MHz
-fails because band 31 runs too fast (failure note 2.8), and that run fails
-the ramp row.
+the 2048-cycle (41 us) wait and the six-bit band search, about 42 us, so the
+capture itself takes at most about 19 us (design review FL14). A cold start
+that ends in calibration failure gives no time.
 
 7 Jitter
 ========
@@ -671,23 +712,24 @@ terms at 800 MHz and tt from the ``model`` bench of the same CI run.
    * - Term
      - ps rms
    * - TDC quantization
-     - 2.43
+     - 2.51
    * - Ring inside the loop
-     - 13.41
+     - 12.01
    * - of which the control lines
-     - 11.89
+     - 10.34
    * - DCO quantization
-     - 2.27
+     - 2.36
    * - Total, root sum of squares
-     - 13.82
+     - 12.49
 
-The free-running ring gives -92.7 dBc/Hz at 1 MHz against the plan's
--100 dBc/Hz. The same budget gives 15.09 ps at ss_1v71_125c and 13.68 ps at
+The free-running ring gives -93.1 dBc/Hz at 1 MHz against the plan's
+-100 dBc/Hz. The same budget gives 14.06 ps at ss_1v71_125c and 12.37 ps at
 ff_1v89_m40c, where the specification sets no limit.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source, from
 ``make noise`` at tt (schematic with estimated wire loads, the model's loop
-transfer).
+transfer). It was drawn on the five-bit coarse bank and the binary fine bank
+(13.80 ps), and has not been redrawn on the present cell.
 
 8 Duty-cycle correction
 =======================

@@ -6,42 +6,45 @@ gantrim is the clock generator of a DDR memory controller on SKY130 at 1.8 V. It
  ref 50 MHz ─┬──────────────► TDC (16 taps) ──q[15:0]──► logic (clk = ~ref)
              │                   ▲ div                     │ band search, PI filter,
              │   div ◄── divider (TSPC, N 12..16) ◄──┐     │ lock detect, registers
-             │                                       │     ├─ coarse[4:0], fine[10:0] ─► DCO
+             │                                       │     ├─ coarse[5:0], fine[10:0] ─► DCO
  bias (Vgs/R, res_high_po) ─ nbias ─► DCO: 3-stage starved ring ┘
                                        └─ out ─► DCA ─► output buffer ─► clk_out (200 fF)
 ```
 
 ## 1 Results
 
-The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c). Each names its bench and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, the carry bench at tt with five mismatch samples). The DCO has a 6-bit coarse bank of 63 MIM units a ring node, and its fine bank has binary bits 5 to 0 and 31 equal units behind a thermometer decoder of kit gates for bits 10 to 6. Each names its bench and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Value (tt, ss, ff) | Bench | Source |
 |---|---|---|---|---|
-| Lowest band, worst temperature | ≤ 600 MHz | 337.4, 243.0, 482.5 MHz | `dco` | schematic with estimated wire loads |
-| Highest band, worst temperature | ≥ 800 MHz | 1219, 878.5, 1687 MHz | `dco` | same |
-| Adjacent band overlap | ≥ 25% | 83.59, 81.95, 83.70 % | `dco` | same |
-| Largest fine step, bands in use | ≤ 250 kHz | 224.4, 205.5, 232.3 kHz | `dco` | same |
-| Fine headroom over drift | ≥ 1.2 | 2.983, 1.724, 0 (not met at ff) | `dco` | same; 0 at ff is a calibration failure (failure note 2.8) |
-| Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 0 (not met at ff: the N = 12 cold start ends in calibration failure) | `model` | model on the corner's block measurements |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 13.82 at tt (15.09 at ss, 13.68 at ff, no limit there); stretch not met ps | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
-| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.915 to 1.136 at tt (0.660 to 0.711 at ss, 1.749 to 2.139 at ff, no limit there) MHz | `model` | model |
-| Peaking over N and gain spread | ≤ 2 dB | 0, 1.05, 0.05 dB | `model` | model |
-| Duty after correction | 48 to 52% | worst sample 47.8, 38.0, 48.6; without mismatch 49.1, 43.2, 49.3 (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
-| Duty before correction | reported | 40.9 to 45.2, 26.6 to 37.0, 43.8 to 45.8 over the samples % | `duty` | same |
-| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 43 and 37 cycles from code 15; step -4 codes and correction -7 LSB at each corner) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -66.95, -77.31, -58.01 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 5.07 at tt (4.20 at ss, 6.10 at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step | ≤ 20% | 5.70, 8.03, 10.79 % | `loop`, transistor cycles and the model's step | schematic and model |
-| Logic bench failures | 0 | 0 of 26 cases | `logic` (`make logic`) | logic around a plant model |
+| Lowest band, worst temperature | ≤ 600 MHz | 265.7, 188.4, 385.7 MHz | `dco` | schematic with estimated wire loads |
+| Highest band, worst temperature | ≥ 800 MHz | 1363, 998.3, 1843 MHz | `dco` | same |
+| Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1363, 998.3, 1843 MHz | `dco` | same |
+| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 340.8, 235.8, 508.0 MHz | `dco` | same |
+| Adjacent band overlap | ≥ 25% | 84.46, 82.79, 84.70 % | `dco` | same |
+| Largest fine step, bands in use | ≤ 250 kHz | 223.7, 205.8, 229.0 kHz | `dco` | same |
+| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 236.3, 237.1, 243.1, 226.9, 221.8 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
+| Fine headroom over drift | ≥ 1.2 | 2.844, 1.960, 9.187 | `dco` | same |
+| Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.49 at tt (14.06 at ss, 12.37 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
+| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.934 to 1.082 at tt (0.648 to 0.689 at ss, 1.727 to 1.766 at ff, no limit there) MHz | `model` | model |
+| Peaking over N and gain spread | ≤ 2 dB | 0.014, 0.669, 0.024 dB | `model` | model |
+| Duty after correction | 48 to 52% | 38.0 to 49.6 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
+| Duty before correction | reported | 33.1 to 45.2 % | `duty` | same |
+| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 37 cycles from code 15; step -5, -4 and -3 codes and correction -8, -7 and -5 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -66.58, -71.92, -58.70 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.04 at tt (4.16 at ss, 6.11 at ff) mW | `loop`, transistor cycles | same |
+| Model against transistors, phase step | ≤ 20% | 3.50, 7.00, 16.11 % | `loop`, transistor cycles and the model's step | schematic and model |
+| Logic bench failures | 0 | 0 of 28 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | 0.869 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.311 and 0.207 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
-The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
+The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the bench holds the presets on the code lines through it with one kit OR gate a line, on a supply of its own (failure note 5.15). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 287, 275 and 273 CPU-seconds at tt, ss and ff; model 979, 917 and 1075 (of which the noise budget 81, 63 and 95); loop 1141, 1110 and 1422 (transistor cycles 674, 639 and 849); duty 9 to 15 minutes of wall time a run, 18 runs (the bench prints no CPU time); flow 25 minutes of wall time. The plan's budgets (dco 6, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 542, 539 and 512 CPU-seconds at tt, ss and ff; carry 159 to 192 a sample at tt; model 1319, 1278 and 1187 (of which the noise budget 140, 132 and 136); loop 846, 770 and 948 (transistor cycles 547, 511 and 634). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
@@ -58,11 +61,11 @@ CPU time of each bench in the same run, with the other benches beside it on 8 co
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
-The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by these conditions: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9, a spur of -64.8 dBc and 4.97 mW. It took 8833 CPU-seconds. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). It has not been run since the later changes to the logic, the loop gains, the comparator and the DCO's bias filters. The loop bench's two runs at every corner in the CI run below include them.
+The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by these conditions: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9, a spur of -64.8 dBc and 4.97 mW. It took 8833 CPU-seconds. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). It has not been run since the later changes to the logic, the loop gains, the comparator, the DCO's bias filters and the six-bit coarse and segmented fine banks. The loop bench's two runs at every corner in the CI run below include them.
 
 `make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the three corners. Before the DCO's bias filters were added the ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp). The filters settle with 3.4 us, and the sequencer now waits 2048 reference cycles (41 us) before the band search's first count. No transistor run covers that settling.
 
-`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds.
+`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 720743e with an empty HOME, on 8 cores) took 4810 s (80 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 268 unit tests passed, 18 of 22 spec items passed with every failing one on the pending list, the lock check passed and the three planted faults were caught. The longest benches were the duty bench (18 runs of 9 to 15 minutes) and the loop bench (18 to 23 minutes a corner). The commits after 720743e change documents, pending reasons and the phase-noise plot only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
 
