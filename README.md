@@ -67,7 +67,7 @@ The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by th
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 720743e with an empty HOME, on 8 cores) took 4810 s (80 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 268 unit tests passed, 18 of 22 spec items passed with every failing one on the pending list, the lock check passed and the three planted faults were caught. The longest benches were the duty bench (18 runs of 9 to 15 minutes) and the loop bench (18 to 23 minutes a corner). The commits after 720743e change documents, pending reasons and the phase-noise plot only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 4cff024 with an empty HOME, on 8 cores) took 3390 s (57 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 310 unit tests passed, 21 of 22 spec items passed with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1150 s. The spec benches took 2165 s of it. The commits after 4cff024 change the README, the datasheet and the reasons of project rows in the pending list only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
