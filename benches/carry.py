@@ -149,19 +149,16 @@ def measure(folder, header, netlist, vdd, corner, temp):
     rig = dco.Rig(folder, header, netlist, vdd, corner, name="carry")
     try:
         rig.set_temperature(temp)
-        seen = {}
-
-        def frequency(band, code, guess):
-            if (band, code) not in seen:
-                seen[(band, code)] = rig.frequency(band, code, guess_mhz=guess, count=dco.TUNING_EDGES, latest=True)
-            return seen[(band, code)]
 
         # band by the logic's search, then the band's own tuning curve
-        divide = round(TARGET_MHZ / dco.REFERENCE_MHZ)
-        band, _ = dco.search_outcomes(
-            lambda trial: dco.window_count(frequency(trial, dco.FINE_MID, TARGET_MHZ), divide))[0]
-        middle = frequency(band, dco.FINE_MID, TARGET_MHZ)
-        curve = dco.Quadratic(dco.FINE_POINTS, [frequency(band, code, middle) for code in dco.FINE_POINTS])
+        run = {"count": dco.TUNING_EDGES, "latest": True}
+        band, curve, seen = dco.band_curve(rig, TARGET_MHZ, **run)
+
+        def frequency(code, guess):
+            if (band, code) not in seen:
+                seen[(band, code)] = rig.frequency(band, code, guess_mhz=guess, **run)
+            return seen[(band, code)]
+
         lock = curve.solve(TARGET_MHZ)
         if not math.isfinite(lock):
             raise dco.SimulationError(f"band {band} can't reach {TARGET_MHZ:g} MHz")
@@ -179,7 +176,7 @@ def measure(folder, header, netlist, vdd, corner, temp):
         for code in (low, high):
             if code not in pctrl:
                 pctrl[code] = rig.pctrl(code)
-        change = frequency(band, high, float(curve(high))) - frequency(band, low, float(curve(low)))
+        change = frequency(high, float(curve(high))) - frequency(low, float(curve(low)))
         ratio = scale_ratio(float(scale(pctrl[high]) - scale(pctrl[low])), change)
         runs = rig.runs
     finally:

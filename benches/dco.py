@@ -715,6 +715,26 @@ def write_table(path, plans):
 # Code search on transistors
 # ----------------------------------------------------------------------------
 
+def band_curve(rig, target_mhz, **run):
+    """Band that the logic's search chooses for target_mhz, and its quadratic curve against the fine code.
+
+    run holds Rig.frequency's count and latest. Returns the band, the curve
+    and every frequency measured, keyed by (band, fine code).
+    """
+    seen = {}
+
+    def at(band, code, guess):
+        if (band, code) not in seen:
+            seen[(band, code)] = rig.frequency(band, code, guess_mhz=guess, **run)
+        return seen[(band, code)]
+
+    divide = round(target_mhz / REFERENCE_MHZ)
+    band, _ = search_outcomes(lambda trial: window_count(at(trial, FINE_MID, target_mhz), divide))[0]
+    middle = at(band, FINE_MID, target_mhz)
+    curve = Quadratic(FINE_POINTS, [at(band, code, middle) for code in FINE_POINTS])
+    return band, curve, seen
+
+
 def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
     """Coarse band by the logic's search and fine code for target_mhz, on transistors.
 
@@ -725,17 +745,7 @@ def find_codes(target_mhz, header, netlist, folder, vdd, temp, corner="corner"):
     rig = Rig(folder, header, netlist, vdd, corner, name="dco_codes")
     try:
         rig.set_temperature(temp)
-        seen = {}
-
-        def at_mid(band):
-            if band not in seen:
-                seen[band] = rig.frequency(band, FINE_MID, guess_mhz=target_mhz)
-            return seen[band]
-
-        divide = round(target_mhz / REFERENCE_MHZ)
-        band, _ = search_outcomes(lambda trial: window_count(at_mid(trial), divide))[0]
-        ends = [rig.frequency(band, code, guess_mhz=at_mid(band)) for code in (0, FINE_MAX)]
-        curve = Quadratic(FINE_POINTS, [ends[0], at_mid(band), ends[1]])
+        band, curve, _ = band_curve(rig, target_mhz)
         code = curve.solve(target_mhz)
         if not math.isfinite(code):
             raise SimulationError(f"band {band} can't reach {target_mhz} MHz")
