@@ -136,8 +136,10 @@ the plan, so a case can be wrong for the design as built.
      - serious
      - Planned: bits 10 to 6 as 31 equal 64-LSB units in thermometer order,
        and fixed-seed mismatch samples of the carry steps in the DCO bench.
-     - Still open. The first DCO keeps a binary bank, and the DCO bench has
-       no mismatch run yet. Listed as pending.
+     - Bits 10 to 6 drive 31 equal units through a thermometer decoder in
+       the cell, and bench ``carry`` takes every carry of the 800 MHz band
+       under five fixed-seed mismatch samples (row dco_fine_step_mismatch,
+       221.8 to 243.1 kHz in the CI run of commit 4cff024).
    * - R3
      - On the 1 ms ramp the steady TDC error is the drift per cycle over Ki.
        A curved drift reaches 0.163%/C at 125 C and needs 10.6 taps at
@@ -272,7 +274,7 @@ findings, the fix and the test or run that covers each now.
      - The fine carries fail under mismatch.
      - serious
      - Planned: carries designed for mismatch and bench carry.
-     - Not built yet. Row dco_fine_step_mismatch is pending.
+     - Bench ``carry`` (row dco_fine_step_mismatch), as TL2.
    * - FL12
      - Schematics are written by scripts.
      - moderate
@@ -294,17 +296,19 @@ findings, the fix and the test or run that covers each now.
        logic bench.
      - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``,
        and the model bench's cold starts for N 12 and 16 at every corner,
-       which locked within 44 to 63 us wherever the search succeeded, so no
-       acquisition aid was added.
+       which locked 83.7 to 102.3 us after reset, about 19 us at most after
+       the wait and the six-bit search, in the CI run of commit 4cff024, so
+       no acquisition aid was added.
    * - FL15
      - The DCO bench ran at its own time limit in CI.
      - serious
      - Every bench limit is at least twice its CPU time at its slowest
        corner.
-     - The DCO bench runs 33 or 34 transients a corner instead of 63 and
-       took 226, 297 and 287 CPU-seconds at tt, ss and ff with other runs
-       beside it (plan 6 CPU-minutes), against its 30-minute limit. The
-       other limits are set from the CI run recorded in the README.
+     - The DCO bench runs 36 or 37 transients a corner and took 542, 539
+       and 512 CPU-seconds at tt, ss and ff with other runs beside it in the
+       CI run of commit 4cff024, against its 30-minute limit. It is over its
+       6-minute plan since the fine decoder was added (pending row dco_cpu).
+       The other limits are set from the CI run recorded in the README.
    * - FL16
      - The gains were set for twice the loop gain that the transistors have.
      - serious
