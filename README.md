@@ -44,7 +44,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the same run, with the other benches beside it on 8 cores: dco 542, 539 and 512 CPU-seconds at tt, ss and ff; carry 159 to 192 a sample at tt; model 1319, 1278 and 1187 (of which the noise budget 140, 132 and 136); loop 846, 770 and 948 (transistor cycles 547, 511 and 634). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the run of commit 4cff024, with the other benches beside it on 8 cores: dco 542, 539 and 512 CPU-seconds at tt, ss and ff; carry 159 to 192 a sample at tt; model 1319, 1278 and 1187 (of which the noise budget 140, 132 and 136); loop 846, 770 and 948 (transistor cycles 547, 511 and 634). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
@@ -67,7 +67,7 @@ The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by th
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 4cff024 with an empty HOME, on 8 cores) took 3390 s (57 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 310 unit tests passed, 21 of 22 spec items passed with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1150 s. The spec benches took 2165 s of it. The commits after 4cff024 change the README, the datasheet and the reasons of project rows in the pending list only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit b492ffd with an empty HOME, on 8 cores) took 3093 s (52 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 310 unit tests passed, 21 of 22 spec items passed in 1937 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1093 s. It gave every figure of section 1 as the earlier whole run of commit 4cff024 did (3390 s), whose CPU times section 1 quotes. The commits after b492ffd change a text of the DCO schematic (its netlist is unchanged), the design review and the reasons of project rows in the pending list only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
