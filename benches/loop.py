@@ -35,6 +35,7 @@ PRESET_HOLD    = 400e-12
 ALIGN_STOP     = 62e-9
 SETTLE_WINDOW  = 14e-9
 IDLE_CYCLES    = 0
+HANDOVER       = REF_DELAY + REF_PERIOD / 2 + (IDLE_CYCLES + 6.25) * REF_PERIOD
 CODE_CHECKS    = 3
 LOCK_CODE      = 8
 START_ERROR    = 7
@@ -360,7 +361,7 @@ def average_power_mw(time, current, volts, start, stop):
 def interface_ports():
     return (["ref_in", "clk_logic", "div_logic"] + bits("q_logic", 16)
             + bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11)
-            + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "div_rst", "div_hold"])
+            + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "div_rst", "div_hold", "div_hold_take"])
 
 
 def wrap(head, words, width=96):
@@ -443,7 +444,7 @@ def logic_lines(preset=None):
 
 
 def trace_names(kind):
-    names = (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d"]
+    names = (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d", "div_rst_d"]
              + bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11))
     return names + ([NODES[kind]["ring"]] if kind == "settling" else [])
 
@@ -489,10 +490,12 @@ def write_deck(path, kind, header, netlist, corner, model=None, preset=None):
         f"Vref  ref_source 0 {ref_pulse(REF_DELAY)}",
         "Rref  ref_source ref_in 50",
         "",
-        "* logic reset and divider hold",
+        "* logic reset, and the divider hold until the logic has released div_rst",
         f"Vrst  rst_level 0 PWL(0 0 {RST_RELEASE:.6e} 0 {RST_RELEASE + REF_EDGE:.6e} {{vdd}})",
         f"Vhold hold_source 0 PWL({hold})",
         "Rhold hold_source div_hold 50",
+        f"Vtake take_source 0 PWL(0 {{vdd}} {HANDOVER:.6e} {{vdd}} {HANDOVER + HOLD_EDGE:.6e} 0)",
+        "Rtake take_source div_hold_take 50",
         "",
     ]
     lines += blocks_lines(kind, model) + [""] + logic_lines(preset) + [
@@ -803,10 +806,28 @@ def read_loop(time, values, trace, warm_edge, vdd):
     """Codes, fine codes and flags of every loop cycle of a warm start."""
     refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
     cycles, preset = loop_cycles(trace, refs, warm_edge, time[-1])
+    logic_release(trace["div_rst_d"], warm_edge)
     codes, fines = sample_codes(trace, cycles)
     return {"cycles": cycles, "preset": preset, "codes": codes, "fines": fines,
             "locked": level_at(trace["locked_d"], cycles + 0.75 * REF_PERIOD),
             "lost": level_at(trace["loss_d"], cycles + 0.75 * REF_PERIOD)}
+
+
+def logic_release(changes, warm_edge):
+    """Time at which the logic releases div_rst after a warm start.
+
+    The bench holds the divider itself until HANDOVER, so the logic must
+    hold div_rst through the warm start and release it before then, or the
+    handover would reset a running divider.
+    """
+    if level_at(changes, warm_edge)[0] != 1:
+        raise LoopError("the logic did not hold div_rst up to the warm start")
+    falls = [t for t, v in changes if v == 0 and t > warm_edge]
+    if not falls or falls[0] > HANDOVER - 0.25 * REF_PERIOD:
+        raise LoopError("the logic did not release div_rst before the handover")
+    if any(v != 0 for t, v in changes if falls[0] < t <= HANDOVER + REF_PERIOD):
+        raise LoopError("the logic raised div_rst again across the handover")
+    return falls[0]
 
 
 def loop_cycles(trace, refs, warm_edge, stop):

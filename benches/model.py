@@ -501,10 +501,20 @@ def loop_run(folder, params, divide, temp_start, temp_end, table, hold, warm=Non
     first = int(math.ceil((lock - T_START) / T_REF))
     count = int((time[-1] - T_START) / T_REF) - first
     cycles = per_cycle(time, values, wires, first, count)
+    if warm is None:
+        result["capture_time"] = capture_time(changes, lock)
     result.update({"cycles": cycles, "band": int(cycles["band"][0]), "fine": int(cycles["fines"][-1]),
                    "loss_rises": loop.rises(wires["loss"], lock).size,
                    "temp_end": float(values["temp"][-1])})
     return result
+
+
+def capture_time(coarse_changes, lock):
+    """Time from the search's last change of the coarse code to the lock."""
+    before = [] if lock is None else [t for t in coarse_changes if t < lock]
+    if not before:
+        raise ModelError("no coarse code change before the lock")
+    return lock - max(before)
 
 
 def ramp_held(run, temp_end):
@@ -586,6 +596,9 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
             figures[f"cold_lock_us_n{divide}"] = lock * 1e6
         else:
             print(f"model.py: no lock within {COLD_LIMIT * 1e6:g} us at N = {divide}", file=sys.stderr)
+    captures = [run["capture_time"] for run in colds.values() if run["lock_time"] is not None]
+    if captures:
+        figures["capture_max_us"] = max(captures) * 1e6
 
     # mid code at the 20 C grid on every band that a ramp settles on
     grids = {}

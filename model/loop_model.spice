@@ -96,22 +96,26 @@ Ain     [one_a ref_a div_a rst_a comp_a q_a_15 q_a_14 q_a_13 q_a_12 q_a_11 q_a_1
 * logic clock is the inverted reference
 Aclk    ref  clk  invert
 
-Aff_15  t_15  ref  null  null  q_15  qn_15  sampler
-Aff_14  t_14  ref  null  null  q_14  qn_14  sampler
-Aff_13  t_13  ref  null  null  q_13  qn_13  sampler
-Aff_12  t_12  ref  null  null  q_12  qn_12  sampler
-Aff_11  t_11  ref  null  null  q_11  qn_11  sampler
-Aff_10  t_10  ref  null  null  q_10  qn_10  sampler
-Aff_9   t_9   ref  null  null  q_9   qn_9   sampler
-Aff_8   t_8   ref  null  null  q_8   qn_8   sampler
-Aff_7   t_7   ref  null  null  q_7   qn_7   sampler
-Aff_6   t_6   ref  null  null  q_6   qn_6   sampler
-Aff_5   t_5   ref  null  null  q_5   qn_5   sampler
-Aff_4   t_4   ref  null  null  q_4   qn_4   sampler
-Aff_3   t_3   ref  null  null  q_3   qn_3   sampler
-Aff_2   t_2   ref  null  null  q_2   qn_2   sampler
-Aff_1   t_1   ref  null  null  q_1   qn_1   sampler
-Aff_0   t_0   ref  null  null  q_0   qn_0   sampler
+* The taps reach the logic 300 ps after the reference edge, as they would
+* after the divider edge. d_cosim drops an input queued behind one that
+* changes an output in the same time step, and the logic clock's fall on
+* the reference edge changes div_rst.
+Aff_15  t_15  ref  null  null  q_15  qn_15  tap_sampler
+Aff_14  t_14  ref  null  null  q_14  qn_14  tap_sampler
+Aff_13  t_13  ref  null  null  q_13  qn_13  tap_sampler
+Aff_12  t_12  ref  null  null  q_12  qn_12  tap_sampler
+Aff_11  t_11  ref  null  null  q_11  qn_11  tap_sampler
+Aff_10  t_10  ref  null  null  q_10  qn_10  tap_sampler
+Aff_9   t_9   ref  null  null  q_9   qn_9   tap_sampler
+Aff_8   t_8   ref  null  null  q_8   qn_8   tap_sampler
+Aff_7   t_7   ref  null  null  q_7   qn_7   tap_sampler
+Aff_6   t_6   ref  null  null  q_6   qn_6   tap_sampler
+Aff_5   t_5   ref  null  null  q_5   qn_5   tap_sampler
+Aff_4   t_4   ref  null  null  q_4   qn_4   tap_sampler
+Aff_3   t_3   ref  null  null  q_3   qn_3   tap_sampler
+Aff_2   t_2   ref  null  null  q_2   qn_2   tap_sampler
+Aff_1   t_1   ref  null  null  q_1   qn_1   tap_sampler
+Aff_0   t_0   ref  null  null  q_0   qn_0   tap_sampler
 
 * the divider hold, half a cycle late, masks the edge at the release
 Ahold   div_rst  clk  null  null  hold_late_d  hold_late_n  sampler
@@ -142,4 +146,5 @@ Aout    [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 .model  to_digital  adc_bridge (in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model  to_analog   dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model  invert      d_inverter (rise_delay=1p fall_delay=1p)
+.model  tap_sampler d_dff      (clk_delay=300p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 .model  sampler     d_dff      (clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)

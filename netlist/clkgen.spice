@@ -14,7 +14,7 @@
 + fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6 fine_logic_5
 + fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 + n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
-+ div_rst div_hold
++ div_rst div_hold div_hold_take
 + dca_logic_5 dca_logic_4 dca_logic_3 dca_logic_2 dca_logic_1 dca_logic_0
 + compare_clk_logic compare_logic
 + clk_out
@@ -54,7 +54,7 @@ Xinterface  vdd vddd vss ref_in clk_logic div_logic
 +           fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
 +           fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 +           n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
-+           div_rst div_hold
++           div_rst div_hold div_hold_take
 +           coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 +           fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 +           n_4 n_3 n_2 n_1 n_0
@@ -87,7 +87,7 @@ Xcompare_buf      compare            vss vss vddd vddd  compare_logic   sky130_f
 + fine_logic_10 fine_logic_9 fine_logic_8 fine_logic_7 fine_logic_6
 + fine_logic_5 fine_logic_4 fine_logic_3 fine_logic_2 fine_logic_1 fine_logic_0
 + n_logic_4 n_logic_3 n_logic_2 n_logic_1 n_logic_0
-+ div_rst div_hold
++ div_rst div_hold div_hold_take
 + coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + n_4 n_3 n_2 n_1 n_0
@@ -158,8 +158,11 @@ Xn_buf_2        n_logic_2       vss vss vddd vddd  n_2       sky130_fd_sc_hd__bu
 Xn_buf_1        n_logic_1       vss vss vddd vddd  n_1       sky130_fd_sc_hd__buf_1
 Xn_buf_0        n_logic_0       vss vss vddd vddd  n_0       sky130_fd_sc_hd__buf_1
 
-* The hold input lets a bench release the divider at a chosen phase for a
-* warm start, because the logic keeps div_rst low in that mode.
-Xrst_or     div_rst div_hold  vss vss vddd vddd  rst     sky130_fd_sc_hd__or2_1
+* Divider reset. div_hold_take is tied low in the product, so that the
+* logic's div_rst alone holds and releases the divider. Only the loop
+* bench's warm starts, which the specification begins at a chosen phase
+* error, raise it to hold and release the divider through div_hold at that
+* phase, and lower it once the logic has released div_rst.
+Xrst_mux    div_rst div_hold div_hold_take  vss vss vddd vddd  rst  sky130_fd_sc_hd__mux2_1
 
 .ends

@@ -37,6 +37,7 @@ module clkgen_ctrl #(
     output logic        locked,
     output logic        loss_of_lock,
     output logic        cal_fail,
+    output logic        lock_timeout,
     output logic        busy,
     output logic [4:0]  tdc_code
 );
@@ -95,6 +96,7 @@ module clkgen_ctrl #(
         .locked            (locked),
         .lock_lost         (lock_lost),
         .cal_fail          (cal_fail),
+        .lock_timeout      (lock_timeout),
         .busy              (busy),
         .fine              (fine),
         .band_load         (band_load),
@@ -210,6 +212,7 @@ module clkgen_ctrl #(
         .filter_preset_code (filter_preset_code),
         .locked             (locked),
         .cal_fail           (cal_fail),
+        .lock_timeout       (lock_timeout),
         .busy               (busy)
     );
 
@@ -243,7 +246,7 @@ module clkgen_ctrl #(
     // The divider is released on the falling edge of clk, which is the
     // reference rising edge, so that its first edge lands near the next one.
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) div_rst <= 1'b0;
+        if (!rst_n) div_rst <= 1'b1;
         else        div_rst <= div_hold;
 
 endmodule

@@ -17,6 +17,7 @@ module registers (
     input  logic        locked,
     input  logic        lock_lost,
     input  logic        cal_fail,
+    input  logic        lock_timeout,
     input  logic        busy,
     input  logic [10:0] fine,
     input  logic        band_load,
@@ -161,7 +162,7 @@ module registers (
             CONTROL: rdata = {12'd0, duty_enable, 2'b00, enable};
             DIVIDE:  rdata = {3'd0, divide, 3'd0, divide_preset};
             GAIN:    rdata = gain;
-            STATUS:  rdata = {12'd0, busy, cal_fail, loss_sticky, locked};
+            STATUS:  rdata = {11'd0, lock_timeout, busy, cal_fail, loss_sticky, locked};
             BAND:    rdata = {2'd0, band_preset, 2'd0, band};
             FINE:    rdata = {5'd0, fine};
             DUTY:    rdata = {dca_override, duty_tracking, 1'b0, trim, 2'd0, dca};

@@ -2,9 +2,17 @@
 // sequencer.sv  start-up, acquisition and relock sequence
 // ----------------------------------------------------------------------------
 
+// An acquisition that has not locked within ACQUIRE_CYCLES ends in
+// calibration failure with the timeout flag, because a preset outside the
+// fine range or a stale warm start would otherwise leave the loop busy for
+// ever. 8192 cycles (164 us) is about twice the slowest capture met, a 4%
+// frequency error at the wide-range detector's limit, which the logic bench
+// locks in about 4200 cycles. The model's captures after a band search take
+// under 1000 cycles at every corner.
 module sequencer #(
     parameter int SETTLE_CYCLES  = 2048,
-    parameter int RELEASE_CYCLES = 2
+    parameter int RELEASE_CYCLES = 2,
+    parameter int ACQUIRE_CYCLES = 8192
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -40,6 +48,7 @@ module sequencer #(
     // status
     output logic              locked,
     output logic              cal_fail,
+    output logic              lock_timeout,
     output logic              busy
 );
 
@@ -54,7 +63,8 @@ module sequencer #(
         FAILED
     } state_t;
 
-    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + RELEASE_CYCLES) + 1;
+    localparam int TIMER_SPAN = SETTLE_CYCLES > ACQUIRE_CYCLES ? SETTLE_CYCLES : ACQUIRE_CYCLES;
+    localparam int TIMER_BITS = $clog2(TIMER_SPAN + RELEASE_CYCLES) + 1;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
@@ -77,18 +87,21 @@ module sequencer #(
             locked_code  <= 11'd1024;
             shift_hold   <= 1'b0;
             cal_fail     <= 1'b0;
+            lock_timeout <= 1'b0;
         end else begin
             shift_hold <= 1'b0;
 
             if (stop) begin
                 state <= IDLE;
             end else if (cold_start) begin
-                state    <= SETTLE;
-                timer    <= '0;
-                cal_fail <= 1'b0;
+                state        <= SETTLE;
+                timer        <= '0;
+                cal_fail     <= 1'b0;
+                lock_timeout <= 1'b0;
             end else if (warm_start) begin
-                state    <= WARM;
-                cal_fail <= 1'b0;
+                state        <= WARM;
+                cal_fail     <= 1'b0;
+                lock_timeout <= 1'b0;
             end else
                 case (state)
                     SETTLE: begin
@@ -111,19 +124,29 @@ module sequencer #(
 
                     RELEASE: begin
                         timer <= timer + 1'b1;
-                        if (timer == TIMER_BITS'(RELEASE_CYCLES - 1))
+                        if (timer == TIMER_BITS'(RELEASE_CYCLES - 1)) begin
+                            timer <= '0;
                             state <= ACQUIRE;
+                        end
                     end
 
-                    WARM:
+                    WARM: begin
+                        timer <= '0;
                         state <= ACQUIRE;
+                    end
 
-                    ACQUIRE:
+                    ACQUIRE: begin
+                        timer <= timer + 1'b1;
                         if (lock_found) begin
                             locked_code <= fine;
                             shift_hold  <= 1'b1;
                             state       <= LOCKED;
+                        end else if (timer == TIMER_BITS'(ACQUIRE_CYCLES - 1)) begin
+                            cal_fail     <= 1'b1;
+                            lock_timeout <= 1'b1;
+                            state        <= FAILED;
                         end
+                    end
 
                     // Relock from the last quiet code on the same band,
                     // since after a temperature ramp mid-scale can be far off.
@@ -148,7 +171,10 @@ module sequencer #(
                           && !stop && !cold_start && !warm_start;
     assign searching    = state == SETTLE || state == SEARCH;
     assign band_load    = state == SEARCH && search_done && !stop && !cold_start && !warm_start;
-    assign div_hold     = state == RELEASE;
+    // The divider is held from reset until the search's first count, because
+    // its twisted-ring counter keeps a power-up state off its cycle for ever.
+    // A warm start restarts it too, since a new N can leave the cycle.
+    assign div_hold     = state == IDLE || state == SETTLE || state == WARM || state == RELEASE;
     assign loop_closed  = state == ACQUIRE || state == LOCKED;
     assign acquiring    = state == ACQUIRE;
     assign tracking     = state == LOCKED;

@@ -24,7 +24,7 @@ module logic_tb;
     localparam real TOP_MHZ = 1000.0;
     localparam real RATIO   = 3.45;
 
-    // A 4% capture needs about 16,000 cycles, because the loop must unwind
+    // A 4% capture needs about 4,000 cycles, because the loop must unwind
     // the whole slip count before the TDC takes over.
     localparam int LOCK_LIMIT     = 40000;
     localparam int WARM_LIMIT     = 125;
@@ -48,6 +48,7 @@ module logic_tb;
     logic        locked;
     logic        loss_of_lock;
     logic        cal_fail;
+    logic        lock_timeout;
     logic        busy;
     logic [4:0]  tdc_code;
     logic        compare;
@@ -109,6 +110,7 @@ module logic_tb;
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
+        .lock_timeout (lock_timeout),
         .busy         (busy),
         .tdc_code     (tdc_code)
     );
@@ -1006,12 +1008,14 @@ module logic_tb;
         rst_n = 1'b0;
         #1;
         check(coarse == 6'd32 && fine == 11'd1024 && divide == 5'd16, "codes_in_reset");
-        check(!busy && !locked && !cal_fail && !loss_of_lock && !div_rst, "flags_in_reset");
+        check(!busy && !locked && !cal_fail && !lock_timeout && !loss_of_lock, "flags_in_reset");
+        check(div_rst, "divider_held_in_reset");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (300) @(posedge clk);
         #0.002;
         check(!dut.searching && !busy && coarse == 6'd32 && fine == 11'd1024, "idle_after_release");
+        check(div_rst, "divider_held_when_idle");
         read_reg(DIVIDE, value);
         check(value == 16'h1010, "divide_reset");
         read_reg(CONTROL, value);
@@ -1022,6 +1026,157 @@ module logic_tb;
         check(locked && int'(coarse) == nearest_band(800.0), "locks_after_reset");
         end_case("reset_in_search", $sformatf("idle after the reset, then locked on band %0d after %0d cycles",
                                               coarse, cycles));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Start-up from divider states off the counter's cycle
+    // ------------------------------------------------------------------------
+
+    // A state joins the cycle through the reset state if, after 256 clocks,
+    // it has reached one of that cycle's n states.
+    function automatic bit joins_cycle(logic [7:0] state, int n);
+        logic [7:0] walk;
+        logic [7:0] ring;
+        logic [4:0] ratio;
+        ratio = 5'(n);
+        walk  = state;
+        ring  = u_plant.DIVIDER_RESET;
+        for (int k = 0; k < 256; k++) begin
+            walk = u_plant.divider_next(walk, ratio);
+            ring = u_plant.divider_next(ring, ratio);
+        end
+        for (int k = 0; k < n; k++) begin
+            if (walk == ring) return 1'b1;
+            ring = u_plant.divider_next(ring, ratio);
+        end
+        return 1'b0;
+    endfunction
+
+    // Every power-up state off the cycle must calibrate and lock, because the
+    // logic holds the divider in reset until the band search counts it.
+    task automatic cold_stray_case(string name, int n);
+        int  cycles;
+        int  band;
+        int  code;
+        int  states;
+        int  good;
+        int  slowest;
+        real target_mhz;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        target_mhz = 50.0 * real'(n);
+        band       = nearest_band(target_mhz);
+        code       = lock_code(band, target_mhz);
+        states     = 0;
+        good       = 0;
+        slowest    = 0;
+        for (int state = 0; state < 256; state++) begin
+            if (joins_cycle(8'(state), n)) continue;
+            states++;
+            @(negedge clk);
+            u_plant.power_up_divider(8'(state));
+            reset_dut();
+            write_reg(DIVIDE, 16'(n));
+            write_reg(CONTROL, COLD_START);
+            wait_lock(LOCK_LIMIT, cycles);
+            if (locked && !cal_fail && int'(coarse) == band && near(int'(fine), code, FINE_TOLERANCE))
+                good++;
+            if (cycles > slowest) slowest = cycles;
+        end
+        check(states == (n == 16 ? 240 : 208), "states_off_cycle");
+        check(good == states, "all_locked");
+        end_case(name, $sformatf("N %0d  %0d of %0d power-up states off the cycle locked on band %0d, slowest after %0d cycles",
+                                 n, good, states, band, slowest));
+    endtask
+
+    // A warm start restarts the divider, so a stray state is cleared there too.
+    task automatic warm_stray_case();
+        int cycles;
+        bit held;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        @(negedge clk);
+        u_plant.power_up_divider(8'h00);
+        reset_dut();
+        hold_ring(band_16, fine_16);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16));
+        write_reg(CONTROL, WARM_START);
+        wait_lock(WARM_LIMIT, cycles);
+        check(locked, "locked");
+        hold_check(HOLD_CYCLES, held);
+        check(held, "lock_held");
+        end_case("warm_stray_state", $sformatf("power-up state 00 at N 16, lock after %0d cycles  fine %0d",
+                                               cycles, fine));
+    endtask
+
+    // Band 63 at N 16 runs far below 800 MHz at any fine code, so the warm
+    // start cannot lock and must end in the timeout within the bound.
+    task automatic warm_timeout_case();
+        int          cycles;
+        int          flagged;
+        int          bound;
+        logic [15:0] status;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        reset_dut();
+        bound = dut.u_sequencer.ACQUIRE_CYCLES;
+        hold_ring(63, 1024);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'd63);
+        write_reg(FINE, 16'd1024);
+        write_reg(CONTROL, WARM_START);
+        wait_lock(2 * bound, flagged);
+
+        check(cal_fail && lock_timeout, "timeout_flagged");
+        check(!locked && !busy, "idle_after_timeout");
+        check(flagged >= bound && flagged <= bound + 4, "within_bound");
+        read_reg(STATUS, status);
+        check(status == 16'h0014, "status");
+
+        // a cold start clears both flags and calibrates
+        write_reg(CONTROL, COLD_START);
+        check(!cal_fail && !lock_timeout && busy, "retry_clears_flags");
+        wait_lock(LOCK_LIMIT, cycles);
+        check(locked && int'(coarse) == band_16, "locks_after_retry");
+        end_case("warm_timeout", $sformatf("bound %0d cycles, flagged after %0d, status %04h, then locked on band %0d",
+                                           bound, flagged, status, coarse));
+    endtask
+
+    // A relock that cannot succeed ends in the timeout as well.
+    task automatic relock_timeout_case();
+        int cycles;
+        int bound;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        reset_dut();
+        bound = dut.u_sequencer.ACQUIRE_CYCLES;
+        hold_ring(band_16, fine_16);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(fine_16));
+        align_divider(0);
+        write_reg(CONTROL, WARM_START);
+        wait_lock(WARM_LIMIT, cycles);
+        check(locked, "locked_before");
+
+        // 40% fast is beyond the fine range of the band
+        u_plant.drift = 0.40;
+        cycles = 0;
+        while (!loss_of_lock && cycles < 200) begin
+            @(posedge clk);
+            cycles++;
+        end
+        check(loss_of_lock, "loss_flagged");
+        wait_lock(2 * bound, cycles);
+        check(cal_fail && lock_timeout && !busy && !locked, "timeout_flagged");
+        check(cycles >= bound && cycles <= bound + 8, "within_bound");
+        end_case("relock_timeout", $sformatf("bound %0d cycles, flagged %0d cycles after the loss", bound, cycles));
     endtask
 
     // ------------------------------------------------------------------------
@@ -1074,6 +1229,11 @@ module logic_tb;
         duty_case("duty_offset_pos45", 45.0);
         duty_case("duty_offset_neg45", -45.0);
         reset_search_case();
+        cold_stray_case("cold_stray_n16", 16);
+        cold_stray_case("cold_stray_n12", 12);
+        warm_stray_case();
+        warm_timeout_case();
+        relock_timeout_case();
 
         $display("failures = %0d", failures);
         $finish;

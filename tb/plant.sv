@@ -51,6 +51,7 @@ module plant (
     real         phase;       // DCO cycles
     real         freq_ghz;
     real         next_edge;   // DCO phase of the next divider edge
+    logic [7:0]  edge_state;  // counter state just after that edge
     real         ref_next_ns;
     real         ref_rise_ns;
     real         fall_ns;
@@ -66,6 +67,48 @@ module plant (
     function automatic real dco_ghz();
         return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(fine) - 1024.0));
     endfunction
+
+    // ------------------------------------------------------------------------
+    // Divider counter
+    // ------------------------------------------------------------------------
+
+    // The divider is a twisted-ring counter of eight TSPC stages, bit k being
+    // node qb<k>, with div following qb1. A state off its cycle stays off it
+    // until the counter is reset, and gives extra edges meanwhile.
+    localparam logic [7:0] DIVIDER_RESET = 8'b0101_0110;
+
+    function automatic logic [7:0] divider_next(logic [7:0] state, logic [4:0] n);
+        logic en5;
+        logic en6;
+        logic en7;
+        en5 = !(n[4] || n[1]);
+        en6 = !(n[4] || !(n[1] || n[0]));
+        en7 = n[4] || (n[1] && n[0]);
+        return {~state[6:0], (en5 && state[5]) || (en6 && !state[6]) || (en7 && state[7])};
+    endfunction
+
+    // DCO cycles from a state to the next rise of qb1, and the state after it
+    function automatic int cycles_to_edge(ref logic [7:0] state);
+        logic [7:0] after;
+        for (int k = 1; k <= 32; k++) begin
+            after = divider_next(state, divide);
+            if (!state[1] && after[1]) begin
+                state = after;
+                return k;
+            end
+            state = after;
+        end
+        return 0;
+    endfunction
+
+    // Counter state at power-up, set by the bench before the logic's reset
+    task automatic power_up_divider(logic [7:0] state);
+        int cycles;
+        held       = 1'b0;
+        edge_state = state;
+        cycles     = cycles_to_edge(edge_state);
+        next_edge  = cycles > 0 ? $ceil(phase) + real'(cycles) - 1.0 : -1.0;
+    endtask
 
     // Fixed-seed generator, so every run sees the same jitter
     function automatic real jitter();
@@ -92,16 +135,19 @@ module plant (
     endtask
 
     // Codes are read just after each reference edge, once the logic has
-    // settled, and the divider restarts on the N-th DCO edge after release.
+    // settled, and the divider restarts from its reset state on release.
     task automatic refresh();
+        int cycles;
         freq_ghz = dco_ghz();
         if (div_rst && !held) begin
             held      = 1'b1;
             next_edge = -1.0;
             div       = 1'b0;
         end else if (!div_rst && held) begin
-            held      = 1'b0;
-            next_edge = $ceil(phase) + real'(divide) - 1.0;
+            held       = 1'b0;
+            edge_state = DIVIDER_RESET;
+            cycles     = cycles_to_edge(edge_state);
+            next_edge  = cycles > 0 ? $ceil(phase) + real'(cycles) - 1.0 : -1.0;
         end
 
         // Place the next divider edge a set time after the next reference
@@ -139,6 +185,7 @@ module plant (
 
     initial begin
         real edge_ns;
+        int  cycles;
 
         ref_clk     = 1'b0;
         clk         = 1'b1;
@@ -152,6 +199,7 @@ module plant (
         held        = 1'b0;
         noise_state = 32'd12345;
         freq_ghz    = dco_ghz();
+        edge_state  = DIVIDER_RESET;
         next_edge   = 16.0;
 
         forever begin
@@ -169,7 +217,8 @@ module plant (
             end else if (edge_ns <= fall_ns) begin
                 advance(edge_ns);
                 phase     = next_edge;
-                next_edge = next_edge + real'(divide);
+                cycles    = cycles_to_edge(edge_state);
+                next_edge = cycles > 0 ? next_edge + real'(cycles) : -1.0;
                 q         = tdc(now_ns - ref_rise_ns + jitter());
                 div       = 1'b1;
                 fall_ns   = now_ns + PULSE_NS;

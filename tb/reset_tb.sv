@@ -22,6 +22,7 @@ module reset_tb;
     logic        locked;
     logic        loss_of_lock;
     logic        cal_fail;
+    logic        lock_timeout;
     logic        busy;
     logic [4:0]  tdc_code;
     logic        compare;
@@ -54,6 +55,7 @@ module reset_tb;
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
+        .lock_timeout (lock_timeout),
         .busy         (busy),
         .tdc_code     (tdc_code)
     );
@@ -63,7 +65,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     // Each output is counted once, however many scans find it unknown.
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 15;
 
     logic [OUTPUTS-1:0] unknown_seen = '0;
     int                 unknown_outputs;
@@ -72,11 +74,11 @@ module reset_tb;
         logic [OUTPUTS-1:0] flags;
         string              names [OUTPUTS];
         names = '{"rdata", "coarse", "fine", "div_rst", "divide",
-                  "locked", "loss_of_lock", "cal_fail", "busy", "tdc_code",
+                  "locked", "loss_of_lock", "cal_fail", "lock_timeout", "busy", "tdc_code",
                   "compare_clk", "zero", "trim", "dca"};
         flags = {$isunknown(dca), $isunknown(trim), $isunknown(zero),
                  $isunknown(compare_clk), $isunknown(tdc_code), $isunknown(busy),
-                 $isunknown(cal_fail), $isunknown(loss_of_lock), $isunknown(locked),
+                 $isunknown(lock_timeout), $isunknown(cal_fail), $isunknown(loss_of_lock), $isunknown(locked),
                  $isunknown(divide), $isunknown(div_rst), $isunknown(fine),
                  $isunknown(coarse), $isunknown(rdata)};
         for (int k = 0; k < OUTPUTS; k++)

@@ -242,6 +242,35 @@ def test_loop_cycles_reject_a_late_or_early_warm_start(rise):
         loop.loop_cycles(busy_trace(rise), refs, WARM, 400e-9)
 
 
+# The warm start of the deck is taken on the logic edge at 95 ns, and the
+# logic releases div_rst on the reference edge a cycle and a half later.
+DECK_WARM = 95e-9
+
+
+def test_logic_release_found_between_warm_start_and_handover():
+    changes = [(0.0, 1), (125.3e-9, 0)]
+    assert loop.logic_release(changes, DECK_WARM) == pytest.approx(125.3e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    [(0.0, 0)],                                   # never held
+    [(0.0, 1), (60e-9, 0)],                       # released before the warm start
+    [(0.0, 1)],                                   # never released
+    [(0.0, 1), (137e-9, 0)],                      # released too close to the handover
+    [(0.0, 1), (125.3e-9, 0), (145e-9, 1)],       # raised again across the handover
+    [],                                           # no trace
+])
+def test_logic_release_rejects_a_wrong_hold(changes):
+    with pytest.raises(loop.LoopError):
+        loop.logic_release(changes, DECK_WARM)
+
+
+def test_handover_follows_the_warm_start_by_two_cycles_and_a_quarter():
+    warm = loop.REF_DELAY + loop.REF_PERIOD / 2 + (loop.IDLE_CYCLES + 4) * loop.REF_PERIOD
+    assert warm == pytest.approx(DECK_WARM)
+    assert loop.HANDOVER - warm == pytest.approx(2.25 * loop.REF_PERIOD)
+
+
 def lock_trace(cycles_after=25, lock_at=30):
     codes = np.array([15, 14, 12, 11, 10] + [9] * 5 + [8] * (lock_at - 10 + cycles_after))
     locked = (np.arange(codes.size) >= lock_at).astype(int)

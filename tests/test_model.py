@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import dco
+import loop
 import model
 
 T_REF = model.T_REF
@@ -286,18 +287,22 @@ def test_ramp_held_and_excursions():
 # ----------------------------------------------------------------------------
 
 def test_deck_integrates_table_frequency(tmp_path):
-    # Before the warm start the ring holds the presets, so theta grows at
+    # The logic holds the divider until the warm start's acquisition begins
+    # (reference edge at 165 ns), so theta stays at its start value. From
+    # there to the filter's first correction it grows at
     # f(band, fine, temp)/N - f_ref, with the table interpolated at 60 C.
     table = {13: [(-40.0, 790.0, 0.1, 0.0), (125.0, 820.0, 0.1, 0.0)],
              14: [(-40.0, 801.0, 0.12, 1e-6), (125.0, 811.0, 0.12, 1e-6)]}
-    model.write_run(tmp_path, PARAMS, 16, True, 14, 1124, 60.0, 60.0, 130e-9, theta_start=0.01, table=table)
-    time, values, _ = model.run_model(tmp_path)
+    model.write_run(tmp_path, PARAMS, 16, True, 14, 1124, 60.0, 60.0, 230e-9, theta_start=0.01, table=table)
+    time, values, wires = model.run_model(tmp_path)
     mhz = 801.0 + 10.0 * 100 / 165 + 0.12 * 100 + 1e-6 * 100 ** 2
     rate = mhz * 1e6 / 16 - model.F_REF
-    window = (time > 60e-9) & (time < 125e-9)
+    held = time < 160e-9
+    assert np.allclose(values["theta"][held], 0.01, atol=1e-6)
+    window = (time > 170e-9) & (time < 210e-9)
+    assert loop.bus_at(wires, loop.bits("fine", 11), [209e-9])[0] == 1124
     slope = np.polyfit(time[window], values["theta"][window], 1)[0]
     assert slope == pytest.approx(rate, rel=1e-4)
-    assert values["theta"][0] == pytest.approx(0.01)
     assert values["temp"][-1] == pytest.approx(60.0)
 
 
@@ -312,3 +317,22 @@ def test_cold_start_searches_and_locks(tmp_path):
     assert run["lock_time"] is not None and run["lock_time"] < 100e-6
     assert run["loss_rises"] == 0
     assert model.ramp_held(run, 27.0)
+
+
+# ----------------------------------------------------------------------------
+# Capture after the band search
+# ----------------------------------------------------------------------------
+
+def test_capture_counts_from_the_last_band_change():
+    changes = [10e-6, 30e-6, 83e-6, 120e-6]
+    assert model.capture_time(changes, 100e-6) == pytest.approx(17e-6)
+
+
+def test_capture_order_of_changes_does_not_matter():
+    assert model.capture_time([83e-6, 10e-6], 100e-6) == pytest.approx(17e-6)
+
+
+@pytest.mark.parametrize("changes, lock", [([], 100e-6), ([120e-6], 100e-6), ([10e-6], None)])
+def test_capture_needs_a_band_change_before_a_lock(changes, lock):
+    with pytest.raises(model.ModelError):
+        model.capture_time(changes, lock)

@@ -51,6 +51,7 @@ module duty_harness (
         .locked       (),
         .loss_of_lock (),
         .cal_fail     (),
+        .lock_timeout (),
         .busy         (),
         .tdc_code     ()
     );

@@ -81,6 +81,7 @@ module loop_harness (
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
+        .lock_timeout (),
         .busy         (busy),
         .tdc_code     (tdc_code)
     );
