@@ -57,7 +57,10 @@ TDC_STEP       = 25e-12
 TDC_SAMPLES    = 32
 
 DIVIDER_MHZ    = 800.0
-DIVIDER_EDGES  = 40
+DIVIDER_EDGES  = 48
+DIVIDER_RUNS   = 3
+CHECK_DIVIDES  = (16, 12)
+FREE_CYCLES    = 48
 
 ROOT      = Path(__file__).resolve().parents[1]
 HARNESS   = ROOT / "build" / "cosim" / "loop_harness.so"
@@ -231,6 +234,49 @@ def release_count(ring, release, div_edge):
     if last < first:
         raise LoopError("no ring edge between the release and the first div edge")
     return last - first + 1, float(div_edge - ring[last])
+
+
+def release_division(clocks, release, divs, end, divide, period):
+    """Clock edges from the release to the first div edge, checked to repeat for every later div edge.
+
+    A div edge follows its clock edge within one period, so the clock edges
+    after the last div edge are counted only up to one period before end.
+    Fewer than DIVIDER_RUNS div edges, any run other than divide, or divide
+    clock edges after the last div edge raise.
+    """
+    clocks = np.asarray(clocks, dtype=float)
+    divs = np.asarray(divs, dtype=float)
+    marks = np.concatenate(([release], divs[divs > release]))
+    if marks.size < DIVIDER_RUNS + 1:
+        raise LoopError(f"{marks.size - 1} div edges after the release, {DIVIDER_RUNS} needed")
+    runs = np.diff(np.searchsorted(clocks, marks))
+    if runs[0] != divide:
+        raise LoopError(f"divider counted {runs[0]} clock edges to its first edge, {divide} expected")
+    for run in runs[1:]:
+        if run != divide:
+            raise LoopError(f"divider counted {run} clock edges between its edges, {divide} expected")
+    tail = np.count_nonzero((clocks > marks[-1]) & (clocks <= end - period))
+    if tail >= divide:
+        raise LoopError(f"divider stopped, {tail} clock edges after its last edge")
+    return int(runs[0])
+
+
+def free_edges(clocks, divs, cycles, divide):
+    """div edges in the first cycles clock cycles of a divider that starts outside its count cycle.
+
+    A state in the cycle gives cycles // divide edges. Fewer than twice that
+    means the start did not take, which would leave the release check void.
+    """
+    clocks = np.asarray(clocks, dtype=float)
+    divs = np.asarray(divs, dtype=float)
+    if clocks.size <= cycles:
+        raise LoopError(f"{clocks.size} clock edges in the free run, {cycles + 1} needed")
+    edges = int(np.count_nonzero((divs >= clocks[0]) & (divs < clocks[cycles])))
+    legal = cycles // divide
+    if edges < 2 * legal:
+        raise LoopError(f"free run gave {edges} div edges in {cycles} cycles against {legal} from the count "
+                        "cycle, so the start outside the cycle did not take")
+    return edges
 
 
 def ring_period(ring, start, stop):
@@ -548,12 +594,23 @@ def write_tdc_deck(path, header, netlist, corner, wave, div_ramp):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_divider_deck(path, header, netlist, corner, wave):
+def write_divider_deck(path, header, netlist, corner, wave, divide, held):
     period = 1e-6 / DIVIDER_MHZ
-    stop = HOLD_OPEN + (DIVIDER_EDGES + 2) * period
+    if held:
+        stop = HOLD_OPEN + (DIVIDER_EDGES + 2) * period
+        hold = f"PWL(0 {{vdd}} {HOLD_OPEN:.6e} {{vdd}} {HOLD_OPEN + HOLD_EDGE:.6e} 0)"
+    else:
+        stop = (FREE_CYCLES + 1) * period
+        hold = "0"
     n_bits = " ".join(f"n_{k}" for k in reversed(range(5)))
+
+    # The clock is low at t = 0, so the qb nodes hold the whole state. Each x
+    # node follows its qb input and each y node is precharged, so neither
+    # needs an initial condition of its own.
+    start = " ".join(f"v(xdivider.qb{k})=0" for k in range(8))
+
     lines = [
-        f"* divider release and latency at {corner}",
+        f"* divider {'release' if held else 'free run'} at N = {divide}, {corner}",
         f'.include "{header}"',
         f'.include "{stdcells()}"',
         f'.include "{netlist}"',
@@ -562,18 +619,18 @@ def write_divider_deck(path, header, netlist, corner, wave):
         f"Vclk clk_source 0 PULSE(0 {{vdd}} {period / 4:.6e} 60p 60p {period / 2 - 60e-12:.6e} {period:.6e})",
         "Rclk clk_source clk_in 50",
         "Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-        f"Vhold hold_source 0 PWL(0 {{vdd}} {HOLD_OPEN:.6e} {{vdd}} {HOLD_OPEN + HOLD_EDGE:.6e} 0)",
+        f"Vhold hold_source 0 {hold}",
         "Rhold hold_source hold 50",
         "Xrst  tie_low hold 0 0 vdd vdd rst sky130_fd_sc_hd__or2_1",
         "Xtie  0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
-        "Vn4 n_4 0 {vdd}",
-        "Vn3 n_3 0 0",
-        "Vn2 n_2 0 0",
-        "Vn1 n_1 0 0",
-        "Vn0 n_0 0 0",
+    ] + [f"Vn{k} n_{k} 0 {'{vdd}' if divide >> k & 1 else 0}" for k in reversed(range(5))] + [
         f"Xdivider vdd 0 clk rst {n_bits} div divider",
         "Xtdc_load div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_1",
         "Cflops div 0 30f",
+        "",
+        "* every qb node low, outside the count cycle",
+        f".ic {start}",
+        "",
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
@@ -623,25 +680,56 @@ def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
     return fit_tdc(delays, codes)
 
 
-def measure_divider(folder, header, netlist, corner, vdd):
-    """Latency from the counted clock edge, and the full ramp of a straight edge with div's 10-90% rise."""
-    deck = folder / "divider_release.spice"
-    wave = folder / "divider_release.txt"
-    write_divider_deck(deck, header, netlist, corner, wave)
-    run_batch(deck, folder / "divider_release.log")
+def divider_edges(wave, vdd):
+    """Clock and div rises, rst falls, and the div trace of one divider run."""
+    wave = Path(wave)
+    if not wave.is_file():
+        raise LoopError(f"{wave}: no such divider wave")
     time, values = measure.read_wrdata(wave, ["clk", "rst", "div"], single_scale=True)
-    clocks = measure.crossings(time, values["clk"], vdd / 2, "rise")
-    release = measure.crossings(time, values["rst"], vdd / 2, "fall")
-    divs = measure.crossings(time, values["div"], vdd / 2, "rise")
-    if release.size == 0 or divs.size < 2:
-        raise LoopError("divider did not count after its release")
-    count, latency = release_count(clocks, release[0], divs[0])
-    if count != DIVIDE:
-        raise LoopError(f"divider counted {count} clock edges to its first edge, {DIVIDE} expected")
-    low = measure.crossings(time, values["div"], 0.1 * vdd, "rise")
-    high = measure.crossings(time, values["div"], 0.9 * vdd, "rise")
-    edge = high[high > divs[0] - 1e-9][0] - low[low > divs[0] - 1e-9][0]
-    return latency, edge / 0.8
+    return {"clk": measure.crossings(time, values["clk"], vdd / 2, "rise"),
+            "release": measure.crossings(time, values["rst"], vdd / 2, "fall"),
+            "div": measure.crossings(time, values["div"], vdd / 2, "rise"),
+            "time": time, "trace": values["div"]}
+
+
+def run_divider(folder, header, netlist, corner, vdd, divide, held):
+    name = f"divider_{'release' if held else 'free'}_n{divide}"
+    deck = folder / f"{name}.spice"
+    wave = folder / f"{name}.txt"
+    write_divider_deck(deck, header, netlist, corner, wave, divide, held)
+    run_batch(deck, folder / f"{name}.log")
+    return divider_edges(wave, vdd)
+
+
+def measure_divider(folder, header, netlist, corner, vdd):
+    """Counts from a start outside the count cycle, and the latency and ramp at DIVIDE.
+
+    The latency runs from the counted clock edge, and the ramp is the full
+    ramp of a straight edge with div's 10-90% rise.
+    """
+    period = 1e-6 / DIVIDER_MHZ
+    free = run_divider(folder, header, netlist, corner, vdd, DIVIDE, held=False)
+    figures = {"divider_free_edges": free_edges(free["clk"], free["div"], FREE_CYCLES, DIVIDE)}
+    result = {"figures": figures}
+
+    for divide in CHECK_DIVIDES:
+        edges = run_divider(folder, header, netlist, corner, vdd, divide, held=True)
+        if edges["release"].size == 0:
+            raise LoopError(f"divider reset never released at N = {divide}")
+        release = edges["release"][0]
+        end = edges["time"][-1]
+        count = release_division(edges["clk"], release, edges["div"], end, divide, period)
+        figures[f"divider_count_n{divide}"] = count
+        if divide != DIVIDE:
+            continue
+
+        first = edges["div"][edges["div"] > release][0]
+        _, result["latency"] = release_count(edges["clk"], release, first)
+        time, trace = edges["time"], edges["trace"]
+        low = measure.crossings(time, trace, 0.1 * vdd, "rise")
+        high = measure.crossings(time, trace, 0.9 * vdd, "rise")
+        result["ramp"] = (high[high > first - 1e-9][0] - low[low > first - 1e-9][0]) / 0.8
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -1103,7 +1191,9 @@ def main(arguments):
         codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
                                float(env["SIGNOFF_TEMP"]), corner)
         figures["cpu_codes_s"] = clock.lap()
-        latency, ramp = measure_divider(folder, header, netlist, corner, vdd)
+        divider = measure_divider(folder, header, netlist, corner, vdd)
+        latency, ramp = divider["latency"], divider["ramp"]
+        figures.update(divider["figures"])
         figures["cpu_divider_s"] = clock.lap()
         tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
         figures["cpu_tdc_s"] = clock.lap()

@@ -546,7 +546,7 @@ def print_figures(figures):
 
 
 def measure_blocks(folder, header, netlist, corner, vdd, own_temp):
-    """Ring at every band and -40, 27 and 125 C, the divider's latency and the TDC's taps."""
+    """Ring at every band and -40, 27 and 125 C, the divider's counts and latency, and the TDC's taps."""
     rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_ring")
     try:
         own = measure_ring(rig, own_temp)
@@ -555,9 +555,10 @@ def measure_blocks(folder, header, netlist, corner, vdd, own_temp):
             mids[temp] = mid_code_bands(rig, temp, own)
     finally:
         rig.close()
-    latency, ramp = loop.measure_divider(folder, header, netlist, corner, vdd)
-    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, ramp)
-    return {"own": own, "mids": mids, "latency": latency, "tau": tau, "thresholds": tdc_thresholds(tau, centre)}
+    divider = loop.measure_divider(folder, header, netlist, corner, vdd)
+    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
+    return {"own": own, "mids": mids, "latency": divider["latency"], "divider": divider["figures"], "tau": tau,
+            "thresholds": tdc_thresholds(tau, centre)}
 
 
 def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
@@ -570,7 +571,7 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     params = {"latency": blocks["latency"], "thresholds": blocks["thresholds"], "tau": tau,
               "alpha": own.alpha(band_800, code_800), "table": table}
     alpha_low, alpha_high = gain_extremes(own, tau)
-    figures.update({"tau_ps": tau * 1e12, "divider_latency_ps": blocks["latency"] * 1e12,
+    figures.update({"tau_ps": tau * 1e12, "divider_latency_ps": blocks["latency"] * 1e12, **blocks["divider"],
                     "alpha_min": alpha_low, "alpha_max": alpha_high,
                     "g_min": alpha_low * T_REF / tau, "g_max": alpha_high * T_REF / tau})
 

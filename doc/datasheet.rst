@@ -253,6 +253,39 @@ right at 1.9 GHz.
      - 217
      - 256
 
+Of its 256 states, 240 lie outside the count cycle at N = 16 and 208 at
+N = 12, and the counter keeps such a state until it is reset. The state with
+every flip-flop low is one of them. The model and loop benches start the
+divider in that state by an initial condition and check that a reset held
+from t = 0 and released between clock edges clears it. After the release
+the divider must count exactly N clock edges to its first div edge and
+again between later div edges, over 48 clock edges at N = 16 and at
+N = 12. A free run from the same start with no reset must give at least
+twice as many div edges in 48 clock cycles as the count cycle does (3 at
+N = 16), otherwise the initial condition did not take and the bench fails.
+The initial condition is set on the flip-flop outputs alone, because the
+clock is low at t = 0. The table below gives the figures of these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+   * - Clock edges to the first div edge, N = 16
+     - 16
+     - 16
+     - 16
+   * - Clock edges to the first div edge, N = 12
+     - 12
+     - 12
+     - 12
+   * - div edges in 48 cycles of the free run, N = 16
+     - 21
+     - 21
+     - 21
+
 3 Output blocks
 ===============
 

@@ -815,7 +815,7 @@ def measure_loop(env, folder, loop):
                            float(env["SIGNOFF_TEMP"]), env["SIGNOFF_CORNER"])
     blocks = folder / "blocks"
     blocks.mkdir(parents=True, exist_ok=True)
-    _, ramp = bench.measure_divider(blocks, header, netlist, env["SIGNOFF_CORNER"], vdd)
+    ramp = bench.measure_divider(blocks, header, netlist, env["SIGNOFF_CORNER"], vdd)["ramp"]
     tau, _ = bench.measure_tdc(blocks, header, netlist, env["SIGNOFF_CORNER"], vdd, ramp)
     step = codes["df_per_lsb_khz"] * 1e3
     return {"band": codes["coarse"], "fine": codes["fine"], "fine_step_hz": step,

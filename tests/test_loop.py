@@ -166,6 +166,125 @@ def test_release_count_without_edge_raises():
         loop.release_count(RING * np.arange(10), 5.1 * RING, 5.2 * RING)
 
 
+def divider_run(divide, runs=3, latency=430e-12):
+    """Clock edges, a release before clock edge 8 and div edges every divide edges after it."""
+    clocks = 0.43e-9 + RING * np.arange(10 + runs * divide)
+    release = clocks[7] + 0.85 * RING
+    divs = [clocks[0] + latency] + [clocks[7 + k * divide] + latency for k in range(1, runs + 1)]
+    return clocks, release, np.array(divs), clocks[-1] + 0.9 * RING
+
+
+@pytest.mark.parametrize("divide", [12, 16])
+def test_release_division_known_count(divide):
+    clocks, release, divs, end = divider_run(divide)
+    assert loop.release_division(clocks, release, divs, end, divide, RING) == divide
+
+
+def test_release_division_rejects_the_other_ratio():
+    clocks, release, divs, end = divider_run(12)
+    with pytest.raises(loop.LoopError):
+        loop.release_division(clocks, release, divs, end, 16, RING)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_release_division_off_by_one_raises(shift):
+    clocks, release, divs, end = divider_run(16)
+    first = divs.copy()
+    first[1:] += shift * RING
+    later = divs.copy()
+    later[2:] += shift * RING
+    for moved in (first, later):
+        with pytest.raises(loop.LoopError):
+            loop.release_division(clocks, release, moved, end, 16, RING)
+
+
+def test_release_division_needs_three_edges_after_the_release():
+    clocks, release, divs, end = divider_run(16, runs=2)
+    with pytest.raises(loop.LoopError):
+        loop.release_division(clocks, release, divs, end, 16, RING)
+
+
+def test_release_division_sees_a_divider_that_stops():
+    clocks, release, divs, end = divider_run(12)
+    more = clocks[-1] + RING * np.arange(1, 12)
+    assert loop.release_division(np.append(clocks, more[:10]), release, divs, end + 10 * RING, 12, RING) == 12
+    with pytest.raises(loop.LoopError):
+        loop.release_division(np.append(clocks, more), release, divs, end + 11 * RING, 12, RING)
+
+
+def free_divs(edges, cycles=48):
+    clocks = 0.43e-9 + RING * np.arange(cycles + 1)
+    return clocks, clocks[np.linspace(0, cycles - 1, edges).astype(int)] + 430e-12
+
+
+def test_free_edges_known_count():
+    clocks, divs = free_divs(21)
+    assert loop.free_edges(clocks, np.append(divs, clocks[-1] + 430e-12), 48, 16) == 21
+
+
+@pytest.mark.parametrize("edges", [3, 5])
+def test_free_edges_near_the_count_cycle_raise(edges):
+    clocks, divs = free_divs(edges)
+    with pytest.raises(loop.LoopError):
+        loop.free_edges(clocks, divs, 48, 16)
+
+
+def test_free_edges_need_the_whole_run():
+    clocks, divs = free_divs(21)
+    with pytest.raises(loop.LoopError):
+        loop.free_edges(clocks[:-1], divs, 48, 16)
+
+
+def write_divider_wave(path, release=10.2e-9):
+    time = np.arange(0, 30e-9, 5e-12)
+    clk = np.where((time - 0.3e-9) % RING < RING / 2, 1.8, 0.0)
+    rst = np.where(time < release, 1.8, 0.0)
+    div = np.where((time > 4e-9) & (time < 20e-9), 1.8, 0.0)
+    np.savetxt(path, np.column_stack((time, clk, rst, div)))
+
+
+def test_divider_edges_from_wave(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_divider_wave(path)
+    edges = loop.divider_edges(path, 1.8)
+    assert edges["clk"].size == 24
+    assert edges["clk"][0] == pytest.approx(0.3e-9, abs=5e-12)
+    assert list(edges["release"]) == pytest.approx([10.2e-9], abs=5e-12)
+    assert list(edges["div"]) == pytest.approx([4e-9], abs=5e-12)
+
+
+def test_divider_edges_missing_or_garbled(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.divider_edges(tmp_path / "none.txt", 1.8)
+    path = tmp_path / "divider.txt"
+    path.write_text("0 0 1.8 0\n5e-12 0 1.8\n")
+    with pytest.raises(ValueError):
+        loop.divider_edges(path, 1.8)
+
+
+@pytest.mark.parametrize("divide, levels", [(16, "10000"), (12, "01100")])
+def test_divider_deck_ratio_and_start(tmp_path, divide, levels):
+    deck = tmp_path / "divider.spice"
+    loop.write_divider_deck(deck, "header.spice", "cells.spice", "tt_1v80_27c", "wave.txt", divide, held=True)
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    found = "".join("1" if f"Vn{k} n_{k} 0 {{vdd}}" in lines else "0" for k in reversed(range(5)))
+    assert found == levels
+    assert ".ic " + " ".join(f"v(xdivider.qb{k})=0" for k in range(8)) in lines
+    assert "set num_threads=1" in lines
+    assert "Vhold hold_source 0 PWL(" in text
+
+
+def test_free_deck_holds_no_reset(tmp_path):
+    deck = tmp_path / "divider.spice"
+    loop.write_divider_deck(deck, "header.spice", "cells.spice", "tt_1v80_27c", "wave.txt", 16, held=False)
+    lines = deck.read_text().splitlines()
+    assert "Vhold hold_source 0 0" in lines
+    stop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+    assert stop == pytest.approx((loop.FREE_CYCLES + 1) * RING)
+
+
 def test_ring_period_from_window():
     ring = 1e-9 + RING * np.arange(100)
     period, last = loop.ring_period(ring, 20e-9, 60e-9)
