@@ -639,7 +639,7 @@ def write_divider_deck(path, header, netlist, corner, wave, divide, held):
         "set num_threads=1",
         f"tran {period / STEPS_A_CYCLE:.4g} {stop:.6e} 0 {period / STEPS_A_CYCLE:.4g}",
         "set wr_singlescale",
-        f"wrdata {wave} v(clk) v(rst) v(div)",
+        f"wrdata {wave} v(clk) v(rst) v(div) {' '.join(f'v(xdivider.qb{k})' for k in range(8))}",
         ".endc",
         ".end",
     ]
@@ -683,12 +683,27 @@ def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
     return fit_tdc(delays, codes)
 
 
+def start_low(values, vdd):
+    """Every qb node below a tenth of vdd at the first time point, or the initial condition did not take.
+
+    Without it the operating point leaves the qb nodes high, which is also
+    outside the count cycle, so the edge count alone cannot tell.
+    """
+    levels = [float(values[f"qb{k}"][0]) for k in range(8)]
+    if max(levels) > 0.1 * vdd:
+        raise LoopError("divider did not start with every qb node low: "
+                        + " ".join(f"{level:.2f}" for level in levels) + " V")
+    return levels
+
+
 def divider_edges(wave, vdd):
     """Clock and div rises, rst falls, and the div trace of one divider run."""
     wave = Path(wave)
     if not wave.is_file():
         raise LoopError(f"{wave}: no such divider wave")
-    time, values = measure.read_wrdata(wave, ["clk", "rst", "div"], single_scale=True)
+    names = ["clk", "rst", "div"] + [f"qb{k}" for k in range(8)]
+    time, values = measure.read_wrdata(wave, names, single_scale=True)
+    start_low(values, vdd)
     return {"clk": measure.crossings(time, values["clk"], vdd / 2, "rise"),
             "release": measure.crossings(time, values["rst"], vdd / 2, "fall"),
             "div": measure.crossings(time, values["div"], vdd / 2, "rise"),

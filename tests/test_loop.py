@@ -235,12 +235,13 @@ def test_free_edges_need_the_whole_run():
         loop.free_edges(clocks[:-1], divs, 48, 16)
 
 
-def write_divider_wave(path, release=10.2e-9):
+def write_divider_wave(path, release=10.2e-9, start=0.0):
     time = np.arange(0, 30e-9, 5e-12)
     clk = np.where((time - 0.3e-9) % RING < RING / 2, 1.8, 0.0)
     rst = np.where(time < release, 1.8, 0.0)
     div = np.where((time > 4e-9) & (time < 20e-9), 1.8, 0.0)
-    np.savetxt(path, np.column_stack((time, clk, rst, div)))
+    qb = [np.where(time < 1e-9, start, 1.8 * (k % 2)) for k in range(8)]
+    np.savetxt(path, np.column_stack((time, clk, rst, div, *qb)))
 
 
 def test_divider_edges_from_wave(tmp_path):
@@ -251,6 +252,21 @@ def test_divider_edges_from_wave(tmp_path):
     assert edges["clk"][0] == pytest.approx(0.3e-9, abs=5e-12)
     assert list(edges["release"]) == pytest.approx([10.2e-9], abs=5e-12)
     assert list(edges["div"]) == pytest.approx([4e-9], abs=5e-12)
+
+
+@pytest.mark.parametrize("start", [0.3, 1.76])
+def test_divider_edges_need_every_qb_low_at_the_start(tmp_path, start):
+    path = tmp_path / "divider.txt"
+    write_divider_wave(path, start=start)
+    with pytest.raises(loop.LoopError):
+        loop.divider_edges(path, 1.8)
+
+
+def test_divider_deck_writes_the_qb_nodes(tmp_path):
+    deck = tmp_path / "divider.spice"
+    loop.write_divider_deck(deck, "header.spice", "cells.spice", "tt_1v80_27c", "wave.txt", 16, held=False)
+    line = next(line for line in deck.read_text().splitlines() if line.startswith("wrdata"))
+    assert line.split()[2:] == ["v(clk)", "v(rst)", "v(div)"] + [f"v(xdivider.qb{k})" for k in range(8)]
 
 
 def test_divider_edges_missing_or_garbled(tmp_path):
