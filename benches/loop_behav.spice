@@ -48,7 +48,7 @@ Xclkgen vdd vddd vss ref_in clk_logic div_logic
 + coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
 + fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
 + tie_high tie_low tie_low tie_low tie_low
-+ div_rst tie_low
++ div_rst tie_low tie_low
 + tie_high tie_low tie_low tie_low tie_low tie_low
 + tie_low compare_logic
 + clk_out  clkgen

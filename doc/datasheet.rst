@@ -253,18 +253,17 @@ right at 1.9 GHz.
      - 217
      - 256
 
-Of its 256 states, 240 lie outside the count cycle at N = 16 and 208 at
-N = 12, and the counter keeps such a state until it is reset. The state with
-every flip-flop low is one of them. The model and loop benches start the
-divider in that state by an initial condition and check that a reset held
-from t = 0 and released between clock edges clears it. After the release
-the divider must count exactly N clock edges to its first div edge and
-again between later div edges, over 48 clock edges at N = 16 and at
-N = 12. A free run from the same start with no reset must give at least
-twice as many div edges in 48 clock cycles as the count cycle does (3 at
-N = 16), otherwise the initial condition did not take and the bench fails.
-The initial condition is set on the flip-flop outputs alone, because the
-clock is low at t = 0. The table below gives the figures of these runs.
+Of its 256 states, 240 lie off the count cycle at N = 16 and 208 at
+N = 12, and the counter keeps such a state until it is reset, so the logic
+holds it in reset from its own reset until the band search (section 4.1).
+The model and loop benches start the divider with every qb node low by an
+initial condition, hold rst from t = 0 and release it between clock edges.
+The divider must then count exactly N clock edges to its first div edge and
+between the next two, at N = 16 and 12, and every qb node must read low at
+the first time point. A free run from the same state with no reset must
+give at least twice as many div edges in 48 clock cycles as the count cycle
+does, or the bench fails. The table below gives these figures from the
+model bench runs of commit XXXXXXX (schematic, ``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -486,11 +485,11 @@ the value read after reset.
      - GAIN
      - Kp to acquire [2:0], Ki to acquire [5:3], Kp to track [8:6], Ki to
        track [11:9], lock count in fours [15:12]
-     - 0x8D5E
+     - 0x8B1E
    * - 3
      - STATUS
      - locked [0], loss of lock [1] (sticky, cleared by any write),
-       calibration failed [2], busy [3]
+       calibration failed [2], busy [3], lock timeout [4]
      - 0x0000
    * - 4
      - BAND
@@ -512,9 +511,21 @@ The presets in DIVIDE, BAND and FINE act only on a command, so they can be
 written while the loop is locked. A start-calibration command takes the N
 preset and runs a band search, and a write during a search aborts it and
 starts a new one after the settle wait. A warm-start command takes all three
-presets at once and closes the loop on the running divider. An enabling
+presets at once, restarts the divider and closes the loop. An enabling
 write of CONTROL with no command bit set also starts a band search. The
 search keeps its last trial on the bank until the chosen band replaces it.
+
+The divider output ``div_rst`` is asserted from reset, while the loop is
+idle and through the settle wait, because the divider's twisted-ring counter
+keeps a power-up state off its count cycle until it is reset. It is released
+on the reference edge that starts the band search, four cycles before the
+first count. A warm start asserts it for one cycle and releases it on the
+reference edge that starts acquisition, since a new N applied to a running
+counter can leave the cycle. If an acquisition, or a relock after loss of
+lock, has not locked within 8192 cycles (164 us), the loop stops with
+calibration failed and lock timeout set and busy clear. The bound is about
+twice the slowest capture seen, a 4% frequency error that the logic bench
+locks in about 3940 cycles. Any start command clears both flags.
 
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
@@ -567,13 +578,18 @@ search. With duty enable clear, the trim code is 16 and the DCA code is 32.
 4.3 Verification
 ----------------
 
-The logic bench (``make logic``) closes the loop around a plant model and
-passes its 26 cases, among them one for each register, one for each of
-the design review's findings FL7 to FL10 and CP4, and the end-band cases of
-the calibration-failure rule (failure note 1.7). Its plant comparator has a trim
-step of 3.75 mV and its DCA a step of 0.25% from 48.6% at code 32. The table
-below gives the duty cases, each run for 4400 decisions with one repeated
-trim search.
+The logic bench (``make logic``) closes the loop around a plant model. Its
+plant steps the divider's own counter state, and the bench starts the
+divider from each of the 240 power-up states off the count cycle at N = 16
+and the 208 at N = 12, every one of which calibrates and locks. It has a
+case for each register, one for each of the design review's findings FL7 to
+FL10, CP4 and TL9, the end-band cases of the calibration-failure rule
+(failure note 1.7), and a warm start and a relock that cannot lock and end
+in the timeout 8194 cycles later. The run of the logic at commit XXXXXXX
+passed all 33 cases. Its plant comparator has a trim step of 3.75 mV and its
+DCA a step of 0.25% from 48.6% at code 32. The table below gives the duty
+cases of that run, each run for 4400 decisions with one repeated trim
+search.
 
 .. list-table::
    :header-rows: 1
@@ -583,16 +599,17 @@ trim search.
      - DCA codes while tracking
      - Duty
    * - +45 mV
-     - 27
-     - 36 and 37
-     - 49.60 and 49.85%
+     - 4
+     - 37 and 38
+     - 49.85 and 50.10%
    * - -45 mV
-     - 3
-     - 36 and 37
-     - 49.60 and 49.85%
+     - 28
+     - 37 and 38
+     - 49.85 and 50.10%
 
 The stock OpenROAD flow (``make flow``) routes it with no violation, and the
-worst slacks are +1.311 ns for setup and +0.207 ns for hold at
+worst slacks of the same commit's run are +1.355 ns for setup and +0.207 ns
+for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
 
 5 Closed loop

@@ -468,9 +468,17 @@ yet" stands in ``signoff/pending``.
      - The divider starts the band search from its power-up state, 240 of
        256 states at N = 16 lie outside its cycle, and calibration fails.
      - blocker
-     - The divider held in reset until a reference edge before the first
-       count, and a bound on acquisition that raises calibration failure.
-     - Not built yet.
+     - The divider held in reset from the logic's reset and while idle
+       through the settle wait, released on the reference edge that starts
+       the search and held for a cycle at a warm start, and a bound of 8192
+       cycles on acquisition and relock that raises calibration failure and
+       the lock timeout flag.
+     - Logic bench cases ``cold_stray_n16`` and ``cold_stray_n12``, which
+       start the plant's counter from each of the 240 and 208 states off
+       the cycle, ``warm_stray_state``, ``warm_timeout`` and
+       ``relock_timeout`` (row logic_bench), the reset test's lock timeout
+       output (row logic_reset), the divider runs of the model and loop
+       benches at every corner from every qb node low, and failure note 1.9.
    * - TL10
      - The comparator's offset has sigma = 29 mV under mismatch, and one
        seed in 40 lies outside the trim range.

@@ -102,6 +102,39 @@ cases on the plant model. The model bench at tt_1v80_27c on the first
 six-bit bank (schematic with estimated wire loads, run of commit 09ff79f)
 locked from a cold start in 84.0 us at N = 12 and 84.5 us at N = 16.
 
+1.9 Divider never reset before the band search
+----------------------------------------------
+
+The logic raised ``div_rst`` only for the two cycles before acquisition, so
+the band search counted a divider that had never been reset. Its
+twisted-ring counter keeps a state off its count cycle for ever, and 240 of
+its 256 states lie off the cycle at N = 16 and 208 at N = 12. From every qb
+node low a transistor run gave 21 divider edges in 48 clock cycles against 3,
+so every trial band read fast and the search failed. A retried cold start
+failed the same way, and a warm start in such a state stayed in acquisition
+with busy set and no flag, because loss of lock is armed only in lock. Every
+bench hid it, because each released the divider through its own hold input,
+and the logic bench's plant had no counter state.
+
+The logic now holds the divider in reset from its own reset, through the
+idle state and the settle wait, and releases it on the reference edge that
+starts the search, four guard cycles before the first count. A warm start
+holds it for one cycle as well, because a new N on a running counter can
+leave the cycle (2 of the 12 states of N = 12 do under N = 16). An
+acquisition or relock that has not locked within 8192 cycles raises
+calibration failure with the timeout flag, STATUS bit 4. The plant now steps
+the counter's own state, so the logic bench starts it from every state off
+the cycle at N = 16 and 12, and the divider runs of the model and loop
+benches start with every qb node low by an initial condition.
+
+The loop bench's warm starts begin at a chosen phase error, which needs the
+divider running and aligned before the warm start, while the logic now
+holds it until acquisition begins. The top netlist therefore passes the
+divider reset through a kit multiplexer instead of an OR gate. Its select
+is tied low in the product. The bench raises it to hold and release the
+divider itself, and lowers it 2.25 cycles after the warm start, once the
+logic has released ``div_rst``, which the bench checks in the logic's trace.
+
 2 Bias and DCO
 ==============
 
@@ -974,3 +1007,18 @@ reference, so the model's edge wrapped by a whole period and the agreement
 failed with no divider edge within half a period. The model now takes the
 divider edge within half a period either side, with a unit test of a leading
 and a lagging edge.
+
+5.17 Stale TDC code in the model after a release
+------------------------------------------------
+
+With the divider held until the warm start, the model's step runs read TDC
+code 0 where 8 was set, from the first cycle on. The taps were sampled 1 ps
+after the reference edge, at the same time point as the logic clock's fall,
+on which ``div_rst`` now changes. d_cosim passes queued inputs one at a time
+and, when one of them changes an output, shortens the time step and drops
+the inputs behind it, and these were the taps. The logic kept the taps' reset
+value until they next changed. The model's tap samplers now switch 300 ps
+after the reference edge, as the TDC's flops do after the divider edge, and
+the step runs read 8 again. The transistor and settling decks sample the
+taps on the divider edge, some 250 ps after the logic clock's fall.
+

@@ -158,6 +158,7 @@ module clkgen_ctrl #(
         .clk         (clk),
         .rst_n       (rst_n),
         .error       (error),
+        .slip        (slip),
         .run         (filter_run),
         .tracking    (tracking),
         .kp_acquire  (kp_acquire),

@@ -5,10 +5,9 @@
 // An acquisition that has not locked within ACQUIRE_CYCLES ends in
 // calibration failure with the timeout flag, because a preset outside the
 // fine range or a stale warm start would otherwise leave the loop busy for
-// ever. 8192 cycles (164 us) is about twice the slowest capture met, a 4%
-// frequency error at the wide-range detector's limit, which the logic bench
-// locks in about 4200 cycles. The model's captures after a band search take
-// under 1000 cycles at every corner.
+// ever. 8192 cycles (164 us) is five times the slowest capture met, a 5.2%
+// start at the slow corner's loop gain, which the logic bench locks in
+// about 1600 cycles.
 module sequencer #(
     parameter int SETTLE_CYCLES  = 2048,
     parameter int RELEASE_CYCLES = 2,

@@ -1179,6 +1179,42 @@ module logic_tb;
         end_case("relock_timeout", $sformatf("bound %0d cycles, flagged %0d cycles after the loss", bound, cycles));
     endtask
 
+    // Starts 0 to 5.2% off at the loop gains of the three corners (alpha and
+    // tau from the model bench), which must all lock within the bound.
+    task automatic capture_sweep_case(string name, real alpha, real tau);
+        int cycles;
+        int code;
+        int starts;
+        int good;
+        int slowest;
+
+        begin_case();
+        starts  = 0;
+        good    = 0;
+        slowest = 0;
+        for (int percent_tenths = -52; percent_tenths <= 52; percent_tenths += 4) begin
+            set_plant(TOP_MHZ, 0.0);
+            u_plant.alpha  = alpha;
+            u_plant.tau_ns = tau;
+            reset_dut();
+            code = lock_code(band_16, 800.0) + int'($rtoi(real'(percent_tenths) * 1.0e-3 / alpha));
+            hold_ring(band_16, code);
+            write_reg(DIVIDE, 16'd16);
+            write_reg(BAND, 16'(band_16));
+            write_reg(FINE, 16'(code));
+            write_reg(CONTROL, WARM_START);
+            wait_lock(dut.u_sequencer.ACQUIRE_CYCLES + 4, cycles);
+            starts++;
+            if (locked) good++;
+            if (cycles > slowest) slowest = cycles;
+        end
+        u_plant.alpha  = 2.0e-4;
+        u_plant.tau_ns = 0.030;
+        check(good == starts, "all_locked");
+        end_case(name, $sformatf("alpha %.3g  tau %.1f ps  %0d of %0d starts within 5.2%% locked, slowest after %0d cycles",
+                                 alpha, tau * 1.0e3, good, starts, slowest));
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -1234,6 +1270,9 @@ module logic_tb;
         warm_stray_case();
         warm_timeout_case();
         relock_timeout_case();
+        capture_sweep_case("capture_sweep_ss", 1.29e-4, 0.0422);
+        capture_sweep_case("capture_sweep_tt", 1.63e-4, 0.0337);
+        capture_sweep_case("capture_sweep_ff", 2.08e-4, 0.0274);
 
         $display("failures = %0d", failures);
         $finish;
