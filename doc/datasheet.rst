@@ -263,7 +263,7 @@ between the next two, at N = 16 and 12, and every qb node must read low at
 the first time point. A free run from the same state with no reset must
 give at least twice as many div edges in 48 clock cycles as the count cycle
 does, or the bench fails. The table below gives these figures from the
-model bench runs of commit XXXXXXX (schematic, ``signoff sim``).
+model bench runs of commit 5e19a02 (schematic, ``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -523,13 +523,18 @@ first count. A warm start asserts it for one cycle and releases it on the
 reference edge that starts acquisition, since a new N applied to a running
 counter can leave the cycle. If an acquisition, or a relock after loss of
 lock, has not locked within 8192 cycles (164 us), the loop stops with
-calibration failed and lock timeout set and busy clear. The bound is about
-twice the slowest capture seen, a 4% frequency error that the logic bench
-locks in about 3940 cycles. Any start command clears both flags.
+calibration failed and lock timeout set and busy clear. The bound is five
+times the slowest capture seen, a 5.2% start at the slow corner's loop
+gain, which the logic bench locks in 1606 cycles. Any start command clears
+both flags.
 
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
 Kp = 1 and Ki = 1/64 while tracking, and lock is declared after 32 cycles.
+While the slip count is not zero the error is forced to 8 with its sign,
+and each step of the count moves the integrator by 32 codes. This frequency
+term damps the capture of a band-search miss and nets to zero once the count
+has unwound (failure note 1.10).
 
 4.2 Duty loop
 -------------
@@ -584,9 +589,10 @@ divider from each of the 240 power-up states off the count cycle at N = 16
 and the 208 at N = 12, every one of which calibrates and locks. It has a
 case for each register, one for each of the design review's findings FL7 to
 FL10, CP4 and TL9, the end-band cases of the calibration-failure rule
-(failure note 1.7), and a warm start and a relock that cannot lock and end
-in the timeout 8194 cycles later. The run of the logic at commit XXXXXXX
-passed all 33 cases. Its plant comparator has a trim step of 3.75 mV and its
+(failure note 1.7), a warm start and a relock that cannot lock and end in
+the timeout 8194 cycles later, and sweeps of starts up to 5.2% off at the
+three corners' loop gains. The run of the logic at commit 5e19a02 passed
+all 36 cases. Its plant comparator has a trim step of 3.75 mV and its
 DCA a step of 0.25% from 48.6% at code 32. The table below gives the duty
 cases of that run, each run for 4400 decisions with one repeated trim
 search.
@@ -608,7 +614,7 @@ search.
      - 49.85 and 50.10%
 
 The stock OpenROAD flow (``make flow``) routes it with no violation, and the
-worst slacks of the same commit's run are +1.355 ns for setup and +0.207 ns
+worst slacks of the same commit's run are +1.225 ns for setup and +0.196 ns
 for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
 

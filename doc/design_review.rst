@@ -293,12 +293,14 @@ findings, the fix and the test or run that covers each now.
      - Capture of a 4% error took 15,700 reference cycles.
      - moderate
      - The doubled gains of FL16 cut it to about 4,100 cycles (82 us) in the
-       logic bench.
-     - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``,
-       and the model bench's cold starts for N 12 and 16 at every corner,
-       which locked 83.7 to 102.3 us after reset, about 19 us at most after
-       the wait and the six-bit search, in the CI run of commit 4cff024, so
-       no acquisition aid was added.
+       logic bench. A frequency term of 32 codes for each step of the slip
+       count was added when a cold start at ss did not lock within 164 us
+       (failure note 1.10).
+     - Logic bench cases ``capture_slow_4pct`` and ``capture_fast_4pct``
+       (about 860 cycles) and ``capture_sweep_ss``, ``_tt`` and ``_ff``
+       (every start within 5.2% locks within 1606 cycles at the three
+       corners' loop gains), and the model bench's cold starts for N 12 and
+       16 at every corner (row ramp_lock).
    * - FL15
      - The DCO bench ran at its own time limit in CI.
      - serious

@@ -134,6 +134,33 @@ divider reset through a kit multiplexer instead of an OR gate. Its select
 is tied low in the product. The bench raises it to hold and release the
 divider itself, and lowers it 2.25 cycles after the warm start, once the
 logic has released ``div_rst``, which the bench checks in the logic's trace.
+The model's warm starts now hold its phase until acquisition begins, so its
+first divider edges sit a few picoseconds elsewhere in the TDC's bins than
+before. The loop bench's agreement moved from 3.5, 7.0 and 16.1% to 16.4,
+15.8 and 15.5% at tt, ss and ff (``signoff sim``, commit 5e19a02), within
+the 20% limit.
+
+1.10 Undamped capture at the slow corner
+----------------------------------------
+
+With the divider held until the search, the model bench's cold start at
+ss_1v71_125c and N = 16 ended on band 4 as before but did not lock, and the
+new bound ended it in calibration failure 164 us after the search
+(``signoff sim``, commit b528e44). The old run had locked 19 us after the
+search from a start that differed by a few picoseconds of phase. While the
+slip count is not zero the error is forced to 8 with its sign, so the fine
+code ramps at Ki times 8 a cycle with only the fixed proportional step for
+damping, and the integrator overshoots by about the starting error while the
+count unwinds. A logic bench sweep at the slow corner's loop gain (alpha
+1.3e-4, tau 42 ps) found that the capture time grew with the square of the
+starting error, 3400 cycles at 2.4% and 7600 at 3.6%, and that no start of
+3.9% or more locked within 8192 cycles. The PI filter now adds 32 codes to
+its integrator for each step of the slip count, which puts the count's
+phase into the fine code and nets to zero once the count has unwound. The
+same sweep, up to 5.2% either way, then locked within 1606 cycles at the
+slow corner's gain, 1257 at tt and 987 at ff (cases ``capture_sweep_ss``,
+``_tt`` and ``_ff``), and the 4% cases lock in about 860 cycles instead of
+3940.
 
 2 Bias and DCO
 ==============
@@ -1014,11 +1041,12 @@ and a lagging edge.
 With the divider held until the warm start, the model's step runs read TDC
 code 0 where 8 was set, from the first cycle on. The taps were sampled 1 ps
 after the reference edge, at the same time point as the logic clock's fall,
-on which ``div_rst`` now changes. d_cosim passes queued inputs one at a time
-and, when one of them changes an output, shortens the time step and drops
-the inputs behind it, and these were the taps. The logic kept the taps' reset
-value until they next changed. The model's tap samplers now switch 300 ps
-after the reference edge, as the TDC's flops do after the divider edge, and
-the step runs read 8 again. The transistor and settling decks sample the
+on which ``div_rst`` now changes. d_cosim hands its queued inputs to the
+logic in time order, and when one of them changes an output it shortens the
+time step and clears the rest of its queue (read in ngspice's source of the
+model), so the taps queued behind the clock never reached the logic, which
+read them as 0 until they next changed. The model's tap samplers now switch
+300 ps after the reference edge, as the TDC's flops do after the divider
+edge, and the step runs read 8 again. The transistor and settling decks sample the
 taps on the divider edge, some 250 ps after the logic clock's fall.
 

@@ -7,7 +7,8 @@
 // fine range or a stale warm start would otherwise leave the loop busy for
 // ever. 8192 cycles (164 us) is five times the slowest capture met, a 5.2%
 // start at the slow corner's loop gain, which the logic bench locks in
-// about 1600 cycles.
+// about 1600 cycles, and 7.6 times the model's slowest capture after a band
+// search, 21.6 us at ss_1v71_125c.
 module sequencer #(
     parameter int SETTLE_CYCLES  = 2048,
     parameter int RELEASE_CYCLES = 2,

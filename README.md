@@ -40,9 +40,9 @@ The table below gives the figures against the specification's limits, from the w
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.311 and 0.207 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
-The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the bench holds the presets on the code lines through it with one kit OR gate a line, on a supply of its own (failure note 5.15). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
+The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the bench holds the presets on the code lines through it with one kit OR gate a line, on a supply of its own (failure note 5.15). The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
-The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
+The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
 CPU time of each bench in the run of commit 4cff024, with the other benches beside it on 8 cores: dco 542, 539 and 512 CPU-seconds at tt, ss and ff; carry 159 to 192 a sample at tt; model 1319, 1278 and 1187 (of which the noise budget 140, 132 and 136); loop 846, 770 and 948 (transistor cycles 547, 511 and 634). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
