@@ -263,7 +263,8 @@ between the next two, at N = 16 and 12, and every qb node must read low at
 the first time point. A free run from the same state with no reset must
 give at least twice as many div edges in 48 clock cycles as the count cycle
 does, or the bench fails. The table below gives these figures from the
-model bench runs of commit 5e19a02 (schematic, ``signoff sim``).
+model bench in the whole CI run of commit 03300d3 (schematic). The loop
+bench's runs of the same commit gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -630,9 +631,11 @@ transistors alone then start in lock in the acquisition gear and take a
 are taken over the four reference cycles that end on the stepped edge, and
 the agreement compares the divider-edge times after the step with the
 model's phase after the same step. The table below gives the figures of the
-``loop`` bench from the whole CI run of commit 4cff024 (schematic with
+``loop`` bench from the whole CI run of commit 03300d3 (schematic with
 estimated wire loads, and the model for the agreement). The transistor runs
-start from an operating point at the presets (failure note 5.15).
+start from an operating point at the presets (failure note 5.15), and the
+bench places the divider's phase itself until the logic has released it
+(failure note 1.9).
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +655,7 @@ start from an operating point at the presets (failure note 5.15).
    * - Settling run, lock after (cycles)
      - 39
      - 41
-     - 37
+     - 38
    * - Code change across the 4 tau step
      - -5
      - -4
@@ -662,17 +665,17 @@ start from an operating point at the presets (failure note 5.15).
      - -7
      - -5
    * - Reference spur (dBc)
-     - -66.6
-     - -71.9
-     - -58.7
+     - -64.8
+     - -76.2
+     - -59.6
    * - Power (mW)
      - 5.04
      - 4.16
      - 6.11
    * - Agreement with the model (%)
-     - 3.50
-     - 7.00
-     - 16.11
+     - 16.42
+     - 15.82
+     - 15.55
 
 The full transistor warm start at tt (``make loop``, commit b258fea, before
 the bias filters, the present gains and the six-bit DCO) locked after 61 cycles from code 15,
@@ -685,7 +688,7 @@ fine codes.
 The loop's dynamics are judged on the phase-domain model, whose DCO table,
 TDC thresholds and divider latency the ``model`` bench measures on the
 schematic at each corner. The table below gives its figures from the whole
-CI run of commit 4cff024. The bandwidth and peaking come from dithered
+CI run of commit 03300d3. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
 output frequencies. The ramps run from lock at -40 C up to 125 C and back,
@@ -711,13 +714,18 @@ each in 1 ms, for N 12 and N 16.
      - 
    * - Fine-code excursion on the ramps (LSB)
      - 409
-     - 683
+     - 682
      - 114
      - 
    * - Time to lock, N 12 and N 16 (us)
      - 85.5, 85.1
-     - 84.2, 102.3
+     - 84.3, 92.8
      - 86.1, 83.7
+     - 
+   * - Slowest capture after the search (us)
+     - 9.4
+     - 21.6
+     - 8.6
      - 
    * - Loop gain g, lowest and highest
      - 0.097, 0.103
@@ -746,9 +754,12 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 2048-cycle (41 us) wait and the six-bit band search, about 42 us, so the
-capture itself takes at most about 19 us (design review FL14). A cold start
-that ends in calibration failure gives no time.
+the 2048-cycle (41 us) wait and the six-bit band search, about 42 us. The
+capture is timed from the search's last change of the coarse code to the
+lock, over the cold starts at N 12 and 16 and at -40 C, 125 C and the
+corner's own temperature, and its slowest, 21.6 us, is well inside the
+164 us bound on acquisition. A cold start that ends in calibration failure
+gives no time.
 
 7 Jitter
 ========

@@ -31,20 +31,20 @@ The table below gives the figures against the specification's limits, from the w
 | Peaking over N and gain spread | ≤ 2 dB | 0.014, 0.669, 0.024 dB | `model` | model |
 | Duty after correction | 48 to 52% | 38.0 to 49.6 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
 | Duty before correction | reported | 33.1 to 45.2 % | `duty` | same |
-| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 37 cycles from code 15; step -5, -4 and -3 codes and correction -8, -7 and -5 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -66.58, -71.92, -58.70 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
+| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 38 cycles from code 15; step -5, -4 and -3 codes and correction -8, -7 and -5 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -64.85, -76.24, -59.56 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
 | Power at 800 MHz | ≤ 24 mW at tt | 5.04 at tt (4.16 at ss, 6.11 at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step | ≤ 20% | 3.50, 7.00, 16.11 % | `loop`, transistor cycles and the model's step | schematic and model |
-| Logic bench failures | 0 | 0 of 28 cases | `logic` (`make logic`) | logic around a plant model |
+| Model against transistors, phase step | ≤ 20% | 16.42, 15.82, 15.55 % | `loop`, transistor cycles and the model's step | schematic and model |
+| Logic bench failures | 0 | 0 of 36 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | 1.311 and 0.207 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.225 and 0.196 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
 The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the bench holds the presets on the code lines through it with one kit OR gate a line, on a supply of its own (failure note 5.15). The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the run of commit 4cff024, with the other benches beside it on 8 cores: dco 542, 539 and 512 CPU-seconds at tt, ss and ff; carry 159 to 192 a sample at tt; model 1319, 1278 and 1187 (of which the noise budget 140, 132 and 136); loop 846, 770 and 948 (transistor cycles 547, 511 and 634). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the run of commit 03300d3, with the other benches beside it on 8 cores: dco 553, 550 and 570 CPU-seconds at tt, ss and ff; carry 171 to 180 a sample at tt; model 1361, 1354 and 1222 (of which the noise budget 154, 163 and 166); loop 901, 841 and 1013 (transistor cycles 582, 496 and 606). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
@@ -67,7 +67,7 @@ The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by th
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit b492ffd with an empty HOME, on 8 cores) took 3093 s (52 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 310 unit tests passed, 21 of 22 spec items passed in 1937 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1093 s. It gave every figure of section 1 as the earlier whole run of commit 4cff024 did (3390 s), whose CPU times section 1 quotes. The commits after b492ffd change a text of the DCO schematic (its netlist is unchanged), the design review and the reasons of project rows in the pending list only, and CI was not run again on them. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 03300d3 with an empty HOME, on 8 cores) took 3562 s (59 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2282 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1212 s. Section 1 quotes its figures. The commits after it change documents, the reasons of project rows in the pending list, and the context lines of the logic fault's patch, whose change is the same and whose patched logic bench gave 70 failures in a run by hand. CI was not run again on them. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
