@@ -235,9 +235,29 @@ module logic_tb;
         @(negedge clk);
     endtask
 
+    // Warm start at N 16 on the N 16 band, the ring held at the preset until
+    // the command, with the divider's next edge placed taps past lock when
+    // taps is not negative
+    task automatic warm_start_n16(int code, int taps = -1);
+        hold_ring(band_16, code);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(code));
+        if (taps >= 0) align_divider(taps);
+        write_reg(CONTROL, WARM_START);
+    endtask
+
     task automatic wait_lock(int limit, output int cycles);
         cycles = 0;
         while (!locked && !cal_fail && cycles < limit) begin
+            @(posedge clk);
+            cycles++;
+        end
+    endtask
+
+    task automatic wait_loss(int limit, output int cycles);
+        cycles = 0;
+        while (!loss_of_lock && cycles < limit) begin
             @(posedge clk);
             cycles++;
         end
@@ -436,12 +456,7 @@ module logic_tb;
         begin_case();
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
-        hold_ring(band_16, fine_16);
-        write_reg(DIVIDE, 16'd16);
-        write_reg(BAND, 16'(band_16));
-        write_reg(FINE, 16'(fine_16));
-        align_divider(0);
-        write_reg(CONTROL, WARM_START);
+        warm_start_n16(fine_16, 0);
         wait_lock(WARM_LIMIT, cycles);
         check(locked, "locked_before");
         hold_check(200, held);
@@ -662,11 +677,7 @@ module logic_tb;
 
         // A 5% jump is out of the tracking range at once
         u_plant.drift = 0.05;
-        cycles = 0;
-        while (!loss_of_lock && cycles < 200) begin
-            @(posedge clk);
-            cycles++;
-        end
+        wait_loss(200, cycles);
         read_reg(STATUS, lost);
         check(lost[1] && !lost[0] && lost[3], "loss_and_busy");
         write_reg(STATUS, 16'd0);
@@ -830,12 +841,7 @@ module logic_tb;
         begin_case();
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
-        hold_ring(band_16, fine_16);
-        write_reg(DIVIDE, 16'd16);
-        write_reg(BAND, 16'(band_16));
-        write_reg(FINE, 16'(fine_16));
-        align_divider(0);
-        write_reg(CONTROL, WARM_START);
+        warm_start_n16(fine_16, 0);
         wait_lock(WARM_LIMIT, cycles);
         hold_check(100, held);
         check(locked, "locked_before");
@@ -1100,11 +1106,7 @@ module logic_tb;
         @(negedge clk);
         u_plant.power_up_divider(8'h00);
         reset_dut();
-        hold_ring(band_16, fine_16);
-        write_reg(DIVIDE, 16'd16);
-        write_reg(BAND, 16'(band_16));
-        write_reg(FINE, 16'(fine_16));
-        write_reg(CONTROL, WARM_START);
+        warm_start_n16(fine_16);
         wait_lock(WARM_LIMIT, cycles);
         check(locked, "locked");
         hold_check(HOLD_CYCLES, held);
@@ -1156,22 +1158,13 @@ module logic_tb;
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
         bound = dut.u_sequencer.ACQUIRE_CYCLES;
-        hold_ring(band_16, fine_16);
-        write_reg(DIVIDE, 16'd16);
-        write_reg(BAND, 16'(band_16));
-        write_reg(FINE, 16'(fine_16));
-        align_divider(0);
-        write_reg(CONTROL, WARM_START);
+        warm_start_n16(fine_16, 0);
         wait_lock(WARM_LIMIT, cycles);
         check(locked, "locked_before");
 
         // 40% fast is beyond the fine range of the band
         u_plant.drift = 0.40;
-        cycles = 0;
-        while (!loss_of_lock && cycles < 200) begin
-            @(posedge clk);
-            cycles++;
-        end
+        wait_loss(200, cycles);
         check(loss_of_lock, "loss_flagged");
         wait_lock(2 * bound, cycles);
         check(cal_fail && lock_timeout && !busy && !locked, "timeout_flagged");
@@ -1198,11 +1191,7 @@ module logic_tb;
             u_plant.tau_ns = tau;
             reset_dut();
             code = lock_code(band_16, 800.0) + int'($rtoi(real'(percent_tenths) * 1.0e-3 / alpha));
-            hold_ring(band_16, code);
-            write_reg(DIVIDE, 16'd16);
-            write_reg(BAND, 16'(band_16));
-            write_reg(FINE, 16'(code));
-            write_reg(CONTROL, WARM_START);
+            warm_start_n16(code);
             wait_lock(dut.u_sequencer.ACQUIRE_CYCLES + 4, cycles);
             starts++;
             if (locked) good++;
