@@ -592,8 +592,8 @@ case for each register, one for each of the design review's findings FL7 to
 FL10, CP4 and TL9, the end-band cases of the calibration-failure rule
 (failure note 1.7), a warm start and a relock that cannot lock and end in
 the timeout 8194 cycles later, and sweeps of starts up to 5.2% off at the
-three corners' loop gains. The run of the logic at commit 5e19a02 passed
-all 36 cases. Its plant comparator has a trim step of 3.75 mV and its
+three corners' loop gains. The logic bench of the whole CI run of commit
+c2c2bc4 passed all 36 cases. Its plant comparator has a trim step of 3.75 mV and its
 DCA a step of 0.25% from 48.6% at code 32. The table below gives the duty
 cases of that run, each run for 4400 decisions with one repeated trim
 search.

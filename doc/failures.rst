@@ -146,7 +146,7 @@ the 20% limit.
 With the divider held until the search, the model bench's cold start at
 ss_1v71_125c and N = 16 ended on band 4 as before but did not lock, and the
 new bound ended it in calibration failure 164 us after the search
-(``signoff sim``, commit b528e44). The old run had locked 19 us after the
+(``signoff sim``, commit 1bdd912). The old run had locked 19 us after the
 search from a start that differed by a few picoseconds of phase. While the
 slip count is not zero the error is forced to 8 with its sign, so the fine
 code ramps at Ki times 8 a cycle with only the fixed proportional step for
@@ -1047,6 +1047,7 @@ time step and clears the rest of its queue (read in ngspice's source of the
 model), so the taps queued behind the clock never reached the logic, which
 read them as 0 until they next changed. The model's tap samplers now switch
 300 ps after the reference edge, as the TDC's flops do after the divider
-edge, and the step runs read 8 again. The transistor and settling decks sample the
-taps on the divider edge, some 250 ps after the logic clock's fall.
+edge, and the step runs read 8 again. The transistor and settling decks
+sample the taps on the divider edge, some 250 ps after the logic clock's
+fall.
 

@@ -101,13 +101,18 @@ module plant (
         return 0;
     endfunction
 
+    // DCO phase of the next divider edge, counted from the edge at start
+    function automatic real edge_from(real start);
+        int cycles;
+        cycles = cycles_to_edge(edge_state);
+        return cycles > 0 ? start + real'(cycles) : -1.0;
+    endfunction
+
     // Counter state at power-up, set by the bench before the logic's reset
     task automatic power_up_divider(logic [7:0] state);
-        int cycles;
         held       = 1'b0;
         edge_state = state;
-        cycles     = cycles_to_edge(edge_state);
-        next_edge  = cycles > 0 ? $ceil(phase) + real'(cycles) - 1.0 : -1.0;
+        next_edge  = edge_from($ceil(phase) - 1.0);
     endtask
 
     // Fixed-seed generator, so every run sees the same jitter
@@ -137,7 +142,6 @@ module plant (
     // Codes are read just after each reference edge, once the logic has
     // settled, and the divider restarts from its reset state on release.
     task automatic refresh();
-        int cycles;
         freq_ghz = dco_ghz();
         if (div_rst && !held) begin
             held      = 1'b1;
@@ -146,8 +150,7 @@ module plant (
         end else if (!div_rst && held) begin
             held       = 1'b0;
             edge_state = DIVIDER_RESET;
-            cycles     = cycles_to_edge(edge_state);
-            next_edge  = cycles > 0 ? $ceil(phase) + real'(cycles) - 1.0 : -1.0;
+            next_edge  = edge_from($ceil(phase) - 1.0);
         end
 
         // Place the next divider edge a set time after the next reference
@@ -185,7 +188,6 @@ module plant (
 
     initial begin
         real edge_ns;
-        int  cycles;
 
         ref_clk     = 1'b0;
         clk         = 1'b1;
@@ -217,8 +219,7 @@ module plant (
             end else if (edge_ns <= fall_ns) begin
                 advance(edge_ns);
                 phase     = next_edge;
-                cycles    = cycles_to_edge(edge_state);
-                next_edge = cycles > 0 ? next_edge + real'(cycles) : -1.0;
+                next_edge = edge_from(next_edge);
                 q         = tdc(now_ns - ref_rise_ns + jitter());
                 div       = 1'b1;
                 fall_ns   = now_ns + PULSE_NS;
