@@ -67,7 +67,7 @@ The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by th
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit c2c2bc4 with an empty HOME, on 8 cores) took 3846 s (64 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2309 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1453 s. Every spec figure equalled that of the earlier whole run of commit 03300d3 (3562 s), whose CPU times and figures section 1 quotes. The commits after c2c2bc4 change document texts, the pending list's reasons, a comment in the PI filter and the logic bench's plant, which now finds its next divider edge in one function. Run by hand on that plant, the logic bench printed the same 36 case lines as in CI and the reset test gave 0 unknown outputs. CI was not run again on them. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit c2c2bc4 with an empty HOME, on 8 cores) took 3846 s (64 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2309 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1453 s. Every spec figure equalled that of the earlier whole run of commit 03300d3 (3562 s), whose CPU times and figures section 1 quotes. The commits after c2c2bc4 change document texts, the pending list's reasons, a comment in the PI filter and the logic bench's plant, which now finds its next divider edge in one function. Run by hand on that plant, the logic bench printed the same 36 case lines as in CI and the reset test gave 0 unknown outputs. A further whole `.ci/run` of commit 3900766, in a fresh clone with an empty HOME, passed 342 unit tests and 21 of 22 spec items with the same figures as c2c2bc4, and its logic bench printed the same case lines. Its planted-fault group was still running when this was written, so its verdict is not recorded here. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
