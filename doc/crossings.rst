@@ -49,7 +49,8 @@ the crossings.
 ``make crossings`` runs outside CI. For each crossing it writes the lines of
 the kit's section for the transistor corner with the res and cap parameter
 files of the passives corner, as signoff writes a corner header, and runs the
-benches two at a time. The sweep took 40 minutes of wall time and 72
+benches two at a time. The last sweep, in a detached worktree of commit
+9a02745 with other runs beside it, took 23 minutes of wall time and 44
 CPU-minutes.
 
 2 Benches
@@ -93,7 +94,7 @@ for the other blocks.
      - decision time at 10 mV, decision errors, trim step and trim range
 
 The DCO run measures the tuning at one temperature only, so it gives no
-headroom, which needs the tuning at -40, 27 and 125 C. It took 56 to 73
+headroom, which needs the tuning at -40, 27 and 125 C. It took 118 to 176
 CPU-seconds at each crossing.
 
 3 Results
@@ -103,53 +104,15 @@ The bias, DCO, divider and output buffer meet their targets at every
 crossing, and the TDC does at every crossing where its run finished. The DCA
 cannot reach 50% duty at slow and cold, the averager and the comparator miss
 some targets, and two runs failed (the TDC at fast and hot, the comparator at
-slow and cold). The table below gives every figure against its target.
+slow and cold). The table below gives every figure against its target, from
+the sweep of commit 9a02745 (schematic with estimated wire loads).
 
 .. include:: crossings_table.rst
 
-The runs predate three cell changes: the bias filters and longer mirrors
-of the DCO, the wider output unit of the bias, and the comparator's trim
-through transmission gates (failure notes 2.9 and 4.9). The crossings have
-not been run again on those cells, and that rerun is listed as pending,
-except for the DCO below.
-
-The DCO was run again at the slow and the fast crossing on the six-bit
-coarse bank and the segmented fine bank (``benches/run_corner.sh dco``, cells
-of commit 8b802d5, schematic with estimated wire loads, 127 and 126
-CPU-seconds). The table below gives its figures, which meet every DCO row and
-the span targets of the architecture (section 3) at both crossings.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_1v71_m40c_rchigh
-     - ff_1v71_125c_rclow
-     - Target
-   * - Lowest band (MHz)
-     - 170.0
-     - 381.1
-     - at most 600
-   * - Highest band (MHz)
-     - 998.3
-     - 1627
-     - at least 800
-   * - Band overlap (%)
-     - 88.46
-     - 81.33
-     - at least 25
-   * - Largest fine step (kHz)
-     - 205.9
-     - 161.3
-     - at most 250
-   * - Band 0 at fine code 2047 (MHz)
-     - 998.3
-     - 1627
-     - at least 965 at ss
-   * - Band 63 at fine code 1024 (MHz)
-     - 221.5
-     - 466.9
-     - at most 522 at ff
+The DCO's figures also meet the span targets of the architecture (section
+3): band 0 at fine code 2047 gives 998.3 MHz at ss_1v71_m40c_rchigh (at least
+965 MHz at ss), and band 63 at fine code 1024 gives 466.9 MHz at
+ff_1v71_125c_rclow (at most 522 MHz at ff).
 
 4 Misses
 ========
@@ -167,11 +130,15 @@ target at a crossing, with what was done about it.
    * - tdc
      - ff_1v71_125c_rclow
      - the last transient, which gives the tap delay and the power, ended
-       with timestep too small at its stop time, so the run failed. The
-       figures printed before the abort were a tap delay of 32.6 ps and a
-       range of 510 ps. A 5 ps step limit in that transient let this run
-       finish but failed the same way at ss_1v71_m40c_rchigh, at 30.3 ns, so
-       the bench was left as it was.
+       with timestep too small at its stop time, so the run failed, as in
+       the sweep of commit c89bad7. The figures printed before the abort
+       were a tap delay of 32.6 ps, a range of 510 ps and 67.5 uW. In
+       single runs of that transient, the sparse solver instead of KLU let
+       it finish at this crossing but failed the same way at
+       ss_1v71_m40c_rchigh; stop times of 40.15, 40.25, 41 and 45 ns and
+       the gear method failed at 40.15 to 40.3 ns at both crossings, and a
+       5 ps step limit had failed at ss_1v71_m40c_rchigh before. The bench
+       was left as it was.
      - listed as pending
    * - averager
      - every crossing
@@ -198,16 +165,17 @@ target at a crossing, with what was done about it.
      - listed as pending
    * - comparator
      - ss_1v71_m40c_rchigh
-     - the trim bows more than 6 mV from the line between codes 0 and 31,
-       so the 1 mV search window missed codes 3, 4, 7 and 8 and the run
-       failed. The levels that were found run from +88.3 mV at code 0 to
-       -86.8 mV at code 31, with 8.0 mV between codes 0 and 1.
+     - the trim levels run from +94.4 mV at code 0 to -95.8 mV at code 31,
+       with 10.5 mV between codes 0 and 1 and two codes that step the wrong
+       way (code 16 above code 15, code 29 above code 28); 21 of the bench's
+       measurements found no output edge, so the run failed and printed no
+       figure
      - listed as pending
    * - comparator
      - ff_1v71_125c_rclow
-     - trim range -39.4 to +39.2 mV
+     - trim range -57.8 to +57.8 mV
      - listed as pending
    * - comparator
      - tt_1v80_27c_rclow, tt_1v80_27c_rchigh
-     - trim step 4.015 mV
+     - trim step 4.81 and 4.68 mV
      - listed as pending

@@ -677,10 +677,11 @@ bench places the divider's phase itself until the logic has released it
      - 15.82
      - 15.55
 
-The full transistor warm start at tt (``make loop``, commit b258fea, before
-the bias filters, the present gains and the six-bit DCO) locked after 61 cycles from code 15,
-with a spur of -64.8 dBc and 4.97 mW over the 20 cycles after the lock flag. ``doc/plots/lock_tt.png`` shows its TDC and
-fine codes.
+The full transistor warm start at tt (``make loop``, cells of commit 9a02745,
+schematic with estimated wire loads) locked 38 cycles after its start at code
+15, and the 20 cycles after the lock flag ran at 799.963 MHz with code 7 in
+every cycle, a spur of -71.5 dBc and 5.04 mW. ``doc/plots/lock_tt.png`` shows
+its TDC and fine codes.
 
 6 Loop dynamics
 ===============
@@ -795,8 +796,7 @@ ff_1v89_m40c, where the specification sets no limit.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source, from
 ``make noise`` at tt (schematic with estimated wire loads, the model's loop
-transfer). It was drawn on the five-bit coarse bank and the binary fine bank
-(13.80 ps), and has not been redrawn on the present cell.
+transfer, cells of commit 9a02745), which gave 12.52 ps.
 
 8 Duty-cycle correction
 =======================

@@ -306,25 +306,33 @@ findings, the fix and the test or run that covers each now.
      - serious
      - Every bench limit is at least twice its CPU time at its slowest
        corner.
-     - The DCO bench runs 36 or 37 transients a corner and took 542, 539
-       and 512 CPU-seconds at tt, ss and ff with other runs beside it in the
-       CI run of commit 4cff024, against its 30-minute limit. It is over its
-       6-minute plan since the fine decoder was added (pending row dco_cpu).
-       The other limits are set from the CI run recorded in the README.
+     - The limits are dco 30, carry 15, model 60, duty 30, loop 55 and flow
+       60 minutes. In the whole CI run of commit 03300d3 (README section 1),
+       with the other benches beside them, the slowest corners took dco
+       570, carry 180 a sample, model 1361 and loop 1013 CPU-seconds, and a
+       duty run at most 4.5 minutes of wall time; in the CI run of commit
+       3900766 the loop took at most 1183 CPU-seconds, at ff. Each limit is
+       at least twice these. The DCO and model benches are over their plans
+       of 6 and 10 CPU-minutes (pending rows dco_cpu and model_cpu, failure
+       note 2.17).
    * - FL16
      - The gains were set for twice the loop gain that the transistors have.
      - serious
      - Kp counts in quarters, and the reset gains are Kp = 3/2, Ki = 1/16 to
-       acquire and Kp = 5/4, Ki = 1/128 to track.
-     - Model bench: 0.935 to 1.192 MHz over N 12 to 16 at tt, and at most
-       0.033 dB of peaking at the three corners.
+       acquire and Kp = 1, Ki = 1/64 to track, set from the alpha and tau
+       that the model bench measures at tt.
+     - Model bench in the CI run of commit c2c2bc4: 0.934 to 1.082 MHz over
+       N 12 to 16 at tt, and 0.014, 0.669 and 0.024 dB of peaking at tt, ss
+       and ff.
    * - FL17
      - ``make loop`` ended without lock at tt.
      - serious
      - The plates held (FL10), the gains of FL16, a run that stops 20
        cycles after the lock flag, and a fine bank whose switching moves
        little charge into ``pctrl`` (failure note 5.9).
-     - ``make loop``, which locks after 61 cycles at tt (README section 2).
+     - ``make loop`` on the cells of commit 9a02745, which locks after 38
+       cycles at tt with code 7 in the 20 cycles after the flag (README
+       section 2).
 
 5 Review of the changed plan
 ============================

@@ -563,6 +563,51 @@ inner nodes of their stacks that only leakage defines. The operating points
 of ``pctrl`` now use reltol 1e-6, which still resolves ``pctrl`` to about
 0.5 uV, 1% of a fine LSB, and converge in about 0.4 CPU-seconds.
 
+2.17 Ring runs that cannot be shortened
+---------------------------------------
+
+The ring's transients are most of the DCO bench's time and about two thirds
+of the model bench's (the model bench at tt spent about 9 minutes on the
+ring at three temperatures and 12 on its 20 C grid of 44 runs in the CI run
+of commit 3900766), so both benches are over their plans of 6 and 10
+CPU-minutes (pending rows dco_cpu and model_cpu). One run at mid code holds
+3621 equations and takes about 1260 time points and 4900 iterations, of
+which 9.7 of 13.4 seconds go to loading the devices' matrix entries. Four
+ways to shorten a run were tried in single sessions of the DCO bench's rig
+at tt on the cells of commit 9a02745, with other runs beside them (schematic
+with estimated wire loads), and none of them keeps the frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time of one run
+     - Frequency at band 0, 63 and 32 (MHz)
+   * - none (50 steps a period, 6 edges skipped, 10 counted)
+     - 14 to 23 s
+     - 1280.92, 349.54, 433.37
+   * - KLU
+     - 15 to 16 s
+     - the same
+   * - device bypass (``option bypass=1``)
+     - 9 to 10 s
+     - 1282.04, 350.19, 433.96 (0.09 to 0.19% fast)
+   * - 25 steps a period
+     - 7 to 11 s
+     - 1273.71, 348.73, 431.19 (0.23 to 0.56% slow)
+   * - 3 edges skipped
+     - 15 to 18 s
+     - 1280.81, 349.57, 433.46
+
+KLU gains nothing because the load, not the solve, dominates. A fine step is
+about 0.03% of the frequency, so the bypass and the coarser step move the
+bands by 3 to 20 fine steps. Skipping fewer edges looks harmless at 27 C, but
+band 0 at -40 C read 1262.65 MHz with 3 edges skipped and 5 counted against
+1265.94 MHz as the benches run it: a run of 150 periods shows its period
+settling over the first 15, and a ripple of about 0.01% that beats with the
+time step after that. The runs are therefore left as they are, and the two
+rows stay open until the cell or the benches need fewer ring runs.
+
 3 TDC
 =====
 

@@ -61,11 +61,11 @@ CPU time of each bench in the run of commit 03300d3, with the other benches besi
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
-The last `make loop`, run in a fresh clone of commit b258fea, locked at tt by these conditions: it started at code 15, the lock flag rose 61 loop cycles later, and the 20 cycles after it ran at 799.979 MHz with codes 7 to 9, a spur of -64.8 dBc and 4.97 mW. It took 8833 CPU-seconds. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). It has not been run since the later changes to the logic, the loop gains, the comparator, the DCO's bias filters and the six-bit coarse and segmented fine banks. The loop bench's two runs at every corner in the CI run below include them.
+The last `make loop`, run in a detached worktree of commit 9a02745 with other runs beside it, locked at tt by these conditions: it started at code 15 (band 14, fine preset 1059), the lock flag rose 38 loop cycles later, and the 20 cycles after it ran at 799.963 MHz with code 7 and fine code 1058 in every cycle, a spur of -71.5 dBc and 5.04 mW. It took 1937 CPU-seconds, 1558 of them in the transistor run, and 34 minutes of wall time. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). The earlier run of commit b258fea, before the bias filters, the present gains and the six-bit coarse and segmented fine banks, locked after 61 cycles with a spur of -64.8 dBc in 8833 CPU-seconds.
 
 `make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the three corners. Before the DCO's bias filters were added the ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp). The filters settle with 3.4 us, and the sequencer now waits 2048 reference cycles (41 us) before the band search's first count. No transistor run covers that settling.
 
-`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), on the five-bit coarse bank and the binary fine bank, gave an estimated 13.80 ps rms from 10 kHz to 25 MHz: 13.39 ps from the ring inside the loop (11.88 ps of it from its two control lines), 2.44 ps from TDC quantization and 2.28 ps from DCO quantization, with a free-running ring at -92.7 dBc/Hz at 1 MHz. It took 379 CPU-seconds. It has not been redrawn on the present cell, where the model bench's own budget in the CI run gave 12.49 ps.
+`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745, gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit c2c2bc4 with an empty HOME, on 8 cores) took 3846 s (64 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2309 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1453 s. Every spec figure equalled that of the earlier whole run of commit 03300d3 (3562 s), whose CPU times and figures section 1 quotes. The commits after c2c2bc4 change document texts, the pending list's reasons, a comment in the PI filter and the logic bench's plant, which now finds its next divider edge in one function. Run by hand on that plant, the logic bench printed the same 36 case lines as in CI and the reset test gave 0 unknown outputs. A further whole `.ci/run` of commit 3900766, in a fresh clone with an empty HOME, passed 342 unit tests and 21 of 22 spec items with the same figures as c2c2bc4, and its logic bench printed the same case lines. Its planted-fault group was still running when this was written, so its verdict is not recorded here. Python packages are listed in `requirements.txt`.
 
