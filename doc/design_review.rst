@@ -307,14 +307,14 @@ findings, the fix and the test or run that covers each now.
      - Every bench limit is at least twice its CPU time at its slowest
        corner.
      - The limits are dco 30, carry 15, model 60, duty 30, loop 55 and flow
-       60 minutes. In the whole CI run of commit 03300d3 (README section 1),
+       60 minutes. In the whole CI run of commit edffba5 (README section 1),
        with the other benches beside them, the slowest corners took dco
-       570, carry 180 a sample, model 1361 and loop 1013 CPU-seconds, and a
-       duty run at most 4.5 minutes of wall time; in the CI run of commit
-       3900766 the loop took at most 1183 CPU-seconds, at ff. Each limit is
-       at least twice these. The DCO and model benches are over their plans
-       of 6 and 10 CPU-minutes (pending rows dco_cpu and model_cpu, failure
-       note 2.17).
+       576, carry 170 a sample, model 1301 and loop 843 CPU-seconds, and a
+       duty run at most 269 s of wall time; in the CI run of commit 3900766
+       the loop took at most 1183 CPU-seconds, at ff. Each limit is at least
+       twice these. The DCO and model benches are over their plans of 6 and
+       10 CPU-minutes (pending rows dco_cpu and model_cpu, failure note
+       2.17).
    * - FL16
      - The gains were set for twice the loop gain that the transistors have.
      - serious

@@ -44,7 +44,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the run of commit 03300d3, with the other benches beside it on 8 cores: dco 553, 550 and 570 CPU-seconds at tt, ss and ff; carry 171 to 180 a sample at tt; model 1361, 1354 and 1222 (of which the noise budget 154, 163 and 166); loop 901, 841 and 1013 (transistor cycles 582, 496 and 606). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the whole CI run of commit edffba5, with the other benches beside it on 8 cores, as each bench prints it: dco 535, 576 and 490 CPU-seconds at tt, ss and ff; carry 149 to 170 a sample at tt; model 1301, 1291 and 1199; loop 725, 707 and 843. A duty run took 212 to 269 s of wall time (from the times of its files). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
 
 ## 2 Use
 
@@ -67,7 +67,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 with other ru
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745, gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit c2c2bc4 with an empty HOME, on 8 cores) took 3846 s (64 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2309 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1453 s. Every spec figure equalled that of the earlier whole run of commit 03300d3 (3562 s), whose CPU times and figures section 1 quotes. The commits after c2c2bc4 change document texts, the pending list's reasons, a comment in the PI filter and the logic bench's plant, which now finds its next divider edge in one function. Run by hand on that plant, the logic bench printed the same 36 case lines as in CI and the reset test gave 0 unknown outputs. A further whole `.ci/run` of commit 3900766, in a fresh clone with an empty HOME, passed 342 unit tests and 21 of 22 spec items with the same figures as c2c2bc4, and its logic bench printed the same case lines. Its planted-fault group was still running when this was written, so its verdict is not recorded here. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit edffba5 with an empty HOME, on 8 cores) took 3229 s (54 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2093 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1061 s. Every spec figure of the table above is from that run, and each equalled that of the earlier whole run of commit c2c2bc4 (3846 s). The commit after edffba5 changes only documents and the reasons of the pending list, to record that run. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
