@@ -135,10 +135,11 @@ target at a crossing, with what was done about it.
        were a tap delay of 32.6 ps, a range of 510 ps and 67.5 uW. In
        single runs of that transient, the sparse solver instead of KLU let
        it finish at this crossing but failed the same way at
-       ss_1v71_m40c_rchigh; stop times of 40.15, 40.25, 41 and 45 ns and
-       the gear method failed at 40.15 to 40.3 ns at both crossings, and a
+       ss_1v71_m40c_rchigh. With KLU a stop time of 40.25 ns failed at this
+       crossing; with the sparse solver, stop times of 40.15, 41 and 45 ns
+       and the gear method failed at 40.15 to 40.3 ns at both crossings; a
        5 ps step limit had failed at ss_1v71_m40c_rchigh before. The bench
-       was left as it was.
+       was left as it was (failure note 3.4).
      - listed as pending
    * - averager
      - every crossing

@@ -321,7 +321,7 @@ findings, the fix and the test or run that covers each now.
      - Kp counts in quarters, and the reset gains are Kp = 3/2, Ki = 1/16 to
        acquire and Kp = 1, Ki = 1/64 to track, set from the alpha and tau
        that the model bench measures at tt.
-     - Model bench in the CI run of commit c2c2bc4: 0.934 to 1.082 MHz over
+     - Model bench in the CI run of commit edffba5: 0.934 to 1.082 MHz over
        N 12 to 16 at tt, and 0.014, 0.669 and 0.024 dB of peaking at tt, ss
        and ff.
    * - FL17

@@ -573,7 +573,7 @@ of commit 3900766), so both benches are over their plans of 6 and 10
 CPU-minutes (pending rows dco_cpu and model_cpu). One run at mid code holds
 3621 equations and takes about 1260 time points and 4900 iterations, of
 which 9.7 of 13.4 seconds go to loading the devices' matrix entries. Four
-ways to shorten a run were tried in single sessions of the DCO bench's rig
+ways to shorten a run were tried in single runs of the DCO bench's rig
 at tt on the cells of commit 9a02745, with other runs beside them (schematic
 with estimated wire loads), and none of them keeps the frequency:
 
@@ -630,6 +630,18 @@ has nf = 1.
 
 A 200 ps maximum step let the simulator step across chain edges, and tau read
 42 ps instead of 38.8 ps. Every TDC transient now has a 10 ps maximum step.
+
+3.4 Bench stopped at its stop time
+----------------------------------
+
+At ff, 1.71 V and 125 C with low passives (``make crossings``) the bench's
+last transient, which gives the tap delay and the power, stops with
+``timestep too small`` on the divider source at or near its stop time, after
+the figures are printed (32.6 ps, 510 ps, 67.5 uW), so the run counts as
+failed. In single runs the sparse solver let it finish there but failed the
+same way at ss, 1.71 V and -40 C; other stop times (40.15 to 45 ns), the gear
+method and a 5 ps step limit failed too. The cause is not found, the bench is
+left as it was and the case is listed (pending row crossings_tdc).
 
 4 Duty-cycle path
 =================
@@ -756,6 +768,16 @@ At ss, 1.71 V and -40 C with high passives (``make crossings``) the DCA gives
 55.3% at code 0 and 71.0% at code 63, so 50% is out of reach. Its rising and
 falling strengths do not track each other at slow transistors and low
 temperature, and the case is listed.
+
+4.15 Trim not monotonic at slow and cold
+----------------------------------------
+
+At ss, 1.71 V and -40 C with high passives (``make crossings`` on the cells
+of commit 9a02745) the trim levels run from +94.4 mV at code 0 to -95.8 mV at
+code 31, 10.5 mV for the first step, and codes 16 and 29 step the wrong way;
+21 of the bench's measurements find no output edge, so the run prints no
+figure. The cause has not been traced to a device yet, no fix has been made,
+and the case is listed (pending row crossings_comparator).
 
 5 Closed loop
 =============
@@ -995,8 +1017,7 @@ The earlier figures come from the same deck run on the schematic of commit
 
 ``make loop`` at tt, from a fresh clone of commit d0167d0, started 7 codes
 late and had raised no lock flag 49 loop cycles later (1.165 us), where the
-settling run with the same logic locks after 39. The run was stopped there so
-that it ended within its session.
+settling run with the same logic locks after 39. The run was stopped there.
 
 The carry deck of 5.9 showed the cause: near the lock code every change of the
 low fine bits threw the ring's phase by tens to hundreds of ps, several TDC
