@@ -51,6 +51,8 @@ SETTLED_TOL    = 2e-3
 LOAD_FF        = 200
 LOCK_BAND      = 2
 FREQUENCY_TOL  = 5e-4
+FINE_BITS      = 6
+UNIT_LINES     = 31
 
 TDC_PERIOD     = 2e-9
 TDC_FIRST      = -250e-12
@@ -64,10 +66,13 @@ CHECK_DIVIDES  = (16, 12)
 FREE_CYCLES    = 48
 
 ROOT      = Path(__file__).resolve().parents[1]
-HARNESS   = ROOT / "build" / "cosim" / "loop_harness.so"
 CLKGEN    = ROOT / "netlist" / "clkgen.spice"
 BEHAV     = ROOT / "benches" / "behav"
 STDCELLS  = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Both warm starts begin at an operating point, whose bias lines are settled
+# at t = 0, so they take the library with the short wait.
+HARNESS   = ROOT / "build" / "cosim_op" / "loop_harness.so"
 
 # node names of the two decks
 NODES = {
@@ -83,6 +88,20 @@ class LoopError(RuntimeError):
 
 def bits(prefix, width):
     return [f"{prefix}_{k}" for k in reversed(range(width))]
+
+
+def code_lines(tag=""):
+    """Fine code lines as the DCO takes them, binary bits then units, most significant first."""
+    return bits(f"fine{tag}", FINE_BITS) + bits(f"unit{tag}", UNIT_LINES)
+
+
+def line_levels(code, tag=""):
+    """Level of each fine code line for an 11-bit code."""
+    if not 0 <= code <= dco.FINE_MAX:
+        raise LoopError(f"fine code {code} out of range")
+    levels = {f"fine{tag}_{k}": code >> k & 1 for k in range(FINE_BITS)}
+    levels.update({f"unit{tag}_{k}": int(code >> FINE_BITS > k) for k in range(UNIT_LINES)})
+    return levels
 
 
 def stdcells():
@@ -172,6 +191,19 @@ def bus_at(changes, names, time):
         unknown |= bit < 0
         value = 2 * value + np.clip(bit, 0, 1)
     return np.where(unknown, -1, value)
+
+
+def fine_code_at(changes, time, tag="_d"):
+    """Fine code that the lines add up to at the given times; -1 when a line is unknown."""
+    code = bus_at(changes, bits(f"fine{tag}", FINE_BITS), time)
+    unknown = code < 0
+    for name in bits(f"unit{tag}", UNIT_LINES):
+        if name not in changes:
+            raise LoopError(f"trace has no wire {name}")
+        level = level_at(changes[name], time)
+        unknown |= level < 0
+        code = code + (1 << FINE_BITS) * np.clip(level, 0, 1)
+    return np.where(unknown, -1, code)
 
 
 def rises(changes, after=0.0):
@@ -333,7 +365,7 @@ def sample_codes(trace, refs):
     """
     refs = np.asarray(refs, dtype=float)
     codes = bus_at(trace, bits("code_d", 5), refs + 0.75 * REF_PERIOD)
-    fines = bus_at(trace, bits("fine_d", 11), refs + 1.75 * REF_PERIOD)
+    fines = fine_code_at(trace, refs + 1.75 * REF_PERIOD)
     if np.any(codes < 0) or np.any(fines < 0):
         raise LoopError("logic outputs unknown in the loop cycles")
     return codes, fines
@@ -406,7 +438,7 @@ def average_power_mw(time, current, volts, start, stop):
 
 def interface_ports():
     return (["ref_in", "clk_logic", "div_logic"] + bits("q_logic", 16)
-            + bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11)
+            + bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic")
             + ["tie_high", "tie_low", "tie_low", "tie_low", "tie_low", "div_rst", "div_hold", "div_hold_take"])
 
 
@@ -429,11 +461,11 @@ def blocks_lines(kind, model):
                  + ["tie_low", "compare_logic", "clk_out", "clkgen"])
         return wrap("Xclkgen", ports) + ["", *ties, f"Cload clk_out 0 {LOAD_FF}f"]
     ports = (["vdd", "vddd", "vss"] + interface_ports() + bits("coarse", dco.COARSE_BITS)
-             + bits("fine", 11) + bits("n", 5) + ["rst", "div", "loop_interface"])
+             + code_lines() + bits("n", 5) + ["rst", "div", "loop_interface"])
     fitted = (f"f_fit={model['f_fit']:.6f} code_fit={model['code_fit']} slope={model['slope']:.6e} "
               f"bend={model['bend']:.6e} latency={model['latency']:.4e} ramp={model['ramp']:.4e}")
     return (wrap("Xinterface", ports) + ["", *ties, ""]
-            + wrap("Xmodel", ["vdd", "vss"] + bits("coarse", dco.COARSE_BITS) + bits("fine", 11)
+            + wrap("Xmodel", ["vdd", "vss"] + bits("coarse", dco.COARSE_BITS) + code_lines()
                    + bits("n", 5) + ["rst", "div", "ring_divider"]) + [f"+ {fitted}"])
 
 
@@ -451,12 +483,12 @@ def preset_lines(preset):
     if not (0 <= band <= dco.COARSE_MAX and 0 <= fine <= dco.FINE_MAX):
         raise LoopError(f"presets out of range: coarse {band}, fine {fine}")
     levels = {f"coarse_logic_{k}": band >> k & 1 for k in range(dco.COARSE_BITS)}
-    levels.update({f"fine_logic_{k}": fine >> k & 1 for k in range(dco.FINE_BITS)})
+    levels.update(line_levels(fine, "_logic"))
     lines = ["* presets held through the operating point",
              "Vpreset_supply  preset_supply  0  {vdd}",
              f"Vpreset         preset_level   0  PWL(0 {{vdd}} {PRESET_HOLD:.3e} {{vdd}} "
              f"{PRESET_HOLD + HOLD_EDGE:.3e} 0)"]
-    for name in bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11):
+    for name in bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic"):
         level = "preset_level" if levels[name] else "vss"
         lines.append(f"X{name}_preset {name}_bridge {level} vss vss preset_supply preset_supply {name} "
                      "sky130_fd_sc_hd__or2_1")
@@ -465,10 +497,10 @@ def preset_lines(preset):
 
 def logic_lines(preset=None):
     outputs = (bits("code_d", 5) + ["busy_d", "cal_fail_d", "loss_d", "locked_d", "div_rst_d"]
-               + bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11))
+               + bits("coarse_d", dco.COARSE_BITS) + bits("unit_d", UNIT_LINES) + bits("fine_d", FINE_BITS))
     inputs = ["decision_level", "rst_level"] + bits("q_logic", 16) + ["div_logic", "clk_logic"]
-    driven = bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11) + ["div_rst_d"]
-    codes = bits("coarse_logic", dco.COARSE_BITS) + bits("fine_logic", 11)
+    driven = bits("coarse_d", dco.COARSE_BITS) + code_lines("_d") + ["div_rst_d"]
+    codes = bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic")
     if preset is not None:
         codes = [f"{name}_bridge" for name in codes]
     driven_to = codes + ["div_rst"]
@@ -491,7 +523,7 @@ def logic_lines(preset=None):
 
 def trace_names(kind):
     names = (bits("code_d", 5) + ["locked_d", "loss_d", "cal_fail_d", "busy_d", "div_rst_d"]
-             + bits("coarse_d", dco.COARSE_BITS) + bits("fine_d", 11))
+             + bits("coarse_d", dco.COARSE_BITS) + code_lines("_d"))
     return names + ([NODES[kind]["ring"]] if kind == "settling" else [])
 
 
@@ -943,7 +975,7 @@ def loop_cycles(trace, refs, warm_edge, stop):
     busy = first_rise(trace["busy_d"], warm_edge - 0.25 * REF_PERIOD)
     if busy is None or busy > warm_edge + 0.25 * REF_PERIOD:
         raise LoopError("the warm start did not begin on its logic cycle")
-    preset = bus_at(trace, bits("fine_d", 11), [busy])[0]
+    preset = fine_code_at(trace, [busy])[0]
     refs = np.asarray(refs, dtype=float)
     cycles = refs[(refs > warm_edge + 2.25 * REF_PERIOD) & (refs < stop - 1.75 * REF_PERIOD)]
     if cycles.size == 0:

@@ -46,7 +46,10 @@ Xclkgen vdd vddd vss ref_in clk_logic div_logic
 + q_logic_15 q_logic_14 q_logic_13 q_logic_12 q_logic_11 q_logic_10 q_logic_9 q_logic_8
 + q_logic_7 q_logic_6 q_logic_5 q_logic_4 q_logic_3 q_logic_2 q_logic_1 q_logic_0
 + coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
++ unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
++ unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
 + tie_high tie_low tie_low tie_low tie_low
 + div_rst tie_low tie_low
 + tie_high tie_low tie_low tie_low tie_low tie_low
@@ -75,14 +78,23 @@ Alogic [din_19 din_18 din_17 din_16 din_15 din_14 din_13 din_12 din_11 din_10
 + din_9 din_8 din_7 din_6 din_5 din_4 din_3 din_2 din_1 din_0]
 + [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 busy_d cal_fail_d loss_d locked_d div_rst_d
 + coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
-+ fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0]
++ unit_d_30 unit_d_29 unit_d_28 unit_d_27 unit_d_26 unit_d_25 unit_d_24 unit_d_23 unit_d_22 unit_d_21 unit_d_20
++ unit_d_19 unit_d_18 unit_d_17 unit_d_16 unit_d_15 unit_d_14 unit_d_13 unit_d_12 unit_d_11 unit_d_10 unit_d_9
++ unit_d_8 unit_d_7 unit_d_6 unit_d_5 unit_d_4 unit_d_3 unit_d_2 unit_d_1 unit_d_0
++ fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0]
 + logic
 
 Aout [coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
-+ fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0
++ fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0
++ unit_d_30 unit_d_29 unit_d_28 unit_d_27 unit_d_26 unit_d_25 unit_d_24 unit_d_23 unit_d_22 unit_d_21 unit_d_20
++ unit_d_19 unit_d_18 unit_d_17 unit_d_16 unit_d_15 unit_d_14 unit_d_13 unit_d_12 unit_d_11 unit_d_10 unit_d_9
++ unit_d_8 unit_d_7 unit_d_6 unit_d_5 unit_d_4 unit_d_3 unit_d_2 unit_d_1 unit_d_0
 + div_rst_d]
 + [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
++ unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
++ unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
 + div_rst] to_analog
 
 * status and code for the traces only
@@ -103,10 +115,10 @@ Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d 
 .control
 set num_threads=1
 tran 25p 40u 0 200p
-eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_10 fine_d_9 fine_d_8 fine_d_7 fine_d_6 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 > loop_behav.vcd
+eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 unit_d_30 unit_d_29 unit_d_28 unit_d_27 unit_d_26 unit_d_25 unit_d_24 unit_d_23 unit_d_22 unit_d_21 unit_d_20 unit_d_19 unit_d_18 unit_d_17 unit_d_16 unit_d_15 unit_d_14 unit_d_13 unit_d_12 unit_d_11 unit_d_10 unit_d_9 unit_d_8 unit_d_7 unit_d_6 unit_d_5 unit_d_4 unit_d_3 unit_d_2 unit_d_1 unit_d_0 > loop_behav.vcd
 
 let band = (32*v(coarse_5) + 16*v(coarse_4) + 8*v(coarse_3) + 4*v(coarse_2) + 2*v(coarse_1) + v(coarse_0))/v(vdd)
-let fine_code = (1024*v(fine_10) + 512*v(fine_9) + 256*v(fine_8) + 128*v(fine_7) + 64*v(fine_6) + 32*v(fine_5) + 16*v(fine_4) + 8*v(fine_3) + 4*v(fine_2) + 2*v(fine_1) + v(fine_0))/v(vdd)
+let fine_code = (32*v(fine_5) + 16*v(fine_4) + 8*v(fine_3) + 4*v(fine_2) + 2*v(fine_1) + v(fine_0) + 64*(v(unit_30) + v(unit_29) + v(unit_28) + v(unit_27) + v(unit_26) + v(unit_25) + v(unit_24) + v(unit_23) + v(unit_22) + v(unit_21) + v(unit_20) + v(unit_19) + v(unit_18) + v(unit_17) + v(unit_16) + v(unit_15) + v(unit_14) + v(unit_13) + v(unit_12) + v(unit_11) + v(unit_10) + v(unit_9) + v(unit_8) + v(unit_7) + v(unit_6) + v(unit_5) + v(unit_4) + v(unit_3) + v(unit_2) + v(unit_1) + v(unit_0)))/v(vdd)
 
 let lock_time = -1
 meas tran lock_time when v(locked)=0.5 rise=1

@@ -64,14 +64,18 @@ STEP_PERIOD    = 300
 STEP_COUNT     = 8
 STEP_SEED      = 1
 
-ROOT     = Path(__file__).resolve().parents[1]
-HARNESS  = ROOT / "build" / "cosim" / "loop_harness.so"
-OSDI     = ROOT / "build" / "model" / "dco.osdi"
-DECK     = ROOT / "model" / "loop_model.spice"
+ROOT         = Path(__file__).resolve().parents[1]
+HARNESS      = ROOT / "build" / "cosim" / "loop_harness.so"
+OSDI         = ROOT / "build" / "model" / "dco.osdi"
+DECK         = ROOT / "model" / "loop_model.spice"
 
-TRACES   = ["theta", "temp"]
-WIRES    = (loop.bits("code", 5) + loop.bits("fine", 11)
-            + loop.bits("coarse", dco.COARSE_BITS) + ["locked", "loss", "cal_fail", "busy"])
+# A warm start here begins in lock, and the model's ring has no bias line
+# to settle, so it takes the library with the short wait.
+WARM_HARNESS = ROOT / "build" / "cosim_op" / "loop_harness.so"
+
+TRACES       = ["theta", "temp"]
+WIRES        = (loop.bits("code", 5) + loop.code_lines()
+                + loop.bits("coarse", dco.COARSE_BITS) + ["locked", "loss", "cal_fail", "busy"])
 
 
 class ModelError(RuntimeError):
@@ -135,7 +139,7 @@ def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, st
     link = folder / "loop_harness.so"
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(HARNESS)
+    link.symlink_to(WARM_HARNESS if warm else HARNESS)
 
     shift_points = shift or [(0.0, 0.0)]
     lines = [
@@ -209,7 +213,7 @@ def per_cycle(time, values, wires, first, count):
         "theta": np.interp(edges, time, values["theta"]),
         "temp": np.interp(edges, time, values["temp"]),
         "codes": loop.bus_at(wires, loop.bits("code", 5), late),
-        "fines": loop.bus_at(wires, loop.bits("fine", 11), late),
+        "fines": loop.fine_code_at(wires, late, tag=""),
         "band": loop.bus_at(wires, loop.bits("coarse", dco.COARSE_BITS), late),
     }
     for name in ("locked", "loss", "cal_fail", "busy"):
@@ -669,7 +673,7 @@ def main(arguments):
     env = dco.environment("model.py")
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for needed in (HARNESS, OSDI):
+    for needed in (HARNESS, WARM_HARNESS, OSDI):
         if not needed.is_file():
             print(f"model.py: {needed} missing, run make all", file=sys.stderr)
             return 1

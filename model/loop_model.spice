@@ -37,9 +37,16 @@ Btemp   temp     0  V = temp_start + (temp_end - temp_start) * min(v(progress), 
 * codes from the logic
 Bband   band     0  V = 32*v(coarse_a_5) + 16*v(coarse_a_4) + 8*v(coarse_a_3) + 4*v(coarse_a_2)
 +                     + 2*v(coarse_a_1) + v(coarse_a_0)
-Bfine   fine     0  V = 1024*v(fine_a_10) + 512*v(fine_a_9) + 256*v(fine_a_8) + 128*v(fine_a_7)
-+                     + 64*v(fine_a_6) + 32*v(fine_a_5) + 16*v(fine_a_4) + 8*v(fine_a_3)
-+                     + 4*v(fine_a_2) + 2*v(fine_a_1) + v(fine_a_0)
+
+* fine code that the binary bits and the unit lines add up to
+Bfine   fine     0  V = 32*v(fine_a_5) + 16*v(fine_a_4) + 8*v(fine_a_3) + 4*v(fine_a_2)
++                     + 2*v(fine_a_1) + v(fine_a_0) + 64*(
++                       v(unit_a_30) + v(unit_a_29) + v(unit_a_28) + v(unit_a_27) + v(unit_a_26) + v(unit_a_25)
++                     + v(unit_a_24) + v(unit_a_23) + v(unit_a_22) + v(unit_a_21) + v(unit_a_20) + v(unit_a_19)
++                     + v(unit_a_18) + v(unit_a_17) + v(unit_a_16) + v(unit_a_15) + v(unit_a_14) + v(unit_a_13)
++                     + v(unit_a_12) + v(unit_a_11) + v(unit_a_10) + v(unit_a_9) + v(unit_a_8) + v(unit_a_7)
++                     + v(unit_a_6) + v(unit_a_5) + v(unit_a_4) + v(unit_a_3) + v(unit_a_2) + v(unit_a_1)
++                     + v(unit_a_0))
 
 * theta = idt(f(band, fine, temp)/N - f_ref), reset while the divider is held.
 * It is also held through the logic's reset, while the codes from the
@@ -131,14 +138,23 @@ Aarm    one  locked  null  null  armed_d  armed_n  sampler
 Alogic  [comp rst_n q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0 div clk]
 +       [code_4 code_3 code_2 code_1 code_0 busy cal_fail loss locked div_rst
 +        coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
++        unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
++        unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
++        unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
++        fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
 +       harness
 
 Aout    [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+        fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++        fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++        unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
++        unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
++        unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
 +        div_rst hold_late_d armed_d]
 +       [coarse_a_5 coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
-+        fine_a_10 fine_a_9 fine_a_8 fine_a_7 fine_a_6 fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
++        fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
++        unit_a_30 unit_a_29 unit_a_28 unit_a_27 unit_a_26 unit_a_25 unit_a_24 unit_a_23 unit_a_22 unit_a_21 unit_a_20
++        unit_a_19 unit_a_18 unit_a_17 unit_a_16 unit_a_15 unit_a_14 unit_a_13 unit_a_12 unit_a_11 unit_a_10 unit_a_9
++        unit_a_8 unit_a_7 unit_a_6 unit_a_5 unit_a_4 unit_a_3 unit_a_2 unit_a_1 unit_a_0
 +        hold hold_late armed]
 +       to_analog
 

@@ -97,6 +97,109 @@ def test_bus_of_missing_wire_raises(trace_file):
 
 
 # ----------------------------------------------------------------------------
+# Fine code lines
+# ----------------------------------------------------------------------------
+
+def lines_trace(code, time=0.0):
+    return {name: [(time, level)] for name, level in loop.line_levels(code, "_d").items()}
+
+
+@pytest.mark.parametrize("code, units, bits", [(0, 0, 0), (63, 0, 63), (64, 1, 0), (1059, 16, 35),
+                                               (1984, 31, 0), (2047, 31, 63)])
+def test_line_levels_known_codes(code, units, bits):
+    levels = loop.line_levels(code)
+    assert sum(levels[f"unit_{k}"] for k in range(31)) == units
+    assert all(levels[f"unit_{k}"] == (k < units) for k in range(31))
+    assert sum(levels[f"fine_{k}"] << k for k in range(6)) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 2048])
+def test_line_levels_out_of_range_raise(code):
+    with pytest.raises(loop.LoopError):
+        loop.line_levels(code)
+
+
+@pytest.mark.parametrize("code", [0, 1, 64, 1023, 1024, 1059, 2047])
+def test_fine_code_sums_the_lines(code):
+    assert loop.fine_code_at(lines_trace(code), [1e-9])[0] == code
+
+
+def test_fine_code_weighs_a_unit_as_64():
+    # a unit line alone, out of thermometer order, still adds 64
+    trace = lines_trace(35)
+    trace["unit_d_20"] = [(0.0, 1)]
+    assert loop.fine_code_at(trace, [1e-9])[0] == 99
+
+
+def test_fine_code_follows_the_lines_in_time():
+    trace = {name: [(0.0, 0)] for name in loop.code_lines("_d")}
+    trace["unit_d_0"] = [(0.0, 0), (10e-9, 1)]
+    trace["fine_d_0"] = [(0.0, 1), (20e-9, 0)]
+    assert list(loop.fine_code_at(trace, [5e-9, 15e-9, 25e-9])) == [1, 65, 64]
+
+
+def test_fine_code_unknown_or_missing_line():
+    trace = lines_trace(1059)
+    trace["unit_d_30"] = [(0.0, -1)]
+    assert loop.fine_code_at(trace, [1e-9])[0] == -1
+    del trace["unit_d_30"]
+    with pytest.raises(loop.LoopError):
+        loop.fine_code_at(trace, [1e-9])
+    with pytest.raises(loop.LoopError):
+        loop.fine_code_at({k: v for k, v in lines_trace(5).items() if k != "fine_d_2"}, [1e-9])
+
+
+def subckt_ports(name):
+    """Port names of one subcircuit of the top netlist."""
+    words, inside = [], False
+    for line in loop.CLKGEN.read_text().splitlines():
+        if line.startswith(f".subckt {name} "):
+            words, inside = line.split()[2:], True
+        elif inside and line.startswith("+"):
+            words += line[1:].split()
+        elif inside:
+            return words
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def instance_words(lines, name):
+    words = []
+    for line in lines:
+        if line.startswith(name + " "):
+            words = line.split()[1:]
+        elif words and line.startswith("+"):
+            words += line[1:].split()
+        elif words:
+            break
+    return words
+
+
+def test_transistor_deck_fills_every_clkgen_port():
+    words = instance_words(loop.blocks_lines("transistor", None), "Xclkgen")
+    ports = subckt_ports("clkgen")
+    assert words[-1] == "clkgen" and len(words) - 1 == len(ports)
+    assert words[ports.index("fine_logic_5")] == "fine_logic_5"
+    assert words[ports.index("unit_logic_0")] == "unit_logic_0"
+
+
+def test_settling_deck_fills_every_interface_port():
+    fitted = {"f_fit": 800.0, "code_fit": 1024, "slope": 0.1, "bend": 0.0, "latency": 1e-10, "ramp": 6e-11}
+    words = instance_words(loop.blocks_lines("settling", fitted), "Xinterface")
+    ports = subckt_ports("loop_interface")
+    assert words[-1] == "loop_interface" and len(words) - 1 == len(ports)
+    assert [words[ports.index(name)] for name in loop.code_lines()] == loop.code_lines()
+    assert [words[ports.index(name)] for name in loop.code_lines("_logic")] == loop.code_lines("_logic")
+
+
+def test_logic_vector_holds_the_harness_bits():
+    lines = loop.logic_lines()
+    output = next(line for line in lines if line.startswith("+ [code_d_4"))
+    names = output.split("[")[1].split("]")[0].split()
+    assert len(names) == 53
+    assert names[16:47] == loop.bits("unit_d", 31) and names[47:] == loop.bits("fine_d", 6)
+
+
+# ----------------------------------------------------------------------------
 # TDC staircase
 # ----------------------------------------------------------------------------
 
@@ -356,8 +459,10 @@ WARM = 155e-9
 
 
 def busy_trace(rise):
-    trace = {name: [(0.0, 0)] for name in loop.bits("fine_d", 11) + loop.bits("code_d", 5)}
-    trace["fine_d_9"] = [(0.0, 1)]
+    trace = {name: [(0.0, 0)] for name in loop.code_lines("_d") + loop.bits("code_d", 5)}
+    for k in range(7):
+        trace[f"unit_d_{k}"] = [(0.0, 1)]
+    trace["fine_d_5"] = [(0.0, 1)]
     trace["busy_d"] = [(0.0, 0), (rise, 1)]
     return trace
 
@@ -367,7 +472,7 @@ def test_loop_cycles_start_two_and_a_half_cycles_after_the_warm_start():
     cycles, preset = loop.loop_cycles(busy_trace(WARM + 0.1e-9), refs, WARM, 400e-9)
     assert cycles[0] == pytest.approx(205.2e-9)
     assert cycles[-1] < 400e-9 - 1.75 * loop.REF_PERIOD
-    assert preset == 512
+    assert preset == 7 * 64 + 32
 
 
 @pytest.mark.parametrize("rise", [WARM - 10e-9, WARM + 20e-9])
@@ -708,14 +813,14 @@ def test_start_file_missing_or_garbled(tmp_path, text):
         loop.read_start(tmp_path)
 
 
-def test_preset_gates_follow_the_code_bits():
+def test_preset_gates_follow_the_code_lines():
     lines = loop.preset_lines((14, 1059))
     gates = {line.split()[0]: line.split()[2] for line in lines if line.startswith("X")}
-    assert len(gates) == dco.COARSE_BITS + dco.FINE_BITS
+    assert len(gates) == dco.COARSE_BITS + loop.FINE_BITS + loop.UNIT_LINES
     high = {name for name, level in gates.items() if level == "preset_level"}
     assert high == {"Xcoarse_logic_1_preset", "Xcoarse_logic_2_preset", "Xcoarse_logic_3_preset",
-                    "Xfine_logic_0_preset", "Xfine_logic_1_preset", "Xfine_logic_5_preset",
-                    "Xfine_logic_10_preset"}
+                    "Xfine_logic_0_preset", "Xfine_logic_1_preset", "Xfine_logic_5_preset"} | {
+                    f"Xunit_logic_{k}_preset" for k in range(16)}
     assert all(level == "vss" for name, level in gates.items() if name not in high)
 
 

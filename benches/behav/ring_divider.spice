@@ -7,15 +7,25 @@
 * warm start never changes the band. The ring to divider path stays in the
 * digital domain, so only the div edge reaches an analog node.
 .subckt ring_divider vdd vss coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+ fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++ unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
++ unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
++ unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
 + n_4 n_3 n_2 n_1 n_0 rst div
 + f_fit=800 code_fit=1024 slope=0.15 bend=0 latency=100e-12 ramp=60e-12
 
-* fine code from the buffered levels
-Bfine fine 0 V = 1024*(v(fine_10, vss) > {vdd/2}) + 512*(v(fine_9, vss) > {vdd/2})
-+ + 256*(v(fine_8, vss) > {vdd/2}) + 128*(v(fine_7, vss) > {vdd/2}) + 64*(v(fine_6, vss) > {vdd/2})
-+ + 32*(v(fine_5, vss) > {vdd/2}) + 16*(v(fine_4, vss) > {vdd/2}) + 8*(v(fine_3, vss) > {vdd/2})
+* fine code from the buffered levels, units of 64 above the binary bits
+Bfine fine 0 V = 32*(v(fine_5, vss) > {vdd/2}) + 16*(v(fine_4, vss) > {vdd/2}) + 8*(v(fine_3, vss) > {vdd/2})
 + + 4*(v(fine_2, vss) > {vdd/2}) + 2*(v(fine_1, vss) > {vdd/2}) + (v(fine_0, vss) > {vdd/2})
++ + 64*(
++   (v(unit_30, vss) > {vdd/2}) + (v(unit_29, vss) > {vdd/2}) + (v(unit_28, vss) > {vdd/2}) + (v(unit_27, vss) > {vdd/2})
++ + (v(unit_26, vss) > {vdd/2}) + (v(unit_25, vss) > {vdd/2}) + (v(unit_24, vss) > {vdd/2}) + (v(unit_23, vss) > {vdd/2})
++ + (v(unit_22, vss) > {vdd/2}) + (v(unit_21, vss) > {vdd/2}) + (v(unit_20, vss) > {vdd/2}) + (v(unit_19, vss) > {vdd/2})
++ + (v(unit_18, vss) > {vdd/2}) + (v(unit_17, vss) > {vdd/2}) + (v(unit_16, vss) > {vdd/2}) + (v(unit_15, vss) > {vdd/2})
++ + (v(unit_14, vss) > {vdd/2}) + (v(unit_13, vss) > {vdd/2}) + (v(unit_12, vss) > {vdd/2}) + (v(unit_11, vss) > {vdd/2})
++ + (v(unit_10, vss) > {vdd/2}) + (v(unit_9, vss) > {vdd/2}) + (v(unit_8, vss) > {vdd/2}) + (v(unit_7, vss) > {vdd/2})
++ + (v(unit_6, vss) > {vdd/2}) + (v(unit_5, vss) > {vdd/2}) + (v(unit_4, vss) > {vdd/2}) + (v(unit_3, vss) > {vdd/2})
++ + (v(unit_2, vss) > {vdd/2}) + (v(unit_1, vss) > {vdd/2}) + (v(unit_0, vss) > {vdd/2}))
 
 * control in GHz
 Bcontrol control 0 V = ({f_fit} + {slope}*(v(fine) - {code_fit}) + {bend}*(v(fine) - {code_fit})**2) / 1000
