@@ -22,7 +22,8 @@ module clkgen_ctrl #(
 
     // oscillator and divider
     output logic [5:0]  coarse,
-    output logic [10:0] fine,
+    output logic [5:0]  fine_bits,
+    output logic [30:0] fine_units,
     output logic        div_rst,
     output logic [4:0]  divide,
 
@@ -42,6 +43,8 @@ module clkgen_ctrl #(
     output logic [4:0]  tdc_code
 );
 
+    logic [10:0]       fine;
+    logic [10:0]       fine_next;
     logic              cold_start;
     logic              warm_start;
     logic              stop;
@@ -167,7 +170,16 @@ module clkgen_ctrl #(
         .ki_track    (ki_track),
         .preset      (filter_preset),
         .preset_code (filter_preset_code),
-        .fine        (fine)
+        .fine        (fine),
+        .fine_next   (fine_next)
+    );
+
+    fine_decode u_fine_decode (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .code_next  (fine_next),
+        .fine_bits  (fine_bits),
+        .fine_units (fine_units)
     );
 
     lock_detect u_lock_detect (

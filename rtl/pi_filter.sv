@@ -15,7 +15,8 @@ module pi_filter (
     input  logic [2:0]        ki_track,
     input  logic              preset,
     input  logic [10:0]       preset_code,
-    output logic [10:0]       fine
+    output logic [10:0]       fine,
+    output logic [10:0]       fine_next
 );
 
     // Fixed point with 8 fractional bits. Kp is a sum of 1, 1/2 and 1/4
@@ -79,18 +80,23 @@ module pi_filter (
         if (!rst_n) slip_last <= '0;
         else        slip_last <= slip;
 
+    // The next code leaves the filter as well, so the line decoder loads its
+    // decode on the same edge as the code register.
+    always_comb
+        if (preset)              fine_next = preset_code;
+        else if (!run)           fine_next = fine;
+        else if (rounded < 0)    fine_next = 11'd0;
+        else if (rounded > 2047) fine_next = 11'd2047;
+        else                     fine_next = rounded[10:0];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             integrator <= 21'sd1024 <<< FRACTION;
             fine       <= 11'd1024;
-        end else if (preset) begin
-            integrator <= signed'({10'd0, preset_code}) <<< FRACTION;
-            fine       <= preset_code;
-        end else if (run) begin
-            integrator <= integrator_next;
-            if (rounded < 0)          fine <= 11'd0;
-            else if (rounded > 2047)  fine <= 11'd2047;
-            else                      fine <= rounded[10:0];
+        end else begin
+            fine <= fine_next;
+            if (preset)   integrator <= signed'({10'd0, preset_code}) <<< FRACTION;
+            else if (run) integrator <= integrator_next;
         end
 
 endmodule

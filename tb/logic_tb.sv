@@ -42,6 +42,8 @@ module logic_tb;
     logic [15:0] wdata;
     logic [15:0] rdata;
     logic [5:0]  coarse;
+    logic [5:0]  fine_bits;
+    logic [30:0] fine_units;
     logic [10:0] fine;
     logic        div_rst;
     logic [4:0]  divide;
@@ -63,10 +65,27 @@ module logic_tb;
     logic [5:0]  preset_band;
     logic [10:0] preset_fine;
     logic [5:0]  ring_coarse;
+    logic [5:0]  ring_bits;
+    logic [30:0] ring_units;
     logic [10:0] ring_fine;
 
-    assign ring_coarse = ring_preset ? preset_band : coarse;
-    assign ring_fine   = ring_preset ? preset_fine : fine;
+    // Bench decode of a code into unit lines
+    function automatic logic [30:0] units_of(int code);
+        logic [30:0] units;
+        for (int k = 0; k < 31; k++)
+            units[k] = code / 64 > k;
+        return units;
+    endfunction
+
+    function automatic int code_of(logic [5:0] bits, logic [30:0] units);
+        return int'(bits) + 64 * $countones(units);
+    endfunction
+
+    assign fine        = 11'(code_of(fine_bits, fine_units));
+    assign ring_coarse = ring_preset ? preset_band      : coarse;
+    assign ring_bits   = ring_preset ? preset_fine[5:0] : fine_bits;
+    assign ring_units  = ring_preset ? units_of(int'(preset_fine)) : fine_units;
+    assign ring_fine   = 11'(code_of(ring_bits, ring_units));
 
     always @(posedge clk)
         if (sel && write && addr == CONTROL)
@@ -78,7 +97,8 @@ module logic_tb;
         .div         (div),
         .q           (q),
         .coarse      (ring_coarse),
-        .fine        (ring_fine),
+        .fine_bits   (ring_bits),
+        .fine_units  (ring_units),
         .div_rst     (div_rst),
         .divide      (divide),
         .compare_clk (compare_clk),
@@ -99,7 +119,8 @@ module logic_tb;
         .wdata        (wdata),
         .rdata        (rdata),
         .coarse       (coarse),
-        .fine         (fine),
+        .fine_bits    (fine_bits),
+        .fine_units   (fine_units),
         .div_rst      (div_rst),
         .divide       (divide),
         .compare      (compare),

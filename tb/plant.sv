@@ -10,7 +10,8 @@ module plant (
     output logic        div,
     output logic [15:0] q,
     input  logic [5:0]  coarse,
-    input  logic [10:0] fine,
+    input  logic [5:0]  fine_bits,
+    input  logic [30:0] fine_units,
     input  logic        div_rst,
     input  logic [4:0]  divide,
     input  logic        compare_clk,
@@ -47,6 +48,7 @@ module plant (
     // State
     // ------------------------------------------------------------------------
 
+    int          bad_lines;   // reads of unit lines that are no thermometer
     real         now_ns;
     real         phase;       // DCO cycles
     real         freq_ghz;
@@ -64,8 +66,18 @@ module plant (
         return top_mhz * 1.0e-3 / (1.0 + (ratio - 1.0) * real'(band) / 63.0) * (1.0 + drift);
     endfunction
 
+    // The ring adds up its lines, binary and unit alike, so it takes the code
+    // they sum to, and the unit lines must fill from unit 0 upward.
+    function automatic int line_code();
+        return int'(fine_bits) + 64 * $countones(fine_units);
+    endfunction
+
+    function automatic bit thermometer(logic [30:0] units);
+        return !$isunknown(units) && (units & (units + 31'd1)) == '0;
+    endfunction
+
     function automatic real dco_ghz();
-        return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(fine) - 1024.0));
+        return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(line_code()) - 1024.0));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -142,6 +154,7 @@ module plant (
     // Codes are read just after each reference edge, once the logic has
     // settled, and the divider restarts from its reset state on release.
     task automatic refresh();
+        if (!thermometer(fine_units) || $isunknown(fine_bits)) bad_lines++;
         freq_ghz = dco_ghz();
         if (div_rst && !held) begin
             held      = 1'b1;
@@ -200,6 +213,7 @@ module plant (
         fall_ns     = NEVER;
         held        = 1'b0;
         noise_state = 32'd12345;
+        bad_lines   = 0;
         freq_ghz    = dco_ghz();
         edge_state  = DIVIDER_RESET;
         next_edge   = 16.0;

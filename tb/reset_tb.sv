@@ -16,7 +16,8 @@ module reset_tb;
     logic [15:0] wdata;
     logic [15:0] rdata;
     logic [5:0]  coarse;
-    logic [10:0] fine;
+    logic [5:0]  fine_bits;
+    logic [30:0] fine_units;
     logic        div_rst;
     logic [4:0]  divide;
     logic        locked;
@@ -44,7 +45,8 @@ module reset_tb;
         .wdata        (wdata),
         .rdata        (rdata),
         .coarse       (coarse),
-        .fine         (fine),
+        .fine_bits    (fine_bits),
+        .fine_units   (fine_units),
         .div_rst      (div_rst),
         .divide       (divide),
         .compare      (compare),
@@ -65,7 +67,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     // Each output is counted once, however many scans find it unknown.
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
 
     logic [OUTPUTS-1:0] unknown_seen = '0;
     int                 unknown_outputs;
@@ -73,14 +75,14 @@ module reset_tb;
     task automatic scan(string phase);
         logic [OUTPUTS-1:0] flags;
         string              names [OUTPUTS];
-        names = '{"rdata", "coarse", "fine", "div_rst", "divide",
+        names = '{"rdata", "coarse", "fine_bits", "fine_units", "div_rst", "divide",
                   "locked", "loss_of_lock", "cal_fail", "lock_timeout", "busy", "tdc_code",
                   "compare_clk", "zero", "trim", "dca"};
         flags = {$isunknown(dca), $isunknown(trim), $isunknown(zero),
                  $isunknown(compare_clk), $isunknown(tdc_code), $isunknown(busy),
                  $isunknown(lock_timeout), $isunknown(cal_fail), $isunknown(loss_of_lock), $isunknown(locked),
-                 $isunknown(divide), $isunknown(div_rst), $isunknown(fine),
-                 $isunknown(coarse), $isunknown(rdata)};
+                 $isunknown(divide), $isunknown(div_rst), $isunknown(fine_units),
+                 $isunknown(fine_bits), $isunknown(coarse), $isunknown(rdata)};
         for (int k = 0; k < OUTPUTS; k++)
             if (flags[k] && !unknown_seen[k])
                 $display("unknown %s %s", names[k], phase);

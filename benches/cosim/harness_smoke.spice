@@ -37,23 +37,34 @@ Abridge [clk_a div_a rstn_a low_a
 Alogic [comp rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 div clk]
 +      [code4 code3 code2 code1 code0 busy cal_fail loss locked div_rst
 +       c5 c4 c3 c2 c1 c0
-+       f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0] harness
++       u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14
++       u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
++       f5 f4 f3 f2 f1 f0] harness
 .model harness d_cosim(simulation="./loop_harness.so" delay=100p)
 
 * ----------------------------------------------------------------------------
 * Read-back
 * ----------------------------------------------------------------------------
 
-Aout [busy locked c5 c4 c3 c2 c1 c0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
+Aout [busy locked c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
++     u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13
++     u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
 +     code4 code3 code2 code1 code0]
-+    [busy_a locked_a c5_a c4_a c3_a c2_a c1_a c0_a
-+     f10_a f9_a f8_a f7_a f6_a f5_a f4_a f3_a f2_a f1_a f0_a
++    [busy_a locked_a c5_a c4_a c3_a c2_a c1_a c0_a f5_a f4_a f3_a f2_a f1_a f0_a
++     u30_a u29_a u28_a u27_a u26_a u25_a u24_a u23_a u22_a u21_a u20_a u19_a
++     u18_a u17_a u16_a u15_a u14_a u13_a u12_a u11_a u10_a u9_a u8_a u7_a
++     u6_a u5_a u4_a u3_a u2_a u1_a u0_a
 +     code4_a code3_a code2_a code1_a code0_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)
 
 Bcoarse coarse_v 0 V = 32*v(c5_a) + 16*v(c4_a) + 8*v(c3_a) + 4*v(c2_a) + 2*v(c1_a) + v(c0_a)
-Bfine   fine_v   0 V = 1024*v(f10_a) + 512*v(f9_a) + 256*v(f8_a) + 128*v(f7_a)
-+                     + 64*v(f6_a) + 32*v(f5_a) + 16*v(f4_a) + 8*v(f3_a)
+Bunits  units_v  0 V = v(u30_a) + v(u29_a) + v(u28_a) + v(u27_a) + v(u26_a) + v(u25_a)
++                     + v(u24_a) + v(u23_a) + v(u22_a) + v(u21_a) + v(u20_a) + v(u19_a)
++                     + v(u18_a) + v(u17_a) + v(u16_a) + v(u15_a) + v(u14_a) + v(u13_a)
++                     + v(u12_a) + v(u11_a) + v(u10_a) + v(u9_a) + v(u8_a) + v(u7_a)
++                     + v(u6_a) + v(u5_a) + v(u4_a) + v(u3_a) + v(u2_a) + v(u1_a)
++                     + v(u0_a)
+Bfine   fine_v   0 V = 64*v(units_v) + 32*v(f5_a) + 16*v(f4_a) + 8*v(f3_a)
 +                     + 4*v(f2_a) + 2*v(f1_a) + v(f0_a)
 Bcode   code_v   0 V = 16*v(code4_a) + 8*v(code3_a) + 4*v(code2_a) + 2*v(code1_a) + v(code0_a)
 

@@ -2,9 +2,15 @@
 // loop_harness.sv  loop logic wrapped for ngspice d_cosim
 // ----------------------------------------------------------------------------
 
-module loop_harness (
+// d_cosim's shim tests each output bit with a 32-bit shift, so bits above
+// 31 of one port read back as lower ones. The 53-bit vector therefore
+// leaves in two ports, which a deck sees as one, most significant first.
+module loop_harness #(
+    parameter int SETTLE_CYCLES = 5120
+) (
     input  logic [19:0] din,
-    output logic [26:0] dout
+    output logic [20:0] dout_high,
+    output logic [31:0] dout_low
 );
 
     // ------------------------------------------------------------------------
@@ -45,7 +51,8 @@ module loop_harness (
     logic [15:0] wdata;
     logic [15:0] rdata;
     logic [5:0]  coarse;
-    logic [10:0] fine;
+    logic [5:0]  fine_bits;
+    logic [30:0] fine_units;
     logic [4:0]  divide;
     logic [4:0]  tdc_code;
     logic        div_rst;
@@ -54,12 +61,16 @@ module loop_harness (
     logic        cal_fail;
     logic        busy;
     logic [5:0]  coarse_out;
-    logic [10:0] fine_out;
+    logic [5:0]  bits_out;
+    logic [30:0] units_out;
+    logic [52:0] dout;
 
     assign clk   = din[0];
     assign rst_n = din[18];
 
-    clkgen_ctrl u_ctrl (
+    clkgen_ctrl #(
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) u_ctrl (
         .clk          (clk),
         .rst_n        (rst_n),
         .div          (din[1]),
@@ -70,7 +81,8 @@ module loop_harness (
         .wdata        (wdata),
         .rdata        (rdata),
         .coarse       (coarse),
-        .fine         (fine),
+        .fine_bits    (fine_bits),
+        .fine_units   (fine_units),
         .div_rst      (div_rst),
         .divide       (divide),
         .compare      (1'b0),
@@ -86,7 +98,10 @@ module loop_harness (
         .tdc_code     (tdc_code)
     );
 
-    assign dout = {tdc_code, busy, cal_fail, loss_of_lock, locked, div_rst, coarse_out, fine_out};
+    assign dout = {tdc_code, busy, cal_fail, loss_of_lock, locked, div_rst,
+                   coarse_out, units_out, bits_out};
+
+    assign {dout_high, dout_low} = dout;
 
     // ------------------------------------------------------------------------
     // Register writes after reset
@@ -162,7 +177,17 @@ module loop_harness (
         if (!rst_n)                            handed_over <= !warm;
         else if (sel && write && addr == 4'd0) handed_over <= 1'b1;
 
-    assign coarse_out = handed_over ? coarse : start_words[2][5:0];
-    assign fine_out   = handed_over ? fine   : start_words[3][10:0];
+    logic [10:0] preset_fine;
+    logic [30:0] preset_units;
+
+    assign preset_fine = start_words[3][10:0];
+
+    always_comb
+        for (int k = 0; k < 31; k++)
+            preset_units[k] = preset_fine[10:6] > 5'(k);
+
+    assign coarse_out = handed_over ? coarse     : start_words[2][5:0];
+    assign bits_out   = handed_over ? fine_bits  : preset_fine[5:0];
+    assign units_out  = handed_over ? fine_units : preset_units;
 
 endmodule
