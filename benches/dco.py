@@ -5,6 +5,7 @@
 
 import io
 import math
+import operator
 import os
 import re
 import resource
@@ -29,6 +30,8 @@ FINE_BITS     = 11
 COARSE_MAX    = 2 ** COARSE_BITS - 1
 FINE_MAX      = 2 ** FINE_BITS - 1
 FINE_MID      = 2 ** (FINE_BITS - 1)
+BINARY_BITS   = 6
+UNITS         = 2 ** (FINE_BITS - BINARY_BITS) - 1
 EDGE_BANDS    = (0, COARSE_MAX)
 BIT_BANDS     = (1, 2, 4, 8, 16, 32)
 FINE_POINTS   = (0, FINE_MID, FINE_MAX)
@@ -358,9 +361,31 @@ def code_bits(prefix, width):
     return [f"{prefix}_{k}" for k in reversed(range(width))]
 
 
+def code_ports():
+    """The dco's code ports in its port order."""
+    return code_bits("coarse", COARSE_BITS) + code_bits("fine", BINARY_BITS) + code_bits("unit", UNITS)
+
+
+def code_levels(band, fine):
+    """Level of every code port, 0 or 1, for a coarse band and an 11-bit fine code.
+
+    fine_b is bit b of the code and unit_k is on while the code's upper five
+    bits exceed k, the logic's thermometer decode.
+    """
+    try:
+        band, fine = operator.index(band), operator.index(fine)
+    except TypeError:
+        raise ValueError(f"codes must be integers: coarse {band!r}, fine {fine!r}") from None
+    if not (0 <= band <= COARSE_MAX and 0 <= fine <= FINE_MAX):
+        raise ValueError(f"codes out of range: coarse {band}, fine {fine}")
+    levels = {f"coarse_{bit}": band >> bit & 1 for bit in range(COARSE_BITS)}
+    levels.update({f"fine_{bit}": fine >> bit & 1 for bit in range(BINARY_BITS)})
+    levels.update({f"unit_{k}": int(fine >> BINARY_BITS > k) for k in range(UNITS)})
+    return levels
+
+
 def write_deck(path, header, netlist, corner):
-    coarse = code_bits("coarse", COARSE_BITS)
-    fine = code_bits("fine", FINE_BITS)
+    ports = code_ports()
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     lines = [
         f"* dco bench at {corner}",
@@ -376,14 +401,14 @@ def write_deck(path, header, netlist, corner):
         "Vpd   pd_dc  0  0",
         "Xpd   pd_dc  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_1",
     ]
-    for bit in coarse + fine:
-        lines.append(f"V{bit}  {bit}_dc  0  0")
-        lines.append(f"X{bit}  {bit}_dc  0  0  vdd  vdd  {bit}  sky130_fd_sc_hd__buf_1")
+    for port in ports:
+        lines.append(f"V{port}  {port}_dc  0  0")
+        lines.append(f"X{port}  {port}_dc  0  0  vdd  vdd  {port}  sky130_fd_sc_hd__buf_1")
     lines += [
         "",
         "* bias and oscillator",
         "Xbias vdd 0 pd nbias bias",
-        f"Xdco vddco 0 nbias {' '.join(coarse + fine)} out dco",
+        f"Xdco vddco 0 nbias {' '.join(ports)} out dco",
         "",
         "* divider and duty adjuster inputs",
         "Xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_2",
@@ -419,13 +444,7 @@ class Rig:
             self.temperature = temp
 
     def set_codes(self, band, fine):
-        if not (0 <= band <= COARSE_MAX and 0 <= fine <= FINE_MAX):
-            raise ValueError(f"codes out of range: coarse {band}, fine {fine}")
-        wanted = {}
-        for bit in range(COARSE_BITS):
-            wanted[f"coarse_{bit}"] = (band >> bit) & 1
-        for bit in range(FINE_BITS):
-            wanted[f"fine_{bit}"] = (fine >> bit) & 1
+        wanted = code_levels(band, fine)
         for name, level in wanted.items():
             if self.codes is None or self.codes[name] != level:
                 self.session.command(f"alter v{name} dc={level * self.vdd:g}")

@@ -18,8 +18,7 @@ DCO code step testbench
 .option method=trap
 
 * band 32 fine 1024 to band 18 fine 1015
-* The step turns 55 nfb units and 15 nfa units on and 16 nfa units off at
-* once.
+* The step turns 55 nfb units on and one nfa unit (unit_15) off at once.
 .param tchange = 55n
 .param edge    = 100p
 .csparam supply  = supply
@@ -35,31 +34,59 @@ Vlow   low   0  0
 Vfall  fall  0  pwl(0 {supply} {tchange} {supply} {tchange+edge} 0)
 Vrise  rise  0  pwl(0 0 {tchange} 0 {tchange+edge} {supply})
 
-Xc5   fall  0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
-Xc4   rise  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
-Xc3   low   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
-Xc2   low   0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
-Xc1   rise  0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
-Xc0   low   0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
+Xc5    fall  0 0 vdd vdd  coarse_5  sky130_fd_sc_hd__buf_1
+Xc4    rise  0 0 vdd vdd  coarse_4  sky130_fd_sc_hd__buf_1
+Xc3    low   0 0 vdd vdd  coarse_3  sky130_fd_sc_hd__buf_1
+Xc2    low   0 0 vdd vdd  coarse_2  sky130_fd_sc_hd__buf_1
+Xc1    rise  0 0 vdd vdd  coarse_1  sky130_fd_sc_hd__buf_1
+Xc0    low   0 0 vdd vdd  coarse_0  sky130_fd_sc_hd__buf_1
 
-Xf10  fall  0 0 vdd vdd  fine_10   sky130_fd_sc_hd__buf_1
-Xf9   rise  0 0 vdd vdd  fine_9    sky130_fd_sc_hd__buf_1
-Xf8   rise  0 0 vdd vdd  fine_8    sky130_fd_sc_hd__buf_1
-Xf7   rise  0 0 vdd vdd  fine_7    sky130_fd_sc_hd__buf_1
-Xf6   rise  0 0 vdd vdd  fine_6    sky130_fd_sc_hd__buf_1
-Xf5   rise  0 0 vdd vdd  fine_5    sky130_fd_sc_hd__buf_1
-Xf4   rise  0 0 vdd vdd  fine_4    sky130_fd_sc_hd__buf_1
-Xf3   low   0 0 vdd vdd  fine_3    sky130_fd_sc_hd__buf_1
-Xf2   rise  0 0 vdd vdd  fine_2    sky130_fd_sc_hd__buf_1
-Xf1   rise  0 0 vdd vdd  fine_1    sky130_fd_sc_hd__buf_1
-Xf0   rise  0 0 vdd vdd  fine_0    sky130_fd_sc_hd__buf_1
+Xf5    rise  0 0 vdd vdd  fine_5    sky130_fd_sc_hd__buf_1
+Xf4    rise  0 0 vdd vdd  fine_4    sky130_fd_sc_hd__buf_1
+Xf3    low   0 0 vdd vdd  fine_3    sky130_fd_sc_hd__buf_1
+Xf2    rise  0 0 vdd vdd  fine_2    sky130_fd_sc_hd__buf_1
+Xf1    rise  0 0 vdd vdd  fine_1    sky130_fd_sc_hd__buf_1
+Xf0    rise  0 0 vdd vdd  fine_0    sky130_fd_sc_hd__buf_1
+Xu30   low   0 0 vdd vdd  unit_30   sky130_fd_sc_hd__buf_1
+Xu29   low   0 0 vdd vdd  unit_29   sky130_fd_sc_hd__buf_1
+Xu28   low   0 0 vdd vdd  unit_28   sky130_fd_sc_hd__buf_1
+Xu27   low   0 0 vdd vdd  unit_27   sky130_fd_sc_hd__buf_1
+Xu26   low   0 0 vdd vdd  unit_26   sky130_fd_sc_hd__buf_1
+Xu25   low   0 0 vdd vdd  unit_25   sky130_fd_sc_hd__buf_1
+Xu24   low   0 0 vdd vdd  unit_24   sky130_fd_sc_hd__buf_1
+Xu23   low   0 0 vdd vdd  unit_23   sky130_fd_sc_hd__buf_1
+Xu22   low   0 0 vdd vdd  unit_22   sky130_fd_sc_hd__buf_1
+Xu21   low   0 0 vdd vdd  unit_21   sky130_fd_sc_hd__buf_1
+Xu20   low   0 0 vdd vdd  unit_20   sky130_fd_sc_hd__buf_1
+Xu19   low   0 0 vdd vdd  unit_19   sky130_fd_sc_hd__buf_1
+Xu18   low   0 0 vdd vdd  unit_18   sky130_fd_sc_hd__buf_1
+Xu17   low   0 0 vdd vdd  unit_17   sky130_fd_sc_hd__buf_1
+Xu16   low   0 0 vdd vdd  unit_16   sky130_fd_sc_hd__buf_1
+Xu15   fall  0 0 vdd vdd  unit_15   sky130_fd_sc_hd__buf_1
+Xu14   high  0 0 vdd vdd  unit_14   sky130_fd_sc_hd__buf_1
+Xu13   high  0 0 vdd vdd  unit_13   sky130_fd_sc_hd__buf_1
+Xu12   high  0 0 vdd vdd  unit_12   sky130_fd_sc_hd__buf_1
+Xu11   high  0 0 vdd vdd  unit_11   sky130_fd_sc_hd__buf_1
+Xu10   high  0 0 vdd vdd  unit_10   sky130_fd_sc_hd__buf_1
+Xu9    high  0 0 vdd vdd  unit_9    sky130_fd_sc_hd__buf_1
+Xu8    high  0 0 vdd vdd  unit_8    sky130_fd_sc_hd__buf_1
+Xu7    high  0 0 vdd vdd  unit_7    sky130_fd_sc_hd__buf_1
+Xu6    high  0 0 vdd vdd  unit_6    sky130_fd_sc_hd__buf_1
+Xu5    high  0 0 vdd vdd  unit_5    sky130_fd_sc_hd__buf_1
+Xu4    high  0 0 vdd vdd  unit_4    sky130_fd_sc_hd__buf_1
+Xu3    high  0 0 vdd vdd  unit_3    sky130_fd_sc_hd__buf_1
+Xu2    high  0 0 vdd vdd  unit_2    sky130_fd_sc_hd__buf_1
+Xu1    high  0 0 vdd vdd  unit_1    sky130_fd_sc_hd__buf_1
+Xu0    high  0 0 vdd vdd  unit_0    sky130_fd_sc_hd__buf_1
 
-Xpd   low   0 0 vdd vdd  pd        sky130_fd_sc_hd__buf_1
+Xpd    low   0 0 vdd vdd  pd        sky130_fd_sc_hd__buf_1
 
 * bias, oscillator and its loads
 Xbias vdd 0 pd nbias bias
 Xdco  vddco 0 nbias coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+     fine_10 fine_9 fine_8 fine_7 fine_6 fine_5 fine_4 fine_3 fine_2 fine_1 fine_0  out  dco
++     fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
++     unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20 unit_19 unit_18 unit_17 unit_16
++     unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9 unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0  out  dco
 
 * divider held in reset as a load
 Xdiv  vdd 0 out high high low low low low div  divider

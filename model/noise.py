@@ -325,11 +325,9 @@ def device_line(lines, instance, terminals):
 
 
 def ring_lines(header, netlist, corner, vdd, band, fine):
-    coarse = dco.code_bits("coarse", dco.COARSE_BITS)
-    fines = dco.code_bits("fine", dco.FINE_BITS)
+    ports = dco.code_ports()
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), dco.STDCELLS)
-    levels = {f"coarse_{k}": (band >> k) & 1 for k in range(dco.COARSE_BITS)}
-    levels.update({f"fine_{k}": (fine >> k) & 1 for k in range(dco.FINE_BITS)})
+    levels = dco.code_levels(band, fine)
     lines = [
         f"* ring noise at {corner}, coarse {band}, fine {fine}",
         f'.include "{header}"',
@@ -344,14 +342,14 @@ def ring_lines(header, netlist, corner, vdd, band, fine):
         "Vpd   pd_dc  0  0",
         "Xpd   pd_dc  0  0  vdd  vdd  pd  sky130_fd_sc_hd__buf_1",
     ]
-    for bit in coarse + fines:
-        lines.append(f"V{bit}  {bit}_dc  0  {levels[bit] * vdd:g}")
-        lines.append(f"X{bit}  {bit}_dc  0  0  vdd  vdd  {bit}  sky130_fd_sc_hd__buf_1")
+    for port in ports:
+        lines.append(f"V{port}  {port}_dc  0  {levels[port] * vdd:g}")
+        lines.append(f"X{port}  {port}_dc  0  0  vdd  vdd  {port}  sky130_fd_sc_hd__buf_1")
     lines += [
         "",
         "* bias, ring and its loads",
         "Xbias vdd 0 pd nbias bias",
-        f"Xdco  vddco 0 nbias {' '.join(coarse + fines)} out dco",
+        f"Xdco  vddco 0 nbias {' '.join(ports)} out dco",
         "Xload1 out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_2",
         "Xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_2",
         "",

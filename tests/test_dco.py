@@ -108,6 +108,55 @@ def test_error_lines_are_caught():
 
 
 # ----------------------------------------------------------------------------
+# Code ports
+# ----------------------------------------------------------------------------
+
+def test_code_ports_follow_the_cell_order():
+    ports = dco.code_ports()
+    assert ports[:6] == [f"coarse_{k}" for k in (5, 4, 3, 2, 1, 0)]
+    assert ports[6:12] == [f"fine_{k}" for k in (5, 4, 3, 2, 1, 0)]
+    assert ports[12:] == [f"unit_{k}" for k in range(30, -1, -1)]
+
+
+def test_fine_code_splits_into_bits_and_units():
+    # 1087 to 1088 turns every binary bit off and unit 16 on
+    below = dco.code_levels(37, 1087)
+    above = dco.code_levels(37, 1088)
+    assert [below[f"coarse_{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert all(below[f"fine_{b}"] == 1 and above[f"fine_{b}"] == 0 for b in range(6))
+    assert [below[f"unit_{k}"] for k in (0, 15, 16, 30)] == [1, 1, 0, 0]
+    assert [above[f"unit_{k}"] for k in (0, 15, 16, 17)] == [1, 1, 1, 0]
+    assert sum(dco.code_levels(0, 64).values()) == 1 and dco.code_levels(0, 64)["unit_0"] == 1
+    assert sum(dco.code_levels(0, 0).values()) == 0
+    assert sum(dco.code_levels(63, 2047).values()) == 43
+
+
+def test_every_fine_code_adds_back_up():
+    for code in range(dco.FINE_MAX + 1):
+        levels = dco.code_levels(0, code)
+        binary = sum(levels[f"fine_{b}"] << b for b in range(dco.BINARY_BITS))
+        units = [levels[f"unit_{k}"] for k in range(dco.UNITS)]
+        assert units == sorted(units, reverse=True)
+        assert binary + 64 * sum(units) == code
+
+
+@pytest.mark.parametrize("band, fine", [(0, 2048), (0, -1), (64, 0), (-1, 0), (0, 1.5), (0, "3"), (None, 0)])
+def test_codes_out_of_range_fail(band, fine):
+    with pytest.raises(ValueError):
+        dco.code_levels(band, fine)
+
+
+def test_deck_drives_every_port_through_a_kit_buffer(tmp_path):
+    deck = tmp_path / "deck.sp"
+    dco.write_deck(deck, "header.spice", "netlist.spice", "tt")
+    text = deck.read_text().splitlines()
+    instance = next(line for line in text if line.startswith("Xdco "))
+    assert instance.split()[4:-2] == dco.code_ports()
+    for port in dco.code_ports():
+        assert f"X{port}  {port}_dc  0  0  vdd  vdd  {port}  sky130_fd_sc_hd__buf_1" in text
+
+
+# ----------------------------------------------------------------------------
 # Band search
 # ----------------------------------------------------------------------------
 

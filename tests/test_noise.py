@@ -232,3 +232,14 @@ def test_rewired_ring_device_fails():
         noise.device_line(lines, "XMSP1", ("ap1", "pctrl", "vdd", "vdd"))
     with pytest.raises(NoiseError):
         noise.subcircuit_lines(CASES / "dco_rewired.spice", "tdc")
+
+
+def test_ring_deck_sets_the_code_ports():
+    # band 14 at fine 1064 (16 units, bits 5 and 3)
+    lines = noise.ring_lines("header.spice", "netlist.spice", "tt", 1.8, 14, 1064)
+    sources = {line.split()[0]: line.split()[3] for line in lines if line.startswith("V") and "_dc" in line}
+    assert [sources[f"Vcoarse_{k}"] for k in (3, 2, 1, 0)] == ["1.8", "1.8", "1.8", "0"]
+    assert [sources[f"Vfine_{b}"] for b in (5, 4, 3, 0)] == ["1.8", "0", "1.8", "0"]
+    assert [sources[f"Vunit_{k}"] for k in (0, 15, 16, 30)] == ["1.8", "1.8", "0", "0"]
+    instance = next(line for line in lines if line.startswith("Xdco "))
+    assert instance.split()[4:-2] == dco.code_ports()
