@@ -300,7 +300,7 @@ def test_deck_integrates_table_frequency(tmp_path):
     held = time < 160e-9
     assert np.allclose(values["theta"][held], 0.01, atol=1e-6)
     window = (time > 170e-9) & (time < 210e-9)
-    assert loop.bus_at(wires, loop.bits("fine", 11), [209e-9])[0] == 1124
+    assert loop.fine_code_at(wires, [209e-9], tag="")[0] == 1124
     slope = np.polyfit(time[window], values["theta"][window], 1)[0]
     assert slope == pytest.approx(rate, rel=1e-4)
     assert values["temp"][-1] == pytest.approx(60.0)
@@ -314,7 +314,8 @@ def test_cold_start_searches_and_locks(tmp_path):
     mid = {band: rows[0][1] for band, rows in table.items()}
     assert run["band"] == min(mid, key=lambda band: abs(mid[band] - 800.0))
     assert model.COARSE_RESET in run["bands_seen"] and run["band"] in run["bands_seen"]
-    assert run["lock_time"] is not None and run["lock_time"] < 100e-6
+    # the product's 5120-cycle wait comes before the search
+    assert run["lock_time"] is not None and 5120 * T_REF < run["lock_time"] < 5120 * T_REF + 60e-6
     assert run["loss_rises"] == 0
     assert model.ramp_held(run, 27.0)
 
