@@ -6,6 +6,8 @@ Clock generator loop, behavioural cold start at tt
 * Run from build/loop_behav after `make cosim`. The harness reads
 * cosim_start.hex (0, 10, 0, 400, 0 for a cold start at N = 16) from the working
 * folder when the deck is loaded, so the file must exist before ngspice starts.
+* The behavioural blocks have no bias line to settle, so the deck takes the
+* library with the 16-cycle wait, where the product's wait would add 102 us.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -101,7 +103,7 @@ Aout [coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0
 Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d]
 + [code_4 code_3 code_2 code_1 code_0 locked loss cal_fail busy] to_trace
 
-.model logic       d_cosim    (simulation="../cosim/loop_harness.so" delay=100e-12)
+.model logic       d_cosim    (simulation="../cosim_op/loop_harness.so" delay=100e-12)
 .model to_digital  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog   dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100e-12 t_fall=100e-12)
@@ -114,7 +116,7 @@ Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d 
 .option method=trap
 .control
 set num_threads=1
-tran 25p 40u 0 200p
+tran 25p 70u 0 200p
 eprvcd code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d busy_d coarse_d_5 coarse_d_4 coarse_d_3 coarse_d_2 coarse_d_1 coarse_d_0 fine_d_5 fine_d_4 fine_d_3 fine_d_2 fine_d_1 fine_d_0 unit_d_30 unit_d_29 unit_d_28 unit_d_27 unit_d_26 unit_d_25 unit_d_24 unit_d_23 unit_d_22 unit_d_21 unit_d_20 unit_d_19 unit_d_18 unit_d_17 unit_d_16 unit_d_15 unit_d_14 unit_d_13 unit_d_12 unit_d_11 unit_d_10 unit_d_9 unit_d_8 unit_d_7 unit_d_6 unit_d_5 unit_d_4 unit_d_3 unit_d_2 unit_d_1 unit_d_0 > loop_behav.vcd
 
 let band = (32*v(coarse_5) + 16*v(coarse_4) + 8*v(coarse_3) + 4*v(coarse_2) + 2*v(coarse_1) + v(coarse_0))/v(vdd)
@@ -130,8 +132,8 @@ if lock_time > 0
 end
 let band_final = -1
 let fine_final = -1
-meas tran band_final find band at=39.9u
-meas tran fine_final find fine_code at=39.9u
+meas tran band_final find band at=69.9u
+meas tran fine_final find fine_code at=69.9u
 if band_final >= 0
   echo "band = $&band_final"
 end

@@ -5,7 +5,7 @@
 LOOP_CELLS    := bias dco tdc divider dca outbuf averager comparator
 LOOP_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LOOP_CELLS))
 LOOP_DIR      := build/loop_tt
-LOOP_HARNESS  := build/cosim/loop_harness.so
+LOOP_HARNESS  := build/cosim_op/loop_harness.so
 BEHAV_DIR     := build/loop_behav
 
 .PHONY: loop loop_behav steps
