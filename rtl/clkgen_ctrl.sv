@@ -2,11 +2,11 @@
 // clkgen_ctrl.sv  loop control of the DDR clock generator
 // ----------------------------------------------------------------------------
 
-// The wait before the first band count is 12 time constants of the DCO's
-// 3.4 us bias filters, so a search started right after power-up counts a
-// settled ring.
+// The settling wait after reset is 7.2 time constants of the fine gate
+// line's 14.3 us, so neither the band search nor a warm start's acquisition
+// sees the ring still drifting after power-up.
 module clkgen_ctrl #(
-    parameter int SETTLE_CYCLES = 2048
+    parameter int SETTLE_CYCLES = 5120
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -10,7 +10,7 @@
 // about 1600 cycles, and 7.6 times the model's slowest capture after a band
 // search, 21.6 us at ss_1v71_125c.
 module sequencer #(
-    parameter int SETTLE_CYCLES  = 2048,
+    parameter int SETTLE_CYCLES  = 5120,
     parameter int RELEASE_CYCLES = 2,
     parameter int ACQUIRE_CYCLES = 8192
 ) (
@@ -63,17 +63,32 @@ module sequencer #(
         FAILED
     } state_t;
 
-    localparam int TIMER_SPAN = SETTLE_CYCLES > ACQUIRE_CYCLES ? SETTLE_CYCLES : ACQUIRE_CYCLES;
-    localparam int TIMER_BITS = $clog2(TIMER_SPAN + RELEASE_CYCLES) + 1;
+    localparam int TIMER_BITS  = $clog2(ACQUIRE_CYCLES + RELEASE_CYCLES) + 1;
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
 
-    state_t                state;
-    logic [TIMER_BITS-1:0] timer;
+    state_t                 state;
+    logic [TIMER_BITS-1:0]  timer;
+    logic [SETTLE_BITS-1:0] settle_count;
+    logic                   settled;
     logic [10:0] acquire_code;
     logic [10:0] locked_code;
     logic        shift_hold;
     logic        quiet;
 
     assign quiet = error_valid && slip == 0 && error >= -5'sd2 && error <= 5'sd2;
+
+    // ------------------------------------------------------------------------
+    // Settling wait
+    // ------------------------------------------------------------------------
+
+    // The wait counts from reset, not from a command, because the bias lines
+    // settle from power-up. A search or a warm start issued before its end
+    // waits for it, and none waits again until the next reset.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)        settle_count <= '0;
+        else if (!settled) settle_count <= settle_count + 1'b1;
+
+    assign settled = settle_count == SETTLE_BITS'(SETTLE_CYCLES);
 
     // ------------------------------------------------------------------------
     // State
@@ -95,7 +110,6 @@ module sequencer #(
                 state <= IDLE;
             end else if (cold_start) begin
                 state        <= SETTLE;
-                timer        <= '0;
                 cal_fail     <= 1'b0;
                 lock_timeout <= 1'b0;
             end else if (warm_start) begin
@@ -104,11 +118,9 @@ module sequencer #(
                 lock_timeout <= 1'b0;
             end else
                 case (state)
-                    SETTLE: begin
-                        timer <= timer + 1'b1;
-                        if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
+                    SETTLE:
+                        if (settled)
                             state <= SEARCH;
-                    end
 
                     SEARCH:
                         if (search_done) begin
@@ -130,10 +142,11 @@ module sequencer #(
                         end
                     end
 
-                    WARM: begin
-                        timer <= '0;
-                        state <= ACQUIRE;
-                    end
+                    WARM:
+                        if (settled) begin
+                            timer <= '0;
+                            state <= ACQUIRE;
+                        end
 
                     ACQUIRE: begin
                         timer <= timer + 1'b1;
@@ -167,13 +180,13 @@ module sequencer #(
     // Controls
     // ------------------------------------------------------------------------
 
-    assign search_start = state == SETTLE && timer == TIMER_BITS'(SETTLE_CYCLES - 1)
-                          && !stop && !cold_start && !warm_start;
+    assign search_start = state == SETTLE && settled && !stop && !cold_start && !warm_start;
     assign searching    = state == SETTLE || state == SEARCH;
     assign band_load    = state == SEARCH && search_done && !stop && !cold_start && !warm_start;
     // The divider is held from reset until the search's first count, because
     // its twisted-ring counter keeps a power-up state off its cycle for ever.
-    // A warm start restarts it too, since a new N can leave the cycle.
+    // A warm start restarts it too, since a new N can leave the cycle, and
+    // holds it through the rest of the settling wait.
     assign div_hold     = state == IDLE || state == SETTLE || state == WARM || state == RELEASE;
     assign loop_closed  = state == ACQUIRE || state == LOCKED;
     assign acquiring    = state == ACQUIRE;
@@ -185,6 +198,8 @@ module sequencer #(
 
     // The fine preset is loaded on the edge that takes the warm start, in
     // step with the band preset, so the bank sees both codes change at once.
+    // The filter then holds that code through the wait, so a FINE write
+    // meanwhile does not reach the bank.
     always_comb begin
         filter_preset      = 1'b0;
         filter_preset_code = 11'd1024;
@@ -197,10 +212,6 @@ module sequencer #(
                 RELEASE: begin
                     filter_preset      = 1'b1;
                     filter_preset_code = acquire_code;
-                end
-                WARM: begin
-                    filter_preset      = 1'b1;
-                    filter_preset_code = fine_preset;
                 end
                 default: ;
             endcase

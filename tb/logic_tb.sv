@@ -4,7 +4,9 @@
 
 `timescale 1ns/1fs
 
-module logic_tb;
+module logic_tb #(
+    parameter int SETTLE_CYCLES = 5120
+);
 
     localparam logic [3:0] CONTROL = 4'd0;
     localparam logic [3:0] DIVIDE  = 4'd1;
@@ -108,7 +110,9 @@ module logic_tb;
         .compare     (compare)
     );
 
-    clkgen_ctrl dut (
+    clkgen_ctrl #(
+        .SETTLE_CYCLES (SETTLE_CYCLES)
+    ) dut (
         .clk          (clk),
         .rst_n        (rst_n),
         .div          (div),
@@ -136,6 +140,28 @@ module logic_tb;
         .tdc_code     (tdc_code)
     );
 
+    // A second decoder is driven by the bench alone, code by code.
+    logic        decode_rst_n;
+    logic [10:0] decode_code;
+    logic [5:0]  decode_bits;
+    logic [30:0] decode_units;
+    logic [36:0] decode_last;
+    int          decode_toggles;
+
+    fine_decode u_fine_decode (
+        .clk        (clk),
+        .rst_n      (decode_rst_n),
+        .code_next  (decode_code),
+        .fine_bits  (decode_bits),
+        .fine_units (decode_units)
+    );
+
+    // Every transition of every line, so a pulse would count twice
+    always @(decode_bits or decode_units) begin
+        decode_toggles = decode_toggles + $countones({decode_units, decode_bits} ^ decode_last);
+        decode_last    = {decode_units, decode_bits};
+    end
+
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
@@ -159,6 +185,8 @@ module logic_tb;
     logic [10:0] shift_fine;
     logic [20:0] shift_integrator;
     logic        locked_last;
+    int          line_mismatches;
+    int          reset_age;
 
     always @(posedge clk) begin
         #0.002;
@@ -185,7 +213,23 @@ module logic_tb;
             shift_integrator = dut.u_pi_filter.integrator;
         end
         locked_last = locked;
+
+        // The lines must add up to the code that FINE reads back.
+        if (fine != dut.u_registers.fine) line_mismatches++;
+
+        if (!rst_n) reset_age = 0;
+        else        reset_age++;
     end
+
+    // Lines of this case read by the plant or the monitor that were wrong
+    task automatic clear_lines();
+        line_mismatches   = 0;
+        u_plant.bad_lines = 0;
+    endtask
+
+    function automatic bit lines_ok();
+        return line_mismatches == 0 && u_plant.bad_lines == 0;
+    endfunction
 
     task automatic clear_monitors();
         @(negedge clk);
@@ -199,6 +243,7 @@ module logic_tb;
         shift_pending  = 1'b0;
         shift_seen     = 1'b0;
         shift_kept     = 1'b0;
+        clear_lines();
     endtask
 
     // ------------------------------------------------------------------------
@@ -273,6 +318,19 @@ module logic_tb;
         while (!locked && !cal_fail && cycles < limit) begin
             @(posedge clk);
             cycles++;
+        end
+    endtask
+
+    // A warm start issued in the settling wait must keep the loop open, the
+    // divider held and busy set until the wait has ended.
+    task automatic wait_warm(output int waited, output bit held_open);
+        waited    = 0;
+        held_open = 1'b1;
+        while (!dut.u_sequencer.settled) begin
+            @(posedge clk);
+            #0.002;
+            waited++;
+            if (dut.loop_closed || !div_rst || !busy) held_open = 1'b0;
         end
     endtask
 
@@ -366,6 +424,7 @@ module logic_tb;
         bit          held;
         real         target_mhz;
         logic [15:0] status;
+        logic [15:0] readback;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
@@ -390,6 +449,8 @@ module logic_tb;
         check(!loss_of_lock, "no_loss_flag");
         read_reg(STATUS, status);
         check(status[0] && !status[1] && !status[2] && !status[3], "status");
+        read_reg(FINE, readback);
+        check(lines_ok() && readback == 16'(fine), "lines_sum_to_fine");
 
         if (n == 16) begin
             band_16 = int'(coarse);
@@ -413,10 +474,13 @@ module logic_tb;
     endtask
 
     // Started as the transistor loop is, from the locked codes with the
-    // divider 7 taps late, and locked inside its 125-cycle run.
+    // divider 7 taps late, and locked inside its 125-cycle run once the
+    // settling wait has ended.
     task automatic warm_start_case();
         int cycles;
+        int waited;
         bit held;
+        bit held_open;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
@@ -429,6 +493,9 @@ module logic_tb;
         align_divider(7);
         write_reg(CONTROL, WARM_START);
         check(!ring_preset && coarse == 6'(band_16) && fine == 11'(fine_16), "handover_at_presets");
+        wait_warm(waited, held_open);
+        check(held_open && waited > 0, "held_in_wait");
+        check(coarse_changes == 0 && fine == 11'(fine_16), "presets_kept_in_wait");
         wait_lock(WARM_LIMIT, cycles);
 
         check(locked, "locked");
@@ -437,14 +504,17 @@ module logic_tb;
         check(near(int'(fine), fine_16, FINE_TOLERANCE), "fine_code");
         hold_check(HOLD_CYCLES, held);
         check(held, "lock_held");
-        end_case("warm_start", $sformatf("lock after %0d cycles from 7 taps late  band %0d  fine %0d",
-                                         cycles, coarse, fine));
+        check(lines_ok(), "lines_sum_to_fine");
+        end_case("warm_start", $sformatf("waited %0d cycles, then lock after %0d cycles from 7 taps late  band %0d  fine %0d",
+                                         waited, cycles, coarse, fine));
     endtask
 
     // A 4% error is 200 fine steps at the plant's alpha.
     task automatic capture_case(string name, int offset);
         int cycles;
+        int waited;
         bit held;
+        bit held_open;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
@@ -455,6 +525,8 @@ module logic_tb;
         write_reg(FINE, 16'(fine_16 + offset));
         clear_monitors();
         write_reg(CONTROL, WARM_START);
+        wait_warm(waited, held_open);
+        check(held_open, "held_in_wait");
         wait_lock(LOCK_LIMIT, cycles);
 
         check(locked, "locked");
@@ -463,6 +535,7 @@ module logic_tb;
         check(slip_peak < 31, "slip_unsaturated");
         hold_check(HOLD_CYCLES, held);
         check(held, "lock_held");
+        check(lines_ok(), "lines_sum_to_fine");
         end_case(name, $sformatf("start %0d steps off  lock after %0d cycles  peak slip %0d  fine %0d",
                                  offset, cycles, slip_peak, fine));
     endtask
@@ -472,14 +545,17 @@ module logic_tb;
         int cycles;
         int loss_cycles;
         int code;
+        int waited;
         bit held;
+        bit held_open;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
         warm_start_n16(fine_16, 0);
+        wait_warm(waited, held_open);
         wait_lock(WARM_LIMIT, cycles);
-        check(locked, "locked_before");
+        check(held_open && locked, "locked_before");
         hold_check(200, held);
         clear_monitors();
 
@@ -503,6 +579,7 @@ module logic_tb;
         check(near(int'(fine), code, FINE_TOLERANCE), "fine_code");
         hold_check(HOLD_CYCLES, held);
         check(held, "lock_held");
+        check(lines_ok(), "lines_sum_to_fine");
         check(loss_of_lock, "flag_sticky");
         write_reg(STATUS, 16'd0);
         check(!loss_of_lock, "flag_cleared");
@@ -677,7 +754,10 @@ module logic_tb;
 
     task automatic status_case();
         int          cycles;
+        int          waited;
+        bit          held_open;
         logic [15:0] idle;
+        logic [15:0] waiting;
         logic [15:0] locked_status;
         logic [15:0] lost;
         logic [15:0] cleared;
@@ -692,6 +772,9 @@ module logic_tb;
         write_reg(FINE, 16'(fine_16));
         align_divider(0);
         write_reg(CONTROL, WARM_START);
+        read_reg(STATUS, waiting);
+        check(waiting == 16'h0008, "busy_in_wait");
+        wait_warm(waited, held_open);
         wait_lock(WARM_LIMIT, cycles);
         read_reg(STATUS, locked_status);
         check(locked_status == 16'h0001, "locked");
@@ -704,8 +787,8 @@ module logic_tb;
         write_reg(STATUS, 16'd0);
         read_reg(STATUS, cleared);
         check(!cleared[1], "cleared_on_write");
-        end_case("reg_status", $sformatf("reads %04h idle, %04h locked, %04h after a loss, %04h after the write",
-                                         idle, locked_status, lost, cleared));
+        end_case("reg_status", $sformatf("reads %04h idle, %04h in the wait, %04h locked, %04h after a loss, %04h after the write",
+                                         idle, waiting, locked_status, lost, cleared));
     endtask
 
     task automatic band_fine_case();
@@ -713,6 +796,7 @@ module logic_tb;
         logic [15:0] fine_value;
         logic [15:0] band_after;
         logic [15:0] fine_after;
+        logic [15:0] fine_waiting;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
@@ -740,8 +824,16 @@ module logic_tb;
         fine_after = rdata;
         check(band_after[5:0] == 6'(band_16) && coarse == 6'(band_16), "band_on_command");
         check(fine_after == 16'(fine_16) && fine == 11'(fine_16), "fine_on_command");
-        end_case("reg_band_fine", $sformatf("before the command %04h and %0d, after it %04h and %0d",
-                                            band_value, fine_value, band_after, fine_after));
+
+        // Presets written in the settling wait wait for the next command.
+        write_reg(BAND, 16'd45);
+        write_reg(FINE, 16'd1500);
+        repeat (20) @(posedge clk);
+        read_reg(FINE, fine_waiting);
+        check(busy && fine_waiting == 16'(fine_16) && fine == 11'(fine_16) && coarse == 6'(band_16),
+              "presets_off_bank_in_wait");
+        end_case("reg_band_fine", $sformatf("before the command %04h and %0d, after it %04h and %0d, %0d in the wait after a write of 1500",
+                                            band_value, fine_value, band_after, fine_after, fine_waiting));
     endtask
 
     task automatic duty_register_case();
@@ -818,7 +910,9 @@ module logic_tb;
 
     task automatic control_rmw_case();
         int          cycles;
+        int          waited;
         bit          held;
+        bit          held_open;
         logic [15:0] value;
         logic [10:0] code;
 
@@ -829,6 +923,7 @@ module logic_tb;
         write_reg(BAND, 16'(band_16));
         write_reg(FINE, 16'(fine_16 + RMW_OFFSET));
         write_reg(CONTROL, WARM_START);
+        wait_warm(waited, held_open);
         wait_lock(LOCK_LIMIT, cycles);
         hold_check(100, held);
         check(locked, "locked_before");
@@ -855,7 +950,9 @@ module logic_tb;
     // on them.
     task automatic presets_in_lock_case();
         int          cycles;
+        int          waited;
         bit          held;
+        bit          held_open;
         bit          kept;
         logic [15:0] value;
 
@@ -863,6 +960,7 @@ module logic_tb;
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
         warm_start_n16(fine_16, 0);
+        wait_warm(waited, held_open);
         wait_lock(WARM_LIMIT, cycles);
         hold_check(100, held);
         check(locked, "locked_before");
@@ -1020,6 +1118,7 @@ module logic_tb;
 
     task automatic reset_search_case();
         int          cycles;
+        int          search_age;
         logic [15:0] value;
 
         begin_case();
@@ -1049,10 +1148,14 @@ module logic_tb;
         check(value == 16'd0, "control_reset");
 
         write_reg(CONTROL, COLD_START);
+        while (!dut.search_start) @(posedge clk);
+        #0.002;
+        search_age = reset_age;
+        check(search_age == SETTLE_CYCLES, "wait_after_reset");
         wait_lock(LOCK_LIMIT, cycles);
         check(locked && int'(coarse) == nearest_band(800.0), "locks_after_reset");
-        end_case("reset_in_search", $sformatf("idle after the reset, then locked on band %0d after %0d cycles",
-                                              coarse, cycles));
+        end_case("reset_in_search", $sformatf("idle after the reset, search %0d cycles after it, locked on band %0d %0d cycles later",
+                                              search_age, coarse, cycles));
     endtask
 
     // ------------------------------------------------------------------------
@@ -1120,7 +1223,9 @@ module logic_tb;
     // A warm start restarts the divider, so a stray state is cleared there too.
     task automatic warm_stray_case();
         int cycles;
+        int waited;
         bit held;
+        bit held_open;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
@@ -1128,6 +1233,8 @@ module logic_tb;
         u_plant.power_up_divider(8'h00);
         reset_dut();
         warm_start_n16(fine_16);
+        wait_warm(waited, held_open);
+        check(held_open, "held_in_wait");
         wait_lock(WARM_LIMIT, cycles);
         check(locked, "locked");
         hold_check(HOLD_CYCLES, held);
@@ -1140,6 +1247,8 @@ module logic_tb;
     // start cannot lock and must end in the timeout within the bound.
     task automatic warm_timeout_case();
         int          cycles;
+        int          waited;
+        bit          held_open;
         int          flagged;
         int          bound;
         logic [15:0] status;
@@ -1153,6 +1262,8 @@ module logic_tb;
         write_reg(BAND, 16'd63);
         write_reg(FINE, 16'd1024);
         write_reg(CONTROL, WARM_START);
+        wait_warm(waited, held_open);
+        check(held_open && !cal_fail, "held_in_wait");
         wait_lock(2 * bound, flagged);
 
         check(cal_fail && lock_timeout, "timeout_flagged");
@@ -1173,13 +1284,16 @@ module logic_tb;
     // A relock that cannot succeed ends in the timeout as well.
     task automatic relock_timeout_case();
         int cycles;
+        int waited;
         int bound;
+        bit held_open;
 
         begin_case();
         set_plant(TOP_MHZ, 0.0);
         reset_dut();
         bound = dut.u_sequencer.ACQUIRE_CYCLES;
         warm_start_n16(fine_16, 0);
+        wait_warm(waited, held_open);
         wait_lock(WARM_LIMIT, cycles);
         check(locked, "locked_before");
 
@@ -1201,28 +1315,243 @@ module logic_tb;
         int starts;
         int good;
         int slowest;
+        int waited;
+        bit held_open;
+        bit lines_right;
 
         begin_case();
         starts  = 0;
         good    = 0;
         slowest = 0;
+        lines_right = 1'b1;
         for (int percent_tenths = -52; percent_tenths <= 52; percent_tenths += 4) begin
             set_plant(TOP_MHZ, 0.0);
             u_plant.alpha  = alpha;
             u_plant.tau_ns = tau;
             reset_dut();
+            clear_lines();
             code = lock_code(band_16, 800.0) + int'($rtoi(real'(percent_tenths) * 1.0e-3 / alpha));
             warm_start_n16(code);
+            wait_warm(waited, held_open);
             wait_lock(dut.u_sequencer.ACQUIRE_CYCLES + 4, cycles);
             starts++;
-            if (locked) good++;
+            if (locked && held_open) good++;
             if (cycles > slowest) slowest = cycles;
+            if (!lines_ok()) lines_right = 1'b0;
         end
         u_plant.alpha  = 2.0e-4;
         u_plant.tau_ns = 0.030;
         check(good == starts, "all_locked");
+        check(lines_right, "lines_sum_to_fine");
         end_case(name, $sformatf("alpha %.3g  tau %.1f ps  %0d of %0d starts within 5.2%% locked, slowest after %0d cycles",
                                  alpha, tau * 1.0e3, good, starts, slowest));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Fine decoder
+    // ------------------------------------------------------------------------
+
+    function automatic logic [36:0] lines_of(int code);
+        return {units_of(code), 6'(code % 64)};
+    endfunction
+
+    task automatic load_decoder(int code);
+        @(negedge clk);
+        decode_code = 11'(code);
+        @(posedge clk);
+        #0.002;
+    endtask
+
+    // Every code from 0 to 2047, and the lines held in reset
+    task automatic decoder_codes_case();
+        int wrong;
+        bit reset_right;
+
+        begin_case();
+        @(negedge clk);
+        decode_rst_n = 1'b0;
+        #1;
+        reset_right = {decode_units, decode_bits} == lines_of(1024);
+        @(negedge clk);
+        decode_rst_n = 1'b1;
+
+        wrong = 0;
+        for (int code = 0; code < 2048; code++) begin
+            load_decoder(code);
+            if ({decode_units, decode_bits} != lines_of(code)
+                || code_of(decode_bits, decode_units) != code)
+                wrong++;
+        end
+        check(reset_right, "code_1024_in_reset");
+        check(wrong == 0, "all_codes");
+        end_case("decoder_codes", $sformatf("%0d of 2048 codes with wrong lines, reset lines %s",
+                                            wrong, reset_right ? "at 1024" : "wrong"));
+    endtask
+
+    // A step of one code, up and down, from every code must switch exactly
+    // the lines whose decoded values differ, each once.
+    task automatic decoder_steps_case();
+        int          steps;
+        int          wrong;
+        int          most;
+        int          most_at;
+        int          expected;
+        logic [36:0] previous;
+
+        begin_case();
+        steps   = 0;
+        wrong   = 0;
+        most    = 0;
+        most_at = 0;
+        for (int code = 0; code < 2047; code++) begin
+            load_decoder(code);
+            for (int step = 0; step < 2; step++) begin
+                previous         = {decode_units, decode_bits};
+                decode_toggles = 0;
+                load_decoder(step == 0 ? code + 1 : code);
+                expected = $countones(lines_of(code) ^ lines_of(code + 1));
+                if (({decode_units, decode_bits} ^ previous) != (lines_of(code) ^ lines_of(code + 1))
+                    || decode_toggles != expected)
+                    wrong++;
+                if (expected > most) begin
+                    most    = expected;
+                    most_at = code;
+                end
+                steps++;
+            end
+        end
+        check(steps == 4094, "steps_run");
+        check(wrong == 0, "only_changed_lines");
+        end_case("decoder_steps", $sformatf("%0d of %0d one-code steps switch other lines, at most %0d lines (first at %0d to %0d)",
+                                            wrong, steps, most, most_at, most_at + 1));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Settling wait
+    // ------------------------------------------------------------------------
+
+    // The wait counts from reset whatever the first command is, and runs
+    // only once until the next reset.
+    task automatic settle_once_case();
+        int cycles;
+        int first_age;
+        int warm_close;
+        int cold_start_delay;
+        int second_age;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        reset_dut();
+        write_reg(DIVIDE, 16'd16);
+        write_reg(CONTROL, COLD_START);
+        while (!dut.search_start) @(posedge clk);
+        #0.002;
+        first_age = reset_age;
+        check(first_age == SETTLE_CYCLES, "first_search_waits");
+        wait_lock(LOCK_LIMIT, cycles);
+        check(locked, "cold_locked");
+
+        // a warm start at the locked codes closes the loop at once
+        write_reg(BAND, 16'(coarse));
+        write_reg(FINE, 16'(fine));
+        write_reg(CONTROL, WARM_START);
+        warm_close = 0;
+        while (!dut.loop_closed && warm_close < 100) begin
+            @(posedge clk);
+            #0.002;
+            warm_close++;
+        end
+        check(warm_close <= 1, "warm_start_without_wait");
+        wait_lock(WARM_LIMIT, cycles);
+        check(locked, "warm_locked");
+
+        // and a new search starts at once
+        write_reg(CONTROL, COLD_START);
+        #0.002;
+        cold_start_delay = 0;
+        while (!dut.search_start && cold_start_delay < 100) begin
+            @(posedge clk);
+            #0.002;
+            cold_start_delay++;
+        end
+        check(cold_start_delay <= 1, "search_without_wait");
+        wait_lock(LOCK_LIMIT, cycles);
+        check(locked, "search_locked");
+
+        // until the next reset
+        reset_dut();
+        write_reg(DIVIDE, 16'd16);
+        write_reg(CONTROL, COLD_START);
+        while (!dut.search_start) @(posedge clk);
+        #0.002;
+        second_age = reset_age;
+        check(second_age == SETTLE_CYCLES, "waits_after_reset");
+        end_case("settle_once", $sformatf("search %0d cycles after reset, then warm start closed after %0d, search after %0d, %0d cycles after the next reset",
+                                          first_age, warm_close, cold_start_delay, second_age));
+    endtask
+
+    // Ring drift of the fine gate line after power-up, in codes a cycle
+    function automatic real settling_drift(real after_ns);
+        return u_plant.settle_depth / u_plant.settle_tau_ns * $exp(-after_ns / u_plant.settle_tau_ns)
+               * 2.0 * u_plant.HALF_NS / u_plant.alpha;
+    endfunction
+
+    // A warm start 45 us after power-up, while the fine gate line still
+    // drifts the ring by 0.13 codes a cycle or more up to 60 us, at the loop
+    // gain of tt. The loop must stay open to the end of the wait, then lock
+    // and hold lock for 40 us without a loss.
+    localparam real SETTLE_DRIFT    = 0.13;
+    localparam real SETTLE_DRIFT_NS = 60000.0;
+    localparam real WARM_AT_NS      = 45000.0;
+    localparam int  SETTLED_HOLD    = 2000;
+
+    task automatic warm_settling_case();
+        int  cycles;
+        int  code;
+        int  waited;
+        bit  held;
+        bit  held_open;
+        real power_up_ns;
+        real closed_ns;
+        real locked_ns;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        u_plant.alpha        = 1.63e-4;
+        u_plant.tau_ns       = 0.0337;
+        u_plant.settle_depth = SETTLE_DRIFT * u_plant.alpha * u_plant.settle_tau_ns / (2.0 * u_plant.HALF_NS)
+                               * $exp(SETTLE_DRIFT_NS / u_plant.settle_tau_ns);
+        code = lock_code(band_16, 800.0);
+
+        power_up_ns         = $realtime;
+        u_plant.power_up_ns = power_up_ns;
+        reset_dut();
+        hold_ring(band_16, code);
+        write_reg(DIVIDE, 16'd16);
+        write_reg(BAND, 16'(band_16));
+        write_reg(FINE, 16'(code));
+        while ($realtime - power_up_ns < WARM_AT_NS - 4.0 * u_plant.HALF_NS) @(negedge clk);
+        clear_monitors();
+        write_reg(CONTROL, WARM_START);
+        wait_warm(waited, held_open);
+        check(held_open, "held_in_wait");
+        @(posedge clk);
+        closed_ns = $realtime - power_up_ns;
+        wait_lock(LOCK_LIMIT, cycles);
+        locked_ns = $realtime - power_up_ns;
+        check(locked, "locked");
+        hold_check(SETTLED_HOLD, held);
+        check(held, "lock_held");
+        check(!loss_of_lock, "no_loss_flag");
+        check(near(int'(fine), code, FINE_TOLERANCE), "fine_code");
+        check(lines_ok(), "lines_sum_to_fine");
+        end_case("warm_in_settling", $sformatf("drift %.2f codes a cycle at 45 us and %.2f at 60 us, loop closed at %.1f us (%.3f), locked at %.1f us, held %0d cycles  fine %0d (expected %0d)",
+                                               settling_drift(45000.0), settling_drift(60000.0),
+                                               closed_ns * 1.0e-3, settling_drift(closed_ns),
+                                               locked_ns * 1.0e-3, SETTLED_HOLD, fine, code));
+        u_plant.settle_depth = 0.0;
+        u_plant.alpha        = 2.0e-4;
+        u_plant.tau_ns       = 0.030;
     endtask
 
     // ------------------------------------------------------------------------
@@ -1237,6 +1566,13 @@ module logic_tb;
         fine_12  = 1024;
         rst_n    = 1'b0;
 
+        decode_rst_n   = 1'b0;
+        decode_code    = 11'd1024;
+        decode_last    = '0;
+        decode_toggles = 0;
+
+        decoder_codes_case();
+        decoder_steps_case();
         cold_start_case("cold_n16", 16);
         cold_start_case("cold_n12", 12);
         gear_shift_case();
@@ -1283,6 +1619,8 @@ module logic_tb;
         capture_sweep_case("capture_sweep_ss", 1.29e-4, 0.0422);
         capture_sweep_case("capture_sweep_tt", 1.63e-4, 0.0337);
         capture_sweep_case("capture_sweep_ff", 2.08e-4, 0.0274);
+        settle_once_case();
+        warm_settling_case();
 
         $display("failures = %0d", failures);
         $finish;

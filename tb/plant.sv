@@ -33,6 +33,10 @@ module plant (
     real jitter_ns = 0.002;   // peak of the uniform edge jitter
     real align_ns  = -1.0;    // one-shot divider alignment, late of reference
 
+    real settle_depth  = 0.0;     // ring's deficit at power-up, fraction of f
+    real settle_tau_ns = 14300.0; // fine gate line after power-up
+    real power_up_ns   = 0.0;
+
     real vos_mv        = 0.0;     // comparator offset, input referred
     real duty_pct      = 48.6;    // output duty at DCA code 32
     real dca_step_pct  = 0.25;    // duty step of one DCA code
@@ -76,8 +80,15 @@ module plant (
         return !$isunknown(units) && (units & (units + 31'd1)) == '0;
     endfunction
 
+    // The fine gate line rises after power-up, so the ring starts slow and
+    // its deficit decays with the line's time constant.
+    function automatic real settling();
+        if (settle_depth == 0.0) return 1.0;
+        return 1.0 - settle_depth * $exp(-(now_ns - power_up_ns) / settle_tau_ns);
+    endfunction
+
     function automatic real dco_ghz();
-        return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(line_code()) - 1024.0));
+        return band_ghz(int'(coarse)) * (1.0 + alpha * (real'(line_code()) - 1024.0)) * settling();
     endfunction
 
     // ------------------------------------------------------------------------

@@ -138,6 +138,26 @@ module reset_tb;
             scan("duty_running");
         end
 
+        // warm start through the settling wait, with the error switching
+        // sign so the fine lines move
+        @(negedge clk);
+        sel   = 1'b1;
+        write = 1'b1;
+        addr  = 4'd0;
+        wdata = 16'h0005;
+        @(negedge clk);
+        sel   = 1'b0;
+        write = 1'b0;
+        addr  = 4'd5;
+        repeat (dut.u_sequencer.SETTLE_CYCLES + 200) begin
+            @(negedge clk);
+            q   = q == 16'h03FF ? 16'h003F : 16'h03FF;
+            div = 1'b1;
+            #2;
+            div = 1'b0;
+            scan("loop_running");
+        end
+
         unknown_outputs = $countones(unknown_seen);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
