@@ -32,9 +32,12 @@ RST_RELEASE    = 2e-9
 HOLD_OPEN      = 10e-9
 HOLD_CLOSE     = 45e-9
 PRESET_HOLD    = 400e-12
-ALIGN_STOP     = 62e-9
+
+# The warm start is written once the logic's 16-cycle wait after reset has
+# ended, so the loop closes on the next cycle, and the alignment moves with it.
+IDLE_CYCLES    = 12
+ALIGN_STOP     = 62e-9 + IDLE_CYCLES * REF_PERIOD
 SETTLE_WINDOW  = 14e-9
-IDLE_CYCLES    = 0
 HANDOVER       = REF_DELAY + REF_PERIOD / 2 + (IDLE_CYCLES + 6.25) * REF_PERIOD
 CODE_CHECKS    = 3
 LOCK_CODE      = 8

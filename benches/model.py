@@ -54,8 +54,11 @@ KP_TRACK       = 1.0
 KI_TRACK       = 1.0 / 64
 RING_EDGES     = 10
 
-# The harness closes the loop by a warm start at this reference edge
-WARM_EDGE      = 7
+# The harness writes a warm start after WARM_IDLE idle cycles, once the
+# short library's 16-cycle wait has ended, so the loop closes at reference
+# edge WARM_EDGE as it would with no wait.
+WARM_IDLE      = 12
+WARM_EDGE      = 7 + WARM_IDLE
 
 # step trains in the tracking gear
 STEP_TAUS      = 4
@@ -75,7 +78,7 @@ WARM_HARNESS = ROOT / "build" / "cosim_op" / "loop_harness.so"
 
 TRACES       = ["theta", "temp"]
 WIRES        = (loop.bits("code", 5) + loop.code_lines()
-                + loop.bits("coarse", dco.COARSE_BITS) + ["locked", "loss", "cal_fail", "busy"])
+                + loop.bits("coarse", dco.COARSE_BITS) + ["locked", "loss", "cal_fail", "busy", "div_rst"])
 
 
 class ModelError(RuntimeError):
@@ -112,7 +115,7 @@ def table_lines(table):
 
 
 def start_words(warm, divide, band, fine):
-    return [1 if warm else 0, int(divide), int(band), int(fine), 0]
+    return [1 if warm else 0, int(divide), int(band), int(fine), WARM_IDLE if warm else 0]
 
 
 def theta_for_delay(delay, delta):

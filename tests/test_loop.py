@@ -482,23 +482,24 @@ def test_loop_cycles_reject_a_late_or_early_warm_start(rise):
         loop.loop_cycles(busy_trace(rise), refs, WARM, 400e-9)
 
 
-# The warm start of the deck is taken on the logic edge at 95 ns, and the
-# logic releases div_rst on the reference edge a cycle and a half later.
-DECK_WARM = 95e-9
+# The warm start of the deck is taken on the logic edge at 335 ns, after the
+# idle cycles, and the logic releases div_rst on the reference edge a cycle
+# and a half later.
+DECK_WARM = 335e-9
 
 
 def test_logic_release_found_between_warm_start_and_handover():
-    changes = [(0.0, 1), (125.3e-9, 0)]
-    assert loop.logic_release(changes, DECK_WARM) == pytest.approx(125.3e-9)
+    changes = [(0.0, 1), (DECK_WARM + 30.3e-9, 0)]
+    assert loop.logic_release(changes, DECK_WARM) == pytest.approx(DECK_WARM + 30.3e-9)
 
 
 @pytest.mark.parametrize("changes", [
-    [(0.0, 0)],                                   # never held
-    [(0.0, 1), (60e-9, 0)],                       # released before the warm start
-    [(0.0, 1)],                                   # never released
-    [(0.0, 1), (137e-9, 0)],                      # released too close to the handover
-    [(0.0, 1), (125.3e-9, 0), (145e-9, 1)],       # raised again across the handover
-    [],                                           # no trace
+    [(0.0, 0)],                                                  # never held
+    [(0.0, 1), (DECK_WARM - 35e-9, 0)],                          # released before the warm start
+    [(0.0, 1)],                                                  # never released
+    [(0.0, 1), (DECK_WARM + 42e-9, 0)],                          # released too close to the handover
+    [(0.0, 1), (DECK_WARM + 30.3e-9, 0), (DECK_WARM + 50e-9, 1)],  # raised again across the handover
+    [],                                                          # no trace
 ])
 def test_logic_release_rejects_a_wrong_hold(changes):
     with pytest.raises(loop.LoopError):

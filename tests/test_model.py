@@ -288,22 +288,36 @@ def test_ramp_held_and_excursions():
 
 def test_deck_integrates_table_frequency(tmp_path):
     # The logic holds the divider until the warm start's acquisition begins
-    # (reference edge at 165 ns), so theta stays at its start value. From
-    # there to the filter's first correction it grows at
-    # f(band, fine, temp)/N - f_ref, with the table interpolated at 60 C.
+    # (reference edge at 165 ns after the warm start's idle cycles), so theta
+    # stays at its start value. From there to the filter's first correction
+    # it grows at f(band, fine, temp)/N - f_ref, with the table interpolated
+    # at 60 C.
+    idle = model.WARM_IDLE * T_REF
     table = {13: [(-40.0, 790.0, 0.1, 0.0), (125.0, 820.0, 0.1, 0.0)],
              14: [(-40.0, 801.0, 0.12, 1e-6), (125.0, 811.0, 0.12, 1e-6)]}
-    model.write_run(tmp_path, PARAMS, 16, True, 14, 1124, 60.0, 60.0, 230e-9, theta_start=0.01, table=table)
+    model.write_run(tmp_path, PARAMS, 16, True, 14, 1124, 60.0, 60.0, idle + 230e-9, theta_start=0.01, table=table)
     time, values, wires = model.run_model(tmp_path)
     mhz = 801.0 + 10.0 * 100 / 165 + 0.12 * 100 + 1e-6 * 100 ** 2
     rate = mhz * 1e6 / 16 - model.F_REF
-    held = time < 160e-9
+    held = time < idle + 160e-9
     assert np.allclose(values["theta"][held], 0.01, atol=1e-6)
-    window = (time > 170e-9) & (time < 210e-9)
-    assert loop.fine_code_at(wires, [209e-9], tag="")[0] == 1124
+    window = (time > idle + 170e-9) & (time < idle + 210e-9)
+    assert loop.fine_code_at(wires, [idle + 209e-9], tag="")[0] == 1124
     slope = np.polyfit(time[window], values["theta"][window], 1)[0]
     assert slope == pytest.approx(rate, rel=1e-4)
     assert values["temp"][-1] == pytest.approx(60.0)
+
+
+def test_warm_start_closes_the_loop_after_the_wait(tmp_path):
+    # the divider is released a cycle and a half after the warm start, so
+    # the logic's own wait has ended before the harness writes it
+    model.write_run(tmp_path, PARAMS, 16, True, 14, 1024, 27.0, 27.0, 500e-9,
+                    table={14: [(27.0, 800.0, 0.12, 0.0)]})
+    time, values, wires = model.run_model(tmp_path)
+    busy = loop.first_rise(wires["busy"])
+    release = [t for t, level in wires["div_rst"] if level == 0 and t > busy]
+    assert model.warm_cycle(wires) == model.WARM_EDGE
+    assert release[0] - busy == pytest.approx(1.5 * T_REF, abs=0.1 * T_REF)
 
 
 def test_cold_start_searches_and_locks(tmp_path):
