@@ -81,6 +81,50 @@ for corner in slow fast; do
 done
 
 # ----------------------------------------------------------------------------
+# Fine lines
+# ----------------------------------------------------------------------------
+
+# The DCO's fine lines must each leave from a flip-flop through buffers only,
+# because a gate on the way can pulse a unit at a multi-bit code change.
+cat > lines.tcl <<'TCL'
+read_db $::env(STA_ODB)
+proc driver {net} {
+    foreach pin [get_pins -of_objects $net] {
+        if {[get_property $pin direction] == "output"} { return $pin }
+    }
+    return ""
+}
+set lines 0
+set from_flops 0
+foreach port [get_ports {fine_bits[*] fine_units[*]}] {
+    incr lines
+    set pin [driver [get_nets [get_full_name $port]]]
+    while {$pin != ""} {
+        set cell [get_cells -of_objects $pin]
+        set kind [get_property $cell ref_name]
+        if {[string match "sky130_fd_sc_hd__df*" $kind]} {
+            incr from_flops
+            break
+        }
+        if {![string match "sky130_fd_sc_hd__*buf*" $kind]} {
+            puts "gate $kind drives [get_full_name $port]"
+            break
+        }
+        set pin [driver [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == input"]]]
+    }
+}
+puts "fine_lines $lines"
+puts "from_flops $from_flops"
+TCL
+
+STA_ODB=$results/6_final.odb openroad -no_init -no_splash -exit lines.tcl > lines.log 2>&1 \
+    || fail "line check failed, see $build/lines.log"
+lines=$(awk '$1 == "fine_lines" { print $2 }' lines.log)
+from_flops=$(awk '$1 == "from_flops" { print $2 }' lines.log)
+[[ $lines == 37 ]] || fail "expected 37 fine lines, found '${lines}'"
+[[ $from_flops == "$lines" ]] || fail "only $from_flops of $lines fine lines leave from a flip-flop, see $build/lines.log"
+
+# ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
 
@@ -94,3 +138,4 @@ logged=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n
 printf 'setup_slack_ns = %.3f\n' "$setup"
 printf 'hold_slack_ns = %.3f\n' "$hold"
 echo "route_violations = $violations"
+echo "fine_lines_from_flops = $from_flops"
