@@ -162,6 +162,42 @@ slow corner's gain, 1257 at tt and 987 at ff (cases ``capture_sweep_ss``,
 ``_tt`` and ``_ff``), and the 4% cases lock in about 860 cycles instead of
 3940.
 
+1.11 Harness outputs above bit 31
+---------------------------------
+
+With the fine decoder in the logic the harness's output vector grew from 27
+to 53 bits. Built as one 53-bit port, the library gave garbled codes in the
+smoke deck: coarse 62 and fine 1028 before the warm start instead of 40 and
+900, TDC code 15 instead of 10, and busy and locked high at 0.125 ns (a
+scratch build of the harness of commit 850c581 with a 16-cycle wait). The
+d_cosim shim that vlnggen compiles tests each output bit with a shift of an
+int, so bits 32 and up of a port read back as lower bits. The harness now
+sends the vector as two ports of 21 and 32 bits, which a deck sees as the
+same 53 bits in the same order, and the smoke deck reads coarse 40, fine 900
+and code 10 again.
+
+1.12 Warm start on a settling ring
+----------------------------------
+
+The logic bench's case ``warm_in_settling`` warm-starts 45 us after
+power-up at the loop gain of tt, on a ring whose deficit decays with the
+fine gate line's 14.3 us and drifts 0.37 codes a cycle at 45 us and 0.13
+at 60 us. With the 5120-cycle wait the loop closes at 102.5 us, locks at
+104.3 us and holds lock for 2000 cycles without a loss. The same bench
+built with a 16-cycle wait (commit 512887f, bench parameter
+``SETTLE_CYCLES``) passed this case as well. The capture of the 4.3%
+deficit at 45 us lasted until 66.1 us, when the drift had fallen to 0.085
+codes a cycle, and the tracking gear (Ki 1/64) followed that with about 5
+taps of error, short of the 7 that loss of lock needs. In scratch copies
+of the plant, deficits sized for 0.154 and 0.18 codes a cycle at 60 us
+locked at 68.9 and 71.1 us and held as well, while a drift held at 0.13
+codes a cycle from 45 us locked at 46.5 us and then lost lock, as the
+design review's finding FC3 describes. On this
+plant the loss therefore needs a drift that stays near 0.13 codes a cycle
+after lock, which the acquisition gear's 2-tap lock window does not grant
+while the drift decays. The case shows that the product locks cleanly on a
+settling ring, but it does not fail without the wait.
+
 2 Bias and DCO
 ==============
 

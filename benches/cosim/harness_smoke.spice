@@ -46,11 +46,11 @@ Alogic [comp rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 div clk
 * Read-back
 * ----------------------------------------------------------------------------
 
-Aout [busy locked c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
+Aout [busy locked div_rst c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
 +     u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16 u15 u14 u13
 +     u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
 +     code4 code3 code2 code1 code0]
-+    [busy_a locked_a c5_a c4_a c3_a c2_a c1_a c0_a f5_a f4_a f3_a f2_a f1_a f0_a
++    [busy_a locked_a div_rst_a c5_a c4_a c3_a c2_a c1_a c0_a f5_a f4_a f3_a f2_a f1_a f0_a
 +     u30_a u29_a u28_a u27_a u26_a u25_a u24_a u23_a u22_a u21_a u20_a u19_a
 +     u18_a u17_a u16_a u15_a u14_a u13_a u12_a u11_a u10_a u9_a u8_a u7_a
 +     u6_a u5_a u4_a u3_a u2_a u1_a u0_a
@@ -81,6 +81,7 @@ meas tran fine_end     find v(fine_v)   at=1.99u
 meas tran code_end     find v(code_v)   at=1.99u
 meas tran busy_rise    when v(busy_a)=0.5   rise=1
 meas tran locked_rise  when v(locked_a)=0.5 rise=1
+meas tran div_release  when v(div_rst_a)=0.5 fall=1
 
 if coarse_reset > -1
   echo "coarse_reset = $&coarse_reset"
@@ -103,6 +104,10 @@ end
 if busy_rise > 0
   let busy_ns = busy_rise*1e9
   echo "busy_rise_ns = $&busy_ns"
+end
+if div_release > 0
+  let release_ns = div_release*1e9
+  echo "div_release_ns = $&release_ns"
 end
 if locked_rise > 0
   let locked_ns = locked_rise*1e9

@@ -171,14 +171,13 @@ module loop_harness #(
     // presets, as it would run after an earlier lock on that band, because
     // the logic keeps presets off the bank until the command. From that edge
     // on the logic's own codes pass, and they start at the same presets.
-    logic handed_over;
+    logic        handed_over;
+    logic [10:0] preset_fine;
+    logic [30:0] preset_units;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)                            handed_over <= !warm;
         else if (sel && write && addr == 4'd0) handed_over <= 1'b1;
-
-    logic [10:0] preset_fine;
-    logic [30:0] preset_units;
 
     assign preset_fine = start_words[3][10:0];
 
