@@ -15,20 +15,20 @@ module fine_decode #(
     output logic [30:0] fine_units
 );
 
-    function automatic logic [30:0] units_of(logic [10:0] code);
+    function automatic logic [30:0] units_of(logic [4:0] segment);
         logic [30:0] units;
         for (int k = 0; k < 31; k++)
-            units[k] = code[10:6] > 5'(k);
+            units[k] = segment > 5'(k);
         return units;
     endfunction
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             fine_bits  <= RESET_CODE[5:0];
-            fine_units <= units_of(RESET_CODE);
+            fine_units <= units_of(RESET_CODE[10:6]);
         end else begin
             fine_bits  <= code_next[5:0];
-            fine_units <= units_of(code_next);
+            fine_units <= units_of(code_next[10:6]);
         end
 
 endmodule

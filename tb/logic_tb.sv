@@ -825,7 +825,7 @@ module logic_tb #(
         check(band_after[5:0] == 6'(band_16) && coarse == 6'(band_16), "band_on_command");
         check(fine_after == 16'(fine_16) && fine == 11'(fine_16), "fine_on_command");
 
-        // Presets written in the settling wait wait for the next command.
+        // Presets written during the settling wait stay off the bank.
         write_reg(BAND, 16'd45);
         write_reg(FINE, 16'd1500);
         repeat (20) @(posedge clk);
