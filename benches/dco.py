@@ -454,9 +454,7 @@ class Rig:
         """Control node voltage at this fine code, by an operating point."""
         self.set_codes(0, fine)
 
-        # At reltol 1e-7 the operating point fails to converge at some codes
-        # of the segment decoder, whose kit gates hold nodes set by leakage
-        # alone. 1e-6 still resolves pctrl to about 1% of a fine LSB.
+        # reltol 1e-6 resolves pctrl to about 0.5 uV, 1% of a fine LSB
         self.session.command("option reltol=1e-6 vntol=1e-10 abstol=1e-16")
         self.session.command("op")
         text = self.session.command(f"print {PCTRL}")

@@ -60,6 +60,7 @@ loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparato
 steps: $(NETLISTS) $(SPICE_INIT)
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_band_step_tb.spice | grep ' = '
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_code_step_tb.spice | grep ' = '
+	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_dump_tb.spice | grep ' = '
 	@mkdir -p build/steps
 	cd benches && $(SPICE_ENV) ngspice -b dco_carry_step_tb.spice >../build/steps/dco_carry_step.log 2>&1
 	python3 benches/carry_step.py build/steps/dco_carry_step.txt
