@@ -608,6 +608,360 @@ settling over the first 15, and a ripple of about 0.01% that beats with the
 time step after that. The runs are therefore left as they are, and the two
 rows stay open until the cell or the benches need fewer ring runs.
 
+2.18 Fine decoder moved to the logic
+------------------------------------
+
+The thermometer decoder of note 2.15 glitched at multi-bit carries (design
+review, finding FR2). From 1023 to 1024 bit 10 rose at once while a column
+line fell one gate later, so units 17 to 23 pulsed on for about 100 ps and
+each crossing kicked the ring's phase by about 6 ps. The decode now sits in
+the logic, which registers the 31 unit lines on the same edge as the binary
+bits. The cell's ports are ``fine_5`` to ``fine_0`` and ``unit_30`` to
+``unit_0``, where ``unit_k`` is on while the code's upper five bits exceed k
+(the former ``unit_{k+1}``), and the cell holds no kit gate. The dco and
+carry benches, the noise budget's ring deck and the band and code step decks
+drive every port through a kit buffer. The segment weight fault now widens
+unit 15, the unit switched on at 1023 to 1024.
+
+The table below gives the dco bench at tt_1v80_27c before and after the move
+(``signoff sim signoff/gantrim.toml dco --corner tt_1v80_27c``, commit
+bc706a5, schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole CI run of edffba5
+     - Decoder in the logic
+   * - band_low_mhz
+     - 265.7
+     - 265.7
+   * - band_high_mhz
+     - 1363
+     - 1363
+   * - band_overlap_pct
+     - 84.46
+     - 84.46
+   * - fine_step_khz
+     - 223.7
+     - 223.7
+   * - headroom_ratio
+     - 2.844
+     - 2.844
+   * - cpu_s
+     - 535
+     - 250.7
+
+The CI run had the other benches beside it on eight cores, and the new run
+shared the machine with other runs too, so part of the difference is load.
+The cell fell from 534 to 487 instances. The operating points of ``pctrl``
+that failed at reltol 1e-7 with the decoder in the cell (note 2.16) converge
+without it at codes 0, 704, 1024, 1087, 1280 and 2047 at -40, 27 and 125 C
+and agree with reltol 1e-6 within 0.1 uV. The bench keeps 1e-6.
+
+2.19 Dump node held at pctrl
+----------------------------
+
+The off units of the fine bank dumped their current into ``pdump``, a pfet
+diode (``MPDX``, W 6.4 um) scaled to the off current at mid code. At code 0
+it carried the whole fine current and sat 189 mV below ``pctrl``, and at
+code 2047 it carried none and floated 863 mV above it (tt, operating
+points). At code 0 the stacked segment units left saturation, so a jump to
+the lock code kicked the fine gate line ``nfa`` as the units' midpoints rose
+(note 5.15). The deck ``benches/dco_dump_tb.spice`` (``make steps``) jumps
+from code 0 to 2047 on band 14 at tt, where 800 MHz sits, and prints the
+largest excursion of ``nfa`` within 400 ns of the jump and the dump node
+against ``pctrl`` at codes 0, 1024 and 2047. Before the change it gave
++1.78 mV on ``nfa``.
+
+An amplifier now holds ``pdump`` at ``pctrl``. An lvt pfet pair (``MDA``,
+``MDB``) with a mirror load drives the gate of a pfet (``MPDX``, W/L
+10/0.5 um) that sources the off current into ``pdump``, and ``MKA`` on
+``nbf`` draws 10 uA so that ``MPDX`` conducts at full code. A 0.3 pF Miller
+capacitor with 30 kOhm in series compensates the loop. ``pctrl`` drives the
+gate of ``MDB`` alone, so no current flows between the two nodes.
+
+Holding ``pdump`` at ``pctrl`` was not enough on its own. With an ideal
+source in place of the dump device the jump still moved ``nfa`` by
+-0.79 mV, because ``pctrl`` itself falls by 107 mV across the fine range and
+every unit's drain follows it. The upper device of a unit couples its drain
+to ``nfa`` with about 27 fF. Each segment unit therefore has a cascode (lvt
+W/L 20/1 um) between its stack and its switches, which passes the drain's
+steps to the stack about 50 times smaller. The cascodes' gate line ``ncas``
+comes from a replica of one unit and its cascode connected as a diode, and
+50 pF of gate capacitance (``MCN``) holds it within 1 mV at a full-range
+jump. With the cascodes on ``nfd`` instead, or with a 9 pF MIM on ``ncas``,
+the jump moved ``nfa`` by 0.25 mV.
+
+The cascoded segment units then matched their reference exactly, while the
+binary units still saw ``pctrl`` against their diode's own voltage. A
+segment carry stepped 1.12 LSB at -40 C and 0.48 LSB at 125 C (tt, operating
+points), and the dco bench's fine step rose to 245.3 kHz at tt and 260.5 kHz
+at ss_1v71_125c. The binary units have cascodes as well (lvt W/L 0.5/1 um a
+unit, gate on ``nfb``), after which a segment carry holds within 0.06 LSB
+from -40 to 125 C. The carry bench's five samples then gave 228.6 to
+258.8 kHz, the worst being the carry into bit 5 in sample 2 (1.15 LSB).
+Bits 4 to 0 are now 0.5% wider (W 1.005 um), so the carry into bit 5, whose
+mismatch spread is the widest of the binary carries, steps 0.8 LSB and a
+segment carry 0.6 LSB. Narrowing bit 5 to W 0.995 um instead put it in
+another model bin (the kit's bins for L 8 to 20 um part at W 1 um), where it
+ran 1.1% heavy at ss and the dco bench's fine step reached 263.8 kHz at
+ss_1v71_125c.
+
+The table below gives the deck's figures before the change at tt and after
+it at the three corners (schematic with estimated wire loads). The ss and ff
+runs took the kit's corner files in place of the deck's ``.lib`` line. The
+supply is the DCO's own at an operating point, with the ring stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt
+     - After, tt
+     - After, ss_1v71_125c
+     - After, ff_1v89_m40c
+   * - nfa_kick_mv
+     - +1.784
+     - -0.144
+     - -0.204
+     - -0.099
+   * - nfa_late_mv (300 to 400 ns after)
+     - +1.626
+     - -0.136
+     - -0.196
+     - -0.093
+   * - dump_0_mv
+     - -188.6
+     - -6.24
+     - -5.18
+     - -6.06
+   * - dump_1024_mv
+     - +12.9
+     - -4.34
+     - -3.09
+     - -4.33
+   * - dump_2047_mv
+     - +863.2
+     - -0.80
+     - +1.76
+     - -1.30
+   * - supply_0_ua
+     - 862.8
+     - 882.6
+     - 782.5
+     - 1214.9
+   * - supply_2047_ua
+     - 983.9
+     - 1004.0
+     - 887.8
+     - 1377.4
+
+The amplifier, its keep-alive and the replica add 20 uA, about 36 uW at tt.
+A step from code 1024 to 1088 and back, one unit moved between ``pctrl`` and
+``pdump``, kicked ``pdump`` by 7.5 to 8.9 mV. It came back within 1 mV of its
+final value after 26, 44 and 17 ns at tt, ss and ff, with an excursion past
+it of at most 0.46 mV and no ringing. After the jump from 0 to 2047
+``pdump`` rose 0.69 V above ``pctrl``, since no unit is left on it, and sat
+at its operating point 300 ns later at every corner. A jump the other way,
+from 2047 to 0 at tt, pulls ``pdump`` down to 0.35 V for about 15 ns while
+``MPDX`` slews, and ``nfa`` dips by 1.17 mV for that time and ends 0.14 mV
+high. No normal code change takes that direction, and it is left as it is.
+
+The fine gate line ``nfa`` carries about 100 pF, CNA's 18.2 pF and 81.6 pF
+of gate: each of the 31 units holds 1.18 pF on ``MFU`` and 1.45 pF on
+``MFUL`` at tt. Its two 80 um res_high_po resistors measure 161 kOhm at tt,
+and with the reference diode's own resistance the filter's pole sits at
+10.5 kHz, a 15.2 us time constant. The schematic had stated 19 pF, the
+capacitance of ``nbf``, for this line.
+
+The table below gives the dco and carry benches on the final schematic
+(``signoff sim signoff/gantrim.toml dco --corner C`` and ``carry --corner
+tt_1v80_27c``, schematic with estimated wire loads) beside the whole CI run
+of edffba5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, edffba5
+     - tt, now
+     - ss_1v71_125c, edffba5
+     - ss_1v71_125c, now
+   * - band_low_mhz
+     - 265.7
+     - 265.7
+     - 188.4
+     - 188.4
+   * - band_high_mhz
+     - 1363
+     - 1365
+     - 998.3
+     - 999.9
+   * - band_overlap_pct
+     - 84.46
+     - 84.48
+     - 82.79
+     - 82.89
+   * - fine_step_khz
+     - 223.7
+     - 226.7
+     - 205.8
+     - 209.4
+   * - headroom_ratio
+     - 2.844
+     - 2.869
+     - 1.960
+     - 2.022
+   * - cpu_s
+     - 535
+     - 385.7
+     - 576
+     - 396.7
+   * - carry fine_step_khz, samples 1 to 5
+     - 236.3, 237.1, 243.1, 226.9, 221.8
+     - 230.1, 234.7, 233.5, 231.7, 216.6
+     -
+     -
+
+The carry bench took 138.6 to 158.7 CPU-seconds a sample, and its worst
+carries are now binary ones at codes 1 to 7. The cell holds 585 instances
+against 487 without the amplifier and cascodes. The removed diode sat early
+in the netlist, so every later device draws a different mismatch at the
+same seed, and the carry samples above are new draws rather than the old
+ones.
+
+2.20 Extraction estimate from a floor plan
+------------------------------------------
+
+The drawn cell is planned as below, which extends the sketch of note 2.14 to
+the whole cell. The ring sits in one corner, so its nodes' wires stay within
+it, and the fine bank, the filters and the dump amplifier lie beside it with
+only the static lines ``pctrl`` and ``nctrl`` reaching the rows. Places are
+in um from the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Place
+   * - Stage 1 row (starving devices and inverter at x 0 to 36, bank of
+       ``n1`` at x 42 to 68)
+     - y 0 to 26
+   * - Stage 2 row, the same for ``n2``
+     - y 26 to 52
+   * - Stage 3 row, the same for ``n3``
+     - y 52 to 78
+   * - Ring channel, the three nodes' met2 runs between devices and banks
+     - x 36 to 40, y 0 to 78
+   * - Bank of a node: 8 by 8 unit MIMs at 2.41 um on one met3 plate (63
+       units and a dummy whose top plate is tied to the node), fixed
+       capacitor in a column beside it, switches and hold pfets in a strip
+       under the array
+     - array y 6.7 to 26 of its row, strip y 0 to 6.7
+   * - Output pair on top of the channel
+     - x 36 to 44, y 78 to 84
+   * - Filters: CNB and CNA as 2 by 5 arrays of 30 um MIMs, the four
+       res_high_po resistors folded beside them
+     - x 80 to 230, y 0 to 80
+   * - Fine bank: 31 segment units with cascodes and switches in two rows,
+       63 binary units with cascodes, reference pfets and diodes, dump
+       amplifier, ``ncas`` replica and ``MCN``
+     - x 0 to 230, y 90 to 330
+
+The 63 units of a node reach it through the shared plate, so the farthest
+unit, 27 um from the plate's tap across the array's diagonal, adds no wire of
+its own. The table below gives each ring node's routes with the per-length
+figures of note 2.14. The first four rows are the loads that the schematic
+already carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - ``n1``, ``n2`` (fF)
+     - ``n3`` (fF)
+   * - Inverter drains to the channel, met1 8 um (``n3`` 16 um)
+     - 1.03
+     - 2.06
+   * - Channel run to the next stage, met2 26 um (``n3`` 52 um back to
+       stage 1), one neighbour
+     - 3.33
+     - 6.66
+   * - Channel into the plate, met3 12 um, one neighbour
+     - 1.92
+     - 1.92
+   * - Plate, 489 um2 with 89 um of edge
+     - 9.70
+     - 9.70
+   * - Strap over the inverter's drain fingers, met1 6 um, neighbours
+     - 0.77
+     - 0.77
+   * - Strap to the six hold pfets along the switch strip, met1 19 um,
+       neighbours
+     - 2.45
+     - 2.45
+   * - Gate strap over the next stage's four pfet and two nfet fingers,
+       10 um at the met1 rate
+     - 1.29
+     - 1.29
+   * - Rise to the output pair, met2 6 um and met1 4 um
+     -
+     - 1.29
+   * - Total
+     - 20.5
+     - 26.1
+   * - Coupling to the other node over 26 um (0.050 fF/um), doubled when
+       the two swing apart
+     - +1.3
+     - +2.6
+
+The schematic carries 16.0, 16.0 and 20.4 fF on the three nodes, so
+extraction should add 4.5 to 5.8 fF on ``n1`` and ``n2`` and 5.7 to 8.3 fF
+on ``n3``, well inside the 18 fF a node that the plan allows. The table
+below gives band 0 at ss_1v71_125c and -40 C with these differences added to
+the ring nodes (the dco bench's rig, ten counted periods a run, final
+schematic with its estimated wire loads). k is band 0 at fine code 1024
+against the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to ``n1``, ``n2``, ``n3`` (fF)
+     - Band 0 at 1024 (MHz)
+     - Band 0 at 2047 (MHz)
+     - Band 1 at 1024 (MHz)
+     - k
+   * - none
+     - 890.4
+     - 1000.7
+     - 857.2
+     - 1
+   * - 4.5, 4.5, 5.7 (floor plan)
+     - 860.9
+     - 968.1
+     - 829.9
+     - 0.967
+   * - 5.8, 5.8, 8.3 (with the coupling doubled)
+     - 851.1
+     - 957.2
+     - 820.7
+     - 0.956
+   * - 18, 18, 18 (the plan's allowance)
+     - 791.0
+     - 890.8
+     - 764.5
+     - 0.888
+
+Against the design review's margin (finding FR1, k at least 0.868 for the
+N = 16 search at ss and -40 C) the estimate leaves about 0.09, and 0.04
+beyond the 0.05 that the ring's resizing must keep. The estimate covers the
+ring nodes' wiring alone. The starving nodes (``ap``, ``an``) keep their
+loads, and the devices' own extracted parasitics are not in it, so the ring
+drawn with one node's bank still has to measure k before the rest is drawn.
+The estimate is written beside the ring in the schematic, and the wire loads
+there are unchanged.
+
 3 TDC
 =====
 
