@@ -694,12 +694,15 @@ jump. With the cascodes on ``nfd`` instead, or with a 9 pF MIM on ``ncas``,
 the jump moved ``nfa`` by 0.25 mV.
 
 The cascoded segment units then matched their reference exactly, while the
-binary units still saw ``pctrl`` against their diode's own voltage. A
-segment carry stepped 1.12 LSB at -40 C and 0.48 LSB at 125 C (tt, operating
-points), and the dco bench's fine step rose to 245.3 kHz at tt and 260.5 kHz
-at ss_1v71_125c. The binary units have cascodes as well (lvt W/L 0.5/1 um a
-unit, gate on ``nfb``), after which a segment carry holds within 0.06 LSB
-from -40 to 125 C. The carry bench's five samples then gave 228.6 to
+binary units still saw ``pctrl`` against their diode's own voltage, so the
+weight of a segment moved with temperature. The carry bench gave 229.2 to
+276.8 kHz. With ``MFA`` 0.4% narrower, which brought the segment step at tt
+back to 0.8 LSB, a segment carry stepped 1.12 LSB at -40 C and 0.48 LSB at
+125 C (tt, operating points), and the dco bench's fine step rose to
+245.3 kHz at tt and 260.5 kHz at ss_1v71_125c. The binary units have
+cascodes as well (lvt W/L 0.5/1 um a unit, gate on ``nfb``), with ``MFA``
+back at its width, after which a segment carry holds within 0.06 LSB from
+-40 to 125 C. The carry bench's five samples then gave 228.6 to
 258.8 kHz, the worst being the carry into bit 5 in sample 2 (1.15 LSB).
 Bits 4 to 0 are now 0.5% wider (W 1.005 um), so the carry into bit 5, whose
 mismatch spread is the widest of the binary carries, steps 0.8 LSB and a
