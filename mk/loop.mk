@@ -7,6 +7,9 @@ LOOP_NETLISTS := $(patsubst %,build/netlist/%.spice,$(LOOP_CELLS))
 LOOP_DIR      := build/loop_tt
 LOOP_HARNESS  := build/cosim/loop_harness.so
 BEHAV_DIR     := build/loop_behav
+CARRY_DIR     := build/steps
+CARRY_CODES   := 512 1024 1088 1536
+CARRY_WAVES   := $(patsubst %,$(CARRY_DIR)/carry_%/wave.txt,$(CARRY_CODES))
 
 .PHONY: loop loop_behav steps
 
@@ -60,7 +63,19 @@ loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparato
 steps: $(NETLISTS) $(SPICE_INIT)
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_band_step_tb.spice | grep ' = '
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_code_step_tb.spice | grep ' = '
-	@mkdir -p build/steps
-	cd benches && $(SPICE_ENV) ngspice -b dco_carry_step_tb.spice >../build/steps/dco_carry_step.log 2>&1
-	python3 benches/carry_step.py build/steps/dco_carry_step.txt
+	printf '%s\n' $(CARRY_WAVES) | xargs -P 2 -n 1 $(MAKE) --no-print-directory
+	python3 benches/carry_step.py measure $(foreach code,$(CARRY_CODES),$(code) $(CARRY_DIR)/carry_$(code)/wave.txt)
 
+# ----------------------------------------------------------------------------
+# Fine crossings against a twin ring, two at a time
+# ----------------------------------------------------------------------------
+
+.SECONDARY: $(patsubst %,$(CARRY_DIR)/carry_%/stimulus.spice,$(CARRY_CODES))
+
+$(CARRY_DIR)/carry_%/stimulus.spice: benches/carry_step.py
+	@mkdir -p $(@D)
+	python3 benches/carry_step.py stimulus $* >$@
+
+$(CARRY_DIR)/carry_%/wave.txt: $(CARRY_DIR)/carry_%/stimulus.spice benches/dco_carry_step_tb.spice $(NETLISTS) $(SPICE_INIT)
+	rm -f $@
+	cd $(@D) && $(SPICE_ENV) ngspice -b $(CURDIR)/benches/dco_carry_step_tb.spice >ngspice.log 2>&1
