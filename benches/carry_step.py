@@ -10,7 +10,9 @@ import numpy as np
 import measure
 
 VDD       = 1.8
-FINE_BITS = 11
+FINE_MAX  = 2047
+LOW_BITS  = 6
+UNITS     = 31
 CROSSINGS = (512, 1024, 1088, 1536)
 TWIN      = 1025
 LEVELS    = ("0", "{supply}")
@@ -28,10 +30,12 @@ SKIP      = 12e-9
 # ----------------------------------------------------------------------------
 
 def code_lines(code):
-    """Level of every fine line of the cell at a fine code, most significant first."""
-    if not 0 <= code < 2 ** FINE_BITS:
-        raise ValueError(f"fine code {code} outside 0..{2 ** FINE_BITS - 1}")
-    return {f"fine_{bit}": (code >> bit) & 1 for bit in reversed(range(FINE_BITS))}
+    """Level of every fine line of the cell at a fine code, in port order."""
+    if not 0 <= code <= FINE_MAX:
+        raise ValueError(f"fine code {code} outside 0..{FINE_MAX}")
+    lines = {f"fine_{bit}": (code >> bit) & 1 for bit in reversed(range(LOW_BITS))}
+    lines.update({f"unit_{unit}": int(code >> LOW_BITS > unit) for unit in reversed(range(UNITS))})
+    return lines
 
 
 def stimulus(upper):

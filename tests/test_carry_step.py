@@ -58,9 +58,10 @@ def codes(text, prefix):
     lower = upper = 0
     for line in text.splitlines():
         fields = line.split()
-        if not fields or not fields[0].startswith(f"V{prefix}_fine_"):
+        if not fields or not fields[0].startswith(f"V{prefix}_"):
             continue
-        weight = 2 ** int(fields[0].rsplit("_", 1)[1])
+        kind, number = fields[0].split("_")[1:]
+        weight = 2 ** int(number) if kind == "fine" else 64
         source = " ".join(fields[3:])
         if source.startswith("pulse("):
             first, second = source[6:].split()[:2]
@@ -71,12 +72,27 @@ def codes(text, prefix):
     return lower, upper
 
 
+def test_code_lines():
+    for code in range(2048):
+        lines = carry_step.code_lines(code)
+        assert len(lines) == 37
+        units = [lines[f"unit_{unit}"] for unit in range(31)]
+        assert units == sorted(units, reverse=True)
+        assert sum(lines[f"fine_{bit}"] << bit for bit in range(6)) + 64 * sum(units) == code
+    assert list(carry_step.code_lines(1024))[:8] == ["fine_5", "fine_4", "fine_3", "fine_2", "fine_1",
+                                                      "fine_0", "unit_30", "unit_29"]
+    with pytest.raises(ValueError):
+        carry_step.code_lines(2048)
+
+
 @pytest.mark.parametrize("upper", carry_step.CROSSINGS)
 def test_stimulus_codes(upper):
     text = carry_step.stimulus(upper)
     assert codes(text, "ring") == (upper - 1, upper)
     assert codes(text, "twin") == (1024, 1025)
-    assert text.count("pulse(") == bin((upper - 1) ^ upper).count("1") + 1
+
+    # six binary bits and one unit, and the twin's bit 0
+    assert text.count("pulse(") == 8
 
 
 def test_stimulus_timing():
