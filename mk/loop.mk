@@ -63,6 +63,7 @@ loop_behav: $(LOOP_HARNESS) build/netlist/averager.spice build/netlist/comparato
 steps: $(NETLISTS) $(SPICE_INIT)
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_band_step_tb.spice | grep ' = '
 	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_code_step_tb.spice | grep ' = '
+	set -o pipefail; cd benches && $(SPICE_ENV) ngspice -b dco_dump_tb.spice | grep ' = '
 	printf '%s\n' $(CARRY_WAVES) | xargs -P 2 -n 1 $(MAKE) --no-print-directory
 	python3 benches/carry_step.py measure $(foreach code,$(CARRY_CODES),$(code) $(CARRY_DIR)/carry_$(code)/wave.txt)
 
