@@ -31,7 +31,6 @@ HOLD_EDGE      = 100e-12
 RST_RELEASE    = 2e-9
 HOLD_OPEN      = 10e-9
 HOLD_CLOSE     = 45e-9
-PRESET_HOLD    = 400e-12
 
 # The warm start is written once the logic's 16-cycle wait after reset has
 # ended, so the loop closes on the next cycle, and the alignment moves with it.
@@ -472,42 +471,13 @@ def blocks_lines(kind, model):
                    + bits("n", 5) + ["rst", "div", "ring_divider"]) + [f"+ {fitted}"])
 
 
-def preset_lines(preset):
-    """Kit OR gates that hold the band and fine presets on the code lines through the operating point.
-
-    The logic's outputs are 0 at the operating point and reach the presets
-    100 ps later. From a code-0 operating point the segmented fine units
-    kick their gate line, which takes tens of microseconds to recover, so
-    each code line passes an OR gate whose other input holds its preset bit
-    until the bridge has taken over. The gates sit on a supply of their own,
-    outside the power figures.
-    """
-    band, fine = preset
-    if not (0 <= band <= dco.COARSE_MAX and 0 <= fine <= dco.FINE_MAX):
-        raise LoopError(f"presets out of range: coarse {band}, fine {fine}")
-    levels = {f"coarse_logic_{k}": band >> k & 1 for k in range(dco.COARSE_BITS)}
-    levels.update(line_levels(fine, "_logic"))
-    lines = ["* presets held through the operating point",
-             "Vpreset_supply  preset_supply  0  {vdd}",
-             f"Vpreset         preset_level   0  PWL(0 {{vdd}} {PRESET_HOLD:.3e} {{vdd}} "
-             f"{PRESET_HOLD + HOLD_EDGE:.3e} 0)"]
-    for name in bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic"):
-        level = "preset_level" if levels[name] else "vss"
-        lines.append(f"X{name}_preset {name}_bridge {level} vss vss preset_supply preset_supply {name} "
-                     "sky130_fd_sc_hd__or2_1")
-    return lines
-
-
-def logic_lines(preset=None):
+def logic_lines():
     outputs = (bits("code_d", 5) + ["busy_d", "cal_fail_d", "loss_d", "locked_d", "div_rst_d"]
                + bits("coarse_d", dco.COARSE_BITS) + bits("unit_d", UNIT_LINES) + bits("fine_d", FINE_BITS))
     inputs = ["decision_level", "rst_level"] + bits("q_logic", 16) + ["div_logic", "clk_logic"]
     driven = bits("coarse_d", dco.COARSE_BITS) + code_lines("_d") + ["div_rst_d"]
-    codes = bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic")
-    if preset is not None:
-        codes = [f"{name}_bridge" for name in codes]
-    driven_to = codes + ["div_rst"]
-    return (preset_lines(preset) + [""] if preset is not None else []) + [
+    driven_to = bits("coarse_logic", dco.COARSE_BITS) + code_lines("_logic") + ["div_rst"]
+    return [
         f"Ain [{' '.join(inputs)}]",
         f"+ [{' '.join(bits('din', 20))}] to_digital",
         "Vdecision decision_level 0 0",
@@ -515,6 +485,7 @@ def logic_lines(preset=None):
         "* the vector's most significant bit is the first pin",
         f"Alogic [{' '.join(bits('din', 20))}]",
         f"+ [{' '.join(outputs)}] logic",
+        "* the code lines start at 0 and take the presets 100 ps later",
         f"Aout [{' '.join(driven)}]",
         f"+ [{' '.join(driven_to)}] to_analog",
         "",
@@ -552,7 +523,7 @@ def probes(kind):
     return saved
 
 
-def write_deck(path, kind, header, netlist, corner, model=None, preset=None):
+def write_deck(path, kind, header, netlist, corner, model=None):
     """Warm-start deck of the transistor clock generator or of the settling run."""
     includes = [header, stdcells(), netlist, CLKGEN]
     if kind == "settling":
@@ -579,7 +550,7 @@ def write_deck(path, kind, header, netlist, corner, model=None, preset=None):
         "Rtake take_source div_hold_take 50",
         "",
     ]
-    lines += blocks_lines(kind, model) + [""] + logic_lines(preset) + [
+    lines += blocks_lines(kind, model) + [""] + logic_lines() + [
         "",
         "* time and lock flag for the stop conditions",
         "Bclock clock_us 0 V=time*1e6",
@@ -1020,7 +991,7 @@ def judge_lock(loop, edges):
 def transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=False):
     """Transistor warm start: ten cycles across a reference step, or until lock plus CYCLES_AFTER."""
     deck = folder / ("transistor_long.spice" if long_run else "transistor.spice")
-    write_deck(deck, "transistor", header, netlist, corner, preset=read_start(folder))
+    write_deck(deck, "transistor", header, netlist, corner)
     run = WarmStart(folder, "transistor", deck, vdd)
     try:
         code = LOCK_CODE + (START_ERROR if long_run else 0)
@@ -1108,17 +1079,6 @@ def paired_edges(refs, divs):
 
 def write_start(folder, band, fine):
     (folder / "cosim_start.hex").write_text(f"1\n{DIVIDE:x}\n{band:x}\n{fine:x}\n{IDLE_CYCLES:x}\n")
-
-
-def read_start(folder):
-    """Band and fine presets of the start file, which must hold a warm start."""
-    try:
-        words = [int(word, 16) for word in (Path(folder) / "cosim_start.hex").read_text().split()]
-    except (OSError, ValueError) as failure:
-        raise LoopError(f"start file unreadable: {failure}") from None
-    if len(words) != 5 or words[0] != 1:
-        raise LoopError("start file does not hold one warm start")
-    return words[2], words[3]
 
 
 def write_traces(path, result):

@@ -798,41 +798,20 @@ def test_model_agreement_sees_half_the_gain(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Presets through the operating point
+# Start file and code lines of the deck
 # ----------------------------------------------------------------------------
 
-def test_start_file_round_trip(tmp_path):
+def test_start_file_holds_the_warm_start(tmp_path):
     loop.write_start(tmp_path, 14, 1059)
-    assert loop.read_start(tmp_path) == (14, 1059)
+    words = [int(word, 16) for word in (tmp_path / "cosim_start.hex").read_text().split()]
+    assert words == [1, loop.DIVIDE, 14, 1059, loop.IDLE_CYCLES]
 
 
-@pytest.mark.parametrize("text", [None, "", "1\n10\n0e\n", "0\n10\n0e\n423\n0\n", "1\n10\nzz\n423\n0\n"])
-def test_start_file_missing_or_garbled(tmp_path, text):
-    if text is not None:
-        (tmp_path / "cosim_start.hex").write_text(text)
-    with pytest.raises(loop.LoopError):
-        loop.read_start(tmp_path)
-
-
-def test_preset_gates_follow_the_code_lines():
-    lines = loop.preset_lines((14, 1059))
-    gates = {line.split()[0]: line.split()[2] for line in lines if line.startswith("X")}
-    assert len(gates) == dco.COARSE_BITS + loop.FINE_BITS + loop.UNIT_LINES
-    high = {name for name, level in gates.items() if level == "preset_level"}
-    assert high == {"Xcoarse_logic_1_preset", "Xcoarse_logic_2_preset", "Xcoarse_logic_3_preset",
-                    "Xfine_logic_0_preset", "Xfine_logic_1_preset", "Xfine_logic_5_preset"} | {
-                    f"Xunit_logic_{k}_preset" for k in range(16)}
-    assert all(level == "vss" for name, level in gates.items() if name not in high)
-
-
-def test_preset_gates_drive_the_code_lines():
-    deck = loop.logic_lines((3, 5))
-    assert "Xfine_logic_0_preset fine_logic_0_bridge preset_level" in " ".join(deck)
-    assert any(line.startswith("+ [") and "fine_logic_0_bridge" in line for line in deck)
-    assert not any("logic_0_bridge" in line for line in loop.logic_lines())
-
-
-@pytest.mark.parametrize("preset", [(dco.COARSE_MAX + 1, 0), (0, dco.FINE_MAX + 1), (-1, 0)])
-def test_preset_out_of_range_fails(preset):
-    with pytest.raises(loop.LoopError):
-        loop.preset_lines(preset)
+def test_bridges_drive_the_code_lines_directly(tmp_path):
+    deck = tmp_path / "transistor.spice"
+    loop.write_deck(deck, "transistor", tmp_path / "header.spice", tmp_path / "cells.spice", "tt_1v80_27c")
+    lines = deck.read_text().splitlines()
+    bridge = lines[lines.index(next(line for line in lines if line.startswith("Aout ["))) + 1]
+    assert bridge.split("[")[1].split("]")[0].split() == (loop.bits("coarse_logic", 6) + loop.code_lines("_logic")
+                                                          + ["div_rst"])
+    assert not any("__or2_" in line or "logic_0_bridge" in line for line in lines)
