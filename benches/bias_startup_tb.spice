@@ -124,7 +124,8 @@ echo "supply_v = $&supply" >> timing.txt
 
 * ring output and every bias line of the two cells
 set watched = ( v(out) v(nbias) v(xbias.pg) v(xdco.nbr1) v(xdco.nbf) v(xdco.nfd) v(xdco.nfr1)
-+               v(xdco.nfa) v(xdco.pfr) v(xdco.nfb) v(xdco.pdump) v(xdco.pctrl) v(xdco.nctrl) )
++               v(xdco.nfa) v(xdco.pfr) v(xdco.nfb) v(xdco.ncas) v(xdco.pdump) v(xdco.dt)
++               v(xdco.da) v(xdco.dg) v(xdco.pctrl) v(xdco.nctrl) )
 save $watched
 
 * ---------------------------------------------------------------- final

@@ -25,7 +25,11 @@ COLUMNS = {
     "nfa":   "v(xdco.nfa)",
     "pfr":   "v(xdco.pfr)",
     "nfb":   "v(xdco.nfb)",
+    "ncas":  "v(xdco.ncas)",
     "pdump": "v(xdco.pdump)",
+    "dt":    "v(xdco.dt)",
+    "da":    "v(xdco.da)",
+    "dg":    "v(xdco.dg)",
     "pctrl": "v(xdco.pctrl)",
     "nctrl": "v(xdco.nctrl)",
 }

@@ -4,8 +4,9 @@
 
 BIAS_CORNERS := tt_1v80_27c ss_1v71_125c ff_1v89_m40c
 BIAS_FIGURES := nbias_error_mv pg_error_mv nbr1_error_mv nbf_error_mv nfd_error_mv \
-                nfr1_error_mv nfa_error_mv pfr_error_mv nfb_error_mv pdump_error_mv \
-                pctrl_error_mv nctrl_error_mv worst_error_mv final_drift_mv \
+                nfr1_error_mv nfa_error_mv pfr_error_mv nfb_error_mv ncas_error_mv \
+                pdump_error_mv dt_error_mv da_error_mv dg_error_mv pctrl_error_mv \
+                nctrl_error_mv worst_error_mv final_drift_mv \
                 frequency_error_pct count_mhz final_mhz cpu_s
 
 .PHONY: bias_startup
