@@ -153,16 +153,16 @@ the plan, so a case can be wrong for the design as built.
      - A band search started before the bias settles judges the first band
        too slow and ends 7.5% from the target with no flag.
      - serious
-     - The sequencer waits 2048 reference cycles (41 us) before the first
-       count, 12 time constants of the DCO's 3.4 us bias filters (failure
-       note 2.9). Calibration failure is flagged when the search ends on an
+     - The sequencer waits before the first count, now 5120 reference
+       cycles (102 us), seven time constants of the fine gate line (FR5,
+       FC2), after an earlier 2048 cycles set from the 3.4 us of ``nbias``'s
+       filter (failure note 2.9). Calibration failure is flagged when the search ends on an
        end band that misses by more than one band (failure note 1.7).
      - Logic bench (calibration failure cases). ``make bias_startup`` ramps
        the supply in 100 ns with the ring at band 8 and runs bias and DCO on
        transistors at tt, ss and ff. Before the filters were added the ring
        was within 0.01% of its settled frequency 200 ns after the ramp at
-       every corner. No transistor run covers the filters' 41 us, which is
-       listed as pending.
+       every corner. It now runs through the whole wait (FR5).
    * - R5
      - No run uses the extracted ring, so every row can pass with a drawn DCO
        that is 20% slower.
@@ -552,3 +552,149 @@ The table below lists the findings on the plan as changed for TL1 to TL8.
      - moderate
      - Two transistor runs of ten cycles from one warm start, side by side.
      - Not built yet.
+
+8 Review of the fourth landing
+==============================
+
+The fourth landing was read as a design review, with a hazard scan of the
+fine decoder, a settling run of the bias and DCO from a supply ramp, a
+transistor trace of the duty path and a whole CI run. The table below lists
+its findings. A row marked "not built yet" stands in ``signoff/pending`` with
+the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - Band 0 at ss and -40 C runs 888.8 MHz at fine code 1024, so a cold
+       start at N = 16 fails calibration once the extracted ring runs below
+       0.868 of the schematic, and 18 fF a node of extracted wiring sits at
+       that edge.
+     - serious
+     - Draw and extract the ring with one node's bank first, measure the
+       ratio k at ss, and resize the ring so that the N = 16 search
+       succeeds with k 0.05 lower.
+     - A floor plan of the drawn cell with each ring node's routes (failure
+       note 2.20) estimates 20.5 to 21.8 fF on ``n1`` and ``n2`` and 26.1 to
+       28.7 fF on ``n3``, so k = 0.956 to 0.967 for band 0 at ss and
+       -40 C. The estimate stands beside the ring in the schematic. The
+       measured k is not built yet (pending row layout_dco).
+   * - FR2
+     - The decoder inside the dco cell pulses units 9 to 15 off for about
+       100 ps on each step from 1024 to 1023, a 12 ps phase kick against a
+       twin ring, and the search centres the code there.
+     - serious
+     - The thermometer decode moves into the logic, every unit line leaves
+       it from a flip-flop loaded with the decode of the next code, and the
+       dco cell holds no kit gate.
+     - The dco cell holds no kit gate, and the logic's ``fine_decode``
+       registers the six binary and 31 unit lines from the next code. Logic
+       bench cases ``decoder_codes`` (every code from 0 to 2047) and
+       ``decoder_steps`` (every one-code step up and down switches only its
+       own lines), the flow's check that all 37 lines leave flip-flops, and
+       the carry deck of ``make steps`` against a twin ring before and after
+       the change (failure note 2.21).
+   * - FR3
+     - The DCA's output duty moves 2.18 times its input's at tt and 4.68
+       times at ss at 800 MHz, because its stages do not settle in the half
+       period.
+     - blocker
+     - A DCA whose every node settles within a quarter period at ss and
+       whose code sets one edge's delay.
+     - Not built yet (the DCA and the duty bench, pending rows
+       duty_corrected, dca_duty_gain and review_fr3).
+   * - FR4
+     - The duty bench's 100 ps step and reltol of 3e-3 give 33.1% where a
+       converged run gives 40.8%, and its source errors all lie below 50%.
+     - serious
+     - A step checked against a run at half the step, and sources on both
+       sides of 50%.
+     - Not built yet (pending row review_fr4_fc4).
+   * - FR5
+     - The fine gate line settles with 14.3 us and is 62 mV low when the
+       search counts at 41 us, which moves a band choice at ff and 125 C.
+     - moderate
+     - A settling wait of 5120 reference cycles, and a transistor start-up
+       run through it.
+     - A 5120-cycle wait in the sequencer, and ``make bias_startup``, which
+       ramps the supply and runs the bias and the DCO on transistors
+       through the wait at tt, ss and ff. On the cell of commit bc706a5 the
+       fine gate line was 0.88 mV from its final value at the first count at
+       tt and 1.06 mV at ss (pending row startup_settle).
+   * - FR6
+     - A reference that stops leaves locked asserted while the DCO
+       free-runs at a frozen code.
+     - moderate
+     - A counter clocked by the divider raises loss of lock after 8 divider
+       edges with no reference edge.
+     - Not built yet (pending row review_fr6).
+   * - FR7
+     - The agreement moved from 3.5 to 16.4% at tt with a few picoseconds
+       of start phase.
+     - moderate
+     - The scored model run starts at the transistor run's own phase and
+       offset, with the spread of three start phases printed.
+     - Not built yet (pending row review_fr7_fc1).
+
+9 Review of the plan changed for FR1 to FR7
+===========================================
+
+The table below lists the findings on the plan as changed for FR1 to FR7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - With the model identical to the transistors and only the start phase
+       moved within one bin, the worst of three phases scores 13.5 to 34%.
+     - serious
+     - The run started at the transistor run's phase is the one scored,
+       with the three-phase spread beside it.
+     - Not built yet (pending row review_fr7_fc1).
+   * - FC2
+     - A wait of 4096 cycles is 5.7 time constants of the fine gate line
+       and leaves it 3.5 mV low at the first count.
+     - moderate
+     - 5120 cycles, 7.2 time constants.
+     - The sequencer's 5120 cycles, the logic bench's ``settle_once`` and
+       ``reset_in_search`` cases, and ``make bias_startup`` as for FR5.
+   * - FC3
+     - A warm start 45 to 60 us after power-up locks and then loses lock in
+       the tracking gear while the fine gate line still drifts.
+     - moderate
+     - The settling wait runs once after every reset whatever the first
+       command is, and a warm start waits for it.
+     - Logic bench cases ``settle_once`` and ``warm_in_settling``, a warm
+       start 45 us after reset on a ring whose deficit decays with 14.3 us,
+       which locks at 104.3 us and holds lock for 2000 cycles. The same case
+       also passes with a 16-cycle wait, so it shows the clean lock but not
+       the fault (failure note 1.12).
+   * - FC4
+     - A converged duty bench with 20 tracking decisions takes about 1,000
+       to 1,250 CPU-seconds a run.
+     - serious
+     - The step set by a half-step check at ss, at least 8 tracking
+       decisions in CI and 100 in a recorded run outside it.
+     - Not built yet (pending row review_fr4_fc4).
+   * - FC5
+     - The whole CI took 15,639 CPU-seconds, about 130 minutes on two
+       cores.
+     - serious
+     - The whole CI within 180 CPU-minutes, the model bench within 600
+       CPU-seconds a corner, and each fault on the shortest bench of its
+       row.
+     - Not built yet (pending row review_fc5). Moving the decoder out of
+       the cell roughly halved the dco bench's ring runs (failure note
+       2.18).

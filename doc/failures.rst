@@ -1001,6 +1001,105 @@ drawn with one node's bank still has to measure k before the rest is drawn.
 The estimate is written beside the ring in the schematic, and the wire loads
 there are unchanged.
 
+2.21 Phase kick at the fine crossings
+-------------------------------------
+
+The carry deck of ``make steps`` runs two DCOs side by side on band 14 at
+tt_1v80_27c, each with its own bias cell, a kit buffer on every code line and
+the loop's loads. The first ring steps across one crossing every 20 ns, three
+times up and three times down, while its twin steps between 1024 and 1025,
+where bit 0 moves alone, on the same instants. Each ring's edges are fitted by
+a line in every window from 12 ns after a step to the next, and the kick is
+the ring's gap between the lines at the step less the twin's. A positive kick
+means that the ring's edges come later. The table below gives the mean kick
+over the three steps in ps for the cell with the decoder inside (commit
+c38e2f1), the cell with the decoder in the logic (commit c4b9b71, note 2.18)
+and the final cell with the dump amplifier and the cascodes (the merge of
+commit 571e883 into the deck's branch, note 2.19). All three are the schematic
+with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decoder in the cell, up / down
+     - Decoder in the logic, up / down
+     - Final cell, up / down
+   * - 511 to 512
+     - -22.1 / -42.5
+     - -20.2 / -32.1
+     - -8.6 / +4.7
+   * - 1023 to 1024
+     - -2.7 / +8.0
+     - -4.9 / +8.5
+     - -6.4 / +4.4
+   * - 1087 to 1088
+     - -0.6 / +8.3
+     - -3.2 / +12.3
+     - -6.5 / +4.3
+   * - 1535 to 1536
+     - +5.1 / +26.9
+     - +1.9 / +28.9
+     - -4.4 / +3.4
+
+Moving the decoder alone did not reduce the kicks. At 512 and 1536 they
+reached 20 to 43 ps with one sign in both directions, which pointed at the
+dump node rather than at a glitch: a unit that turns on joins its source
+node, held near ``pdump`` while it was off, to ``pctrl``, and ``pdump`` sat
+93 mV below ``pctrl`` at 512 and 140 mV above it at 1536 (tt, operating
+points). With ``pdump`` held at ``pctrl`` and the units cascoded, every
+crossing kicks 3.4 to 8.6 ps, early on the way up and late on the way down,
+which is the charge that the switches themselves inject. The largest single
+kick on the final cell was -8.8 ps, against 43.5 ps before. The kicks still
+move by 1 to 3 ps when the fit starts 8 or 14 ns after a step instead of
+12 ns. The four crossings took 1269, 972 and 816 CPU-seconds on the three
+cells, two runs at a time.
+
+2.22 Fine gate line at the first count
+--------------------------------------
+
+``make bias_startup`` ramps the supply in 100 ns, releases the logic's reset
+at the end of the ramp and runs the bias and the DCO on transistors through
+the 5120-cycle wait at the codes that the logic holds (band 32, fine code
+1024). Each bias line is taken over a window at the search's first count and
+compared with the same window of a second run started from the operating
+point at the same corner and codes, with the ring running. The table below
+gives the two corners that finished, on the DCO of commit bc706a5 (decoder in
+the logic, before the dump amplifier and the cascodes of note 2.19),
+schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+   * - ``nfa`` from final (mV)
+     - -0.88
+     - -1.06
+   * - ``pdump`` from final (mV)
+     - +0.90
+     - +1.01
+   * - ``pctrl``, ``nctrl`` from final (mV)
+     - +0.29, -0.42
+     - +0.33, -0.51
+   * - ``nbias``, ``nbf``, ``nfb``, ``pfr`` from final (mV)
+     - under 0.001
+     - under 0.001
+   * - Ring frequency from final (%)
+     - -0.072
+     - -0.072
+   * - CPU (s)
+     - 6402
+     - 6151
+
+The fine gate line is the slowest, as finding FR5 said, and at ss it is
+still 1.06 mV from its final value after the wait, 0.06 mV over the 1 mV
+aim, because its filter is slower there. The ff run and the runs on the
+present cell, which adds the cascode gate line ``ncas`` and the dump
+amplifier's nodes to the lines watched, were stopped unfinished. Each corner
+takes about 6,400 CPU-seconds for 102 us of ring. The row stays open.
+
 3 TDC
 =====
 
