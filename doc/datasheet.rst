@@ -68,17 +68,27 @@ layers and the kit's capacitance per length beside each load in the
 schematic (failure note 2.14).
 
 Bits 5 to 0 of the fine bank are binary groups of one-LSB units. Bits 10 to 6
-pass a thermometer decoder of kit gates inside the cell, and each of its 31
-lines switches one equal unit of 64 LSB, so a segment carry exchanges one unit
-for the 63 LSB units. The mirror devices of the fine bank are two nfets of
+are decoded in the logic into 31 thermometer lines, each registered on the
+same edge as the binary bits, and each line switches one equal unit of 64 LSB,
+so a segment carry exchanges one unit for the 63 LSB units and a code change
+switches only the lines that change. The cell holds no kit gate (failure note
+2.18). The mirror devices of the fine bank are two nfets of
 L = 20 um in series, and their references are single pfets of W/L 20/20 um,
 so that every carry holds within one LSB under mismatch (failure note 2.15).
-While a unit or a bit is off, its current is steered into ``pdump``, a pfet
-diode held near the voltage of ``pctrl``, so every source stays in saturation
-and a switching unit moves little charge into ``pctrl``. ``nbias`` and the
-gate line of the fine units each pass a 179 kOhm and 19 pF low-pass where
-they enter the ring's mirrors, which are 4 um long, to keep the bias's
-flicker off the control lines (failure note 2.9).
+While a unit or a bit is off, its current is steered into ``pdump``, which an
+amplifier of lvt pfets holds at ``pctrl`` at every code through a pfet that
+sources the off current, with a 10 uA keep-alive. Every unit, segment and
+binary, has a cascode between its mirror stack and its switches, so the
+drains of the stacks do not follow ``pctrl`` across the fine range. A jump
+of the fine code from 0 to 2047 moves the fine gate line by -0.14 mV at tt,
+-0.20 mV at ss and -0.10 mV at ff, against +1.78 mV before (failure note
+2.19). The amplifier and the cascode line add about 36 uW at tt. ``nbias``
+and the gate line of the fine units each pass a low-pass of two res_high_po
+resistors (161 kOhm at tt) where they enter the ring's mirrors, which are
+4 um long, to keep the bias's flicker off the control lines (failure note
+2.9). The ``nbias`` line carries about 19 pF and the fine gate line about
+100 pF (18 pF of MIM and 82 pF of unit gates), a time constant of about
+15 us.
 
 The table below gives the figures of the ``dco`` bench at each corner over
 -40, 27 and 125 C, from ``signoff sim`` runs on the cells of commit 8b802d5
@@ -509,10 +519,14 @@ the value read after reset.
      - 0x1020
 
 The presets in DIVIDE, BAND and FINE act only on a command, so they can be
-written while the loop is locked. A start-calibration command takes the N
-preset and runs a band search, and a write during a search aborts it and
-starts a new one after the settle wait. A warm-start command takes all three
-presets at once, restarts the divider and closes the loop. An enabling
+written while the loop is locked. Every reset starts a settling wait of 5120
+reference cycles (102 us, seven time constants of the fine gate line), which
+runs once whatever the first command is. A start-calibration command takes
+the N preset and runs a band search once the wait has ended, and a write
+during a search aborts it and starts a new one. A warm-start command takes
+all three presets at once, and the codes it took are held on the bank while
+it waits for the end of the same wait. It then restarts the divider and
+closes the loop. An enabling
 write of CONTROL with no command bit set also starts a band search. The
 search keeps its last trial on the bank until the chosen band replaces it.
 
@@ -755,7 +769,7 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 2048-cycle (41 us) wait and the six-bit band search, about 42 us. The
+the 5120-cycle (102 us) wait and the six-bit band search, about 104 us. The
 capture is timed from the search's last change of the coarse code to the
 lock, over the cold starts at N 12 and 16 and at -40 C, 125 C and the
 corner's own temperature, and its slowest, 21.6 us, is well inside the

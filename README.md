@@ -6,14 +6,14 @@ gantrim is the clock generator of a DDR memory controller on SKY130 at 1.8 V. It
  ref 50 MHz ─┬──────────────► TDC (16 taps) ──q[15:0]──► logic (clk = ~ref)
              │                   ▲ div                     │ band search, PI filter,
              │   div ◄── divider (TSPC, N 12..16) ◄──┐     │ lock detect, registers
-             │                                       │     ├─ coarse[5:0], fine[10:0] ─► DCO
+             │                                       │     ├─ coarse[5:0], fine[5:0], unit[30:0] ─► DCO
  bias (Vgs/R, res_high_po) ─ nbias ─► DCO: 3-stage starved ring ┘
                                        └─ out ─► DCA ─► output buffer ─► clk_out (200 fF)
 ```
 
 ## 1 Results
 
-The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, the carry bench at tt with five mismatch samples). The DCO has a 6-bit coarse bank of 63 MIM units a ring node, and its fine bank has binary bits 5 to 0 and 31 equal units behind a thermometer decoder of kit gates for bits 10 to 6. Each names its bench and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, the carry bench at tt with five mismatch samples). The DCO has a 6-bit coarse bank of 63 MIM units a ring node, and its fine bank has binary bits 5 to 0 and 31 equal units for bits 10 to 6, whose thermometer lines leave the logic from flip-flops, so the dco cell holds no kit gate. An amplifier holds the fine bank's dump node at the ring's control node, and every fine unit is cascoded. Each names its bench and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Value (tt, ss, ff) | Bench | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below gives the figures against the specification's limits, from the w
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.225 and 0.196 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
-The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the bench holds the presets on the code lines through it with one kit OR gate a line, on a supply of its own (failure note 5.15). The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
+The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the transistor cycles start from fine code 0 and jump to the presets 100 ps later. The dump amplifier keeps that jump off the fine gate line, so the kit OR gates that used to hold the presets through the operating point are gone (failure notes 2.19 and 5.15). The warm-started runs use a build of the logic whose settling wait is 16 cycles, because they start from an operating point with settled bias lines, while the model's cold starts use the product's 5120 cycles. The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
@@ -54,18 +54,18 @@ CPU time of each bench in the whole CI run of commit edffba5, with the other ben
 |---|---|
 | `make loop` | the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and `doc/plots/lock_tt.png` |
 | `make noise` | the noise budget at tt and `doc/plots/phase_noise_tt.png` (phase noise by source) |
-| `make steps` | DCO decks at tt: a band change, a fine-code change and the fine carry at bit 6 (failure notes 5.3, 5.7 and 5.9) |
+| `make steps` | DCO decks at tt: a band change, a fine-code change, a jump of the fine code from 0 to 2047 with the fine gate line's move, and the phase kick at the crossings 512, 1024, 1088 and 1536 against a twin ring (failure notes 5.3, 5.7, 2.19 and 2.21) |
 | `make crossings` | each leaf block's shortest bench at the corner crossings, the table of `doc/crossings.rst` |
-| `make bias_startup` | bias and ring after a 100 ns supply ramp at the three corners |
+| `make bias_startup` | bias and DCO after a 100 ns supply ramp through the 5120-cycle wait at the three corners, each bias line against its final value at the first count |
 | `make comparator_corners`, `make dca_corners` | the comparator and DCA benches at the three corners |
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
 
-The last `make loop`, run in a detached worktree of commit 9a02745 with other runs beside it, locked at tt by these conditions: it started at code 15 (band 14, fine preset 1059), the lock flag rose 38 loop cycles later, and the 20 cycles after it ran at 799.963 MHz with code 7 and fine code 1058 in every cycle, a spur of -71.5 dBc and 5.04 mW. It took 1937 CPU-seconds, 1558 of them in the transistor run, and 34 minutes of wall time. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). The earlier run of commit b258fea, before the bias filters, the present gains and the six-bit coarse and segmented fine banks, locked after 61 cycles with a spur of -64.8 dBc in 8833 CPU-seconds.
+The last `make loop`, run in a detached worktree of commit 9a02745 (before the decoder moved into the logic and before the dump amplifier; not run on the present cell) with other runs beside it, locked at tt by these conditions: it started at code 15 (band 14, fine preset 1059), the lock flag rose 38 loop cycles later, and the 20 cycles after it ran at 799.963 MHz with code 7 and fine code 1058 in every cycle, a spur of -71.5 dBc and 5.04 mW. It took 1937 CPU-seconds, 1558 of them in the transistor run, and 34 minutes of wall time. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). The earlier run of commit b258fea, before the bias filters, the present gains and the six-bit coarse and segmented fine banks, locked after 61 cycles with a spur of -64.8 dBc in 8833 CPU-seconds.
 
-`make bias_startup` ramps the supply in 100 ns and runs the bias and the ring on transistors at the three corners. Before the DCO's bias filters were added the ring was within 0.01% of its settled frequency 200 ns after the ramp at each of them (at ss its first edge came 110 ns after the ramp). The filters settle with 3.4 us, and the sequencer now waits 2048 reference cycles (41 us) before the band search's first count. No transistor run covers that settling.
+`make bias_startup` ramps the supply in 100 ns and runs the bias and the DCO on transistors through the sequencer's 5120-cycle wait (102 us) at the three corners, and compares each bias line at the band search's first count with a run started from the operating point. On the DCO of commit bc706a5 (decoder in the logic, before the dump amplifier and cascodes) the fine gate line was 0.88 mV from its final value at tt and 1.06 mV at ss, against 1 mV, and the ring 0.072% slow at both, in 6402 and 6151 CPU-seconds. The ff run and the runs on the present cell were stopped unfinished, so row `startup_settle` stays open (failure note 2.22).
 
-`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745, gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
+`make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit edffba5 with an empty HOME, on 8 cores) took 3229 s (54 minutes) against the 30-minute aim, and ended SIGNOFF OPEN: 342 unit tests passed, 21 of 22 spec items passed in 2093 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1061 s. Every spec figure of the table above is from that run, and each equalled that of the earlier whole run of commit c2c2bc4 (3846 s). The commits after edffba5 change only documents and the reasons of the pending list. Python packages are listed in `requirements.txt`.
 
