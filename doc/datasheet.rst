@@ -91,7 +91,7 @@ resistors (161 kOhm at tt) where they enter the ring's mirrors, which are
 15 us.
 
 The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from ``signoff sim`` runs on the cells of commit 8b802d5
+-40, 27 and 125 C, from the whole CI run of commit 0233000
 (schematic with estimated wire loads). The search is decided on the logic's
 integer window counts, and where two bands miss by one count or less of each
 other both are rated (design review FL4).
@@ -110,39 +110,39 @@ other both are rated (design review FL4).
      - 385.7
      - at most 600
    * - Highest band (MHz)
-     - 1363
-     - 998.3
+     - 1365
+     - 999.9
      - 1843
      - at least 800
    * - Band 0 at fine code 2047, slowest temperature (MHz)
-     - 1363
-     - 998.3
+     - 1365
+     - 999.9
      - 1843
      - at least 965 at ss (plan)
    * - Band 63 at fine code 1024, fastest temperature (MHz)
-     - 340.8
-     - 235.8
-     - 508.0
+     - 340.9
+     - 235.9
+     - 508.2
      - at most 522 at ff (plan)
    * - Band overlap (%)
      - 84.5
-     - 82.8
+     - 82.9
      - 84.7
      - at least 25
    * - Largest fine step (kHz)
-     - 223.7
-     - 205.8
-     - 229.0
+     - 226.7
+     - 209.4
+     - 231.5
      - at most 250
    * - Fine headroom over drift
-     - 2.84
-     - 1.96
-     - 9.19
+     - 2.87
+     - 2.02
+     - 9.48
      - at least 1.2
    * - CPU time (s)
-     - 358
-     - 326
-     - 340
+     - 447
+     - 436
+     - 435
      - 
 
 The ``carry`` bench measures the frequency step at every carry of the band
@@ -150,10 +150,11 @@ that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
 It finds the band by the logic's search rule and takes the steps from
 operating points of ``pctrl`` at each code, scaled by the band's own
 transient runs. The table below gives its figures from the whole CI run of
-commit 4cff024 (schematic with estimated wire loads).
+commit 0233000 (schematic with estimated wire loads). Removing the old dump
+diode moved the mismatch draw of every later device, so the samples are new
+draws.
 
-The largest step is printed with its fine code, the LSB at the lock code and
-the band.
+The largest step is printed with its fine code and the LSB at the lock code.
 
 .. list-table::
    :header-rows: 1
@@ -164,36 +165,30 @@ the band.
      - 3
      - 4
      - 5
-   * - Band
-     - 13
-     - 14
-     - 13
-     - 14
-     - 14
    * - Lock code
-     - 941
-     - 1022
-     - 977
-     - 1028
-     - 997
+     - 1075
+     - 979
+     - 933
+     - 1032
+     - 1027
    * - LSB at the lock code (kHz)
-     - 145.6
-     - 130.0
-     - 141.4
-     - 132.4
-     - 131.6
+     - 130.2
+     - 142.2
+     - 143.2
+     - 131.8
+     - 131.2
    * - Largest carry step (kHz)
-     - 236.3
-     - 237.1
-     - 243.1
-     - 226.9
-     - 221.8
+     - 230.1
+     - 234.7
+     - 233.5
+     - 231.7
+     - 216.6
    * - at fine code
      - 7
-     - 191
-     - 31
      - 7
-     - 15
+     - 1
+     - 3
+     - 3
 
 The largest nominal steps now sit near fine code 0, where the LSB of a band
 is largest, not at the segment carries. The tuning curves at tt are in
@@ -703,7 +698,7 @@ its TDC and fine codes.
 The loop's dynamics are judged on the phase-domain model, whose DCO table,
 TDC thresholds and divider latency the ``model`` bench measures on the
 schematic at each corner. The table below gives its figures from the whole
-CI run of commit 03300d3. The bandwidth and peaking come from dithered
+CI run of commit 0233000. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
 output frequencies. The ramps run from lock at -40 C up to 125 C and back,
@@ -728,34 +723,34 @@ each in 1 ms, for N 12 and N 16.
      - 1
      - 
    * - Fine-code excursion on the ramps (LSB)
-     - 409
-     - 682
-     - 114
+     - 399
+     - 664
+     - 111
      - 
    * - Time to lock, N 12 and N 16 (us)
-     - 85.5, 85.1
-     - 84.3, 92.8
-     - 86.1, 83.7
+     - 146.4, 145.9
+     - 145.8, 154.2
+     - 146.9, 145.1
      - 
    * - Slowest capture after the search (us)
-     - 9.4
-     - 21.6
-     - 8.6
+     - 9.2
+     - 22.9
+     - 8.0
      - 
    * - Loop gain g, lowest and highest
-     - 0.097, 0.103
-     - 0.061, 0.067
-     - 0.152, 0.158
+     - 0.098, 0.104
+     - 0.062, 0.067
+     - 0.153, 0.158
      - 
    * - Bandwidth over N 12 to 16 (MHz)
-     - 0.934 to 1.082
-     - 0.648 to 0.689
-     - 1.727 to 1.766
+     - 0.993 to 1.094
+     - 0.637 to 0.689
+     - 1.695 to 1.748
      - 0.7 to 1.3 at tt
    * - Peaking (dB)
-     - 0.014
-     - 0.669
-     - 0.024
+     - 0
+     - 0.510
+     - 0.007
      - at most 2
    * - Tap delay tau (ps)
      - 33.7
@@ -769,10 +764,10 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 5120-cycle (102 us) wait and the six-bit band search, about 104 us. The
+the 5120-cycle (102 us) wait and the six-bit band search, about 104 us, so the cold starts lock about 146 us after the release. The
 capture is timed from the search's last change of the coarse code to the
 lock, over the cold starts at N 12 and 16 and at -40 C, 125 C and the
-corner's own temperature, and its slowest, 21.6 us, is well inside the
+corner's own temperature, and its slowest, 22.9 us, is well inside the
 164 us bound on acquisition. A cold start that ends in calibration failure
 gives no time.
 
@@ -796,16 +791,16 @@ terms at 800 MHz and tt from the ``model`` bench of the same CI run.
    * - TDC quantization
      - 2.51
    * - Ring inside the loop
-     - 12.01
+     - 11.96
    * - of which the control lines
-     - 10.34
+     - 10.30
    * - DCO quantization
      - 2.36
    * - Total, root sum of squares
-     - 12.49
+     - 12.45
 
 The free-running ring gives -93.1 dBc/Hz at 1 MHz against the plan's
--100 dBc/Hz. The same budget gives 14.06 ps at ss_1v71_125c and 12.37 ps at
+-100 dBc/Hz. The same budget gives 14.02 ps at ss_1v71_125c and 12.31 ps at
 ff_1v89_m40c, where the specification sets no limit.
 
 ``doc/plots/phase_noise_tt.png`` shows the phase noise by source, from

@@ -18,33 +18,33 @@ The table below gives the figures against the specification's limits, from the w
 | Figure | Limit | Value (tt, ss, ff) | Bench | Source |
 |---|---|---|---|---|
 | Lowest band, worst temperature | ≤ 600 MHz | 265.7, 188.4, 385.7 MHz | `dco` | schematic with estimated wire loads |
-| Highest band, worst temperature | ≥ 800 MHz | 1363, 998.3, 1843 MHz | `dco` | same |
-| Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1363, 998.3, 1843 MHz | `dco` | same |
-| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 340.8, 235.8, 508.0 MHz | `dco` | same |
-| Adjacent band overlap | ≥ 25% | 84.46, 82.79, 84.70 % | `dco` | same |
-| Largest fine step, bands in use | ≤ 250 kHz | 223.7, 205.8, 229.0 kHz | `dco` | same |
-| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 236.3, 237.1, 243.1, 226.9, 221.8 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
-| Fine headroom over drift | ≥ 1.2 | 2.844, 1.960, 9.187 | `dco` | same |
+| Highest band, worst temperature | ≥ 800 MHz | 1365, 999.9, 1843 MHz | `dco` | same |
+| Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1365, 999.9, 1843 MHz | `dco` | same |
+| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 340.9, 235.9, 508.2 MHz | `dco` | same |
+| Adjacent band overlap | ≥ 25% | 84.48, 82.89, 84.70 % | `dco` | same |
+| Largest fine step, bands in use | ≤ 250 kHz | 226.7, 209.4, 231.5 kHz | `dco` | same |
+| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 230.1, 234.7, 233.5, 231.7, 216.6 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
+| Fine headroom over drift | ≥ 1.2 | 2.869, 2.022, 9.475 | `dco` | same |
 | Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.49 at tt (14.06 at ss, 12.37 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
-| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.934 to 1.082 at tt (0.648 to 0.689 at ss, 1.727 to 1.766 at ff, no limit there) MHz | `model` | model |
-| Peaking over N and gain spread | ≤ 2 dB | 0.014, 0.669, 0.024 dB | `model` | model |
-| Duty after correction | 48 to 52% | 38.0 to 49.6 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
-| Duty before correction | reported | 33.1 to 45.2 % | `duty` | same |
-| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 38 cycles from code 15; step -5, -4 and -3 codes and correction -8, -7 and -5 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -64.85, -76.24, -59.56 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 5.04 at tt (4.16 at ss, 6.11 at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step | ≤ 20% | 16.42, 15.82, 15.55 % | `loop`, transistor cycles and the model's step | schematic and model |
-| Logic bench failures | 0 | 0 of 36 cases | `logic` (`make logic`) | logic around a plant model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.45 at tt (14.02 at ss, 12.31 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
+| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.993 to 1.094 at tt (0.637 to 0.689 at ss, 1.695 to 1.748 at ff, no limit there) MHz | `model` | model |
+| Peaking over N and gain spread | ≤ 2 dB | 0, 0.510, 0.007 dB | `model` | model |
+| Duty after correction | 48 to 52% | 37.98 to 49.65 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
+| Duty before correction | reported | 26.6 to 45.8 % | `duty` | same |
+| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 37 cycles from code 15; step -4, -4 and -4 codes and correction -7, -9 and -6 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -61.86, -73.87, -59.38 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.08 at tt (4.19 at ss, 6.15 at ff) mW | `loop`, transistor cycles | same |
+| Model against transistors, phase step | ≤ 20% | 11.77, 8.44, 10.58 % | `loop`, transistor cycles and the model's step | schematic and model |
+| Logic bench failures | 0 | 0 of 40 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | 1.225 and 0.196 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.292 and 0.209 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
 The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the transistor cycles start from fine code 0 and jump to the presets 100 ps later. The dump amplifier keeps that jump off the fine gate line, so the kit OR gates that used to hold the presets through the operating point are gone (failure notes 2.19 and 5.15). The warm-started runs use a build of the logic whose settling wait is 16 cycles, because they start from an operating point with settled bias lines, while the model's cold starts use the product's 5120 cycles. The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, started at the frequency offset measured before it, as the largest difference in percent of the largest correction.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the whole CI run of commit edffba5, with the other benches beside it on 8 cores, as each bench prints it: dco 535, 576 and 490 CPU-seconds at tt, ss and ff; carry 149 to 170 a sample at tt; model 1301, 1291 and 1199; loop 725, 707 and 843. A duty run took 212 to 269 s of wall time (from the times of its files). The plan's budgets (dco 6, carry 3, model 10, duty 3 and loop 15 CPU-minutes a corner) are listed in `signoff/pending` where they are missed.
+CPU time of each bench in the whole CI run of commit 0233000, with the other benches beside it on 8 cores, as each bench prints it: dco 447, 436 and 435 CPU-seconds at tt, ss and ff; carry 139 to 147 a sample at tt; model 1224, 1205 and 1126; loop 720, 717 and 845. A duty run took 197 to 531 s of wall time (from the times of its files). The plan's budgets (dco 4.5, carry 2.5, model 9, duty 2 and loop 16 CPU-minutes a run) are listed in `signoff/pending` where they are missed: dco, model and duty are over, carry and loop within.
 
 ## 2 Use
 
