@@ -113,6 +113,15 @@ Atrace [code_d_4 code_d_3 code_d_2 code_d_1 code_d_0 locked_d loss_d cal_fail_d 
 * Run
 * ----------------------------------------------------------------------------
 
+* Only the codes and the lock flag are saved, because every node of the run
+* would take more than 20 GB.
+.save v(vdd) v(locked) v(coarse_5) v(coarse_4) v(coarse_3) v(coarse_2) v(coarse_1) v(coarse_0)
++ v(fine_5) v(fine_4) v(fine_3) v(fine_2) v(fine_1) v(fine_0) v(unit_30) v(unit_29) v(unit_28)
++ v(unit_27) v(unit_26) v(unit_25) v(unit_24) v(unit_23) v(unit_22) v(unit_21) v(unit_20)
++ v(unit_19) v(unit_18) v(unit_17) v(unit_16) v(unit_15) v(unit_14) v(unit_13) v(unit_12)
++ v(unit_11) v(unit_10) v(unit_9) v(unit_8) v(unit_7) v(unit_6) v(unit_5) v(unit_4) v(unit_3)
++ v(unit_2) v(unit_1) v(unit_0)
+
 .option method=trap
 .control
 set num_threads=1
