@@ -1510,3 +1510,72 @@ edge, and the step runs read 8 again. The transistor and settling decks
 sample the taps on the divider edge, some 250 ps after the logic clock's
 fall.
 
+
+5.18 Warm starts inside the wait after reset
+--------------------------------------------
+
+The logic now counts its settling wait from reset and holds a warm start
+until the wait ends. The loop bench and the model wrote the warm start on
+the fifth logic edge after reset, so with the 16-cycle library the logic
+held it for 11 more cycles, released the divider that much later and closed
+the loop after the cycles that the benches read as the first loop cycles.
+The model's phase step then read code 4 where the sampled loop in its test
+reads 8. Both now write the warm start after 12 idle cycles, once the wait
+has ended, so the loop closes on the next cycle as before, and the loop
+bench's alignment stop moves with it. A model test checks that the divider
+is released a cycle and a half after the warm start. The transistor cycles
+run 240 ns longer, and at tt they took 692 CPU-seconds against 454 before
+(``signoff sim``, presets held as in note 5.15, cells of commit bc706a5).
+The agreement rose from 16.6 to 18.1% in the same pair of runs, although
+the divider edges after the step moved by 1.3 ps at most. The offset taken
+before the step read 96.0 kHz against 87.0 kHz, and the model step rerun
+with the earlier offset gives 16.9%.
+
+5.19 Preset gates left out
+--------------------------
+
+With the dump node held at ``pctrl`` (note 2.19) a start from code 0 no
+longer kicks the fine gate line, so the loop bench was run at tt with and
+without the OR gates of note 5.15 (``signoff sim``, cells of commit
+571e883, schematic with estimated wire loads). The table below gives the
+figures of the two runs. Without the gates the ring reads 800.00 MHz at the
+presets and the codes stay at 8 up to the step, so the gates are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - OR gates on the code lines
+     - Bridges straight to the lines
+   * - Ring at the presets (MHz)
+     - 800.13
+     - 800.00
+   * - Codes before the step
+     - 8, 7
+     - 8, 8
+   * - Code change and correction at the step
+     - -4, -6
+     - -4, -7
+   * - Reference spur (dBc)
+     - -68.2
+     - -61.9
+   * - Power (mW)
+     - 5.076
+     - 5.075
+   * - Agreement with the model (%)
+     - 14.2
+     - 11.8
+   * - CPU of the transistor cycles (s)
+     - 550
+     - 488
+
+5.20 Behavioural cold start past the wait
+-----------------------------------------
+
+``make loop_behav`` ran for 40 us, which has been shorter than the logic's
+wait since the wait became 2048 cycles, so the deck had not reached a band
+search since then. It now takes the library with the 16-cycle wait, since
+its behavioural blocks have no bias line to settle, and runs 70 us. The
+first such run saved every node and was killed for lack of memory at 64 us
+with 23 GB resident, after 8090 CPU-seconds. The deck now saves only the
+codes and the lock flag.
