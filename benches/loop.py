@@ -97,15 +97,6 @@ def code_lines(tag=""):
     return bits(f"fine{tag}", FINE_BITS) + bits(f"unit{tag}", UNIT_LINES)
 
 
-def line_levels(code, tag=""):
-    """Level of each fine code line for an 11-bit code."""
-    if not 0 <= code <= dco.FINE_MAX:
-        raise LoopError(f"fine code {code} out of range")
-    levels = {f"fine{tag}_{k}": code >> k & 1 for k in range(FINE_BITS)}
-    levels.update({f"unit{tag}_{k}": int(code >> FINE_BITS > k) for k in range(UNIT_LINES)})
-    return levels
-
-
 def stdcells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
 

@@ -101,22 +101,16 @@ def test_bus_of_missing_wire_raises(trace_file):
 # ----------------------------------------------------------------------------
 
 def lines_trace(code, time=0.0):
-    return {name: [(time, level)] for name, level in loop.line_levels(code, "_d").items()}
+    """Lines of an 11-bit code: binary bits 5 to 0, and unit k on while code >> 6 exceeds k."""
+    trace = {f"fine_d_{k}": [(time, code >> k & 1)] for k in range(6)}
+    trace.update({f"unit_d_{k}": [(time, int(code >> 6 > k))] for k in range(31)})
+    return trace
 
 
-@pytest.mark.parametrize("code, units, bits", [(0, 0, 0), (63, 0, 63), (64, 1, 0), (1059, 16, 35),
-                                               (1984, 31, 0), (2047, 31, 63)])
-def test_line_levels_known_codes(code, units, bits):
-    levels = loop.line_levels(code)
-    assert sum(levels[f"unit_{k}"] for k in range(31)) == units
-    assert all(levels[f"unit_{k}"] == (k < units) for k in range(31))
-    assert sum(levels[f"fine_{k}"] << k for k in range(6)) == bits
-
-
-@pytest.mark.parametrize("code", [-1, 2048])
-def test_line_levels_out_of_range_raise(code):
-    with pytest.raises(loop.LoopError):
-        loop.line_levels(code)
+def test_lines_of_a_known_code():
+    trace = lines_trace(1059)
+    assert [k for k in range(31) if trace[f"unit_d_{k}"][0][1]] == list(range(16))
+    assert [k for k in range(6) if trace[f"fine_d_{k}"][0][1]] == [0, 1, 5]
 
 
 @pytest.mark.parametrize("code", [0, 1, 64, 1023, 1024, 1059, 2047])
