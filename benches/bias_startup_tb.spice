@@ -19,10 +19,10 @@ Bias start-up testbench
 * ----------------------------------------------------------------------------
 
 * The logic's reset is released at the end of the supply ramp, and the
-* first count starts after the wait of 5120 reference cycles.
+* first count starts after the wait of 6144 reference cycles.
 .param tramp   = 100n
 .param tref    = 20n
-.param tcount  = {tramp + 5120 * tref}
+.param tcount  = {tramp + 6144 * tref}
 .param before  = 50n
 .param after   = 450n
 .param tfinal  = 3u

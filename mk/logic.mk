@@ -53,7 +53,7 @@ endef
 all: build/cosim_op/loop_harness.so
 
 build/cosim/loop_harness.so: $(RTL_SOURCES) $(HARNESS)
-	$(call cosim_library,5120)
+	$(call cosim_library,6144)
 
 # Decks that start from an operating point have settled bias lines at
 # t = 0, so this library waits only 16 cycles after reset.

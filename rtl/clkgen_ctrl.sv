@@ -2,11 +2,14 @@
 // clkgen_ctrl.sv  loop control of the DDR clock generator
 // ----------------------------------------------------------------------------
 
-// The settling wait after reset is 7.2 time constants of the fine gate
-// line's 14.3 us, so neither the band search nor a warm start's acquisition
-// sees the ring still drifting after power-up.
+// The settling wait after reset, 6144 cycles (122.9 us), is 8.2 time
+// constants of the fine gate line: 161 kohm into about 100 pF with the
+// reference diode, 15 us at tt. The 5120 cycles before it were 6.8 of them,
+// and left that line 1.06 mV from its final value at ss (failure note 2.22).
+// Neither the band search nor a warm start's acquisition sees the ring still
+// drifting after power-up.
 module clkgen_ctrl #(
-    parameter int SETTLE_CYCLES = 5120
+    parameter int SETTLE_CYCLES = 6144
 ) (
     input  logic        clk,
     input  logic        rst_n,

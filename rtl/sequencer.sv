@@ -10,7 +10,7 @@
 // about 1600 cycles, and 7.6 times the model's slowest capture after a band
 // search, 21.6 us at ss_1v71_125c.
 module sequencer #(
-    parameter int SETTLE_CYCLES  = 5120,
+    parameter int SETTLE_CYCLES  = 6144,
     parameter int RELEASE_CYCLES = 2,
     parameter int ACQUIRE_CYCLES = 8192
 ) (

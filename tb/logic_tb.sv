@@ -5,7 +5,7 @@
 `timescale 1ns/1fs
 
 module logic_tb #(
-    parameter int SETTLE_CYCLES = 5120
+    parameter int SETTLE_CYCLES = 6144
 );
 
     localparam logic [3:0] CONTROL = 4'd0;

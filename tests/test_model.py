@@ -328,8 +328,8 @@ def test_cold_start_searches_and_locks(tmp_path):
     mid = {band: rows[0][1] for band, rows in table.items()}
     assert run["band"] == min(mid, key=lambda band: abs(mid[band] - 800.0))
     assert model.COARSE_RESET in run["bands_seen"] and run["band"] in run["bands_seen"]
-    # the product's 5120-cycle wait comes before the search
-    assert run["lock_time"] is not None and 5120 * T_REF < run["lock_time"] < 5120 * T_REF + 60e-6
+    # the product's 6144-cycle wait comes before the search
+    assert run["lock_time"] is not None and 6144 * T_REF < run["lock_time"] < 6144 * T_REF + 60e-6
     assert run["loss_rises"] == 0
     assert model.ramp_held(run, 27.0)
 

@@ -6,7 +6,7 @@
 // 31 of one port read back as lower ones. The 53-bit vector therefore
 // leaves in two ports, which a deck sees as one, most significant first.
 module loop_harness #(
-    parameter int SETTLE_CYCLES = 5120
+    parameter int SETTLE_CYCLES = 6144
 ) (
     input  logic [19:0] din,
     output logic [20:0] dout_high,
