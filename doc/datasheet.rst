@@ -514,8 +514,8 @@ the value read after reset.
      - 0x1020
 
 The presets in DIVIDE, BAND and FINE act only on a command, so they can be
-written while the loop is locked. Every reset starts a settling wait of 5120
-reference cycles (102 us, seven time constants of the fine gate line), which
+written while the loop is locked. Every reset starts a settling wait of 6144
+reference cycles (122.9 us, 8.2 time constants of the fine gate line), which
 runs once whatever the first command is. A start-calibration command takes
 the N preset and runs a band search once the wait has ended, and a write
 during a search aborts it and starts a new one. A warm-start command takes
@@ -764,7 +764,7 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the 5120-cycle (102 us) wait and the six-bit band search, about 104 us, so the cold starts lock about 146 us after the release. The
+the wait after reset and the six-bit band search. The figures in this table were taken with the earlier 5120-cycle (102 us) wait, so the cold starts locked about 146 us after the release. The present 6144-cycle wait adds 20.5 us to each of them. The
 capture is timed from the search's last change of the coarse code to the
 lock, over the cold starts at N 12 and 16 and at -40 C, 125 C and the
 corner's own temperature, and its slowest, 22.9 us, is well inside the

@@ -153,8 +153,8 @@ the plan, so a case can be wrong for the design as built.
      - A band search started before the bias settles judges the first band
        too slow and ends 7.5% from the target with no flag.
      - serious
-     - The sequencer waits before the first count, now 5120 reference
-       cycles (102 us), seven time constants of the fine gate line (FR5,
+     - The sequencer waits before the first count, now 6144 reference
+       cycles (122.9 us), 8.2 time constants of the fine gate line (FR5,
        FC2), after an earlier 2048 cycles set from the 3.4 us of ``nbias``'s
        filter (failure note 2.9). Calibration failure is flagged when the search ends on an
        end band that misses by more than one band (failure note 1.7).
@@ -668,7 +668,8 @@ The table below lists the findings on the plan as changed for FR1 to FR7.
        and leaves it 3.5 mV low at the first count.
      - moderate
      - 5120 cycles, 7.2 time constants.
-     - The sequencer's 5120 cycles, the logic bench's ``settle_once`` and
+     - The sequencer's 6144 cycles (8.2 time constants of the 15 us that the
+       line has with its 100 pF), the logic bench's ``settle_once`` and
        ``reset_in_search`` cases, and ``make bias_startup`` as for FR5.
    * - FC3
      - A warm start 45 to 60 us after power-up locks and then loses lock in

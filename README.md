@@ -56,7 +56,7 @@ CPU time of each bench in the whole CI run of commit 0233000, with the other ben
 | `make noise` | the noise budget at tt and `doc/plots/phase_noise_tt.png` (phase noise by source) |
 | `make steps` | DCO decks at tt: a band change, a fine-code change, a jump of the fine code from 0 to 2047 with the fine gate line's move, and the phase kick at the crossings 512, 1024, 1088 and 1536 against a twin ring (failure notes 5.3, 5.7, 2.19 and 2.21) |
 | `make crossings` | each leaf block's shortest bench at the corner crossings, the table of `doc/crossings.rst` |
-| `make bias_startup` | bias and DCO after a 100 ns supply ramp through the 5120-cycle wait at the three corners, each bias line against its final value at the first count |
+| `make bias_startup` | bias and DCO after a 100 ns supply ramp through the 6144-cycle wait at the three corners, each bias line against its final value at the first count |
 | `make comparator_corners`, `make dca_corners` | the comparator and DCA benches at the three corners |
 
 The loop bench reads a loop as locked only if its first code is the planned one within one code, the lock flag rises and stays, no loss-of-lock flag appears, every code from the lock flag on is within 2 of code 8, at least 20 cycles follow the flag, and the output over those cycles is within 0.05% of 800 MHz.
