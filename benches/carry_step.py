@@ -7,12 +7,10 @@ import sys
 
 import numpy as np
 
+import dco
 import measure
 
 VDD       = 1.8
-FINE_MAX  = 2047
-LOW_BITS  = 6
-UNITS     = 31
 CROSSINGS = (512, 1024, 1088, 1536)
 TWIN      = 1025
 LEVELS    = ("0", "{supply}")
@@ -31,11 +29,10 @@ SKIP      = 12e-9
 
 def code_lines(code):
     """Level of every fine line of the cell at a fine code, in port order."""
-    if not 0 <= code <= FINE_MAX:
-        raise ValueError(f"fine code {code} outside 0..{FINE_MAX}")
-    lines = {f"fine_{bit}": (code >> bit) & 1 for bit in reversed(range(LOW_BITS))}
-    lines.update({f"unit_{unit}": int(code >> LOW_BITS > unit) for unit in reversed(range(UNITS))})
-    return lines
+    levels = dco.code_levels(0, code)
+    names = ([f"fine_{bit}" for bit in reversed(range(dco.BINARY_BITS))]
+             + [f"unit_{unit}" for unit in reversed(range(dco.UNITS))])
+    return {name: levels[name] for name in names}
 
 
 def stimulus(upper):
