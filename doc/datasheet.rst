@@ -494,8 +494,9 @@ the value read after reset.
      - 0x8B1E
    * - 3
      - STATUS
-     - locked [0], loss of lock [1] (sticky, cleared by any write),
-       calibration failed [2], busy [3], lock timeout [4]
+     - locked [0] (also cleared by a stopped reference), loss of lock [1]
+       (sticky, cleared by any write), calibration failed [2], busy [3],
+       lock timeout [4]
      - 0x0000
    * - 4
      - BAND
@@ -537,6 +538,27 @@ calibration failed and lock timeout set and busy clear. The bound is five
 times the slowest capture seen, a 5.2% start at the slow corner's loop
 gain, which the logic bench locks in 1606 cycles. Any start command clears
 both flags.
+
+The logic runs on the reference, so a reference that stops also stops the
+sequencer, which would stay in LOCKED with its codes frozen while the ring
+runs free. A stop detector clocked by the divider output therefore counts
+the divider edges since it last saw a reference cycle, through a two-flop
+synchroniser of a 3-bit Gray count of reference cycles. After 8 divider
+edges with no reference edge it sets a stop flag, which clears ``locked``
+and the locked bit of STATUS directly, with no logic clock edge. In lock the
+divider runs at the reference rate, so locked falls within 11 divider edges
+(about 220 ns) of the last reference edge, the synchroniser included. While
+the reference is stopped, STATUS reads locked, busy and loss of lock clear,
+and the bus takes no write. When the reference returns, the flag reaches
+the logic clock through a second synchroniser and is taken as a loss of
+lock, so the sticky loss-of-lock flag is set on the third logic clock edge.
+Acquisition then restarts on the same band with the integrator reloaded
+from the last locked code, as after any loss of lock. The stop flag clears
+after 4 reference cycles, by which time the sequencer has left LOCKED. The
+divider is held in reset through the settling wait and between a search
+and acquisition, and a search gives at most 3.2 divider edges a reference
+cycle (at ff and N = 12), so the detector flags nothing while the
+reference runs.
 
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
@@ -627,6 +649,44 @@ The stock OpenROAD flow (``make flow``) routes it with no violation, and the
 worst slacks of the same commit's run are +1.225 ns for setup and +0.196 ns
 for hold at
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` with a 5% derate.
+
+Three cases cover the stop detector. The first stops the reference for
+2 us while the loop is locked at N = 16. The second runs a band search at
+N = 12 on a plant ring whose first trial gives 3.2 divider edges a reference
+cycle, so every trial is fast and the search ends in calibration failure.
+The third checks that no stop was flagged in any other case, while the
+reference ran. The table below gives their figures from ``make logic`` with
+the detector, which passed all 43 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - locked low after the last reference edge
+     - 200.3 ns (11 divider edges)
+   * - STATUS while the reference is stopped
+     - 0x0000
+   * - Logic clock edge after the return that sets loss of lock
+     - third
+   * - Integrator reload and last locked code
+     - 958 and 958
+   * - Relock after the reload
+     - 43 cycles, on band 6 as before
+   * - Divider edges a reference cycle in the fast search
+     - 3.20
+   * - Longest run of divider edges with no reference edge, reference running
+     - 3 (8 flag a stop)
+   * - Stops flagged with the reference running
+     - 0 in 1,121,313 divider edges
+
+The flow bounds each direction of the crossings between the logic clock
+and the divider clock at 5 ns, and the stop flag's paths to ``locked`` and
+``rdata`` at 10 ns, with the divider clock timed at 6.25 ns. A run of the
+flow with the detector routed with no violation, with worst slacks of
++1.589 ns for setup at ``ss_n40C_1v60`` and +0.198 ns for hold at
+``ff_n40C_1v95``. Its worst crossing slack was +2.80 ns, from the stop flag
+to ``rdata[0]`` at ``ss_n40C_1v60``.
 
 5 Closed loop
 =============

@@ -633,7 +633,11 @@ the part that will cover it.
      - moderate
      - A counter clocked by the divider raises loss of lock after 8 divider
        edges with no reference edge.
-     - Not built yet (pending row review_fr6).
+     - The stop detector of the logic, and the logic bench cases
+       ``reference_stop`` (a 2 us stop at N = 16, locked low 200 ns after the
+       last reference edge, relocked on its band), ``reference_fast`` (a
+       search at 3.2 divider edges a reference cycle flags no stop) and
+       ``reference_quiet`` (no stop flagged in any other case).
    * - FR7
      - The agreement moved from 3.5 to 16.4% at tt with a few picoseconds
        of start phase.

@@ -9,14 +9,42 @@ current_design clkgen_ctrl
 # ----------------------------------------------------------------------------
 
 set clk_period  20.0
-set div_period  10.4
+set div_period  6.25
 
+# A band search at ff and N = 12 gives up to 3.2 divider edges a reference
+# cycle, and the stop detector counts every one of them.
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name div -period $div_period [get_ports div]
 
-# The divider edge count reaches the clk domain only through a Gray-coded
-# synchroniser, so the two clocks are never timed against each other.
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks div]
+# ----------------------------------------------------------------------------
+# Clock crossings
+# ----------------------------------------------------------------------------
+
+# Every path between clk and div ends in a two-flop synchroniser, so the two
+# clocks are never held against each other and each direction gets a
+# maximum delay instead.
+set_false_path -hold -from [get_clocks clk] -to [get_clocks div]
+set_false_path -hold -from [get_clocks div] -to [get_clocks clk]
+
+# Reference cycle count into the stop detector (u_reference_watch.gray_meta).
+# It is Gray code, so its three bits must land within one clk period of each
+# other, and 5 ns also leaves the first flop most of the shortest div cycle.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks div]
+
+# Divider edge count (u_phase_detect.gray_meta) and stop flag
+# (u_reference_watch.stop_meta) into the clk domain. The count is Gray code
+# on the div clock, so 5 ns keeps its bits within one div period.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks div] -to [get_clocks clk]
+
+# The stop flag also clears locked and STATUS with no clk edge. The host
+# reads both as levels, so half a clk period bounds that path in place of
+# the 5 ns above.
+set_max_delay [expr 0.5 * $clk_period] -ignore_clock_latency \
+    -from [get_clocks div] -to [get_ports {locked rdata[*]}]
+
+# The reset is released while div_rst holds the divider, so no div edge
+# comes near the removal of its flip-flops' resets.
+set_false_path -from [get_ports rst_n] -to [get_clocks div]
 
 # ----------------------------------------------------------------------------
 # Boundary

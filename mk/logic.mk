@@ -5,6 +5,7 @@
 RTL_SOURCES := rtl/tdc_decode.sv rtl/phase_detect.sv rtl/pi_filter.sv   \
                rtl/fine_decode.sv rtl/lock_detect.sv rtl/band_search.sv \
                rtl/registers.sv rtl/sequencer.sv rtl/duty_loop.sv       \
+               rtl/reference_watch.sv                                  \
                rtl/clkgen_ctrl.sv
 LOGIC_TB    := tb/plant.sv tb/logic_tb.sv
 RESET_TB    := tb/reset_tb.sv

@@ -86,6 +86,9 @@ module clkgen_ctrl #(
     logic [10:0]       filter_preset_code;
     logic              lock_found;
     logic              lock_lost;
+    logic              in_lock;
+    logic              reference_stopped;
+    logic              reference_lost;
 
     // ------------------------------------------------------------------------
     // Blocks
@@ -186,17 +189,26 @@ module clkgen_ctrl #(
     );
 
     lock_detect u_lock_detect (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .acquiring   (acquiring),
-        .locked      (locked),
-        .error       (error),
-        .error_valid (error_valid),
-        .slip        (slip),
-        .fine        (fine),
-        .lock_cycles (lock_cycles),
-        .lock_found  (lock_found),
-        .lock_lost   (lock_lost)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .acquiring      (acquiring),
+        .locked         (in_lock),
+        .error          (error),
+        .error_valid    (error_valid),
+        .slip           (slip),
+        .fine           (fine),
+        .lock_cycles    (lock_cycles),
+        .reference_lost (reference_lost),
+        .lock_found     (lock_found),
+        .lock_lost      (lock_lost)
+    );
+
+    reference_watch u_reference_watch (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .div     (div),
+        .stopped (reference_stopped),
+        .lost    (reference_lost)
     );
 
     sequencer #(
@@ -226,7 +238,7 @@ module clkgen_ctrl #(
         .filter_run         (filter_run),
         .filter_preset      (filter_preset),
         .filter_preset_code (filter_preset_code),
-        .locked             (locked),
+        .locked             (in_lock),
         .cal_fail           (cal_fail),
         .lock_timeout       (lock_timeout),
         .busy               (busy)
@@ -245,6 +257,14 @@ module clkgen_ctrl #(
         .dca           (dca),
         .tracking      (duty_tracking)
     );
+
+    // ------------------------------------------------------------------------
+    // Lock flag
+    // ------------------------------------------------------------------------
+
+    // The sequencer stands still while the reference is stopped, so the
+    // divider-domain stop flag clears locked without waiting for a clk edge.
+    assign locked = in_lock && !reference_stopped;
 
     // ------------------------------------------------------------------------
     // Oscillator codes and divider reset

@@ -12,6 +12,7 @@ module lock_detect (
     input  logic signed [5:0] slip,
     input  logic [10:0]       fine,
     input  logic [5:0]        lock_cycles,
+    input  logic              reference_lost,
     output logic              lock_found,
     output logic              lock_lost
 );
@@ -56,6 +57,7 @@ module lock_detect (
     assign lock_lost = locked && (
                            (large_error && loud_run + 3'd1 >= 3'(LOSS_CYCLES))
                         || slip != 0
+                        || reference_lost
                         || fine == 11'd0
                         || fine == 11'd2047);
 

@@ -188,6 +188,14 @@ module logic_tb #(
     int          line_mismatches;
     int          reset_age;
 
+    // A stop flag raised while the plant's reference runs is a false one.
+    bit          watch_armed;
+    int          watched_edges;
+    int          false_stops;
+    int          quiet_peak;
+    int          divider_edges;
+    int          clock_edges;
+
     always @(posedge clk) begin
         #0.002;
         if (ring_coarse != coarse_last) coarse_changes++;
@@ -219,6 +227,19 @@ module logic_tb #(
 
         if (!rst_n) reset_age = 0;
         else        reset_age++;
+    end
+
+    always @(posedge clk) clock_edges++;
+
+    always @(posedge div) begin
+        #0.001;
+        divider_edges++;
+        if (watch_armed && rst_n) begin
+            watched_edges++;
+            if (dut.reference_stopped) false_stops++;
+            if (int'(dut.u_reference_watch.quiet_edges) > quiet_peak)
+                quiet_peak = int'(dut.u_reference_watch.quiet_edges);
+        end
     end
 
     // Lines of this case read by the plant or the monitor that were wrong
@@ -1555,6 +1576,156 @@ module logic_tb #(
     endtask
 
     // ------------------------------------------------------------------------
+    // Stopped reference
+    // ------------------------------------------------------------------------
+
+    localparam real STOP_NS        = 2000.0;
+    localparam real LOCKED_FALL_NS = 1000.0;
+
+    // Locked at N 16, the reference stops for 2 us while the ring runs on at
+    // its frozen code. locked must fall within 1 us on the divider's edges
+    // alone, and once the reference returns the loss must be flagged and the
+    // loop relock on its band from the last locked code.
+    task automatic reference_stop_case();
+        int          cycles;
+        int          waited;
+        int          flag_cycles;
+        int          edges_at_stop;
+        int          edges_at_return;
+        int          fall_edges;
+        bit          held;
+        bit          held_open;
+        bit          stood_still;
+        bit          stayed_low;
+        bit          watch_raised;
+        logic [10:0] code_before;
+        logic [10:0] reload;
+        logic [15:0] status_stopped;
+        real         fall_ns;
+
+        begin_case();
+        set_plant(TOP_MHZ, 0.0);
+        reset_dut();
+        warm_start_n16(fine_16, 0);
+        wait_warm(waited, held_open);
+        wait_lock(WARM_LIMIT, cycles);
+        hold_check(200, held);
+        check(held_open && held && !loss_of_lock, "locked_before");
+        clear_monitors();
+        code_before = dut.u_sequencer.locked_code;
+
+        // stop, and time the fall of locked from the last reference edge
+        watch_armed         = 1'b0;
+        u_plant.stop_for_ns = STOP_NS;
+        u_plant.stop_at_ns  = $realtime;
+        while (!u_plant.reference_held) #0.1;
+        edges_at_stop = divider_edges;
+        while (locked && $realtime < u_plant.resumed_ns) #0.1;
+        fall_ns    = $realtime - u_plant.stopped_ns;
+        fall_edges = divider_edges - edges_at_stop;
+        check(!locked && fall_ns <= LOCKED_FALL_NS, "locked_falls_within_1us");
+
+        // The sequencer stands in LOCKED without a clock, and a read of
+        // STATUS must still show locked clear.
+        addr = STATUS;
+        #0.001;
+        status_stopped = rdata;
+        check(status_stopped[0] == 1'b0, "status_unlocked_in_stop");
+        stood_still     = dut.in_lock;
+        stayed_low      = 1'b1;
+        edges_at_return = clock_edges;
+        while ($realtime < u_plant.resumed_ns) begin
+            #1;
+            if (locked) stayed_low = 1'b0;
+        end
+        check(stood_still && dut.in_lock, "sequencer_stood_still");
+        check(stayed_low, "unlocked_through_stop");
+
+        // The watch must raise the loss itself, ahead of the slip count that
+        // the divider edges of the stop also upset.
+        watch_raised = 1'b0;
+        while (!loss_of_lock && clock_edges - edges_at_return < 100) begin
+            @(posedge clk);
+            #0.002;
+            if (dut.reference_lost && dut.in_lock && dut.lock_lost) watch_raised = 1'b1;
+        end
+        flag_cycles = clock_edges - edges_at_return;
+        check(loss_of_lock && watch_raised, "loss_flagged_on_return");
+        cycles = 0;
+        while (!dut.acquiring && cycles < 100) begin
+            @(posedge clk);
+            cycles++;
+        end
+        #0.002;
+        reload = fine;
+        check(dut.acquiring && reload == code_before, "reloaded_from_locked_code");
+        wait_lock(LOCK_LIMIT, cycles);
+        watch_armed = 1'b1;
+
+        check(locked, "relocked");
+        check(!search_seen, "no_band_search");
+        check(coarse_changes == 0 && int'(coarse) == band_16, "band_kept");
+        check(near(int'(fine), fine_16, FINE_TOLERANCE), "fine_code");
+        hold_check(HOLD_CYCLES, held);
+        check(held, "lock_held");
+        check(loss_of_lock, "flag_sticky");
+        check(lines_ok(), "lines_sum_to_fine");
+        end_case("reference_stop", $sformatf("stopped %.0f ns at N 16, locked fell %.1f ns (%0d divider edges) after the last reference edge, STATUS %04h meanwhile, loss flagged on clk edge %0d of the return, reload %0d (last locked %0d), relock after %0d cycles  band %0d  fine %0d",
+                                             STOP_NS, fall_ns, fall_edges, status_stopped, flag_cycles,
+                                             reload, code_before, cycles, coarse, fine));
+    endtask
+
+    // A search at N 12 on a ring whose first trial gives 3.2 divider edges a
+    // reference cycle, the design review's worst case at ff. Every trial is
+    // fast, so the search ends in calibration failure, and the watch must
+    // flag no stop meanwhile.
+    localparam real FAST_EDGES = 3.2;
+
+    task automatic reference_fast_case();
+        int  cycles;
+        int  edges_before;
+        int  stops_before;
+        int  peak_before;
+        int  case_peak;
+        real edges_per_cycle;
+
+        begin_case();
+        set_plant(top_for(12, 32, 256.0 * FAST_EDGES), 0.0);
+        reset_dut();
+        stops_before = false_stops;
+        peak_before  = quiet_peak;
+        quiet_peak   = 0;
+        clear_monitors();
+        write_reg(DIVIDE, 16'd12);
+        write_reg(CONTROL, COLD_START);
+        while (!dut.search_start) @(posedge clk);
+        repeat (16) @(posedge clk);
+        edges_before = divider_edges;
+        repeat (200) @(posedge clk);
+        edges_per_cycle = real'(divider_edges - edges_before) / 200.0;
+        wait_lock(LOCK_LIMIT, cycles);
+        case_peak = quiet_peak;
+        if (peak_before > quiet_peak) quiet_peak = peak_before;
+
+        check(search_seen && edges_per_cycle >= FAST_EDGES - 0.05, "fast_first_trial");
+        check(cal_fail && !locked, "search_ended");
+        check(false_stops == stops_before, "no_stop_flagged");
+        end_case("reference_fast", $sformatf("N 12  %.2f divider edges a cycle on the first trial, longest run without a reference edge %0d of %0d, %0d stops flagged, search ended on band %0d",
+                                             edges_per_cycle, case_peak, dut.u_reference_watch.STOP_EDGES,
+                                             false_stops - stops_before, coarse));
+        set_plant(TOP_MHZ, 0.0);
+    endtask
+
+    // Over every other case, with the reference running
+    task automatic reference_quiet_case();
+        begin_case();
+        check(watched_edges > 0, "edges_watched");
+        check(false_stops == 0, "no_stop_flagged");
+        end_case("reference_quiet", $sformatf("%0d divider edges with the reference running, %0d flagged as stopped, longest run without a reference edge %0d of %0d",
+                                              watched_edges, false_stops, quiet_peak, dut.u_reference_watch.STOP_EDGES));
+    endtask
+
+    // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
 
@@ -1565,6 +1736,13 @@ module logic_tb #(
         band_12  = 32;
         fine_12  = 1024;
         rst_n    = 1'b0;
+
+        watch_armed   = 1'b1;
+        watched_edges = 0;
+        false_stops   = 0;
+        quiet_peak    = 0;
+        divider_edges = 0;
+        clock_edges   = 0;
 
         decode_rst_n   = 1'b0;
         decode_code    = 11'd1024;
@@ -1616,11 +1794,14 @@ module logic_tb #(
         warm_stray_case();
         warm_timeout_case();
         relock_timeout_case();
+        reference_stop_case();
+        reference_fast_case();
         capture_sweep_case("capture_sweep_ss", 1.29e-4, 0.0422);
         capture_sweep_case("capture_sweep_tt", 1.63e-4, 0.0337);
         capture_sweep_case("capture_sweep_ff", 2.08e-4, 0.0274);
         settle_once_case();
         warm_settling_case();
+        reference_quiet_case();
 
         $display("failures = %0d", failures);
         $finish;

@@ -43,6 +43,9 @@ module plant (
     real trim_step_mv  = 3.75;    // trim step, 16 steps either side of code 16
     real vdd_mv        = 1800.0;
 
+    real stop_at_ns    = 1.0e18;  // reference held from about this time
+    real stop_for_ns   = 0.0;     // for this long, in whole half periods
+
     localparam real HALF_NS  = 10.0;
     localparam real SETTLE   = 0.001;
     localparam real PULSE_NS = 2.5;
@@ -61,6 +64,9 @@ module plant (
     real         ref_next_ns;
     real         ref_rise_ns;
     real         fall_ns;
+    bit          reference_held;
+    real         stopped_ns;  // last reference edge before the stop
+    real         resumed_ns;  // first reference edge after it
     logic        held;
     int unsigned noise_state;
 
@@ -213,28 +219,41 @@ module plant (
     initial begin
         real edge_ns;
 
-        ref_clk     = 1'b0;
-        clk         = 1'b1;
-        div         = 1'b0;
-        q           = 16'h00FF;
-        now_ns      = 0.0;
-        phase       = 0.0;
-        ref_next_ns = HALF_NS;
-        ref_rise_ns = -2.0 * HALF_NS;
-        fall_ns     = NEVER;
-        held        = 1'b0;
-        noise_state = 32'd12345;
-        bad_lines   = 0;
-        freq_ghz    = dco_ghz();
-        edge_state  = DIVIDER_RESET;
-        next_edge   = 16.0;
+        ref_clk        = 1'b0;
+        clk            = 1'b1;
+        div            = 1'b0;
+        q              = 16'h00FF;
+        now_ns         = 0.0;
+        phase          = 0.0;
+        ref_next_ns    = HALF_NS;
+        ref_rise_ns    = -2.0 * HALF_NS;
+        fall_ns        = NEVER;
+        held           = 1'b0;
+        reference_held = 1'b0;
+        stopped_ns     = NEVER;
+        resumed_ns     = NEVER;
+        noise_state    = 32'd12345;
+        bad_lines      = 0;
+        freq_ghz       = dco_ghz();
+        edge_state     = DIVIDER_RESET;
+        next_edge      = 16.0;
 
         forever begin
+            // The ring and divider run on while the reference is held.
+            if (ref_next_ns >= stop_at_ns) begin
+                reference_held = 1'b1;
+                stopped_ns     = ref_next_ns - HALF_NS;
+                ref_next_ns    = ref_next_ns + stop_for_ns;
+                resumed_ns     = ref_next_ns;
+                stop_at_ns     = NEVER;
+            end
+
             edge_ns = next_edge >= 0.0 ? now_ns + (next_edge - phase) / freq_ghz : NEVER;
             if (edge_ns < now_ns) edge_ns = now_ns;
 
             if (ref_next_ns <= edge_ns && ref_next_ns <= fall_ns) begin
                 advance(ref_next_ns);
+                reference_held = 1'b0;
                 ref_clk = ~ref_clk;
                 clk     = ~ref_clk;
                 if (ref_clk) ref_rise_ns = now_ns;

@@ -7,6 +7,7 @@
 module reset_tb;
 
     logic        clk = 1'b0;
+    logic        clock_running = 1'b1;
     logic        rst_n;
     logic        div;
     logic [15:0] q;
@@ -32,7 +33,7 @@ module reset_tb;
     logic [4:0]  trim;
     logic [5:0]  dca;
 
-    always #10 clk = ~clk;
+    always #10 if (clock_running) clk = ~clk;
 
     clkgen_ctrl dut (
         .clk          (clk),
@@ -71,6 +72,8 @@ module reset_tb;
 
     logic [OUTPUTS-1:0] unknown_seen = '0;
     int                 unknown_outputs;
+    logic               locked_before;
+    logic               locked_stopped;
 
     task automatic scan(string phase);
         logic [OUTPUTS-1:0] flags;
@@ -157,6 +160,32 @@ module reset_tb;
             div = 1'b0;
             scan("loop_running");
         end
+
+        // Reference stopped while locked, the divider running on, so that
+        // the stop detector's flip-flops set and clear
+        locked_before = locked;
+        @(negedge clk);
+        clock_running = 1'b0;
+        repeat (40) begin
+            #8;
+            div = 1'b1;
+            #2;
+            div = 1'b0;
+            #10;
+            scan("reference_stopped");
+        end
+        locked_stopped = locked;
+        clock_running  = 1'b1;
+        repeat (100) begin
+            @(negedge clk);
+            q   = q == 16'h03FF ? 16'h003F : 16'h03FF;
+            div = 1'b1;
+            #2;
+            div = 1'b0;
+            scan("reference_back");
+        end
+        $display("reference stop: locked %b before, %b while stopped, loss of lock %b after the return",
+                 locked_before, locked_stopped, loss_of_lock);
 
         unknown_outputs = $countones(unknown_seen);
         $display("unknown_outputs = %0d", unknown_outputs);
