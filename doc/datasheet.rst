@@ -551,7 +551,8 @@ divider runs at the reference rate, so locked falls within 11 divider edges
 the reference is stopped, STATUS reads locked, busy and loss of lock clear,
 and the bus takes no write. When the reference returns, the flag reaches
 the logic clock through a second synchroniser and is taken as a loss of
-lock, so the sticky loss-of-lock flag is set on the third logic clock edge.
+lock, so the sticky loss-of-lock flag is set on the third rising edge of
+the logic clock.
 Acquisition then restarts on the same band with the integrator reloaded
 from the last locked code, as after any loss of lock. The stop flag clears
 after 4 reference cycles, by which time the sequencer has left LOCKED. The
@@ -667,7 +668,7 @@ the detector, which passed all 43 cases.
      - 200.3 ns (11 divider edges)
    * - STATUS while the reference is stopped
      - 0x0000
-   * - Logic clock edge after the return that sets loss of lock
+   * - Rising edge of the logic clock after the return that sets loss of lock
      - third
    * - Integrator reload and last locked code
      - 958 and 958
@@ -683,7 +684,7 @@ the detector, which passed all 43 cases.
 The flow bounds each direction of the crossings between the logic clock
 and the divider clock at 5 ns, and the stop flag's paths to ``locked`` and
 ``rdata`` at 10 ns, with the divider clock timed at 6.25 ns. A run of the
-flow with the detector routed with no violation, with worst slacks of
+flow with the detector routed with no violation, and its worst slacks were
 +1.589 ns for setup at ``ss_n40C_1v60`` and +0.198 ns for hold at
 ``ff_n40C_1v95``. Its worst crossing slack was +2.80 ns, from the stop flag
 to ``rdata[0]`` at ``ss_n40C_1v60``.
