@@ -47,6 +47,13 @@ CYCLES_AFTER   = 20
 CYCLES_SHORT   = 10
 SPUR_CYCLES    = 4
 CYCLES_MAX     = 150
+SPREAD_PHASES  = (1 / 6, 1 / 2, 5 / 6)
+
+# The transistor deck takes about 2.75 CPU-s a simulated ns at tt, so a
+# line every 10 ns comes about every half minute.
+PROGRESS_STEP  = 10e-9
+PHASE_TOL      = 0.02
+MISFIT_MAX     = 0.5
 STEPS_A_CYCLE  = 50
 SETTLING_STEP  = 1e-9
 SETTLED_TOL    = 2e-3
@@ -754,10 +761,11 @@ def measure_divider(folder, header, netlist, corner, vdd):
 class WarmStart:
     """One warm start in an ngspice session, stopped to align and to step the reference."""
 
-    def __init__(self, folder, kind, deck, vdd):
+    def __init__(self, folder, kind, deck, vdd, report=None):
         self.folder = Path(folder)
         self.kind = kind
         self.vdd = vdd
+        self.report = report
         self.wave = self.folder / f"{kind}_wave.txt"
         self.vcd = self.folder / f"{kind}.vcd"
         self.session = dco.Session(deck, self.folder / f"{kind}.log")
@@ -776,18 +784,60 @@ class WarmStart:
         self.session.close()
 
     def run_to(self, condition):
-        """Run on until condition holds, or to the end of the run."""
+        """Run on until condition holds, or to the end of the run.
+
+        With report set, the run also stops every report seconds of
+        simulated time and prints a progress line.
+        """
         stop = REF_DELAY + CYCLES_MAX * REF_PERIOD
-        if self.started and self.now() >= stop - 1e-12:
-            return self.now()
-        self.session.command("delete all")
-        self.session.command(f"stop when {condition}")
-        if self.started:
-            self.session.command("resume")
-        else:
-            self.session.command(f"tran {self.step:.4g} {stop:.6e} 0 {self.step:.4g}")
-            self.started = True
-        return self.now()
+        while True:
+            if self.started and self.now() >= stop - 1e-12:
+                return self.now()
+            self.session.command("delete all")
+            self.session.command(f"stop when {condition}")
+            if self.report is not None:
+                mark = (self.now() if self.started else 0.0) + self.report
+                self.session.command(f"stop when v(clock_us) > {mark * 1e6:.6f}")
+            if self.started:
+                self.session.command("resume")
+            else:
+                self.session.command(f"tran {self.step:.4g} {stop:.6e} 0 {self.step:.4g}")
+                self.started = True
+            now = self.now()
+            if self.report is None:
+                return now
+            self.progress(now)
+            if self.holds(condition) or now >= stop - 1e-12:
+                return now
+
+    def holds(self, condition):
+        """Whether a condition of the form v(node) > level holds at the last time point."""
+        found = re.fullmatch(r"(v\([\w.]+\)) > ([-+0-9.eE]+)", condition.strip())
+        if not found:
+            raise LoopError(f"stop condition {condition!r} not understood")
+        text = self.session.command(f"print {found[1]}[length(time) - 1]")
+        value = re.search(r"=\s*([-+0-9.eE]+)", text)
+        if not value:
+            raise LoopError(f"no value of {found[1]} at the stop")
+        return float(value[1]) > float(found[2])
+
+    def progress(self, now):
+        """Simulated time, and the TDC code, fine code and flags that the logic last gave, on stderr.
+
+        stdout carries the figures through a pipe, where it is block
+        buffered, so the line goes to stderr and is flushed.
+        """
+        vcd = self.folder / f"{self.kind}_progress.vcd"
+        if vcd.exists():
+            vcd.unlink()
+        self.session.command(f"eprvcd {' '.join(trace_names(self.kind))} > {vcd}")
+        trace = read_vcd(vcd)
+        code = int(bus_at(trace, bits("code_d", 5), [now])[0])
+        fine = int(fine_code_at(trace, [now])[0])
+        locked = int(level_at(trace["locked_d"], [now])[0])
+        lost = int(level_at(trace["loss_d"], [now])[0])
+        print(f"loop.py: {self.kind} run at {now * 1e9:.1f} ns, code {code}, fine {fine}, locked {locked}, "
+              f"loss {lost}", file=sys.stderr, flush=True)
 
     def now(self):
         text = self.session.command("print time[length(time) - 1]")
@@ -910,7 +960,8 @@ def read_loop(time, values, trace, warm_edge, vdd):
     codes, fines = sample_codes(trace, cycles)
     return {"cycles": cycles, "preset": preset, "codes": codes, "fines": fines,
             "locked": level_at(trace["locked_d"], cycles + 0.75 * REF_PERIOD),
-            "lost": level_at(trace["loss_d"], cycles + 0.75 * REF_PERIOD)}
+            "lost": level_at(trace["loss_d"], cycles + 0.75 * REF_PERIOD),
+            "ref_edges": refs, "ref_codes": bus_at(trace, bits("code_d", 5), refs + 0.75 * REF_PERIOD)}
 
 
 def logic_release(changes, warm_edge):
@@ -983,7 +1034,7 @@ def transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=F
     """Transistor warm start: ten cycles across a reference step, or until lock plus CYCLES_AFTER."""
     deck = folder / ("transistor_long.spice" if long_run else "transistor.spice")
     write_deck(deck, "transistor", header, netlist, corner)
-    run = WarmStart(folder, "transistor", deck, vdd)
+    run = WarmStart(folder, "transistor", deck, vdd, report=PROGRESS_STEP if long_run else None)
     try:
         code = LOCK_CODE + (START_ERROR if long_run else 0)
         plan = run.align(code, centre(code), tau)
@@ -1026,6 +1077,11 @@ def evaluate_transistor(time, values, loop, plan, step_at, vdd):
         divs = measure.crossings(time, values["div"], vdd / 2, "rise")
         result["step_refs"] = cycles[after:]
         result["step_divs"] = paired_edges(cycles[after:], divs)
+        refs_before, delays, read_codes = reads_before(loop["ref_edges"], loop["ref_codes"], divs,
+                                                       plan["first_div"], cycles[after])
+        if refs_before.size < after or not np.allclose(refs_before[-after:], cycles[:after], rtol=0, atol=1e-12):
+            raise LoopError("the reads before the step do not end on the loop cycles before it")
+        result["before_delays"], result["before_codes"] = delays, read_codes
 
     # spur, frequency and power over whole cycles in lock
     edges = out[(out >= start) & (out < stop)]
@@ -1050,6 +1106,27 @@ def spur_window(refs, step_edge):
     if abs(refs[index] - step_edge) > 1e-9 or index < SPUR_CYCLES:
         raise LoopError(f"fewer than {SPUR_CYCLES} reference cycles before the step")
     return float(refs[index - SPUR_CYCLES]), float(refs[index])
+
+
+def reads_before(refs, codes, divs, first_div, step_edge):
+    """Reference edges, delays to their divider edges (s) and TDC codes from the release to the step.
+
+    The read of the first divider edge after the release is left out. It
+    follows cycles with no divider edge, and at ff_1v89_m40c it read code 7
+    at 107.6 ps and the next read 7 at 138.1 ps, 30.5 ps apart in a bin of
+    27.4 ps.
+    """
+    refs = np.asarray(refs, dtype=float)
+    codes = np.asarray(codes)
+    if refs.ndim != 1 or refs.shape != codes.shape:
+        raise LoopError("reference edges and codes must be equal 1-D arrays")
+    inside = (refs > first_div + REF_PERIOD / 2) & (refs < step_edge - REF_PERIOD / 2)
+    if not np.any(inside):
+        raise LoopError("no TDC read between the divider release and the step")
+    if np.any(codes[inside] < 0):
+        raise LoopError("TDC code unknown before the step")
+    chosen = refs[inside]
+    return chosen, paired_edges(chosen, divs) - chosen, codes[inside].astype(int)
 
 
 def paired_edges(refs, divs):
@@ -1161,26 +1238,53 @@ class Stopwatch:
 
 
 def model_agreement(folder, codes, latency, tau, centre, result):
-    """agreement_pct of the model's response to the same step, started at the measured offset.
+    """Agreement of the model's response to the same step, from the transistor run's phase and offset.
 
     The model takes the ring's gain and bend at the preset, the divider's
-    latency and the TDC's taps from this run's block measurements.
+    latency and the TDC's taps from this run's block measurements. The
+    scored run starts where the transistor run's reads before the step put
+    the divider edge inside the lock code's bin. Runs at SPREAD_PHASES of
+    the bin give the spread beside it.
     """
     import model
 
     curve = codes["curve"]
-    params = {"latency": latency, "thresholds": model.tdc_thresholds(tau, centre), "tau": tau,
+    thresholds = model.tdc_thresholds(tau, centre)
+    params = {"latency": latency, "thresholds": thresholds, "tau": tau,
               "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
               "bend": float(curve.coefficients[0])}
+    start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds)
+    if start["misfit"] > MISFIT_MAX * tau:
+        raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
+                        f"{start['misfit'] * 1e12:.1f} ps")
+    measured = start["phase"] + start["code"] - LOCK_CODE
     after = CYCLES_SHORT - CYCLES_BEFORE
-    try:
-        step = model.phase_step(params, folder, DIVIDE, codes["coarse"], codes["fine"], result["offset_hz"],
-                                -STEP_ERROR * tau, CYCLES_BEFORE, after)
-    except model.ModelError as failure:
-        raise LoopError(f"model phase step: {failure}") from None
-    first = step["step_index"]
-    return measure.step_agreement_pct(result["step_refs"], result["step_divs"], step["ref_edges"][first:],
-                                      step["div_edges"][first:], REF_PERIOD, after)
+    scores = []
+    for index, phase in enumerate((measured, *SPREAD_PHASES)):
+        try:
+            step = model.phase_step(params, Path(folder) / ("measured" if index == 0 else f"phase_{index}"),
+                                    DIVIDE, codes["coarse"], codes["fine"], result["offset_hz"],
+                                    -STEP_ERROR * tau, CYCLES_BEFORE, after, start_phase=phase)
+        except model.ModelError as failure:
+            raise LoopError(f"model phase step: {failure}") from None
+        first = step["step_index"]
+        own = model_phase(step, thresholds)
+        if abs(own - phase) > PHASE_TOL:
+            raise LoopError(f"model started {own:.3f} bins into the lock code's bin, {phase:.3f} asked")
+        scores.append(measure.step_agreement_pct(result["step_refs"], result["step_divs"],
+                                                 step["ref_edges"][first:], step["div_edges"][first:],
+                                                 REF_PERIOD, after))
+    return {"agreement_pct": scores[0], "agreement_spread_pct": max(scores[1:]) - min(scores[1:]),
+            "agreement_worst_pct": max(scores[1:]), "cycles_start_phase": measured,
+            "cycles_phase_misfit_ps": start["misfit"] * 1e12}
+
+
+def model_phase(step, thresholds):
+    """Bins above the lower edge of the lock code's bin at the model's last read before the step."""
+    last = step["step_index"] - 1
+    code = int(step["codes"][last])
+    delay = step["div_edges"][last] - step["ref_edges"][last]
+    return measure.bin_phase(delay, code, thresholds) + code - LOCK_CODE
 
 
 def print_figures(figures):
@@ -1223,6 +1327,8 @@ def main(arguments):
         figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
 
         if long_run:
+            print(f"loop.py: blocks measured in {clock.total():.0f} CPU-s, band {codes['coarse']}, "
+                  f"fine {codes['fine']}, tau {tau * 1e12:.2f} ps", file=sys.stderr, flush=True)
             result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=True)
             figures["cpu_transistor_s"] = clock.lap()
             write_traces(folder / "loop_trace.csv", result)
@@ -1254,7 +1360,7 @@ def main(arguments):
     status = 0
     if not long_run:
         try:
-            figures["agreement_pct"] = model_agreement(folder / "model_step", codes, latency, tau, centre, result)
+            figures.update(model_agreement(folder / "model_step", codes, latency, tau, centre, result))
         except (LoopError, measure.MeasureError, ValueError) as failure:
             print(f"loop.py: {failure}", file=sys.stderr)
             status = 1

@@ -301,3 +301,89 @@ def step_agreement_pct(ref_edges, div_edges, model_ref, model_div, period, cycle
     if not largest > 1e-15:
         raise MeasureError("the transistors show no correction after the step")
     return 100.0 * np.max(np.abs(modelled - measured)) / largest
+
+
+# ----------------------------------------------------------------------------
+# Start phase inside a TDC bin
+# ----------------------------------------------------------------------------
+
+def _check_reads(delays, codes, thresholds):
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (CODE_MAX,) or not np.all(np.isfinite(thresholds)) or np.any(np.diff(thresholds) <= 0):
+        raise MeasureError(f"need {CODE_MAX} finite rising thresholds")
+    if delays.ndim != 1 or delays.shape != codes.shape:
+        raise MeasureError("delays and codes must be 1-D arrays of one length")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("non-finite delay")
+    return delays, _check_codes(codes) if codes.size else codes.astype(int), thresholds
+
+
+def offset_range(delays, codes, thresholds):
+    """Offsets of the thresholds that put every delay inside the bin of the code read for it.
+
+    Code c is read for thresholds[c - 1] + offset < delay <= thresholds[c] +
+    offset. Returns (low, high), infinite where no read bounds that side,
+    and crossed (low > high) when no offset fits every read.
+    """
+    delays, codes, thresholds = _check_reads(delays, codes, thresholds)
+    edges = np.concatenate(([-np.inf], thresholds, [np.inf]))
+    low = np.max(delays - edges[codes + 1], initial=-np.inf)
+    high = np.min(delays - edges[codes], initial=np.inf)
+    return float(low), float(high)
+
+
+def misfit(delays, codes, thresholds, offset):
+    """Largest distance (s) by which a delay lies outside the bin of its code, 0 when all fit."""
+    delays, codes, thresholds = _check_reads(delays, codes, thresholds)
+    edges = np.concatenate(([-np.inf], thresholds, [np.inf]))
+    below = edges[codes] + offset - delays
+    above = delays - edges[codes + 1] - offset
+    return float(max(0.0, np.max(below, initial=0.0), np.max(above, initial=0.0)))
+
+
+def bin_phase(delay, code, thresholds, offset=0.0):
+    """Position of a delay inside the bin of code, in bins above its lower edge."""
+    _, _, thresholds = _check_reads([delay], [code], thresholds)
+    if not 1 <= code < CODE_MAX:
+        raise MeasureError(f"code {code} has no bin with two edges")
+    lower = thresholds[code - 1] + offset
+    return float((delay - lower) / (thresholds[code] - thresholds[code - 1]))
+
+
+def start_phase(delays, codes, held, thresholds, margin=0.01):
+    """Phase of the last read before a step inside the bin of its code, with the run's own bins.
+
+    delays (s) and codes are the TDC reads before the step in time order,
+    the last held of them being loop cycles. The run's bins are taken as
+    the thresholds moved by one offset. The held reads bound the offset,
+    and inside those bounds it fits the earlier reads best: the middle of
+    the range that fits them all, or else the bound nearest their least
+    misfit. Returns code, phase (bins above the lower edge of that code's
+    bin, kept margin inside it), offset (s) and misfit (s, of every read at
+    that offset).
+    """
+    delays, codes, thresholds = _check_reads(delays, codes, thresholds)
+    if not 1 <= held <= delays.size:
+        raise MeasureError(f"{held} held reads of {delays.size}")
+    code = int(codes[-1])
+    if not 1 <= code < CODE_MAX:
+        raise MeasureError(f"the last read before the step is code {code}, outside the TDC's range")
+    held_low, held_high = offset_range(delays[-held:], codes[-held:], thresholds)
+    if not (math.isfinite(held_low) and math.isfinite(held_high)):
+        raise MeasureError("the held reads include a code outside the TDC's range")
+    early_low, early_high = offset_range(delays[:-held], codes[:-held], thresholds)
+    low, high = max(held_low, early_low), min(held_high, early_high)
+    if held_low > held_high:
+        # held reads that straddle a bin edge put the edge between them
+        offset = 0.5 * (held_low + held_high)
+    elif low <= high:
+        offset = 0.5 * (low + high)
+    else:
+        offset = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
+
+    # A model started on a threshold reads the code below it.
+    phase = bin_phase(float(delays[-1]), code, thresholds, offset)
+    return {"code": code, "phase": min(max(phase, margin), 1.0 - margin), "offset": offset,
+            "misfit": misfit(delays, codes, thresholds, offset)}

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import pytest
 
 import dco
 import loop
+import measure
 
 # Logic trace in the form that ngspice's eprvcd writes. It is held here as
 # text, because waveform files are kept out of the repository.
@@ -446,6 +448,95 @@ def test_alignment_needs_a_count():
 
 
 # ----------------------------------------------------------------------------
+# Progress of a long run
+# ----------------------------------------------------------------------------
+
+LOCK_AT = 63e-9
+
+
+def vcd_text(levels):
+    """eprvcd text of the transistor run's wires, each held from t = 0 at the given level."""
+    names = loop.trace_names("transistor")
+    ids = {name: f"w{k}" for k, name in enumerate(names)}
+    lines = ["$timescale 1 fs $end"] + [f"$var wire 1 {ids[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end", "#0", "$dumpvars"]
+    lines += [f"{levels.get(name, 0)}{ids[name]}" for name in names]
+    return "\n".join(lines + ["$end", ""])
+
+
+class FakeSession:
+    """Stand-in for ngspice: time moves in 0.1 ns steps to the first stop that holds, and the lock flag rises at LOCK_AT."""
+
+    def __init__(self, levels):
+        self.ticks = 0
+        self.stops = []
+        self.levels = levels
+        self.commands = []
+
+    def value(self, node, ticks):
+        return ticks / 1e4 if node == "clock_us" else float(ticks * 1e-10 >= LOCK_AT)
+
+    def command(self, text):
+        self.commands.append(text)
+        found = re.fullmatch(r"stop when v\((\w+)\) > ([-0-9.e]+)", text)
+        if text == "delete all":
+            self.stops = []
+        elif found:
+            self.stops.append((found[1], float(found[2])))
+        elif text == "resume" or text.startswith("tran "):
+            while not any(self.value(node, self.ticks) > level for node, level in self.stops):
+                self.ticks += 1
+        elif text.startswith("eprvcd "):
+            Path(text.split("> ")[1]).write_text(vcd_text(self.levels))
+        elif text == "print time[length(time) - 1]":
+            return f"time[length(time) - 1] = {self.ticks * 1e-10:.6e}\n"
+        elif text.startswith("print v("):
+            node = text.split("(")[1].split(")")[0]
+            return f"{text[6:]} = {self.value(node, self.ticks):.6e}\n"
+        return ""
+
+
+def fake_run(tmp_path, report):
+    run = object.__new__(loop.WarmStart)
+    levels = {"code_d_3": 1, "locked_d": 1, "fine_d_0": 1, "unit_d_0": 1}
+    run.folder, run.kind, run.vdd, run.report, run.started, run.step = tmp_path, "transistor", 1.8, report, False, 25e-12
+    run.session = FakeSession(levels)
+    return run
+
+
+def test_run_reports_progress_until_the_condition(tmp_path, capsys):
+    run = fake_run(tmp_path, loop.PROGRESS_STEP)
+    assert run.run_to("v(locked_trace) > 0.5") == pytest.approx(LOCK_AT)
+    lines = capsys.readouterr().err.splitlines()
+    # each stop comes on the first step past its mark, 0.1 ns later here
+    assert [line.split(" at ")[1].split(" ns")[0] for line in lines] == ["10.1", "20.2", "30.3", "40.4", "50.5",
+                                                                         "60.6", "63.0"]
+    assert lines[-1] == "loop.py: transistor run at 63.0 ns, code 8, fine 65, locked 1, loss 0"
+    assert capsys.readouterr().out == ""
+
+
+def test_quiet_run_stops_once(tmp_path, capsys):
+    run = fake_run(tmp_path, None)
+    assert run.run_to("v(clock_us) > 0.045") == pytest.approx(45.1e-9)
+    assert sum(text.startswith("stop when") for text in run.session.commands) == 1
+    assert capsys.readouterr().err == ""
+
+
+def test_progress_needs_a_plain_condition(tmp_path):
+    run = fake_run(tmp_path, loop.PROGRESS_STEP)
+    with pytest.raises(loop.LoopError):
+        run.holds("v(locked_trace) > 0.5 and v(clock_us) > 1")
+
+
+def test_progress_needs_the_trace(tmp_path):
+    run = fake_run(tmp_path, loop.PROGRESS_STEP)
+    run.session.levels = {}
+    run.session.command = lambda text: ""
+    with pytest.raises(loop.LoopError):
+        run.progress(10e-9)
+
+
+# ----------------------------------------------------------------------------
 # Loop cycles and lock
 # ----------------------------------------------------------------------------
 
@@ -679,7 +770,13 @@ def step_loop(refs):
     cycles = refs[(refs > 140e-9)][:loop.CYCLES_SHORT]
     codes = np.array([8, 8, 4, 4, 5, 5, 6, 6, 7, 7])
     fines = np.array([1013, 1013, 1013, 1013, 1010, 1008, 1007, 1006, 1006, 1005])
-    return {"cycles": cycles, "codes": codes, "fines": fines}
+    ref_codes = np.where(refs < 100e-9, -1, 8)
+    ref_codes[np.isin(refs, cycles)] = codes
+    return {"cycles": cycles, "codes": codes, "fines": fines, "ref_edges": refs, "ref_codes": ref_codes}
+
+
+# divider released for a first edge 8 tau after the reference edge at 85 ns
+ALIGNED = {"ring_mhz": 800.4, "first_div": 85e-9 + 8 * TAU_TDC}
 
 
 def test_transistor_step_figures():
@@ -687,7 +784,7 @@ def test_transistor_step_figures():
     correction = [0, 0, 9e-12, 22e-12, 38e-12, 55e-12, 70e-12, 81e-12]
     time, values, refs, divs = run_waves(400e-9, 800.4, step_at, correction)
     run = step_loop(refs)
-    result = loop.evaluate_transistor(time, values, run, {"ring_mhz": 800.4}, step_at, 1.8)
+    result = loop.evaluate_transistor(time, values, run, ALIGNED, step_at, 1.8)
     assert (result["step_jump"], result["step_correction"], result["step_right"]) == (-4, -8, 1)
     assert result["freq_mhz"] == pytest.approx(800.4, rel=1e-6)
     assert result["offset_hz"] == pytest.approx(400e3, abs=1e3)
@@ -696,13 +793,15 @@ def test_transistor_step_figures():
     assert result["spur_dbc"] < -100
     assert result["step_refs"] == pytest.approx(run["cycles"][2:], abs=1e-13)
     assert result["step_divs"] - result["step_refs"] == pytest.approx(4 * TAU_TDC + np.array(correction), abs=2e-13)
+    assert result["before_delays"] == pytest.approx(np.full(4, 8 * TAU_TDC), abs=2e-13)
+    assert list(result["before_codes"]) == [8, 8, 8, 8]
 
 
 def test_transistor_step_needs_two_cycles_before():
     step_at = 165e-9 + STEP
     time, values, refs, _ = run_waves(400e-9, 800.0, step_at)
     with pytest.raises(loop.LoopError):
-        loop.evaluate_transistor(time, values, step_loop(refs), {"ring_mhz": 800.0}, step_at, 1.8)
+        loop.evaluate_transistor(time, values, step_loop(refs), ALIGNED, step_at, 1.8)
 
 
 def test_spur_window_ends_on_the_step():
@@ -712,6 +811,30 @@ def test_spur_window_ends_on_the_step():
         loop.spur_window(refs, refs[3])
     with pytest.raises(loop.LoopError):
         loop.spur_window(refs, refs[9] + 5e-9)
+
+
+def test_reads_before_leave_out_the_first_after_the_release():
+    refs = 5e-9 + loop.REF_PERIOD * np.arange(12)
+    divs = refs + np.array([0, 0, 0, 0, 126, 193, 226, 194, 193, 59, 60, 63]) * 1e-12
+    codes = np.array([-1, -1, 16, 16, 6, 7, 9, 8, 8, 4, 4, 4])
+    chosen, delays, read = loop.reads_before(refs, codes, divs, divs[4], refs[9])
+    assert chosen == pytest.approx(refs[5:9], abs=1e-18)
+    assert delays == pytest.approx(np.array([193, 226, 194, 193]) * 1e-12, abs=1e-16)
+    assert list(read) == [7, 9, 8, 8]
+
+
+def test_reads_before_missing_or_unknown():
+    refs = 5e-9 + loop.REF_PERIOD * np.arange(8)
+    divs = refs + 190e-12
+    codes = np.full(8, 8)
+    with pytest.raises(loop.LoopError):
+        loop.reads_before(refs, np.where(np.arange(8) == 4, -1, codes), divs, divs[1], refs[6])
+    with pytest.raises(loop.LoopError):
+        loop.reads_before(refs, codes, np.delete(divs, 4), divs[1], refs[6])
+    with pytest.raises(loop.LoopError):
+        loop.reads_before(refs, codes, divs, divs[5], refs[6])
+    with pytest.raises(loop.LoopError):
+        loop.reads_before(refs, codes[:7], divs, divs[1], refs[6])
 
 
 def test_paired_edges_one_a_cycle():
@@ -768,27 +891,90 @@ def ring_codes(alpha=1.43e-4, fine=900):
     return {"coarse": 14, "fine": fine, "curve": curve}
 
 
-def model_as_transistors(folder, alpha, offset_hz):
+# The transistors' TDC reads about two bins later than the taps that the
+# model takes from the TDC bench, as the loop's own TDC does at tt.
+TDC_SHIFT  = 71e-12
+TRUE_PHASE = 0.2
+
+
+def model_thresholds(shift=0.0):
+    return [60e-12 + (k + 0.5) * TAU_TDC + shift for k in range(16)]
+
+
+def model_as_transistors(folder, alpha, offset_hz, phase=TRUE_PHASE):
+    """Step record of a model run standing in for the transistors, with the reads of an alignment.
+
+    The alignment read codes 7 and 9 just outside the bin that the loop
+    cycles before the step sit in, as the bench's code checks do.
+    """
     import model
-    params = {"latency": 150e-12, "alpha": alpha, "thresholds": [60e-12 + (k + 0.5) * TAU_TDC for k in range(16)]}
+    thresholds = model_thresholds(TDC_SHIFT)
+    params = {"latency": 150e-12, "alpha": alpha, "thresholds": thresholds}
     after = loop.CYCLES_SHORT - loop.CYCLES_BEFORE
-    step = model.phase_step(params, folder, loop.DIVIDE, 14, 900, offset_hz, STEP, loop.CYCLES_BEFORE, after)
+    step = model.phase_step(params, folder, loop.DIVIDE, 14, 900, offset_hz, STEP, loop.CYCLES_BEFORE, after,
+                            start_phase=phase)
     first = step["step_index"]
-    return {"offset_hz": offset_hz, "step_refs": step["ref_edges"][first:], "step_divs": step["div_edges"][first:]}
+    held = step["div_edges"][:first] - step["ref_edges"][:first]
+    checks = [thresholds[7] - 0.002 * TAU_TDC, thresholds[8] + 0.002 * TAU_TDC]
+    return {"offset_hz": offset_hz, "step_refs": step["ref_edges"][first:], "step_divs": step["div_edges"][first:],
+            "before_delays": np.concatenate((checks, held)),
+            "before_codes": np.concatenate(([7, 9], step["codes"][:first]))}
 
 
-def test_model_agreement_with_its_own_response(tmp_path):
+def agreement(folder, result):
+    return loop.model_agreement(folder, ring_codes(), 150e-12, TAU_TDC, lambda code: 60e-12 + code * TAU_TDC,
+                                result)
+
+
+def test_transistor_stand_in_starts_where_asked(tmp_path):
     result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3)
-    found = loop.model_agreement(tmp_path / "model", ring_codes(), 150e-12, TAU_TDC,
-                                 lambda code: 60e-12 + code * TAU_TDC, result)
-    assert found == pytest.approx(0, abs=1)
+    assert list(result["before_codes"]) == [7, 9, 8, 8]
+    lower = model_thresholds(TDC_SHIFT)[loop.LOCK_CODE - 1]
+    assert result["before_delays"][-1] - lower == pytest.approx(TRUE_PHASE * TAU_TDC, abs=0.01 * TAU_TDC)
 
 
-def test_model_agreement_sees_half_the_gain(tmp_path):
-    result = model_as_transistors(tmp_path / "cycles", 0.715e-4, 120e3)
-    found = loop.model_agreement(tmp_path / "model", ring_codes(), 150e-12, TAU_TDC,
-                                 lambda code: 60e-12 + code * TAU_TDC, result)
-    assert found > 20
+def test_model_agreement_from_the_transistor_phase(tmp_path):
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3)
+    found = agreement(tmp_path / "model", result)
+    assert found["cycles_start_phase"] == pytest.approx(TRUE_PHASE, abs=0.01)
+    assert found["cycles_phase_misfit_ps"] == pytest.approx(0, abs=1e-3)
+    assert found["agreement_pct"] == pytest.approx(0, abs=1)
+
+    # the same model started elsewhere in the bin scores far from 0
+    assert found["agreement_worst_pct"] > 5
+    assert found["agreement_worst_pct"] >= found["agreement_spread_pct"] >= 0
+
+
+@pytest.mark.parametrize("phase", [0.1, 0.9])
+def test_model_agreement_follows_the_phase(tmp_path, phase):
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3, phase)
+    found = agreement(tmp_path / "model", result)
+    assert found["cycles_start_phase"] == pytest.approx(phase, abs=0.01)
+    assert found["agreement_pct"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("alpha", [0.715e-4, 2.86e-4])
+def test_model_agreement_sees_half_or_twice_the_gain(tmp_path, alpha):
+    result = model_as_transistors(tmp_path / "cycles", alpha, 120e3)
+    assert agreement(tmp_path / "model", result)["agreement_pct"] > 20
+
+
+def test_model_agreement_needs_the_reads_before_the_step(tmp_path):
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3)
+    for name in ("before_delays", "before_codes"):
+        broken = {key: value for key, value in result.items() if key != name}
+        with pytest.raises(KeyError):
+            agreement(tmp_path / "model", broken)
+    garbled = {**result, "before_codes": result["before_codes"][:-1]}
+    with pytest.raises(measure.MeasureError):
+        agreement(tmp_path / "model", garbled)
+
+
+def test_model_agreement_rejects_reads_that_fit_no_staircase(tmp_path):
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3)
+    swapped = {**result, "before_codes": np.array([9, 7, 8, 8])}
+    with pytest.raises(loop.LoopError, match="misfit"):
+        agreement(tmp_path / "model", swapped)
 
 
 # ----------------------------------------------------------------------------

@@ -373,3 +373,113 @@ def test_agreement_garbled_edges(kind):
         measure.step_agreement_pct(*garbled(kind), *model, PERIOD, 8)
     with pytest.raises(MeasureError):
         measure.step_agreement_pct(*model, *garbled(kind), PERIOD, 8)
+
+
+# ----------------------------------------------------------------------------
+# Start phase inside a TDC bin
+# ----------------------------------------------------------------------------
+
+THRESHOLDS = [60e-12 + (k + 0.5) * TAU for k in range(16)]
+SHIFT      = 71e-12
+
+
+def reads(phase, shift=SHIFT, early=((7, -0.002), (9, 1.002))):
+    """Alignment reads just outside the lock code's bin, then two loop cycles at phase inside it."""
+    lower = THRESHOLDS[7] + shift
+    delays = [lower + where * TAU for _, where in early] + [lower + (phase + 0.02) * TAU, lower + phase * TAU]
+    return np.array(delays), np.array([code for code, _ in early] + [8, 8])
+
+
+def test_bin_phase_known():
+    assert measure.bin_phase(THRESHOLDS[7] + 0.25 * TAU, 8, THRESHOLDS) == pytest.approx(0.25, abs=1e-9)
+    assert measure.bin_phase(THRESHOLDS[3] + SHIFT + 0.75 * TAU, 4, THRESHOLDS, SHIFT) == pytest.approx(0.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [0, 16])
+def test_bin_phase_needs_two_edges(code):
+    with pytest.raises(MeasureError):
+        measure.bin_phase(200e-12, code, THRESHOLDS)
+
+
+def test_offset_range_of_reads():
+    delays, codes = reads(0.3)
+    low, high = measure.offset_range(delays, codes, THRESHOLDS)
+    assert (low, high) == pytest.approx((SHIFT - 0.002 * TAU, SHIFT + 0.002 * TAU), abs=1e-16)
+    assert measure.offset_range([], [], THRESHOLDS) == (-np.inf, np.inf)
+
+
+@pytest.mark.parametrize("phase", [0.2, 0.8])
+def test_start_phase_known(phase):
+    delays, codes = reads(phase)
+    found = measure.start_phase(delays, codes, 2, THRESHOLDS)
+    assert found["code"] == 8
+    assert found["phase"] == pytest.approx(phase, abs=0.005)
+    assert found["offset"] == pytest.approx(SHIFT, abs=0.005 * TAU)
+    assert found["misfit"] == pytest.approx(0, abs=1e-18)
+
+
+def test_start_phase_of_the_last_held_read():
+    delays, codes = reads(0.4)
+    delays[2] = delays[3] + 0.3 * TAU
+    assert measure.start_phase(delays, codes, 2, THRESHOLDS)["phase"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_start_phase_without_alignment_reads_centres_the_held_reads():
+    delays, codes = reads(0.1)
+    found = measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS)
+    assert found["phase"] == pytest.approx(0.49, abs=1e-6)
+
+
+def test_start_phase_keeps_the_held_reads_inside_their_bin():
+    # an alignment read of 7 above the held reads pushes the bin edge up to them
+    delays, codes = reads(0.1, early=((7, 0.3), (9, 1.002)))
+    found = measure.start_phase(delays, codes, 2, THRESHOLDS)
+    assert found["phase"] == pytest.approx(0.01, abs=1e-6)
+    assert found["misfit"] == pytest.approx(0.2 * TAU, abs=1e-15)
+
+
+def test_start_phase_of_held_reads_across_an_edge():
+    lower = THRESHOLDS[8] + SHIFT
+    delays = np.array([lower - 0.01 * TAU, lower + 0.01 * TAU])
+    found = measure.start_phase(delays, [8, 9], 2, THRESHOLDS)
+    assert found["code"] == 9
+    assert found["phase"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_start_phase_catches_a_swapped_sign_or_code():
+    delays, codes = reads(0.3)
+    assert measure.start_phase(delays, codes, 2, THRESHOLDS)["misfit"] < 1e-15
+    assert measure.start_phase(delays, codes[[1, 0, 2, 3]], 2, THRESHOLDS)["misfit"] > 0.9 * TAU
+    assert measure.start_phase(-delays + 2 * delays[3], codes, 2, THRESHOLDS)["misfit"] > 0.9 * TAU
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_misfit_largest_in_both_orders(first, second):
+    delays = np.array([THRESHOLDS[7] - first * TAU, THRESHOLDS[8] + second * TAU])
+    assert measure.misfit(delays, [8, 8], THRESHOLDS, 0.0) == pytest.approx(0.5 * TAU, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["short codes", "nan", "code 17", "half code", "held 0", "held 5",
+                                  "thresholds", "code 0 last"])
+def test_start_phase_garbled(case):
+    delays, codes = reads(0.3)
+    thresholds = THRESHOLDS
+    held = 2
+    if case == "short codes":
+        codes = codes[:-1]
+    elif case == "nan":
+        delays[1] = np.nan
+    elif case == "code 17":
+        codes[0] = 17
+    elif case == "half code":
+        codes = codes + 0.5
+    elif case == "held 0":
+        held = 0
+    elif case == "held 5":
+        held = 5
+    elif case == "thresholds":
+        thresholds = THRESHOLDS[::-1]
+    elif case == "code 0 last":
+        codes[-1] = 0
+    with pytest.raises(MeasureError):
+        measure.start_phase(delays, codes, held, thresholds)
