@@ -9,6 +9,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,13 +49,6 @@ CYCLES_AFTER   = 20
 CYCLES_SHORT   = 10
 SPUR_CYCLES    = 4
 CYCLES_MAX     = 150
-SPREAD_PHASES  = (1 / 6, 1 / 2, 5 / 6)
-
-# The transistor deck takes about 2.75 CPU-s a simulated ns at tt, so a
-# line every 10 ns comes about every half minute.
-PROGRESS_STEP  = 10e-9
-PHASE_TOL      = 0.02
-MISFIT_MAX     = 0.5
 STEPS_A_CYCLE  = 50
 SETTLING_STEP  = 1e-9
 SETTLED_TOL    = 2e-3
@@ -73,6 +68,16 @@ DIVIDER_EDGES  = 48
 DIVIDER_RUNS   = 3
 CHECK_DIVIDES  = (16, 12)
 FREE_CYCLES    = 48
+
+# start phases in TDC bins
+SPREAD_PHASES  = (1 / 6, 1 / 2, 5 / 6)
+PHASE_TOL      = 0.02
+MISFIT_BINS    = 0.5
+
+# The transistor deck takes up to 2.75 CPU-s a simulated ns at tt, so a
+# line every 10 ns comes within half a minute on a free core.
+PROGRESS_STEP  = 10e-9
+HEARTBEAT_S    = 30
 
 ROOT      = Path(__file__).resolve().parents[1]
 CLKGEN    = ROOT / "netlist" / "clkgen.spice"
@@ -1254,7 +1259,7 @@ def model_agreement(folder, codes, latency, tau, centre, result):
               "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
               "bend": float(curve.coefficients[0])}
     start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds)
-    if start["misfit"] > MISFIT_MAX * tau:
+    if start["misfit"] > MISFIT_BINS * tau:
         raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
                         f"{start['misfit'] * 1e12:.1f} ps")
     measured = start["phase"] + start["code"] - LOCK_CODE
@@ -1287,6 +1292,41 @@ def model_phase(step, thresholds):
     return measure.bin_phase(delay, code, thresholds) + code - LOCK_CODE
 
 
+class Heartbeat:
+    """A line on stderr every HEARTBEAT_S of wall time while a stage without progress lines of its own runs."""
+
+    def __init__(self, stage, every=HEARTBEAT_S):
+        self.stage = stage
+        self.every = every
+        self.done = threading.Event()
+        self.thread = threading.Thread(target=self.beat, daemon=True)
+
+    def __enter__(self):
+        self.start = time.monotonic()
+        self.thread.start()
+        return self
+
+    def __exit__(self, *failure):
+        self.done.set()
+        self.thread.join()
+
+    def beat(self):
+        while not self.done.wait(self.every):
+            print(f"loop.py: {self.stage}, {time.monotonic() - self.start:.0f} s", file=sys.stderr, flush=True)
+
+
+class Quiet:
+    """Heartbeat's stand-in where no progress is printed."""
+
+    stage = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        pass
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -1314,15 +1354,18 @@ def main(arguments):
     clock = Stopwatch()
     try:
         # block measurements at this corner
-        codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
-                               float(env["SIGNOFF_TEMP"]), corner)
-        figures["cpu_codes_s"] = clock.lap()
-        divider = measure_divider(folder, header, netlist, corner, vdd)
-        latency, ramp = divider["latency"], divider["ramp"]
-        figures.update(divider["figures"])
-        figures["cpu_divider_s"] = clock.lap()
-        tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
-        figures["cpu_tdc_s"] = clock.lap()
+        with Heartbeat("measuring the ring codes") if long_run else Quiet() as beat:
+            codes = dco.find_codes(TARGET_MHZ, str(header), str(netlist), folder / "dco_codes", vdd,
+                                   float(env["SIGNOFF_TEMP"]), corner)
+            figures["cpu_codes_s"] = clock.lap()
+            beat.stage = "measuring the divider"
+            divider = measure_divider(folder, header, netlist, corner, vdd)
+            latency, ramp = divider["latency"], divider["ramp"]
+            figures.update(divider["figures"])
+            figures["cpu_divider_s"] = clock.lap()
+            beat.stage = "measuring the TDC"
+            tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
+            figures["cpu_tdc_s"] = clock.lap()
         write_start(folder, codes["coarse"], codes["fine"])
         figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
 

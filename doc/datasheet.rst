@@ -635,15 +635,19 @@ The loop is judged in two runs at each corner, as the README describes. A
 settling run starts 7 TDC codes late around a behavioural ring and divider
 fitted to the bench's own measurements at that corner, with the TDC and
 every boundary gate on transistors, and must lock. Ten reference cycles on
-transistors alone then start in lock in the acquisition gear and take a
-4 tau step of the reference after the second cycle. The spur and the power
-are taken over the four reference cycles that end on the stepped edge, and
-the agreement compares the divider-edge times after the step with the
-model's phase after the same step. The table below gives the figures of the
-``loop`` bench from the whole CI run of commit 03300d3 (schematic with
-estimated wire loads, and the model for the agreement). The transistor runs
-start from an operating point at the presets (failure note 5.15), and the
-bench places the divider's phase itself until the logic has released it
+transistors alone then start in lock in the acquisition gear and take a 4
+tau step of the reference after the second cycle. The spur and the power are
+taken over the four reference cycles that end on the stepped edge, and the
+agreement compares the divider-edge times after the step with the model's
+phase after the same step. The scored model run starts where the transistor
+run's reads before the step put the divider edge inside the lock code's bin,
+and three more runs at 1/6, 1/2 and 5/6 of a bin give the spread printed
+beside it. The agreement in the table below was taken before that change,
+with the model started in the middle of the bin. The table gives the figures
+of the ``loop`` bench from the whole CI run of commit 03300d3 (schematic
+with estimated wire loads, and the model for the agreement). The transistor
+runs start from an operating point at the presets (failure note 5.15), and
+the bench places the divider's phase itself until the logic has released it
 (failure note 1.9).
 
 .. list-table::

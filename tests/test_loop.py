@@ -4,6 +4,7 @@
 
 import math
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -534,6 +535,19 @@ def test_progress_needs_the_trace(tmp_path):
     run.session.command = lambda text: ""
     with pytest.raises(loop.LoopError):
         run.progress(10e-9)
+
+
+def test_heartbeat_names_the_stage(capsys):
+    with loop.Heartbeat("measuring the ring codes", every=0.02) as beat:
+        time.sleep(0.1)
+        beat.stage = "measuring the TDC"
+        time.sleep(0.1)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("loop.py: measuring the ring codes, ")
+    assert lines[-1].startswith("loop.py: measuring the TDC, ")
+    assert len(lines) >= 3
+    time.sleep(0.05)
+    assert capsys.readouterr().err == ""
 
 
 # ----------------------------------------------------------------------------
