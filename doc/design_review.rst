@@ -644,7 +644,16 @@ the part that will cover it.
      - moderate
      - The scored model run starts at the transistor run's own phase and
        offset, with the spread of three start phases printed.
-     - Not built yet (pending row review_fr7_fc1).
+     - The loop bench places the transistor run's divider edge inside the
+       lock code's bin from its own reads before the step
+       (``cycles_start_phase``), scores the model run started there, and
+       prints ``agreement_spread_pct`` and ``agreement_worst_pct`` of runs
+       at 1/6, 1/2 and 5/6 of the bin. A ``signoff sim`` run at tt of commit
+       f660a57 gave 17.3% from 0.013 of a bin, with a spread of 2.7 points
+       and 11.8% at worst over the three phases. Unit tests with made-up
+       edges give 0 within 1 point for a model identical to the
+       transistors at phases 0.1, 0.2 and 0.9, and over 20% for half or
+       twice the gain.
 
 9 Review of the plan changed for FR1 to FR7
 ===========================================
@@ -666,7 +675,8 @@ The table below lists the findings on the plan as changed for FR1 to FR7.
      - serious
      - The run started at the transistor run's phase is the one scored,
        with the three-phase spread beside it.
-     - Not built yet (pending row review_fr7_fc1).
+     - As for FR7. The unit test of the identical model also shows that the
+       same model started elsewhere in the bin scores over 5%.
    * - FC2
      - A wait of 4096 cycles is 5.7 time constants of the fine gate line
        and leaves it 3.5 mV low at the first count.
