@@ -431,6 +431,10 @@ class Rig:
         deck = self.folder / f"{name}_bench.sp"
         write_deck(deck, header, netlist, corner)
         self.session = Session(deck, self.folder / f"{name}_ngspice.log")
+
+        # Only the read vectors are kept, because storing every node of the
+        # deck at every time point costs about a tenth of a run.
+        self.session.command(f"save v(out) i(vring) {PCTRL}")
         self.temperature = None
         self.codes = None
         self.runs = 0
@@ -503,10 +507,11 @@ class Tuning:
 
     Every band is built from the edge bands and the single-bit bands, with
     periods added over the coarse bits. Fine steps are the DC-measured
-    control steps scaled by the transient-measured slope.
+    control steps scaled by the transient-measured slope, and a tuning made
+    without the control steps has no fine steps.
     """
 
-    def __init__(self, temp, basis, pctrl_smooth, carry_volts):
+    def __init__(self, temp, basis, pctrl_smooth=None, carry_volts=None):
         self.temp = temp
         self.basis = basis
         self.periods = {key: 1.0 / value for key, value in basis.items()}
@@ -518,6 +523,9 @@ class Tuning:
         for band in range(COARSE_MAX + 1):
             periods = [self._period(band, fine) for fine in FINE_POINTS]
             self.curves[band] = Quadratic(FINE_POINTS, [1.0 / p for p in periods])
+        self.weights = None
+        if pctrl_smooth is None and carry_volts is None:
+            return
         codes = np.array(SMOOTH_CODES, dtype=float)
         fit = np.polyfit(codes, np.asarray(pctrl_smooth), 3)
         local = np.polyder(fit)
@@ -556,6 +564,8 @@ class Tuning:
         return self.curves[band].solve(target)
 
     def worst_step_khz(self, band):
+        if self.weights is None:
+            raise ValueError("tuning was made without the fine control steps")
         return 1e3 * worst_step(self.curves[band].slope, self.weights)
 
     def alpha(self, band, code=FINE_MID):

@@ -96,22 +96,42 @@ def pwl_text(points):
 def table_lines(table):
     """B-sources for c0, c1, c2 (MHz about mid code) from band and temp.
 
-    table maps a band to rows (temp, c0, c1, c2) sorted by temperature.
+    table maps a band to rows (temp, c0, c1, c2) sorted by temperature. A
+    band that the table lacks gives 0.
     """
     if not table:
         raise ModelError("empty DCO table")
+    if not all(isinstance(band, int) and 0 <= band <= dco.COARSE_MAX for band in table):
+        raise ModelError("DCO table bands must be coarse codes")
     lines = ["* DCO table, written by benches/model.py from ring runs at this corner"]
     for index, name in enumerate(("c0", "c1", "c2")):
-        terms = []
-        for band in sorted(table):
-            rows = sorted(table[band])
-            if len(rows) == 1:
-                value = f"{rows[0][index + 1]:.10g}"
-            else:
-                value = "pwl(v(temp), " + ", ".join(f"{row[0]:g}, {row[index + 1]:.10g}" for row in rows) + ")"
-            terms.append(f"(abs(v(band) - {band}) < 0.5) * {value}")
-        lines.append(f"B{name} {name} 0 V = " + "\n+ + ".join(terms))
+        segments = []
+        for band in range(dco.COARSE_MAX + 1):
+            value = table_value(table[band], index) if band in table else "0"
+            if not segments or segments[-1][1] != value:
+                segments.append((band, value))
+        lines.append(f"B{name} {name} 0 V = " + "\n+ ".join(band_tree(segments).split("\n")))
     return lines
+
+
+def table_value(rows, index):
+    rows = sorted(rows)
+    if len(rows) == 1:
+        return f"{rows[0][index + 1]:.10g}"
+    return "pwl(v(temp), " + ", ".join(f"{row[0]:g}, {row[index + 1]:.10g}" for row in rows) + ")"
+
+
+def band_tree(segments):
+    """Nested choice over band segments (first band, value), one value a line.
+
+    A B-source evaluates every term of a sum on every iteration, and a sum
+    over the 64 bands took about two thirds of a cold start's time.
+    """
+    if len(segments) == 1:
+        return segments[0][1]
+    middle = len(segments) // 2
+    return (f"(v(band) < {segments[middle][0] - 0.5:g} ?\n{band_tree(segments[:middle])} :\n"
+            f"{band_tree(segments[middle:])})")
 
 
 def start_words(warm, divide, band, fine):
@@ -162,6 +182,7 @@ def write_run(folder, params, divide, warm, band, fine, temp_start, temp_end, st
     if stop_progress is not None:
         lines.append(f"stop when v(progress) > {stop_progress:.6g}")
     lines += [
+        f"save {' '.join(TRACES)} progress",
         f"tran {T_REF / 2:.6g} {stop:.6g} 0 {max_step:.6g}",
         "rusage everything",
         f"eprvcd {' '.join(WIRES)} > traces.vcd",
@@ -420,7 +441,10 @@ def ring_frequency(rig, band, fine, temp, guess_mhz):
 
 
 def measure_ring(rig, temp):
-    """Tuning at one temperature from the DCO bench's edge and single-bit bands, with short runs."""
+    """Tuning at one temperature from the DCO bench's edge and single-bit bands, with short runs.
+
+    The model uses no fine steps, so the control steps are not measured.
+    """
     points = [(band, fine) for band in dco.EDGE_BANDS for fine in dco.FINE_POINTS]
     points += [(band, FINE_MID) for band in dco.BIT_BANDS]
     basis = {}
@@ -428,9 +452,7 @@ def measure_ring(rig, temp):
     for band, fine in points:
         basis[(band, fine)] = ring_frequency(rig, band, fine, temp, guess)
         guess = basis[(band, fine)] if band == 0 else basis[(0, FINE_MID)]
-    smooth = [rig.pctrl(code) for code in dco.SMOOTH_CODES]
-    carries = [rig.pctrl(dco.carry_code(bit) + 1) - rig.pctrl(dco.carry_code(bit)) for bit in range(dco.FINE_BITS)]
-    return dco.Tuning(temp, basis, smooth, carries)
+    return dco.Tuning(temp, basis)
 
 
 def mid_code_bands(rig, temp, own):
@@ -568,23 +590,19 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def measure_blocks(folder, header, netlist, corner, vdd, own_temp):
+def measure_blocks(folder, header, netlist, corner, vdd, own_temp, rig):
     """Ring at every band and -40, 27 and 125 C, the divider's counts and latency, and the TDC's taps."""
-    rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_ring")
-    try:
-        own = measure_ring(rig, own_temp)
-        mids = {own_temp: {band: own.frequency(band, FINE_MID) for band in range(dco.COARSE_MAX + 1)}}
-        for temp in sorted({TEMP_LOW, 27.0, TEMP_HIGH} - {own_temp}):
-            mids[temp] = mid_code_bands(rig, temp, own)
-    finally:
-        rig.close()
+    own = measure_ring(rig, own_temp)
+    mids = {own_temp: {band: own.frequency(band, FINE_MID) for band in range(dco.COARSE_MAX + 1)}}
+    for temp in sorted({TEMP_LOW, 27.0, TEMP_HIGH} - {own_temp}):
+        mids[temp] = mid_code_bands(rig, temp, own)
     divider = loop.measure_divider(folder, header, netlist, corner, vdd)
     tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
     return {"own": own, "mids": mids, "latency": divider["latency"], "divider": divider["figures"], "tau": tau,
             "thresholds": tdc_thresholds(tau, centre)}
 
 
-def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
+def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks, rig):
     figures = {}
     own, mids, tau = blocks["own"], blocks["mids"], blocks["tau"]
     table = {band: rows_from_mid({temp: mids[temp][band] for temp in mids}, own.curves[band])
@@ -618,15 +636,10 @@ def run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks):
     grids = {}
     ramp_bands = sorted({run["band"] for (divide, temp), run in colds.items()
                          if temp in (TEMP_LOW, TEMP_HIGH) and run["lock_time"] is not None})
-    if ramp_bands:
-        rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_grid")
-        try:
-            for band in ramp_bands:
-                temps = sorted(set(grid_temperatures()) | set(mids))
-                measured = {temp: ring_frequency(rig, band, FINE_MID, temp, mids[own_temp][band]) for temp in temps}
-                grids[band] = rows_from_mid(measured, own.curves[band])
-        finally:
-            rig.close()
+    for band in ramp_bands:
+        temps = sorted(set(grid_temperatures()) | set(mids))
+        measured = {temp: ring_frequency(rig, band, FINE_MID, temp, mids[own_temp][band]) for temp in temps}
+        grids[band] = rows_from_mid(measured, own.curves[band])
     figures["grid_bands"] = len(grids)
 
     # Each ramp starts warm on the band and code of the model's own cold
@@ -690,8 +703,14 @@ def main(arguments):
         header = Path(env["SIGNOFF_HEADER"]).resolve()
         netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
         corner, vdd, own_temp = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-        blocks = measure_blocks(folder, header, netlist, corner, vdd, own_temp)
-        figures = run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks)
+
+        # one ngspice session for every ring run, so that the kit loads once
+        rig = dco.Rig(folder / "ring", header, netlist, vdd, corner, name="model_ring")
+        try:
+            blocks = measure_blocks(folder, header, netlist, corner, vdd, own_temp, rig)
+            figures = run_model_bench(folder, header, netlist, corner, vdd, own_temp, blocks, rig)
+        finally:
+            rig.close()
     except (ModelError, loop.LoopError, dco.SimulationError, measure.MeasureError, ValueError) as failure:
         print(f"model.py: {failure}", file=sys.stderr)
         return 1

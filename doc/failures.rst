@@ -1100,6 +1100,71 @@ present cell, which adds the cascode gate line ``ncas`` and the dump
 amplifier's nodes to the lines watched, were stopped unfinished. Each corner
 takes about 6,400 CPU-seconds for 102 us of ring. The row stays open.
 
+2.23 Model bench over its CPU plan
+---------------------------------
+
+The model bench took about 1,300 CPU-seconds a corner against its plan of 9
+minutes. Two runs of ``signoff sim`` at tt_1v80_27c on commit f660a57, one
+as it stood and one with the changes below, each beside seven other ngspice
+runs on 8 cores (schematic with estimated wire loads), split their time as
+the table below gives. The stage times are wall times read from the times of
+the run folders' files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Before (s)
+     - After (s)
+   * - Ring at 27 C and the bands at -40 and 125 C (32 runs)
+     - 354
+     - 287
+   * - Divider and TDC
+     - 58
+     - 52
+   * - Six cold starts
+     - 150
+     - 42
+   * - 20 C grid of the four settled bands (44 runs)
+     - 424
+     - 424
+   * - Four 1 ms ramps
+     - 170
+     - 135
+   * - Ten step runs
+     - 46
+     - 32
+   * - Noise budget
+     - 104
+     - 94
+   * - CPU of the bench (user and system)
+     - 1297
+     - 1058
+
+Four changes gave this, and none of them changes a printed figure. Every
+figure of the two runs is the same to the last printed digit, except the
+CPU times.
+
+* The DCO table's B-sources summed a term for each of the 64 bands, and a
+  B-source evaluates every term on every iteration. That sum took about two
+  thirds of a cold start. The table is now a nested choice over the bands,
+  six comparisons deep.
+* ngspice's code models load every pair of their ports on every iteration,
+  so a bridge costs the square of its width. The 21-port input bridge and
+  the 46-port output bridge are now groups of at most eight ports.
+* The ring runs and the model runs save only the vectors that are read,
+  instead of every node of the deck.
+* The ring at three temperatures and the grid share one ngspice session, so
+  the kit loads once, and the ring's fine control steps, which the model
+  does not use, are no longer measured.
+
+The other two corners took 1036 CPU-seconds at ss_1v71_125c and 967 at
+ff_1v89_m40c in the same runs. The ring runs are now about two thirds of the
+bench, and the 20 C grid alone about 40%. The grid is kept, because the
+ramps need each settled band at every 20 C step, and a ring run cannot be
+shortened without moving the bands (note 2.17). The bench stays over its
+plan (pending row model_cpu).
+
 3 TDC
 =====
 

@@ -95,10 +95,14 @@ Bq_15   q_a_15   0  V = cos(2*pi*(v(u) - th_15/(1e9*t_ref) - 0.25)) > 0
 * Bridges and samplers
 * ----------------------------------------------------------------------------
 
-Ain     [one_a ref_a div_a rst_a comp_a q_a_15 q_a_14 q_a_13 q_a_12 q_a_11 q_a_10 q_a_9 q_a_8
-+        q_a_7 q_a_6 q_a_5 q_a_4 q_a_3 q_a_2 q_a_1 q_a_0]
-+       [one ref div rst_n comp t_15 t_14 t_13 t_12 t_11 t_10 t_9 t_8 t_7 t_6 t_5 t_4 t_3 t_2 t_1 t_0]
-+       to_digital
+* A code model loads every pair of its ports on every iteration, so one
+* wide bridge costs the square of its width. The bridges are therefore
+* split into groups of at most eight ports.
+Ain     [one_a ref_a div_a rst_a comp_a]  [one ref div rst_n comp]  to_digital
+Atap_h  [q_a_15 q_a_14 q_a_13 q_a_12]     [t_15 t_14 t_13 t_12]     to_digital
+Atap_u  [q_a_11 q_a_10 q_a_9 q_a_8]       [t_11 t_10 t_9 t_8]       to_digital
+Atap_m  [q_a_7 q_a_6 q_a_5 q_a_4]         [t_7 t_6 t_5 t_4]         to_digital
+Atap_l  [q_a_3 q_a_2 q_a_1 q_a_0]         [t_3 t_2 t_1 t_0]         to_digital
 
 * logic clock is the inverted reference
 Aclk    ref  clk  invert
@@ -144,19 +148,19 @@ Alogic  [comp rst_n q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_
 +        fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
 +       harness
 
-Aout    [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0
-+        fine_5 fine_4 fine_3 fine_2 fine_1 fine_0
-+        unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23 unit_22 unit_21 unit_20
-+        unit_19 unit_18 unit_17 unit_16 unit_15 unit_14 unit_13 unit_12 unit_11 unit_10 unit_9
-+        unit_8 unit_7 unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0
-+        div_rst hold_late_d armed_d]
-+       [coarse_a_5 coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0
-+        fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0
-+        unit_a_30 unit_a_29 unit_a_28 unit_a_27 unit_a_26 unit_a_25 unit_a_24 unit_a_23 unit_a_22 unit_a_21 unit_a_20
-+        unit_a_19 unit_a_18 unit_a_17 unit_a_16 unit_a_15 unit_a_14 unit_a_13 unit_a_12 unit_a_11 unit_a_10 unit_a_9
-+        unit_a_8 unit_a_7 unit_a_6 unit_a_5 unit_a_4 unit_a_3 unit_a_2 unit_a_1 unit_a_0
-+        hold hold_late armed]
-+       to_analog
+Acoarse [coarse_5 coarse_4 coarse_3 coarse_2 coarse_1 coarse_0]
++       [coarse_a_5 coarse_a_4 coarse_a_3 coarse_a_2 coarse_a_1 coarse_a_0]  to_analog
+Afine   [fine_5 fine_4 fine_3 fine_2 fine_1 fine_0]
++       [fine_a_5 fine_a_4 fine_a_3 fine_a_2 fine_a_1 fine_a_0]  to_analog
+Aunit_h [unit_30 unit_29 unit_28 unit_27 unit_26 unit_25 unit_24 unit_23]
++       [unit_a_30 unit_a_29 unit_a_28 unit_a_27 unit_a_26 unit_a_25 unit_a_24 unit_a_23]  to_analog
+Aunit_u [unit_22 unit_21 unit_20 unit_19 unit_18 unit_17 unit_16 unit_15]
++       [unit_a_22 unit_a_21 unit_a_20 unit_a_19 unit_a_18 unit_a_17 unit_a_16 unit_a_15]  to_analog
+Aunit_m [unit_14 unit_13 unit_12 unit_11 unit_10 unit_9 unit_8 unit_7]
++       [unit_a_14 unit_a_13 unit_a_12 unit_a_11 unit_a_10 unit_a_9 unit_a_8 unit_a_7]  to_analog
+Aunit_l [unit_6 unit_5 unit_4 unit_3 unit_2 unit_1 unit_0]
++       [unit_a_6 unit_a_5 unit_a_4 unit_a_3 unit_a_2 unit_a_1 unit_a_0]  to_analog
+Aflags  [div_rst hold_late_d armed_d]  [hold hold_late armed]  to_analog
 
 .model  harness     d_cosim    (simulation="./loop_harness.so" delay=100p)
 .model  to_digital  adc_bridge (in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)

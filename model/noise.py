@@ -452,6 +452,7 @@ def run_isf(folder, base, vdd, period_guess):
     try:
         session.command(f"option reltol={RELTOL:g}")
         session.command("set wr_singlescale")
+        session.command("save " + " ".join(f"v(xdco.{p})" for p in PROBES))
         for node in KICKED:
             session.command(f"alter gkick_{node} gain=0")
 
@@ -487,6 +488,10 @@ def run_isf(folder, base, vdd, period_guess):
             session.command(f"wrdata {wave} " + " ".join(f"v(xdco.{p})" for p in PROBES))
             session.command("destroy all")
             waves[run] = wave
+
+        # The transients keep only the probes, and .noise keeps nothing
+        # under that list, so it is cleared first.
+        session.command("delete all")
 
         # KLU gives wrong .noise results, so the sparse solver is set here.
         session.command("option sparse")

@@ -329,6 +329,21 @@ def test_measured_bands_are_kept():
             assert tuning.frequency(band, code) == pytest.approx(frequency(band, code), rel=1e-9)
 
 
+def test_tuning_without_control_steps_has_bands_and_no_fine_steps():
+    def frequency(band, code):
+        return (900.0 + 0.15 * code) / (1 + 0.02 * band)
+
+    smooth = list(np.linspace(0.55, 0.45, len(dco.SMOOTH_CODES)))
+    full = dco.Tuning(27.0, measured(frequency), smooth, [-1e-4 * 2 ** -10] * dco.FINE_BITS)
+    bare = dco.Tuning(27.0, measured(frequency))
+    for band in (0, 5, 32, 63):
+        assert bare.frequency(band, 700) == full.frequency(band, 700)
+        assert bare.alpha(band, 1500) == full.alpha(band, 1500)
+    assert full.worst_step_khz(5) > 0
+    with pytest.raises(ValueError):
+        bare.worst_step_khz(5)
+
+
 @pytest.mark.parametrize("exponent", [0.97, 1.0, 1.05])
 def test_load_exponent_known_answer(exponent):
     # bits of 1, 2, 4, 8, 16 and 32 load units, in both orders

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -250,13 +252,37 @@ def test_rows_from_mid_keep_slope_fraction():
     assert rows[0][1] == 820.0 and rows[2][1] == 780.0
 
 
-def test_table_lines_select_band_and_temperature():
-    lines = model.table_lines({3: [(-40.0, 700.0, 0.1, 0.0), (125.0, 690.0, 0.1, 0.0)], 4: [(27.0, 680.0, 0.1, 0.0)]})
-    text = "\n".join(lines)
-    assert "(abs(v(band) - 3) < 0.5) * pwl(v(temp), -40, 700, 125, 690)" in text
-    assert "(abs(v(band) - 4) < 0.5) * 680" in text
+def table_values(folder, lines, band, temp):
+    deck = folder / f"table_{band:g}_{temp:g}.cir"
+    deck.write_text("\n".join(["* table check", f"Vband band 0 {band:g}", f"Vtemp temp 0 {temp:g}", *lines,
+                               ".control", "set num_threads=1", "op", "print v(c0) v(c1) v(c2)", ".endc",
+                               ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    found = [re.search(rf"v\({name}\)\s*=\s*([-+0-9.eE]+)", result.stdout) for name in ("c0", "c1", "c2")]
+    assert result.returncode == 0 and all(found), result.stdout
+    return tuple(float(hit[1]) for hit in found)
+
+
+def test_table_lines_select_band_and_temperature(tmp_path):
+    table = {3: [(-40.0, 700.0, 0.1, 0.0), (125.0, 690.0, 0.1, 0.0)], 4: [(27.0, 680.0, 0.2, 1e-6)],
+             63: [(27.0, 300.0, 0.05, 2e-6)]}
+    lines = model.table_lines(table)
+    assert table_values(tmp_path, lines, 3, 60.0) == pytest.approx((700.0 - 10.0 * 100 / 165, 0.1, 0.0))
+    assert table_values(tmp_path, lines, 3.4, -40.0) == pytest.approx((700.0, 0.1, 0.0))
+    assert table_values(tmp_path, lines, 3.6, -40.0) == pytest.approx((680.0, 0.2, 1e-6))
+    assert table_values(tmp_path, lines, 63, 125.0) == pytest.approx((300.0, 0.05, 2e-6))
+
+    # bands that the table lacks give no frequency
+    for band in (0, 2, 5, 62):
+        assert table_values(tmp_path, lines, band, 27.0) == (0.0, 0.0, 0.0)
+
+
+def test_table_lines_refuse_bad_tables():
     with pytest.raises(model.ModelError):
         model.table_lines({})
+    for band in (-1, 64, 3.0):
+        with pytest.raises(model.ModelError):
+            model.table_lines({band: [(27.0, 680.0, 0.1, 0.0)]})
 
 
 def ramp_run(codes, fines, band=None, loss=None, temp_end=125.0, rises=0):
