@@ -561,6 +561,14 @@ and acquisition, and a search gives at most 3.2 divider edges a reference
 cycle (at ff and N = 12), so the detector flags nothing while the
 reference runs.
 
+A reference that stops during the settling wait, the band search or
+acquisition also sets the stop flag, but its return is taken as a loss of
+lock only in lock. The sequencer then goes on from the step at which it
+stood, so a band trial that spans the stop can count wrongly and end in a
+wrong band or a calibration failure. No logic bench case stops the
+reference outside lock, and no case checks the 4-cycle hold-off of the stop
+flag.
+
 Each Kp field counts quarters from 0 to 7/4, and each Ki field k gives
 2^-(k+1). The reset gains are Kp = 3/2 and Ki = 1/16 while acquiring and
 Kp = 1 and Ki = 1/64 while tracking, and lock is declared after 32 cycles.
