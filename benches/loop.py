@@ -74,6 +74,11 @@ SPREAD_PHASES  = (1 / 6, 1 / 2, 5 / 6)
 PHASE_TOL      = 0.02
 MISFIT_BINS    = 0.5
 
+# Linear and cubic interpolation of the transistor run's crossings differ by
+# up to 1.06 ps on ref and 1.30 ps on div at tt, so reads that conflict by
+# less than their sum are taken as consistent.
+READ_TOL       = 2.4e-12
+
 # The transistor deck takes up to 2.75 CPU-s a simulated ns at tt, so a
 # line every 10 ns comes within half a minute on a free core.
 PROGRESS_STEP  = 10e-9
@@ -1258,7 +1263,7 @@ def model_agreement(folder, codes, latency, tau, centre, result):
     params = {"latency": latency, "thresholds": thresholds, "tau": tau,
               "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
               "bend": float(curve.coefficients[0])}
-    start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds)
+    start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds, READ_TOL)
     if start["misfit"] > MISFIT_BINS * tau:
         raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
                         f"{start['misfit'] * 1e12:.1f} ps")

@@ -352,7 +352,7 @@ def bin_phase(delay, code, thresholds, offset=0.0):
     return float((delay - lower) / (thresholds[code] - thresholds[code - 1]))
 
 
-def start_phase(delays, codes, held, thresholds, margin=0.01):
+def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
     """Phase of the last read before a step inside the bin of its code, with the run's own bins.
 
     delays (s) and codes are the TDC reads before the step in time order,
@@ -360,9 +360,12 @@ def start_phase(delays, codes, held, thresholds, margin=0.01):
     the thresholds moved by one offset. The held reads bound the offset,
     and inside those bounds it fits the earlier reads best: the middle of
     the range that fits them all, or else the bound nearest their least
-    misfit. Returns code, phase (bins above the lower edge of that code's
-    bin, kept margin inside it), offset (s) and misfit (s, of every read at
-    that offset).
+    misfit. Earlier reads that lie more than tolerance (s) outside their
+    bins even there show that the bins moved between them and the loop
+    cycles, so the offset is then the middle of the held bounds alone.
+    Returns code, phase (bins above the lower edge of that code's bin, kept
+    margin inside it), offset (s) and misfit (s, the largest distance of a
+    read outside its bin at the offset that fits every read best).
     """
     delays, codes, thresholds = _check_reads(delays, codes, thresholds)
     if not 1 <= held <= delays.size:
@@ -377,13 +380,15 @@ def start_phase(delays, codes, held, thresholds, margin=0.01):
     low, high = max(held_low, early_low), min(held_high, early_high)
     if held_low > held_high:
         # held reads that straddle a bin edge put the edge between them
-        offset = 0.5 * (held_low + held_high)
+        offset = fit = 0.5 * (held_low + held_high)
     elif low <= high:
-        offset = 0.5 * (low + high)
+        offset = fit = 0.5 * (low + high)
     else:
-        offset = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
+        offset = fit = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
+    worst = misfit(delays, codes, thresholds, fit)
+    if worst > tolerance:
+        offset = 0.5 * (held_low + held_high)
 
     # A model started on a threshold reads the code below it.
     phase = bin_phase(float(delays[-1]), code, thresholds, offset)
-    return {"code": code, "phase": min(max(phase, margin), 1.0 - margin), "offset": offset,
-            "misfit": misfit(delays, codes, thresholds, offset)}
+    return {"code": code, "phase": min(max(phase, margin), 1.0 - margin), "offset": offset, "misfit": worst}

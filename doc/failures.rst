@@ -1743,3 +1743,60 @@ its behavioural blocks have no bias line to settle, and runs 70 us. The
 first such run saved every node and was killed for lack of memory at 64 us
 with 23 GB resident, after 8090 CPU-seconds. The deck now saves only the
 codes and the lock flag.
+
+5.21 Start phase pinned to a bin edge
+-------------------------------------
+
+With the scored model run started at the transistor run's own phase, the
+whole CI run of commit fb71d6b gave an agreement of 20.6% at ss_1v71_125c,
+over the 20% limit, from a start phase of 0.01 of a bin, while model runs
+at 1/6, 1/2 and 5/6 of the bin gave 8.4 to 10.1%. The reads before the step
+were, as delay from the reference edge to the divider edge and code read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - tt_1v80_27c
+     - ss_1v71_125c
+   * - First alignment check (left out)
+     - 126.5 ps, 6
+     - 162.5 ps, 6
+   * - Second alignment check
+     - 193.1 ps, 7
+     - 242.5 ps, 7
+   * - Third alignment check
+     - 226.2 ps, 9
+     - 278.1 ps, 9
+   * - First loop cycle
+     - 193.9 ps, 8
+     - 234.3 ps, 8
+   * - Second loop cycle, before the step
+     - 193.2 ps, 8
+     - 230.4 ps, 8
+
+At ss a read of 7 at 242.5 ps and reads of 8 at 234.3 and 230.4 ps fit no
+staircase, so the TDC's bins moved by at least 12 ps between the alignment
+checks and the loop cycles, when the fine code began to move. The estimate
+took the offset nearest the alignment reads inside the bounds that the loop
+cycles allow, which is always a bin edge when the two disagree. At tt the
+reads disagree by only 0.27 ps, and the loop cycles do start on the edge.
+
+Two fixes were tried with the loop bench at all three corners.
+
+* The alignment halved its last shift once a read passed the lock code,
+  to end inside the bin. At tt the read after the half step was 9 at
+  208.8 ps, next to the 7 at 193.1 ps, so the loop's bin 8 is under 16 ps
+  wide there against a tau of 33.7 ps (design review TL4). The reads then
+  fit no staircase of the model's equal bins, and the bench failed at tt
+  and ss. The alignment was left as it was.
+* The start phase now drops the alignment reads when they lie outside
+  their bins by more than 2.4 ps at the offset that fits every read best,
+  and takes the middle of the range that the loop cycles allow. The 2.4 ps
+  is the sum of the largest differences between linear and cubic
+  interpolation of the ref and div crossings of the tt run (1.06 and
+  1.30 ps), so a smaller conflict is read as interpolation error. At tt the
+  start stays on the edge, and at ss it moves to the middle of the loop
+  cycles' range.
+
+The datasheet gives the figures of the run that followed.

@@ -430,12 +430,34 @@ def test_start_phase_without_alignment_reads_centres_the_held_reads():
     assert found["phase"] == pytest.approx(0.49, abs=1e-6)
 
 
-def test_start_phase_keeps_the_held_reads_inside_their_bin():
-    # an alignment read of 7 above the held reads pushes the bin edge up to them
+def test_start_phase_from_the_held_reads_when_the_bins_moved():
+    # an alignment read of 7 above the held reads fits no bins that also
+    # fit them, so the held reads alone place the phase
     delays, codes = reads(0.1, early=((7, 0.3), (9, 1.002)))
     found = measure.start_phase(delays, codes, 2, THRESHOLDS)
-    assert found["phase"] == pytest.approx(0.01, abs=1e-6)
+    alone = measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS)
+    assert found["phase"] == pytest.approx(alone["phase"], abs=1e-9)
+    assert found["phase"] == pytest.approx(0.49, abs=1e-6)
+
+    # the misfit is that of the best offset, 0.2 tau past the edge
     assert found["misfit"] == pytest.approx(0.2 * TAU, abs=1e-15)
+
+    # within a tolerance above that misfit the alignment reads still count
+    kept = measure.start_phase(delays, codes, 2, THRESHOLDS, tolerance=0.25 * TAU)
+    assert kept["phase"] == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, phase", [(((7, 0.31), (9, 1.5)), 0.01), (((9, 0.31), (7, -1.5)), 0.98)])
+def test_start_phase_keeps_alignment_reads_inside_the_tolerance(early, phase):
+    # held reads at 0.32 and 0.3 of the bin, and an alignment read of 7
+    # above or of 9 below them by 0.01 tau
+    delays, codes = reads(0.3, early=early)
+    kept = measure.start_phase(delays, codes, 2, THRESHOLDS, tolerance=0.02 * TAU)
+    dropped = measure.start_phase(delays, codes, 2, THRESHOLDS, tolerance=0.005 * TAU)
+    assert kept["misfit"] == pytest.approx(0.01 * TAU, abs=1e-16)
+    assert dropped["misfit"] == pytest.approx(0.01 * TAU, abs=1e-16)
+    assert kept["phase"] == pytest.approx(phase, abs=1e-6)
+    assert dropped["phase"] == pytest.approx(0.49, abs=1e-6)
 
 
 def test_start_phase_of_held_reads_across_an_edge():
