@@ -91,7 +91,7 @@ resistors (161 kOhm at tt) where they enter the ring's mirrors, which are
 15 us.
 
 The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from the whole CI run of commit 0233000
+-40, 27 and 125 C, from the whole CI run of commit 2bb8f0a
 (schematic with estimated wire loads). The search is decided on the logic's
 integer window counts, and where two bands miss by one count or less of each
 other both are rated (design review FL4).
@@ -140,9 +140,9 @@ other both are rated (design review FL4).
      - 9.48
      - at least 1.2
    * - CPU time (s)
-     - 447
-     - 436
-     - 435
+     - 363
+     - 367
+     - 344
      - 
 
 The ``carry`` bench measures the frequency step at every carry of the band
@@ -150,7 +150,7 @@ that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
 It finds the band by the logic's search rule and takes the steps from
 operating points of ``pctrl`` at each code, scaled by the band's own
 transient runs. The table below gives its figures from the whole CI run of
-commit 0233000 (schematic with estimated wire loads). Removing the old dump
+commit 2bb8f0a (schematic with estimated wire loads). Removing the old dump
 diode moved the mismatch draw of every later device, so the samples are new
 draws.
 
@@ -711,13 +711,13 @@ agreement compares the divider-edge times after the step with the model's
 phase after the same step. The scored model run starts where the transistor
 run's reads before the step put the divider edge inside the lock code's bin,
 and three more runs at 1/6, 1/2 and 5/6 of a bin give the spread printed
-beside it. The agreement in the table below was taken before that change,
-with the model started in the middle of the bin. The table gives the figures
-of the ``loop`` bench from the whole CI run of commit 03300d3 (schematic
-with estimated wire loads, and the model for the agreement). The transistor
-runs start from an operating point at the presets (failure note 5.15), and
-the bench places the divider's phase itself until the logic has released it
-(failure note 1.9).
+beside it. Where the alignment reads fit no bins that also fit the loop
+cycles, the bins moved between them, and the loop cycles alone place the
+start (failure note 5.21). The table gives the figures of the ``loop`` bench
+from the whole CI run of commit 2bb8f0a (schematic with estimated wire
+loads, and the model for the agreement). The transistor runs start from an
+operating point at the presets (failure note 5.15), and the bench places the
+divider's phase itself until the logic has released it (failure note 1.9).
 
 .. list-table::
    :header-rows: 1
@@ -727,9 +727,9 @@ the bench places the divider's phase itself until the logic has released it
      - ss_1v71_125c
      - ff_1v89_m40c
    * - Band and fine preset for 800 MHz
-     - 14, 1059
-     - 4, 926
-     - 30, 1036
+     - 14, 1055
+     - 4, 924
+     - 30, 1032
    * - Tap delay tau (ps)
      - 33.7
      - 42.2
@@ -737,27 +737,39 @@ the bench places the divider's phase itself until the logic has released it
    * - Settling run, lock after (cycles)
      - 39
      - 41
-     - 38
+     - 37
    * - Code change across the 4 tau step
-     - -5
      - -4
-     - -3
+     - -4
+     - -4
    * - Fine correction after the step (LSB)
-     - -8
      - -7
-     - -5
+     - -9
+     - -6
    * - Reference spur (dBc)
-     - -64.8
-     - -76.2
-     - -59.6
+     - -61.9
+     - -73.9
+     - -59.4
    * - Power (mW)
-     - 5.04
-     - 4.16
-     - 6.11
-   * - Agreement with the model (%)
-     - 16.42
-     - 15.82
-     - 15.55
+     - 5.08
+     - 4.19
+     - 6.15
+   * - Start phase in the lock code's bin (bins)
+     - 0.013
+     - 0.453
+     - 0.599
+   * - Largest read outside its bin at the best offset (ps)
+     - 0.27
+     - 12.1
+     - 0
+   * - Agreement with the model from that phase (%)
+     - 17.31
+     - 8.44
+     - 4.89
+   * - Agreement at 1/6, 1/2 and 5/6 of a bin, largest and range (%)
+     - 11.77, 2.73
+     - 10.14, 1.71
+     - 18.35, 13.05
 
 The full transistor warm start at tt (``make loop``, cells of commit 9a02745,
 schematic with estimated wire loads) locked 38 cycles after its start at code
@@ -771,7 +783,7 @@ its TDC and fine codes.
 The loop's dynamics are judged on the phase-domain model, whose DCO table,
 TDC thresholds and divider latency the ``model`` bench measures on the
 schematic at each corner. The table below gives its figures from the whole
-CI run of commit 0233000. The bandwidth and peaking come from dithered
+CI run of commit 2bb8f0a. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
 output frequencies. The ramps run from lock at -40 C up to 125 C and back,
@@ -801,13 +813,13 @@ each in 1 ms, for N 12 and N 16.
      - 111
      - 
    * - Time to lock, N 12 and N 16 (us)
-     - 146.4, 145.9
-     - 145.8, 154.2
-     - 146.9, 145.1
+     - 166.9, 166.4
+     - 166.3, 174.9
+     - 167.4, 165.5
      - 
    * - Slowest capture after the search (us)
      - 9.2
-     - 22.9
+     - 20.3
      - 8.0
      - 
    * - Loop gain g, lowest and highest
@@ -837,10 +849,11 @@ each in 1 ms, for N 12 and N 16.
      - 
 
 The time to lock counts from the release of the logic's reset and includes
-the wait after reset and the six-bit band search. The figures in this table were taken with the earlier 5120-cycle (102 us) wait, so the cold starts locked about 146 us after the release. The present 6144-cycle wait adds 20.5 us to each of them. The
+the wait after reset and the six-bit band search. The 6144-cycle wait
+(122.9 us) is most of it. The
 capture is timed from the search's last change of the coarse code to the
 lock, over the cold starts at N 12 and 16 and at -40 C, 125 C and the
-corner's own temperature, and its slowest, 22.9 us, is well inside the
+corner's own temperature, and its slowest, 20.3 us, is well inside the
 164 us bound on acquisition. A cold start that ends in calibration failure
 gives no time.
 

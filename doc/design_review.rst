@@ -648,9 +648,11 @@ the part that will cover it.
        lock code's bin from its own reads before the step
        (``cycles_start_phase``), scores the model run started there, and
        prints ``agreement_spread_pct`` and ``agreement_worst_pct`` of runs
-       at 1/6, 1/2 and 5/6 of the bin. A ``signoff sim`` run at tt of commit
-       f660a57 gave 17.3% from 0.013 of a bin, with a spread of 2.7 points
-       and 11.8% at worst over the three phases. Unit tests with made-up
+       at 1/6, 1/2 and 5/6 of the bin. Alignment reads that show the bins
+       moved are left out of the phase (failure note 5.21). The whole CI
+       run of commit 2bb8f0a gave 17.31, 8.44 and 4.89% at tt, ss and ff
+       from 0.013, 0.453 and 0.599 of a bin, and 11.77, 10.14 and 18.35% at
+       worst over the three phases. Unit tests with made-up
        edges give 0 within 1 point for a model identical to the
        transistors at phases 0.1, 0.2 and 0.9, and over 20% for half or
        twice the gain.
@@ -710,6 +712,11 @@ The table below lists the findings on the plan as changed for FR1 to FR7.
      - The whole CI within 180 CPU-minutes, the model bench within 600
        CPU-seconds a corner, and each fault on the shortest bench of its
        row.
-     - Not built yet (pending row review_fc5). Moving the decoder out of
-       the cell roughly halved the dco bench's ring runs (failure note
-       2.18).
+     - Each fault reruns the shortest bench of its row: the segment fault
+       the carry bench, the logic fault the logic bench, and the TDC fault
+       the model bench at tt. Every bench prints its CPU beside its budget.
+       The model bench dropped from 1297 to 1058 CPU-seconds at tt (failure
+       note 2.23). The whole CI run of commit 2bb8f0a took 12,555
+       CPU-seconds (209 CPU-minutes), 1,404 of them in the fault phase, so
+       the finding stays open (pending rows review_fc5, dco_cpu, model_cpu
+       and duty_cpu).

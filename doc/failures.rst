@@ -1799,4 +1799,8 @@ Two fixes were tried with the loop bench at all three corners.
   start stays on the edge, and at ss it moves to the middle of the loop
   cycles' range.
 
-The datasheet gives the figures of the run that followed.
+The whole CI run of commit 2bb8f0a then gave 17.31, 8.44 and 4.89% at tt,
+ss and ff, from 0.013, 0.453 and 0.599 of a bin. The lock bin of the loop's
+TDC stays much narrower than tau at tt, and the model's bins are equal, so
+the agreement at tt is still set by a start on a bin edge (pending row
+review_tl4).

@@ -34,17 +34,17 @@ The table below gives the figures against the specification's limits, from the w
 | Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 37 cycles from code 15; step -4, -4 and -4 codes and correction -7, -9 and -6 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
 | Reference spur | ≤ -35 dBc | -61.86, -73.87, -59.38 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
 | Power at 800 MHz | ≤ 24 mW at tt | 5.08 at tt (4.19 at ss, 6.15 at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step | ≤ 20% | 11.77, 8.44, 10.58 % | `loop`, transistor cycles and the model's step | schematic and model |
-| Logic bench failures | 0 | 0 of 40 cases | `logic` (`make logic`) | logic around a plant model |
+| Model against transistors, phase step, from the transistor run's own start phase | ≤ 20% | 17.31, 8.44, 4.89 % (three phases across a bin: 9.04 to 11.77, 8.43 to 10.14, 5.31 to 18.35) | `loop`, transistor cycles and the model's step | schematic and model |
+| Logic bench failures | 0 | 0 of 43 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
-| Setup and hold slack, slow and fast | ≥ 0 ns | 1.292 and 0.209 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
+| Setup and hold slack, slow and fast | ≥ 0 ns | 1.589 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
 The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the transistor cycles start from fine code 0 and jump to the presets 100 ps later. The dump amplifier keeps that jump off the fine gate line, so the kit OR gates that used to hold the presets through the operating point are gone (failure notes 2.19 and 5.15). The warm-started runs use a build of the logic whose settling wait is 16 cycles, because they start from an operating point with settled bias lines, while the model's cold starts use the product's 6144 cycles. The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, as the largest difference in percent of the largest correction. The scored model run starts at the frequency offset measured before the step and where the transistor run's own reads before the step put the divider edge inside the lock code's bin (`cycles_start_phase`, in bins above the bin's lower edge). Those bins are the TDC bench's taps moved by the one offset that best fits the reads of the alignment's code checks, inside the range that the two loop cycles before the step allow, and `cycles_phase_misfit_ps` is the largest distance by which a read then lies outside its bin. The loop's TDC reads about two bins later than the TDC bench's taps, so the bench's taps alone cannot place it. Three more model runs at 1/6, 1/2 and 5/6 of a bin give `agreement_spread_pct` (their range) and `agreement_worst_pct` (their largest) beside it.
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the whole CI run of commit 0233000, with the other benches beside it on 8 cores, as each bench prints it: dco 447, 436 and 435 CPU-seconds at tt, ss and ff; carry 139 to 147 a sample at tt; model 1224, 1205 and 1126; loop 720, 717 and 845. A duty run took 197 to 531 s of wall time (from the times of its files). The plan's budgets (dco 4.5, carry 2.5, model 9, duty 2 and loop 16 CPU-minutes a run) are listed in `signoff/pending` where they are missed: dco, model and duty are over, carry and loop within.
+CPU time of each bench in the whole CI run of commit 2bb8f0a, with the other benches beside it on 8 cores, as each bench prints it: dco 363, 367 and 344 CPU-seconds at tt, ss and ff; carry 131 to 137 a sample at tt; model 877, 860 and 778; duty 177 to 233 a run (18 runs); loop 725, 686 and 836; flow 661; logic 9. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, model and duty benches are over them and are listed in `signoff/pending` (rows dco_cpu, model_cpu and duty_cpu). The fault phase took 1,404 CPU-seconds: the carry bench's five samples with the segment fault 554, the logic bench with the logic fault 19, and the model bench at tt with the TDC fault 831.
 
 ## 2 Use
 
@@ -67,7 +67,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 (before the d
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 0233000 with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 3665 s (61 minutes) of wall time and 15,135 CPU-seconds (252 CPU-minutes: 15,007 user and 128 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 401 unit tests passed, 21 of 22 spec items passed in 2550 s with the failing one (duty_corrected) on the pending list, the lock check passed and the three planted faults were caught in 1016 s. Three start-up runs were beside it for its first 25 minutes. Every spec figure of the table above is from that run. The commits after 0233000 change documents and the pending list, drop an unused helper of `benches/loop.py` with its unit tests, and make the behavioural cold start of `make loop_behav` (outside CI) save only its codes and lock flag. The unit tests were run again on them (394 passed), the whole CI was not. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list only. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
