@@ -1159,7 +1159,8 @@ CPU times.
   does not use, are no longer measured.
 
 The other two corners took 1036 CPU-seconds at ss_1v71_125c and 967 at
-ff_1v89_m40c in the same runs. The ring runs are now about two thirds of the
+ff_1v89_m40c in the same runs, and 877, 860 and 778 CPU-seconds in the whole
+CI run of commit 2bb8f0a. The ring runs are now about two thirds of the
 bench, and the 20 C grid alone about 40%. The grid is kept, because the
 ramps need each settled band at every 20 C step, and a ring run cannot be
 shortened without moving the bands (note 2.17). The bench stays over its
