@@ -1060,45 +1060,68 @@ cells, two runs at a time.
 
 ``make bias_startup`` ramps the supply in 100 ns, releases the logic's reset
 at the end of the ramp and runs the bias and the DCO on transistors through
-the 5120-cycle wait at the codes that the logic holds (band 32, fine code
+the settling wait at the codes that the logic holds (band 32, fine code
 1024). Each bias line is taken over a window at the search's first count and
 compared with the same window of a second run started from the operating
-point at the same corner and codes, with the ring running. The table below
-gives the two corners that finished, on the DCO of commit bc706a5 (decoder in
-the logic, before the dump amplifier and the cascodes of note 2.19),
-schematic with estimated wire loads.
+point at the same corner and codes, with the ring running.
+
+On the DCO of commit bc706a5 (decoder in the logic, before the dump
+amplifier and the cascodes of note 2.19) and the 5120-cycle wait, the fine
+gate line ``nfa`` was the slowest line, as finding FR5 said, at -0.88 mV from
+its final value at tt and -1.06 mV at ss, over the 1 mV aim, and the ring
+0.072% slow at both. The wait is now 6144 cycles (122.9 us, 8.2 time
+constants of the fine gate line). The table below gives the run on the
+present cell, commit 219bc24 with the 6144-cycle wait, started in a detached
+worktree with the three corners side by side and other runs beside them
+(schematic with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Line, from final (mV)
      - tt_1v80_27c
      - ss_1v71_125c
-   * - ``nfa`` from final (mV)
-     - -0.88
-     - -1.06
-   * - ``pdump`` from final (mV)
-     - +0.90
-     - +1.01
-   * - ``pctrl``, ``nctrl`` from final (mV)
-     - +0.29, -0.42
-     - +0.33, -0.51
-   * - ``nbias``, ``nbf``, ``nfb``, ``pfr`` from final (mV)
+     - ff_1v89_m40c
+   * - ``nfa``, the fine gate line
+     - -0.27
+     - -0.34
+     - -0.29
+   * - ``nfd``, ``nfr1``, its reference and filter midpoint
+     - -0.01, -0.14
+     - -0.02, -0.18
+     - -0.01, -0.15
+   * - ``pdump``, ``dg``, ``dt``, the dump amplifier
+     - +0.09, +0.20, +0.08
+     - +0.11, +0.23, +0.09
+     - +0.11, +0.22, +0.09
+   * - ``pctrl``, ``nctrl``
+     - +0.09, -0.13
+     - +0.10, -0.16
+     - +0.10, -0.13
+   * - ``ncas``, ``da``
+     - -0.001, -0.001
+     - -0.001, -0.001
+     - -0.001, -0.001
+   * - ``nbias``, ``pg``, ``nbr1``, ``nbf``, ``nfb``, ``pfr``
      - under 0.001
      - under 0.001
+     - under 0.001
+   * - Largest of all (mV)
+     - 0.27
+     - 0.34
+     - 0.29
    * - Ring frequency from final (%)
-     - -0.072
-     - -0.072
+     - -0.036
+     - -0.020
+     - -0.051
    * - CPU (s)
-     - 6402
-     - 6151
+     - 8545
+     - 7395
+     - 17103
 
-The fine gate line is the slowest, as finding FR5 said, and at ss it is
-still 1.06 mV from its final value after the wait, 0.06 mV over the 1 mV
-aim, because its filter is slower there. The ff run and the runs on the
-present cell, which adds the cascode gate line ``ncas`` and the dump
-amplifier's nodes to the lines watched, were stopped unfinished. Each corner
-takes about 6,400 CPU-seconds for 102 us of ring. The row stays open.
+Every line is within 0.34 mV of its final value at the first count at
+the three corners, against the 1 mV aim. The fine gate line is still the
+slowest, and the dump amplifier's gate ``dg`` is next.
 
 2.23 Model bench over its CPU plan
 ---------------------------------

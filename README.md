@@ -63,7 +63,7 @@ The loop bench reads a loop as locked only if its first code is the planned one 
 
 The last `make loop`, run in a detached worktree of commit 9a02745 (before the decoder moved into the logic and before the dump amplifier; not run on the present cell) with other runs beside it, locked at tt by these conditions: it started at code 15 (band 14, fine preset 1059), the lock flag rose 38 loop cycles later, and the 20 cycles after it ran at 799.963 MHz with code 7 and fine code 1058 in every cycle, a spur of -71.5 dBc and 5.04 mW. It took 1937 CPU-seconds, 1558 of them in the transistor run, and 34 minutes of wall time. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). The earlier run of commit b258fea, before the bias filters, the present gains and the six-bit coarse and segmented fine banks, locked after 61 cycles with a spur of -64.8 dBc in 8833 CPU-seconds.
 
-`make bias_startup` ramps the supply in 100 ns and runs the bias and the DCO on transistors through the sequencer's 5120-cycle wait (102 us) at the three corners, and compares each bias line at the band search's first count with a run started from the operating point. On the DCO of commit bc706a5 (decoder in the logic, before the dump amplifier and cascodes) the fine gate line was 0.88 mV from its final value at tt and 1.06 mV at ss, against 1 mV, and the ring 0.072% slow at both, in 6402 and 6151 CPU-seconds. The ff run and the runs on the present cell were stopped unfinished, so row `startup_settle` stays open (failure note 2.22).
+`make bias_startup` ramps the supply in 100 ns and runs the bias and the DCO on transistors through the sequencer's 6144-cycle wait (122.9 us) at the three corners, and compares each bias line at the band search's first count with a run started from the operating point. On the present cell (commit 219bc24) every line was within 0.27, 0.34 and 0.34 mV of its final value at tt, ss and ff, against 1 mV, the fine gate line being the slowest, in 8545, 7395 and 17,103 CPU-seconds (failure note 2.22).
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
