@@ -622,11 +622,11 @@ the part that will cover it.
      - moderate
      - A settling wait of 5120 reference cycles, and a transistor start-up
        run through it.
-     - A 5120-cycle wait in the sequencer, and ``make bias_startup``, which
+     - A 6144-cycle wait in the sequencer, and ``make bias_startup``, which
        ramps the supply and runs the bias and the DCO on transistors
-       through the wait at tt, ss and ff. On the cell of commit bc706a5 the
-       fine gate line was 0.88 mV from its final value at the first count at
-       tt and 1.06 mV at ss (pending row startup_settle).
+       through the wait at tt, ss and ff. On the present cell every bias
+       line was within 0.27, 0.34 and 0.29 mV of its final value at the
+       first count at tt, ss and ff (failure note 2.22).
    * - FR6
      - A reference that stops leaves locked asserted while the DCO
        free-runs at a frozen code.

@@ -63,11 +63,11 @@ The loop bench reads a loop as locked only if its first code is the planned one 
 
 The last `make loop`, run in a detached worktree of commit 9a02745 (before the decoder moved into the logic and before the dump amplifier; not run on the present cell) with other runs beside it, locked at tt by these conditions: it started at code 15 (band 14, fine preset 1059), the lock flag rose 38 loop cycles later, and the 20 cycles after it ran at 799.963 MHz with code 7 and fine code 1058 in every cycle, a spur of -71.5 dBc and 5.04 mW. It took 1937 CPU-seconds, 1558 of them in the transistor run, and 34 minutes of wall time. `doc/plots/lock_tt.png` is its plot (schematic with estimated wire loads). The earlier run of commit b258fea, before the bias filters, the present gains and the six-bit coarse and segmented fine banks, locked after 61 cycles with a spur of -64.8 dBc in 8833 CPU-seconds.
 
-`make bias_startup` ramps the supply in 100 ns and runs the bias and the DCO on transistors through the sequencer's 6144-cycle wait (122.9 us) at the three corners, and compares each bias line at the band search's first count with a run started from the operating point. On the present cell (commit 219bc24) every line was within 0.27, 0.34 and 0.34 mV of its final value at tt, ss and ff, against 1 mV, the fine gate line being the slowest, in 8545, 7395 and 17,103 CPU-seconds (failure note 2.22).
+`make bias_startup` ramps the supply in 100 ns and runs the bias and the DCO on transistors through the sequencer's 6144-cycle wait (122.9 us) at the three corners, and compares each bias line at the band search's first count with a run started from the operating point. On the present cell (commit 219bc24) every line was within 0.27, 0.34 and 0.29 mV of its final value at tt, ss and ff, against 1 mV, the fine gate line being the slowest, in 8545, 7395 and 17,103 CPU-seconds (failure note 2.22).
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list only. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list only, and record the start-up run. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
