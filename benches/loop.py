@@ -75,8 +75,8 @@ PHASE_TOL      = 0.02
 MISFIT_BINS    = 0.5
 
 # Linear and cubic interpolation of the transistor run's crossings differ by
-# up to 1.06 ps on ref and 1.30 ps on div at tt, so reads that conflict by
-# less than their sum are taken as consistent.
+# up to 1.06 ps on ref and 1.30 ps on div at tt (CI run of commit fb71d6b),
+# so reads that conflict by less than their sum are taken as consistent.
 READ_TOL       = 2.4e-12
 
 # The transistor deck takes up to 2.75 CPU-s a simulated ns at tt, so a

@@ -378,16 +378,16 @@ def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
         raise MeasureError("the held reads include a code outside the TDC's range")
     early_low, early_high = offset_range(delays[:-held], codes[:-held], thresholds)
     low, high = max(held_low, early_low), min(held_high, early_high)
+    held_middle = 0.5 * (held_low + held_high)
     if held_low > held_high:
         # held reads that straddle a bin edge put the edge between them
-        offset = fit = 0.5 * (held_low + held_high)
+        fit = held_middle
     elif low <= high:
-        offset = fit = 0.5 * (low + high)
+        fit = 0.5 * (low + high)
     else:
-        offset = fit = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
+        fit = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
     worst = misfit(delays, codes, thresholds, fit)
-    if worst > tolerance:
-        offset = 0.5 * (held_low + held_high)
+    offset = fit if worst <= tolerance else held_middle
 
     # A model started on a threshold reads the code below it.
     phase = bin_phase(float(delays[-1]), code, thresholds, offset)
