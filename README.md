@@ -67,7 +67,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 (before the d
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list only, and record the start-up run. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list, record the start-up run, and rewrite the start phase's choice of offset in `benches/measure.py` without changing what it returns; the unit tests were run again on them (438 passed), the whole CI was not. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
