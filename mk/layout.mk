@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# layout.mk  drawn cells, built from their Magic scripts
+# ----------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DCO_PARTS := dco_ring dco_coarse dco_units dco_binary dco_bias
+DCO_TCL   := layout/devices.tcl layout/dco.tcl $(patsubst %,layout/%.tcl,$(DCO_PARTS)) layout/dco_top.tcl
+
+.PHONY: layout
+layout: build/layout/dco.gds
+
+# one part alone, in its own run folder
+build/layout/dco_%.gds: $(DCO_TCL)
+	@mkdir -p build/layout/run_dco_$*
+	cd build/layout/run_dco_$* && DCO_CELL=dco_$* LAYOUT_DIR=$(CURDIR)/build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dco.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
+
+build/layout/dco.gds: $(DCO_TCL)
+	@mkdir -p build/layout/run_dco
+	cd build/layout/run_dco && DCO_CELL=dco LAYOUT_DIR=$(CURDIR)/build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dco.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
+
+# partial schematics of the parts, for their own checks
+build/layout/partial/%.spice: build/netlist/dco.spice layout/partial.py
+	@mkdir -p build/layout/partial
+	python3 layout/partial.py $< $* $@
