@@ -13,7 +13,7 @@ SPICE_INIT := build/spice/.spiceinit
 SPICE_ENV  := SPICE_USERINIT_DIR=$(CURDIR)/build/spice
 
 .PHONY: all netlists test pytest signoff
-all: netlists build/cosim/loop_harness.so build/logic/Vlogic_tb build/reset/reset_tb.vvp
+all: netlists layout build/cosim/loop_harness.so build/logic/Vlogic_tb build/reset/reset_tb.vvp
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/dco.toml -j $(SIGNOFF_J)
 	signoff run signoff/gantrim.toml -j $(SIGNOFF_J)
 
 test: all pytest signoff

@@ -11,6 +11,7 @@ import sys
 BUDGET_S = {
     "dco":   270,
     "carry": 150,
+    "ring":  60,
     "duty":  120,
     "model": 540,
     "loop":  960,

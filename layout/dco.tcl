@@ -17,16 +17,18 @@ set out $::env(LAYOUT_DIR)
 
 # parts
 # Each part is its own cell, drawn from its origin, and its draw procedure
-# returns its pins: name -> list of {layer x0 y0 x1 y1}.
+# returns its pins: name -> list of {layer x0 y0 x1 y1}. Boxes are in um.
 set draw [dict create dco_ring draw_ring dco_coarse draw_coarse \
               dco_units draw_units dco_binary draw_binary dco_bias draw_bias]
 
 proc build_part {name} {
-    global draw pins
+    global draw pins bbox
     load $name
     set pins($name) [[dict get $draw $name]]
     select top cell
+    set bbox($name) [lmap v [box values] {expr {$v * 0.005}}]
     puts "pins of $name: $pins($name)"
+    puts "bbox of $name: $bbox($name)"
 }
 
 if {$cell eq "dco"} {

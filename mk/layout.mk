@@ -7,7 +7,7 @@ DCO_PARTS := dco_ring dco_coarse dco_units dco_binary dco_bias
 DCO_TCL   := layout/devices.tcl layout/dco.tcl $(patsubst %,layout/%.tcl,$(DCO_PARTS)) layout/dco_top.tcl
 
 .PHONY: layout
-layout: build/layout/dco.gds
+layout: build/layout/dco.gds build/layout/dco_extracted.spice
 
 # one part alone, in its own run folder
 build/layout/dco_%.gds: $(DCO_TCL)
@@ -26,3 +26,11 @@ build/layout/dco.gds: $(DCO_TCL)
 build/layout/partial/%.spice: build/netlist/dco.spice layout/partial.py
 	@mkdir -p build/layout/partial
 	python3 layout/partial.py $< $* $@
+
+# extracted DCO with its parallel fingers joined
+build/extracted/dco.spice: build/layout/dco.gds build/netlist/dco.spice layout/extract.toml
+	signoff extract layout/extract.toml dco
+	@test -s $@
+
+build/layout/dco_extracted.spice: build/extracted/dco.spice layout/merge.py
+	python3 layout/merge.py $< $@
