@@ -34,3 +34,8 @@ build/extracted/dco.spice: build/layout/dco.gds build/netlist/dco.spice layout/e
 
 build/layout/dco_extracted.spice: build/extracted/dco.spice layout/merge.py
 	python3 layout/merge.py $< $@
+
+# picture of the drawn DCO for the datasheet (committed; drawn by layout/plot.py)
+.PHONY: layout-plot
+layout-plot: build/layout/dco.gds layout/plot.py
+	python3 layout/plot.py build/layout/dco.gds doc/plots/dco_layout.png 1600
