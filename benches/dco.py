@@ -384,7 +384,19 @@ def code_levels(band, fine):
     return levels
 
 
-def write_deck(path, header, netlist, corner):
+# Bench reference of the drawn ring alone: the bias cell's output diode
+# (W = 8, L = 1, four fingers, with its 20 by 20 um MIM) carrying four of the
+# 20 uA units, which gives nbias as the bias cell sets it.
+REFERENCE_LINES = [
+    "Iref  vdd    nbias  {reference}",
+    "XMO   nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74",
+    "XCN   nbias  0  sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1",
+]
+
+
+def write_deck(path, header, netlist, corner, reference_ua=None):
+    """The bench deck; reference_ua feeds nbias from the bench reference in
+    place of the bias cell."""
     ports = code_ports()
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
     lines = [
@@ -404,10 +416,14 @@ def write_deck(path, header, netlist, corner):
     for port in ports:
         lines.append(f"V{port}  {port}_dc  0  0")
         lines.append(f"X{port}  {port}_dc  0  0  vdd  vdd  {port}  sky130_fd_sc_hd__buf_1")
-    lines += [
-        "",
-        "* bias and oscillator",
-        "Xbias vdd 0 pd nbias bias",
+    if reference_ua is None:
+        bias = ["* bias and oscillator", "Xbias vdd 0 pd nbias bias"]
+    elif reference_ua > 0:
+        bias = ["* bench reference and oscillator"]
+        bias += [line.format(reference=f"{reference_ua:g}u") for line in REFERENCE_LINES]
+    else:
+        raise ValueError(f"reference current {reference_ua} uA is not positive")
+    lines += [""] + bias + [
         f"Xdco vddco 0 nbias {' '.join(ports)} out dco",
         "",
         "* divider and duty adjuster inputs",
@@ -423,13 +439,13 @@ def write_deck(path, header, netlist, corner):
 class Rig:
     """Bias and DCO in one ngspice session, at one corner."""
 
-    def __init__(self, folder, header, netlist, vdd, corner, name="dco"):
+    def __init__(self, folder, header, netlist, vdd, corner, name="dco", reference_ua=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(vdd)
         self.name = name
         deck = self.folder / f"{name}_bench.sp"
-        write_deck(deck, header, netlist, corner)
+        write_deck(deck, header, netlist, corner, reference_ua)
         self.session = Session(deck, self.folder / f"{name}_ngspice.log")
 
         # Only the read vectors are kept, because storing every node of the

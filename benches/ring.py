@@ -10,6 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dco
 
+# four 20 uA units into the bias cell's output diode (dco.REFERENCE_LINES)
+REFERENCE_UA = 80.0
+
 
 def band_high(frequency_at):
     """Lowest top-band frequency over the temperatures, with each one's figure.
@@ -32,7 +35,7 @@ def label(temp):
 def main():
     env = dco.environment("ring.py")
     rig = dco.Rig(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"],
-                  env["SIGNOFF_CORNER"], name="ring")
+                  env["SIGNOFF_CORNER"], name="ring", reference_ua=REFERENCE_UA)
 
     def frequency_at(temp):
         rig.set_temperature(temp)

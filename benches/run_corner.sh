@@ -49,7 +49,8 @@ rm -f "$dir/$bench.log" "$dir/$bench.failed.log"
 
 if [[ $bench == dco ]]; then
     { cat "$dir/corner.spice"; echo ".param vdd=$supply"; } >"$dir/header.spice"
-    cat build/netlist/bias.spice build/netlist/dco.spice >"$dir/cells.spice"
+    # the drawn DCO, extracted, on the schematic bias cell
+    cat build/netlist/bias.spice build/layout/dco_extracted.spice >"$dir/cells.spice"
     mkdir -p "$dir/dco"
     if ! SPICE_USERINIT_DIR=$root/build/spice SIGNOFF_HEADER=$root/$dir/header.spice \
          SIGNOFF_NETLIST=$root/$dir/cells.spice SIGNOFF_DIR=$root/$dir/dco SIGNOFF_CORNER=$corner \

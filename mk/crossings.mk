@@ -15,7 +15,7 @@ CROSSINGS_TABLE  := doc/crossings_table.rst
 # Two runs at a time, longest first, to leave the machine's other cores
 # free. Every run is made even when one fails, and the table marks a run
 # that gave no figure.
-crossings: netlists build/spice/.spiceinit
+crossings: netlists build/layout/dco_extracted.spice build/spice/.spiceinit
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done \
 	    | xargs -P 2 -n 2 benches/run_corner.sh || status=1; \
