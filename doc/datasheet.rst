@@ -58,14 +58,12 @@ ngspice.
 The ring has three starved inverters with a 6-bit binary MIM bank of 63 units
 on each node (a higher coarse code is a lower frequency) and an 11-bit fine
 current bank added to a base of five units (a higher fine code is a higher
-frequency). Each coarse unit is a 1.57 um MIM of about 6 fF, and the fixed
-load of a node is a 5.25 um MIM, so the node capacitance of band 63 is about
-3.45 times that of band 0 and the top coarse step stays under 4%. While a
-coarse bit is 0, a pfet across its MIM group holds the switched plate at the
-ring node, so the ring settles within 20 ns of a band change. The wire loads
-of the ring nodes come from a floorplan sketch of the cell, with lengths,
-layers and the kit's capacitance per length beside each load in the
-schematic (failure note 2.14).
+frequency). Each coarse unit is a 1.57 um MIM of about 5 fF, and the fixed
+load of a node is a 3.0 um MIM of about 18 fF, to which the drawn bank and
+wiring add about 55 fF (failure note 2.24). While a coarse bit is 0, a pfet
+across its MIM group holds the switched plate at the ring node, so the ring
+settles within 20 ns of a band change. The DCO is drawn in Magic (section
+2.2.1), and its figures below come from the extracted layout.
 
 Bits 5 to 0 of the fine bank are binary groups of one-LSB units. Bits 10 to 6
 are decoded in the logic into 31 thermometer lines, each registered on the
@@ -91,8 +89,9 @@ resistors (161 kOhm at tt) where they enter the ring's mirrors, which are
 15 us.
 
 The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from the whole CI run of commit 2bb8f0a
-(schematic with estimated wire loads). The search is decided on the logic's
+-40, 27 and 125 C, from runs of ``signoff sim signoff/gantrim.toml dco`` at
+each corner on commit 858494a (extracted layout of the DCO, schematic of the
+bias cell). The search is decided on the logic's
 integer window counts, and where two bands miss by one count or less of each
 other both are rated (design review FL4).
 
@@ -105,54 +104,54 @@ other both are rated (design review FL4).
      - ff_1v89_m40c
      - Limit
    * - Lowest band (MHz)
-     - 265.7
-     - 188.4
-     - 385.7
+     - 270.6
+     - 191.1
+     - 394.4
      - at most 600
    * - Highest band (MHz)
-     - 1365
-     - 999.9
-     - 1843
+     - 1544
+     - 1152
+     - 2034
      - at least 800
    * - Band 0 at fine code 2047, slowest temperature (MHz)
-     - 1365
-     - 999.9
-     - 1843
+     - 1544
+     - 1152
+     - 2034
      - at least 965 at ss (plan)
    * - Band 63 at fine code 1024, fastest temperature (MHz)
-     - 340.9
-     - 235.9
-     - 508.2
+     - 348.7
+     - 241.9
+     - 519.2
      - at most 522 at ff (plan)
    * - Band overlap (%)
-     - 84.5
-     - 82.9
-     - 84.7
+     - 81.2
+     - 80.3
+     - 80.8
      - at least 25
    * - Largest fine step (kHz)
-     - 226.7
-     - 209.4
-     - 231.5
+     - 227.6
+     - 220.5
+     - 233.0
      - at most 250
    * - Fine headroom over drift
-     - 2.87
-     - 2.02
-     - 9.48
+     - 2.68
+     - 1.76
+     - 8.58
      - at least 1.2
    * - CPU time (s)
-     - 363
-     - 367
-     - 344
+     - 413
+     - 423
+     - 479
      - 
 
 The ``carry`` bench measures the frequency step at every carry of the band
 that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
 It finds the band by the logic's search rule and takes the steps from
 operating points of ``pctrl`` at each code, scaled by the band's own
-transient runs. The table below gives its figures from the whole CI run of
-commit 2bb8f0a (schematic with estimated wire loads). Removing the old dump
-diode moved the mismatch draw of every later device, so the samples are new
-draws.
+transient runs. The table below gives its figures from a run of ``signoff
+sim signoff/gantrim.toml carry`` at tt on commit 858494a (extracted layout
+of the DCO, the kit's mismatch on its devices). The band is 16 in every
+sample.
 
 The largest step is printed with its fine code and the LSB at the lock code.
 
@@ -166,36 +165,134 @@ The largest step is printed with its fine code and the LSB at the lock code.
      - 4
      - 5
    * - Lock code
-     - 1075
-     - 979
-     - 933
-     - 1032
-     - 1027
+     - 1127
+     - 1167
+     - 1158
+     - 1164
+     - 1179
    * - LSB at the lock code (kHz)
-     - 130.2
-     - 142.2
-     - 143.2
-     - 131.8
-     - 131.2
+     - 127.8
+     - 125.8
+     - 125.3
+     - 128.3
+     - 127.6
    * - Largest carry step (kHz)
-     - 230.1
-     - 234.7
-     - 233.5
-     - 231.7
-     - 216.6
+     - 223.7
+     - 224.7
+     - 222.0
+     - 223.5
+     - 233.8
    * - at fine code
-     - 7
+     - 15
+     - 1
      - 7
      - 1
-     - 3
-     - 3
+     - 7
 
-The largest nominal steps now sit near fine code 0, where the LSB of a band
+The largest nominal steps sit near fine code 0, where the LSB of a band
 is largest, not at the segment carries. The tuning curves at tt are in
 ``doc/plots/dco_tuning_tt.png``, from a run of the ``dco`` bench at tt with
 ``--plot`` outside signoff, with the kit's start-up file, on the six-bit
-coarse bank of commit 771b403 before the fine bank was segmented. Its band 0
-at full code ran 1358 MHz there, against 1363 MHz on the present cell.
+coarse bank of commit 771b403 before the fine bank was segmented and before
+the DCO was drawn (schematic with estimated wire loads). Its band 0
+at full code ran 1358 MHz there, against 1544 MHz on the extracted layout
+of the present cell, so the plot shows the curves' shape and not today's
+frequencies.
+
+2.2.1 Layout
+~~~~~~~~~~~~
+
+The DCO is drawn by Magic scripts in ``layout/``, one for each part and one
+for the top cell, which place the kit's devices and draw their wires at
+explicit coordinates. ``make layout`` builds the layout, extracts it with
+``signoff extract`` and joins parallel fingers into multiplied devices
+(``layout/merge.py``), keeping every capacitance, so that the benches
+simulate fewer devices. Each part was checked for DRC and LVS on its own
+against a partial schematic cut from the DCO's (``layout/partial.py``)
+before the top cell joined them. The table below gives the parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Size (um)
+   * - ``dco_ring``
+     - three starved stages with their fixed loads, the control mirror and
+       the output pair
+     - 54.6 by 44.9
+   * - ``dco_coarse``
+     - one coarse bank (63 unit MIMs, six switches and six holders), placed
+       once on each ring node
+     - 24.64 by 34.65
+   * - ``dco_units``
+     - the 31 segment units with their cascodes and switches
+     - 365.0 by 68.95
+   * - ``dco_binary``
+     - binary bits 5 to 0 as 63 units and a dummy, with cascodes, switches
+       and inverters
+     - 336.36 by 66.7
+   * - ``dco_bias``
+     - the fine bank's references, the filters and the dump amplifier
+     - 201.0 by 289.37
+   * - ``dco``
+     - the top cell
+     - 954.36 by 426.32
+
+The ring sits at the top left with the three banks stacked to its right, so
+that each node's jog to its bank is under 40 um. The fine bias, the units and
+the binary bits form a row below, and the six static lines (``pctrl``,
+``pdump``, ``nbf``, ``nfb``, ``nfa``, ``ncas``) run in a channel between the
+rows. The supplies come from two metal5 rings through metal4 verticals
+between the parts. The fine bias is about four times as tall as the other
+parts of its row, and the area right of the banks is left empty, so the
+cell is not compact.
+
+``signoff run signoff/dco.toml`` judges the drawn block alone: DRC in the
+kit's KLayout deck and in Magic's full rules, LVS with netgen, and the
+``ring`` bench on the extracted netlist. The bench feeds ``nbias`` from a
+copy of the bias cell's output diode carrying four 20 uA units, so that no
+undrawn cell is in it. The bias cell gives 17.8 to 22.8 uA a unit over the
+sign-off corners and temperatures (``benches/bias_check.spice`` run by
+``benches/run_corner.sh``), so the bench's figures lie within about 10% of
+the ring on its own bias. The run on commit 858494a ended SIGNOFF PASS with
+the figures below, where the schematic runs are ``signoff sim`` with
+``--schematic`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_125c
+     - ff_1v89_m40c
+     - Limit
+   * - Band 0 at full fine code, extracted, lowest over temperature (MHz)
+     - 1472
+     - 1138
+     - 1906
+     - at least 800
+   * - The same on the schematic (MHz)
+     - 2343
+     - 1779
+     - 3093
+     -
+   * - Extracted against schematic
+     - 0.628
+     - 0.640
+     - 0.616
+     -
+
+The extracted netlist holds 9.29 pF of wiring capacitance. Most of it is on
+the filtered bias lines ``nbf``, ``nfa`` and ``nfb`` (0.9, 1.6 and 1.9 pF),
+which includes the fringe of the filter MIMs' top plates over their own
+bottom plates that Magic's tech file counts beside the MIM device, about 4%
+of each filter MIM. Each ring node carries 53 to 59 fF (failure note 2.24).
+The planted fault ``layout_coarse_via`` leaves off, in the bank's script, the
+via that joins the upper half of bit 5's array to its switch, and LVS
+catches it. ``doc/plots/dco_layout.png`` is the top cell drawn by
+``layout/plot.py`` (KLayout) from the layout that ``make layout`` built on
+commit 858494a.
 
 2.3 TDC
 -------

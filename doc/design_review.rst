@@ -169,7 +169,11 @@ the plan, so a case can be wrong for the design as built.
      - serious
      - Planned: a configuration of kind analog for the drawn DCO with DRC,
        LVS and the DCO rows on the extracted netlist, and a loop run with it.
-     - Not built yet (no layout). Listed as pending.
+     - ``signoff/dco.toml`` (kind analog) judges the drawn DCO alone: DRC,
+       LVS, extraction and row drawn_range_high on the extracted netlist.
+       In ``signoff/gantrim.toml`` the dco cell has its layout, so the dco,
+       carry, model and loop benches run on the extracted ring. The planted
+       fault ``layout_coarse_via`` is caught by LVS.
 
 4 Review of the first loop
 ==========================
@@ -583,8 +587,12 @@ the part that will cover it.
      - A floor plan of the drawn cell with each ring node's routes (failure
        note 2.20) estimates 20.5 to 21.8 fF on ``n1`` and ``n2`` and 26.1 to
        28.7 fF on ``n3``, so k = 0.956 to 0.967 for band 0 at ss and
-       -40 C. The estimate stands beside the ring in the schematic. The
-       measured k is not built yet (pending row layout_dco).
+       -40 C. The drawn cell carries 53 to 59 fF a node (failure note
+       2.24), so the fixed loads were cut from 5.25 to 3.0 um. On the
+       extracted ring band 0 at full fine code runs 1152 MHz at ss at its
+       slowest temperature (``dco`` bench), against 999.9 MHz on the
+       schematic with estimated wire loads and the old loads, and the model
+       bench's cold starts at N = 16 run on the extracted ring's table.
    * - FR2
      - The decoder inside the dco cell pulses units 9 to 15 off for about
        100 ps on each step from 1024 to 1023, a 12 ps phase kick against a

@@ -1189,6 +1189,90 @@ ramps need each settled band at every 20 C step, and a ring run cannot be
 shortened without moving the bands (note 2.17). The bench stays over its
 plan (pending row model_cpu).
 
+2.24 Drawn banks heavier than the floor plan
+--------------------------------------------
+
+The floor plan of note 2.20 estimated 20.5 to 28.7 fF of wiring on each ring
+node. The drawn cell carries far more, mostly in the coarse banks, whose
+plates were left out of the estimate. The table below gives the wiring on
+``n1`` in the extracted netlist of commit 858494a, after layout/merge.py,
+summed by what each capacitance ends on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring on ``n1``
+     - fF
+   * - To the bank's switched plates ``cb1_5`` to ``cb1_0`` (top-plate
+       fringe, in parallel with the MIMs)
+     - 32.0
+   * - To ``vss`` and ``vdd`` (ring cell, bank plate grid and the top cell's
+       jog)
+     - 15.6
+   * - To the stage's own starving nodes and the other two ring nodes
+     - 9.3
+   * - Total
+     - 56.9
+
+The plates' own capacitance to the substrate, 24.3 fF a bank, sits on the
+``cb`` nets. While a bit is off its holder ties the plate to the node, so at
+band 0 that capacitance also loads the node. ``n2`` and ``n3`` carry 53.3
+and 58.8 fF.
+
+The fixed loads CF1 to CF3 were cut from 5.25 to 3.0 um MIMs (about 55 to
+18 fF) and the estimated wire loads were taken out of the DCO's schematic,
+so that the extracted ring keeps band 0 above the N = 16 search. The
+``ring`` bench of ``signoff/dco.toml`` at coarse 0 and full fine code, with
+the bench reference on ``nbias``, then gives the figures below (lowest over
+-40, 27 and 125 C, commit 858494a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (MHz)
+     - Extracted (MHz)
+     - Ratio
+   * - tt_1v80_27c
+     - 2343
+     - 1472
+     - 0.628
+   * - ss_1v71_125c
+     - 1779
+     - 1138
+     - 0.640
+   * - ff_1v89_m40c
+     - 3093
+     - 1906
+     - 0.616
+
+The schematic carries no wire loads now, so its figures are the bare cell's
+and the ratio is that of the whole extraction. It lies inside the 0.45 to 0.8
+that extracted starved rings are known to reach. The ``dco`` bench on the
+extracted ring gives band 0 at full fine code 1544 and 1152 MHz at tt and
+ss (slowest temperature), against 1365 and 999.9 MHz on the schematic with
+estimated wire loads and the 5.25 um loads.
+
+2.25 Contact columns at 5 um fingers
+------------------------------------
+
+The ``mos`` helper of layout/devices.tcl ends the metal1 of a contact column
+0.03 um past the column's contact area. At finger widths of 5, 5.375 and
+5.7 um (MSP, MPD, MPM, MND, MPDX and MFR) Magic's contact array ends within
+0.03 um of that metal1 end, and the kit's rule met1.5 fails. The ring and the
+fine bias draw metal1 over the whole column for those devices in their own
+scripts. The helper itself is unchanged, so a new part with such a finger
+width meets the same error.
+
+2.26 Dummy unit of the binary array
+-----------------------------------
+
+The binary bits' array has one dummy unit, so that every bit sits centred on
+the array. Its gates were first on the ``nfb`` poly bar, which left a real
+nfet with its gate on ``nfb`` and every other terminal on ``vss``, and LVS
+found 31 devices against the schematic's 30. The bar is now broken under the
+dummy and its gates are tied to ``vss``, so LVS drops it as a shorted dummy.
+
 3 TDC
 =====
 

@@ -6,7 +6,11 @@ simulate than its schematic. Devices of one model and size on the same nets
 are exact parallel copies, so each group is written as one instance with
 mult=N m=N (the kit's models scale mismatch by mult and ngspice multiplies
 the instance by m), with the mean junction areas and perimeters of the group.
-Capacitors between the same two nets are summed. Nothing else is changed.
+A transistor's drain and source are symmetric in the kit's models, and Magic
+names them by the finger's own orientation, so each transistor is first
+written with the lower net name as its drain (its ad and as, pd and ps
+swapped with them). Capacitors between the same two nets are summed.
+Nothing else is changed.
 
 usage: python3 layout/merge.py EXTRACTED OUT
 """
@@ -80,6 +84,12 @@ def merge(text):
             name, nets, model, params = parse_device(words)
             if "m" in params or "mult" in params:
                 raise MergeError(f"{name} is already multiplied")
+            if "fet" in model and len(nets) == 4 and nets[0] > nets[2]:
+                nets = (nets[2], nets[1], nets[0], nets[3])
+                for a, b in (("ad", "as"), ("pd", "ps")):
+                    if a in params or b in params:
+                        params[a], params[b] = params.pop(b, None), params.pop(a, None)
+                params = OrderedDict((k, v) for k, v in params.items() if v is not None)
             size = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION))
             devices.setdefault((model, nets, size), []).append((name, params))
         elif first.startswith("c"):

@@ -314,13 +314,27 @@ def subcircuit_lines(netlist, name):
 
 
 def device_line(lines, instance, terminals):
-    """Model name and parameters of one instance, after its terminals are checked."""
+    """Model name and parameters of one instance, after its terminals are checked.
+
+    An extracted netlist numbers its devices but keeps the schematic's net
+    names, so there the one transistor on these terminals, with drain and
+    source in either order, stands for the instance.
+    """
     for line in lines:
         words = line.split()
         if words[0].upper() == instance.upper():
             if [w.lower() for w in words[1:5]] != list(terminals):
                 raise NoiseError(f"{instance} connects {' '.join(words[1:5])}, {' '.join(terminals)} expected")
             return words[5], " ".join(words[6:])
+    drain, gate, source, bulk = terminals
+    either = ([drain, gate, source, bulk], [source, gate, drain, bulk])
+    found = [line.split() for line in lines
+             if len(line.split()) > 5 and line.split()[5].startswith("sky130_fd_pr__")
+             and "fet" in line.split()[5] and [w.lower() for w in line.split()[1:5]] in either]
+    if len(found) == 1:
+        return found[0][5], " ".join(found[0][6:])
+    if found:
+        raise NoiseError(f"dco subcircuit has {len(found)} transistors on {' '.join(terminals)}, one expected for {instance}")
     raise NoiseError(f"dco subcircuit has no {instance}")
 
 

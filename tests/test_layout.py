@@ -91,3 +91,29 @@ def test_partial_without_devices_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(partial.PARTS, "part_b", r"XMZ$")
     with pytest.raises(SystemExit):
         partial.partial(str(path), "part_b")
+
+
+REVERSED = """* cell, extracted by Magic
+.subckt cell d s g vss
+X0 s g d vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.5 ps=5 w=1 l=0.15
+X1 d g s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.2 ps=2 w=1 l=0.15
+X2 b a sky130_fd_pr__cap_mim_m3_1 l=1.57 w=1.57
+.ends cell
+"""
+
+
+def test_fingers_of_both_orientations_join_with_their_junctions_swapped():
+    merged = devices(merge.merge(REVERSED))
+    fets = [d for d in merged if "nfet" in d[5]]
+    assert len(fets) == 1
+    assert fets[0][1:5] == ["d", "g", "s", "vss"]
+    # drain areas 0.5 (X0's source side) and 0.3, source areas 0.1 and 0.2
+    assert "ad=0.4" in fets[0] and "as=0.15" in fets[0]
+    assert "pd=4" in fets[0] and "ps=1.5" in fets[0]
+    assert "m=2" in fets[0]
+
+
+def test_capacitor_terminals_keep_their_order():
+    merged = devices(merge.merge(REVERSED))
+    mim = [d for d in merged if "cap_mim" in d[3]]
+    assert mim[0][1:3] == ["b", "a"]

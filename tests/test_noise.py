@@ -243,3 +243,26 @@ def test_ring_deck_sets_the_code_ports():
     assert [sources[f"Vunit_{k}"] for k in (0, 15, 16, 30)] == ["1.8", "1.8", "0", "0"]
     instance = next(line for line in lines if line.startswith("Xdco "))
     assert instance.split()[4:-2] == dco.code_ports()
+
+
+def test_extracted_device_found_by_its_terminals():
+    lines = noise.subcircuit_lines(CASES / "dco_extracted_ring.spice", "dco")
+    model, parameters = noise.device_line(lines, "XMSP1", ("ap1", "pctrl", "vdd", "vdd"))
+    assert model == "sky130_fd_pr__pfet_01v8" and "m=32" in parameters and "l=0.5" in parameters
+    model, parameters = noise.device_line(lines, "XMSN1", ("an1", "nctrl", "vss", "vss"))
+    assert model == "sky130_fd_pr__nfet_01v8" and "m=8" in parameters
+
+
+def test_extracted_device_not_unique_or_missing_fails():
+    lines = noise.subcircuit_lines(CASES / "dco_extracted_ring.spice", "dco")
+    with pytest.raises(NoiseError, match="2 transistors"):
+        noise.device_line(lines, "XMN1", ("n1", "n3", "an1", "vss"))
+    with pytest.raises(NoiseError, match="XMP1"):
+        noise.device_line(lines, "XMP1", ("n1", "n3", "ap1", "vdd"))
+
+
+def test_extracted_device_found_with_drain_and_source_swapped():
+    lines = noise.subcircuit_lines(CASES / "dco_extracted_ring.spice", "dco")
+    swapped = [line.replace("X0 ap1 pctrl vdd vdd", "X0 vdd pctrl ap1 vdd") for line in lines]
+    model, parameters = noise.device_line(swapped, "XMSP1", ("ap1", "pctrl", "vdd", "vdd"))
+    assert model == "sky130_fd_pr__pfet_01v8" and "m=32" in parameters

@@ -7,9 +7,11 @@ gantrim is the clock generator of a DDR memory controller on SKY130 at 1.8 V. It
              │                   ▲ div                     │ band search, PI filter,
              │   div ◄── divider (TSPC, N 12..16) ◄──┐     │ lock detect, registers
              │                                       │     ├─ coarse[5:0], fine[5:0], unit[30:0] ─► DCO
- bias (Vgs/R, res_high_po) ─ nbias ─► DCO: 3-stage starved ring ┘
+ bias (Vgs/R, res_high_po) ─ nbias ─► DCO: 3-stage starved ring ┘   [drawn in Magic, extracted]
                                        └─ out ─► DCA ─► output buffer ─► clk_out (200 fF)
 ```
+
+The DCO is the one drawn block (`layout/`, 954 by 426 um). Every other block is simulated on its schematic with estimated wire loads. The extracted ring runs at 0.628, 0.640 and 0.616 of its bare schematic at tt, ss and ff (band 0 at full fine code, lowest over -40, 27 and 125 °C, `ring` bench of `signoff/dco.toml`; datasheet section 2.2.1).
 
 ## 1 Results
 
@@ -48,13 +50,15 @@ CPU time of each bench in the whole CI run of commit 2bb8f0a, with the other ben
 
 ## 2 Use
 
-`make` builds everything from source: the xschem netlists of the leaf cells, the Verilog-A DCO of the model (OpenVAF), the Verilator libraries of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests and then `signoff run signoff/gantrim.toml`. The targets below run outside CI, and their results are recorded here or in the documents named.
+`make` builds everything from source: the xschem netlists of the leaf cells, the Verilog-A DCO of the model (OpenVAF), the Verilator libraries of the logic for ngspice's d_cosim, and the logic benches. `make test` is CI: it runs the unit tests, then `signoff run signoff/dco.toml` (the drawn DCO alone) and `signoff run signoff/gantrim.toml`. The targets below run outside CI, and their results are recorded here or in the documents named.
 
 | Target | Runs |
 |---|---|
 | `make loop` | the full transistor warm start at tt, 7 codes from lock, until 20 reference cycles after the lock flag, and `doc/plots/lock_tt.png`. It prints a progress line on stderr every 30 s of wall time while it measures the blocks and every 10 ns of simulated time in the transistor run (time, TDC code, fine code, lock and loss flags) |
 | `make noise` | the noise budget at tt and `doc/plots/phase_noise_tt.png` (phase noise by source) |
 | `make steps` | DCO decks at tt: a band change, a fine-code change, a jump of the fine code from 0 to 2047 with the fine gate line's move, and the phase kick at the crossings 512, 1024, 1088 and 1536 against a twin ring (failure notes 5.3, 5.7, 2.19 and 2.21) |
+| `make layout` | the DCO's layout from its scripts (`build/layout/dco.gds`) and its extracted netlist with joined fingers (`build/layout/dco_extracted.spice`); `make` builds it too |
+| `make layout-plot` | `doc/plots/dco_layout.png` from the built layout, drawn by KLayout |
 | `make crossings` | each leaf block's shortest bench at the corner crossings, the table of `doc/crossings.rst` |
 | `make bias_startup` | bias and DCO after a 100 ns supply ramp through the 6144-cycle wait at the three corners, each bias line against its final value at the first count |
 | `make comparator_corners`, `make dca_corners` | the comparator and DCA benches at the three corners |
@@ -67,7 +71,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 (before the d
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list, record the start-up run, and rewrite the start phase's choice of offset in `benches/measure.py` without changing what it returns; the unit tests were run again on them (438 passed), the whole CI was not. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Magic, Netgen, KLayout (its Python module draws the layout picture), Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list, record the start-up run, and rewrite the start phase's choice of offset in `benches/measure.py` without changing what it returns; the unit tests were run again on them (438 passed), the whole CI was not. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
@@ -80,6 +84,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, O
 | `benches/` | ngspice decks, the behavioural blocks of the settling run in `behav/`, the co-simulation harnesses in `cosim/`, and the command benches `dco.py`, `model.py`, `duty.py` and `loop.py` |
 | `model/` | the Verilog-A DCO, the model deck and the noise budget |
 | `flow/` | the logic's stock OpenROAD flow |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | Magic scripts of the drawn DCO (one a part and the top cell), the partial schematics' cutter, the finger merger of the extracted netlist and the layout picture |
+| `signoff/` | sign-off configurations (`gantrim.toml` for the clock generator, `dco.toml` for the drawn DCO alone), locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, crossings and plots |
 | `tests/` | unit tests, planted faults and test cases |
