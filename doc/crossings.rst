@@ -114,6 +114,56 @@ The DCO's figures also meet the span targets of the architecture (section
 965 MHz at ss), and band 63 at fine code 1024 gives 466.9 MHz at
 ff_1v71_125c_rclow (at most 522 MHz at ff).
 
+3.1 DCO on the extracted layout
+-------------------------------
+
+The DCO is now drawn, and ``make crossings`` runs its bench on the extracted
+layout (``build/layout/dco_extracted.spice``) with the schematic bias cell.
+The table above still holds the schematic sweep. The table below gives the
+DCO's four runs on the extracted layout, made with ``benches/run_corner.sh``
+on commit a4d640a, four at a time beside other runs, in 104 to 113
+CPU-seconds each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - ss_1v71_m40c_rchigh
+     - ff_1v71_125c_rclow
+     - tt_1v80_27c_rclow
+     - tt_1v80_27c_rchigh
+   * - band_low_mhz
+     - <= 600
+     - 164.6
+     - 373.4
+     - 353.8
+     - 188
+   * - band_high_mhz
+     - >= 800
+     - 1133
+     - 1768
+     - 1674
+     - 1405
+   * - band_overlap_pct
+     - >= 25
+     - 88.73
+     - 78.87
+     - 83.72
+     - 87.61
+   * - fine_step_khz
+     - <= 250
+     - 278.1
+     - 174.2
+     - 188.4
+     - 227.3
+
+The range and overlap hold at every crossing. Band 0 at fine code 2047 gives
+1133 MHz at ss_1v71_m40c_rchigh (at least 965 MHz at ss), and band 63 at
+fine code 1024 gives 464.8 MHz at ff_1v71_125c_rclow (at most 522 MHz at
+ff). The largest fine step at ss_1v71_m40c_rchigh is 278.1 kHz, against
+205.9 kHz in the schematic sweep (section 4).
+
 4 Misses
 ========
 
@@ -140,6 +190,14 @@ target at a crossing, with what was done about it.
        and the gear method failed at 40.15 to 40.3 ns at both crossings; a
        5 ps step limit had failed at ss_1v71_m40c_rchigh before. The bench
        was left as it was (failure note 3.4).
+     - listed as pending
+   * - dco
+     - ss_1v71_m40c_rchigh
+     - largest fine step 278.1 kHz on the extracted layout. The sign-off
+       corner ss_1v71_125c has the same supply and passives, and its dco
+       bench over -40, 27 and 125 C gave 220.5 kHz on the same netlist, so
+       the run at the crossing's own temperature finds a step that the
+       corner's run does not; the cause has not been found
      - listed as pending
    * - averager
      - every crossing
