@@ -15,18 +15,19 @@ The DCO is the one drawn block (`layout/`, 954 by 426 um). Every other block is 
 
 ## 1 Results
 
-The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, the carry bench at tt with five mismatch samples). The DCO has a 6-bit coarse bank of 63 MIM units a ring node, and its fine bank has binary bits 5 to 0 and 31 equal units for bits 10 to 6, whose thermometer lines leave the logic from flip-flops, so the dco cell holds no kit gate. An amplifier holds the fine bank's dump node at the ring's control node, and every fine unit is cascoded. Each names its bench and its source. No block is drawn yet, so no figure comes from an extracted layout. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures against the specification's limits, from the whole CI run described in section 2 (`signoff run signoff/dco.toml` for the drawn DCO alone and `signoff run signoff/gantrim.toml`, every bench at tt_1v80_27c, ss_1v71_125c and ff_1v89_m40c, the carry bench at tt with five mismatch samples). The DCO has a 6-bit coarse bank of 63 MIM units a ring node, and its fine bank has binary bits 5 to 0 and 31 equal units for bits 10 to 6, whose thermometer lines leave the logic from flip-flops, so the dco cell holds no kit gate. An amplifier holds the fine bank's dump node at the ring's control node, and every fine unit is cascoded. The DCO is drawn in Magic, and every DCO, carry, model and loop figure comes from its extracted layout, with the other blocks on their schematics. Each row names its bench and its source. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Value (tt, ss, ff) | Bench | Source |
 |---|---|---|---|---|
-| Lowest band, worst temperature | ≤ 600 MHz | 265.7, 188.4, 385.7 MHz | `dco` | schematic with estimated wire loads |
-| Highest band, worst temperature | ≥ 800 MHz | 1365, 999.9, 1843 MHz | `dco` | same |
-| Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1365, 999.9, 1843 MHz | `dco` | same |
-| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 340.9, 235.9, 508.2 MHz | `dco` | same |
-| Adjacent band overlap | ≥ 25% | 84.48, 82.89, 84.70 % | `dco` | same |
-| Largest fine step, bands in use | ≤ 250 kHz | 226.7, 209.4, 231.5 kHz | `dco` | same |
-| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 230.1, 234.7, 233.5, 231.7, 216.6 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
-| Fine headroom over drift | ≥ 1.2 | 2.869, 2.022, 9.475 | `dco` | same |
+| Band 0 at full fine code of the drawn DCO alone, lowest over -40, 27 and 125 °C | ≥ 800 MHz | 1472, 1138, 1906 MHz | `ring` (`signoff/dco.toml`), bench reference on `nbias` | extracted layout |
+| Lowest band, worst temperature | ≤ 600 MHz | 270.6, 191.1, 394.4 MHz | `dco` | extracted DCO layout, schematic bias |
+| Highest band, worst temperature | ≥ 800 MHz | 1544, 1152, 2034 MHz | `dco` | same |
+| Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1544, 1152, 2034 MHz | `dco` | same |
+| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 348.7, 241.9, 519.2 MHz | `dco` | same |
+| Adjacent band overlap | ≥ 25% | 81.22, 80.28, 80.79 % | `dco` | same |
+| Largest fine step, bands in use | ≤ 250 kHz | 227.6, 220.5, 233.0 kHz | `dco` | same |
+| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 223.7, 224.7, 222.0, 223.5, 233.8 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
+| Fine headroom over drift | ≥ 1.2 | 2.683, 1.756, 8.584 | `dco` | same |
 | Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements |
 | Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.45 at tt (14.02 at ss, 12.31 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
 | Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.993 to 1.094 at tt (0.637 to 0.689 at ss, 1.695 to 1.748 at ff, no limit there) MHz | `model` | model |
