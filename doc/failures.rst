@@ -1273,6 +1273,17 @@ nfet with its gate on ``nfb`` and every other terminal on ``vss``, and LVS
 found 31 devices against the schematic's 30. The bar is now broken under the
 dummy and its gates are tied to ``vss``, so LVS drops it as a shorted dummy.
 
+2.27 Segment fault on the schematic alone
+-----------------------------------------
+
+The planted fault dco_segment_weight doubles segment unit 15 in
+``cells/dco.sch``. With the DCO's layout in ``signoff/gantrim.toml`` the
+carry bench runs on the extracted netlist, which is then no extraction of
+the patched cell, so in the whole CI run of commit dafd311 every sample gave
+no value and the fault was not caught as a miss of row
+dco_fine_step_mismatch. A fault that changes the unit in the drawing script
+as well is needed.
+
 3 TDC
 =====
 
@@ -1912,3 +1923,54 @@ ss and ff, from 0.013, 0.453 and 0.599 of a bin. The lock bin of the loop's
 TDC stays much narrower than tau at tt, and the model's bins are equal, so
 the agreement at tt is still set by a start on a bin edge (pending row
 review_tl4).
+
+5.22 Model agreement lost on the extracted ring
+-----------------------------------------------
+
+With the DCO's extracted layout in the loop, the loop bench's transistor
+cycles still lock at tt and ss, but the agreement with the model after the
+4 tau reference step rose to 60.19% at tt and 32.16% at ss, against the
+20% of row model_agreement, which the schematic with estimated wire loads
+met (``signoff sim signoff/gantrim.toml loop`` at each corner, commit
+a4d640a). A run at tt with ``--schematic`` on the same commit, where the
+DCO is its bare schematic, gave 13.78%. The table below gives the
+divider-edge correction after the step in each run (the edge error of each
+reference cycle less that of the first, in ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fine code after the step
+     - Corrections, cycles 1 to 8 (ps)
+   * - tt, bare schematic
+     - 962 to 956, 955, 957
+     - 0, 1.0, 7.2, 26.6, 46.8, 70.9, 84.8, 105.3
+   * - tt, extracted
+     - 1150 to 1144, 1143, 1142
+     - 0, 0.0, -4.6, -2.3, 5.6, 21.8, 30.7, 39.1
+   * - ss, extracted
+     - 938 to 932, 931, 930
+     - 0, -4.1, -10.6, -1.1, 6.7, 20.9, 31.9, 44.7
+
+On the extracted ring the phase first moves the wrong way for two cycles,
+and then at about half the rate that the same code change gives on the
+schematic, so the model, whose DCO follows its code at once, no longer
+tracks it. The DCO's own response is not slow. A deck written for this
+check and not kept ran the DCO with the bias cell at tt, band 16, from
+fine code 1150 to 1142 on both netlists, and ``pctrl`` settled within
+about 10 ns in both, with the ring period 0.13% longer 130 ns later, which
+is the static gain. The wrong-way start is therefore not yet explained.
+The extracted run locks at band 16 and the schematic one at band 24, and
+the extracted run's lock sits at TDC code 7 before the step, where the
+schematic run sits at 8. The row is a row once met, so it fails CI until
+the cause is found and mended.
+
+In the whole CI run of commit dafd311 the loop bench at ff_1v89_m40c did not
+finish. Its transistor cycles on the extracted ring ran for over 46
+CPU-minutes without writing a result, where the same stage took about 10
+CPU-minutes on the schematic with estimated wire loads, and the bench was
+stopped by its 55-minute limit, so rows lock_corners, reference_spur, power
+and model_agreement have no figure at ff. Why the solver is so much slower
+there has not been found.
+

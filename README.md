@@ -28,16 +28,16 @@ The table below gives the figures against the specification's limits, from the w
 | Largest fine step, bands in use | ≤ 250 kHz | 227.6, 220.5, 233.0 kHz | `dco` | same |
 | Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 223.7, 224.7, 222.0, 223.5, 233.8 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
 | Fine headroom over drift | ≥ 1.2 | 2.683, 1.756, 8.584 | `dco` | same |
-| Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.45 at tt (14.02 at ss, 12.31 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, schematic ring, model loop |
-| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 0.993 to 1.094 at tt (0.637 to 0.689 at ss, 1.695 to 1.748 at ff, no limit there) MHz | `model` | model |
-| Peaking over N and gain spread | ≤ 2 dB | 0, 0.510, 0.007 dB | `model` | model |
+| Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements (extracted DCO) |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.47 at tt (14.18 at ss, 12.16 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, extracted ring, model loop |
+| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 1.032 to 1.097 at tt (0.686 to 0.824 at ss, 2.089 to 2.106 at ff, no limit there) MHz | `model` | model |
+| Peaking over N and gain spread | ≤ 2 dB | 0.010, 0.566, 0.018 dB | `model` | model |
 | Duty after correction | 48 to 52% | 37.98 to 49.65 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
 | Duty before correction | reported | 26.6 to 45.8 % | `duty` | same |
-| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 39, 41 and 37 cycles from code 15; step -4, -4 and -4 codes and correction -7, -9 and -6 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: schematic with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -61.86, -73.87, -59.38 dBc | `loop`, transistor cycles | schematic with estimated wire loads |
-| Power at 800 MHz | ≤ 24 mW at tt | 5.08 at tt (4.19 at ss, 6.15 at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step, from the transistor run's own start phase | ≤ 20% | 17.31, 8.44, 4.89 % (three phases across a bin: 9.04 to 11.77, 8.43 to 10.14, 5.31 to 18.35) | `loop`, transistor cycles and the model's step | schematic and model |
+| Lock at tt and at every corner | 1 | 1, 1, no figure at ff (settling run locked after 40 and 41 cycles from code 15 at tt and ss; step -4 and -4 codes and correction -8 and -8 LSB; the ff run stopped at its 55-minute limit, failure note 5.22) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: extracted DCO, other blocks on schematics with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -57.89, -62.13 dBc, no figure at ff | `loop`, transistor cycles | same |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.21 at tt (4.26 at ss, no figure at ff) mW | `loop`, transistor cycles | same |
+| Model against transistors, phase step, from the transistor run's own start phase | ≤ 20% | 60.19, 32.16 % (not met; 17.31, 8.44 and 4.89% on the schematic with estimated wire loads before), no figure at ff; three phases across a bin: 63.73 to 110.04 at tt, 17.44 to 56.49 at ss (failure note 5.22) | `loop`, transistor cycles and the model's step | extracted DCO and model |
 | Logic bench failures | 0 | 0 of 43 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.589 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
@@ -47,7 +47,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the whole CI run of commit 2bb8f0a, with the other benches beside it on 8 cores, as each bench prints it: dco 363, 367 and 344 CPU-seconds at tt, ss and ff; carry 131 to 137 a sample at tt; model 877, 860 and 778; duty 177 to 233 a run (18 runs); loop 725, 686 and 836; flow 661; logic 9. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, model and duty benches are over them and are listed in `signoff/pending` (rows dco_cpu, model_cpu and duty_cpu). The fault phase took 1,404 CPU-seconds: the carry bench's five samples with the segment fault 554, the logic bench with the logic fault 19, and the model bench at tt with the TDC fault 831.
+CPU time of each bench in the whole CI run of commit dafd311, with the other benches beside it on 8 cores, as each bench prints it: dco 491.5, 538.3 and 478.0 CPU-seconds at tt, ss and ff; carry 154.5 to 183.1 a sample at tt; model 1175, 1144 and 1067; duty 189 to 272 a run (18 runs); loop 1065 and 1023 at tt and ss, and over its 55-minute limit at ff. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, carry, model, duty and loop benches are over them and are listed in `signoff/pending` (rows dco_cpu, carry_cpu, model_cpu, duty_cpu and loop_cpu).
 
 ## 2 Use
 
@@ -72,7 +72,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 (before the d
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Magic, Netgen, KLayout (its Python module draws the layout picture), Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 2bb8f0a with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 2935 s (49 minutes) of wall time and 12,555 CPU-seconds (209 CPU-minutes: 12,451 user and 105 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It ended SIGNOFF OPEN: 438 unit tests passed, 21 of 22 spec items passed in 2016 s with the failing one (duty_corrected) on the pending list, the lock check passed, and the three planted faults were caught in 833 s. The `make bias_startup` run at ff was beside it for all of it, the one at tt for its first 11 minutes, and a Magic layout job for part of it. Every spec figure of the table above is from that run. The commits after 2bb8f0a change documents and the pending list, record the start-up run, and rewrite the start phase's choice of offset in `benches/measure.py` without changing what it returns; the unit tests were run again on them (438 passed), the whole CI was not. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Magic, Netgen, KLayout (its Python module draws the layout picture), Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit dafd311 with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 5949 s (99 minutes) of wall time and 14,540 CPU-seconds (242 CPU-minutes: 14,412 user and 128 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It is not green. `signoff run signoff/dco.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn DCO passed, drawn_range_high was met at the three corners, and the layout fault was caught. `signoff run signoff/gantrim.toml` ended SIGNOFF FAIL after 464 unit tests passed: 18 of 22 spec items passed in 4518 s, duty_corrected failed as listed in the pending list, and the loop bench at ff_1v89_m40c stopped at its 55-minute limit in its transistor cycles on the extracted DCO, so lock_corners, reference_spur and model_agreement had no figure there. model_agreement is also missed at tt and ss (60.19 and 32.16%), where it was met on the schematic with estimated wire loads, so the drawn DCO is not yet signed off in the loop (failure note 5.22). The fault phase took 1227 s. The logic and TDC faults were caught. dco_segment_weight was not, because its patch changes only the schematic, so the extracted DCO is no extraction of the patched cell and the carry bench gave no value; a fault that changes the drawing as well is needed. For part of the run a loop bench at tt on the bare schematic and two DCO step decks ran beside it. Every spec figure of the table above is from that run. The commits after dafd311 change documents and the pending list only. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
