@@ -539,13 +539,5 @@ proc draw_bias {} {
     dict set pins vss   [list [list m1 0 0 $W $bias::rail]]
     dict set pins vdd   [list [list m1 0 [expr {$tc + 0.12}] $W $H]]
 
-    set rounded [dict create]
-    dict for {name rects} $pins {
-        foreach r $rects {
-            pin $name {*}$r
-            set r [lmap v $r { expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v} }]
-            dict lappend rounded $name $r
-        }
-    }
-    return $rounded
+    return [label_ports $pins]
 }

@@ -379,14 +379,5 @@ proc draw_binary {} {
     dict set pins pdump [list [list m2 [expr {$pdump_x - 0.20}] [expr {$top - 1.00}] [expr {$pdump_x + 0.20}] $top]]
     dict set pins vdd   [list [list m1 0 [expr {$top - $rail}] $width $top]]
     dict set pins vss   [list [list m1 0 0 $width $rail]]
-    set rounded [dict create]
-    dict for {name rects} $pins {
-        foreach r $rects {
-            pin $name {*}$r
-            dict lappend rounded $name [lmap v $r {
-                expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v}
-            }]
-        }
-    }
-    return $rounded
+    return [label_ports $pins]
 }

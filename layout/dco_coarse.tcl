@@ -282,13 +282,5 @@ proc draw_coarse {} {
         set y $control($bit)
         dict set pins coarse_$bit [list [list m3 [expr {$width - 1.00}] [expr {$y - 0.20}] $width [expr {$y + 0.20}]]]
     }
-    set rounded [dict create]
-    dict for {name rects} $pins {
-        foreach r $rects {
-            pin $name {*}$r
-            set r [lmap v $r { expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v} }]
-            dict lappend rounded $name $r
-        }
-    }
-    return $rounded
+    return [label_ports $pins]
 }

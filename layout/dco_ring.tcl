@@ -343,13 +343,5 @@ proc draw_ring {} {
     ring_line 0 2.0 $ring::out_y 0.40
     dict set ports out   [list [list m3 0 [expr {$ring::out_y - 0.20}] 2.0 [expr {$ring::out_y + 0.20}]]]
 
-    set rounded [dict create]
-    dict for {name rects} $ports {
-        foreach r $rects {
-            pin $name {*}$r
-            set r [lmap v $r { expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v} }]
-            dict lappend rounded $name $r
-        }
-    }
-    return $rounded
+    return [label_ports $ports]
 }

@@ -198,13 +198,5 @@ proc draw_units {} {
         set t [dict get [lindex $cells $i] unit]
         dict set ports unit_$i [list [list m2 [expr {$t - 0.15}] 0 [expr {$t + 0.15}] 0.6]]
     }
-    set rounded [dict create]
-    dict for {name rects} $ports {
-        foreach r $rects {
-            pin $name {*}$r
-            set r [lmap v $r { expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v} }]
-            dict lappend rounded $name $r
-        }
-    }
-    return $rounded
+    return [label_ports $ports]
 }

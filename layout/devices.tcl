@@ -30,6 +30,20 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# label every port of a part's dict (name -> list of {layer x0 y0 x1 y1}) and
+# return the dict with its coordinates rounded to 1 nm
+proc label_ports {ports} {
+    set rounded [dict create]
+    dict for {name rects} $ports {
+        foreach r $rects {
+            pin $name {*}$r
+            set r [lmap v $r { expr {[string is double $v] ? round($v * 1000) / 1000.0 : $v} }]
+            dict lappend rounded $name $r
+        }
+    }
+    return $rounded
+}
+
 # Geometry of the transistor helper (um). SD is one source or drain column:
 # 0.06 to the gate, a 0.17 contact, 0.06 to the next gate (licon.11, licon.1).
 set ::SD    0.29
