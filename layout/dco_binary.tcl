@@ -272,7 +272,6 @@ proc draw_binary {} {
         lassign $span_y(fsc$k) lo hi
         binary_trunk $trunk(fsc$k) [expr {$lo - 0.20}] [expr {$cb_y - 0.25}]
         binary_via13 $trunk(fsc$k) [expr {$cb_y - 0.45}]
-        binary_trunk $trunk(fine$k) 0 [expr {$inv_y + 0.925}]
     }
     set nfb_lo [expr {$row0 + 0.10}]
     set nfb_hi [expr {$row0 + ($rows - 1) * $::BINARY_ROW + 0.74}]
@@ -325,6 +324,11 @@ proc draw_binary {} {
         rect m1 [expr {$sw - 0.90}] [expr {$inv_y + 0.61}] [expr {$sw - 0.29}] [expr {$pinv_y + 0.87}]
 
         # fine and fine_off to the gates
+        # fine comes in from the top edge. Run up from the bottom edge, it
+        # crossed the array's fsc and fsm tracks and ran beside their trunks,
+        # and the charge that each edge put there starved the bit for tens of
+        # ns, because only the bit's own current takes it away.
+        binary_trunk $trunk(fine$k) [expr {$sw_y + 0.525}] $top
         binary_via13 $trunk(fine$k) [expr {$sw_y + 0.725}]
         binary_via13 $trunk(fine$k) [expr {$inv_y + 0.725}]
         set off_x [expr {$sd_x - 0.595}]
@@ -372,7 +376,7 @@ proc draw_binary {} {
     set pins [dict create]
     foreach k {0 1 2 3 4 5} {
         set x $trunk(fine$k)
-        dict set pins fine_$k [list [list m3 [expr {$x - 0.20}] 0 [expr {$x + 0.20}] 1.00]]
+        dict set pins fine_$k [list [list m3 [expr {$x - 0.20}] [expr {$top - 1.00}] [expr {$x + 0.20}] $top]]
     }
     dict set pins nfb   [list [list m3 [expr {$nfb_x - 0.60}] [expr {$top - 1.00}] [expr {$nfb_x + 0.60}] $top]]
     dict set pins pctrl [list [list m3 [expr {$pctrl_x - 0.20}] [expr {$top - 1.00}] [expr {$pctrl_x + 0.20}] $top]]

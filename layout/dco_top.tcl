@@ -6,19 +6,21 @@
 # floorplan (um)
 # ----------------------------------------------------------------------------
 #
-#   +-- vss ring (metal5) -------------------------------------------+
-#   | +-- vdd ring (metal5) ---------------------------------------+ |
-#   | |  ring   | | coarse n3 | | buses                             | |
-#   | |         | | coarse n2 | |                                   | |
-#   | |         | | coarse n1 | |                                   | |
+#   +-- vss ring (metal5) ---------- unit_0..30 -- fine_5..0 -------+
+#   | +-- vdd ring (metal5) -------------|-|-|-|------|-|-|------+ |
+#   | |  ring   | | coarse n3 | | buses    | | | |      | | |      | |
+#   | |         | | coarse n2 | |          | | | |      | | |      | |
+#   | |         | | coarse n1 | |          | | | |      | | |      | |
 #   | |  ======== channel: pctrl nbf pdump nfb ncas nfa ==========  | |
 #   | |  bias   | | units                 | | binary              | |
+#   | |         |                                                   | |
 #   | +------------------------------------------------------------+ |
 #   +----------------------------------------------------------------+
 #
 # Between the cells of a row run two metal4 verticals (vss, vdd) that take
 # each cell's metal1 straps at their ends and reach the metal5 rings. The
-# ring and the banks face each other across the n1..n3 jogs alone.
+# ring and the banks face each other across the n1..n3 jogs alone. The
+# fine controls leave at the top edge, clear of the banks' bias lines.
 
 set ::TOP_RING    3.0   ;# width of each metal5 ring
 set ::TOP_RGAP    2.0   ;# between the two rings
@@ -196,18 +198,23 @@ proc draw_dco {} {
     # ------------------------------------------------------------------------
     # bottom row: bias, units, binary
     # ------------------------------------------------------------------------
+    # The banks are placed against the channel, so that their bias pins
+    # reach it by short stubs and no long bias stub runs beside a control
+    # line. They share a bottom edge, so that their vss straps meet in the
+    # gap between them.
     set base [expr {$edge + 1.0}]
+    set row_top [expr {$base + max($h(dco_bias), $h(dco_units), $h(dco_binary))}]
+    set banks_y [expr {$row_top - max($h(dco_units), $h(dco_binary))}]
     set x $edge
     set gaps_bottom {}
-    foreach {part inst} {dco_bias bias dco_units units dco_binary binary} {
+    foreach {part inst y} [list dco_bias bias $base dco_units units $banks_y dco_binary binary $banks_y] {
         lappend gaps_bottom $x
         set x [expr {$x + $::TOP_GAP}]
-        place $part $inst $x $base
+        place $part $inst $x $y
         set x [expr {$x + $w($part)}]
     }
     lappend gaps_bottom $x
     set right_bottom [expr {$x + $::TOP_GAP}]
-    set row_top [expr {$base + max($h(dco_bias), $h(dco_units), $h(dco_binary))}]
 
     # ------------------------------------------------------------------------
     # channel
@@ -400,16 +407,35 @@ proc draw_dco {} {
     # ------------------------------------------------------------------------
     # ports
     # ------------------------------------------------------------------------
-    # unit and fine controls straight down to the bottom edge
-    for {set i 0} {$i <= 30} {incr i} {
-        lassign [port_on units unit_$i bottom] lp px0 py0 px1 py1
-        rect $lp $px0 0 $px1 [expr {$py0 + 0.20}]
-        pin unit_$i $lp $px0 0 $px1 1.0
+    # Unit and fine controls rise on metal3 from the banks' top edges, over
+    # the channel and the free space right of the top row, to the top edge,
+    # so that they cross no bias line of the banks.
+    set controls {}
+    for {set i 0} {$i <= 30} {incr i} { lappend controls units unit_$i }
+    foreach k {5 4 3 2 1 0} { lappend controls binary fine_$k }
+    foreach {inst net} $controls {
+        lassign [port_on $inst $net top] lp px0 py0 px1 py1
+        set xc [expr {($px0 + $px1) / 2}]
+        if {$lp eq "m2" || $lp eq "metal2"} {
+            rect m2 $px0 [expr {$py1 - 0.20}] $px1 [expr {$py1 + 0.80}]
+            via23 $xc [expr {$py1 + 0.50}]
+            set y0 [expr {$py1 + 0.30}]
+        } else {
+            set y0 [expr {$py1 - 0.20}]
+        }
+        if {$xc < $right_top + 2.0} { error "dco: control $net at x = $xc runs into the top row" }
+        rect m3 [expr {$xc - 0.20}] $y0 [expr {$xc + 0.20}] $height
+        pin $net m3 [expr {$xc - 0.20}] [expr {$height - 1.0}] [expr {$xc + 0.20}] $height
+        lappend controls_x [list $xc $y0 $net]
     }
-    foreach k {5 4 3 2 1 0} {
-        lassign [port_on binary fine_$k bottom] lp px0 py0 px1 py1
-        rect $lp $px0 0 $px1 [expr {$py0 + 0.20}]
-        pin fine_$k $lp $px0 0 $px1 1.0
+    foreach a $controls_x {
+        lassign $a xa ya na
+        foreach b $stubs {
+            lassign $b xb yb0 yb1 nb
+            if {abs($xa - $xb) < 0.80 && $ya < $yb1 + 0.30} {
+                error "dco: control $na crosses the channel stub of $nb at x = $xa"
+            }
+        }
     }
 
     # nbias and out to the left edge

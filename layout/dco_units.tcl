@@ -39,7 +39,7 @@ proc units_stack {xy} {
 }
 
 # cascode, switches and inverter of one unit, from half column origin h
-proc units_switch {h ym ys yp ts} {
+proc units_switch {h ym ys yp ts top} {
     set cas [mos nlvt [expr {$h + $units::cas}] $ym 10 1 2]
     units_stack [units_gate $cas]
 
@@ -70,6 +70,10 @@ proc units_switch {h ym ys yp ts} {
     rect m1 [expr {$inv + 0.44}] [expr {$ys + 1.04}] [expr {$inv + 0.73}] [expr {$yp - 0.3}]
 
     # unit line to three gates
+    # The line comes in from the top edge. Run up from the bottom edge, it
+    # crossed the long devices' gates and middles, and each switching edge
+    # then put charge on nfa and fm that the slow sinks took tens of ns to
+    # work off, so the ring's phase lagged the code.
     set t [expr {$h + $units::track}]
     lassign [units_gate $n] gx gy
     lassign [units_gate $s] sx sy
@@ -77,7 +81,7 @@ proc units_switch {h ym ys yp ts} {
     via1 $gx $gy
     via1 $sx $sy
     via1 $px $py
-    rect m2 [expr {$t - 0.15}] 0 [expr {$t + 0.15}] [expr {$py + 0.13}]
+    rect m2 [expr {$t - 0.15}] [expr {$gy - 0.15}] [expr {$t + 0.15}] $top
     rect m2 [expr {$t - 0.15}] [expr {$gy - 0.15}] [expr {$sx + 0.16}] [expr {$gy + 0.15}]
 
     # dump and control drains up to metal3
@@ -141,7 +145,7 @@ proc draw_units {} {
     set cells {}
     for {set i 0} {$i < $units::count} {incr i} {
         set h [expr {$units::x0 + ($i / 2) * $px + 0.3 + ($i % 2) * $units::half}]
-        lappend cells [units_switch $h $ym $ys $yp $ts]
+        lappend cells [units_switch $h $ym $ys $yp $ts $top]
     }
     set first [lindex $cells 0]
     set last  [lindex $cells end]
@@ -196,7 +200,7 @@ proc draw_units {} {
     dict set ports pctrl [list [list m3 [expr {$xm - 0.3}] [expr {$top - 0.6}] [expr {$xm + 0.3}] $top]]
     for {set i 0} {$i < $units::count} {incr i} {
         set t [dict get [lindex $cells $i] unit]
-        dict set ports unit_$i [list [list m2 [expr {$t - 0.15}] 0 [expr {$t + 0.15}] 0.6]]
+        dict set ports unit_$i [list [list m2 [expr {$t - 0.15}] [expr {$top - 0.6}] [expr {$t + 0.15}] $top]]
     }
     return [label_ports $ports]
 }
