@@ -62,6 +62,7 @@ TDC_PERIOD     = 2e-9
 TDC_FIRST      = -250e-12
 TDC_STEP       = 25e-12
 TDC_SAMPLES    = 32
+TAP_NODES      = [f"tap_{k}" for k in range(1, 17)]
 
 DIVIDER_MHZ    = 800.0
 DIVIDER_EDGES  = 48
@@ -263,6 +264,56 @@ def fit_tdc(delays, codes):
         return (code - intercept) / slope
 
     return tau, centre
+
+
+def fit_thresholds(tap_times, delays, codes, tolerance=READ_TOL):
+    """Delay at which each flop of the TDC starts to read 1, from its tap times and a staircase.
+
+    Flop k samples tap k + 1, which moves tap_times[k] after the reference
+    edge, so its threshold is that time less the clock path and the flop's
+    setup. The taps alternate in sense and the flop's setup differs for a
+    rising and a falling input, so one offset is fitted for even k and one
+    for odd k. Every sample of the staircase bounds them, and the middle of
+    the bounds is taken; bounds that cross by more than tolerance (s) fail.
+    Returns the 16 thresholds and the two offsets (even, odd).
+    """
+    taps = np.asarray(tap_times, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if taps.shape != (16,) or not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise LoopError("need 16 finite tap times in order along the line")
+    if delays.shape != codes.shape or delays.ndim != 1:
+        raise LoopError("delays and codes must be equal 1-D arrays")
+
+    # the same staircase as fit_tdc takes
+    order = np.argsort(delays, kind="stable")
+    delays, codes = delays[order], codes[order]
+    full = np.flatnonzero(codes >= 16)
+    end = full[0] if full.size else codes.size
+    empty = np.flatnonzero(codes[:end] <= 0)
+    start = empty[-1] + 1 if empty.size else 0
+    delays, codes = delays[start:end], codes[start:end]
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) < 0):
+        raise LoopError("the TDC staircase does not rise with the delay")
+
+    low = [-np.inf, -np.inf]
+    high = [np.inf, np.inf]
+    for delay, code in zip(delays, codes.astype(int)):
+        for k in range(16):
+            bound = delay - taps[k]
+            if k < code:
+                high[k % 2] = min(high[k % 2], bound)
+            else:
+                low[k % 2] = max(low[k % 2], bound)
+    offsets = []
+    for parity in (0, 1):
+        if not (np.isfinite(low[parity]) and np.isfinite(high[parity])):
+            raise LoopError("the TDC staircase leaves a flop offset unbounded")
+        if low[parity] > high[parity] + tolerance:
+            raise LoopError(f"the TDC staircase fits no offset of the {('even', 'odd')[parity]} flops, "
+                            f"bounds cross by {(low[parity] - high[parity]) * 1e12:.1f} ps")
+        offsets.append(0.5 * (low[parity] + high[parity]))
+    return [float(taps[k] + offsets[k % 2]) for k in range(16)], tuple(offsets)
 
 
 # ----------------------------------------------------------------------------
@@ -604,7 +655,8 @@ def write_tdc_deck(path, header, netlist, corner, wave, div_ramp):
         "set num_threads=1",
         f"tran 5p {stop:.6e} 0 10p",
         "set wr_singlescale",
-        f"wrdata {wave} v(ref) v(div) {' '.join(f'v({name})' for name in q)}",
+        f"wrdata {wave} v(ref) v(div) {' '.join(f'v({name})' for name in q)} "
+        f"{' '.join(f'v(xtdc.{name})' for name in TAP_NODES)}",
         ".endc",
         ".end",
     ]
@@ -675,12 +727,29 @@ def run_batch(deck, log):
         raise LoopError(f"{Path(deck).name}: {reason}")
 
 
+def tap_times(time, values, refs, vdd):
+    """Median delay from a reference edge to the first move of each tap (s)."""
+    found = np.full((refs.size, len(TAP_NODES)), np.nan)
+    for k, name in enumerate(TAP_NODES):
+        moves = np.sort(np.concatenate([measure.crossings(time, values[name], vdd / 2, "rise"),
+                                        measure.crossings(time, values[name], vdd / 2, "fall")]))
+        for i, ref in enumerate(refs):
+            later = moves[(moves > ref) & (moves < ref + TDC_PERIOD / 2)]
+            if later.size:
+                found[i, k] = later[0] - ref
+    seen = np.count_nonzero(np.isfinite(found), axis=0)
+    if np.any(seen < max(1, refs.size // 2)):
+        raise LoopError(f"tap {TAP_NODES[int(np.argmin(seen))]} moved after fewer than half the reference edges")
+    return np.nanmedian(found, axis=0)
+
+
 def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
+    """Tap delay tau, code centres, and the 16 thresholds with the flop offsets (even, odd)."""
     deck = folder / "tdc_steps.spice"
     wave = folder / "tdc_steps.txt"
     write_tdc_deck(deck, header, netlist, corner, wave, div_ramp)
     run_batch(deck, folder / "tdc_steps.log")
-    names = ["ref", "div"] + bits("q", 16)
+    names = ["ref", "div"] + bits("q", 16) + TAP_NODES
     time, values = measure.read_wrdata(wave, names, single_scale=True)
     refs = measure.crossings(time, values["ref"], vdd / 2, "rise")
     divs = measure.crossings(time, values["div"], vdd / 2, "rise")
@@ -694,7 +763,9 @@ def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
         code = sum(int(np.interp(sample, time, values[name]) > vdd / 2) for name in bits("q", 16))
         delays.append(t_div - t_ref)
         codes.append(code)
-    return fit_tdc(delays, codes)
+    tau, centre = fit_tdc(delays, codes)
+    thresholds, offsets = fit_thresholds(tap_times(time, values, refs, vdd), delays, codes)
+    return tau, centre, thresholds, offsets
 
 
 def start_low(values, vdd):
@@ -1247,11 +1318,14 @@ class Stopwatch:
         return self.now() - self.start
 
 
-def model_agreement(folder, codes, latency, tau, centre, result):
+def model_agreement(folder, codes, latency, tau, thresholds, result):
     """Agreement of the model's response to the same step, from the transistor run's phase and offset.
 
     The model takes the ring's gain and bend at the preset, the divider's
-    latency and the TDC's taps from this run's block measurements. The
+    latency and the TDC's 16 thresholds from this run's block measurements.
+    The thresholds are measured rather than spaced by tau, because the flops
+    that take a falling tap switch later than those that take a rising one,
+    so the bins alternate wide and narrow (67 and 16 ps at ss_1v71_125c). The
     scored run starts where the transistor run's reads before the step put
     the divider edge inside the lock code's bin. Runs at SPREAD_PHASES of
     the bin give the spread beside it.
@@ -1259,8 +1333,7 @@ def model_agreement(folder, codes, latency, tau, centre, result):
     import model
 
     curve = codes["curve"]
-    thresholds = model.tdc_thresholds(tau, centre)
-    params = {"latency": latency, "thresholds": thresholds, "tau": tau,
+    params = {"latency": latency, "thresholds": list(thresholds), "tau": tau,
               "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
               "bend": float(curve.coefficients[0])}
     start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds, READ_TOL)
@@ -1369,10 +1442,11 @@ def main(arguments):
             figures.update(divider["figures"])
             figures["cpu_divider_s"] = clock.lap()
             beat.stage = "measuring the TDC"
-            tau, centre = measure_tdc(folder, header, netlist, corner, vdd, ramp)
+            tau, centre, thresholds, offsets = measure_tdc(folder, header, netlist, corner, vdd, ramp)
             figures["cpu_tdc_s"] = clock.lap()
         write_start(folder, codes["coarse"], codes["fine"])
-        figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12})
+        figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12,
+                        "tdc_skew_ps": (offsets[1] - offsets[0]) * 1e12})
 
         if long_run:
             print(f"loop.py: blocks measured in {clock.total():.0f} CPU-s, band {codes['coarse']}, "
@@ -1408,7 +1482,7 @@ def main(arguments):
     status = 0
     if not long_run:
         try:
-            figures.update(model_agreement(folder / "model_step", codes, latency, tau, centre, result))
+            figures.update(model_agreement(folder / "model_step", codes, latency, tau, thresholds, result))
         except (LoopError, measure.MeasureError, ValueError) as failure:
             print(f"loop.py: {failure}", file=sys.stderr)
             status = 1

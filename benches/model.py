@@ -597,7 +597,7 @@ def measure_blocks(folder, header, netlist, corner, vdd, own_temp, rig):
     for temp in sorted({TEMP_LOW, 27.0, TEMP_HIGH} - {own_temp}):
         mids[temp] = mid_code_bands(rig, temp, own)
     divider = loop.measure_divider(folder, header, netlist, corner, vdd)
-    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
+    tau, centre, _, _ = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
     return {"own": own, "mids": mids, "latency": divider["latency"], "divider": divider["figures"], "tau": tau,
             "thresholds": tdc_thresholds(tau, centre)}
 

@@ -246,6 +246,87 @@ def test_tdc_fit_out_of_range_raises():
 
 
 # ----------------------------------------------------------------------------
+# TDC thresholds from the tap times
+# ----------------------------------------------------------------------------
+
+TAPS_AT = 80e-12 + 40e-12 * np.arange(16)
+
+
+def flop_staircase(offsets, step=5e-12):
+    thresholds = TAPS_AT + np.where(np.arange(16) % 2, offsets[1], offsets[0])
+    delays = np.arange(-300e-12, 700e-12, step)
+    codes = np.array([np.count_nonzero(delay >= thresholds) for delay in delays])
+    return thresholds, delays, codes
+
+
+@pytest.mark.parametrize("offsets", [(-250e-12, -225e-12), (-225e-12, -250e-12)])
+def test_thresholds_from_taps_and_staircase(offsets):
+    truth, delays, codes = flop_staircase(offsets)
+    thresholds, found = loop.fit_thresholds(TAPS_AT, delays, codes)
+    assert found == pytest.approx(offsets, abs=3e-12)
+    assert thresholds == pytest.approx(list(truth), abs=3e-12)
+    widths = np.diff(thresholds)
+    assert widths[0] == pytest.approx(40e-12 + offsets[1] - offsets[0], abs=6e-12)
+
+
+def test_thresholds_with_equal_offsets_are_tau_apart():
+    _, delays, codes = flop_staircase((-240e-12, -240e-12))
+    thresholds, _ = loop.fit_thresholds(TAPS_AT, delays, codes)
+    assert np.diff(thresholds) == pytest.approx(np.full(15, 40e-12), abs=6e-12)
+
+
+def test_thresholds_fail_on_garbled_input():
+    _, delays, codes = flop_staircase((-250e-12, -225e-12))
+    broken = TAPS_AT.copy()
+    broken[3] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.fit_thresholds(broken, delays, codes)
+    with pytest.raises(loop.LoopError):
+        loop.fit_thresholds(TAPS_AT[::-1], delays, codes)
+    with pytest.raises(loop.LoopError):
+        loop.fit_thresholds(TAPS_AT[:15], delays, codes)
+    with pytest.raises(loop.LoopError):
+        loop.fit_thresholds(TAPS_AT, delays, 16 - codes)
+    with pytest.raises(loop.LoopError, match="unbounded"):
+        loop.fit_thresholds(TAPS_AT, delays[:3], codes[:3])
+
+
+def test_thresholds_fail_when_taps_and_staircase_disagree():
+    # taps 40 ps apart against a staircase of 60 ps bins
+    delays = np.arange(-300e-12, 700e-12, 5e-12)
+    codes = np.clip(np.floor((delays + 150e-12) / 60e-12), 0, 16)
+    with pytest.raises(loop.LoopError, match="fits no offset"):
+        loop.fit_thresholds(TAPS_AT, delays, codes)
+
+
+def tap_waves(moved):
+    """Reference edges every 2 ns and taps that move at the given delays after each, alternating in sense."""
+    time = np.arange(0, 8e-9, 1e-12)
+    phase = np.mod(time - 0.5e-9, 2e-9)
+    values = {"ref": np.where(phase < 1e-9, 1.8, 0.0)}
+    for k, name in enumerate(loop.TAP_NODES):
+        high = (phase >= moved[k]) & (phase < 1e-9 + moved[k])
+        values[name] = np.where(high ^ bool(k % 2), 1.8, 0.0)
+    return time, values
+
+
+def test_tap_times_known_delays():
+    moved = 90e-12 + 41e-12 * np.arange(16)
+    time, values = tap_waves(moved)
+    refs = measure.crossings(time, values["ref"], 0.9, "rise")
+    found = loop.tap_times(time, values, refs, 1.8)
+    assert found == pytest.approx(moved, abs=2e-12)
+
+
+def test_tap_times_missing_tap_fails():
+    time, values = tap_waves(90e-12 + 41e-12 * np.arange(16))
+    values["tap_7"] = np.zeros_like(time)
+    refs = measure.crossings(time, values["ref"], 0.9, "rise")
+    with pytest.raises(loop.LoopError, match="tap_7"):
+        loop.tap_times(time, values, refs, 1.8)
+
+
+# ----------------------------------------------------------------------------
 # Divider release and alignment
 # ----------------------------------------------------------------------------
 
@@ -911,18 +992,19 @@ TDC_SHIFT  = 71e-12
 TRUE_PHASE = 0.2
 
 
-def model_thresholds(shift=0.0):
-    return [60e-12 + (k + 0.5) * TAU_TDC + shift for k in range(16)]
+def model_thresholds(shift=0.0, skew=0.0):
+    """Thresholds tau apart, or with the odd flops skew later, as the loop's TDC has them."""
+    return [60e-12 + (k + 0.5) * TAU_TDC + shift + (skew if k % 2 else 0.0) for k in range(16)]
 
 
-def model_as_transistors(folder, alpha, offset_hz, phase=TRUE_PHASE):
+def model_as_transistors(folder, alpha, offset_hz, phase=TRUE_PHASE, skew=0.0):
     """Step record of a model run standing in for the transistors, with the reads of an alignment.
 
     The alignment read codes 7 and 9 just outside the bin that the loop
     cycles before the step sit in, as the bench's code checks do.
     """
     import model
-    thresholds = model_thresholds(TDC_SHIFT)
+    thresholds = model_thresholds(TDC_SHIFT, skew)
     params = {"latency": 150e-12, "alpha": alpha, "thresholds": thresholds}
     after = loop.CYCLES_SHORT - loop.CYCLES_BEFORE
     step = model.phase_step(params, folder, loop.DIVIDE, 14, 900, offset_hz, STEP, loop.CYCLES_BEFORE, after,
@@ -935,9 +1017,8 @@ def model_as_transistors(folder, alpha, offset_hz, phase=TRUE_PHASE):
             "before_codes": np.concatenate(([7, 9], step["codes"][:first]))}
 
 
-def agreement(folder, result):
-    return loop.model_agreement(folder, ring_codes(), 150e-12, TAU_TDC, lambda code: 60e-12 + code * TAU_TDC,
-                                result)
+def agreement(folder, result, skew=0.0):
+    return loop.model_agreement(folder, ring_codes(), 150e-12, TAU_TDC, model_thresholds(0.0, skew), result)
 
 
 def test_transistor_stand_in_starts_where_asked(tmp_path):
@@ -965,6 +1046,14 @@ def test_model_agreement_follows_the_phase(tmp_path, phase):
     found = agreement(tmp_path / "model", result)
     assert found["cycles_start_phase"] == pytest.approx(phase, abs=0.01)
     assert found["agreement_pct"] == pytest.approx(0, abs=1)
+
+
+def test_model_agreement_takes_alternating_bins(tmp_path):
+    # bins of 1.5 and 0.5 tau, as the TDC's flops give them at ss
+    skew = 0.5 * TAU_TDC
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3, phase=0.5, skew=skew)
+    assert agreement(tmp_path / "same", result, skew)["agreement_pct"] == pytest.approx(0, abs=1)
+    assert agreement(tmp_path / "even", result)["agreement_pct"] > 5
 
 
 @pytest.mark.parametrize("alpha", [0.715e-4, 2.86e-4])
