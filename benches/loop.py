@@ -36,11 +36,15 @@ HOLD_CLOSE     = 45e-9
 
 # The warm start is written once the logic's 16-cycle wait after reset has
 # ended, so the loop closes on the next cycle, and the alignment moves with it.
+# The alignment stops two cycles before that, so that five code checks fit
+# ahead of the loop: the TDC's bins alternate near 70 and 13 ps at ss, and
+# four reads are needed to place the divider edge within the middle half of
+# a narrow bin.
 IDLE_CYCLES    = 12
-ALIGN_STOP     = 62e-9 + IDLE_CYCLES * REF_PERIOD
+ALIGN_STOP     = 62e-9 + (IDLE_CYCLES - 2) * REF_PERIOD
 SETTLE_WINDOW  = 14e-9
 HANDOVER       = REF_DELAY + REF_PERIOD / 2 + (IDLE_CYCLES + 6.25) * REF_PERIOD
-CODE_CHECKS    = 3
+CODE_CHECKS    = 5
 LOCK_CODE      = 8
 START_ERROR    = 7
 STEP_ERROR     = -4
@@ -391,6 +395,40 @@ def ring_period(ring, start, stop):
     k = np.arange(inside.size)
     period, _ = np.polyfit(k, inside, 1)
     return float(period), float(inside[-1])
+
+
+def best_aim(delays, reads, thresholds, code, final, step=0.25e-12):
+    """Delay (s) at which the next read of the alignment should come, or None.
+
+    The reads so far bound the offset between the given thresholds and the
+    loop's own TDC (measure.offset_range), or the last read alone does when
+    they disagree. Before the last check the next read is aimed where the
+    widest offset range that any code read there leaves is narrowest, nearest
+    the middle of code's bin among equals. At the last check it is aimed at
+    the middle of code's bin at the middle of the range. None when the reads
+    leave the offset unbounded.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if not 1 <= code < thresholds.size:
+        raise LoopError(f"code {code} has no bin with two edges")
+    low, high = measure.offset_range(delays, reads, thresholds)
+    if low > high:
+        low, high = measure.offset_range(delays[-1:], reads[-1:], thresholds)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        return None
+    middle = 0.5 * (thresholds[code - 1] + thresholds[code])
+    if final:
+        return float(middle + 0.5 * (low + high))
+    edges = np.concatenate(([-np.inf], thresholds, [np.inf]))
+    best, aim = np.inf, None
+    for delay in np.arange(thresholds[0] + low, thresholds[-1] + high + step, step):
+        # the offsets under which each code is read at this delay
+        widths = np.minimum(delay - edges[:-1], high) - np.maximum(delay - edges[1:], low)
+        worst = float(np.max(widths))
+        near = aim is None or abs(delay - middle - 0.5 * (low + high)) < abs(aim - middle - 0.5 * (low + high))
+        if worst < best - 1e-16 or (worst < best + 1e-16 and near):
+            best, aim = worst, float(delay)
+    return aim
 
 
 def plan_alignment(last_ring, period, last_ref, count, latency, target, earliest):
@@ -952,17 +990,21 @@ class WarmStart:
         points = " ".join(f"{t:.6e} {self.vdd if v == '{vdd}' else v:g}" for t, v in hold_pwl(release))
         self.session.command(f"alter @vhold[pwl] = [ {points} ]")
 
-    def align(self, code, target, tau):
+    def align(self, code, target, tau, thresholds=None):
         """Put the first div edge after the release target after a reference edge, so that it reads code.
 
         The first stop, with the ring settled at the presets and the divider
         held, finds the divider's count and latency from an earlier release,
         moves the reference by less than a ring period and sets the release.
         The second stop, in the low phase before that reference edge, corrects
-        the reference for the ring's drift since the first. Up to CODE_CHECKS
-        further stops, a cycle apart, move the reference by the code that the
-        logic read, because the TDC bench's edges are not the divider's own.
-        The last of them comes before the first code that the filter uses.
+        the reference for the ring's drift since the first. CODE_CHECKS
+        further stops, a cycle apart, move the reference by what the logic
+        read, because the TDC bench's edges are not the divider's own. With
+        the TDC's thresholds given, each read narrows the offset between the
+        bench's thresholds and the loop's TDC and the next read is aimed by
+        best_aim, the last into the middle of code's bin; without them the
+        reference moves by whole codes of tau until code is read. The last
+        stop comes before the first code that the filter uses.
         """
         stopped = self.run_to(f"v(clock_us) > {ALIGN_STOP * 1e6:.6f}")
         time, values, trace = self.dump()
@@ -1001,7 +1043,9 @@ class WarmStart:
         self.shift_reference(div_edge - target - ref_edge)
 
         # code corrections from the middle of the next low phases, until the
-        # code read is the one wanted or the loop is about to use it
+        # loop is about to use the code
+        drift = DIVIDE * period - REF_PERIOD
+        delays, reads = [], []
         for cycle in range(CODE_CHECKS):
             stopped = self.run_to(f"v(clock_us) > {(ref_edge + (0.75 + cycle) * REF_PERIOD) * 1e6:.6f}")
             time, values, trace = self.dump()
@@ -1010,9 +1054,20 @@ class WarmStart:
                 raise LoopError("the logic read no TDC code before the loop closed")
             if cycle == 0:
                 first_read = read
-            if read == code:
+            aim = None
+            if thresholds is not None:
+                refs = measure.crossings(time, values["ref"], self.vdd / 2, "rise")
+                divs = measure.crossings(time, values["div"], self.vdd / 2, "rise")
+                edge = refs[np.argmin(np.abs(refs - (stopped - 0.75 * REF_PERIOD)))]
+                delays.append(float(paired_edges([edge], divs)[0] - edge))
+                reads.append(read)
+                aim = best_aim(delays, reads, thresholds, code, final=cycle == CODE_CHECKS - 1)
+            if aim is not None:
+                self.shift_reference(delays[-1] + drift - aim)
+            elif read == code:
                 break
-            self.shift_reference((read - code) * tau)
+            else:
+                self.shift_reference((read - code) * tau)
         self.plan = {"ring_mhz": 1e-6 / period, "count": count, "latency": latency,
                      "shift": self.ref_delay - REF_DELAY, "first_div": div_edge, "first_code": first_read}
         return self.plan
@@ -1111,14 +1166,14 @@ def judge_lock(loop, edges):
     return result
 
 
-def transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=False):
+def transistor_run(folder, header, netlist, corner, vdd, centre, tau, thresholds=None, long_run=False):
     """Transistor warm start: ten cycles across a reference step, or until lock plus CYCLES_AFTER."""
     deck = folder / ("transistor_long.spice" if long_run else "transistor.spice")
     write_deck(deck, "transistor", header, netlist, corner)
     run = WarmStart(folder, "transistor", deck, vdd, report=PROGRESS_STEP if long_run else None)
     try:
         code = LOCK_CODE + (START_ERROR if long_run else 0)
-        plan = run.align(code, centre(code), tau)
+        plan = run.align(code, centre(code), tau, thresholds)
         if long_run:
             run.run_to("v(locked_trace) > 0.5")
             end = run.now() + (CYCLES_AFTER + 2) * REF_PERIOD
@@ -1451,7 +1506,7 @@ def main(arguments):
         if long_run:
             print(f"loop.py: blocks measured in {clock.total():.0f} CPU-s, band {codes['coarse']}, "
                   f"fine {codes['fine']}, tau {tau * 1e12:.2f} ps", file=sys.stderr, flush=True)
-            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, long_run=True)
+            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, thresholds, long_run=True)
             figures["cpu_transistor_s"] = clock.lap()
             write_traces(folder / "loop_trace.csv", result)
             figures.update({"locked": result["locked"], "start_code": result["start_code"],
@@ -1461,7 +1516,7 @@ def main(arguments):
             settle = settling_run(folder, header, netlist, corner, vdd, fitted, centre(LOCK_CODE + START_ERROR), tau)
             figures["cpu_settling_s"] = clock.lap()
             write_traces(folder / "settling_trace.csv", settle)
-            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau)
+            result = transistor_run(folder, header, netlist, corner, vdd, centre, tau, thresholds)
             figures["cpu_transistor_s"] = clock.lap()
             write_traces(folder / "transistor_trace.csv", result)
             write_step(folder / "step_edges.csv", result)

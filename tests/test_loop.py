@@ -524,6 +524,49 @@ def test_alignment_lands_div_edge(target, last_ring):
     assert min(abs(ring - release)) == pytest.approx(RING / 2, rel=1e-6)
 
 
+# bins of 70 and 13 ps, as the TDC bench measured them at ss_1v71_125c
+ALTERNATING = 1e-12 * np.array([-166.9, -96.6, -83.3, -13.1, 0.3, 70.5, 83.9, 154.1,
+                                167.4, 237.7, 251.1, 321.4, 334.6, 405.0, 418.5, 488.8])
+
+
+def aligned_phase(thresholds, offset, first, checks, noise=0.0, seed=3):
+    """Phase inside the lock code's bin of the loop's TDC after the alignment's checks."""
+    generator = np.random.default_rng(seed)
+    delay, delays, reads = first, [], []
+    for cycle in range(checks):
+        delays.append(delay)
+        reads.append(int(np.count_nonzero(delay > thresholds + offset)))
+        aim = loop.best_aim(delays, reads, thresholds, loop.LOCK_CODE, final=cycle == checks - 1)
+        delay = aim + generator.normal(0.0, noise)
+    lower = thresholds[loop.LOCK_CODE - 1] + offset
+    return (delay - lower) / (thresholds[loop.LOCK_CODE] - thresholds[loop.LOCK_CODE - 1])
+
+
+@pytest.mark.parametrize("offset", [-97e-12, -31e-12, 12e-12, 58e-12, 113e-12])
+@pytest.mark.parametrize("first", [40e-12, 190e-12])
+def test_alignment_checks_centre_a_narrow_bin(offset, first):
+    phase = aligned_phase(ALTERNATING, offset, first, loop.CODE_CHECKS, noise=0.7e-12)
+    assert 0.25 < phase < 0.75
+
+
+def test_alignment_checks_centre_equal_bins():
+    thresholds = 40e-12 * np.arange(16)
+    assert aligned_phase(thresholds, 23e-12, 100e-12, loop.CODE_CHECKS) == pytest.approx(0.5, abs=0.1)
+
+
+def test_alignment_aim_without_bounds_is_none():
+    assert loop.best_aim([900e-12], [16], ALTERNATING, loop.LOCK_CODE, final=False) is None
+    with pytest.raises(loop.LoopError):
+        loop.best_aim([100e-12], [5], ALTERNATING, 16, final=True)
+
+
+def test_alignment_aim_takes_the_last_read_when_reads_disagree():
+    aim = loop.best_aim([0.0, 0.0], [3, 12], ALTERNATING, loop.LOCK_CODE, final=True)
+    low, high = measure.offset_range([0.0], [12], ALTERNATING)
+    middle = 0.5 * (ALTERNATING[7] + ALTERNATING[8])
+    assert aim == pytest.approx(middle + 0.5 * (low + high))
+
+
 def test_alignment_needs_a_count():
     with pytest.raises(loop.LoopError):
         loop.plan_alignment(100e-9, RING, 105e-9, 0, 400e-12, 300e-12, 123e-9)
