@@ -1380,10 +1380,10 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
     latency and the TDC's 16 thresholds from this run's block measurements.
     The thresholds are measured rather than spaced by tau, because the flops
     that take a falling tap switch later than those that take a rising one,
-    so the bins alternate wide and narrow (67 and 16 ps at ss_1v71_125c). The
+    so the bins alternate wide and narrow (70 and 13 ps at ss_1v71_125c). The
     scored run starts where the transistor run's reads before the step put
-    the divider edge inside the lock code's bin. Runs at SPREAD_PHASES of
-    the bin give the spread beside it.
+    the divider edge, given in widths of the lock code's bin above its lower
+    edge. Runs at SPREAD_PHASES of the bin give the spread beside it.
     """
     import model
 
@@ -1395,7 +1395,10 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
     if start["misfit"] > MISFIT_BINS * tau:
         raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
                         f"{start['misfit'] * 1e12:.1f} ps")
-    measured = start["phase"] + start["code"] - LOCK_CODE
+    code = start["code"]
+    measured = lock_phase(thresholds[code - 1] + start["phase"] * (thresholds[code] - thresholds[code - 1]),
+                          thresholds)
+    lock_width = thresholds[LOCK_CODE] - thresholds[LOCK_CODE - 1]
     after = CYCLES_SHORT - CYCLES_BEFORE
     scores = []
     for index, phase in enumerate((measured, *SPREAD_PHASES)):
@@ -1407,8 +1410,9 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
             raise LoopError(f"model phase step: {failure}") from None
         first = step["step_index"]
         own = model_phase(step, thresholds)
-        if abs(own - phase) > PHASE_TOL:
-            raise LoopError(f"model started {own:.3f} bins into the lock code's bin, {phase:.3f} asked")
+        if abs(own - phase) * lock_width > PHASE_TOL * tau:
+            raise LoopError(f"model started {own:.3f} lock bins above the lock code's lower edge, "
+                            f"{phase:.3f} asked")
         scores.append(measure.step_agreement_pct(result["step_refs"], result["step_divs"],
                                                  step["ref_edges"][first:], step["div_edges"][first:],
                                                  REF_PERIOD, after))
@@ -1417,12 +1421,16 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
             "cycles_phase_misfit_ps": start["misfit"] * 1e12}
 
 
+def lock_phase(delay, thresholds):
+    """Widths of the lock code's bin by which a delay lies above that bin's lower edge."""
+    lower, upper = thresholds[LOCK_CODE - 1], thresholds[LOCK_CODE]
+    return float((delay - lower) / (upper - lower))
+
+
 def model_phase(step, thresholds):
-    """Bins above the lower edge of the lock code's bin at the model's last read before the step."""
+    """Lock bins above the lower edge of the lock code's bin at the model's last read before the step."""
     last = step["step_index"] - 1
-    code = int(step["codes"][last])
-    delay = step["div_edges"][last] - step["ref_edges"][last]
-    return measure.bin_phase(delay, code, thresholds) + code - LOCK_CODE
+    return lock_phase(step["div_edges"][last] - step["ref_edges"][last], thresholds)
 
 
 class Heartbeat:

@@ -276,20 +276,20 @@ def phase_step(params, folder, divide, band, fine, offset_hz, step_s, cycles_bef
 
     params holds latency (s), thresholds (16 tap thresholds, s) and alpha, and
     may hold bend (MHz a code squared). The ring runs at N*f_ref + offset_hz
-    at the fine preset, and the divider edge starts start_phase bins above
-    the lower edge of the lock code's bin. Returns ref_edges and div_edges
-    (s), codes and fines, one a cycle from the first loop cycle on, and
-    step_index.
+    at the fine preset, and the divider edge starts start_phase widths of
+    the lock code's bin above its lower edge, inside that bin or one of its
+    two neighbours. Returns ref_edges and div_edges (s), codes and fines, one
+    a cycle from the first loop cycle on, and step_index.
     """
     if not (12 <= divide <= 16) or cycles_before < 1 or cycles_after < 1:
         raise ModelError("divide 12 to 16 and at least one cycle each side of the step")
-    if not (math.isfinite(start_phase) and -1.0 <= start_phase <= 2.0):
-        raise ModelError(f"start phase {start_phase} outside the lock code's bin and its neighbours")
     table = {int(band): warm_table(params, divide, fine, offset_hz)}
 
     thresholds = np.asarray(params["thresholds"], dtype=float)
     lower = thresholds[LOCK_CODE - 1]
     lock_delay = lower + start_phase * (thresholds[LOCK_CODE] - lower)
+    if not (math.isfinite(lock_delay) and thresholds[LOCK_CODE - 2] <= lock_delay <= thresholds[LOCK_CODE + 1]):
+        raise ModelError(f"start phase {start_phase} outside the lock code's bin and its neighbours")
     delta = float(params["latency"]) / T_REF
 
     # The warm start closes the loop at a fixed edge, so the step edge is

@@ -1099,6 +1099,15 @@ def test_model_agreement_takes_alternating_bins(tmp_path):
     assert agreement(tmp_path / "even", result)["agreement_pct"] > 5
 
 
+def test_model_agreement_from_the_wide_bin_below_a_narrow_lock_bin(tmp_path):
+    # lock bin 0.5 tau, bin 7 below it 1.5 tau: the start lies in the middle of bin 7
+    skew = 0.5 * TAU_TDC
+    result = model_as_transistors(tmp_path / "cycles", 1.43e-4, 120e3, phase=-1.5, skew=skew)
+    found = agreement(tmp_path / "model", result, skew)
+    assert found["cycles_start_phase"] == pytest.approx(-1.5, abs=0.05)
+    assert found["agreement_pct"] == pytest.approx(0, abs=1)
+
+
 @pytest.mark.parametrize("alpha", [0.715e-4, 2.86e-4])
 def test_model_agreement_sees_half_or_twice_the_gain(tmp_path, alpha):
     result = model_as_transistors(tmp_path / "cycles", alpha, 120e3)
