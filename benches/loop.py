@@ -77,6 +77,7 @@ FREE_CYCLES    = 48
 # start phases in TDC bins
 SPREAD_PHASES  = (1 / 6, 1 / 2, 5 / 6)
 PHASE_TOL      = 0.02
+AFTER_READS    = 2
 MISFIT_BINS    = 0.5
 
 # Linear and cubic interpolation of the transistor run's crossings differ by
@@ -1391,7 +1392,12 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
     params = {"latency": latency, "thresholds": list(thresholds), "tau": tau,
               "alpha": float(curve.slope(codes["fine"]) / curve(codes["fine"])),
               "bend": float(curve.coefficients[0])}
-    start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds, READ_TOL)
+    # The reads at the stepped edge and the one after it come before the
+    # loop's answer reaches the ring, so they bound the offset too.
+    after = (np.asarray(result["step_divs"][:AFTER_READS]) - np.asarray(result["step_refs"][:AFTER_READS]),
+             np.asarray(result["codes"][CYCLES_BEFORE:CYCLES_BEFORE + AFTER_READS]))
+    start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds, READ_TOL,
+                                after=after)
     if start["misfit"] > MISFIT_BINS * tau:
         raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
                         f"{start['misfit'] * 1e12:.1f} ps")

@@ -352,7 +352,7 @@ def bin_phase(delay, code, thresholds, offset=0.0):
     return float((delay - lower) / (thresholds[code] - thresholds[code - 1]))
 
 
-def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
+def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01, after=None):
     """Phase of the last read before a step inside the bin of its code, with the run's own bins.
 
     delays (s) and codes are the TDC reads before the step in time order,
@@ -363,9 +363,11 @@ def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
     misfit. Earlier reads that lie more than tolerance (s) outside their
     bins even there show that the bins moved between them and the loop
     cycles, so the offset is then the middle of the held bounds alone.
-    Returns code, phase (bins above the lower edge of that code's bin, kept
-    margin inside it), offset (s) and misfit (s, the largest distance of a
-    read outside its bin at the offset that fits every read best).
+    after holds (delays, codes) of reads after the step that the loop's
+    answer to it has not reached yet, which bound the offset with the held
+    reads. Returns code, phase (bins above the lower edge of that code's bin,
+    kept margin inside it), offset (s) and misfit (s, the largest distance
+    of a read outside its bin at the offset that fits every read best).
     """
     delays, codes, thresholds = _check_reads(delays, codes, thresholds)
     if not 1 <= held <= delays.size:
@@ -373,7 +375,10 @@ def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
     code = int(codes[-1])
     if not 1 <= code < CODE_MAX:
         raise MeasureError(f"the last read before the step is code {code}, outside the TDC's range")
-    held_low, held_high = offset_range(delays[-held:], codes[-held:], thresholds)
+    later_delays, later_codes, _ = _check_reads(*(after if after is not None else ([], [])), thresholds)
+    bound_delays = np.concatenate((delays[-held:], later_delays))
+    bound_codes = np.concatenate((codes[-held:], later_codes)).astype(int)
+    held_low, held_high = offset_range(bound_delays, bound_codes, thresholds)
     if not (math.isfinite(held_low) and math.isfinite(held_high)):
         raise MeasureError("the held reads include a code outside the TDC's range")
     early_low, early_high = offset_range(delays[:-held], codes[:-held], thresholds)
@@ -386,7 +391,8 @@ def start_phase(delays, codes, held, thresholds, tolerance=0.0, margin=0.01):
         fit = 0.5 * (low + high)
     else:
         fit = float(np.clip(0.5 * (early_low + early_high), held_low, held_high))
-    worst = misfit(delays, codes, thresholds, fit)
+    worst = misfit(np.concatenate((delays, later_delays)), np.concatenate((codes, later_codes)).astype(int),
+                   thresholds, fit)
     offset = fit if worst <= tolerance else held_middle
 
     # A model started on a threshold reads the code below it.

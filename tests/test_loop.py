@@ -1056,6 +1056,7 @@ def model_as_transistors(folder, alpha, offset_hz, phase=TRUE_PHASE, skew=0.0):
     held = step["div_edges"][:first] - step["ref_edges"][:first]
     checks = [thresholds[7] - 0.002 * TAU_TDC, thresholds[8] + 0.002 * TAU_TDC]
     return {"offset_hz": offset_hz, "step_refs": step["ref_edges"][first:], "step_divs": step["div_edges"][first:],
+            "codes": step["codes"],
             "before_delays": np.concatenate((checks, held)),
             "before_codes": np.concatenate(([7, 9], step["codes"][:first]))}
 

@@ -430,6 +430,21 @@ def test_start_phase_without_alignment_reads_centres_the_held_reads():
     assert found["phase"] == pytest.approx(0.49, abs=1e-6)
 
 
+def test_start_phase_bounded_by_reads_after_the_step():
+    # held reads alone centre the phase; a read 4.5 tau earlier in delay
+    # that reads code 4 puts the edge in the upper half of the lock bin,
+    # and one that reads code 3 in the lower half
+    delays, codes = reads(0.8)
+    alone = measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS)
+    assert alone["phase"] == pytest.approx(0.49, abs=0.02)
+    upper = measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS, after=([delays[-1] - 4.5 * TAU], [4]))
+    assert upper["phase"] == pytest.approx(0.75, abs=0.02)
+    lower = measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS, after=([delays[-1] - 4.5 * TAU], [3]))
+    assert lower["phase"] == pytest.approx(0.25, abs=0.02)
+    with pytest.raises(MeasureError):
+        measure.start_phase(delays[2:], codes[2:], 2, THRESHOLDS, after=([1e-10], [17]))
+
+
 def test_start_phase_from_the_held_reads_when_the_bins_moved():
     # an alignment read of 7 above the held reads fits no bins that also
     # fit them, so the held reads alone place the phase
