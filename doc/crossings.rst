@@ -120,9 +120,10 @@ ff_1v71_125c_rclow (at most 522 MHz at ff).
 The DCO is now drawn, and ``make crossings`` runs its bench on the extracted
 layout (``build/layout/dco_extracted.spice``) with the schematic bias cell.
 The table above still holds the schematic sweep. The table below gives the
-DCO's four runs on the extracted layout, made with ``benches/run_corner.sh``
-on commit a4d640a, four at a time beside other runs, in 104 to 113
-CPU-seconds each.
+DCO's four runs on the extracted layout of commit 2b6ffca, where the fine
+bank's control lines enter from the top edge (failure note 2.28), made with
+``benches/run_corner.sh`` on commit 9113ba5, two at a time beside other
+runs, in 114 to 169 CPU-seconds each.
 
 .. list-table::
    :header-rows: 1
@@ -135,34 +136,35 @@ CPU-seconds each.
      - tt_1v80_27c_rchigh
    * - band_low_mhz
      - <= 600
-     - 164.6
-     - 373.4
-     - 353.8
-     - 188
+     - 171.7
+     - 387.8
+     - 364.4
+     - 195.4
    * - band_high_mhz
      - >= 800
-     - 1133
-     - 1768
-     - 1674
-     - 1405
+     - 1152
+     - 1788
+     - 1690
+     - 1430
    * - band_overlap_pct
      - >= 25
-     - 88.73
-     - 78.87
-     - 83.72
-     - 87.61
+     - 87.94
+     - 77.52
+     - 82.84
+     - 87.13
    * - fine_step_khz
      - <= 250
-     - 278.1
-     - 174.2
-     - 188.4
-     - 227.3
+     - 220.7
+     - 163.3
+     - 184.6
+     - 222
 
-The range and overlap hold at every crossing. Band 0 at fine code 2047 gives
-1133 MHz at ss_1v71_m40c_rchigh (at least 965 MHz at ss), and band 63 at
-fine code 1024 gives 464.8 MHz at ff_1v71_125c_rclow (at most 522 MHz at
-ff). The largest fine step at ss_1v71_m40c_rchigh is 278.1 kHz, against
-205.9 kHz in the schematic sweep (section 4).
+The range, overlap and fine step hold at every crossing. Band 0 at fine code
+2047 gives 1152 MHz at ss_1v71_m40c_rchigh (at least 965 MHz at ss), and band
+63 at fine code 1024 gives 476.6 MHz at ff_1v71_125c_rclow (at most 522 MHz at
+ff). The first drawing, on commit a4d640a, gave a largest fine step of
+278.1 kHz at ss_1v71_m40c_rchigh; its control lines crossed the bank's sink
+nodes (section 4).
 
 4 Misses
 ========
@@ -193,12 +195,10 @@ target at a crossing, with what was done about it.
      - listed as pending
    * - dco
      - ss_1v71_m40c_rchigh
-     - largest fine step 278.1 kHz on the extracted layout. The sign-off
-       corner ss_1v71_125c has the same supply and passives, and its dco
-       bench over -40, 27 and 125 C gave 220.5 kHz on the same netlist, so
-       the run at the crossing's own temperature finds a step that the
-       corner's run does not; the cause has not been found
-     - listed as pending
+     - largest fine step 278.1 kHz on the first extracted layout (commit
+       a4d640a), where the control lines crossed the fine bank's sink nodes
+       and filtered gate lines (failure note 2.28)
+     - mended in the layout: 220.7 kHz on commit 2b6ffca, kept as a row
    * - averager
      - every crossing
      - the bench placed the comparator with the ports it had before the zero

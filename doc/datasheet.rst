@@ -243,10 +243,15 @@ The ring sits at the top left with the three banks stacked to its right, so
 that each node's jog to its bank is under 40 um. The fine bias, the units and
 the binary bits form a row below, and the six static lines (``pctrl``,
 ``pdump``, ``nbf``, ``nfb``, ``nfa``, ``ncas``) run in a channel between the
-rows. The supplies come from two metal5 rings through metal4 verticals
+rows. The units and the binary bits are placed against the channel, and their
+37 control lines enter them from the top and rise on metal3 over the free
+area to the cell's top edge, where the ports are. A control line therefore
+crosses no long device, cascode source or filtered bias line of the banks,
+whose charge from a switching edge would take tens of ns to drain (failure
+note 2.28). The supplies come from two metal5 rings through metal4 verticals
 between the parts. The fine bias is about four times as tall as the other
-parts of its row, and the area right of the banks is left empty, so the
-cell is not compact.
+parts of its row, and the areas below the banks and right of the ring are
+left empty, so the cell is not compact.
 
 ``signoff run signoff/dco.toml`` judges the drawn block alone: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS with netgen, and the
@@ -326,9 +331,13 @@ flip-flops, outside the timed path. The table below gives the figures of
      - 59
      - 72
 
-The thresholds alternate in spacing (about 45 and 20 ps at tt), because the
-flip-flops sample a falling input about 14 ps later than a rising one. The
-loop bench and the model take every threshold from this bench.
+The thresholds alternate in spacing, because the flip-flops sample a falling
+tap later than a rising one. The loop bench's TDC run, with the tap nodes
+saved and two flip-flop offsets fitted to its staircase, gives bins near 59
+and 6 ps at tt, 70 and 13 ps at ss and 44 and 9 ps at ff, the lock code's
+bin being a narrow one (failure note 5.23, design review TL4). The loop
+bench's agreement run takes these 16 thresholds. The model bench still
+spaces its thresholds by tau (design review TL3).
 
 2.4 Divider
 -----------

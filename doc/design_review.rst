@@ -443,12 +443,16 @@ yet" stands in ``signoff/pending``.
      - serious
      - Bandwidth and peaking from the small-signal transfer of the sampled
        loop at the measured gains, and all 16 thresholds in the model.
-     - Not built yet.
+     - In part. The loop bench's agreement run takes the 16 thresholds from
+       the tap times and staircase of its own TDC run (failure note 5.23).
+       The model bench and the small-signal transfer are not built yet.
    * - TL4
      - The TDC's bins alternate near 45 and 20 ps at tt.
      - serious
      - Every bin within 25% of tau, the two lock bins within 10%.
-     - Not built yet.
+     - Not built yet. The loop bench's TDC run measures the bins near 59 and
+       6 ps at tt, 70 and 13 ps at ss and 44 and 9 ps at ff (failure note
+       5.23).
    * - TL5
      - The DCA moves its output duty 2.45 times its input duty at tt and 6.1
        times at ss, and ends at code 63 in 16 of 18 duty runs.
@@ -469,8 +473,9 @@ yet" stands in ``signoff/pending``.
      - moderate
      - Every figure from a named run, retaken when its block changes.
      - In part. The datasheet's DCO section and the README describe the
-       segmented bank and name the runs of their figures. The TDC and model
-       threshold claims wait on TL3 and TL4.
+       segmented bank and name the runs of their figures. The datasheet's
+       TDC section gives the bins that the loop bench measures, and says that
+       the model bench still spaces its thresholds by tau.
    * - TL8
      - N = 16 is written in five places of the loop bench, so no settling
        run exists at the other ratios.

@@ -1281,8 +1281,45 @@ The planted fault dco_segment_weight doubles segment unit 15 in
 carry bench runs on the extracted netlist, which is then no extraction of
 the patched cell, so in the whole CI run of commit dafd311 every sample gave
 no value and the fault was not caught as a miss of row
-dco_fine_step_mismatch. A fault that changes the unit in the drawing script
-as well is needed.
+dco_fine_step_mismatch. The patch now draws unit 15 at L = 10 um in both
+``cells/dco.sch`` and ``layout/dco_units.tcl``, and the fault's build draws
+and extracts the DCO again, so that the extracted netlist is an extraction
+of the patched cell.
+
+2.28 Control lines across the drawn banks
+-----------------------------------------
+
+In the first drawing the unit lines rose from the bottom edge of
+``dco_units`` over the gates of the long sinks and across the ``nfa``
+straps, and the fine lines rose from the bottom edge of ``dco_binary`` over
+the array, across its ``fsc`` and ``fsm`` tracks and beside their metal3
+trunks. The extracted netlist of commit a4d640a put 4.3 fF between each odd
+unit line and ``nfa`` (115 fF from all lines), 1.9 to 2.7 fF between each
+fine line and ``nfb``, and up to 1.1 fF between a fine line and the cascode
+source ``fsc`` of a bit. Each edge of a line then puts charge on a node that
+only a sink's own current drains, 9 nA for the fine LSB, so the bit that
+switched on delivered almost nothing for tens of ns, and ``nfa`` and
+``nfb``, behind their filters, kept their share for microseconds. A deck
+written for this check and not kept ran the DCO with the bias cell at tt,
+band 16, fine code 1152 stepped to 1150. On that netlist the ring fell
+0.94 MHz in the 20 ns after the step and came back to its static 0.24 MHz
+step over about 100 ns, with ``fsc1`` 20 mV high on average in the first
+20 ns and ``nfb`` 1.6 mV high. The schematic showed neither. In the loop
+this made the phase lag the code after the reference step (failure note
+5.22), and at ff the transistor cycles ran past their 55-minute limit.
+
+The unit and fine lines now enter their banks from the top edge and stop at
+their switches, and the top cell carries them up over the empty area to its
+own top edge. The units and the binary bits are placed against the channel,
+so that their bias pins reach it by stubs of 2 to 4 um and no bias stub
+runs beside a control line, which had put 7.9 fF between ``unit_16`` and
+``pctrl`` and 13.1 fF between ``fine_0`` and ``pdump`` in a trial with the
+banks at the bottom. The extraction of commit 2b6ffca has no capacitance
+between any control line and ``nfa``, ``fsc`` or ``fsm``, 0.24 fF at most to
+``nfb``, and the crossings of the ``pctrl`` and ``pdump`` lines inside the
+banks (0.27 to 0.5 fF and 0.42 to 0.8 fF a line). The same step deck gives
+a clean 0.22 MHz step with no dip, and the loop bench's transistor cycles
+at ff took 773 CPU-s.
 
 3 TDC
 =====
@@ -1956,21 +1993,69 @@ reference cycle less that of the first, in ps).
 On the extracted ring the phase first moves the wrong way for two cycles,
 and then at about half the rate that the same code change gives on the
 schematic, so the model, whose DCO follows its code at once, no longer
-tracks it. The DCO's own response is not slow. A deck written for this
-check and not kept ran the DCO with the bias cell at tt, band 16, from
-fine code 1150 to 1142 on both netlists, and ``pctrl`` settled within
-about 10 ns in both, with the ring period 0.13% longer 130 ns later, which
-is the static gain. The wrong-way start is therefore not yet explained.
-The extracted run locks at band 16 and the schematic one at band 24, and
-the extracted run's lock sits at TDC code 7 before the step, where the
-schematic run sits at 8. The row is a row once met, so it fails CI until
-the cause is found and mended.
+tracks it. A first deck that stepped the DCO from fine code 1150 to 1142
+and looked at ``pctrl`` alone found it settled within about 10 ns, and the
+ring period 130 ns later at its static value. The ring's frequency in each
+10 ns of the loop run showed the cause: after every code change it first
+overshot downwards, by 0.97 MHz for the change from 1152 to 1150, and then
+crept back over 50 to 100 ns, and the ring at the presets ran 0.96 MHz fast
+of the dco bench's figure. The control lines of the drawn fine bank put
+charge on the bank's own sink nodes and filtered gate lines at every edge
+(failure note 2.28).
 
 In the whole CI run of commit dafd311 the loop bench at ff_1v89_m40c did not
 finish. Its transistor cycles on the extracted ring ran for over 46
 CPU-minutes without writing a result, where the same stage took about 10
 CPU-minutes on the schematic with estimated wire loads, and the bench was
 stopped by its 55-minute limit, so rows lock_corners, reference_spur, power
-and model_agreement have no figure at ff. Why the solver is so much slower
-there has not been found.
+and model_agreement had no figure at ff.
+
+With the control lines redrawn the loop bench gave 11.0% at tt, 30.2% at ss
+and 7.6% at ff with the model's bins tau apart as before, and its
+transistor cycles at ff took 773 CPU-s (``signoff sim`` on the drawing of
+commit 2b6ffca with the binary bits 2.25 um lower, a placement that failed
+DRC). The miss at ss has the cause of failure note 5.23.
+
+5.23 Alternating TDC bins in the agreement step
+-----------------------------------------------
+
+At ss the model still differed from the transistors by 30.2% after the
+reference step on the redrawn DCO. The ring's static gain matched the
+model's table within 3% (0.65 MHz for the change from 940 to 934), but the
+model's first read after the step was code 3 where the transistors read
+4, and from there the two loops took different codes. The TDC's bins are
+not tau wide. The loop bench's TDC run, with the 16 tap nodes saved, shows
+taps 41 to 43 ps apart at ss, but codes 6 and 12 never read and codes 5, 7,
+13 and 15 read over 50 ps or more of its 25 ps staircase. The flip-flops that
+sample a falling tap switch about 28 ps later than those that sample a
+rising one (20 ps at ff), so the bins alternate near 70 and 13 ps at ss,
+59 and 6 ps at tt and 44 and 9 ps at ff, and the lock code's bin is a narrow one (design
+review TL4, not mended here). The model took its thresholds tau apart, and
+the alignment moved the reference by whole multiples of tau, so the
+transistor run sat 0.01 bins above a threshold that the step then moved to
+within 1.6 ps of the next.
+
+The loop bench now takes the 16 thresholds from the tap times of its own
+TDC run and two flip-flop offsets, one for each sense of tap, bounded by its
+staircase (``fit_thresholds``), and gives them to the model run and to the
+start-phase fit. The alignment starts two cycles earlier and makes five
+code checks, each aimed from the reads so far where the next read narrows
+the offset between the bench's thresholds and the loop's TDC most, the
+last into the middle of the lock code's bin (``best_aim``). The start phase
+is given in widths of the lock bin from the delay, so that a start in the
+wide bin below the narrow lock bin is placed right. The reads at the
+stepped edge and the one after it, which come before the loop's answer
+reaches the ring, bound the start phase with the loop cycles before the
+step. With the thresholds alone the loop bench gave 9.9, 33.6 and 11.3% at
+tt, ss and ff (commit f392e4f, the start at ss still on the threshold), with
+the aimed checks 14.4% at ss and 20.2% at tt (commit 9113ba5 and its
+successor), and with the reads after the step 7.8, 14.4 and 12.0% (``signoff
+sim``, commit d422e69).
+
+The loop's own TDC does not keep the bench's bins exactly. At tt it read
+code 6 from 127 to 140 ps and code 7 from 141 to 177 ps, where the bench's
+bin 6 is 6 ps wide, so the aimed checks ended in code 7, not 8, and the
+start-phase fit leaves its reads up to 15.5 ps outside their bins, against
+the bench's limit of half a tau (16.8 ps). The bins of the TDC itself are
+the mend (design review TL4).
 

@@ -43,9 +43,9 @@ The table below gives the figures against the specification's limits, from the w
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.589 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
 | Route violations | 0 | 0 | `flow` | same |
 
-The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the transistor cycles start from fine code 0 and jump to the presets 100 ps later. The dump amplifier keeps that jump off the fine gate line, so the kit OR gates that used to hold the presets through the operating point are gone (failure notes 2.19 and 5.15). The warm-started runs use a build of the logic whose settling wait is 16 cycles, because they start from an operating point with settled bias lines, while the model's cold starts use the product's 6144 cycles. The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, as the largest difference in percent of the largest correction. The scored model run starts at the frequency offset measured before the step and where the transistor run's own reads before the step put the divider edge inside the lock code's bin (`cycles_start_phase`, in bins above the bin's lower edge). Those bins are the TDC bench's taps moved by the one offset that best fits the reads of the alignment's code checks, inside the range that the two loop cycles before the step allow, and `cycles_phase_misfit_ps` is the largest distance by which a read then lies outside its bin. The loop's TDC reads about two bins later than the TDC bench's taps, so the bench's taps alone cannot place it. Three more model runs at 1/6, 1/2 and 5/6 of a bin give `agreement_spread_pct` (their range) and `agreement_worst_pct` (their largest) beside it.
+The closed loop is judged in the specification's two-run form, because the whole transistor loop costs about 1.5 CPU-seconds a simulated ns alone and more beside other runs. The settling run places the transistor TDC and every boundary kit gate, with the logic in d_cosim, around a behavioural ring and divider fitted to the DCO and divider measurements that the same bench makes at its corner. It starts 7 TDC codes late and runs until 20 reference cycles after lock, and gives `locked` with the conditions of section 2. Ten reference cycles on transistors alone then start in lock in the acquisition gear, take a 4 tau step of the reference after the second cycle, and must show a code change of 4 within one code and a fine-code correction of the right sign. The spur and the power are taken over the four reference cycles that end on the stepped edge. The logic's outputs are 0 at the operating point, so the transistor cycles start from fine code 0 and jump to the presets 100 ps later. The dump amplifier keeps that jump off the fine gate line, so the kit OR gates that used to hold the presets through the operating point are gone (failure notes 2.19 and 5.15). The warm-started runs use a build of the logic whose settling wait is 16 cycles, because they start from an operating point with settled bias lines, while the model's cold starts use the product's 6144 cycles. The logic holds the divider in reset from its own reset until a search or an acquisition begins, so the warm starts place the divider's phase themselves through the bench-only select of the top netlist's reset multiplexer, and hand the reset back to the logic once it has released it (failure note 1.9). The agreement compares the divider-edge times after the step with the model's phase after the same step, as the largest difference in percent of the largest correction. The scored model run starts at the frequency offset measured before the step and where the transistor run's own reads before the step put the divider edge inside the lock code's bin (`cycles_start_phase`, in bins above the bin's lower edge). The bench's TDC run saves the 16 tap nodes, and its thresholds are the tap times moved by two flip-flop offsets, one for each sense of tap, fitted to its staircase, because the bins alternate near 59 and 6 ps at tt and the lock code's bin is a narrow one (failure note 5.23). The model run takes these thresholds. The loop's TDC reads about two bins later than the bench's, so the alignment makes five code checks before the loop closes, each aimed from the reads so far where the next read narrows that offset most, and the last into the middle of the lock code's bin. The start phase's bins are the thresholds moved by the one offset that best fits the alignment's reads, inside the range that the two loop cycles before the step allow, `cycles_start_phase` is in widths of the lock code's bin, and `cycles_phase_misfit_ps` is the largest distance by which a read then lies outside its bin. Three more model runs at 1/6, 1/2 and 5/6 of the lock bin give `agreement_spread_pct` (their range) and `agreement_worst_pct` (their largest) beside it.
 
-The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its measured tap thresholds and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
+The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its thresholds (tau apart in the model bench, measured one by one in the loop bench's agreement run) and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
 CPU time of each bench in the whole CI run of commit dafd311, with the other benches beside it on 8 cores, as each bench prints it: dco 491.5, 538.3 and 478.0 CPU-seconds at tt, ss and ff; carry 154.5 to 183.1 a sample at tt; model 1175, 1144 and 1067; duty 189 to 272 a run (18 runs); loop 1065 and 1023 at tt and ss, and over its 55-minute limit at ff. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, carry, model, duty and loop benches are over them and are listed in `signoff/pending` (rows dco_cpu, carry_cpu, model_cpu, duty_cpu and loop_cpu).
 
