@@ -235,6 +235,22 @@ def first_rise(changes, after=0.0):
 # TDC transfer
 # ----------------------------------------------------------------------------
 
+def staircase(delays, codes):
+    """Samples in order of delay, between the last empty and the first full code.
+
+    Past the end of the line a sample can read a lower code again (15 at
+    888 ps after 16 from 513 ps at ss_1v71_125c), so the samples beyond the
+    first full code are left out, and those before the last empty one.
+    """
+    order = np.argsort(delays, kind="stable")
+    delays, codes = delays[order], codes[order]
+    full = np.flatnonzero(codes >= 16)
+    end = full[0] if full.size else codes.size
+    empty = np.flatnonzero(codes[:end] <= 0)
+    start = empty[-1] + 1 if empty.size else 0
+    return delays[start:end], codes[start:end]
+
+
 def fit_tdc(delays, codes):
     """Tap delay tau and the delay of each code's centre from a staircase of samples.
 
@@ -246,16 +262,7 @@ def fit_tdc(delays, codes):
     if delays.shape != codes.shape or delays.ndim != 1:
         raise LoopError("delays and codes must be equal 1-D arrays")
 
-    # Past the end of the line a sample can read a lower code again (15 at
-    # 888 ps after 16 from 513 ps at ss_1v71_125c), so only the staircase
-    # between the last empty and the first full code is fitted.
-    order = np.argsort(delays, kind="stable")
-    delays, codes = delays[order], codes[order]
-    full = np.flatnonzero(codes >= 16)
-    end = full[0] if full.size else codes.size
-    empty = np.flatnonzero(codes[:end] <= 0)
-    start = empty[-1] + 1 if empty.size else 0
-    delays, codes = delays[start:end], codes[start:end]
+    delays, codes = staircase(delays, codes)
     inside = (codes > 0) & (codes < 16)
     if np.count_nonzero(inside) < 4 or np.ptp(codes[inside]) < 3:
         raise LoopError("fewer than 4 samples inside the TDC range")
@@ -290,14 +297,7 @@ def fit_thresholds(tap_times, delays, codes, tolerance=READ_TOL):
     if delays.shape != codes.shape or delays.ndim != 1:
         raise LoopError("delays and codes must be equal 1-D arrays")
 
-    # the same staircase as fit_tdc takes
-    order = np.argsort(delays, kind="stable")
-    delays, codes = delays[order], codes[order]
-    full = np.flatnonzero(codes >= 16)
-    end = full[0] if full.size else codes.size
-    empty = np.flatnonzero(codes[:end] <= 0)
-    start = empty[-1] + 1 if empty.size else 0
-    delays, codes = delays[start:end], codes[start:end]
+    delays, codes = staircase(delays, codes)
     if np.any(codes != np.round(codes)) or np.any(np.diff(codes) < 0):
         raise LoopError("the TDC staircase does not rise with the delay")
 

@@ -172,6 +172,19 @@ proc stacks_on {xv} {
     }
 }
 
+# A pin on a part's top edge continued on metal3: a metal2 pin changes layer
+# just outside the part. Returns the centre x and the y where metal3 starts.
+proc up_to_m3 {inst net} {
+    lassign [port_on $inst $net top] lp px0 py0 px1 py1
+    set xc [expr {($px0 + $px1) / 2}]
+    if {$lp eq "m2" || $lp eq "metal2"} {
+        rect m2 $px0 [expr {$py1 - 0.20}] $px1 [expr {$py1 + 0.80}]
+        via23 $xc [expr {$py1 + 0.50}]
+        return [list $xc [expr {$py1 + 0.30}]]
+    }
+    return [list $xc [expr {$py1 - 0.20}]]
+}
+
 # a metal4 vertical from y0 to y1 ending on a metal5 ring at yv
 proc vertical {xv y0 y1 yv} {
     set half [expr {$::TOP_VERT / 2}]
@@ -362,16 +375,8 @@ proc draw_dco {} {
     set stubs {}
     dict for {inst nets} $taps {
         foreach net $nets {
-            lassign [port_on $inst $net top] lp px0 py0 px1 py1
-            set xc [expr {($px0 + $px1) / 2}]
+            lassign [up_to_m3 $inst $net] xc y0
             set ty $track($net)
-            if {$lp eq "m2" || $lp eq "metal2"} {
-                rect m2 $px0 [expr {$py1 - 0.20}] $px1 [expr {$py1 + 0.80}]
-                via23 $xc [expr {$py1 + 0.50}]
-                set y0 [expr {$py1 + 0.30}]
-            } else {
-                set y0 [expr {$py1 - 0.20}]
-            }
             rect m3 [expr {$xc - 0.20}] $y0 [expr {$xc + 0.20}] [expr {$ty + 0.30}]
             via23 $xc [expr {$ty + 0.15}]
             lappend stubs [list $xc $y0 [expr {$ty + 0.30}] $net]
@@ -414,15 +419,7 @@ proc draw_dco {} {
     for {set i 0} {$i <= 30} {incr i} { lappend controls units unit_$i }
     foreach k {5 4 3 2 1 0} { lappend controls binary fine_$k }
     foreach {inst net} $controls {
-        lassign [port_on $inst $net top] lp px0 py0 px1 py1
-        set xc [expr {($px0 + $px1) / 2}]
-        if {$lp eq "m2" || $lp eq "metal2"} {
-            rect m2 $px0 [expr {$py1 - 0.20}] $px1 [expr {$py1 + 0.80}]
-            via23 $xc [expr {$py1 + 0.50}]
-            set y0 [expr {$py1 + 0.30}]
-        } else {
-            set y0 [expr {$py1 - 0.20}]
-        }
+        lassign [up_to_m3 $inst $net] xc y0
         if {$xc < $right_top + 2.0} { error "dco: control $net at x = $xc runs into the top row" }
         rect m3 [expr {$xc - 0.20}] $y0 [expr {$xc + 0.20}] $height
         pin $net m3 [expr {$xc - 0.20}] [expr {$height - 1.0}] [expr {$xc + 0.20}] $height
