@@ -782,8 +782,8 @@ def tap_times(time, values, refs, vdd):
     return np.nanmedian(found, axis=0)
 
 
-def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
-    """Tap delay tau, code centres, and the 16 thresholds with the flop offsets (even, odd)."""
+def measure_tdc(folder, header, netlist, corner, vdd, div_ramp, thresholds=True):
+    """Tap delay tau and code centres, and with thresholds the 16 thresholds and the flop offsets (even, odd)."""
     deck = folder / "tdc_steps.spice"
     wave = folder / "tdc_steps.txt"
     write_tdc_deck(deck, header, netlist, corner, wave, div_ramp)
@@ -803,8 +803,10 @@ def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
         delays.append(t_div - t_ref)
         codes.append(code)
     tau, centre = fit_tdc(delays, codes)
-    thresholds, offsets = fit_thresholds(tap_times(time, values, refs, vdd), delays, codes)
-    return tau, centre, thresholds, offsets
+    if not thresholds:
+        return tau, centre
+    found, offsets = fit_thresholds(tap_times(time, values, refs, vdd), delays, codes)
+    return tau, centre, found, offsets
 
 
 def start_low(values, vdd):

@@ -597,7 +597,8 @@ def measure_blocks(folder, header, netlist, corner, vdd, own_temp, rig):
     for temp in sorted({TEMP_LOW, 27.0, TEMP_HIGH} - {own_temp}):
         mids[temp] = mid_code_bands(rig, temp, own)
     divider = loop.measure_divider(folder, header, netlist, corner, vdd)
-    tau, centre, _, _ = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
+    # The model bench spaces its thresholds by tau, so it fits no tap times.
+    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"], thresholds=False)
     return {"own": own, "mids": mids, "latency": divider["latency"], "divider": divider["figures"], "tau": tau,
             "thresholds": tdc_thresholds(tau, centre)}
 

@@ -89,9 +89,8 @@ resistors (161 kOhm at tt) where they enter the ring's mirrors, which are
 15 us.
 
 The table below gives the figures of the ``dco`` bench at each corner over
--40, 27 and 125 C, from runs of ``signoff sim signoff/gantrim.toml dco`` at
-each corner on commit 858494a (extracted layout of the DCO, schematic of the
-bias cell). The search is decided on the logic's
+-40, 27 and 125 C, from the whole CI run of commit f349c85 (extracted layout
+of the DCO, schematic of the bias cell). The search is decided on the logic's
 integer window counts, and where two bands miss by one count or less of each
 other both are rated (design review FL4).
 
@@ -119,7 +118,7 @@ other both are rated (design review FL4).
      - 2034
      - at least 965 at ss (plan)
    * - Band 63 at fine code 1024, fastest temperature (MHz)
-     - 348.7
+     - 348.8
      - 241.9
      - 519.2
      - at most 522 at ff (plan)
@@ -130,27 +129,27 @@ other both are rated (design review FL4).
      - at least 25
    * - Largest fine step (kHz)
      - 227.6
-     - 220.5
-     - 233.0
+     - 220.4
+     - 232.9
      - at most 250
    * - Fine headroom over drift
-     - 2.68
+     - 2.69
      - 1.76
-     - 8.58
+     - 8.59
      - at least 1.2
    * - CPU time (s)
-     - 413
-     - 423
-     - 479
+     - 370
+     - 407
+     - 393
      - 
 
 The ``carry`` bench measures the frequency step at every carry of the band
 that 800 MHz uses at tt, with the kit's mismatch drawn by five fixed seeds.
 It finds the band by the logic's search rule and takes the steps from
 operating points of ``pctrl`` at each code, scaled by the band's own
-transient runs. The table below gives its figures from a run of ``signoff
-sim signoff/gantrim.toml carry`` at tt on commit 858494a (extracted layout
-of the DCO, the kit's mismatch on its devices). The band is 16 in every
+transient runs. The table below gives its figures from the whole CI run of
+commit f349c85 (extracted layout of the DCO, the kit's mismatch on its
+devices). The band is 16 in every
 sample.
 
 The largest step is printed with its fine code and the LSB at the lock code.
@@ -165,29 +164,29 @@ The largest step is printed with its fine code and the LSB at the lock code.
      - 4
      - 5
    * - Lock code
-     - 1127
-     - 1167
-     - 1158
-     - 1164
-     - 1179
+     - 1140
+     - 1135
+     - 1148
+     - 1051
+     - 1185
    * - LSB at the lock code (kHz)
-     - 127.8
-     - 125.8
-     - 125.3
-     - 128.3
-     - 127.6
+     - 126.6
+     - 126.6
+     - 124.7
+     - 130.6
+     - 125.5
    * - Largest carry step (kHz)
-     - 223.7
-     - 224.7
-     - 222.0
-     - 223.5
-     - 233.8
+     - 229.2
+     - 227.6
+     - 218.1
+     - 236.2
+     - 222.1
    * - at fine code
+     - 7
+     - 1
+     - 3
      - 15
-     - 1
-     - 7
-     - 1
-     - 7
+     - 3
 
 The largest nominal steps sit near fine code 0, where the LSB of a band
 is largest, not at the segment carries. The tuning curves at tt are in
@@ -260,9 +259,10 @@ copy of the bias cell's output diode carrying four 20 uA units, so that no
 undrawn cell is in it. The bias cell gives 17.8 to 22.8 uA a unit over the
 sign-off corners and temperatures (``benches/bias_check.spice`` run by
 ``benches/run_corner.sh``), so the bench's figures lie within about 10% of
-the ring on its own bias. The run on commit 858494a ended SIGNOFF PASS with
-the figures below, where the schematic runs are ``signoff sim`` with
-``--schematic`` on the same commit.
+the ring on its own bias. The whole CI run of commit f349c85 ended SIGNOFF
+PASS with the figures below, the same as on the first drawing (commit
+858494a), where the schematic runs are ``signoff sim`` with ``--schematic``
+on commit 858494a.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +288,8 @@ the figures below, where the schematic runs are ``signoff sim`` with
      - 0.616
      -
 
-The extracted netlist holds 9.29 pF of wiring capacitance. Most of it is on
-the filtered bias lines ``nbf``, ``nfa`` and ``nfb`` (0.9, 1.6 and 1.9 pF),
+The extracted netlist holds 9.35 pF of wiring capacitance. Most of it is on
+the filtered bias lines ``nbf``, ``nfa`` and ``nfb`` (0.9, 1.5 and 1.8 pF),
 which includes the fringe of the filter MIMs' top plates over their own
 bottom plates that Magic's tech file counts beside the MIM device, about 4%
 of each filter MIM. Each ring node carries 53 to 59 fF (failure note 2.24).
@@ -297,7 +297,7 @@ The planted fault ``layout_coarse_via`` leaves off, in the bank's script, the
 via that joins the upper half of bit 5's array to its switch, and LVS
 catches it. ``doc/plots/dco_layout.png`` is the top cell drawn by
 ``layout/plot.py`` (KLayout) from the layout that ``make layout`` built on
-commit 858494a.
+commit 2b6ffca.
 
 2.3 TDC
 -------
@@ -814,16 +814,18 @@ transistors alone then start in lock in the acquisition gear and take a 4
 tau step of the reference after the second cycle. The spur and the power are
 taken over the four reference cycles that end on the stepped edge, and the
 agreement compares the divider-edge times after the step with the model's
-phase after the same step. The scored model run starts where the transistor
-run's reads before the step put the divider edge inside the lock code's bin,
-and three more runs at 1/6, 1/2 and 5/6 of a bin give the spread printed
-beside it. Where the alignment reads fit no bins that also fit the loop
-cycles, the bins moved between them, and the loop cycles alone place the
-start (failure note 5.21). The table gives the figures of the ``loop`` bench
-from the whole CI run of commit 2bb8f0a (schematic with estimated wire
-loads, and the model for the agreement). The transistor runs start from an
-operating point at the presets (failure note 5.15), and the bench places the
-divider's phase itself until the logic has released it (failure note 1.9).
+phase after the same step. The TDC's 16 thresholds come from the bench's
+own TDC run (section 2.3), the alignment aims five code checks at them, and
+the scored model run starts where the transistor run's reads of the two
+cycles before the step, of the stepped edge and of the cycle after it put
+the divider edge, in widths of the lock code's bin above its lower edge.
+Three more runs at 1/6, 1/2 and 5/6 of the lock bin give the spread printed
+beside it (failure note 5.23). The table gives the figures of the ``loop``
+bench from the whole CI run of commit f349c85 (extracted layout of the DCO,
+the other blocks on their schematics with estimated wire loads, and the
+model for the agreement). The transistor runs start from an operating point
+at the presets (failure note 5.15), and the bench places the divider's phase
+itself until the logic has released it (failure note 1.9).
 
 .. list-table::
    :header-rows: 1
@@ -833,49 +835,56 @@ divider's phase itself until the logic has released it (failure note 1.9).
      - ss_1v71_125c
      - ff_1v89_m40c
    * - Band and fine preset for 800 MHz
-     - 14, 1055
-     - 4, 924
-     - 30, 1032
+     - 16, 1152
+     - 7, 940
+     - 31, 923
    * - Tap delay tau (ps)
      - 33.7
      - 42.2
      - 27.4
+   * - Later switching of the flops that take a falling tap (ps)
+     - 28.3
+     - 27.8
+     - 20.4
    * - Settling run, lock after (cycles)
-     - 39
+     - 40
      - 41
      - 37
    * - Code change across the 4 tau step
-     - -4
+     - -3
      - -4
      - -4
    * - Fine correction after the step (LSB)
+     - -5
      - -7
-     - -9
-     - -6
+     - -7
    * - Reference spur (dBc)
-     - -61.9
-     - -73.9
-     - -59.4
+     - -61.8
+     - -67.7
+     - -58.2
    * - Power (mW)
-     - 5.08
-     - 4.19
-     - 6.15
-   * - Start phase in the lock code's bin (bins)
-     - 0.013
-     - 0.453
-     - 0.599
+     - 5.20
+     - 4.26
+     - 6.25
+   * - Start phase, widths of the lock bin above its lower edge
+     - -1.07
+     - 0.64
+     - 3.82
    * - Largest read outside its bin at the best offset (ps)
-     - 0.27
-     - 12.1
-     - 0
+     - 15.5
+     - 12.8
+     - 1.5
    * - Agreement with the model from that phase (%)
-     - 17.31
-     - 8.44
-     - 4.89
-   * - Agreement at 1/6, 1/2 and 5/6 of a bin, largest and range (%)
-     - 11.77, 2.73
-     - 10.14, 1.71
-     - 18.35, 13.05
+     - 7.83
+     - 14.39
+     - 12.00
+   * - Agreement at 1/6, 1/2 and 5/6 of the lock bin, largest and range (%)
+     - 8.26, 2.51
+     - 21.64, 14.59
+     - 18.56, 3.56
+
+The lock bin is the narrow one of the alternating pair, so a start phase
+outside 0 to 1 lies in a neighbouring bin (code 7 at tt, code 9 at ff).
 
 The full transistor warm start at tt (``make loop``, cells of commit 9a02745,
 schematic with estimated wire loads) locked 38 cycles after its start at code

@@ -2059,3 +2059,10 @@ start-phase fit leaves its reads up to 15.5 ps outside their bins, against
 the bench's limit of half a tau (16.8 ps). The bins of the TDC itself are
 the mend (design review TL4).
 
+The model bench shares the TDC run, and in the whole CI run of commit
+f349c85 it fitted the thresholds too, although it spaces its own by tau.
+Under the planted fault tdc_long_taps the taps were too slow to move
+within half a reference period, the fit stopped the bench, and the fault
+gave no bandwidth figure instead of a low one, so it was not caught. The
+model bench now takes tau and the code centres alone.
+

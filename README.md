@@ -23,21 +23,21 @@ The table below gives the figures against the specification's limits, from the w
 | Lowest band, worst temperature | ≤ 600 MHz | 270.6, 191.1, 394.4 MHz | `dco` | extracted DCO layout, schematic bias |
 | Highest band, worst temperature | ≥ 800 MHz | 1544, 1152, 2034 MHz | `dco` | same |
 | Band 0 at full fine code, slowest temperature | plan: ≥ 965 MHz at ss | 1544, 1152, 2034 MHz | `dco` | same |
-| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 348.7, 241.9, 519.2 MHz | `dco` | same |
-| Adjacent band overlap | ≥ 25% | 81.22, 80.28, 80.79 % | `dco` | same |
-| Largest fine step, bands in use | ≤ 250 kHz | 227.6, 220.5, 233.0 kHz | `dco` | same |
-| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 223.7, 224.7, 222.0, 223.5, 233.8 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
-| Fine headroom over drift | ≥ 1.2 | 2.683, 1.756, 8.584 | `dco` | same |
+| Band 63 at mid fine code, fastest temperature | plan: ≤ 522 MHz at ff | 348.8, 241.9, 519.2 MHz | `dco` | same |
+| Adjacent band overlap | ≥ 25% | 81.23, 80.28, 80.81 % | `dco` | same |
+| Largest fine step, bands in use | ≤ 250 kHz | 227.6, 220.4, 232.9 kHz | `dco` | same |
+| Largest fine step at every carry of the 800 MHz band, five mismatch samples | ≤ 250 kHz at tt | 229.2, 227.6, 218.1, 236.2, 222.1 kHz | `carry` | same, with the kit's mismatch drawn by fixed seeds |
+| Fine headroom over drift | ≥ 1.2 | 2.685, 1.756, 8.593 | `dco` | same |
 | Lock through both 1 ms ramps, N 12 and 16 | 1 | 1, 1, 1 | `model` | model on the corner's block measurements (extracted DCO) |
-| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.47 at tt (14.18 at ss, 12.16 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, extracted ring, model loop |
-| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 1.032 to 1.097 at tt (0.686 to 0.824 at ss, 2.089 to 2.106 at ff, no limit there) MHz | `model` | model |
-| Peaking over N and gain spread | ≤ 2 dB | 0.010, 0.566, 0.018 dB | `model` | model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.46 at tt (14.19 at ss, 12.21 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, extracted ring, model loop |
+| Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 1.032 to 1.097 at tt (0.681 to 0.824 at ss, 2.089 to 2.107 at ff, no limit there) MHz | `model` | model |
+| Peaking over N and gain spread | ≤ 2 dB | 0.010, 0.510, 0.018 dB | `model` | model |
 | Duty after correction | 48 to 52% | 37.98 to 49.65 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
 | Duty before correction | reported | 26.6 to 45.8 % | `duty` | same |
-| Lock at tt and at every corner | 1 | 1, 1, no figure at ff (settling run locked after 40 and 41 cycles from code 15 at tt and ss; step -4 and -4 codes and correction -8 and -8 LSB; the ff run stopped at its 55-minute limit, failure note 5.22) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: extracted DCO, other blocks on schematics with estimated wire loads |
-| Reference spur | ≤ -35 dBc | -57.89, -62.13 dBc, no figure at ff | `loop`, transistor cycles | same |
-| Power at 800 MHz | ≤ 24 mW at tt | 5.21 at tt (4.26 at ss, no figure at ff) mW | `loop`, transistor cycles | same |
-| Model against transistors, phase step, from the transistor run's own start phase | ≤ 20% | 60.19, 32.16 % (not met; 17.31, 8.44 and 4.89% on the schematic with estimated wire loads before), no figure at ff; three phases across a bin: 63.73 to 110.04 at tt, 17.44 to 56.49 at ss (failure note 5.22) | `loop`, transistor cycles and the model's step | extracted DCO and model |
+| Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 40, 41 and 37 cycles from code 15; step -3, -4 and -4 codes and correction -5, -7 and -7 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: extracted DCO, other blocks on schematics with estimated wire loads |
+| Reference spur | ≤ -35 dBc | -61.82, -67.70, -58.22 dBc | `loop`, transistor cycles | same |
+| Power at 800 MHz | ≤ 24 mW at tt | 5.20 at tt (4.26 at ss, 6.25 at ff) mW | `loop`, transistor cycles | same |
+| Model against transistors, phase step, from the transistor run's own start phase | ≤ 20% | 7.83, 14.39, 12.00 %; three phases across the lock bin: at most 8.26, 21.64 and 18.56% (failure notes 5.22 and 5.23) | `loop`, transistor cycles and the model's step | extracted DCO and model |
 | Logic bench failures | 0 | 0 of 43 cases | `logic` (`make logic`) | logic around a plant model |
 | Unknown outputs after reset | 0 | 0 | `reset` (`make reset`) | Icarus, zero delay |
 | Setup and hold slack, slow and fast | ≥ 0 ns | 1.589 and 0.198 ns | `flow` (`make flow`) | stock OpenROAD flow, routed |
@@ -47,7 +47,7 @@ The closed loop is judged in the specification's two-run form, because the whole
 
 The model is an ngspice deck at the reference rate. A Verilog-A DCO compiled by OpenVAF integrates the excess phase from a table of the ring's frequency by band, fine code and temperature, B-sources make the TDC's thermometer bits at its thresholds (tau apart in the model bench, measured one by one in the loop bench's agreement run) and the divider's edges, and the same SystemVerilog runs through Verilator in d_cosim. The model bench measures its table at its corner (every band at -40, 27 and 125 °C and the bands it settles on every 20 °C), checks that the divider counts N right after a release from a state off its count cycle, then runs a cold start for N 12 and 16, both 1 ms temperature ramps from lock for N 12 and 16, and dithered step trains for N 12 to 16 at the corner's lowest and highest loop gain. The noise budget sums TDC quantization, ring noise from the impulse sensitivity function and `.noise` of the ring's devices, and DCO quantization, each shaped by the loop's transfer. It is an estimate and says so.
 
-CPU time of each bench in the whole CI run of commit dafd311, with the other benches beside it on 8 cores, as each bench prints it: dco 491.5, 538.3 and 478.0 CPU-seconds at tt, ss and ff; carry 154.5 to 183.1 a sample at tt; model 1175, 1144 and 1067; duty 189 to 272 a run (18 runs); loop 1065 and 1023 at tt and ss, and over its 55-minute limit at ff. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, carry, model, duty and loop benches are over them and are listed in `signoff/pending` (rows dco_cpu, carry_cpu, model_cpu, duty_cpu and loop_cpu).
+CPU time of each bench in the whole CI run of commit f349c85, with the other benches beside it on 8 cores, as each bench prints it: dco 370.0, 407.4 and 392.6 CPU-seconds at tt, ss and ff; carry 132.6 to 150.8 a sample at tt; model 1141.9, 1083.9 and 1048.5; duty 191.9 to 268.4 a run (18 runs); loop 941.7, 911.8 and 1081.2. Every bench command runs under `benches/budget.py`, which prints `cpu_total_s` (user and system time of the bench and its children) beside `cpu_budget_s`, the plan's budget, and says on stderr when the budget is passed. The budgets are dco 4.5, carry 2.5, model 9, duty 2, loop 16, logic 1 and flow 12 CPU-minutes a run. The dco, model and duty benches are over them at every corner, the carry bench in one sample of five and the loop bench at ff, and they are listed in `signoff/pending` (rows dco_cpu, carry_cpu, model_cpu, duty_cpu and loop_cpu).
 
 ## 2 Use
 
