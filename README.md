@@ -72,7 +72,7 @@ The last `make loop`, run in a detached worktree of commit 9a02745 (before the d
 
 `make noise` at tt, with the tracking gear at reset (Kp 1, Ki 1/64), run in a detached worktree of commit 9a02745 (not run on the present cell), gave an estimated 12.52 ps rms from 10 kHz to 25 MHz: 12.04 ps from the ring inside the loop (10.37 ps of it from its two control lines), 2.50 ps from TDC quantization and 2.35 ps from DCO quantization, with a free-running ring at -93.1 dBc/Hz at 1 MHz. It took 519 CPU-seconds, and drew `doc/plots/phase_noise_tt.png` (schematic with estimated wire loads, the model's loop transfer). The model bench's own budget in the CI run gave 12.49 ps at tt.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Magic, Netgen, KLayout (its Python module draws the layout picture), Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit dafd311 with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 5949 s (99 minutes) of wall time and 14,540 CPU-seconds (242 CPU-minutes: 14,412 user and 128 system), against the 30-minute aim and the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It is not green. `signoff run signoff/dco.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn DCO passed, drawn_range_high was met at the three corners, and the layout fault was caught. `signoff run signoff/gantrim.toml` ended SIGNOFF FAIL after 464 unit tests passed: 18 of 22 spec items passed in 4518 s, duty_corrected failed as listed in the pending list, and the loop bench at ff_1v89_m40c stopped at its 55-minute limit in its transistor cycles on the extracted DCO, so lock_corners, reference_spur and model_agreement had no figure there. model_agreement is also missed at tt and ss (60.19 and 32.16%), where it was met on the schematic with estimated wire loads, so the drawn DCO is not yet signed off in the loop (failure note 5.22). The fault phase took 1227 s. The logic and TDC faults were caught. dco_segment_weight was not, because its patch changes only the schematic, so the extracted DCO is no extraction of the patched cell and the carry bench gave no value; a fault that changes the drawing as well is needed. For part of the run a loop bench at tt on the bare schematic and two DCO step decks ran beside it. Every spec figure of the table above is from that run. The commits after dafd311 change documents and the pending list only. Python packages are listed in `requirements.txt`.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, OpenVAF, xschem, Magic, Netgen, KLayout (its Python module draws the layout picture), Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off. The last whole CI run (`.ci/run` in a fresh clone of commit 19efece with an empty HOME, on 8 cores, under `/usr/bin/time -v`) took 3761 s (63 minutes) of wall time and 16,581 CPU-seconds (276 CPU-minutes: 16,449 user and 132 system), against the 180 CPU-minutes that a two-core machine needs (pending row review_fc5). It passed. `signoff run signoff/dco.toml` ended SIGNOFF PASS: DRC, LVS and extraction of the drawn DCO passed, drawn_range_high was met at the three corners, and the layout fault was caught. `signoff run signoff/gantrim.toml` ended SIGNOFF OPEN after 487 unit tests passed: 21 of 22 spec items passed in 2435 s, and duty_corrected failed as listed in the pending list. The fault phase took 1158 s, and all three faults were caught, dco_segment_weight now by a patch that changes the drawing with the schematic. Every spec figure of the table above is the same in that run and in the run of commit f349c85 before it (46.5 minutes, 14,424 CPU-seconds), whose CPU times per bench section 1 gives; the benches took 5 to 25% more CPU in the later run. The run of f349c85 failed only because the tdc_long_taps fault stopped the model bench in a threshold fit that the bench does not use (failure note 5.23), which commit 19efece removed. Python packages are listed in `requirements.txt`.
 
 ## 3 Layout of the project
 
