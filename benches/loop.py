@@ -782,8 +782,22 @@ def tap_times(time, values, refs, vdd):
     return np.nanmedian(found, axis=0)
 
 
-def measure_tdc(folder, header, netlist, corner, vdd, div_ramp, thresholds=True):
-    """Tap delay tau and code centres, and with thresholds the 16 thresholds and the flop offsets (even, odd)."""
+class TdcRun:
+    """The TDC bench's staircase with its tap waves: tau and the code centres, and the thresholds on demand."""
+
+    def __init__(self, time, values, refs, vdd, delays, codes):
+        self.time, self.values, self.refs, self.vdd = time, values, refs, vdd
+        self.delays, self.codes = delays, codes
+        self.tau, self.centre = fit_tdc(delays, codes)
+
+    def thresholds(self):
+        """The 16 thresholds and the two flop offsets (even, odd), by fit_thresholds."""
+        taps = tap_times(self.time, self.values, self.refs, self.vdd)
+        return fit_thresholds(taps, self.delays, self.codes)
+
+
+def measure_tdc(folder, header, netlist, corner, vdd, div_ramp):
+    """The TDC bench's staircase at this corner, as a TdcRun."""
     deck = folder / "tdc_steps.spice"
     wave = folder / "tdc_steps.txt"
     write_tdc_deck(deck, header, netlist, corner, wave, div_ramp)
@@ -802,11 +816,7 @@ def measure_tdc(folder, header, netlist, corner, vdd, div_ramp, thresholds=True)
         code = sum(int(np.interp(sample, time, values[name]) > vdd / 2) for name in bits("q", 16))
         delays.append(t_div - t_ref)
         codes.append(code)
-    tau, centre = fit_tdc(delays, codes)
-    if not thresholds:
-        return tau, centre
-    found, offsets = fit_thresholds(tap_times(time, values, refs, vdd), delays, codes)
-    return tau, centre, found, offsets
+    return TdcRun(time, values, refs, vdd, delays, codes)
 
 
 def start_low(values, vdd):
@@ -1396,10 +1406,10 @@ def model_agreement(folder, codes, latency, tau, thresholds, result):
               "bend": float(curve.coefficients[0])}
     # The reads at the stepped edge and the one after it come before the
     # loop's answer reaches the ring, so they bound the offset too.
-    after = (np.asarray(result["step_divs"][:AFTER_READS]) - np.asarray(result["step_refs"][:AFTER_READS]),
-             np.asarray(result["codes"][CYCLES_BEFORE:CYCLES_BEFORE + AFTER_READS]))
+    stepped = (np.asarray(result["step_divs"][:AFTER_READS]) - np.asarray(result["step_refs"][:AFTER_READS]),
+               np.asarray(result["codes"][CYCLES_BEFORE:CYCLES_BEFORE + AFTER_READS]))
     start = measure.start_phase(result["before_delays"], result["before_codes"], CYCLES_BEFORE, thresholds, READ_TOL,
-                                after=after)
+                                after=stepped)
     if start["misfit"] > MISFIT_BINS * tau:
         raise LoopError(f"the reads before the step fit no staircase of the TDC's taps, misfit "
                         f"{start['misfit'] * 1e12:.1f} ps")
@@ -1513,7 +1523,9 @@ def main(arguments):
             figures.update(divider["figures"])
             figures["cpu_divider_s"] = clock.lap()
             beat.stage = "measuring the TDC"
-            tau, centre, thresholds, offsets = measure_tdc(folder, header, netlist, corner, vdd, ramp)
+            tdc = measure_tdc(folder, header, netlist, corner, vdd, ramp)
+            tau, centre = tdc.tau, tdc.centre
+            thresholds, offsets = tdc.thresholds()
             figures["cpu_tdc_s"] = clock.lap()
         write_start(folder, codes["coarse"], codes["fine"])
         figures.update({"band": codes["coarse"], "fine_preset": codes["fine"], "tau_ps": tau * 1e12,

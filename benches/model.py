@@ -598,7 +598,8 @@ def measure_blocks(folder, header, netlist, corner, vdd, own_temp, rig):
         mids[temp] = mid_code_bands(rig, temp, own)
     divider = loop.measure_divider(folder, header, netlist, corner, vdd)
     # The model bench spaces its thresholds by tau, so it fits no tap times.
-    tau, centre = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"], thresholds=False)
+    tdc = loop.measure_tdc(folder, header, netlist, corner, vdd, divider["ramp"])
+    tau, centre = tdc.tau, tdc.centre
     return {"own": own, "mids": mids, "latency": divider["latency"], "divider": divider["figures"], "tau": tau,
             "thresholds": tdc_thresholds(tau, centre)}
 
