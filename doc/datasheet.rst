@@ -18,10 +18,20 @@ three-stage current-starved ring. A band search at start-up chooses the
 coarse band once, with the fine code at mid-scale, and the fine bank alone
 follows temperature while the loop is locked.
 
-Every figure in this datasheet comes from the schematic with junction areas
-and estimated wire loads, unless it says otherwise. The loop dynamics and the
-jitter come from the phase-domain model on block measurements of that
-schematic, and the jitter is an estimate. No block is drawn yet.
+The DCO is drawn in Magic (section 2.2.1), and no other block is drawn. The
+figures of the ``dco`` and ``carry`` benches (section 2.2), of the ``ring``
+bench (section 2.2.1) and of the loop bench's transistor cycles (section 5)
+come from the DCO's extracted layout, with the other blocks on their
+schematics with junction areas and estimated wire loads. The figures of the
+bias, TDC, divider, output blocks and duty bench (sections 2.1, 2.3, 2.4, 3
+and 8) come from those schematics, as do the tuning curves, the full
+transistor warm start of section 5 and the phase-noise plot, which were run
+before the DCO was drawn. The loop dynamics (section 6) and the jitter
+(section 7) come from the phase-domain model on the model bench's block
+measurements of the schematic, in a run before the DCO was drawn, and the
+jitter is an estimate. The loop bench's agreement (section 5) compares its
+transistor cycles with the same model. The logic's figures (section 4) come
+from its bench around a plant model and from its routed flow.
 The DCO figures come from signoff runs, which use the kit's ngspice start-up
 file (HSPICE compatibility mode). The bias, TDC and duty-path figures were
 taken by hand runs of the first landing, which may not have used it, and
@@ -722,6 +732,8 @@ by one step, down when the output is above VDD/2 and up otherwise, so the
 code alternates between the two codes on either side of 50%. Every 4096
 decisions the trim is searched again with the DCA code held, to follow the
 offset's drift with temperature. The searches take 11 decisions (1.76 us).
+In the clkgen top, zero is tied low and the trim is held at code 16, so the
+comparator's offset is not trimmed.
 
 A DUTY write with the override bit set puts the written code on the DCA and
 holds the loop in reset. Clearing the bit restarts the loop from the trim
@@ -901,8 +913,11 @@ schematic at each corner. The table below gives its figures from the whole
 CI run of commit 2bb8f0a. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
-output frequencies. The ramps run from lock at -40 C up to 125 C and back,
-each in 1 ms, for N 12 and N 16.
+output frequencies. Such trains hide the integral path under the fine code's
+rounding, so their peaking understates the largest gain of the sampled
+loop's small-signal closed-loop transfer. That small-signal figure is not
+built yet (pending row review_tl3_tc3). The ramps run from lock at -40 C up
+to 125 C and back, each in 1 ms, for N 12 and N 16.
 
 .. list-table::
    :header-rows: 1
@@ -947,7 +962,8 @@ each in 1 ms, for N 12 and N 16.
      - 0.637 to 0.689
      - 1.695 to 1.748
      - 0.7 to 1.3 at tt
-   * - Peaking (dB)
+   * - Peaking from the 4 tau step trains, which understate the
+       small-signal peaking (dB)
      - 0
      - 0.510
      - 0.007
@@ -1056,4 +1072,7 @@ mismatch samples at each corner.
 
 The DCA moves its output duty about 2.5 times as far as its input duty
 (failure note 4.12), so at ss the 3% error of the source uses up its range,
-and the row is listed as pending.
+and the row is listed as pending. The bench connects the logic's zero and
+trim to the comparator, while the clkgen top ties them off (section 4.2), so
+its figures do not show the top's untrimmed comparator offset, which the
+pending row names as a second cause.
