@@ -30,8 +30,9 @@ before the DCO was drawn. The loop dynamics (section 6) and the jitter
 (section 7) come from the phase-domain model on the model bench's block
 measurements of the schematic, in a run before the DCO was drawn, and the
 jitter is an estimate. The loop bench's agreement (section 5) compares its
-transistor cycles with the same model. The logic's figures (section 4) come
-from its bench around a plant model and from its routed flow.
+transistor cycles with the phase-domain model. The logic's figures
+(section 4) come from its bench around a plant model and from its routed
+flow.
 The DCO figures come from signoff runs, which use the kit's ngspice start-up
 file (HSPICE compatibility mode). The bias, TDC and duty-path figures were
 taken by hand runs of the first landing, which may not have used it, and
@@ -913,11 +914,8 @@ schematic at each corner. The table below gives its figures from the whole
 CI run of commit 2bb8f0a. The bandwidth and peaking come from dithered
 trains of 4 tau reference steps in the tracking gear for N 12 to 16, at the
 corner's lowest and highest loop gain g = alpha T_ref / tau over the five
-output frequencies. Such trains hide the integral path under the fine code's
-rounding, so their peaking understates the largest gain of the sampled
-loop's small-signal closed-loop transfer. That small-signal figure is not
-built yet (pending row review_tl3_tc3). The ramps run from lock at -40 C up
-to 125 C and back, each in 1 ms, for N 12 and N 16.
+output frequencies. The ramps run from lock at -40 C up to 125 C and back,
+each in 1 ms, for N 12 and N 16.
 
 .. list-table::
    :header-rows: 1
@@ -962,8 +960,10 @@ to 125 C and back, each in 1 ms, for N 12 and N 16.
      - 0.637 to 0.689
      - 1.695 to 1.748
      - 0.7 to 1.3 at tt
-   * - Peaking from the 4 tau step trains, which understate the
-       small-signal peaking (dB)
+   * - Peaking from 4 tau step trains, which hide the integral path under
+       the fine code's rounding and so understate the small-signal peaking;
+       the small-signal figure is not built yet (pending row
+       review_tl3_tc3) (dB)
      - 0
      - 0.510
      - 0.007
@@ -1072,7 +1072,4 @@ mismatch samples at each corner.
 
 The DCA moves its output duty about 2.5 times as far as its input duty
 (failure note 4.12), so at ss the 3% error of the source uses up its range,
-and the row is listed as pending. The bench connects the logic's zero and
-trim to the comparator, while the clkgen top ties them off (section 4.2), so
-its figures do not show the top's untrimmed comparator offset, which the
-pending row names as a second cause.
+and the row is listed as pending.

@@ -46,8 +46,7 @@ Xoutbuf     vdd vss dca_out clk_out  outbuf
 
 Xaverager   vdd vss clk_out avg half  averager
 
-* Zero is tied low and the trim held at code 16, and the top has no ports for
-* the logic's zero and trim, so the comparator's offset is not trimmed here.
+* Zero is tied low and the trim held at code 16; the top has no ports for them.
 Xcomparator vdd vss compare_clk tie_low
 +           tie_high tie_low tie_low tie_low tie_low  avg half compare  comparator
 

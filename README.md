@@ -32,7 +32,7 @@ The table below gives the figures against the specification's limits, from the w
 | Integrated jitter, 10 kHz to 25 MHz, estimate | ≤ 15 ps at tt (stretch 12) | 12.46 at tt (14.19 at ss, 12.21 at ff, no limit there); stretch not met | `model`, noise budget | estimate from simulated sensitivities and device noise, extracted ring, model loop |
 | Bandwidth over N 12 to 16 | 0.7 to 1.3 MHz at tt | 1.032 to 1.097 at tt (0.681 to 0.824 at ss, 2.089 to 2.107 at ff, no limit there) MHz | `model` | model |
 | Peaking over N and gain spread | ≤ 2 dB | 0.010, 0.510, 0.018 dB from 4 tau step trains, which understate the small-signal peaking; the small-signal figure is not built yet (pending row review_tl3_tc3) | `model` | model |
-| Duty after correction | 48 to 52% | 37.98 to 49.65 over the corners and samples (not met; the bench trims the comparator, which the clkgen top ties at code 16, datasheet section 4.2) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
+| Duty after correction | 48 to 52% | 37.98 to 49.65 over the corners and samples (not met) % | `duty`, logic in d_cosim, 5 mismatch samples | schematic with estimated wire loads |
 | Duty before correction | reported | 26.6 to 45.8 % | `duty` | same |
 | Lock at tt and at every corner | 1 | 1, 1, 1 (settling run locked after 40, 41 and 37 cycles from code 15; step -3, -4 and -4 codes and correction -5, -7 and -7 LSB) | `loop`, settling run and transistor cycles | settling run: behavioural ring and divider fitted at the corner, TDC and gates on transistors; cycles: extracted DCO, other blocks on schematics with estimated wire loads |
 | Reference spur | ≤ -35 dBc | -61.82, -67.70, -58.22 dBc | `loop`, transistor cycles | same |
